@@ -1,0 +1,198 @@
+// ----------------------------------------------------------------------
+// esk_ctrl.sv    Top of the eskstepclock loop logic
+// ----------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module esk_ctrl #(
+    parameter logic [5:0]  CTRL_RESET = 6'b000100,
+    parameter logic [6:0]  BAND_RESET = 7'd64,
+    parameter logic [6:0]  FINE_RESET = 7'd32,
+    parameter logic [3:0]  TAIL_RESET = 4'd10,
+    parameter logic [15:0] GAIN_RESET = 16'h0AA4
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic [31:0] tdc_q,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    output logic [63:0] fine,
+    output logic [6:0]  coarse,
+    output logic [3:0]  tail,
+    output logic        dco_en,
+    output logic        bias_en,
+    output logic        div_hold,
+    output logic        mon_en,
+    output logic [2:0]  dither,
+    output logic [6:0]  duty_code,
+    output logic        duty_int,
+    output logic        duty_chop,
+    input  logic        duty_cmp,
+    output logic        lock
+);
+
+    // ------------------------------------------------------------------
+    // Reset
+    // ------------------------------------------------------------------
+    logic [1:0] reset_sync;
+    logic       rst_sync_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_sync_n = reset_sync[1];
+
+    // ------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------
+    logic              loop_en, dither_en;
+    logic [6:0]        fine_preset;
+    logic [15:0]       gain;
+    logic              lost, code_saturated, fine_at_rail;
+    logic [6:0]        fine_code;
+    logic signed [8:0] error;
+    logic [1:0]        duty_sync;
+
+    // Comparator sync
+    // duty_cmp comes from a comparator with no relation to ref_clk.
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            duty_sync <= 2'b00;
+        else
+            duty_sync <= {duty_sync[0], duty_cmp};
+    end
+
+    esk_regs #(
+        .CTRL_RESET (CTRL_RESET),
+        .BAND_RESET (BAND_RESET),
+        .FINE_RESET (FINE_RESET),
+        .TAIL_RESET (TAIL_RESET),
+        .GAIN_RESET (GAIN_RESET)
+    ) regs (
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_sync_n),
+        .psel           (psel),
+        .penable        (penable),
+        .pwrite         (pwrite),
+        .paddr          (paddr),
+        .pwdata         (pwdata),
+        .prdata         (prdata),
+        .pready         (pready),
+        .pslverr        (pslverr),
+        .bias_en        (bias_en),
+        .dco_en         (dco_en),
+        .div_hold       (div_hold),
+        .loop_en        (loop_en),
+        .dither_en      (dither_en),
+        .mon_en         (mon_en),
+        .band           (coarse),
+        .fine_preset    (fine_preset),
+        .tail           (tail),
+        .gain           (gain),
+        .duty_code      (duty_code),
+        .duty_int       (duty_int),
+        .duty_chop      (duty_chop),
+        .lock           (lock),
+        .lost           (lost),
+        .code_saturated (code_saturated),
+        .fine_at_rail   (fine_at_rail),
+        .fine_code      (fine_code),
+        .error          (error),
+        .duty_cmp       (duty_sync[1])
+    );
+
+    // ------------------------------------------------------------------
+    // Phase detection
+    // ------------------------------------------------------------------
+    logic [2:0]  next_dither;
+    logic [31:0] word;
+    logic [2:0]  word_dither;
+    logic [31:0] filtered;
+    logic [5:0]  code;
+
+    esk_dither dither_source (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_sync_n),
+        .enable      (dither_en),
+        .dither      (dither),
+        .next_dither (next_dither)
+    );
+
+    // Capture
+    // The TDC settles within 4 ns of the reference edge, so its word is taken
+    // on the falling edge together with the trim that the conversion used.
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            word        <= '0;
+            word_dither <= '0;
+        end else begin
+            word        <= tdc_q;
+            word_dither <= dither;
+        end
+    end
+
+    esk_tdc_decode decode (
+        .word     (word),
+        .filtered (filtered),
+        .code     (code)
+    );
+
+    // Phase error
+    logic [5:0] sample_code;
+    logic [2:0] sample_dither;
+
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            sample_code   <= 6'd16;
+            sample_dither <= '0;
+        end else begin
+            sample_code   <= code;
+            sample_dither <= word_dither;
+        end
+    end
+
+    assign error = $signed({sample_code, 3'd0}) - 9'sd128 - $signed({6'd0, sample_dither});
+
+    // ------------------------------------------------------------------
+    // Loop filter
+    // ------------------------------------------------------------------
+    esk_pi #(
+        .FINE_RESET (int'(FINE_RESET))
+    ) filter (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_sync_n),
+        .loop_en     (loop_en),
+        .preset      (fine_preset),
+        .gain        (gain),
+        .next_dither (next_dither),
+        .filtered    (filtered),
+        .fine        (fine),
+        .fine_code   (fine_code)
+    );
+
+    // ------------------------------------------------------------------
+    // Lock
+    // ------------------------------------------------------------------
+    esk_lock lock_detect (
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_sync_n),
+        .arm            (loop_en),
+        .error          (error),
+        .code           (sample_code),
+        .fine_code      (fine_code),
+        .lock           (lock),
+        .lost           (lost),
+        .code_saturated (code_saturated),
+        .fine_at_rail   (fine_at_rail)
+    );
+
+endmodule

@@ -1,0 +1,422 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------
+# loop.py    Closed-loop bench on transistors with the logic
+# ----------------------------------------------------------------------
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time as clock
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import loop_measure as measure  # noqa: E402
+
+ROOT = pathlib.Path.cwd()
+RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+F_TARGET = 3.2e9
+REF_PERIOD = 10e-9
+DCO_STEP = 6.25e-12
+FIRST_EDGE = 4e-9
+RESET_RELEASE = FIRST_EDGE + REF_PERIOD - 2e-9
+PHASE_STEPS = 6.0
+SIGN_STEPS = 4.0
+SETTLE_CYCLES = 60
+TRANSISTOR_CYCLES = 10
+GAIN_NOMINAL = 0x1D12
+TAIL_CODE = 10
+TDC_TMAX = 2e-12
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def bus(name, count, reverse=False):
+    order = range(count - 1, -1, -1) if reverse else range(count)
+    return " ".join(f"{name}{index}" for index in order)
+
+
+# ----------------------------------------------------------------------
+# ngspice
+# ----------------------------------------------------------------------
+def ngspice(name, text):
+    deck = RUN / f"{name}.sp"
+    deck.write_text(text)
+    start = clock.process_time()
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
+    (RUN / f"{name}.log").write_text(result.stdout + result.stderr)
+    cpu = clock.process_time() - start
+    children = os.times()
+    log(f"{name}: exit {result.returncode}, CPU {children.children_user:.0f} s so far")
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if re.search(r"\berror\b|failed|aborted|singular matrix", line, re.I)
+              and "d_cosim" not in line]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{name}: ngspice failed: {errors[:3]}")
+    return cpu
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise RuntimeError(f"{path}: garbled table")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def header(title):
+    return f"""{title}
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/spice/coil_pi.sp
+.include {ROOT}/spice/eskstepclock.sp
+.options method=trap
+.param vdd={VDD}
+vdd VDD 0 {{vdd}}
+vss VSS 0 0
+"""
+
+
+def static_code(prefix, count, value):
+    lines = []
+    for index in range(count):
+        level = "{vdd}" if (value >> index) & 1 else "0"
+        lines.append(f"v{prefix}{index} {prefix}{index}_src 0 {level}")
+        lines.append(f"r{prefix}{index} {prefix}{index}_src {prefix}{index} 1k")
+    return "\n".join(lines)
+
+
+def thermometer(prefix, count, value):
+    return static_code(prefix, count, (1 << value) - 1)
+
+
+# ----------------------------------------------------------------------
+# DCO block runs
+# ----------------------------------------------------------------------
+def dco_deck(settings, stop):
+    lines = [header("DCO runs for the loop presets"),
+             ".param " + " ".join(f"c{bit}=0" for bit in range(7)),
+             ".param " + " ".join(f"f{unit}=0" for unit in range(64)),
+             ]
+    for bit in range(7):
+        lines.append(f"vc{bit} coarse{bit}_src 0 {{c{bit}*vdd}}")
+        lines.append(f"rc{bit} coarse{bit}_src coarse{bit} 1k")
+    for unit in range(64):
+        lines.append(f"vf{unit} fine{unit}_src 0 {{f{unit}*vdd}}")
+        lines.append(f"rf{unit} fine{unit}_src fine{unit} 1k")
+    lines += [static_code("tail", 4, TAIL_CODE),
+              "ren dco_en VDD 1k", "rbias bias_en VDD 1k", "rhold div_hold VSS 1k", "rmon mon_en VSS 1k",
+              "xcoil coil_p coil_n VSS coil_pi",
+              f"xdco coil_p coil_n tank_p tank_n {bus('fine_sd', 64)} {bus('coarse', 7)} {bus('tail', 4)}"
+              " dco_en ibias VDD VSS dco",
+              f"xfine_driver {bus('fine', 64)} {bus('fine_sd', 64)} VDD VSS dco_fine_driver",
+              "xbuffer tank_p tank_n fbk_p fbk_n out_p out_n VDD VSS dco_buffer",
+              "xdiv2 fbk_p fbk_n div_hold d2 VDD VSS div2_tspc",
+              "xout_div2 out_p out_n mon_en clk_out mon_clk VDD VSS out_div2",
+              "cspine clk_out VSS 200f",
+              "xbias bias_en ibias vbn vbp iduty VDD VSS bias",
+              "xduty_load iduty iduty VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
+              ".ic v(tank_p)={0.5*vdd+0.3} v(tank_n)={0.5*vdd-0.3}",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, (band, fine) in enumerate(settings):
+        values = [f"c{bit}={(band >> bit) & 1}" for bit in range(7)]
+        values += [f"f{unit}={1 if unit < fine else 0}" for unit in range(64)]
+        lines += [f"alterparam {value}" for value in values]
+        lines += ["reset", f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
+                  f"wrdata dco{index}.dat v(tank_p)-v(tank_n)", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dco_frequencies(settings, name):
+    ngspice(name, dco_deck(settings, 8e-9))
+    result = []
+    for index in range(len(settings)):
+        table = read_table(RUN / f"dco{index}.dat")
+        time = table["time"]
+        value = table[[key for key in table if key != "time"][0]]
+        edges = measure.crossings(time, value, 0.0)
+        result.append(measure.mean_frequency(edges, 3e-9, time[-1]))
+    return result
+
+
+def band_and_table():
+    """Band nearest the target at mid fine code, and the fine-code table of that band."""
+    low, high = 40, 88
+    f_low, f_high = dco_frequencies([(low, 32), (high, 32)], "dco_bands")
+    inverse_low, inverse_high = f_low ** -2, f_high ** -2
+    band = low + (F_TARGET ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
+    band = int(np.clip(round(band), 0, 127))
+    codes = [0, 16, 32, 48, 64]
+    table = dco_frequencies([(band, code) for code in codes], "dco_fine")
+    log(f"band {band}, fine table {[f'{f / 1e9:.5f}' for f in table]} GHz")
+    return band, codes, table
+
+
+def fine_for(codes, table, frequency):
+    """Fine code at which the piecewise-linear table reaches frequency."""
+    order = np.argsort(table)
+    return float(np.interp(frequency, np.asarray(table)[order], np.asarray(codes, float)[order]))
+
+
+# ----------------------------------------------------------------------
+# TDC block runs
+# ----------------------------------------------------------------------
+def tdc_deck(delays):
+    lines = [header("TDC runs for the loop presets"),
+             ".param skew=0",
+             f"vref ref_src 0 pulse(0 {{vdd}} 2n 300p 300p 4.7n {REF_PERIOD})",
+             "rref ref_src ref_in 50",
+             f"vfb fb_src 0 pulse(0 {{vdd}} {{2n+150p+skew}} 30p 30p 4.97n {REF_PERIOD})",
+             "rfb fb_src fb_clk 200",
+             static_code("dither", 3, 0),
+             "rbias bias_en VDD 1k",
+             "xref_buffer ref_in ref_clk VDD VSS ref_buffer",
+             f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp VDD VSS tdc",
+             "xbias bias_en ibias vbn vbp iduty VDD VSS bias",
+             "xdco_load ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
+             "xduty_load iduty iduty VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
+             ]
+    lines += [f"cq{bit} tdc_q{bit} VSS 5f" for bit in range(32)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for index, delay in enumerate(delays):
+        lines += [f"alterparam skew={delay}", "reset", "tran 2p 9n 0 2p",
+                  f"wrdata tdc{index}.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(tdc_q{bit})" for bit in range(32)),
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def tdc_step():
+    """TDC step and the input skew (fb after ref) at which the code is 16."""
+    delays = [-60e-12, 0.0, 60e-12]
+    ngspice("tdc_presets", tdc_deck(delays))
+    skews, codes = [], []
+    for index in range(len(delays)):
+        table = read_table(RUN / f"tdc{index}.dat")
+        time = table["time"]
+        ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)[0]
+        fb = measure.crossings(time, table["v(fb_clk)"], VDD / 2)[0]
+        bits = [table[f"v(tdc_q{bit})"] for bit in range(32)]
+        code = measure.thermometer_code(time, bits, [ref + 4.5e-9], VDD)[0]
+        skews.append(fb - ref)
+        codes.append(code)
+    slope, intercept = np.polyfit(skews, codes, 1)
+    if slope >= 0 or not all(0 < code < 32 for code in codes):
+        raise RuntimeError(f"TDC presets out of range: skews {skews}, codes {codes}")
+    step = -1.0 / slope
+    lock_skew = (16 - intercept) / slope
+    log(f"TDC step {step * 1e12:.2f} ps, code 16 at fb - ref = {lock_skew * 1e12:.1f} ps, codes {codes}")
+    return step, lock_skew
+
+
+# ----------------------------------------------------------------------
+# Loop runs
+# ----------------------------------------------------------------------
+def compile_logic(name, **parameters):
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-o", str(RUN / f"{name}.vvp")]
+    command += [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
+    command += [str(ROOT / "sim" / "loop_logic.sv")] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {result.stderr.strip()[:400]}")
+
+
+LOGIC_OUT = (["fb_model", "lock", "div_hold", "dco_en", "bias_en", "mon_en"]
+             + [f"tail{bit}" for bit in range(3, -1, -1)]
+             + [f"coarse{bit}" for bit in range(6, -1, -1)]
+             + [f"dither{bit}" for bit in range(2, -1, -1)]
+             + [f"fine{unit}" for unit in range(63, -1, -1)])
+
+
+def logic_block(name, analog_outputs):
+    """The logic in d_cosim, its bridges, and a 1 kohm output resistance on each net."""
+    inputs = "rst_src ref_clk " + bus("tdc_q", 32, reverse=True)
+    digital_in = " ".join(f"d_{net}" for net in inputs.split())
+    digital_out = " ".join(f"o_{net}" for net in LOGIC_OUT)
+    levels = " ".join(f"l_{net}" for net in LOGIC_OUT)
+    lines = [f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 50e-12} {{vdd}})",
+             f"ain [{inputs}] [{digital_in}] bridge_in",
+             f"alogic [{digital_in}] [{digital_out}] logic",
+             f"aout [{digital_out}] [{levels}] bridge_out",
+             f".model bridge_in adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p",
+             f".model bridge_out dac_bridge out_low=0 out_high={VDD} t_rise=50p t_fall=50p",
+             f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{name}.vvp\"] delay=100p"]
+    for net in LOGIC_OUT:
+        target = net if net in analog_outputs else f"open_{net}"
+        lines.append(f"rl_{net} l_{net} {target} 1k")
+        if target.startswith("open_"):
+            lines.append(f"cl_{net} {target} VSS 2f")
+    return "\n".join(lines)
+
+
+def reference(shift):
+    """100 MHz reference through 50 ohm; every edge after the first moves by shift."""
+    edges = [FIRST_EDGE] + [FIRST_EDGE + cycle * REF_PERIOD + shift for cycle in range(1, 200)]
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + 300e-12:.6e} {VDD}",
+                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.3e-9:.6e} 0"]
+    return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50"
+
+
+def settling_run(step, lock_skew, band, codes, table):
+    """Behavioural oscillator and dividers, transistor TDC, bias and reference buffer."""
+    preset = fine_for(codes, table, F_TARGET)
+    fine = int(round(preset))
+    first_fb = FIRST_EDGE + REF_PERIOD + lock_skew - PHASE_STEPS * step
+    compile_logic("settle", BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=GAIN_NOMINAL,
+                  LOOP=1, DITHER=1, BEHAVIOURAL=1, FIRST_EDGE=first_fb * 1e9,
+                  F0=table[0], F16=table[1], F32=table[2], F48=table[3], F64=table[4])
+    stop = FIRST_EDGE + (SETTLE_CYCLES + 1.6) * REF_PERIOD
+    analog = {"fb_model", "bias_en", "dither0", "dither1", "dither2"}
+    lines = [header("Settling run of the loop"),
+             reference(0.0),
+             "xref_buffer ref_in ref_clk VDD VSS ref_buffer",
+             f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp VDD VSS tdc",
+             "xbias bias_en ibias vbn vbp iduty VDD VSS bias",
+             "xdco_load ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
+             "xduty_load iduty iduty VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
+             logic_block("settle", analog),
+             "rfb fb_model fb_clk 200",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran 2p {stop} 0 {TDC_TMAX}",
+             "wrdata settle.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(dither{bit})" for bit in range(3))
+             + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
+             + " " + " ".join(f"v(open_fine{unit})" for unit in range(64)),
+             ".endc", ".end"]
+    cpu = ngspice("settle", "\n".join(lines) + "\n")
+    table_out = read_table(RUN / "settle.dat")
+    return cycle_figures(table_out, step, lock_skew, "open_fine"), cpu, fine
+
+
+def cycle_figures(table, step, lock_skew, fine_prefix):
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
+    fb = measure.crossings(time, table["v(fb_clk)"], VDD / 2)
+    ref = ref[1:]
+    capture = ref + REF_PERIOD / 2
+    capture = capture[capture < time[-1]]
+    ref = ref[:capture.size]
+    code = measure.thermometer_code(time, [table[f"v(tdc_q{bit})"] for bit in range(32)], capture, VDD)
+    dither = measure.dither_value(time, [table[f"v(dither{bit})"] for bit in range(3)], ref - 0.2e-9, VDD)
+    fine = measure.thermometer_code(time, [table[f"v({fine_prefix}{unit})"] for unit in range(64)],
+                                    ref + 0.5e-9, VDD)
+    nearest = np.array([fb[np.argmin(np.abs(fb - edge - lock_skew))] for edge in ref])
+    true_error = (ref + lock_skew - nearest) / step
+    return {"ref": ref, "fb": fb, "code": code, "dither": dither, "fine": fine, "skew": nearest - ref,
+            "error": measure.phase_error(code, dither), "true_error": true_error}
+
+
+def whole_deck(name, band, fine, loop, shift, cycles):
+    """Every analog block on transistors, the logic in d_cosim."""
+    compile_logic(name, BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=GAIN_NOMINAL,
+                  LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
+    stop = FIRST_EDGE + (cycles + 0.6) * REF_PERIOD + shift
+    analog = set(LOGIC_OUT) - {"fb_model", "lock"}
+    top = ("xtop ref_in clk_out mon_clk fb_clk ref_clk " + bus("tdc_q", 32) + " " + bus("fine", 64) + " "
+           + bus("coarse", 7) + " " + bus("tail", 4) + " dco_en bias_en div_hold mon_en " + bus("dither", 3)
+           + " " + bus("duty_code", 7) + " duty_int duty_chop duty_cmp VDD VSS eskstepclock")
+    lines = [header("Loop on transistors"),
+             reference(shift),
+             top,
+             "cspine clk_out VSS 200f",
+             "cmon mon_clk VSS 10f",
+             "ccmp duty_cmp VSS 5f",
+             static_code("duty_code", 7, 0),
+             "rint duty_int VSS 1k",
+             "rchop duty_chop VSS 1k",
+             logic_block(name, analog),
+             ".ic v(xtop.tank_p)={0.5*vdd+0.3} v(xtop.tank_n)={0.5*vdd-0.3}",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
+             f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(xtop.tank_p)-v(xtop.tank_n) i(vdd) "
+             + " ".join(f"v(dither{bit})" for bit in range(3))
+             + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
+             + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
+             ".endc", ".end"]
+    cpu = ngspice(name, "\n".join(lines) + "\n")
+    table = read_table(RUN / f"{name}.dat")
+    tank = [key for key in table if key.startswith("v(xtop.tank_p)")][0]
+    table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
+    return table, cpu
+
+
+def transistor_runs(step, lock_skew, band, codes, table):
+    preset = fine_for(codes, table, F_TARGET)
+    fine = int(round(preset))
+    open_run, cpu_open = whole_deck("open", band, fine, loop=False, shift=0.0, cycles=2)
+    ref = measure.crossings(open_run["time"], open_run["v(ref_clk)"], VDD / 2)
+    fb = measure.crossings(open_run["time"], open_run["v(fb_clk)"], VDD / 2)
+    f_open = measure.mean_frequency(open_run["dco_edges"], ref[0], ref[-1])
+    slope = (table[-1] - table[0]) / (codes[-1] - codes[0])
+    fine = int(np.clip(round(fine + (F_TARGET - f_open) / slope), 0, 64))
+    skew = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))] - ref[1]
+    log(f"open loop: {f_open / 1e9:.5f} GHz at the table's preset, skew {skew * 1e12:.1f} ps, "
+        f"fine preset now {fine}, CPU {cpu_open:.0f} s")
+
+    figures = {"count": 0, "sign": 0, "power": [], "cpu": cpu_open}
+    for sense in (+1, -1):
+        shift = skew - (lock_skew - sense * SIGN_STEPS * step)
+        name = "early" if sense > 0 else "late"
+        run, cpu = whole_deck(name, band, fine, loop=True, shift=shift, cycles=TRANSISTOR_CYCLES + 1)
+        figures["cpu"] += cpu
+        cycles = cycle_figures(run, step, lock_skew, "fine")
+        ref = cycles["ref"]
+        dco = run["dco_edges"]
+        before = measure.mean_frequency(dco, ref[0], ref[1])
+        corrections = [measure.mean_frequency(dco, ref[index + 1], ref[index + 2]) - before
+                       for index in range(ref.size - 2)]
+        true_error = cycles["true_error"][:len(corrections)]
+        figures["sign"] += measure.sign_errors(true_error, np.array(corrections))
+        figures["count"] += measure.count_errors(dco, cycles["fb"], ref)
+        window = (run["time"] >= ref[-3]) & (run["time"] <= ref[-1])
+        current = np.trapz(-run["i(vdd)"][window], run["time"][window]) / (ref[-1] - ref[-3])
+        figures["power"].append(current * VDD * 1e3)
+        log(f"{name}: true error {np.round(true_error, 2)}, corrections "
+            f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")
+    return figures
+
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+def main():
+    RUN.mkdir(parents=True, exist_ok=True)
+    band, codes, table = band_and_table()
+    step, lock_skew = tdc_step()
+    settle, cpu_settle, fine = settling_run(step, lock_skew, band, codes, table)
+    error = settle["error"]
+    log(f"settling: phase error {np.round(error, 2)}, CPU {cpu_settle:.0f} s")
+    residual = measure.residual_steps(error)
+    offset = np.mean(settle["skew"][-20:])
+    transistors = transistor_runs(step, lock_skew, band, codes, table)
+
+    print(f"residual_steps = {residual:.4f}")
+    print(f"count_error = {transistors['count']}")
+    print(f"sign_errors = {transistors['sign']}")
+    print(f"power_mw = {max(transistors['power']):.3f}")
+    print(f"spo_ps = {abs(offset) * 1e12:.3f}")
+    print(f"tdc_step_ps = {step * 1e12:.3f}")
+    print(f"band = {band}")
+    print(f"fine_preset = {fine}")
+    print(f"settle_cpu_s = {cpu_settle:.1f}")
+    print(f"transistor_cpu_s = {transistors['cpu']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:  # noqa: BLE001
+        log(f"loop bench failed: {error}")
+        sys.exit(1)

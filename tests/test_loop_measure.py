@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------
+# test_loop_measure.py    Tests of the lock figures
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import loop_measure as measure
+
+
+# edges
+def test_crossings_of_a_sine_give_its_period():
+    time = np.linspace(0, 10e-9, 20001)
+    value = 0.9 - 0.6 * np.cos(2 * np.pi * 3.2e9 * time)
+    rising = measure.crossings(time, value, 0.9, rising=True)
+    falling = measure.crossings(time, value, 0.9, rising=False)
+    assert np.mean(np.diff(rising)) == pytest.approx(1 / 3.2e9, rel=1e-4)
+    assert rising[0] == pytest.approx(0.25 / 3.2e9, rel=1e-3)
+    assert falling[0] == pytest.approx(0.75 / 3.2e9, rel=1e-3)
+
+
+def test_garbled_waveforms_raise():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([], [], 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.sample([0, 1], [0, 1], [2])
+
+
+def test_thermometer_and_dither_read_bits():
+    time = np.array([0.0, 1.0])
+    high, low = np.array([1.8, 1.8]), np.array([0.0, 0.0])
+    assert measure.thermometer_code(time, [high, high, low], [0.5], 1.8)[0] == 2
+    assert measure.dither_value(time, [high, low, low], [0.5], 1.8)[0] == 1
+    assert measure.dither_value(time, [low, low, high], [0.5], 1.8)[0] == 4
+
+
+# lock figures
+def test_phase_error_removes_lock_point_and_dither():
+    error = measure.phase_error([16, 17, 16], [0, 0, 4])
+    assert list(error) == [0.0, 1.0, -0.5]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_error([16], [0, 1])
+
+
+def test_residual_is_taken_from_the_lock_point_not_the_mean():
+    settled_off = np.full(40, 2.7)
+    assert measure.residual_steps(settled_off) == pytest.approx(2.7)
+    error = np.concatenate([np.full(20, 5.0), np.full(19, 0.25), [-0.75]])
+    assert measure.residual_steps(error) == pytest.approx(0.75)
+    assert measure.residual_steps(error[::-1][:20][::-1]) == pytest.approx(0.75)
+    with pytest.raises(measure.MeasureError):
+        measure.residual_steps(np.zeros(10))
+
+
+def _edges(cycles_per_fb, fb_count=6):
+    period = 10e-9 / 32
+    dco, fb, time = [], [], 0.0
+    for ratio in [32] + cycles_per_fb[:fb_count]:
+        for _ in range(ratio):
+            dco.append(time)
+            time += period
+        fb.append(dco[-ratio])
+    return np.array(dco), np.array(fb)
+
+
+def test_count_errors_find_a_wrong_ratio_and_a_missing_edge():
+    dco, fb = _edges([32] * 6)
+    ref = fb - 1e-9
+    assert measure.count_errors(dco, fb, ref) == 0
+    dco, fb = _edges([32, 32, 34, 32, 32, 32])
+    assert measure.count_errors(dco, fb, fb - 1e-9) >= 1
+    dco, fb = _edges([32] * 6)
+    assert measure.count_errors(dco, np.delete(fb, 3), fb - 1e-9) >= 2
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([], [1.0], [0.0])
+
+
+def test_sign_errors_judge_only_large_errors_and_need_one():
+    error = np.array([4.0, 3.0, 1.0, -3.0])
+    right = np.array([-1.0, -0.5, 0.3, 2.0])
+    assert measure.sign_errors(error, right) == 0
+    assert measure.sign_errors(error, -right) == 3
+    assert measure.sign_errors(error[::-1], right[::-1]) == 0
+    assert measure.sign_errors(error, np.array([-1.0, 0.0, 0.0, 2.0])) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.sign_errors(np.array([0.5, -1.0]), np.array([1.0, 1.0]))
+
+
+def test_mean_frequency_of_regular_edges():
+    edges = np.arange(100) / 3.2e9
+    assert measure.mean_frequency(edges, 0, 1) == pytest.approx(3.2e9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency(edges, 5, 6)

@@ -1,0 +1,112 @@
+// ----------------------------------------------------------------------
+// tb_lock.sv    Testbench of the lock detector
+// ----------------------------------------------------------------------
+`timescale 1ns/1ps
+
+module tb_lock;
+
+    logic              ref_clk   = 1'b0;
+    logic              rst_n     = 1'b0;
+    logic              arm       = 1'b0;
+    logic signed [8:0] error     = '0;
+    logic [5:0]        code      = 6'd16;
+    logic [6:0]        fine_code = 7'd32;
+    logic              lock, lost, code_saturated, fine_at_rail;
+    int                passed, failed, losses;
+
+    esk_lock dut (
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_n),
+        .arm            (arm),
+        .error          (error),
+        .code           (code),
+        .fine_code      (fine_code),
+        .lock           (lock),
+        .lost           (lost),
+        .code_saturated (code_saturated),
+        .fine_at_rail   (fine_at_rail)
+    );
+
+    always #5 ref_clk = ~ref_clk;
+
+    always @(negedge ref_clk)
+        if (lost)
+            losses++;
+
+    task automatic check(input string name, input bit condition);
+        if (condition)
+            passed++;
+        else begin
+            failed++;
+            $display("FAIL %s at %0t: lock %b losses %0d", name, $time, lock, losses);
+        end
+    endtask
+
+    // Hold one sample for a number of edges, then step past the falling edge
+    task automatic feed(input int e3, input int tdc, input int fine, input int cycles);
+        error     = 9'(e3);
+        code      = 6'(tdc);
+        fine_code = 7'(fine);
+        repeat (cycles) @(posedge ref_clk);
+        #6;
+    endtask
+
+    initial begin
+        passed = 0;
+        failed = 0;
+        losses = 0;
+
+        #22 rst_n = 1'b1;
+        feed(0, 16, 32, 2);
+
+        // Acquire
+        arm = 1'b1;
+        feed(0, 16, 32, 127);
+        check("no lock after 127 good samples", !lock);
+        feed(0, 16, 32, 1);
+        check("lock after 128 good samples", lock);
+
+        // Window edges
+        arm = 1'b0;
+        feed(0, 16, 32, 1);
+        check("disarm clears lock", !lock);
+        arm = 1'b1;
+        feed(8, 17, 32, 64);
+        feed(-8, 15, 32, 63);
+        feed(-9, 15, 32, 1);
+        feed(0, 16, 32, 127);
+        check("e3 of -9 restarts the count", !lock);
+        feed(0, 16, 32, 1);
+        check("e3 of +-8 counts as good", lock);
+
+        // Saturated code
+        feed(128, 32, 32, 15);
+        feed(0, 16, 32, 1);
+        check("15 saturated samples keep lock", lock && losses == 0);
+        feed(-128, 0, 32, 15);
+        check("code 0 counts as saturated", code_saturated && lock);
+        feed(-128, 0, 32, 1);
+        check("lock lost after 16 saturated samples", !lock && losses == 1);
+        feed(0, 16, 32, 3);
+        check("loss reported for one cycle", losses == 1);
+
+        // Fine code at a rail
+        feed(0, 16, 32, 128);
+        check("relock", lock);
+        feed(0, 16, 64, 255);
+        feed(0, 16, 63, 1);
+        check("255 cycles at the top rail keep lock", lock && losses == 1);
+        feed(0, 16, 0, 255);
+        check("fine code 0 counts as a rail", fine_at_rail && lock);
+        feed(0, 16, 0, 1);
+        check("lock lost after 256 cycles at a rail", !lock && losses == 2);
+
+        // Unlocked
+        feed(128, 32, 64, 300);
+        check("no loss reported while unlocked", losses == 2 && !lock);
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+endmodule
