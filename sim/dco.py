@@ -31,19 +31,19 @@ COARSE_BITS    = 7
 TOP_OF_RANGE   = 3.28e9
 
 WARM_UP        = 20e-9
-CODE_SETTLE    = 12e-9
+CODE_SETTLE    = 10e-9
 FINE_SETTLE    = 2e-9
-WINDOW         = 5e-9
-STEP_WARM_UP   = 25e-9
+WINDOW         = 4e-9
+STEP_WARM_UP   = 40e-9
 STEP_SETTLE    = 2e-9
-STEP_WINDOW    = 8e-9
-MIN_CROSSINGS  = 10
+STEP_WINDOW    = 6e-9
+MIN_CROSSINGS  = 8
 
 CV_FREQUENCY   = 3.2e9
-CV_POINTS      = 41
+CV_POINTS      = 21
 CV_TOP         = 2.0
 
-# Both ends of every band whose carry is checked, then the lowest band.
+# codes on both sides of every binary carry
 CARRIES        = [2 ** k - 1 for k in range(COARSE_BITS)]
 BAND_CODES     = sorted({c for k in CARRIES for c in (k, k + 1)})
 
@@ -169,7 +169,7 @@ def pwl(schedule, level):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def bench_lines(env, title, coarse_schedule, fine_groups, fine_schedule, buffer_cell):
+def bench_lines(env, title, coarse_schedule, fine_groups, fine_schedule):
     vdd = env["vdd"]
     coil = ROOT / "spice" / "coil_pi.sp"
     fine_ports = " ".join(f"fine{k}" for k in range(UNITS))
@@ -204,17 +204,16 @@ def bench_lines(env, title, coarse_schedule, fine_groups, fine_schedule, buffer_
         lines += [f"vfine_{name}  f_{name}  0  {pwl(states, vdd)}"]
         lines += [f"rfine{k}  f_{name}  fine{k}  {SOURCE_RES:g}" for k in units]
 
+    # The driver's supply is vddf, never vdd. ngspice replaces a node named
+    # like a parameter past the 100th node of an instance line.
     lines += rule("device under test")
     lines += [f"xdriver {fine_ports} {sd_ports} vddf 0 dco_fine_driver",
               f"xdco    coil_p coil_n tank_p tank_n {sd_ports} {coarse_ports} {tail_ports} dco_en ibias vdd 0 dco",
               "xcoil   coil_p coil_n 0 coil_pi"]
 
     lines += rule("load")
-    if buffer_cell:
-        lines += ["xbuffer tank_p tank_n fbk_p fbk_n out_p out_n vddb 0 dco_buffer"]
-        lines += [f"cload_{n}  {n}  0  {OUTPUT_LOAD:g}" for n in ("fbk_p", "fbk_n", "out_p", "out_n")]
-    else:
-        lines += ["cbuffer_p  tank_p  0  20f", "cbuffer_n  tank_n  0  20f"]
+    lines += ["xbuffer tank_p tank_n fbk_p fbk_n out_p out_n vddb 0 dco_buffer"]
+    lines += [f"cload_{n}  {n}  0  {OUTPUT_LOAD:g}" for n in ("fbk_p", "fbk_n", "out_p", "out_n")]
 
     lines += rule("start-up kick")
     lines += ["ikick   tank_n  tank_p  pulse(0 5m 10p 20p 20p 100p 1)"]
@@ -251,25 +250,24 @@ def cv_control(vdd):
 
 
 def band_schedule():
-    # coarse and fine codes against time, and the windows to measure
-    coarse, fine, windows = [], [], []
+    # The lowest band comes first, so the oscillator starts where the tank
+    # loss is highest. After each band change fine 64 is measured first, so
+    # the fine 0 window that a carry compares has had longer to settle.
     lowest = 2 ** COARSE_BITS - 1
-    time = 0.0
-    for index, code in enumerate(BAND_CODES + [lowest]):
+    coarse, fine = [(0.0, lowest)], [(0.0, UNITS)]
+    time = WARM_UP + CODE_SETTLE
+    windows = [(lowest, UNITS, time, time + WINDOW)]
+    time += WINDOW
+    for index, code in enumerate(BAND_CODES):
         coarse.append((time, code))
-        settle = WARM_UP + CODE_SETTLE if index == 0 else CODE_SETTLE
-        if code == lowest:
-            fine.append((time, UNITS))
-            time += settle
-        else:
-            fine.append((time, 0))
-            time += settle
-            windows.append((code, 0, time, time + WINDOW))
-            time += WINDOW
-            fine.append((time, UNITS))
-            time += FINE_SETTLE
+        time += CODE_SETTLE * (2 if index == 0 else 1)
         windows.append((code, UNITS, time, time + WINDOW))
         time += WINDOW
+        fine.append((time, 0))
+        time += FINE_SETTLE
+        windows.append((code, 0, time, time + WINDOW))
+        time += WINDOW
+        fine.append((time, UNITS))
     return coarse, fine, windows, time
 
 
@@ -393,10 +391,6 @@ def main():
         return 2
     from model.pcalc import fine_step_hz
 
-    netlist_text = Path(env["netlist"]).read_text(errors="replace").lower()
-    buffer_cell = ".subckt dco_buffer" in netlist_text
-    if not buffer_cell:
-        log("dco bench: no dco_buffer in the netlist, tank loaded by 20 fF a side")
     work.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
 
@@ -404,7 +398,7 @@ def main():
     coarse, fine, windows, stop = band_schedule()
     groups = [("all", list(range(UNITS)))]
     deck = work / "dco_bands.sp"
-    lines = bench_lines(env, "dco bands and carries", coarse, groups, fine, buffer_cell) + cv_lines()
+    lines = bench_lines(env, "dco bands and carries", coarse, groups, fine) + cv_lines()
     write_deck(deck, lines, cv_control(vdd) + transient_control(stop, work / "dco_bands.txt"))
     text = run_ngspice(deck, work / "dco_bands.log")
     wave = load_waveforms(work / "dco_bands.txt")
@@ -425,7 +419,7 @@ def main():
     coarse, fine, windows, stop = step_schedule(code)
     groups = [("first", [0]), ("middle", list(range(1, UNITS - 1))), ("last", [UNITS - 1])]
     deck = work / "dco_step.sp"
-    lines = bench_lines(env, "dco fine step", coarse, groups, fine, buffer_cell)
+    lines = bench_lines(env, "dco fine step", coarse, groups, fine)
     write_deck(deck, lines, transient_control(stop, work / "dco_step.txt"))
     run_ngspice(deck, work / "dco_step.log")
     wave = load_waveforms(work / "dco_step.txt")
@@ -450,14 +444,14 @@ def main():
         f"Vdc {top['v_dc']:.3f} V, A {top['amplitude']:.3f} V, Cside {c_fixed * 1e12:.4f} pF")
 
     results = {
-        "dco.low_ghz": low / 1e9,
-        "dco.high_ghz": high / 1e9,
-        "dco.overlap_pct": overlap,
-        "dco.fine_step_khz": max(steps) / 1e3,
-        "dco.fine_step_pred_khz": predicted / 1e3,
-        "dco.amplitude_v": top["differential"],
-        "dco.tail_ma": top["i_dco"] * 1e3,
-        "dco.power_mw": (top["i_dco"] + top["i_driver"]) * vdd * 1e3,
+        "low_ghz": low / 1e9,
+        "high_ghz": high / 1e9,
+        "overlap_pct": overlap,
+        "fine_step_khz": max(steps) / 1e3,
+        "fine_step_pred_khz": predicted / 1e3,
+        "amplitude_v": top["differential"],
+        "tail_ma": top["i_dco"] * 1e3,
+        "power_mw": (top["i_dco"] + top["i_driver"]) * vdd * 1e3,
     }
     for name, value in results.items():
         if not math.isfinite(value):

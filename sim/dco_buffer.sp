@@ -28,8 +28,10 @@ dco_buffer: tank load, clock duty and delay of the DCO buffers
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
+* The dividers are powered up after t = 0, so that the operating point does
+* not have to solve their loops with both clock phases at mid-rail.
 vbuf    vdd_buf   0  {vdd}
-vload   vdd_load  0  {vdd}
+vload   vdd_load  0  pwl(0 0 100p 0 300p {vdd})
 vmid    mid       0  {vdd/2}
 
 * tank-like drive, as in the outdiv bench, with an AC drive for the small-signal load
@@ -76,7 +78,8 @@ cmon    mon_clk   0    10f
 * capacitance and resistance, from the fundamentals of the probe current and
 * the tank voltage over 20 DCO cycles. input_ac_ff is the small-signal
 * capacitance at the bias point. duty_pct, delay_ps and skew_ps are taken on
-* out_p and out_n against the differential tank crossing, at VDD/2.
+* out_p and out_n against the differential tank crossing, at VDD/2. The
+* out_div2 load alternates between DCO cycles, so skew_ps is the mean of two.
 
 * ----------------------------------------------------------------------
 * Control
@@ -118,7 +121,7 @@ while k lt 30
   let t_fall = -1
   meas tran t_rise when v(out_p)=$&half rise=$&k
   meas tran t_fall when v(out_p)=$&half fall=1 td=$&t_rise
-  if t_rise lt 0
+  if (t_rise lt 0) or (t_fall lt t_rise)
     echo failed_edges = 1
     quit 1
   end
@@ -132,8 +135,11 @@ let t_back   = t_first - 312.5e-12
 meas tran t_cross when tank_diff=0 rise=1 td=$&t_back
 let t_near   = t_first - 100e-12
 meas tran t_nfall when v(out_n)=$&half fall=1 td=$&t_near
+meas tran t_next when v(out_p)=$&half rise=21
+let t_near   = t_next - 100e-12
+meas tran t_nnext when v(out_n)=$&half fall=1 td=$&t_near
 let delay    = (t_first - t_cross)/1e-12
-let skew     = (t_nfall - t_first)/1e-12
+let skew     = (t_nfall - t_first + t_nnext - t_next)/2e-12
 
 * monitor output, held low before the enable and at 100 MHz after it
 meas tran mon_idle max v(mon_clk) from=1n to=12n

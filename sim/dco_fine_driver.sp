@@ -1,6 +1,11 @@
 dco_fine_driver edge into the fine varactor units
 
 * ----------------------------------------------------------------------
+* options
+* ----------------------------------------------------------------------
+.options method=trap
+
+* ----------------------------------------------------------------------
 * parameters
 * ----------------------------------------------------------------------
 .param vtank=1.0
@@ -8,12 +13,11 @@ dco_fine_driver edge into the fine varactor units
 * ----------------------------------------------------------------------
 * supplies and bias
 * ----------------------------------------------------------------------
-vdd     vdd     0  {vdd}
-vddf    vddf    0  {vdd}
-
 * The driver's supply net must not be called vdd. On an instance line of
 * more than 100 nodes ngspice replaces a node named like a parameter with
 * the parameter's value, which would leave the drivers unpowered.
+vdd     vdd     0  {vdd}
+vddf    vddf    0  {vdd}
 ibias   0       ibias  50u
 ribias  ibias   0  1meg
 

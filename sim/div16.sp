@@ -41,8 +41,18 @@ xdut    d2 div_hold fb_clk vdd_div 0 div16
 * ----------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------
-* start input of the TDC, until its cell is in the bench
-cstart  fb_clk    0    20f
+* start input of the TDC, biased and idle
+xtdc    ref_clk fb_clk dither0 dither1 dither2
++       tdc_q0 tdc_q1 tdc_q2 tdc_q3 tdc_q4 tdc_q5 tdc_q6 tdc_q7 tdc_q8 tdc_q9 tdc_q10 tdc_q11 tdc_q12 tdc_q13 tdc_q14 tdc_q15 tdc_q16 tdc_q17 tdc_q18 tdc_q19 tdc_q20 tdc_q21 tdc_q22 tdc_q23 tdc_q24 tdc_q25 tdc_q26 tdc_q27 tdc_q28 tdc_q29 tdc_q30 tdc_q31
++       vbn vbp vdd_div 0 tdc
+xbias   bias_en ibias vbn vbp iduty vdd_div 0 bias
+rbias   bias_en   vdd_div  1k
+rref    ref_clk   0        1k
+rdith0  dither0   0        1k
+rdith1  dither1   0        1k
+rdith2  dither2   0        1k
+xibias  ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
+xiduty  iduty iduty 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1
 
 * ----------------------------------------------------------------------
 * Measures
@@ -60,6 +70,7 @@ set num_threads=1
 tran 5p 22n 0 5p
 
 let half     = vdd_div[0]/2
+* t_free repeats the release parameter, to the middle of the hold edge
 let t_free   = 1.35e-9 + 25e-12
 meas tran t_fb1 when v(fb_clk)=$&half rise=1 td=$&t_free
 meas tran t_fb2 when v(fb_clk)=$&half rise=2 td=$&t_free
@@ -83,14 +94,14 @@ let high     = 0.9*vdd_div[0]
 meas tran t_10 when v(fb_clk)=$&low rise=1 td=$&t_free
 meas tran t_90 when v(fb_clk)=$&high rise=1 td=$&t_free
 let rise     = (t_90 - t_10)/1e-12
-meas tran t_held min v(fb_clk) from=0.3n to=1.3n
+meas tran v_held min v(fb_clk) from=0.3n to=1.3n
 meas tran i_div avg i(vdiv) from=$&t_fb1 to=$&t_fb2
 let power    = -1e3*i_div*vdd_div[0]
 echo ratio = $&ratio
 echo release_cycles = $&cycles
 echo delay_ps = $&delay
 echo rise_ps = $&rise
-echo held_high_v = $&t_held
+echo held_high_v = $&v_held
 echo power_mw = $&power
 .endc
 

@@ -28,9 +28,11 @@ div2_tspc: feedback divide-by-two, hold and restart
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
+* The dividers are powered up after t = 0, so that the operating point does
+* not have to solve their loops with the clock at mid-rail.
 vbuf    vdd_buf   0  {vdd}
-vtspc   vdd_tspc  0  {vdd}
-vdiv    vdd_div   0  {vdd}
+vtspc   vdd_tspc  0  pwl(0 0 100p 0 300p {vdd})
+vdiv    vdd_div   0  pwl(0 0 100p 0 300p {vdd})
 vmid    mid       0  {vdd/2}
 
 * tank-like drive, as in the outdiv bench
@@ -79,14 +81,16 @@ cstart  fb_clk    0    20f
 set num_threads=1
 tran 6.25p 24n 0 6.25p
 
-let half     = vdd_buf[0]/2
+let supply   = vdd_buf[0]
+let half     = supply/2
+* t_free repeats the release parameter, to the middle of the hold edge
 let t_free   = 3.05e-9 + 25e-12
 meas tran d2_max max v(d2) from=1n to=3n
 meas tran d2_min min v(d2) from=1n to=3n
 meas tran clk_max max v(fbk_p) from=1n to=3n
 meas tran clk_min min v(fbk_p) from=1n to=3n
-let running  = (clk_max - clk_min) gt (0.8*vdd_tspc[0])
-let hold_ok  = running * (d2_min gt (vdd_tspc[0] - 0.05)) * ((d2_max - d2_min) lt 0.05)
+let running  = (clk_max - clk_min) gt (0.8*supply)
+let hold_ok  = running * (d2_min gt (supply - 0.05)) * ((d2_max - d2_min) lt 0.05)
 
 meas tran t_fb1 when v(fb_clk)=$&half rise=1 td=$&t_free
 meas tran t_fb2 when v(fb_clk)=$&half rise=2 td=$&t_free
@@ -114,7 +118,7 @@ let t_back3  = t_d2a - 312.5e-12
 meas tran t_clk when v(fbk_p)=$&half rise=1 td=$&t_back3
 let delay    = (t_d2a - t_clk)/1e-12
 meas tran i_tspc avg i(vtspc) from=$&t_fb1 to=$&t_fb2
-let power    = -1e3*i_tspc*vdd_tspc[0]
+let power    = -1e3*i_tspc*supply
 echo freq_ghz = $&freq
 echo hold_ok = $&hold_ok
 echo release_cycles = $&cycles

@@ -23,15 +23,23 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
 DCO_STEP = 6.25e-12
-FIRST_EDGE = 4e-9
-RESET_RELEASE = FIRST_EDGE + REF_PERIOD - 2e-9
+FIRST_EDGE = 8e-9
+RESET_RELEASE = FIRST_EDGE - 1e-9
 PHASE_STEPS = 6.0
 SIGN_STEPS = 4.0
 SETTLE_CYCLES = 60
 TRANSISTOR_CYCLES = 10
 GAIN_NOMINAL = 0x1D12
 TAIL_CODE = 10
-TDC_TMAX = 2e-12
+KICK = "ikick {n} {p} pulse(0 5m 400p 20p 20p 100p 1)"
+
+# The bias and the DCO are enabled from the operating point, as preset. The
+# logic's outputs are unknown at the operating point, and the bias does not
+# start when bias_en rises after power-up (see the failure notes).
+ENABLES = "rbias_en avdd bias_en 1k\nrdco_en avdd dco_en 1k"
+TDC_TMAX = 20e-12
+REF_BUFFER_GUESS = 0.3e-9
+BRIDGE_DELAY = 130e-12
 
 
 def log(text):
@@ -57,7 +65,7 @@ def ngspice(name, text):
     log(f"{name}: exit {result.returncode}, CPU {children.children_user:.0f} s so far")
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|failed|aborted|singular matrix", line, re.I)
-              and "d_cosim" not in line]
+              and not line.lstrip().lower().startswith("warning")]
     if result.returncode != 0 or errors:
         raise RuntimeError(f"{name}: ngspice failed: {errors[:3]}")
     return cpu
@@ -73,25 +81,33 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def header(title):
-    return f"""{title}
+def header(title, ramp=False):
+    """Deck head. With ramp the supply rises after t = 0 and a current pulse starts the tank.
+
+    The self-biased buffer holds the divider clocks at mid-rail at DC, where the
+    toggle loops have no clean operating point, so decks with dividers start
+    from a dead supply. Supply nets are avdd and avss because ngspice replaces a
+    node named like the parameter vdd past the 100th node of an instance line.
+    """
+    supply = "pwl(0 0 100p 0 300p {vdd})" if ramp else "{vdd}"
+    text = f"""{title}
 .include {HEADER}
 .include {NETLIST}
 .include {ROOT}/spice/coil_pi.sp
 .include {ROOT}/spice/eskstepclock.sp
-.options method=trap
+.options method=trap klu
 .param vdd={VDD}
-vdd VDD 0 {{vdd}}
-vss VSS 0 0
+vdd avdd 0 {supply}
+vss avss 0 0
 """
+    return text
 
 
 def static_code(prefix, count, value):
     lines = []
     for index in range(count):
-        level = "{vdd}" if (value >> index) & 1 else "0"
-        lines.append(f"v{prefix}{index} {prefix}{index}_src 0 {level}")
-        lines.append(f"r{prefix}{index} {prefix}{index}_src {prefix}{index} 1k")
+        level = "avdd" if (value >> index) & 1 else "avss"
+        lines.append(f"r{prefix}{index} {level} {prefix}{index} 1k")
     return "\n".join(lines)
 
 
@@ -103,33 +119,33 @@ def thermometer(prefix, count, value):
 # DCO block runs
 # ----------------------------------------------------------------------
 def dco_deck(settings, stop):
-    lines = [header("DCO runs for the loop presets"),
-             ".param " + " ".join(f"c{bit}=0" for bit in range(7)),
-             ".param " + " ".join(f"f{unit}=0" for unit in range(64)),
+    lines = [header("DCO runs for the loop presets", ramp=True),
+             ".param " + " ".join(f"coarse_bit{bit}=0" for bit in range(7)),
+             ".param " + " ".join(f"fine_unit{unit}=0" for unit in range(64)),
              ]
     for bit in range(7):
-        lines.append(f"vc{bit} coarse{bit}_src 0 {{c{bit}*vdd}}")
+        lines.append(f"vc{bit} coarse{bit}_src 0 {{coarse_bit{bit}*vdd}}")
         lines.append(f"rc{bit} coarse{bit}_src coarse{bit} 1k")
     for unit in range(64):
-        lines.append(f"vf{unit} fine{unit}_src 0 {{f{unit}*vdd}}")
+        lines.append(f"vf{unit} fine{unit}_src 0 {{fine_unit{unit}*vdd}}")
         lines.append(f"rf{unit} fine{unit}_src fine{unit} 1k")
     lines += [static_code("tail", 4, TAIL_CODE),
-              "ren dco_en VDD 1k", "rbias bias_en VDD 1k", "rhold div_hold VSS 1k", "rmon mon_en VSS 1k",
-              "xcoil coil_p coil_n VSS coil_pi",
+              "ren dco_en avdd 1k", "rbias bias_en avdd 1k", "rhold div_hold avss 1k", "rmon mon_en avss 1k",
+              "xcoil coil_p coil_n avss coil_pi",
               f"xdco coil_p coil_n tank_p tank_n {bus('fine_sd', 64)} {bus('coarse', 7)} {bus('tail', 4)}"
-              " dco_en ibias VDD VSS dco",
-              f"xfine_driver {bus('fine', 64)} {bus('fine_sd', 64)} VDD VSS dco_fine_driver",
-              "xbuffer tank_p tank_n fbk_p fbk_n out_p out_n VDD VSS dco_buffer",
-              "xdiv2 fbk_p fbk_n div_hold d2 VDD VSS div2_tspc",
-              "xout_div2 out_p out_n mon_en clk_out mon_clk VDD VSS out_div2",
-              "cspine clk_out VSS 200f",
-              "xbias bias_en ibias vbn vbp iduty VDD VSS bias",
-              "xduty_load iduty iduty VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
-              ".ic v(tank_p)={0.5*vdd+0.3} v(tank_n)={0.5*vdd-0.3}",
+              " dco_en ibias avdd avss dco",
+              f"xfine_driver {bus('fine', 64)} {bus('fine_sd', 64)} avdd avss dco_fine_driver",
+              "xbuffer tank_p tank_n fbk_p fbk_n out_p out_n avdd avss dco_buffer",
+              "xdiv2 fbk_p fbk_n div_hold d2 avdd avss div2_tspc",
+              "xout_div2 out_p out_n mon_en clk_out mon_clk avdd avss out_div2",
+              "cspine clk_out avss 200f",
+              "xbias bias_en ibias vbn vbp iduty avdd avss bias",
+              "xduty_load iduty iduty avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
+              KICK.format(p="tank_p", n="tank_n"),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, fine) in enumerate(settings):
-        values = [f"c{bit}={(band >> bit) & 1}" for bit in range(7)]
-        values += [f"f{unit}={1 if unit < fine else 0}" for unit in range(64)]
+        values = [f"coarse_bit{bit}={(band >> bit) & 1}" for bit in range(7)]
+        values += [f"fine_unit{unit}={1 if unit < fine else 0}" for unit in range(64)]
         lines += [f"alterparam {value}" for value in values]
         lines += ["reset", f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
                   f"wrdata dco{index}.dat v(tank_p)-v(tank_n)", "destroy all"]
@@ -154,10 +170,14 @@ def band_and_table():
     low, high = 40, 88
     f_low, f_high = dco_frequencies([(low, 32), (high, 32)], "dco_bands")
     inverse_low, inverse_high = f_low ** -2, f_high ** -2
-    band = low + (F_TARGET ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
-    band = int(np.clip(round(band), 0, 127))
+    estimate = low + (F_TARGET ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
+    candidates = [int(np.clip(round(estimate) + offset, 0, 127)) for offset in (-1, 0, 1)]
+    middle = dco_frequencies([(band, 32) for band in candidates], "dco_near")
+    nearest = int(np.argmin(np.abs(np.array(middle) - F_TARGET)))
+    band = candidates[nearest]
     codes = [0, 16, 32, 48, 64]
-    table = dco_frequencies([(band, code) for code in codes], "dco_fine")
+    ends = dco_frequencies([(band, code) for code in (0, 16, 48, 64)], "dco_fine")
+    table = ends[:2] + [middle[nearest]] + ends[2:]
     log(f"band {band}, fine table {[f'{f / 1e9:.5f}' for f in table]} GHz")
     return band, codes, table
 
@@ -171,52 +191,60 @@ def fine_for(codes, table, frequency):
 # ----------------------------------------------------------------------
 # TDC block runs
 # ----------------------------------------------------------------------
-def tdc_deck(delays):
+def tdc_deck(skews):
+    """The reference buffer, bias and TDC at 100 MHz, one feedback skew a cycle."""
+    points = ["0 0"]
+    for cycle, skew in enumerate(skews):
+        edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew
+        points += [f"{edge:.6e} 0", f"{edge + 30e-12:.6e} {VDD}",
+                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.03e-9:.6e} 0"]
     lines = [header("TDC runs for the loop presets"),
-             ".param skew=0",
-             f"vref ref_src 0 pulse(0 {{vdd}} 2n 300p 300p 4.7n {REF_PERIOD})",
-             "rref ref_src ref_in 50",
-             f"vfb fb_src 0 pulse(0 {{vdd}} {{2n+150p+skew}} 30p 30p 4.97n {REF_PERIOD})",
+             reference(0.0),
+             "vfb fb_src 0 pwl(" + " ".join(points) + ")",
              "rfb fb_src fb_clk 200",
              static_code("dither", 3, 0),
-             "rbias bias_en VDD 1k",
-             "xref_buffer ref_in ref_clk VDD VSS ref_buffer",
-             f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp VDD VSS tdc",
-             "xbias bias_en ibias vbn vbp iduty VDD VSS bias",
-             "xdco_load ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
-             "xduty_load iduty iduty VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
+             "rbias bias_en avdd 1k",
+             "xref_buffer ref_in ref_clk avdd avss ref_buffer",
+             f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp avdd avss tdc",
+             "xbias bias_en ibias vbn vbp iduty avdd avss bias",
+             "xdco_load ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
+             "xduty_load iduty iduty avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
              ]
-    lines += [f"cq{bit} tdc_q{bit} VSS 5f" for bit in range(32)]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, delay in enumerate(delays):
-        lines += [f"alterparam skew={delay}", "reset", "tran 2p 9n 0 2p",
-                  f"wrdata tdc{index}.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(tdc_q{bit})" for bit in range(32)),
-                  "destroy all"]
-    lines += [".endc", ".end"]
+    lines += [f"cq{bit} tdc_q{bit} avss 5f" for bit in range(32)]
+    stop = FIRST_EDGE + (len(skews) - 0.4) * REF_PERIOD
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 2p {stop} 0 {TDC_TMAX}",
+              "wrdata tdc.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(tdc_q{bit})" for bit in range(32)),
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def tdc_step():
     """TDC step and the input skew (fb after ref) at which the code is 16."""
-    delays = [-60e-12, 0.0, 60e-12]
-    ngspice("tdc_presets", tdc_deck(delays))
-    skews, codes = [], []
-    for index in range(len(delays)):
-        table = read_table(RUN / f"tdc{index}.dat")
-        time = table["time"]
-        ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)[0]
-        fb = measure.crossings(time, table["v(fb_clk)"], VDD / 2)[0]
-        bits = [table[f"v(tdc_q{bit})"] for bit in range(32)]
-        code = measure.thermometer_code(time, bits, [ref + 4.5e-9], VDD)[0]
-        skews.append(fb - ref)
-        codes.append(code)
-    slope, intercept = np.polyfit(skews, codes, 1)
-    if slope >= 0 or not all(0 < code < 32 for code in codes):
-        raise RuntimeError(f"TDC presets out of range: skews {skews}, codes {codes}")
+    skews = [-120e-12, -80e-12, -40e-12, 0.0, 40e-12, 80e-12, 120e-12]
+    ngspice("tdc_presets", tdc_deck(skews))
+    table = read_table(RUN / "tdc.dat")
+    time = table["time"]
+    ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
+    capture = measure.crossings(time, table["v(ref_clk)"], VDD / 2, rising=False)
+    fb = measure.crossings(time, table["v(fb_clk)"], VDD / 2)
+    if ref.size < len(skews) or fb.size < len(skews) or capture.size < len(skews):
+        raise RuntimeError("TDC presets: missing reference or feedback edges")
+    measured = fb[:len(skews)] - ref[:len(skews)]
+    bits = [table[f"v(tdc_q{bit})"] for bit in range(32)]
+    codes = measure.thermometer_code(time, bits, capture[:len(skews)], VDD)
+    inside = (codes > 0) & (codes < 32)
+    if np.count_nonzero(inside) < 3:
+        raise RuntimeError(f"TDC presets: too few codes in range: skews {measured}, codes {codes}")
+    slope, intercept = np.polyfit(measured[inside], codes[inside], 1)
+    if slope >= 0:
+        raise RuntimeError(f"TDC presets: code rises with feedback delay: codes {codes}")
     step = -1.0 / slope
     lock_skew = (16 - intercept) / slope
-    log(f"TDC step {step * 1e12:.2f} ps, code 16 at fb - ref = {lock_skew * 1e12:.1f} ps, codes {codes}")
-    return step, lock_skew
+    buffer_delay = float(np.median(ref[:len(skews)] - FIRST_EDGE - REF_PERIOD * np.arange(len(skews))))
+    log(f"TDC step {step * 1e12:.2f} ps, code 16 at fb - ref = {lock_skew * 1e12:.1f} ps, codes {codes}, "
+        f"reference buffer {buffer_delay * 1e12:.0f} ps")
+    return step, lock_skew, buffer_delay
 
 
 # ----------------------------------------------------------------------
@@ -256,7 +284,7 @@ def logic_block(name, analog_outputs):
         target = net if net in analog_outputs else f"open_{net}"
         lines.append(f"rl_{net} l_{net} {target} 1k")
         if target.startswith("open_"):
-            lines.append(f"cl_{net} {target} VSS 2f")
+            lines.append(f"cl_{net} {target} avss 2f")
     return "\n".join(lines)
 
 
@@ -270,24 +298,25 @@ def reference(shift):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50"
 
 
-def settling_run(step, lock_skew, band, codes, table):
+def settling_run(step, lock_skew, buffer_delay, band, codes, table):
     """Behavioural oscillator and dividers, transistor TDC, bias and reference buffer."""
     preset = fine_for(codes, table, F_TARGET)
     fine = int(round(preset))
-    first_fb = FIRST_EDGE + REF_PERIOD + lock_skew - PHASE_STEPS * step
+    first_fb = FIRST_EDGE + REF_PERIOD + buffer_delay + lock_skew - PHASE_STEPS * step - BRIDGE_DELAY
     compile_logic("settle", BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=GAIN_NOMINAL,
                   LOOP=1, DITHER=1, BEHAVIOURAL=1, FIRST_EDGE=first_fb * 1e9,
                   F0=table[0], F16=table[1], F32=table[2], F48=table[3], F64=table[4])
     stop = FIRST_EDGE + (SETTLE_CYCLES + 1.6) * REF_PERIOD
-    analog = {"fb_model", "bias_en", "dither0", "dither1", "dither2"}
+    analog = {"fb_model", "dither0", "dither1", "dither2"}
     lines = [header("Settling run of the loop"),
              reference(0.0),
-             "xref_buffer ref_in ref_clk VDD VSS ref_buffer",
-             f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp VDD VSS tdc",
-             "xbias bias_en ibias vbn vbp iduty VDD VSS bias",
-             "xdco_load ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
-             "xduty_load iduty iduty VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1",
+             "xref_buffer ref_in ref_clk avdd avss ref_buffer",
+             f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp avdd avss tdc",
+             "xbias bias_en ibias vbn vbp iduty avdd avss bias",
+             "xdco_load ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
+             "xduty_load iduty iduty avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
              logic_block("settle", analog),
+             ENABLES,
              "rfb fb_model fb_clk 200",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran 2p {stop} 0 {TDC_TMAX}",
@@ -323,31 +352,32 @@ def whole_deck(name, band, fine, loop, shift, cycles):
     compile_logic(name, BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=GAIN_NOMINAL,
                   LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
     stop = FIRST_EDGE + (cycles + 0.6) * REF_PERIOD + shift
-    analog = set(LOGIC_OUT) - {"fb_model", "lock"}
-    top = ("xtop ref_in clk_out mon_clk fb_clk ref_clk " + bus("tdc_q", 32) + " " + bus("fine", 64) + " "
+    analog = set(LOGIC_OUT) - {"fb_model", "lock", "bias_en", "dco_en"}
+    top = ("xtop ref_in clk_out mon_clk fb_clk ref_clk tank_p tank_n " + bus("tdc_q", 32) + " " + bus("fine", 64) + " "
            + bus("coarse", 7) + " " + bus("tail", 4) + " dco_en bias_en div_hold mon_en " + bus("dither", 3)
-           + " " + bus("duty_code", 7) + " duty_int duty_chop duty_cmp VDD VSS eskstepclock")
+           + " " + bus("duty_code", 7) + " duty_int duty_chop duty_cmp avdd avss eskstepclock")
     lines = [header("Loop on transistors"),
              reference(shift),
              top,
-             "cspine clk_out VSS 200f",
-             "cmon mon_clk VSS 10f",
-             "ccmp duty_cmp VSS 5f",
+             "cspine clk_out avss 200f",
+             "cmon mon_clk avss 10f",
+             "ccmp duty_cmp avss 5f",
              static_code("duty_code", 7, 0),
-             "rint duty_int VSS 1k",
-             "rchop duty_chop VSS 1k",
+             "rint duty_int avss 1k",
+             "rchop duty_chop avss 1k",
              logic_block(name, analog),
-             ".ic v(xtop.tank_p)={0.5*vdd+0.3} v(xtop.tank_n)={0.5*vdd-0.3}",
+             ENABLES,
+             KICK.format(p="tank_p", n="tank_n"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
-             f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(xtop.tank_p)-v(xtop.tank_n) i(vdd) "
+             f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) "
              + " ".join(f"v(dither{bit})" for bit in range(3))
              + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
              + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
              ".endc", ".end"]
     cpu = ngspice(name, "\n".join(lines) + "\n")
     table = read_table(RUN / f"{name}.dat")
-    tank = [key for key in table if key.startswith("v(xtop.tank_p)")][0]
+    tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
     return table, cpu
 
@@ -374,10 +404,14 @@ def transistor_runs(step, lock_skew, band, codes, table):
         cycles = cycle_figures(run, step, lock_skew, "fine")
         ref = cycles["ref"]
         dco = run["dco_edges"]
-        before = measure.mean_frequency(dco, ref[0], ref[1])
+        acting = np.nonzero(cycles["fine"] != cycles["fine"][0])[0]
+        if acting.size == 0:
+            raise RuntimeError(f"{name}: the fine code never moved")
+        first = max(int(acting[0]) - 1, 0)
+        before = measure.mean_frequency(dco, ref[0], ref[first + 1])
         corrections = [measure.mean_frequency(dco, ref[index + 1], ref[index + 2]) - before
-                       for index in range(ref.size - 2)]
-        true_error = cycles["true_error"][:len(corrections)]
+                       for index in range(first, ref.size - 2)]
+        true_error = cycles["true_error"][first:first + len(corrections)]
         figures["sign"] += measure.sign_errors(true_error, np.array(corrections))
         figures["count"] += measure.count_errors(dco, cycles["fb"], ref)
         window = (run["time"] >= ref[-3]) & (run["time"] <= ref[-1])
@@ -394,10 +428,11 @@ def transistor_runs(step, lock_skew, band, codes, table):
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
     band, codes, table = band_and_table()
-    step, lock_skew = tdc_step()
-    settle, cpu_settle, fine = settling_run(step, lock_skew, band, codes, table)
+    step, lock_skew, buffer_delay = tdc_step()
+    settle, cpu_settle, fine = settling_run(step, lock_skew, buffer_delay, band, codes, table)
     error = settle["error"]
-    log(f"settling: phase error {np.round(error, 2)}, CPU {cpu_settle:.0f} s")
+    log(f"settling: phase error {np.round(error, 2)}, from the edges {np.round(settle['true_error'], 2)}, "
+        f"CPU {cpu_settle:.0f} s")
     residual = measure.residual_steps(error)
     offset = np.mean(settle["skew"][-20:])
     transistors = transistor_runs(step, lock_skew, band, codes, table)

@@ -82,17 +82,18 @@ def residual_steps(error, last=20):
 def count_errors(dco_edges, fb_edges, ref_edges, ratio=32):
     """Reference cycles whose feedback period does not hold exactly ratio DCO cycles.
 
-    Every reference cycle must also hold exactly one feedback edge, so a
-    missing or extra edge counts as an error of its cycle.
+    Every reference edge must also have exactly one feedback edge within half a
+    reference period, so a missing or extra edge counts as an error of its cycle.
     """
     dco_edges = np.asarray(dco_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
     if ref_edges.size < 2 or fb_edges.size < 2 or dco_edges.size < ratio:
         raise MeasureError("too few edges to count")
+    half = np.median(np.diff(ref_edges)) / 2
     errors = 0
-    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
-        inside = np.count_nonzero((fb_edges >= start) & (fb_edges < stop))
+    for edge in ref_edges:
+        inside = np.count_nonzero((fb_edges >= edge - half) & (fb_edges < edge + half))
         errors += inside != 1
     for first, second in zip(fb_edges[:-1], fb_edges[1:]):
         held = np.count_nonzero((dco_edges >= first) & (dco_edges < second))

@@ -27,8 +27,11 @@ outdiv: output clock duty at the spine input
 * ----------------------------------------------------------------------
 * Sources
 * ----------------------------------------------------------------------
+* The divider supply ramps up after t = 0. At the operating point both clock
+* phases sit at mid-rail, and the toggle loop of out_div2 then has no clean
+* solution, which stalled one mismatch sample at ff_cold.
 vbuf    vdd_buf   0  {vdd}
-vdiv    vdd_div   0  {vdd}
+vdiv    vdd_div   0  pwl(0 0 100p 0 300p {vdd})
 vmid    mid       0  {vdd/2}
 
 * Each side is a parallel tank at 3.2 GHz (4.95 pF, 110 ohm) fed from a sine
@@ -75,18 +78,18 @@ cfbkn   fbk_n     0    12f
 set num_threads=1
 tran 3.125p 9.2n 0 3.125p
 
-let half  = vdd_buf[0]/2
-let first = 4
-let last  = 14
-let high  = 0
-let k     = first
-while k < last
+let half   = vdd_buf[0]/2
+let first  = 4
+let last   = 14
+let high   = 0
+let k      = first
+while k lt last
   let t_rise = -1
   let t_fall = -1
   meas tran t_rise when v(clk_out)=$&half rise=$&k
   meas tran t_fall when v(clk_out)=$&half fall=1 td=$&t_rise
-  if t_rise < 0 or t_fall < t_rise
-    echo outdiv.failed_edges = 1
+  if (t_rise lt 0) or (t_fall lt t_rise)
+    echo failed_edges = 1
     quit 1
   end
   let high = high + t_fall - t_rise
@@ -99,7 +102,7 @@ let duty   = 100*high/span
 let freq   = (last - first)/span/1e9
 meas tran i_div avg i(vdiv) from=$&t_start to=$&t_stop
 meas tran i_buf avg i(vbuf) from=$&t_start to=$&t_stop
-let p_div  = -1e3*i_div*vdd_div[0]
+let p_div  = -1e3*i_div*vdd_buf[0]
 let p_buf  = -1e3*i_buf*vdd_buf[0]
 echo duty_pct = $&duty
 echo freq_ghz = $&freq

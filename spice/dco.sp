@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* dco.sp    LC DCO core, tail DAC, coarse and fine banks
+* dco.sp    LC DCO core, tail DAC and tuning banks
 * ----------------------------------------------------------------------
 
 * ----------------------------------------------------------------------
@@ -7,9 +7,11 @@
 * ----------------------------------------------------------------------
 .subckt dco_fine_unit tank_p tank_n sd VSS
 
-* inversion-mode varactor pair
-xvar_p  sd tank_p sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xvar_n  sd tank_n sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* varactor pair
+* L = 0.2 um sets about 123 kHz a unit at 3.2 GHz and the typical swing.
+xvar_p  sd tank_p sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xvar_n  sd tank_n sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 .ends dco_fine_unit
 
 * ----------------------------------------------------------------------
@@ -18,26 +20,41 @@ xvar_n  sd tank_n sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.19 nf=1 ad=0.1218 as
 .subckt dco_coarse_bit tank_p tank_n ctrl VDD VSS weight=1
 
 * switched MIM pair
-xcap_p  tank_p  plate_p  sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 m={weight}
-xcap_n  plate_n tank_n   sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 m={weight}
+* One unit is 18.2 fF a side and moves the tank by about 14.6 fF, or
+* 4.6 MHz at 3.2 GHz. The kit's own m= repeats the unit, so the plates of a
+* bit form one node.
+xcap_p  tank_p  plate_p sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 m={weight}
+xcap_n  plate_n tank_n  sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 m={weight}
+
+* switch
+* 6 um keeps the on unit's Q near 30 at 2.7 GHz at ss_hot
 xsw     plate_p ctrl plate_n VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={weight}
 
 * plate bias
+* The plates sit at 0 V with the bit on and at VDD with it off, so an off
+* switch is held at -VDD and its junctions stay reversed on the swing. Each
+* unit sees about 110 kohm, which settles a band change in about 10 ns.
+* ngspice ignores m= on this kit resistor, so the width carries the weight.
 xbias_p plate_p ctrl_b VSS sky130_fd_pr__res_xhigh_po w={0.35*weight} l=15
 xbias_n plate_n ctrl_b VSS sky130_fd_pr__res_xhigh_po w={0.35*weight} l=15
 
 * control inverter
 xinv_n  ctrl_b ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight}
 xinv_p  ctrl_b ctrl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={weight}
+
 .ends dco_coarse_bit
 
 * ----------------------------------------------------------------------
 * Tail leg
 * ----------------------------------------------------------------------
-.subckt dco_tail_leg tail ctrl nbias VSS units=20
+.subckt dco_tail_leg tail ctrl nbias VSS units=24
 
+* mirror, 16.7 uA a unit at the reference's drain voltage
 xmirror leg  nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
+
+* switch, one finger per four units
 xswitch tail ctrl  leg VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m={units/4}
+
 .ends dco_tail_leg
 
 * ----------------------------------------------------------------------
@@ -56,32 +73,45 @@ xswitch tail ctrl  leg VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as
 + coarse5 coarse6 tail0 tail1 tail2 tail3 dco_en ibias VDD VSS
 
 * coil feed
+* 40 um of 20 um wide met5 from the coil pads, about 0.06 ohm a side
 rfeed_p coil_p tank_p sky130_fd_pr__res_generic_m5 w=20 l=40
 rfeed_n coil_n tank_n sky130_fd_pr__res_generic_m5 w=20 l=40
 
 * cross-coupled core
+* The stack has only 1.71 V at ss_hot, so the NMOS are LVT and the PMOS are
+* wide. There the lowest band starts from tail code 2 upwards.
 xcore_np tank_p tank_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=10.88 as=11.84 pd=69.44 ps=77.92
 xcore_nn tank_n tank_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=10.88 as=11.84 pd=69.44 ps=77.92
-xcore_pp tank_p tank_n VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=60 ad=40.8 as=41.76 pd=260.4 ps=268.9
-xcore_pn tank_n tank_p VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=60 ad=40.8 as=41.76 pd=260.4 ps=268.9
+xcore_pp tank_p tank_n VDD  VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=60 ad=40.8 as=41.76 pd=260.4 ps=268.9
+xcore_pn tank_n tank_p VDD  VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=60 ad=40.8 as=41.76 pd=260.4 ps=268.9
 
 * bias reference and enable
-xref    ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
+* dco_en low pulls the reference gate to VSS, which turns off every leg.
+xref    ibias ibias    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 xen_off ibias dco_en_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xen_n   dco_en_b dco_en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen_p   dco_en_b dco_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * tail DAC
+* Legs of 140 and 24 x 2^k units are 2.33 mA and 0.4 mA a step at the
+* reference's drain voltage. At the tail's 0.2 to 0.3 V they give about 2 mA
+* at code 0 and 0.33 mA a step.
 xtail_base tail dco_en ibias VSS dco_tail_leg units=140
 xtail0     tail tail0  ibias VSS dco_tail_leg units=24
 xtail1     tail tail1  ibias VSS dco_tail_leg units=48
 xtail2     tail tail2  ibias VSS dco_tail_leg units=96
 xtail3     tail tail3  ibias VSS dco_tail_leg units=192
 
+* tail filter
 xctail  tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * fixed tank capacitance
-xfix_p  tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=19.07 l=19.07 m=1
-xfix_n  tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=19.07 l=19.07 m=1
+* two antiparallel halves, 2.97 pF a side
+xfix_p  tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=19.12 l=19.12
+xfix_n  tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=19.12 l=19.12
+
+* tank wire
+* about 250 um of tank bus a side, estimated at 25 fF and carried as MIM
 xwire_p tank_p VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xwire_n tank_n VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
@@ -95,69 +125,69 @@ xcoarse5 tank_p tank_n coarse5 VDD VSS dco_coarse_bit weight=32
 xcoarse6 tank_p tank_n coarse6 VDD VSS dco_coarse_bit weight=64
 
 * fine bank
-xfine0  tank_p tank_n fine_sd0  VSS dco_fine_unit
-xfine1  tank_p tank_n fine_sd1  VSS dco_fine_unit
-xfine2  tank_p tank_n fine_sd2  VSS dco_fine_unit
-xfine3  tank_p tank_n fine_sd3  VSS dco_fine_unit
-xfine4  tank_p tank_n fine_sd4  VSS dco_fine_unit
-xfine5  tank_p tank_n fine_sd5  VSS dco_fine_unit
-xfine6  tank_p tank_n fine_sd6  VSS dco_fine_unit
-xfine7  tank_p tank_n fine_sd7  VSS dco_fine_unit
-xfine8  tank_p tank_n fine_sd8  VSS dco_fine_unit
-xfine9  tank_p tank_n fine_sd9  VSS dco_fine_unit
-xfine10 tank_p tank_n fine_sd10 VSS dco_fine_unit
-xfine11 tank_p tank_n fine_sd11 VSS dco_fine_unit
-xfine12 tank_p tank_n fine_sd12 VSS dco_fine_unit
-xfine13 tank_p tank_n fine_sd13 VSS dco_fine_unit
-xfine14 tank_p tank_n fine_sd14 VSS dco_fine_unit
-xfine15 tank_p tank_n fine_sd15 VSS dco_fine_unit
-xfine16 tank_p tank_n fine_sd16 VSS dco_fine_unit
-xfine17 tank_p tank_n fine_sd17 VSS dco_fine_unit
-xfine18 tank_p tank_n fine_sd18 VSS dco_fine_unit
-xfine19 tank_p tank_n fine_sd19 VSS dco_fine_unit
-xfine20 tank_p tank_n fine_sd20 VSS dco_fine_unit
-xfine21 tank_p tank_n fine_sd21 VSS dco_fine_unit
-xfine22 tank_p tank_n fine_sd22 VSS dco_fine_unit
-xfine23 tank_p tank_n fine_sd23 VSS dco_fine_unit
-xfine24 tank_p tank_n fine_sd24 VSS dco_fine_unit
-xfine25 tank_p tank_n fine_sd25 VSS dco_fine_unit
-xfine26 tank_p tank_n fine_sd26 VSS dco_fine_unit
-xfine27 tank_p tank_n fine_sd27 VSS dco_fine_unit
-xfine28 tank_p tank_n fine_sd28 VSS dco_fine_unit
-xfine29 tank_p tank_n fine_sd29 VSS dco_fine_unit
-xfine30 tank_p tank_n fine_sd30 VSS dco_fine_unit
-xfine31 tank_p tank_n fine_sd31 VSS dco_fine_unit
-xfine32 tank_p tank_n fine_sd32 VSS dco_fine_unit
-xfine33 tank_p tank_n fine_sd33 VSS dco_fine_unit
-xfine34 tank_p tank_n fine_sd34 VSS dco_fine_unit
-xfine35 tank_p tank_n fine_sd35 VSS dco_fine_unit
-xfine36 tank_p tank_n fine_sd36 VSS dco_fine_unit
-xfine37 tank_p tank_n fine_sd37 VSS dco_fine_unit
-xfine38 tank_p tank_n fine_sd38 VSS dco_fine_unit
-xfine39 tank_p tank_n fine_sd39 VSS dco_fine_unit
-xfine40 tank_p tank_n fine_sd40 VSS dco_fine_unit
-xfine41 tank_p tank_n fine_sd41 VSS dco_fine_unit
-xfine42 tank_p tank_n fine_sd42 VSS dco_fine_unit
-xfine43 tank_p tank_n fine_sd43 VSS dco_fine_unit
-xfine44 tank_p tank_n fine_sd44 VSS dco_fine_unit
-xfine45 tank_p tank_n fine_sd45 VSS dco_fine_unit
-xfine46 tank_p tank_n fine_sd46 VSS dco_fine_unit
-xfine47 tank_p tank_n fine_sd47 VSS dco_fine_unit
-xfine48 tank_p tank_n fine_sd48 VSS dco_fine_unit
-xfine49 tank_p tank_n fine_sd49 VSS dco_fine_unit
-xfine50 tank_p tank_n fine_sd50 VSS dco_fine_unit
-xfine51 tank_p tank_n fine_sd51 VSS dco_fine_unit
-xfine52 tank_p tank_n fine_sd52 VSS dco_fine_unit
-xfine53 tank_p tank_n fine_sd53 VSS dco_fine_unit
-xfine54 tank_p tank_n fine_sd54 VSS dco_fine_unit
-xfine55 tank_p tank_n fine_sd55 VSS dco_fine_unit
-xfine56 tank_p tank_n fine_sd56 VSS dco_fine_unit
-xfine57 tank_p tank_n fine_sd57 VSS dco_fine_unit
-xfine58 tank_p tank_n fine_sd58 VSS dco_fine_unit
-xfine59 tank_p tank_n fine_sd59 VSS dco_fine_unit
-xfine60 tank_p tank_n fine_sd60 VSS dco_fine_unit
-xfine61 tank_p tank_n fine_sd61 VSS dco_fine_unit
-xfine62 tank_p tank_n fine_sd62 VSS dco_fine_unit
-xfine63 tank_p tank_n fine_sd63 VSS dco_fine_unit
+xfine0   tank_p tank_n fine_sd0  VSS dco_fine_unit
+xfine1   tank_p tank_n fine_sd1  VSS dco_fine_unit
+xfine2   tank_p tank_n fine_sd2  VSS dco_fine_unit
+xfine3   tank_p tank_n fine_sd3  VSS dco_fine_unit
+xfine4   tank_p tank_n fine_sd4  VSS dco_fine_unit
+xfine5   tank_p tank_n fine_sd5  VSS dco_fine_unit
+xfine6   tank_p tank_n fine_sd6  VSS dco_fine_unit
+xfine7   tank_p tank_n fine_sd7  VSS dco_fine_unit
+xfine8   tank_p tank_n fine_sd8  VSS dco_fine_unit
+xfine9   tank_p tank_n fine_sd9  VSS dco_fine_unit
+xfine10  tank_p tank_n fine_sd10 VSS dco_fine_unit
+xfine11  tank_p tank_n fine_sd11 VSS dco_fine_unit
+xfine12  tank_p tank_n fine_sd12 VSS dco_fine_unit
+xfine13  tank_p tank_n fine_sd13 VSS dco_fine_unit
+xfine14  tank_p tank_n fine_sd14 VSS dco_fine_unit
+xfine15  tank_p tank_n fine_sd15 VSS dco_fine_unit
+xfine16  tank_p tank_n fine_sd16 VSS dco_fine_unit
+xfine17  tank_p tank_n fine_sd17 VSS dco_fine_unit
+xfine18  tank_p tank_n fine_sd18 VSS dco_fine_unit
+xfine19  tank_p tank_n fine_sd19 VSS dco_fine_unit
+xfine20  tank_p tank_n fine_sd20 VSS dco_fine_unit
+xfine21  tank_p tank_n fine_sd21 VSS dco_fine_unit
+xfine22  tank_p tank_n fine_sd22 VSS dco_fine_unit
+xfine23  tank_p tank_n fine_sd23 VSS dco_fine_unit
+xfine24  tank_p tank_n fine_sd24 VSS dco_fine_unit
+xfine25  tank_p tank_n fine_sd25 VSS dco_fine_unit
+xfine26  tank_p tank_n fine_sd26 VSS dco_fine_unit
+xfine27  tank_p tank_n fine_sd27 VSS dco_fine_unit
+xfine28  tank_p tank_n fine_sd28 VSS dco_fine_unit
+xfine29  tank_p tank_n fine_sd29 VSS dco_fine_unit
+xfine30  tank_p tank_n fine_sd30 VSS dco_fine_unit
+xfine31  tank_p tank_n fine_sd31 VSS dco_fine_unit
+xfine32  tank_p tank_n fine_sd32 VSS dco_fine_unit
+xfine33  tank_p tank_n fine_sd33 VSS dco_fine_unit
+xfine34  tank_p tank_n fine_sd34 VSS dco_fine_unit
+xfine35  tank_p tank_n fine_sd35 VSS dco_fine_unit
+xfine36  tank_p tank_n fine_sd36 VSS dco_fine_unit
+xfine37  tank_p tank_n fine_sd37 VSS dco_fine_unit
+xfine38  tank_p tank_n fine_sd38 VSS dco_fine_unit
+xfine39  tank_p tank_n fine_sd39 VSS dco_fine_unit
+xfine40  tank_p tank_n fine_sd40 VSS dco_fine_unit
+xfine41  tank_p tank_n fine_sd41 VSS dco_fine_unit
+xfine42  tank_p tank_n fine_sd42 VSS dco_fine_unit
+xfine43  tank_p tank_n fine_sd43 VSS dco_fine_unit
+xfine44  tank_p tank_n fine_sd44 VSS dco_fine_unit
+xfine45  tank_p tank_n fine_sd45 VSS dco_fine_unit
+xfine46  tank_p tank_n fine_sd46 VSS dco_fine_unit
+xfine47  tank_p tank_n fine_sd47 VSS dco_fine_unit
+xfine48  tank_p tank_n fine_sd48 VSS dco_fine_unit
+xfine49  tank_p tank_n fine_sd49 VSS dco_fine_unit
+xfine50  tank_p tank_n fine_sd50 VSS dco_fine_unit
+xfine51  tank_p tank_n fine_sd51 VSS dco_fine_unit
+xfine52  tank_p tank_n fine_sd52 VSS dco_fine_unit
+xfine53  tank_p tank_n fine_sd53 VSS dco_fine_unit
+xfine54  tank_p tank_n fine_sd54 VSS dco_fine_unit
+xfine55  tank_p tank_n fine_sd55 VSS dco_fine_unit
+xfine56  tank_p tank_n fine_sd56 VSS dco_fine_unit
+xfine57  tank_p tank_n fine_sd57 VSS dco_fine_unit
+xfine58  tank_p tank_n fine_sd58 VSS dco_fine_unit
+xfine59  tank_p tank_n fine_sd59 VSS dco_fine_unit
+xfine60  tank_p tank_n fine_sd60 VSS dco_fine_unit
+xfine61  tank_p tank_n fine_sd61 VSS dco_fine_unit
+xfine62  tank_p tank_n fine_sd62 VSS dco_fine_unit
+xfine63  tank_p tank_n fine_sd63 VSS dco_fine_unit
 
 .ends dco

@@ -8,6 +8,7 @@
 .subckt dco_fine_slice in out VDD VSS
 
 * inverter
+* minimum size, about 46 ps into its unit at tt
 xdrv_n  out in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdrv_p  out in VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -15,11 +16,15 @@ xdrv_p  out in VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 * About 70 um of met2 runs from each driver to its unit, estimated at
 * 2.6 fF and carried as the smallest kit MIM.
 xroute  out VSS sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+
 .ends dco_fine_slice
 
 * ----------------------------------------------------------------------
 * Fine driver
 * ----------------------------------------------------------------------
+* An instance of this cell has 130 nodes. ngspice replaces a node past the
+* 100th that is named like a parameter (vdd under sign-off) with its value,
+* so the supply net of an instance must carry another name.
 .subckt dco_fine_driver fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8
 + fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19
 + fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30

@@ -1,0 +1,58 @@
+# eskstepclock
+
+eskstepclock is an integer-N all-digital PLL IP on SKY130 that clocks the cores of a many-core
+accelerator. A 100 MHz reference and a feedback ratio of 32 hold an LC DCO at 3.2 GHz, and an output
+divide-by-two drives the 1.6 GHz clock spine. Fine tuning uses switched step capacitors: each fine unit is
+a pair of inversion-mode nfet_01v8 varactors driven rail to rail, and its period shift at the tank's real
+amplitude is predicted by period calculation. A vernier TDC compares the buffered reference with the
+feedback clock, and a proportional-integral filter in SystemVerilog closes the loop at 100 MHz. The IP runs
+from 1.71 to 1.89 V and -40 to 125 C.
+
+```
+ ref_in ─► ref_buffer ──ref_clk──────────────┬──────────────► logic (ref_clk domain)
+                                             ▼                    │
+                                      tdc (vernier) ──tdc_q[31:0]─┤
+                                             ▲                    │ fine[63:0] coarse[6:0] tail[3:0]
+                fb_clk ◄── div16 ◄── div2_tspc ◄─┐                ▼
+                                                 │   dco_fine_driver ─► dco (core, tail DAC,
+ clk_out ◄── out_div2 (with mon_clk /16) ◄── dco_buffer ◄──────────────  coarse and fine banks) ◄─ coil_pi
+                 │                                                ▲
+                 └──► duty_detector (StrongARM) ──duty_cmp────────┘ logic     bias ─► dco, tdc, duty_detector
+```
+
+## 1. Use
+
+The project needs the sign-off command `signoff`, which is installed on the design machines. It judges every
+bench against the specification's limits, and only a run whose last line reads SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+The loop bench at the typical corner is the main job. On a fresh machine it is run with
+
+    make setup loop
+
+and the tests with
+
+    make setup test
+
+`make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
+tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
+whole sign-off, and prints signoff/pending.
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Files
+
+The table below lists the folders.
+
+| Folder | Contents |
+|---|---|
+| spice/ | One subcircuit a cell, the coil model and the analog top eskstepclock.sp |
+| rtl/ | SystemVerilog logic |
+| sim/ | Benches: ngspice decks and the command benches |
+| model/ | Period calculation, edge-by-edge loop model, jitter, filter design |
+| verif/ | Icarus testbenches of the logic |
+| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| doc/ | Datasheet, design review, failure notes, plots |
+| tests/ | pytest tests, with cases/ and faults/ |

@@ -1,0 +1,88 @@
+# eskstepclock datasheet
+
+## 1. Design
+
+eskstepclock is an integer-N all-digital PLL on SKY130. A 100 MHz reference and a feedback ratio of 32 hold
+a complementary LC DCO at 3.2 GHz, and an output divide-by-two drives the 1.6 GHz clock spine of a
+many-core accelerator. It runs from 1.71 to 1.89 V and -40 to 125 C.
+
+The fine tuning rests on the switched step capacitor. Each of the 64 fine units is a pair of
+inversion-mode nfet_01v8 varactors on the tank nodes, whose sources and drains are driven rail to rail.
+A unit that is on adds its capacitance step only where the tank swing lies above its switching voltage,
+so its period shift depends on the amplitude. Period calculation pieces the tank waveform from sine
+segments joined at the switching voltage and predicts that shift (Tang Zhangwen, He Jie, Min Hao, "An LC
+voltage-controlled oscillator tuned by switched step capacitors, Part 1: analysis of tuning
+characteristics", Chinese Journal of Semiconductors, 2005, sections 2 and 3). The unit was sized with it.
+
+A vernier TDC compares the buffered reference with the feedback clock. Its reference path has an offset
+delay that sets lock at code 16 and a 3-bit trim, driven by an LFSR in the logic and subtracted from the
+phase error, so the TDC quantization error is white. A proportional-integral filter at 100 MHz, designed
+in the z-domain for the loop's latency of 1.5 reference cycles, drives the fine code through a
+first-order sigma-delta modulator. The registers and the logic are described in the document "Loop logic
+and registers".
+
+## 2. Blocks
+
+Every block is a hand-written SPICE subcircuit on the kit's devices. The table gives each cell, its
+devices and its main figures from its own bench on the schematic.
+
+| Cell | Contents | MOSFET instances | Main figures (schematic) |
+|---|---|---|---|
+| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 39 and 128 varactors | 4.87 mA and 1.33 V differential peak at tail code 8, tt |
+| dco_fine_driver | 64 inverters | 128 | 46 ps delay into the fine units, tt |
+| dco_buffer | AC-coupled self-biased inverters, feedback and output pairs | 16 | 9.4 fF and 12 kohm per side on the tank, 88 ps, tt |
+| div2_tspc | TSPC divide-by-two with synchronous clear | 18 | Divides at 4 GHz at ss_hot |
+| div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 32 DCO cycles after release, 186 ps after the last d2 edge, tt |
+| out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.4 to 50.6% over corners and mismatch |
+| ref_buffer | Reference input buffer | 6 | |
+| tdc | Vernier TDC, 32 stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 825 | |
+| bias | Beta multiplier with start-up, resistor-referenced TDC starving bias | 19 | 50 uA ibias and 10 uA iduty |
+| duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading within 0.63 points at 47% and 53%, three corners |
+
+The coil is a pi model outside every cell: 1.0 nH differential, 1.828 ohm at 27 C with aluminium's
+temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 at 125 C, with 15 fF pads.
+
+## 3. Oscillator
+
+The table below gives the DCO figures of the dco bench on the schematic, with the fine driver and the
+dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest) and at coarse 0 and
+fine 0 (highest), the overlap over the seven binary carries at both fine ends, and the fine step near the
+top of the used range by toggling one unit at each end of the band.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| dco.low_ghz | 3.12 max | 2.912 | 2.710 | 3.094 |
+| dco.high_ghz | 3.28 min | 3.520 | 3.347 | 3.685 |
+| dco.overlap_pct | 20 min | 37.4 | 27.7 | 48.2 |
+| dco.fine_step_khz | 150 max | 132.6 | 135.1 | 134.2 |
+| Period calculation's fine step (kHz) | | 137.5 | 140.3 | 136.0 |
+
+Period calculation, fed with the unit's switching voltage and capacitances from a C-V run and the tank's
+simulated dc level and amplitude, reads 1.4 to 3.7% above the measured step. On the ideal single-ended
+tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it matches ngspice within
+0.0088% at 39 switching voltages.
+
+## 4. Dividers and output
+
+The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
+from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schematic.
+
+| Corner | Limit | Nominal | Ten samples |
+|---|---|---|---|
+| tt | 48 to 52% | 50.10 | 49.49 to 50.43 |
+| ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 |
+| ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 |
+
+## 5. Phase detector
+
+TDC_SECTION
+
+## 6. Loop
+
+LOOP_SECTION
+
+## 7. Open items
+
+Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
+items are the start-up sequencer, band search and normalization, the model bench with the jitter
+estimate, the monitor, the DCO layout and its extraction, the logic's flow, and the four fault entries.
