@@ -38,19 +38,23 @@ cvbp  vbp 0 2.2p
 .control
 set num_threads=1
 tran 0.1n 3u 0 1n
-meas tran ib_end find i(vib) at=2.9u
-meas tran id_end find i(vid) at=2.9u
+* Currents are averaged over the last 200 ns, because trapezoidal integration leaves an
+* alternating error in the capacitive current of a quiet node.
+meas tran ib_end avg i(vib) from=2.7u to=2.9u
+meas tran id_end avg i(vid) from=2.7u to=2.9u
 meas tran vn_end find v(vbn) at=2.9u
 meas tran vp_end find v(vbp) at=2.9u
 let half = v(VDD)[0]/2
 let settle = 0.9*ib_end
+let vn_90 = 0.9*vn_end
 meas tran t_en when v(bias_en)=$&half rise=1
 meas tran t_ib when i(vib)=$&settle rise=1
+meas tran t_vn when v(vbn)=$&vn_90 rise=1
 let ibias_ua = ib_end*1e6
 let iduty_ua = id_end*1e6
 let vbn_v = vn_end
 let vbp_v = vp_end
-let startup_ns = (t_ib - t_en)*1e9
+let startup_ns = (max(t_ib, t_vn) - t_en)*1e9
 echo "ibias_ua = $&ibias_ua"
 echo "iduty_ua = $&iduty_ua"
 echo "vbn_v = $&vbn_v"

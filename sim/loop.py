@@ -81,26 +81,19 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
-def header(title, ramp=False):
-    """Deck head. With ramp the supply rises after t = 0 and a current pulse starts the tank.
-
-    The self-biased buffer holds the divider clocks at mid-rail at DC, where the
-    toggle loops have no clean operating point, so decks with dividers start
-    from a dead supply. Supply nets are avdd and avss because ngspice replaces a
-    node named like the parameter vdd past the 100th node of an instance line.
-    """
-    supply = "pwl(0 0 100p 0 300p {vdd})" if ramp else "{vdd}"
-    text = f"""{title}
+def header(title):
+    """Deck head. Supply nets are avdd and avss because ngspice replaces a node
+    named like the parameter vdd past the 100th node of an instance line."""
+    return f"""{title}
 .include {HEADER}
 .include {NETLIST}
 .include {ROOT}/spice/coil_pi.sp
 .include {ROOT}/spice/eskstepclock.sp
 .options method=trap klu
 .param vdd={VDD}
-vdd avdd 0 {supply}
+vdd avdd 0 {{vdd}}
 vss avss 0 0
 """
-    return text
 
 
 def static_code(prefix, count, value):
@@ -119,7 +112,7 @@ def thermometer(prefix, count, value):
 # DCO block runs
 # ----------------------------------------------------------------------
 def dco_deck(settings, stop):
-    lines = [header("DCO runs for the loop presets", ramp=True),
+    lines = [header("DCO runs for the loop presets"),
              ".param " + " ".join(f"coarse_bit{bit}=0" for bit in range(7)),
              ".param " + " ".join(f"fine_unit{unit}=0" for unit in range(64)),
              ]

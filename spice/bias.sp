@@ -19,9 +19,9 @@ xp1 n1 vp  VDD VDD sky130_fd_pr__pfet_01v8   w=4    l=1  m=2 ad=1.16 as=1.16 pd=
 xp2 vp vp  VDD VDD sky130_fd_pr__pfet_01v8   w=4    l=1  m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
-xs1 kick en_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 uA pull-up
-xs2 kick n1   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15  ad=0.58  as=0.58  pd=4.58 ps=4.58
-xs3 vp   kick n1  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.5   ad=0.29  as=0.29  pd=2.58 ps=2.58
+xs1 kick en_b VDD VDD sky130_fd_pr__pfet_01v8     w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42  $ about 1 uA pull-up
+xs2 kick n1   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58  $ low threshold releases the kick at 1.71 V and cold
+xs3 vp   kick VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * current outputs
 xib ibias vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 50 uA
@@ -32,10 +32,10 @@ xid iduty vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2  ad=1.16 as=1.16 pd=8.5
 * not as 1/(mu R^2), which would slow the lines at cold. The wide replica runs at low current
 * density, and its threshold-heavy gate voltage balances the hot and cold ends.
 xq1 nb  vp  VDD VDD sky130_fd_pr__pfet_01v8     w=4    l=1   m=2  ad=1.16 as=1.16 pd=8.58  ps=8.58
-xq2 nb  na  VSS VSS sky130_fd_pr__nfet_01v8     w=8    l=2   m=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq2 nb  na  VSS VSS sky130_fd_pr__nfet_01v8     w=4    l=1   m=16 ad=1.16 as=1.16 pd=8.58  ps=8.58
 xq3 nc  nb  na  VSS sky130_fd_pr__nfet_01v8_lvt w=8    l=0.5 m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr2 na  VSS VSS     sky130_fd_pr__res_high_po   w=0.69 l=26                                          $ about 40 uA
-xcb VSS nb  VSS VSS sky130_fd_pr__nfet_01v8     w=4    l=4        ad=1.16 as=1.16 pd=8.58  ps=8.58   $ dominant pole of the follower loop
+xcb VSS nb  VSS VSS sky130_fd_pr__nfet_01v8     w=10   l=10       ad=2.9  as=2.9  pd=20.58 ps=20.58  $ dominant pole of the follower loop
 xq4 nc  nc  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58  $ low threshold leaves xq3 headroom at 1.71 V and cold
 xq5 vbn nc  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8    l=1   m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -40,7 +40,23 @@ whole sign-off, and prints signoff/pending.
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the main figures so far. Every figure comes from the schematic (no layout is
+extracted yet) or from the model, as stated, and names the bench that made it. Rows that are not met or
+not built stand in signoff/pending.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| DCO lowest frequency | 3.12 GHz max | 2.912 (tt), 2.710 (ss_hot), 3.094 GHz (ff_cold) | dco bench, schematic |
+| DCO highest frequency | 3.28 GHz min | 3.520 (tt), 3.347 (ss_hot), 3.685 GHz (ff_cold) | dco bench, schematic |
+| Least coarse band overlap | 20% min | 37.4 (tt), 27.7 (ss_hot), 48.2% (ff_cold) | dco bench, schematic |
+| Largest fine step | 150 kHz max | 132.6 (tt), 135.1 (ss_hot), 134.2 kHz (ff_cold) | dco bench, schematic |
+| Fine step by period calculation | | 137.5 (tt), 140.3 (ss_hot), 136.0 kHz (ff_cold) | dco bench, model on simulated amplitude |
+| Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
+| Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
+| TDC step | 12 ps max | 6.6 ps (tt) | TDC preset run of the loop bench, schematic |
+| Loop bandwidth and peaking at nominal gain | 1.5 to 2.5 MHz, 1 dB | 2.01 MHz, 0.42 dB | model/loop.py, model |
+| Integrated jitter, noiseless loop at a 10 ps step | | 2.76 ps undithered, 0.63 ps dithered (estimate) | tests/test_loop_model.py, model |
+| Closed loop on transistors | 1 step residual | not settled yet | loop bench, schematic |
 
 ## 3. Files
 

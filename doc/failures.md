@@ -87,5 +87,9 @@ delay, measured in the TDC preset run, and the 130 ps of the logic's output brid
 
 **TDC codes bimodal in continuous operation.** In the settling run the TDC gave codes of 13 to 17 or 28
 to 32, alternating from cycle to cycle, at skews of -120 to -26 ps where the preset sweep gives a linear
-code with a 6.6 ps step. The thermometer words are clean. The cause is not found yet, and the loop rows
-stay pending.
+code with a 6.6 ps step. The thermometer words are clean. A TDC run with the settling run's feedback
+waveform replayed gives the same codes, so the logic and d_cosim are not the cause. A TDC run with a fixed
+skew of -122 ps for 12 cycles and then -82 ps reads 32 and then 27, 26, 24, 21, 20, 29, 20, 16, 32, 15,
+so the conversions drift after the skew changes while vbn falls from 0.84 to 0.74 V. A 1.8 pF MIM on vbn
+and on vbp slows the drift but does not stop it. The cause is not found yet, and the loop rows stay
+pending.
