@@ -66,8 +66,8 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - A single 0.8 us run of the whole transistor loop neither fits nor settles, and presets carried
        between decks with different steps are off by tens of units.
      - Serious
-     - The 20 ns slice of the whole deck was timed first (section 2), and the two-run form serves.
-       Presets are measured in the deck that uses them, with its step settings.
+     - The whole deck was timed first (section 2), and the two-run form serves. Presets are measured in
+       the deck that uses them, with its step settings.
      - loop bench, which logs CPU time and the run behind each figure.
    * - R8
      - CI's CPU total was under-costed.
@@ -112,3 +112,14 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - On a saturated code the divider restarts and the loop re-acquires in the same band with the
        integral kept. The band steps only when the integral path itself stays at a rail.
      - Not built (pending S4, with the sequencer).
+
+2. Loop cost
+============
+
+The whole transistor deck holds 1581 MOSFET instances (TDC 825, fine bank 128 varactors and 128 driver
+devices, duty detector 166, DCO core and banks 39, dividers 254, buffers and bias 41), with the coil and
+the logic in d_cosim. A 34 ns open-loop run of it at tt, trap with a 6.25 ps maximum step and KLU, took
+171 s of CPU, and a 124 ns closed-loop run 531 s, about 5 s for each nanosecond. Fifty reference cycles
+would take about 40 minutes a corner against the 25 minutes allowed, so the loop bench uses the two-run
+form. The settling run, with the TDC, bias and reference buffer on transistors and a 20 ps maximum step,
+took 421 s for 61 cycles.

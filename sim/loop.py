@@ -7,7 +7,6 @@ import pathlib
 import re
 import subprocess
 import sys
-import time as clock
 
 import numpy as np
 
@@ -31,11 +30,12 @@ SETTLE_CYCLES = 60
 TRANSISTOR_CYCLES = 10
 GAIN_NOMINAL = 0x1D12
 TAIL_CODE = 10
+DCO_WARM_UP = 10e-9
+DCO_STOP = 20e-9
 KICK = "ikick {n} {p} pulse(0 5m 400p 20p 20p 100p 1)"
 
-# The bias and the DCO are enabled from the operating point, as preset. The
-# logic's outputs are unknown at the operating point, and the bias does not
-# start when bias_en rises after power-up (see the failure notes).
+# The bias and the DCO are enabled from the operating point, as preset,
+# because the logic's outputs are unknown at the operating point.
 ENABLES = "rbias_en avdd bias_en 1k\nrdco_en avdd dco_en 1k"
 TDC_TMAX = 20e-12
 REF_BUFFER_GUESS = 0.3e-9
@@ -57,12 +57,11 @@ def bus(name, count, reverse=False):
 def ngspice(name, text):
     deck = RUN / f"{name}.sp"
     deck.write_text(text)
-    start = clock.process_time()
+    start = os.times().children_user
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
     (RUN / f"{name}.log").write_text(result.stdout + result.stderr)
-    cpu = clock.process_time() - start
-    children = os.times()
-    log(f"{name}: exit {result.returncode}, CPU {children.children_user:.0f} s so far")
+    cpu = os.times().children_user - start
+    log(f"{name}: exit {result.returncode}, CPU {cpu:.0f} s")
     errors = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"\berror\b|failed|aborted|singular matrix", line, re.I)
               and not line.lstrip().lower().startswith("warning")]
@@ -147,14 +146,14 @@ def dco_deck(settings, stop):
 
 
 def dco_frequencies(settings, name):
-    ngspice(name, dco_deck(settings, 8e-9))
+    ngspice(name, dco_deck(settings, DCO_STOP))
     result = []
     for index in range(len(settings)):
         table = read_table(RUN / f"dco{index}.dat")
         time = table["time"]
         value = table[[key for key in table if key != "time"][0]]
         edges = measure.crossings(time, value, 0.0)
-        result.append(measure.mean_frequency(edges, 3e-9, time[-1]))
+        result.append(measure.mean_frequency(edges, DCO_WARM_UP, time[-1]))
     return result
 
 
@@ -381,7 +380,7 @@ def transistor_runs(step, lock_skew, band, codes, table):
     open_run, cpu_open = whole_deck("open", band, fine, loop=False, shift=0.0, cycles=2)
     ref = measure.crossings(open_run["time"], open_run["v(ref_clk)"], VDD / 2)
     fb = measure.crossings(open_run["time"], open_run["v(fb_clk)"], VDD / 2)
-    f_open = measure.mean_frequency(open_run["dco_edges"], ref[0], ref[-1])
+    f_open = measure.mean_frequency(open_run["dco_edges"], ref[1], ref[2])
     slope = (table[-1] - table[0]) / (codes[-1] - codes[0])
     fine = int(np.clip(round(fine + (F_TARGET - f_open) / slope), 0, 64))
     skew = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))] - ref[1]
@@ -408,7 +407,7 @@ def transistor_runs(step, lock_skew, band, codes, table):
         figures["sign"] += measure.sign_errors(true_error, np.array(corrections))
         figures["count"] += measure.count_errors(dco, cycles["fb"], ref)
         window = (run["time"] >= ref[-3]) & (run["time"] <= ref[-1])
-        current = np.trapz(-run["i(vdd)"][window], run["time"][window]) / (ref[-1] - ref[-3])
+        current = np.trapezoid(-run["i(vdd)"][window], run["time"][window]) / (ref[-1] - ref[-3])
         figures["power"].append(current * VDD * 1e3)
         log(f"{name}: true error {np.round(true_error, 2)}, corrections "
             f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")

@@ -34,9 +34,9 @@ devices and its main figures from its own bench on the schematic.
 | div2_tspc | TSPC divide-by-two with synchronous clear | 18 | Divides at 4 GHz at ss_hot |
 | div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 32 DCO cycles after release, 186 ps after the last d2 edge, tt |
 | out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.4 to 50.6% over corners and mismatch |
-| ref_buffer | Reference input buffer | 6 | |
-| tdc | Vernier TDC, 32 stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 825 | |
-| bias | Beta multiplier with start-up, resistor-referenced TDC starving bias | 19 | 50 uA ibias and 10 uA iduty |
+| ref_buffer | Reference input buffer, four tapered inverters | 8 | 197 ps delay, tt |
+| tdc | Vernier TDC, 32 stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 892 | 6.57 ps step, tt |
+| bias | Beta multiplier with start-up, resistor-referenced TDC starving bias | 24 | 48.7 uA ibias and 9.76 uA iduty, tt |
 | duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading within 0.63 points at 47% and 53%, three corners |
 
 The coil is a pi model outside every cell: 1.0 nH differential, 1.828 ohm at 27 C with aluminium's
@@ -75,11 +75,38 @@ from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schem
 
 ## 5. Phase detector
 
-TDC_SECTION
+The TDC figures below come from the tdc bench on the schematic, with the bias and reference buffer cells,
+the reference through 50 ohm and the feedback clock through a series resistor. The step is the slope of
+the code against the input skew over a 25-point sweep of single conversions across 150 ps either side,
+with the trim at 0. The last two columns are the crossings, run with `--at` outside CI.
+
+| Figure | Limit | tt | ss_hot | ff_cold | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|---|
+| tdc.step_ps | 12 max | 6.57 | 6.89 | 5.47 | 7.29 | 5.32 |
+| tdc.offset_ps (skew at code 16) | | 0.7 | 21.6 | -8.6 | 24.6 | 7.9 |
+| tdc.range_ps | | 102.6 | 111.0 | 93.3 | 110.8 | 84.8 |
+| tdc.latest_bit_ns | | 2.32 | 3.09 | 1.81 | 3.11 | 2.13 |
+| tdc.dither_lsb_ps | | 0.91 | 0.99 | 0.69 | 1.22 | 0.79 |
+| tdc.ibias_ua | | 48.7 | 49.5 | 50.4 | 32.9 | 75.1 |
+
+The step spread over these five points is 1.37 to 1, and no tdc_q bit moves between 4 and 5 ns after the
+reference edge at any of them. The beta multiplier's current moves by -33% and +54% at the crossings,
+which the DCO tail DAC must still be checked against. The reference buffer (ref_buffer bench at tt) has
+197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
 
 ## 6. Loop
 
-LOOP_SECTION
+The loop bench runs in the two-run form. The whole transistor deck (1581 MOSFET instances with the coil,
+the logic in d_cosim) costs about 5 s of CPU for each nanosecond simulated at tt with a 6.25 ps maximum
+step, so 50 reference cycles would take about 40 minutes against the 25 minutes allowed. The settling run
+therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to DCO
+runs of the dco, driver, buffer and divider cells, and the reference buffer, bias, TDC and logic as in the
+product. Ten reference cycles then run on the whole transistor deck from the measured presets, once with
+the feedback 4 steps early and once 4 steps late.
+
+At tt the settling run takes the phase error, measured from the edges, from 5.6 steps to about 0.8 step
+in 14 cycles, after which the TDC conversions drift and the loop wanders between 1 and 3.7 steps. At
+ss_hot it holds within 1 step for 40 cycles. No lock row is met yet.
 
 ## 7. Open items
 

@@ -76,20 +76,48 @@ starts opposite to the expected decision.
 ## 6. Loop bench
 
 **Bias did not start in the whole deck.** With bias_en driven by the logic, whose outputs are unknown at
-the operating point, the beta multiplier stayed at ibias = 0.13 V and the DCO never oscillated. After a
-supply ramp the core starts on its own, but the resistor-referenced starving branch stays off with the
-TDC as its load (vbn = 0.08 V). The loop decks now hold bias_en and dco_en high from the operating point,
-as presets. The bias start-up stays open.
+the operating point, the first bias cell stayed at ibias = 0.13 V and the DCO never oscillated. After a
+supply ramp its starving branch stayed off with the TDC as load. The loop decks now hold bias_en and
+dco_en high from the operating point, as presets. The bias cell with the new start-up (section 7) starts
+both after a supply ramp and when bias_en rises 2 ns after power-up, with the TDC as load.
+
+**DCO presets from a half-started bias.** The DCO preset runs started from a supply ramp, in which the
+bias had not settled, so their frequencies were 1.2% above the whole deck's and the transistor runs began
+at the fine rail. The preset runs now start from the operating point like the whole deck, and the whole
+deck then lands within 2 MHz of the table.
 
 **Reference buffer delay left out.** The behavioural feedback's first edge was placed from the TDC's
 lock skew alone, so it arrived 254 ps early and saturated the TDC for 14 cycles. The reference buffer's
 delay, measured in the TDC preset run, and the 130 ps of the logic's output bridge are now added.
 
-**TDC codes bimodal in continuous operation.** In the settling run the TDC gave codes of 13 to 17 or 28
-to 32, alternating from cycle to cycle, at skews of -120 to -26 ps where the preset sweep gives a linear
-code with a 6.6 ps step. The thermometer words are clean. A TDC run with the settling run's feedback
-waveform replayed gives the same codes, so the logic and d_cosim are not the cause. A TDC run with a fixed
-skew of -122 ps for 12 cycles and then -82 ps reads 32 and then 27, 26, 24, 21, 20, 29, 20, 16, 32, 15,
-so the conversions drift after the skew changes while vbn falls from 0.84 to 0.74 V. A 1.8 pF MIM on vbn
-and on vbp slows the drift but does not stop it. The cause is not found yet, and the loop rows stay
-pending.
+**TDC codes bimodal in continuous operation.** With the first bias cell, the settling run's TDC gave
+codes of 13 to 17 or 28 to 32, alternating from cycle to cycle, at skews where the preset sweep was
+linear. A TDC run with a fixed skew of -122 ps and then -82 ps reproduced it while vbn fell from 0.84 to
+0.74 V. The cause was the oscillating follower loop of the starving bias (section 7). With the bias
+fixed, the settling run holds the TDC's phase error within half a step.
+
+## 7. TDC and bias
+
+**Unequal line loads.** Stop taps drove the flop clocks while start taps drove only data inputs, so the
+two lines followed different corner trends and the step ranged from 1 to 8.4 ps. Every tap of both
+lines now drives an identical buffer.
+
+**Mixed flop types.** PMOS StrongARMs on the rising taps decided about 30 ps later than the NMOS ones,
+which gave alternating bubbles. Rising taps now get non-inverting buffers, so every flop is an NMOS
+StrongARM.
+
+**Step growth at cold.** Starving from the beta-multiplier current made the line delay follow mu R^2, and
+the step was 1.57 times its tt value at ss and -40 C. The starving current is now a replica gate voltage
+forced across a poly resistor, and the spread over corners and crossings is 1.37 to 1.
+
+**Bias start-up stuck at ss, 1.71 V, -40 C.** The kick device clamped vp to n1 and its sense device never
+turned on, so ibias settled at 2.5 uA in transient although the operating point gave 32.9 uA. The kick now
+pulls vp to VSS and the sense device is LVT.
+
+**vbn oscillation.** The follower loop oscillated with vbn swinging 0.71 to 0.89 V, because the replica's
+2 pF of gate put a pole below the loop's unity gain. The replica is now L = 1 um with a quarter of the
+area, and nb carries a 0.85 pF MOS capacitor.
+
+**Offset drift.** The code-16 point moved from +29 to -20 ps over corners, because the flop decision time
+follows unstarved gates while the offset follows the starved lines. Unstarved inverters in the start
+path and a longer starved offset cut it to -8.6 to +24.6 ps.
