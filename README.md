@@ -53,10 +53,11 @@ not built stand in signoff/pending.
 | Fine step by period calculation | | 137.5 (tt), 140.3 (ss_hot), 136.0 kHz (ff_cold) | dco bench, model on simulated amplitude |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
-| TDC step | 12 ps max | 6.6 ps (tt) | TDC preset run of the loop bench, schematic |
+| TDC step | 12 ps max | 6.57 (tt), 6.89 (ss_hot), 5.47 ps (ff_cold) | tdc bench, schematic |
 | Loop bandwidth and peaking at nominal gain | 1.5 to 2.5 MHz, 1 dB | 2.01 MHz, 0.42 dB | model/loop.py, model |
 | Integrated jitter, noiseless loop at a 10 ps step | | 2.76 ps undithered, 0.63 ps dithered (estimate) | tests/test_loop_model.py, model |
-| Closed loop on transistors | 1 step residual | not settled yet | loop bench, schematic |
+| Settling run residual | 1 step max | 0.5 (tt), 1.0 (ss_hot), 0.5 step (ff_cold) | loop bench settling run, schematic TDC with behavioural oscillator |
+| Transistor runs of the loop | | see signoff/pending | loop bench, schematic |
 
 ## 3. Files
 
