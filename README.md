@@ -57,7 +57,9 @@ not built stand in signoff/pending.
 | Loop bandwidth and peaking at nominal gain | 1.5 to 2.5 MHz, 1 dB | 2.01 MHz, 0.42 dB | model/loop.py, model |
 | Integrated jitter, noiseless loop at a 10 ps step | | 2.76 ps undithered, 0.63 ps dithered (estimate) | tests/test_loop_model.py, model |
 | Settling run residual | 1 step max | 0.5 (tt), 1.0 (ss_hot), 0.5 step (ff_cold) | loop bench settling run, schematic TDC with behavioural oscillator |
-| Transistor runs of the loop | | see signoff/pending | loop bench, schematic |
+| Transistor runs: sign errors | 0 | 0 (tt, ss_hot) | loop bench, whole transistor deck, schematic |
+| Transistor runs: count errors | 0 | 2 (tt, ss_hot), open | loop bench, whole transistor deck, schematic |
+| Power in lock, analog blocks | 90 mW max | 16.0 mW (tt) | loop bench, whole transistor deck, schematic |
 
 ## 3. Files
 

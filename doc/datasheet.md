@@ -117,8 +117,10 @@ oscillator and dividers behavioural as described above).
 
 Measured from the edges against the preset run's code-16 skew, the mean phase over the same cycles is
 0.5 to 1.4 steps, so the TDC's code-16 point in the loop sits about one step from the point found by the
-seven-conversion preset run. The transistor runs, their count, sign and power figures and the model
-comparison are listed in signoff/pending until they are met.
+seven-conversion preset run. In the two runs of ten cycles on the whole transistor deck, started 4 steps
+early and 4 steps late, every correction had the right sign (loop.sign_errors = 0 at tt and ss_hot), and
+the supply power of the analog blocks in lock was 16.0 mW at tt. loop.count_error was 2 at tt and
+ss_hot, which is open, and the model comparison is not built.
 
 ## 7. Open items
 
