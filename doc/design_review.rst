@@ -113,7 +113,33 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
        integral kept. The band steps only when the integral path itself stays at a rail.
      - Not built (pending S4, with the sequencer).
 
-2. Loop cost
+2. Findings from the first loop
+===============================
+
+The first closed loop's netlists, waveforms and code were read again after it ran in CI. Each finding
+below was shown by a case from those runs, and the table grows as the findings are repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - L3
+     - loop.count_error was 2 at tt and ss_hot with every feedback period at 32 DCO cycles. div16's
+       output flop is set while held, so fb_clk rises once at about 0.44 ns, and the count paired that
+       edge with the first real one, 58 DCO cycles later.
+     - Serious (lock_count could not be met)
+     - Only feedback edges inside the judged reference windows are paired. The loop bench writes
+       div_hold and d2, and the DCO cycles that div2_tspc takes from the release to the first feedback
+       edge must be 32.
+     - tests/test_loop_measure.py (a stray edge before the first window, the restart count), loop bench
+       (loop.count_error, loop.restart_cycles_early and loop.restart_cycles_late).
+
+3. Loop cost
 ============
 
 The whole transistor deck holds 1581 MOSFET instances (TDC 825, fine bank 128 varactors and 128 driver

@@ -362,7 +362,7 @@ def whole_deck(name, band, fine, loop, shift, cycles):
              KICK.format(p="tank_p", n="tank_n"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
-             f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) "
+             f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) v(div_hold) v(xtop.d2) "
              + " ".join(f"v(dither{bit})" for bit in range(3))
              + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
              + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
@@ -387,7 +387,7 @@ def transistor_runs(step, lock_skew, band, codes, table):
     log(f"open loop: {f_open / 1e9:.5f} GHz at the table's preset, skew {skew * 1e12:.1f} ps, "
         f"fine preset now {fine}, CPU {cpu_open:.0f} s")
 
-    figures = {"count": 0, "sign": 0, "power": [], "cpu": cpu_open}
+    figures = {"count": 0, "sign": 0, "power": [], "restart": [], "cpu": cpu_open}
     for sense in (+1, -1):
         shift = skew - (lock_skew - sense * SIGN_STEPS * step)
         name = "early" if sense > 0 else "late"
@@ -405,10 +405,20 @@ def transistor_runs(step, lock_skew, band, codes, table):
                        for index in range(first, ref.size - 2)]
         true_error = cycles["true_error"][first:first + len(corrections)]
         figures["sign"] += measure.sign_errors(true_error, np.array(corrections))
-        figures["count"] += measure.count_errors(dco, cycles["fb"], ref)
+        release = measure.crossings(run["time"], run["v(div_hold)"], VDD / 2, rising=False)
+        if release.size != 1:
+            raise RuntimeError(f"{name}: div_hold fell {release.size} times, not once")
+        d2_rising = measure.crossings(run["time"], run["v(xtop.d2)"], VDD / 2)
+        d2_falling = measure.crossings(run["time"], run["v(xtop.d2)"], VDD / 2, rising=False)
+        restart = measure.restart_cycles(dco, d2_rising, d2_falling, cycles["fb"], release[0])
+        periods = measure.count_errors(dco, cycles["fb"], ref)
+        figures["count"] += periods + (restart != 32)
+        figures["restart"].append(restart)
         window = (run["time"] >= ref[-3]) & (run["time"] <= ref[-1])
         current = np.trapezoid(-run["i(vdd)"][window], run["time"][window]) / (ref[-1] - ref[-3])
         figures["power"].append(current * VDD * 1e3)
+        log(f"{name}: release at {release[0] * 1e9:.3f} ns, {restart} DCO cycles to the first feedback "
+            f"edge, {periods} period errors")
         log(f"{name}: true error {np.round(true_error, 2)}, corrections "
             f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")
     return figures
@@ -433,6 +443,8 @@ def main():
     print(f"count_error = {transistors['count']}")
     print(f"sign_errors = {transistors['sign']}")
     print(f"power_mw = {max(transistors['power']):.3f}")
+    print(f"restart_cycles_early = {transistors['restart'][0]}")
+    print(f"restart_cycles_late = {transistors['restart'][1]}")
     print(f"spo_ps = {abs(offset) * 1e12:.3f}")
     print(f"tdc_step_ps = {step * 1e12:.3f}")
     print(f"band = {band}")

@@ -82,8 +82,10 @@ def residual_steps(error, last=20):
 def count_errors(dco_edges, fb_edges, ref_edges, ratio=32):
     """Reference cycles whose feedback period does not hold exactly ratio DCO cycles.
 
-    Every reference edge must also have exactly one feedback edge within half a
+    Every reference edge must have exactly one feedback edge within half a
     reference period, so a missing or extra edge counts as an error of its cycle.
+    Only feedback edges inside those windows are paired into periods, because the
+    divider puts out one edge while it is held, before the first judged window.
     """
     dco_edges = np.asarray(dco_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
@@ -95,10 +97,45 @@ def count_errors(dco_edges, fb_edges, ref_edges, ratio=32):
     for edge in ref_edges:
         inside = np.count_nonzero((fb_edges >= edge - half) & (fb_edges < edge + half))
         errors += inside != 1
-    for first, second in zip(fb_edges[:-1], fb_edges[1:]):
+    judged = fb_edges[(fb_edges >= ref_edges[0] - half) & (fb_edges < ref_edges[-1] + half)]
+    for first, second in zip(judged[:-1], judged[1:]):
         held = np.count_nonzero((dco_edges >= first) & (dco_edges < second))
         errors += held != ratio
     return int(errors)
+
+
+def restart_cycles(dco_edges, d2_rising, d2_falling, fb_edges, release):
+    """DCO cycles that div2_tspc counts from the release to the first feedback edge.
+
+    The release is asynchronous to the DCO, so the first counted DCO edge can fall
+    either side of the div_hold crossing. The count therefore starts at the
+    divider's own first d2 transition after the release (one DCO edge each up to
+    the first rising d2 edge), and the rest is the span from that rising edge to
+    the rising d2 edge that launched the feedback edge, in DCO periods. Spans
+    between rising edges carry no latency difference. The launching d2 edge is
+    the last one before the feedback edge, which holds while div16's delay is
+    under one d2 period (625 ps).
+    """
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    d2_rising = np.asarray(d2_rising, dtype=float)
+    d2_falling = np.asarray(d2_falling, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if dco_edges.size < 3:
+        raise MeasureError("too few DCO edges for a period")
+    period = np.median(np.diff(dco_edges))
+    after = fb_edges[fb_edges > release]
+    if after.size == 0:
+        raise MeasureError("no feedback edge after the release")
+    rising = d2_rising[(d2_rising > release) & (d2_rising < after[0])]
+    if rising.size < 2:
+        raise MeasureError("fewer than two d2 edges between the release and the first feedback edge")
+    if after[0] - rising[-1] > np.median(np.diff(rising)):
+        raise MeasureError("no d2 edge within one d2 period before the first feedback edge")
+    leading = np.count_nonzero((d2_falling > release) & (d2_falling < rising[0]))
+    span = (rising[-1] - rising[0]) / period
+    if abs(span - round(span)) > 0.25:
+        raise MeasureError(f"d2 span of {span:.2f} DCO periods is not a whole number")
+    return int(leading + 1 + round(span))
 
 
 def sign_errors(true_error, correction, threshold=2.0):

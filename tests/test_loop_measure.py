@@ -78,6 +78,55 @@ def test_count_errors_find_a_wrong_ratio_and_a_missing_edge():
         measure.count_errors([], [1.0], [0.0])
 
 
+def test_count_errors_skip_the_edge_put_out_while_held():
+    dco, fb = _edges([32] * 6)
+    stray = dco[5]
+    ref = fb[1:] - 1e-9
+    assert measure.count_errors(dco, np.concatenate([[stray], fb[1:]]), ref) == 0
+    assert measure.count_errors(dco, np.concatenate([[stray], fb[1:]]), ref[::-1][::-1]) == 0
+    dco, fb = _edges([32, 33, 32, 32, 32, 32])
+    assert measure.count_errors(dco, np.concatenate([[dco[5]], fb[1:]]), fb[1:] - 1e-9) == 1
+
+
+def _restart(release=1.0e-9, ratio=32, skip_at=None, held_low=False):
+    """Edges of div2_tspc and div16 released at release, with unequal d2 latencies.
+
+    The divider counts from the first DCO edge 40 ps before the release crossing,
+    as the loop bench sees it. A held-high d2 falls on the first counted edge.
+    """
+    period = 10e-9 / 32
+    dco = 0.1e-9 + period * np.arange(200)
+    counted = dco[dco > release - 40e-12]
+    if skip_at is not None:
+        counted = np.delete(counted, skip_at)
+    first, second = (counted[0::2], counted[1::2]) if held_low else (counted[1::2], counted[0::2])
+    d2_rising, d2_falling = first + 160e-12, second + 220e-12
+    fb = d2_rising[ratio // 2 - 1::ratio // 2] + 200e-12
+    return dco, d2_rising, d2_falling, fb, release
+
+
+def test_restart_counts_the_dividers_dco_cycles():
+    assert measure.restart_cycles(*_restart()) == 32
+    assert measure.restart_cycles(*_restart(release=1.2e-9)) == 32
+    assert measure.restart_cycles(*_restart(ratio=16)) == 16
+    assert measure.restart_cycles(*_restart(skip_at=7)) == 33
+    assert measure.restart_cycles(*_restart(held_low=True)) == 31
+
+
+def test_restart_needs_its_edges():
+    dco, rising, falling, fb, release = _restart()
+    with pytest.raises(measure.MeasureError):
+        measure.restart_cycles(dco, rising, falling, fb[fb < release], release)
+    with pytest.raises(measure.MeasureError):
+        measure.restart_cycles(dco, rising[:1], falling, fb, release)
+    with pytest.raises(measure.MeasureError):
+        measure.restart_cycles(dco, rising[:10], falling, fb, release)
+    garbled = rising.copy()
+    garbled[5:] += 0.5 * 10e-9 / 32
+    with pytest.raises(measure.MeasureError):
+        measure.restart_cycles(dco, garbled, falling, fb, release)
+
+
 def test_sign_errors_judge_only_large_errors_and_need_one():
     error = np.array([4.0, 3.0, 1.0, -3.0])
     right = np.array([-1.0, -0.5, 0.3, 2.0])

@@ -34,6 +34,10 @@ and the tests with
 
     make setup test
 
+The loop bench takes about 30 minutes a corner on one core, most of it in the two ten-cycle runs of the
+whole transistor deck. Each ngspice run logs its exit status and CPU time, with the presets and phase
+errors, to build/signoff/eskstepclock/spec/loop/tt/command.log as the bench goes.
+
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
 whole sign-off, and prints signoff/pending.

@@ -96,6 +96,15 @@ linear. A TDC run with a fixed skew of -122 ps and then -82 ps reproduced it whi
 0.74 V. The cause was the oscillating follower loop of the starving bias (section 7). With the bias
 fixed, the settling run holds the TDC's phase error within half a step.
 
+**Count errors from the edge put out while held.** loop.count_error was 2 at tt and ss_hot although every
+feedback period held 32 DCO cycles. div16's output flop is set while the divider is held, so fb_clk rises
+once at about 0.44 ns, and the count paired that edge with the first real feedback edge 58 DCO cycles
+later, once in each transistor run. Only feedback edges inside the judged reference windows are paired
+now. The loop bench also writes div_hold and d2, and counts the DCO cycles that div2_tspc takes from the
+release to the first feedback edge, which must be 32. Counting tank crossings from the div_hold crossing
+gave 31 at tt, because the release is asynchronous to the DCO and the first edge that the divider counted
+came 37 ps before the crossing. The count now starts at the divider's own first d2 transition.
+
 ## 7. TDC and bias
 
 **Unequal line loads.** Stop taps drove the flop clocks while start taps drove only data inputs, so the
