@@ -34,8 +34,9 @@ and the tests with
 
     make setup test
 
-The loop bench takes about 30 minutes a corner on one core, most of it in the two ten-cycle runs of the
-whole transistor deck. Each ngspice run logs its exit status and CPU time, with the presets and phase
+The loop bench takes about 35 minutes at tt on one core, most of it in the two ten-cycle runs of the
+whole transistor deck, and up to about 50 minutes a corner when the whole sign-off runs the corners side
+by side. Each ngspice run logs its exit status and CPU time, with the presets and phase
 errors, to build/signoff/eskstepclock/spec/loop/tt/command.log as the bench goes.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
@@ -61,8 +62,9 @@ not built stand in signoff/pending.
 | Loop bandwidth and peaking at nominal gain | 1.5 to 2.5 MHz, 1 dB | 2.01 MHz, 0.42 dB | model/loop.py, model |
 | Integrated jitter, noiseless loop at a 10 ps step | | 2.76 ps undithered, 0.63 ps dithered (estimate) | tests/test_loop_model.py, model |
 | Settling run residual | 1 step max | 0.5 (tt), 1.0 (ss_hot), 0.5 step (ff_cold) | loop bench settling run, schematic TDC with behavioural oscillator |
-| Transistor runs: sign errors | 0 | 0 (tt, ss_hot) | loop bench, whole transistor deck, schematic |
-| Transistor runs: count errors | 0 | 2 (tt, ss_hot), open | loop bench, whole transistor deck, schematic |
+| Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
+| Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
+| Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Power in lock, analog blocks | 90 mW max | 16.0 mW (tt) | loop bench, whole transistor deck, schematic |
 
 ## 3. Files

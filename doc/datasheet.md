@@ -118,9 +118,12 @@ oscillator and dividers behavioural as described above).
 Measured from the edges against the preset run's code-16 skew, the mean phase over the same cycles is
 0.5 to 1.4 steps, so the TDC's code-16 point in the loop sits about one step from the point found by the
 seven-conversion preset run. In the two runs of ten cycles on the whole transistor deck, started 4 steps
-early and 4 steps late, every correction had the right sign (loop.sign_errors = 0 at tt and ss_hot), and
-the supply power of the analog blocks in lock was 16.0 mW at tt. loop.count_error was 2 at tt and
-ss_hot, which is open, and the model comparison is not built.
+early and 4 steps late, every correction had the right sign (loop.sign_errors = 0 at tt, ss_hot and
+ff_cold), and the supply power of the analog blocks in lock was 16.0 mW at tt. Every judged feedback
+period held exactly 32 DCO cycles and every reference cycle one feedback edge (loop.count_error = 0 at
+all three corners). In each of those runs div2_tspc took exactly 32 DCO cycles from the release of
+div_hold to the first feedback edge. The edge that div16 puts out while it is held comes before the first
+judged reference cycle and is not counted. The model comparison is not built.
 
 ## 7. Open items
 
