@@ -83,7 +83,6 @@ def test_count_errors_skip_the_edge_put_out_while_held():
     stray = dco[5]
     ref = fb[1:] - 1e-9
     assert measure.count_errors(dco, np.concatenate([[stray], fb[1:]]), ref) == 0
-    assert measure.count_errors(dco, np.concatenate([[stray], fb[1:]]), ref[::-1][::-1]) == 0
     dco, fb = _edges([32, 33, 32, 32, 32, 32])
     assert measure.count_errors(dco, np.concatenate([[dco[5]], fb[1:]]), fb[1:] - 1e-9) == 1
 
