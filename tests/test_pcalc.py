@@ -16,7 +16,7 @@ from model import pcalc
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
-_spec = importlib.util.spec_from_file_location("pcalc_bench", ROOT / "sim" / "pcalc.py")
+_spec = importlib.util.spec_from_file_location("pcalc_bench", ROOT / "sim" / "pcalc_bench.py")
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 

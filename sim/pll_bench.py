@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# loop.py    Closed-loop bench on transistors with the logic
+# pll_bench.py    Closed-loop bench on transistors with the logic
 # ----------------------------------------------------------------------
 import os
 import pathlib
