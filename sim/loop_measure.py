@@ -165,3 +165,31 @@ def mean_frequency(edges, start, stop):
     if inside.size < 3:
         raise MeasureError("fewer than three edges in the window")
     return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+# ----------------------------------------------------------------------
+# Presets
+# ----------------------------------------------------------------------
+def code_centre(skews, codes, code):
+    """Skew midway between the outer boundaries of one code in a fine sweep, and
+    the number of sweep points that break monotonic order (bubbles)."""
+    order = np.argsort(skews)
+    skews, codes = np.asarray(skews)[order], np.asarray(codes)[order]
+    bubbles = int(np.count_nonzero(np.diff(codes) > 0))
+    above = np.nonzero(codes > code)[0]
+    below = np.nonzero(codes < code)[0]
+    if above.size == 0 or below.size == 0 or np.count_nonzero(codes == code) == 0:
+        raise MeasureError(f"TDC fine sweep does not hold code {code} and both neighbours: codes {codes}")
+    last_above = above[-1]
+    first_below = np.nonzero(codes >= code)[0][-1] + 1
+    if last_above + 1 >= codes.size or first_below >= codes.size or first_below <= last_above:
+        raise MeasureError(f"TDC fine sweep has no clear code {code}: codes {codes}")
+    early = (skews[last_above] + skews[last_above + 1]) / 2
+    late = (skews[first_below - 1] + skews[first_below]) / 2
+    return (early + late) / 2, late - early, bubbles
+
+
+def local_fine_step(codes, table, code):
+    """Fall in frequency per fine unit over the table segment that holds code."""
+    segment = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, len(codes) - 2))
+    return (table[segment] - table[segment + 1]) / (codes[segment + 1] - codes[segment])

@@ -7,11 +7,14 @@ import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(1, str(pathlib.Path(__file__).resolve().parent.parent))
 import loop_measure as measure  # noqa: E402
+from model.gain import gain_preset  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -28,11 +31,13 @@ PHASE_STEPS = 6.0
 SIGN_STEPS = 4.0
 SETTLE_CYCLES = 60
 TRANSISTOR_CYCLES = 10
-GAIN_NOMINAL = 0x1D12
 TAIL_CODE = 10
 DCO_WARM_UP = 10e-9
 DCO_STOP = 20e-9
-KICK = "ikick {n} {p} pulse(0 5m 400p 20p 20p 100p 1)"
+START_SPLIT = 0.2
+
+# Capture flop input (sky130_fd_sc_hd__dfrtn_1 D pin, 1.97 fF in the kit's tt Liberty)
+TDC_LOAD = "2f"
 
 # The bias and the DCO are enabled from the operating point, as preset,
 # because the logic's outputs are unknown at the operating point.
@@ -55,17 +60,23 @@ def bus(name, count, reverse=False):
 # ngspice
 # ----------------------------------------------------------------------
 def ngspice(name, text):
-    deck = RUN / f"{name}.sp"
+    """One run in its own folder, so that runs can go side by side."""
+    folder = RUN / name
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
     deck.write_text(text)
-    start = os.times().children_user
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, capture_output=True, text=True)
-    (RUN / f"{name}.log").write_text(result.stdout + result.stderr)
-    cpu = os.times().children_user - start
-    log(f"{name}: exit {result.returncode}, CPU {cpu:.0f} s")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
+    with open(folder / f"{name}.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log(f"{name}: exit {code}, CPU {cpu:.0f} s")
+    text = (folder / f"{name}.log").read_text()
+    errors = [line for line in text.splitlines()
               if re.search(r"\berror\b|failed|aborted|singular matrix", line, re.I)
               and not line.lstrip().lower().startswith("warning")]
-    if result.returncode != 0 or errors:
+    if code != 0 or errors:
         raise RuntimeError(f"{name}: ngspice failed: {errors[:3]}")
     return cpu
 
@@ -93,6 +104,11 @@ def header(title):
 vdd avdd 0 {{vdd}}
 vss avss 0 0
 """
+
+
+def start_condition():
+    """The tank starts split by START_SPLIT about mid-supply, so no source acts on it."""
+    return f".ic v(tank_p)={VDD / 2 + START_SPLIT / 2:.4f} v(tank_n)={VDD / 2 - START_SPLIT / 2:.4f}"
 
 
 def static_code(prefix, count, value):
@@ -133,7 +149,7 @@ def dco_deck(settings, stop):
               "cspine clk_out avss 200f",
               "xbias bias_en ibias vbn vbp iduty avdd avss bias",
               "xduty_load iduty iduty avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
-              KICK.format(p="tank_p", n="tank_n"),
+              start_condition(),
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for index, (band, fine) in enumerate(settings):
         values = [f"coarse_bit{bit}={(band >> bit) & 1}" for bit in range(7)]
@@ -149,7 +165,7 @@ def dco_frequencies(settings, name):
     ngspice(name, dco_deck(settings, DCO_STOP))
     result = []
     for index in range(len(settings)):
-        table = read_table(RUN / f"dco{index}.dat")
+        table = read_table(RUN / name / f"dco{index}.dat")
         time = table["time"]
         value = table[[key for key in table if key != "time"][0]]
         edges = measure.crossings(time, value, 0.0)
@@ -183,17 +199,18 @@ def fine_for(codes, table, frequency):
 # ----------------------------------------------------------------------
 # TDC block runs
 # ----------------------------------------------------------------------
-def tdc_deck(skews):
-    """The reference buffer, bias and TDC at 100 MHz, one feedback skew a cycle."""
+def tdc_deck(skews, title):
+    """The reference buffer, bias and TDC at 100 MHz, one feedback skew a cycle.
+    The feedback edge has the settling run's drive, a 50 ps ramp through 1.2 kohm."""
     points = ["0 0"]
     for cycle, skew in enumerate(skews):
         edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew
-        points += [f"{edge:.6e} 0", f"{edge + 30e-12:.6e} {VDD}",
-                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.03e-9:.6e} 0"]
-    lines = [header("TDC runs for the loop presets"),
+        points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {VDD}",
+                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.05e-9:.6e} 0"]
+    lines = [header(title),
              reference(0.0),
              "vfb fb_src 0 pwl(" + " ".join(points) + ")",
-             "rfb fb_src fb_clk 200",
+             "rfb fb_src fb_clk 1.2k",
              static_code("dither", 3, 0),
              "rbias bias_en avdd 1k",
              "xref_buffer ref_in ref_clk avdd avss ref_buffer",
@@ -202,7 +219,7 @@ def tdc_deck(skews):
              "xdco_load ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
              "xduty_load iduty iduty avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
              ]
-    lines += [f"cq{bit} tdc_q{bit} avss 5f" for bit in range(32)]
+    lines += [f"cq{bit} tdc_q{bit} avss {TDC_LOAD}" for bit in range(32)]
     stop = FIRST_EDGE + (len(skews) - 0.4) * REF_PERIOD
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 2p {stop} 0 {TDC_TMAX}",
@@ -211,20 +228,27 @@ def tdc_deck(skews):
     return "\n".join(lines) + "\n"
 
 
-def tdc_step():
-    """TDC step and the input skew (fb after ref) at which the code is 16."""
-    skews = [-120e-12, -80e-12, -40e-12, 0.0, 40e-12, 80e-12, 120e-12]
-    ngspice("tdc_presets", tdc_deck(skews))
-    table = read_table(RUN / "tdc.dat")
+def tdc_sweep(name, skews):
+    """Measured skew (fb after ref), code, and the reference buffer delay."""
+    ngspice(name, tdc_deck(skews, f"TDC sweep {name}"))
+    table = read_table(RUN / name / "tdc.dat")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
     capture = measure.crossings(time, table["v(ref_clk)"], VDD / 2, rising=False)
     fb = measure.crossings(time, table["v(fb_clk)"], VDD / 2)
-    if ref.size < len(skews) or fb.size < len(skews) or capture.size < len(skews):
-        raise RuntimeError("TDC presets: missing reference or feedback edges")
-    measured = fb[:len(skews)] - ref[:len(skews)]
-    bits = [table[f"v(tdc_q{bit})"] for bit in range(32)]
-    codes = measure.thermometer_code(time, bits, capture[:len(skews)], VDD)
+    count = len(skews)
+    if ref.size < count or fb.size < count or capture.size < count:
+        raise RuntimeError(f"{name}: missing reference or feedback edges")
+    measured = fb[:count] - ref[:count]
+    codes = measure.thermometer_code(time, [table[f"v(tdc_q{bit})"] for bit in range(32)],
+                                     capture[:count], VDD)
+    buffer_delay = float(np.median(ref[:count] - FIRST_EDGE - REF_PERIOD * np.arange(count)))
+    return measured, codes, buffer_delay
+
+
+def tdc_presets():
+    """Mean step from a coarse sweep, and the centre of code 16 from a fine one."""
+    measured, codes, buffer_delay = tdc_sweep("tdc_coarse", [step * 40e-12 for step in range(-3, 4)])
     inside = (codes > 0) & (codes < 32)
     if np.count_nonzero(inside) < 3:
         raise RuntimeError(f"TDC presets: too few codes in range: skews {measured}, codes {codes}")
@@ -232,11 +256,14 @@ def tdc_step():
     if slope >= 0:
         raise RuntimeError(f"TDC presets: code rises with feedback delay: codes {codes}")
     step = -1.0 / slope
-    lock_skew = (16 - intercept) / slope
-    buffer_delay = float(np.median(ref[:len(skews)] - FIRST_EDGE - REF_PERIOD * np.arange(len(skews))))
-    log(f"TDC step {step * 1e12:.2f} ps, code 16 at fb - ref = {lock_skew * 1e12:.1f} ps, codes {codes}, "
-        f"reference buffer {buffer_delay * 1e12:.0f} ps")
-    return step, lock_skew, buffer_delay
+    estimate = (16 - intercept) / slope
+    offsets = estimate + np.arange(-12, 13) * step / 5
+    fine_measured, fine_codes, _ = tdc_sweep("tdc_fine", list(offsets))
+    lock_skew, width, bubbles = measure.code_centre(fine_measured, fine_codes, 16)
+    log(f"TDC mean step {step * 1e12:.2f} ps, code 16 centred at fb - ref = {lock_skew * 1e12:.1f} ps "
+        f"(fit {estimate * 1e12:.1f} ps), code 16 width {width * 1e12:.1f} ps, coarse codes {codes}, "
+        f"fine codes {fine_codes}, {bubbles} bubbles, reference buffer {buffer_delay * 1e12:.0f} ps")
+    return step, lock_skew, buffer_delay, bubbles
 
 
 # ----------------------------------------------------------------------
@@ -244,7 +271,8 @@ def tdc_step():
 # ----------------------------------------------------------------------
 def compile_logic(name, **parameters):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", "-o", str(RUN / f"{name}.vvp")]
+    (RUN / name).mkdir(parents=True, exist_ok=True)
+    command = ["iverilog", "-g2012", "-o", str(RUN / name / f"{name}.vvp")]
     command += [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
     command += [str(ROOT / "sim" / "loop_logic.sv")] + sources
     result = subprocess.run(command, capture_output=True, text=True)
@@ -290,12 +318,12 @@ def reference(shift):
     return "vref ref_src 0 pwl(" + " ".join(points) + ")\nrref ref_src ref_in 50"
 
 
-def settling_run(step, lock_skew, buffer_delay, band, codes, table):
+def settling_run(step, lock_skew, buffer_delay, band, codes, table, gain):
     """Behavioural oscillator and dividers, transistor TDC, bias and reference buffer."""
     preset = fine_for(codes, table, F_TARGET)
     fine = int(round(preset))
     first_fb = FIRST_EDGE + REF_PERIOD + buffer_delay + lock_skew - PHASE_STEPS * step - BRIDGE_DELAY
-    compile_logic("settle", BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=GAIN_NOMINAL,
+    compile_logic("settle", BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=gain,
                   LOOP=1, DITHER=1, BEHAVIOURAL=1, FIRST_EDGE=first_fb * 1e9,
                   F0=table[0], F16=table[1], F32=table[2], F48=table[3], F64=table[4])
     stop = FIRST_EDGE + (SETTLE_CYCLES + 1.6) * REF_PERIOD
@@ -310,6 +338,7 @@ def settling_run(step, lock_skew, buffer_delay, band, codes, table):
              logic_block("settle", analog),
              ENABLES,
              "rfb fb_model fb_clk 200",
+             tdc_load(),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran 2p {stop} 0 {TDC_TMAX}",
              "wrdata settle.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(dither{bit})" for bit in range(3))
@@ -317,7 +346,7 @@ def settling_run(step, lock_skew, buffer_delay, band, codes, table):
              + " " + " ".join(f"v(open_fine{unit})" for unit in range(64)),
              ".endc", ".end"]
     cpu = ngspice("settle", "\n".join(lines) + "\n")
-    table_out = read_table(RUN / "settle.dat")
+    table_out = read_table(RUN / "settle" / "settle.dat")
     return cycle_figures(table_out, step, lock_skew, "open_fine"), cpu, fine
 
 
@@ -339,9 +368,13 @@ def cycle_figures(table, step, lock_skew, fine_prefix):
             "error": measure.phase_error(code, dither), "true_error": true_error}
 
 
-def whole_deck(name, band, fine, loop, shift, cycles):
+def tdc_load():
+    return "\n".join(f"cq{bit} tdc_q{bit} avss {TDC_LOAD}" for bit in range(32))
+
+
+def whole_deck(name, band, fine, loop, shift, cycles, gain):
     """Every analog block on transistors, the logic in d_cosim."""
-    compile_logic(name, BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=GAIN_NOMINAL,
+    compile_logic(name, BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=gain,
                   LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
     stop = FIRST_EDGE + (cycles + 0.6) * REF_PERIOD + shift
     analog = set(LOGIC_OUT) - {"fb_model", "lock", "bias_en", "dco_en"}
@@ -357,9 +390,10 @@ def whole_deck(name, band, fine, loop, shift, cycles):
              static_code("duty_code", 7, 0),
              "rint duty_int avss 1k",
              "rchop duty_chop avss 1k",
+             tdc_load(),
              logic_block(name, analog),
              ENABLES,
-             KICK.format(p="tank_p", n="tank_n"),
+             start_condition(),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
              f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) v(div_hold) v(xtop.d2) "
@@ -368,60 +402,75 @@ def whole_deck(name, band, fine, loop, shift, cycles):
              + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
              ".endc", ".end"]
     cpu = ngspice(name, "\n".join(lines) + "\n")
-    table = read_table(RUN / f"{name}.dat")
+    table = read_table(RUN / name / f"{name}.dat")
     tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
     return table, cpu
 
 
-def transistor_runs(step, lock_skew, band, codes, table):
-    preset = fine_for(codes, table, F_TARGET)
-    fine = int(round(preset))
-    open_run, cpu_open = whole_deck("open", band, fine, loop=False, shift=0.0, cycles=2)
-    ref = measure.crossings(open_run["time"], open_run["v(ref_clk)"], VDD / 2)
-    fb = measure.crossings(open_run["time"], open_run["v(fb_clk)"], VDD / 2)
-    f_open = measure.mean_frequency(open_run["dco_edges"], ref[1], ref[2])
+def open_loop(name, band, fine, lock_skew, gain):
+    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=2, gain=gain)
+    ref = measure.crossings(run["time"], run["v(ref_clk)"], VDD / 2)
+    fb = measure.crossings(run["time"], run["v(fb_clk)"], VDD / 2)
+    frequency = measure.mean_frequency(run["dco_edges"], ref[1], ref[2])
+    skew = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))] - ref[1]
+    return frequency, skew, cpu
+
+
+def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
+    run, cpu = whole_deck(name, band, fine, loop=True, shift=shift, cycles=TRANSISTOR_CYCLES + 1, gain=gain)
+    cycles = cycle_figures(run, step, lock_skew, "fine")
+    ref = cycles["ref"]
+    dco = run["dco_edges"]
+    acting = np.nonzero(cycles["fine"] != cycles["fine"][0])[0]
+    if acting.size == 0:
+        raise RuntimeError(f"{name}: the fine code never moved")
+    first = max(int(acting[0]) - 1, 0)
+    before = measure.mean_frequency(dco, ref[0], ref[first + 1])
+    corrections = [measure.mean_frequency(dco, ref[index + 1], ref[index + 2]) - before
+                   for index in range(first, ref.size - 2)]
+    true_error = cycles["true_error"][first:first + len(corrections)]
+    release = measure.crossings(run["time"], run["v(div_hold)"], VDD / 2, rising=False)
+    if release.size != 1:
+        raise RuntimeError(f"{name}: div_hold fell {release.size} times, not once")
+    d2_rising = measure.crossings(run["time"], run["v(xtop.d2)"], VDD / 2)
+    d2_falling = measure.crossings(run["time"], run["v(xtop.d2)"], VDD / 2, rising=False)
+    restart = measure.restart_cycles(dco, d2_rising, d2_falling, cycles["fb"], release[0])
+    periods = measure.count_errors(dco, cycles["fb"], ref)
+    window = (run["time"] >= ref[-3]) & (run["time"] <= ref[-1])
+    current = np.trapezoid(-run["i(vdd)"][window], run["time"][window]) / (ref[-1] - ref[-3])
+    log(f"{name}: release at {release[0] * 1e9:.3f} ns, {restart} DCO cycles to the first feedback "
+        f"edge, {periods} period errors, starting error {cycles['true_error'][0]:.2f} steps "
+        f"(aimed at {sense * SIGN_STEPS:.0f})")
+    log(f"{name}: true error {np.round(true_error, 2)}, corrections "
+        f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")
+    return {"sign": measure.sign_errors(true_error, np.array(corrections)),
+            "count": periods + (restart != 32), "restart": restart,
+            "power": current * VDD * 1e3, "start": float(cycles["true_error"][0]), "cpu": cpu}
+
+
+def transistor_runs(pool, step, lock_skew, band, codes, table, gain):
+    """Two open runs find the fine preset and the feedback skew at that preset,
+    then the early and late closed runs go side by side."""
+    fine = int(round(fine_for(codes, table, F_TARGET)))
+    f_open, _, cpu_table = open_loop("open_table", band, fine, lock_skew, gain)
     slope = (table[-1] - table[0]) / (codes[-1] - codes[0])
     fine = int(np.clip(round(fine + (F_TARGET - f_open) / slope), 0, 64))
-    skew = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))] - ref[1]
-    log(f"open loop: {f_open / 1e9:.5f} GHz at the table's preset, skew {skew * 1e12:.1f} ps, "
-        f"fine preset now {fine}, CPU {cpu_open:.0f} s")
+    f_used, skew, cpu_used = open_loop("open", band, fine, lock_skew, gain)
+    log(f"open loop: {f_open / 1e9:.5f} GHz at the table's preset, fine preset now {fine}, "
+        f"{f_used / 1e9:.5f} GHz and skew {skew * 1e12:.1f} ps there")
 
-    figures = {"count": 0, "sign": 0, "power": [], "restart": [], "cpu": cpu_open}
-    for sense in (+1, -1):
+    jobs = {}
+    for sense, name in ((+1, "early"), (-1, "late")):
         shift = skew - (lock_skew - sense * SIGN_STEPS * step)
-        name = "early" if sense > 0 else "late"
-        run, cpu = whole_deck(name, band, fine, loop=True, shift=shift, cycles=TRANSISTOR_CYCLES + 1)
-        figures["cpu"] += cpu
-        cycles = cycle_figures(run, step, lock_skew, "fine")
-        ref = cycles["ref"]
-        dco = run["dco_edges"]
-        acting = np.nonzero(cycles["fine"] != cycles["fine"][0])[0]
-        if acting.size == 0:
-            raise RuntimeError(f"{name}: the fine code never moved")
-        first = max(int(acting[0]) - 1, 0)
-        before = measure.mean_frequency(dco, ref[0], ref[first + 1])
-        corrections = [measure.mean_frequency(dco, ref[index + 1], ref[index + 2]) - before
-                       for index in range(first, ref.size - 2)]
-        true_error = cycles["true_error"][first:first + len(corrections)]
-        figures["sign"] += measure.sign_errors(true_error, np.array(corrections))
-        release = measure.crossings(run["time"], run["v(div_hold)"], VDD / 2, rising=False)
-        if release.size != 1:
-            raise RuntimeError(f"{name}: div_hold fell {release.size} times, not once")
-        d2_rising = measure.crossings(run["time"], run["v(xtop.d2)"], VDD / 2)
-        d2_falling = measure.crossings(run["time"], run["v(xtop.d2)"], VDD / 2, rising=False)
-        restart = measure.restart_cycles(dco, d2_rising, d2_falling, cycles["fb"], release[0])
-        periods = measure.count_errors(dco, cycles["fb"], ref)
-        figures["count"] += periods + (restart != 32)
-        figures["restart"].append(restart)
-        window = (run["time"] >= ref[-3]) & (run["time"] <= ref[-1])
-        current = np.trapezoid(-run["i(vdd)"][window], run["time"][window]) / (ref[-1] - ref[-3])
-        figures["power"].append(current * VDD * 1e3)
-        log(f"{name}: release at {release[0] * 1e9:.3f} ns, {restart} DCO cycles to the first feedback "
-            f"edge, {periods} period errors")
-        log(f"{name}: true error {np.round(true_error, 2)}, corrections "
-            f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")
-    return figures
+        jobs[name] = pool.submit(closed_loop, name, sense, band, fine, shift, step, lock_skew, gain)
+    runs = {name: job.result() for name, job in jobs.items()}
+    return {"count": sum(run["count"] for run in runs.values()),
+            "sign": sum(run["sign"] for run in runs.values()),
+            "power": max(run["power"] for run in runs.values()),
+            "runs": runs, "fine": fine,
+            "cpu": {"open_table": cpu_table, "open": cpu_used,
+                    "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
 
 
 # ----------------------------------------------------------------------
@@ -429,28 +478,48 @@ def transistor_runs(step, lock_skew, band, codes, table):
 # ----------------------------------------------------------------------
 def main():
     RUN.mkdir(parents=True, exist_ok=True)
-    band, codes, table = band_and_table()
-    step, lock_skew, buffer_delay = tdc_step()
-    settle, cpu_settle, fine = settling_run(step, lock_skew, buffer_delay, band, codes, table)
-    error = settle["error"]
-    log(f"settling: phase error {np.round(error, 2)}, from the edges {np.round(settle['true_error'], 2)}, "
-        f"CPU {cpu_settle:.0f} s")
-    residual = measure.residual_steps(error)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_job = pool.submit(band_and_table)
+        tdc_job = pool.submit(tdc_presets)
+        band, codes, table = dco_job.result()
+        step, lock_skew, buffer_delay, bubbles = tdc_job.result()
+    fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
+    preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
+    gain = preset.register
+    log(f"GAIN preset 0x{gain:04X} from a fine step of {fine_step / 1e3:.1f} kHz and a TDC step of "
+        f"{step * 1e12:.2f} ps, loop gain {preset.loop_gain:.4f} codes a unit")
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        settle_job = pool.submit(settling_run, step, lock_skew, buffer_delay, band, codes, table, gain)
+        transistors = transistor_runs(pool, step, lock_skew, band, codes, table, gain)
+        settle, cpu_settle, fine = settle_job.result()
+    log(f"settling: from the TDC {np.round(settle['error'], 2)}, from the edges "
+        f"{np.round(settle['true_error'], 2)}, CPU {cpu_settle:.0f} s")
+    residual = measure.residual_steps(settle["true_error"])
+    residual_tdc = measure.residual_steps(settle["error"])
     offset = np.mean(settle["skew"][-20:])
-    transistors = transistor_runs(step, lock_skew, band, codes, table)
+    runs = transistors["runs"]
 
     print(f"residual_steps = {residual:.4f}")
+    print(f"residual_tdc_steps = {residual_tdc:.4f}")
     print(f"count_error = {transistors['count']}")
     print(f"sign_errors = {transistors['sign']}")
-    print(f"power_mw = {max(transistors['power']):.3f}")
-    print(f"restart_cycles_early = {transistors['restart'][0]}")
-    print(f"restart_cycles_late = {transistors['restart'][1]}")
+    print(f"power_mw = {transistors['power']:.3f}")
+    print(f"restart_cycles_early = {runs['early']['restart']}")
+    print(f"restart_cycles_late = {runs['late']['restart']}")
+    print(f"start_error_early_steps = {runs['early']['start']:.3f}")
+    print(f"start_error_late_steps = {runs['late']['start']:.3f}")
     print(f"spo_ps = {abs(offset) * 1e12:.3f}")
     print(f"tdc_step_ps = {step * 1e12:.3f}")
+    print(f"tdc_fine_bubbles = {bubbles}")
     print(f"band = {band}")
-    print(f"fine_preset = {fine}")
+    print(f"fine_preset_settle = {fine}")
+    print(f"fine_preset = {transistors['fine']}")
+    print(f"gain_preset = {gain}")
+    print(f"fine_step_khz = {fine_step / 1e3:.2f}")
     print(f"settle_cpu_s = {cpu_settle:.1f}")
-    print(f"transistor_cpu_s = {transistors['cpu']:.1f}")
+    for name, cpu in transistors["cpu"].items():
+        print(f"{name}_cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

@@ -142,3 +142,40 @@ def test_mean_frequency_of_regular_edges():
     assert measure.mean_frequency(edges, 0, 1) == pytest.approx(3.2e9)
     with pytest.raises(measure.MeasureError):
         measure.mean_frequency(edges, 5, 6)
+
+
+# ----------------------------------------------------------------------
+# Presets
+# ----------------------------------------------------------------------
+def test_code_centre_of_a_monotonic_sweep():
+    skews = np.arange(10.0)
+    codes = [20, 19, 18, 17, 17, 16, 16, 16, 15, 14]
+    centre, width, bubbles = measure.code_centre(skews, codes, 16)
+    assert (centre, width, bubbles) == (6.0, 3.0, 0)
+
+
+def test_code_centre_ignores_sweep_order():
+    skews = np.arange(10.0)[::-1]
+    codes = [14, 15, 16, 16, 16, 17, 17, 18, 19, 20]
+    centre, width, _ = measure.code_centre(skews, codes, 16)
+    assert (centre, width) == (6.0, 3.0)
+
+
+def test_code_centre_spans_a_bubble_and_counts_it():
+    codes = [18, 17, 16, 16, 15, 16, 15, 14]
+    centre, width, bubbles = measure.code_centre(np.arange(8.0), codes, 16)
+    assert (centre, width, bubbles) == (3.5, 4.0, 1)
+
+
+@pytest.mark.parametrize("codes", [[18, 17, 17, 15, 14], [16, 16, 15, 14], [18, 17, 16, 16]])
+def test_code_centre_needs_the_code_and_both_neighbours(codes):
+    with pytest.raises(measure.MeasureError):
+        measure.code_centre(np.arange(float(len(codes))), codes, 16)
+
+
+def test_local_fine_step_takes_the_segment_of_the_code():
+    codes = [0, 16, 32, 48, 64]
+    table = [3.2064e9, 3.2048e9, 3.2030e9, 3.2010e9, 3.1990e9]
+    assert measure.local_fine_step(codes, table, 40.0) == pytest.approx(125e3)
+    assert measure.local_fine_step(codes, table, 5.0) == pytest.approx(100e3)
+    assert measure.local_fine_step(codes, table, 64.0) == pytest.approx(125e3)
