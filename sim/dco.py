@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------
-# dco.py    DCO range, band overlap and fine step bench
+# dco.py    DCO range, overlap, fine step, pushing and stress bench
 # ----------------------------------------------------------------------
 
 import math
 import os
+import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path.cwd()
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "sim"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+
+from rtl_params import ParameterError, reset_value  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -22,13 +27,21 @@ INDUCTANCE     = 1.0e-9      # differential coil
 TIME_STEP      = 6.25e-12    # 50 steps a cycle at 3.2 GHz
 EDGE           = 50e-12
 SOURCE_RES     = 1e3
-IBIAS          = 50e-6
+IBIAS          = 193e-6      # bias cell output at tt and 27 C, for the fixed-current drift runs
 IBIAS_RES      = 1e6
 OUTPUT_LOAD    = 15e-15      # divider clock input on each buffer output
-TAIL_CODE      = 8           # reset value of the tail register
 UNITS          = 64
 COARSE_BITS    = 7
+TAIL_BITS      = 4
 TOP_OF_RANGE   = 3.28e9
+KICK           = 0.02        # differential initial condition on the tank
+
+# The sequencer starts the DCO at the tail register's reset code, and the
+# register can be written. From code 8 up the lowest band reaches its full
+# swing within the warm-up at ss_hot, so codes 8 to 15 are the ones in use.
+# The bands are measured at both ends of that span and at the reset code,
+# which bound the swing, and not at the codes between.
+TAIL_LOWEST    = 8
 
 WARM_UP        = 20e-9
 CODE_SETTLE    = 10e-9
@@ -39,6 +52,17 @@ STEP_SETTLE    = 2e-9
 STEP_WINDOW    = 6e-9
 MIN_CROSSINGS  = 8
 
+# pushing, each step taken between two windows at the nominal point
+PUSH_SETTLE    = 15e-9
+PUSH_WINDOW    = 6e-9
+PUSH_SUPPLY    = 0.05        # V, taken towards the middle of the supply range
+
+# drift over temperature at fixed codes, outside CI
+DRIFT_TEMPS    = [-40, 0, 27, 85, 125]
+DRIFT_WARM_UP  = 60e-9
+DRIFT_WINDOW   = 10e-9
+FINE_RANGE     = 8.6e6       # 64 units of about 134 kHz
+
 CV_FREQUENCY   = 3.2e9
 CV_POINTS      = 21
 CV_TOP         = 2.0
@@ -47,9 +71,19 @@ CV_TOP         = 2.0
 CARRIES        = [2 ** k - 1 for k in range(COARSE_BITS)]
 BAND_CODES     = sorted({c for k in CARRIES for c in (k, k + 1)})
 
+MOSFET         = re.compile(r"sky130_fd_pr__[np]fet_")
+
 
 class MeasureError(RuntimeError):
     pass
+
+
+def tail_codes(reset):
+    if not 0 <= reset < 2 ** TAIL_BITS:
+        raise MeasureError(f"tail reset code {reset} is outside the register")
+    if reset < TAIL_LOWEST:
+        raise MeasureError(f"tail reset code {reset} is below the lowest code that starts the tank")
+    return sorted({TAIL_LOWEST, reset, 2 ** TAIL_BITS - 1})
 
 
 # ----------------------------------------------------------------------
@@ -114,10 +148,110 @@ def step_between(first, middle, last):
     return 0.5 * (first + last) - middle
 
 
+def pushing(nominal_before, moved, nominal_after, cause_before, cause_moved, cause_after):
+    # frequency change over cause change, both taken A-B-A
+    change = step_between(cause_before, cause_moved, cause_after)
+    values = [nominal_before, moved, nominal_after, cause_before, cause_moved, cause_after]
+    if not all(np.isfinite(values)) or change == 0:
+        raise MeasureError("pushing step is not finite or its cause did not move")
+    return step_between(nominal_before, moved, nominal_after) / change
+
+
 def trap_corrected(frequency, step):
     # trapezoidal integration reads an LC tank low by (2 pi/N)^2/12
     steps = 1.0 / (frequency * step)
     return frequency * (1.0 + (2 * math.pi / steps) ** 2 / 12)
+
+
+# ----------------------------------------------------------------------
+# Device voltages
+# ----------------------------------------------------------------------
+
+def parse_subcircuits(text):
+    # subcircuit name -> ports and instances (name, nodes, model)
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise MeasureError(f"unbalanced subcircuit at {line[:40]!r}")
+            current = cells[words[1]] = {"ports": [w for w in words[2:] if "=" not in w], "items": []}
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            nodes = [w for w in words[1:] if "=" not in w]
+            if len(nodes) < 2:
+                raise MeasureError(f"instance {words[0]} has no model")
+            current["items"].append((words[0], nodes[:-1], nodes[-1]))
+    if current is not None:
+        raise MeasureError("netlist ends inside a subcircuit")
+    return cells
+
+
+def mosfet_terminals(cells, cell, connection, prefix):
+    # every kit MOSFET below cell as (path, drain, gate, source), nodes named
+    # as ngspice names them in the flattened deck
+    if cell not in cells:
+        raise MeasureError(f"subcircuit {cell} is not in the netlist")
+    devices = []
+    for name, nodes, model in cells[cell]["items"]:
+        full = [connection.get(node, node if node == "0" else f"{prefix}.{node}") for node in nodes]
+        if MOSFET.match(model):
+            if len(nodes) != 4:
+                raise MeasureError(f"{prefix}.{name} has {len(nodes)} terminals")
+            devices.append((f"{prefix}.{name}", full[0], full[1], full[2]))
+        elif model in cells:
+            ports = cells[model]["ports"]
+            if len(ports) != len(nodes):
+                raise MeasureError(f"{prefix}.{name} connects {len(nodes)} of {len(ports)} ports")
+            devices += mosfet_terminals(cells, model, dict(zip(ports, full)), f"{prefix}.{name}")
+    return devices
+
+
+def dco_devices(netlist, ports):
+    cells = parse_subcircuits(Path(netlist).read_text())
+    if "dco" not in cells:
+        raise MeasureError("the netlist holds no dco subcircuit")
+    names = cells["dco"]["ports"]
+    if len(names) != len(ports):
+        raise MeasureError(f"dco has {len(names)} ports, the bench connects {len(ports)}")
+    devices = mosfet_terminals(cells, "dco", dict(zip(names, [p.lower() for p in ports])), "xdco")
+    if not devices:
+        raise MeasureError("the dco subcircuit holds no MOSFET")
+    return devices
+
+
+def device_stress(wave, devices, mask):
+    # largest |vgd|, |vgs| or |vds| of any device inside the mask
+    mask = np.asarray(mask, dtype=bool)
+    if not mask.any():
+        raise MeasureError("no sample to judge the device voltages on")
+    worst = (-1.0, None, None)
+    for path, drain, gate, source in devices:
+        try:
+            level = {n: (0.0 if n == "0" else wave["v(" + n + ")"][mask]) for n in (drain, gate, source)}
+        except KeyError as error:
+            raise MeasureError(f"node {error} of {path} was not saved") from error
+        for kind, first, second in (("gd", gate, drain), ("gs", gate, source), ("ds", drain, source)):
+            value = float(np.max(np.abs(np.asarray(level[first] - level[second]))))
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} has a non-finite voltage")
+            if value > worst[0]:
+                worst = (value, path, kind)
+    return worst
 
 
 # ----------------------------------------------------------------------
@@ -157,10 +291,14 @@ def rule(title):
 
 def pwl(schedule, level):
     # schedule: (time, on) pairs, starting at 0
+    return pwl_values([(time, level if state else 0.0) for time, state in schedule])
+
+
+def pwl_values(schedule):
+    # schedule: (time, value) pairs, starting at 0
     points = []
     previous = None
-    for time, state in schedule:
-        value = level if state else 0.0
+    for time, value in schedule:
         if previous is None:
             points.append((0.0, value))
         elif value != previous:
@@ -169,32 +307,50 @@ def pwl(schedule, level):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def bench_lines(env, title, coarse_schedule, fine_groups, fine_schedule):
+def dco_ports():
+    return (["coil_p", "coil_n", "tank_p", "tank_n"] + [f"fine_sd{k}" for k in range(UNITS)]
+            + [f"coarse{k}" for k in range(COARSE_BITS)] + [f"tail{k}" for k in range(TAIL_BITS)]
+            + ["dco_en", "ibias", "vdd", "0"])
+
+
+def bench_lines(env, title, coarse_schedule, fine_groups, fine_schedule, tail_schedule,
+                supply_schedule=None, temperature=None, bias_cell=True):
     vdd = env["vdd"]
     coil = ROOT / "spice" / "coil_pi.sp"
     fine_ports = " ".join(f"fine{k}" for k in range(UNITS))
-    sd_ports = " ".join(f"fine_sd{k}" for k in range(UNITS))
-    coarse_ports = " ".join(f"coarse{k}" for k in range(COARSE_BITS))
-    tail_ports = " ".join(f"tail{k}" for k in range(4))
+    supply = pwl_values(supply_schedule) if supply_schedule else "{vdd}"
 
     lines = [title]
     lines += rule("include")
     lines += [f".include {env['header']}", f".include {env['netlist']}", f".include {coil}"]
     lines += rule("options")
     lines += [".options method=trap"]
+    if temperature is not None:
+        lines += [f".temp {temperature:g}"]
 
     lines += rule("supplies and bias")
-    lines += ["vdd     vdd     0  {vdd}",
-              "vddf    vddf    0  {vdd}",
-              "vddb    vddb    0  {vdd}",
-              f"ibias   0       ibias  {IBIAS:g}",
-              f"ribias  ibias   0  {IBIAS_RES:g}"]
+    lines += [f"vdd     vdd     0  {supply}",
+              f"vddf    vddf    0  {supply}",
+              f"vddb    vddb    0  {supply}"]
+    if bias_cell:
+        # TDC and duty detector loads on the other outputs
+        # The bias cell has its own supply source, so i(vdd) is the DCO's alone.
+        lines += [f"vddi    vddi    0  {supply}",
+                  "vbias_en ben     0  {vdd}",
+                  f"rbias_en ben     bias_en  {SOURCE_RES:g}",
+                  "xbias   bias_en ibias vbn vbp iduty vddi 0 bias",
+                  "cvbn    vbn     0  1p",
+                  "cvbp    vbp     0  2.2p",
+                  "xiduty  iduty iduty 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58"]
+    else:
+        lines += [f"ibias   0       ibias  {IBIAS:g}",
+                  f"ribias  ibias   0  {IBIAS_RES:g}"]
 
     lines += rule("codes")
     lines += ["ven     en      0  {vdd}", f"ren     en      dco_en  {SOURCE_RES:g}"]
-    for k in range(4):
-        level = "{vdd}" if (TAIL_CODE >> k) & 1 else "0"
-        lines += [f"vtail{k}  t{k}  0  {level}", f"rtail{k}  t{k}  tail{k}  {SOURCE_RES:g}"]
+    for k in range(TAIL_BITS):
+        states = [(t, (code >> k) & 1) for t, code in tail_schedule]
+        lines += [f"vtail{k}  t{k}  0  {pwl(states, vdd)}", f"rtail{k}  t{k}  tail{k}  {SOURCE_RES:g}"]
     for k in range(COARSE_BITS):
         states = [(t, (code >> k) & 1) for t, code in coarse_schedule]
         lines += [f"vcoarse{k}  c{k}  0  {pwl(states, vdd)}",
@@ -202,21 +358,24 @@ def bench_lines(env, title, coarse_schedule, fine_groups, fine_schedule):
     for name, units in fine_groups:
         states = [(t, code >= max(units) + 1) for t, code in fine_schedule]
         lines += [f"vfine_{name}  f_{name}  0  {pwl(states, vdd)}"]
-        lines += [f"rfine{k}  f_{name}  fine{k}  {SOURCE_RES:g}" for k in units]
+        lines += [f"rfine{k}  f_{name}  fine{k}  {SOURCE_RES:g}" for k in range(UNITS) if k in units]
 
     # The driver's supply is vddf, never vdd. ngspice replaces a node named
     # like a parameter past the 100th node of an instance line.
     lines += rule("device under test")
-    lines += [f"xdriver {fine_ports} {sd_ports} vddf 0 dco_fine_driver",
-              f"xdco    coil_p coil_n tank_p tank_n {sd_ports} {coarse_ports} {tail_ports} dco_en ibias vdd 0 dco",
+    lines += [f"xdriver {fine_ports} {' '.join(dco_ports()[4:4 + UNITS])} vddf 0 dco_fine_driver",
+              f"xdco    {' '.join(dco_ports())} dco",
               "xcoil   coil_p coil_n 0 coil_pi"]
 
     lines += rule("load")
     lines += ["xbuffer tank_p tank_n fbk_p fbk_n out_p out_n vddb 0 dco_buffer"]
     lines += [f"cload_{n}  {n}  0  {OUTPUT_LOAD:g}" for n in ("fbk_p", "fbk_n", "out_p", "out_n")]
 
-    lines += rule("start-up kick")
-    lines += ["ikick   tank_n  tank_p  pulse(0 5m 10p 20p 20p 100p 1)"]
+    # The operating point is solved with the tank held apart, so the coil
+    # starts with a current and the tank rings up from t = 0.
+    lines += rule("start-up")
+    middle = 0.5 * vdd
+    lines += [f".ic v(tank_p)={middle + 0.5 * KICK:.4g} v(tank_n)={middle - 0.5 * KICK:.4g}"]
     return lines
 
 
@@ -258,9 +417,14 @@ def band_schedule():
     time = WARM_UP + CODE_SETTLE
     windows = [(lowest, UNITS, time, time + WINDOW)]
     time += WINDOW
-    for index, code in enumerate(BAND_CODES):
+    previous = lowest
+    for code in BAND_CODES:
+        # Plates that turn off charge through their bias resistors, so a
+        # change that turns off many units gets a longer settle.
+        released = previous & ~code
         coarse.append((time, code))
-        time += CODE_SETTLE * (2 if index == 0 else 1)
+        time += CODE_SETTLE * (3 if released >= 15 else 1)
+        previous = code
         windows.append((code, UNITS, time, time + WINDOW))
         time += WINDOW
         fine.append((time, 0))
@@ -271,8 +435,9 @@ def band_schedule():
     return coarse, fine, windows, time
 
 
-def step_schedule(code):
-    # one unit on and off at each end of the band
+def step_schedule(code, tail, vdd):
+    # One unit on and off at each end of the band, then one tail step and one
+    # supply step, each taken from and back to the reset state at fine 32.
     sequence = [0, 1, 0, UNITS - 1, UNITS, UNITS - 1]
     settle = {0: STEP_WARM_UP, 3: 2 * STEP_SETTLE}
     fine, windows = [], []
@@ -280,16 +445,34 @@ def step_schedule(code):
     for index, units in enumerate(sequence):
         fine.append((time, units))
         time += settle.get(index, STEP_SETTLE)
-        windows.append((code, units, time, time + STEP_WINDOW))
+        windows.append(("step", units, time, time + STEP_WINDOW))
         time += STEP_WINDOW
-    return [(0.0, code)], fine, windows, time
+
+    supply_step = -PUSH_SUPPLY if vdd >= 1.8 else PUSH_SUPPLY
+    tail_step = 1 if tail < 2 ** TAIL_BITS - 1 else -1
+    supply, tails = [(0.0, vdd)], [(0.0, tail)]
+    fine.append((time, UNITS // 2))
+    for name, level_supply, level_tail in (("nominal", vdd, tail),
+                                           ("tail", vdd, tail + tail_step),
+                                           ("nominal", vdd, tail),
+                                           ("supply", vdd + supply_step, tail),
+                                           ("nominal", vdd, tail)):
+        supply.append((time, level_supply))
+        tails.append((time, level_tail))
+        time += PUSH_SETTLE
+        windows.append((name, level_supply, time, time + PUSH_WINDOW))
+        time += PUSH_WINDOW
+    return [(0.0, code)], fine, supply, tails, windows, time
 
 
-def transient_control(stop, data):
+def transient_control(stop, data, nodes):
+    vectors = ["v(tank_p)", "v(tank_n)", "i(vdd)", "i(vddf)"]
+    vectors += [f"v({n})" for n in sorted(nodes) if f"v({n})" not in vectors]
     return [
-        "save v(tank_p) v(tank_n) i(vdd) i(vddf)",
+        "save " + " ".join(vectors),
         f"tran {TIME_STEP:g} {stop:.6g} 0 {TIME_STEP:g}",
-        f"wrdata {data} v(tank_p) v(tank_n) i(vdd) i(vddf)",
+        "set filetype=binary",
+        f"write {data}",
     ]
 
 
@@ -312,29 +495,58 @@ def run_ngspice(deck, log):
 # Waveforms
 # ----------------------------------------------------------------------
 
-def load_waveforms(path):
+def read_raw(path):
+    # ngspice binary raw file of one real transient
     try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as error:
+        data = Path(path).read_bytes()
+    except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] < 8 or data.shape[0] < 100:
-        raise MeasureError(f"{path} holds no usable transient")
-    return {"time": data[:, 0], "tank_p": data[:, 1], "tank_n": data[:, 3],
-            "i_dco": -data[:, 5], "i_driver": -data[:, 7]}
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary raw file")
+    header = data[:marker].decode("latin-1")
+    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", header, flags=re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", header, flags=re.M)
+    flags = re.search(r"^Flags:\s*(\S+)", header, flags=re.M)
+    if not (count and points and flags) or flags.group(1).lower() != "real":
+        raise MeasureError(f"{path} has no real variable table")
+    count, points = int(count.group(1)), int(points.group(1))
+    names = re.findall(r"^\s+\d+\s+(\S+)\s+\S+\s*$", header.split("Variables:", 1)[-1], flags=re.M)
+    body = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if len(names) != count or body.size != count * points:
+        raise MeasureError(f"{path} holds {body.size} values for {count} variables and {points} points")
+    table = body.reshape(points, count)
+    return {name.lower(): table[:, index] for index, name in enumerate(names)}
+
+
+def load_waveforms(path):
+    wave = read_raw(path)
+    needed = ["time", "v(tank_p)", "v(tank_n)", "i(vdd)", "i(vddf)"]
+    missing = [name for name in needed if name not in wave]
+    if missing or wave["time"].size < 100:
+        raise MeasureError(f"{path} holds no usable transient (missing {missing})")
+    wave.update({"tank_p": wave["v(tank_p)"], "tank_n": wave["v(tank_n)"],
+                 "i_dco": -wave["i(vdd)"], "i_driver": -wave["i(vddf)"]})
+    return wave
+
+
+def window_mask(time, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 50:
+        raise MeasureError(f"window {start:.3g}-{stop:.3g} s holds too few points")
+    return inside
 
 
 def window_figures(wave, start, stop):
     time = wave["time"]
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 50:
-        raise MeasureError(f"window {start:.3g}-{stop:.3g} s holds too few points")
+    inside = window_mask(time, start, stop)
     differential = wave["tank_p"] - wave["tank_n"]
     crossings = rising_crossings(time[inside], differential[inside])
     frequency = frequency_from_crossings(crossings, MIN_CROSSINGS)
     half = crossings.size // 2
     drift = frequency_from_crossings(crossings[half:], 3) - frequency_from_crossings(crossings[:half + 1], 3)
     tank_p = wave["tank_p"][inside]
-    return {
+    figures = {
         "frequency": frequency,
         "drift": drift,
         "differential": 0.5 * (differential[inside].max() - differential[inside].min()),
@@ -344,6 +556,9 @@ def window_figures(wave, start, stop):
         "i_driver": float(np.mean(wave["i_driver"][inside])),
         "step": (stop - start) / inside.sum(),
     }
+    if "v(xdco.tail)" in wave:
+        figures["v_tail"] = float(np.mean(wave["v(xdco.tail)"][inside]))
+    return figures
 
 
 def parse_cv(text, vdd):
@@ -378,6 +593,99 @@ def log(message):
 
 
 # ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def run_bands(env, work, tail, devices, with_cv):
+    name = f"dco_bands_tail{tail}"
+    coarse, fine, windows, stop = band_schedule()
+    lines = bench_lines(env, f"dco bands and carries at tail code {tail}", coarse,
+                        [("all", list(range(UNITS)))], fine, [(0.0, tail)])
+    control = transient_control(stop, work / f"{name}.raw", {n for d in devices for n in d[1:] if n != "0"})
+    if with_cv:
+        lines += cv_lines()
+        control = cv_control(env["vdd"]) + control
+    write_deck(work / f"{name}.sp", lines, control)
+    text = run_ngspice(work / f"{name}.sp", work / f"{name}.log")
+    wave = load_waveforms(work / f"{name}.raw")
+    bands, figures = {}, []
+    for code, units, start, end in windows:
+        item = window_figures(wave, start, end)
+        figures.append(item)
+        bands.setdefault(code, [None, None])[0 if units == 0 else 1] = item["frequency"]
+        log(f"tail {tail:2d} band {code:3d} fine {units:2d}: {item['frequency'] / 1e9:.6f} GHz, "
+            f"drift {item['drift'] / 1e3:+.1f} kHz, {item['differential']:.3f} V, "
+            f"{item['i_dco'] * 1e3:.2f} mA, tail node {item.get('v_tail', float('nan')):.3f} V")
+    mask = np.zeros(wave["time"].shape, dtype=bool)
+    for _, _, start, end in windows:
+        mask |= window_mask(wave["time"], start, end)
+    stress = device_stress(wave, devices, mask)
+    log(f"tail {tail:2d} stress {stress[0]:.3f} V, {stress[2]} of {stress[1]}")
+    return {"bands": bands, "figures": figures, "stress": stress, "cv": text if with_cv else None}
+
+
+def run_step(env, work, code, tail, devices):
+    coarse, fine, supply, tails, windows, stop = step_schedule(code, tail, env["vdd"])
+    groups = [("first", [0]), ("middle", list(range(1, UNITS // 2))), ("centre", [UNITS // 2]),
+              ("upper", list(range(UNITS // 2 + 1, UNITS - 1))), ("last", [UNITS - 1])]
+    lines = bench_lines(env, "dco fine step and pushing", coarse, groups, fine, tails, supply)
+    control = transient_control(stop, work / "dco_step.raw", {n for d in devices for n in d[1:] if n != "0"})
+    write_deck(work / "dco_step.sp", lines, control)
+    run_ngspice(work / "dco_step.sp", work / "dco_step.log")
+    wave = load_waveforms(work / "dco_step.raw")
+    figures = [window_figures(wave, start, end) for _, _, start, end in windows]
+    for (kind, level, _, _), item in zip(windows, figures):
+        log(f"{kind} window {level:g}: {item['frequency'] / 1e9:.7f} GHz, "
+            f"drift {item['drift'] / 1e3:+.2f} kHz, {item['i_dco'] * 1e3:.3f} mA, {item['differential']:.3f} V")
+    mask = np.zeros(wave["time"].shape, dtype=bool)
+    for _, _, start, end in windows:
+        mask |= window_mask(wave["time"], start, end)
+    stress = device_stress(wave, devices, mask)
+    log(f"step and pushing stress {stress[0]:.3f} V, {stress[2]} of {stress[1]}")
+    return windows, figures, stress
+
+
+def run_drift(env, work, temperature, bias_cell, band, fine, tail):
+    name = f"dco_drift_{'bias' if bias_cell else 'fixed'}_{temperature:g}"
+    stop = DRIFT_WARM_UP + DRIFT_WINDOW
+    lines = bench_lines(env, f"dco drift at {temperature:g} C", [(0.0, band)],
+                        [("all", list(range(UNITS)))], [(0.0, fine)], [(0.0, tail)],
+                        temperature=temperature, bias_cell=bias_cell)
+    control = transient_control(stop, work / f"{name}.raw", {"xdco.tail", "ibias"})
+    write_deck(work / f"{name}.sp", lines, control)
+    run_ngspice(work / f"{name}.sp", work / f"{name}.log")
+    wave = load_waveforms(work / f"{name}.raw")
+    return window_figures(wave, DRIFT_WARM_UP, stop)
+
+
+def drift(env, work):
+    # Frequency at the sequencer's reset codes over temperature, once with the
+    # bias cell feeding the tail and once with a fixed ibias, which separates
+    # the tank's own drift from that of the bias current.
+    band, fine, tail = (reset_value(name) for name in ("BAND_RESET", "FINE_RESET", "TAIL_RESET"))
+    cases = [(temperature, bias_cell) for bias_cell in (True, False) for temperature in DRIFT_TEMPS]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run_drift, env, work, t, b, band, fine, tail) for t, b in cases]
+        figures = {case: job.result() for case, job in zip(cases, jobs)}
+    results = {}
+    for bias_cell in (True, False):
+        source = "bias" if bias_cell else "fixed"
+        frequencies = [figures[(t, bias_cell)]["frequency"] for t in DRIFT_TEMPS]
+        for t in DRIFT_TEMPS:
+            item = figures[(t, bias_cell)]
+            log(f"{source} {t:4g} C: {item['frequency'] / 1e9:.6f} GHz, {item['i_dco'] * 1e3:.3f} mA, "
+                f"{item['differential']:.3f} V, drift in window {item['drift'] / 1e3:+.1f} kHz")
+            key = f"{t:g}".replace("-", "m")
+            results[f"drift_{source}_{key}_ghz"] = item["frequency"] / 1e9
+            results[f"drift_{source}_{key}_ma"] = item["i_dco"] * 1e3
+        span = max(frequencies) - min(frequencies)
+        results[f"drift_{source}_mhz"] = span / 1e6
+        results[f"drift_{source}_of_fine_range_pct"] = 100.0 * span / FINE_RANGE
+    results.update({"drift_band": band, "drift_fine": fine, "drift_tail": tail})
+    return results
+
+
+# ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
 
@@ -393,43 +701,42 @@ def main():
 
     work.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
+    if sys.argv[1:] == ["drift"]:
+        results = drift(env, work)
+        for name, value in results.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+            print(f"{name} = {value:.6g}")
+        return 0
+    if sys.argv[1:]:
+        raise MeasureError(f"unknown arguments {sys.argv[1:]}")
+    reset = reset_value("TAIL_RESET")
+    codes = tail_codes(reset)
+    devices = dco_devices(env["netlist"], dco_ports())
+    log(f"tail reset code {reset}, bands at tail codes {codes}, {len(devices)} DCO devices judged")
 
-    # bands, carries and C-V
-    coarse, fine, windows, stop = band_schedule()
-    groups = [("all", list(range(UNITS)))]
-    deck = work / "dco_bands.sp"
-    lines = bench_lines(env, "dco bands and carries", coarse, groups, fine) + cv_lines()
-    write_deck(deck, lines, cv_control(vdd) + transient_control(stop, work / "dco_bands.txt"))
-    text = run_ngspice(deck, work / "dco_bands.log")
-    wave = load_waveforms(work / "dco_bands.txt")
-    bands = {}
-    for code, units, start, end in windows:
-        figures = window_figures(wave, start, end)
-        bands.setdefault(code, [None, None])[0 if units == 0 else 1] = figures["frequency"]
-        log(f"band {code:3d} fine {units:2d}: {figures['frequency'] / 1e9:.6f} GHz, "
-            f"drift {figures['drift'] / 1e3:+.1f} kHz, {figures['differential']:.3f} V")
-    high = bands[0][0]
-    low = bands[2 ** COARSE_BITS - 1][1]
-    overlap = worst_overlap_pct({c: bands[c] for c in BAND_CODES}, CARRIES)
-    voltage, c_on, c_off = parse_cv(text, vdd)
+    # bands and carries at every tail code, C-V with the reset code
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {tail: pool.submit(run_bands, env, work, tail, devices, tail == reset) for tail in codes}
+        runs = {tail: job.result() for tail, job in jobs.items()}
+    overlaps = {tail: worst_overlap_pct({c: run["bands"][c] for c in BAND_CODES}, CARRIES)
+                for tail, run in runs.items()}
+    lows = {tail: run["bands"][2 ** COARSE_BITS - 1][1] for tail, run in runs.items()}
+    highs = {tail: run["bands"][0][0] for tail, run in runs.items()}
+    voltage, c_on, c_off = parse_cv(runs[reset]["cv"], vdd)
 
-    # fine step at the top of the used range
-    code = band_for_top({c: bands[c] for c in BAND_CODES}, TOP_OF_RANGE)
-    log(f"fine step measured in band {code}")
-    coarse, fine, windows, stop = step_schedule(code)
-    groups = [("first", [0]), ("middle", list(range(1, UNITS - 1))), ("last", [UNITS - 1])]
-    deck = work / "dco_step.sp"
-    lines = bench_lines(env, "dco fine step", coarse, groups, fine)
-    write_deck(deck, lines, transient_control(stop, work / "dco_step.txt"))
-    run_ngspice(deck, work / "dco_step.log")
-    wave = load_waveforms(work / "dco_step.txt")
-    figures = [window_figures(wave, start, end) for _, _, start, end in windows]
-    for (_, units, _, _), item in zip(windows, figures):
-        log(f"step window fine {units:2d}: {item['frequency'] / 1e9:.7f} GHz, "
-            f"drift {item['drift'] / 1e3:+.2f} kHz")
+    # fine step and pushing at the top of the used range
+    bands = {c: runs[reset]["bands"][c] for c in BAND_CODES}
+    code = band_for_top(bands, TOP_OF_RANGE)
+    log(f"fine step and pushing measured in band {code}")
+    windows, figures, step_stress = run_step(env, work, code, reset, devices)
     steps = [step_between(*(f["frequency"] for f in figures[0:3])),
              step_between(*(f["frequency"] for f in figures[3:6]))]
     log(f"fine steps: {steps[0] / 1e3:.2f} kHz at 0 to 1, {steps[1] / 1e3:.2f} kHz at 63 to 64")
+    push = figures[6:11]
+    per_ma = pushing(*(f["frequency"] for f in push[0:3]), *(f["i_dco"] for f in push[0:3]))
+    supplies = [w[1] for w in windows[6:11]]
+    per_v = pushing(*(f["frequency"] for f in push[2:5]), *supplies[2:5])
 
     # period calculation at the measured swing
     top = figures[0]
@@ -443,16 +750,28 @@ def main():
     log(f"unit Vs {v_switch:.3f} V, Cmin {c_min * 1e15:.3f} fF, Cmax {c_max * 1e15:.3f} fF, "
         f"Vdc {top['v_dc']:.3f} V, A {top['amplitude']:.3f} V, Cside {c_fixed * 1e12:.4f} pF")
 
+    stresses = [run["stress"] for run in runs.values()] + [step_stress]
+    worst = max(stresses, key=lambda item: item[0])
+    log(f"largest device voltage {worst[0]:.3f} V, {worst[2]} of {worst[1]}")
+
     results = {
-        "low_ghz": low / 1e9,
-        "high_ghz": high / 1e9,
-        "overlap_pct": overlap,
+        "low_ghz": max(lows.values()) / 1e9,
+        "high_ghz": min(highs.values()) / 1e9,
+        "overlap_pct": min(overlaps.values()),
         "fine_step_khz": max(steps) / 1e3,
         "fine_step_pred_khz": predicted / 1e3,
+        "stress_v": worst[0],
+        "pushing_mhz_per_ma": per_ma / 1e6 * 1e-3,
+        "pushing_mhz_per_v": per_v / 1e6,
+        "tail_code": reset,
         "amplitude_v": top["differential"],
         "tail_ma": top["i_dco"] * 1e3,
         "power_mw": (top["i_dco"] + top["i_driver"]) * vdd * 1e3,
     }
+    for tail in codes:
+        results[f"overlap_tail{tail}_pct"] = overlaps[tail]
+        results[f"low_tail{tail}_ghz"] = lows[tail] / 1e9
+        results[f"high_tail{tail}_ghz"] = highs[tail] / 1e9
     for name, value in results.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
@@ -464,6 +783,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except MeasureError as error:
+    except (MeasureError, ParameterError) as error:
         log(f"dco bench: {error}")
         sys.exit(1)

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(1, str(pathlib.Path(__file__).resolve().parent.parent))
 import loop_measure as measure  # noqa: E402
+from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -31,7 +32,7 @@ PHASE_STEPS = 6.0
 SIGN_STEPS = 4.0
 SETTLE_CYCLES = 60
 TRANSISTOR_CYCLES = 10
-TAIL_CODE = 10
+TAIL_CODE = reset_value("TAIL_RESET")
 DCO_WARM_UP = 10e-9
 DCO_STOP = 20e-9
 START_SPLIT = 0.2

@@ -24,8 +24,14 @@ xs2 kick n1   VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.5  ad=0.29  as=0.29
 xs3 vp   kick VSS VSS sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * current outputs
-xib ibias vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 50 uA
 xid iduty vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2  ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
+
+* DCO tail reference
+* Four times the beta-multiplier branch, so the DCO's mirror gates settle
+* within about 10 ns of a band change. A temperature-flat mix with the
+* resistor-referenced branch was tried and dropped, because it raised ibias
+* by a quarter at ff_cold and put the fine varactors at 1.95 V.
+xib ibias vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 200 uA
 
 * resistor-referenced starving current
 * The replica gate voltage is forced across xr2, so the TDC stage current goes as 1/R and

@@ -17,7 +17,7 @@ xvar_n  sd tank_n sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=
 * ----------------------------------------------------------------------
 * Coarse bit
 * ----------------------------------------------------------------------
-.subckt dco_coarse_bit tank_p tank_n ctrl VDD VSS weight=1
+.subckt dco_coarse_bit tank_p tank_n ctrl vpl_g VDD VSS weight=1
 
 * switched MIM pair
 * One unit is 18.2 fF a side and moves the tank by about 14.6 fF, or
@@ -31,16 +31,25 @@ xcap_n  plate_n tank_n  sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 m={weight}
 xsw     plate_p ctrl plate_n VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m={weight}
 
 * plate bias
-* The plates sit at 0 V with the bit on and at VDD with it off, so an off
-* switch is held at -VDD and its junctions stay reversed on the swing. Each
-* unit sees about 110 kohm, which settles a band change in about 10 ns.
-* ngspice ignores m= on this kit resistor, so the width carries the weight.
+* The plates sit at 0 V with the bit on and at 0.8 to 0.95 V with it off. An
+* off plate follows the tank at about 0.84 of its swing, so this level keeps
+* the switch junctions reversed and every plate within 1.95 V of the
+* grounded gate, where VDD had put it 2.2 to 2.6 V away. Each unit sees
+* about 110 kohm. ngspice ignores m= on this kit resistor, so the width
+* carries the weight.
 xbias_p plate_p ctrl_b VSS sky130_fd_pr__res_xhigh_po w={0.35*weight} l=15
 xbias_n plate_n ctrl_b VSS sky130_fd_pr__res_xhigh_po w={0.35*weight} l=15
 
-* control inverter
-xinv_n  ctrl_b ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight}
-xinv_p  ctrl_b ctrl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={weight}
+* control inverter with a follower in its pull-up
+* The follower's gate sits on vpl_g, so the off level needs no rail that
+* would have to deliver the plate charge of a band change. A shared rail
+* sagged by 0.2 V there and left the band tops drifting for 50 ns. The diode
+* bleed draws about 0.5 uA a unit, only while the bit is off, and keeps the
+* follower conducting, so that a band change settles within about 30 ns.
+xinv_n  ctrl_b ctrl   VSS    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight}
+xinv_p  pull   ctrl   VDD    VDD sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m={weight}
+xfollow pull   vpl_g  ctrl_b VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight}
+xbleed  ctrl_b ctrl_b VSS    VSS sky130_fd_pr__nfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight}
 
 .ends dco_coarse_bit
 
@@ -49,11 +58,16 @@ xinv_p  ctrl_b ctrl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 * ----------------------------------------------------------------------
 .subckt dco_tail_leg tail ctrl nbias VSS units=24
 
-* mirror, 16.7 uA a unit at the reference's drain voltage
-xmirror leg  nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={units}
+* mirror, about 12 uA a unit
+* L = 0.5 um at about 0.1 V of overdrive keeps a unit saturated down to a
+* tail node of about 0.2 V, where the first loop's L = 0.3 um legs were in
+* triode at 0.26 to 0.30 V.
+xmirror tail nbias leg VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={units}
 
 * switch, one finger per four units
-xswitch tail ctrl  leg VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m={units/4}
+* It sits below the mirror, so its gate never sees the tail's ripple. The
+* reference carries the same switch, which cancels its few millivolts.
+xswitch leg  ctrl  VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={units/4}
 
 .ends dco_tail_leg
 
@@ -79,28 +93,47 @@ rfeed_n coil_n tank_n sky130_fd_pr__res_generic_m5 w=20 l=40
 
 * cross-coupled core
 * The stack has only 1.71 V at ss_hot, so the NMOS are LVT and the PMOS are
-* wide. There the lowest band starts from tail code 2 upwards.
+* wide. There the lowest band reaches its full swing within 30 ns from tail
+* code 8 upwards.
 xcore_np tank_p tank_n tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=10.88 as=11.84 pd=69.44 ps=77.92
 xcore_nn tank_n tank_p tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=10.88 as=11.84 pd=69.44 ps=77.92
 xcore_pp tank_p tank_n VDD  VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=60 ad=40.8 as=41.76 pd=260.4 ps=268.9
 xcore_pn tank_n tank_p VDD  VDD sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=60 ad=40.8 as=41.76 pd=260.4 ps=268.9
 
 * bias reference and enable
-* dco_en low pulls the reference gate to VSS, which turns off every leg.
-xref    ibias ibias    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
-xen_off ibias dco_en_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xen_n   dco_en_b dco_en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xen_p   dco_en_b dco_en VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* dco_en low pulls the reference gate to VSS, which turns off every leg. The
+* reference takes about 200 uA, because at 50 uA its gm left the 10 pF of
+* mirror gates settling for over 50 ns after each band change. The base leg
+* switch hangs on the local dco_on, so the pin never carries its gate load.
+xref    ibias    ibias    ref_s VSS sky130_fd_pr__nfet_01v8 w=4    l=0.5  nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=16
+xref_sw ref_s    dco_on   VSS   VSS sky130_fd_pr__nfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58 m=4
+xen_off ibias    dco_en_b VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xen_n   dco_en_b dco_en   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xen_p   dco_en_b dco_en   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xon_n   dco_on   dco_en_b VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 nf=1 ad=0.58   as=0.58   pd=4.58 ps=4.58
+xon_p   dco_on   dco_en_b VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=1.16   as=1.16   pd=8.58 ps=8.58
 
 * tail DAC
-* Legs of 140 and 24 x 2^k units are 2.33 mA and 0.4 mA a step at the
-* reference's drain voltage. At the tail's 0.2 to 0.3 V they give about 2 mA
-* at code 0 and 0.33 mA a step.
-xtail_base tail dco_en ibias VSS dco_tail_leg units=140
-xtail0     tail tail0  ibias VSS dco_tail_leg units=24
-xtail1     tail tail1  ibias VSS dco_tail_leg units=48
-xtail2     tail tail2  ibias VSS dco_tail_leg units=96
-xtail3     tail tail3  ibias VSS dco_tail_leg units=192
+* A unit carries about 12 uA. A base leg of 256 units and binary legs of
+* 12 x 2^k units give about 3.1 mA at code 0, 0.15 mA a step and 4.5 mA at
+* the reset code 10. The step is small because at ff_cold the tank already
+* swings from 0.17 V to 1.94 V at 6 mA, which puts the fine varactors at the
+* 1.95 V stress limit.
+xtail_base tail dco_on ibias VSS dco_tail_leg units=256
+xtail0     tail tail0  ibias VSS dco_tail_leg units=12
+xtail1     tail tail1  ibias VSS dco_tail_leg units=24
+xtail2     tail tail2  ibias VSS dco_tail_leg units=48
+xtail3     tail tail3  ibias VSS dco_tail_leg units=96
+
+* plate level of the off coarse bits
+* Two diodes and 7.5 kohm hold vpl_g at 1.5 to 1.7 V with a few kohm of
+* source resistance, so the follower gates' kick at a band change dies out
+* in a few ns.
+xpl_r   VDD    vpl_g  VSS sky130_fd_pr__res_xhigh_po w=0.7 l=7
+xpl_s   vpl_g  vpl_t  VSS sky130_fd_pr__res_xhigh_po w=0.7 l=2.1
+xpl_d1  vpl_t  vpl_t  vpl_m VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl_d2  vpl_m  vpl_m  VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl_c   vpl_g  VSS    sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * tail filter
 xctail  tail VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -116,13 +149,13 @@ xwire_p tank_p VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 xwire_n tank_n VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * coarse bank
-xcoarse0 tank_p tank_n coarse0 VDD VSS dco_coarse_bit weight=1
-xcoarse1 tank_p tank_n coarse1 VDD VSS dco_coarse_bit weight=2
-xcoarse2 tank_p tank_n coarse2 VDD VSS dco_coarse_bit weight=4
-xcoarse3 tank_p tank_n coarse3 VDD VSS dco_coarse_bit weight=8
-xcoarse4 tank_p tank_n coarse4 VDD VSS dco_coarse_bit weight=16
-xcoarse5 tank_p tank_n coarse5 VDD VSS dco_coarse_bit weight=32
-xcoarse6 tank_p tank_n coarse6 VDD VSS dco_coarse_bit weight=64
+xcoarse0 tank_p tank_n coarse0 vpl_g VDD VSS dco_coarse_bit weight=1
+xcoarse1 tank_p tank_n coarse1 vpl_g VDD VSS dco_coarse_bit weight=2
+xcoarse2 tank_p tank_n coarse2 vpl_g VDD VSS dco_coarse_bit weight=4
+xcoarse3 tank_p tank_n coarse3 vpl_g VDD VSS dco_coarse_bit weight=8
+xcoarse4 tank_p tank_n coarse4 vpl_g VDD VSS dco_coarse_bit weight=16
+xcoarse5 tank_p tank_n coarse5 vpl_g VDD VSS dco_coarse_bit weight=32
+xcoarse6 tank_p tank_n coarse6 vpl_g VDD VSS dco_coarse_bit weight=64
 
 * fine bank
 xfine0   tank_p tank_n fine_sd0  VSS dco_fine_unit

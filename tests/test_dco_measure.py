@@ -136,3 +136,136 @@ def test_unreadable_waveform_file_raises(tmp_path):
         bench.load_waveforms(path)
     with pytest.raises(bench.MeasureError):
         bench.load_waveforms(tmp_path / "missing.txt")
+
+
+# raw files
+def write_raw(path, names, table, flags="real"):
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    body = np.asarray(table, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body)
+
+
+def test_raw_file_gives_its_columns(tmp_path):
+    path = tmp_path / "run.raw"
+    table = [[k * 1e-12, 0.1 * k, -0.2 * k] for k in range(5)]
+    write_raw(path, ["time", "v(tank_p)", "v(xdco.plate_p)"], table)
+    wave = bench.read_raw(path)
+    assert wave["time"][3] == pytest.approx(3e-12)
+    assert wave["v(tank_p)"][4] == pytest.approx(0.4)
+    assert wave["v(xdco.plate_p)"][2] == pytest.approx(-0.4)
+
+
+def test_truncated_or_complex_raw_file_raises(tmp_path):
+    path = tmp_path / "run.raw"
+    write_raw(path, ["time", "v(a)"], [[0, 1], [1, 2], [2, 3]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(bench.MeasureError):
+        bench.read_raw(path)
+    write_raw(path, ["time", "v(a)"], [[0, 1], [1, 2]], flags="complex")
+    with pytest.raises(bench.MeasureError):
+        bench.read_raw(path)
+
+
+# device voltages
+NETLIST = """\
+.subckt leaf a b VSS
+xn a b mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp mid b a a sky130_fd_pr__pfet_01v8 w=1 l=0.15 m={2}
+xc a VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends leaf
+.subckt dco p n
++ VDD VSS
+xleaf0 p n VSS leaf
+xcore p n VDD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 $ inline note
+.ends dco
+"""
+
+
+def test_devices_are_named_as_ngspice_flattens_them(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    devices = bench.dco_devices(path, ["tank_p", "tank_n", "vdd", "0"])
+    assert sorted(devices) == sorted([
+        ("xdco.xleaf0.xn", "tank_p", "tank_n", "xdco.xleaf0.mid"),
+        ("xdco.xleaf0.xp", "xdco.xleaf0.mid", "tank_n", "tank_p"),
+        ("xdco.xcore", "tank_p", "tank_n", "vdd"),
+    ])
+
+
+def test_netlist_that_does_not_fit_raises(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(bench.MeasureError):
+        bench.dco_devices(path, ["tank_p", "tank_n", "vdd"])
+    path.write_text(NETLIST.replace(".ends dco\n", ""))
+    with pytest.raises(bench.MeasureError):
+        bench.dco_devices(path, ["tank_p", "tank_n", "vdd", "0"])
+    path.write_text(NETLIST.replace("xleaf0 p n VSS leaf", "xleaf0 p n leaf"))
+    with pytest.raises(bench.MeasureError):
+        bench.dco_devices(path, ["tank_p", "tank_n", "vdd", "0"])
+
+
+def stress_wave(gate_peak, drain_peak):
+    time = np.linspace(0, 1e-9, 201)
+    swing = np.sin(2 * math.pi * 3.2e9 * time)
+    return {"time": time,
+            "v(g1)": np.zeros_like(time), "v(d1)": 1.0 + drain_peak * swing, "v(s1)": np.full_like(time, 1.0),
+            "v(g2)": 1.8 + gate_peak * swing, "v(d2)": np.zeros_like(time)}
+
+
+def test_stress_is_the_largest_voltage_of_any_device_in_both_orders():
+    devices = [("first", "d1", "g1", "s1"), ("second", "d2", "g2", "0")]
+    wave = stress_wave(gate_peak=0.05, drain_peak=0.9)
+    mask = np.ones(wave["time"].shape, dtype=bool)
+    value, path, kind = bench.device_stress(wave, devices, mask)
+    assert value == pytest.approx(1.9, abs=2e-3) and path == "first" and kind == "gd"
+    assert bench.device_stress(wave, devices[::-1], mask)[:2] == (value, "first")
+    wave = stress_wave(gate_peak=0.3, drain_peak=0.5)
+    value, path, kind = bench.device_stress(wave, devices, mask)
+    assert value == pytest.approx(2.1, abs=2e-3) and path == "second"
+    assert bench.device_stress(wave, devices[::-1], mask)[:2] == (value, "second")
+
+
+def test_stress_is_judged_inside_the_windows_only():
+    devices = [("first", "d1", "g1", "s1")]
+    wave = stress_wave(gate_peak=0.0, drain_peak=0.9)
+    wave["v(d1)"][150:] = 3.0
+    mask = wave["time"] < 0.7e-9
+    assert bench.device_stress(wave, devices, mask)[0] == pytest.approx(1.9, abs=2e-3)
+
+
+def test_stress_with_a_missing_node_or_no_sample_raises():
+    wave = stress_wave(0.1, 0.1)
+    mask = np.ones(wave["time"].shape, dtype=bool)
+    with pytest.raises(bench.MeasureError):
+        bench.device_stress(wave, [("third", "d3", "g1", "s1")], mask)
+    with pytest.raises(bench.MeasureError):
+        bench.device_stress(wave, [("first", "d1", "g1", "s1")], np.zeros_like(mask))
+
+
+# pushing and tail codes
+def test_pushing_over_a_drifting_baseline():
+    # 4 MHz up for 0.5 mA more, with 30 kHz of drift a window
+    frequency = [3.2e9, 3.2e9 + 30e3 + 4e6, 3.2e9 + 60e3]
+    current = [5.0e-3, 5.5e-3, 5.0e-3]
+    assert bench.pushing(*frequency, *current) == pytest.approx(8e9, rel=1e-6)
+    falling = [3.2e9, 3.2e9 - 2e6, 3.2e9]
+    supply = [1.8, 1.75, 1.8]
+    assert bench.pushing(*falling, *supply) == pytest.approx(40e6, rel=1e-6)
+
+
+def test_pushing_with_no_cause_raises():
+    with pytest.raises(bench.MeasureError):
+        bench.pushing(3.2e9, 3.21e9, 3.2e9, 5e-3, 5e-3, 5e-3)
+    with pytest.raises(bench.MeasureError):
+        bench.pushing(3.2e9, float("nan"), 3.2e9, 5e-3, 5.5e-3, 5e-3)
+
+
+def test_tail_codes_span_the_codes_in_use():
+    assert bench.tail_codes(10) == [8, 10, 15]
+    assert bench.tail_codes(15) == [8, 15]
+    for code in (16, -1, 3):
+        with pytest.raises(bench.MeasureError):
+            bench.tail_codes(code)
