@@ -67,6 +67,8 @@ class LoopParameters:
 # Dither source
 # ----------------------------------------------------------------------
 LFSR_RESET = 1
+TRIM_RESET = 8                 # subtracted trim, 1/64 step a dither code
+BIT_REVERSED = (0, 4, 2, 6, 1, 5, 3, 7)
 
 
 def lfsr_next(state: int) -> int:
@@ -78,15 +80,29 @@ def lfsr_dither(state: int) -> int:
 
 
 def dither_sequence(cycles: int, enabled: bool = True) -> np.ndarray:
-    """Dither code used by each conversion, from the reset state on."""
+    """Dither code used by each conversion, from the reset state on.
+
+    Each block of eight conversions takes every code once, in bit-reversed
+    order, XORed with the LFSR's bits at the block's first cycle.
+    """
     values = np.zeros(cycles, dtype=np.int64)
     if not enabled:
         return values
     state = LFSR_RESET
+    mask = 0
     for n in range(cycles):
-        values[n] = lfsr_dither(state)
+        if n % 8 == 0:
+            mask = lfsr_dither(state)
+        values[n] = BIT_REVERSED[n % 8] ^ mask
         state = lfsr_next(state)
     return values
+
+
+def trim_code(params: LoopParameters) -> int:
+    """TRIM as normalization writes it, the trim step rounded to 1/64 step."""
+    if params.dither_step is None:
+        return TRIM_RESET
+    return min(max(round(64 * params.dither_step / params.tdc_step), 0), 63)
 
 
 def period_jitter(phase_noise_dbc: float, offset: float, frequency: float) -> float:
@@ -135,6 +151,7 @@ def simulate(params: LoopParameters, cycles: int, initial_phase_error: float = 0
     step = params.tdc_step
     offset = params.tdc_offset
     trim = params.trim_step
+    subtracted = trim_code(params)
     kp = params.kp
     ki = params.ki
     resolution = None if params.fraction_bits is None else 2.0 ** params.fraction_bits
@@ -189,7 +206,7 @@ def simulate(params: LoopParameters, cycles: int, initial_phase_error: float = 0
         code = min(max(math.floor(code_center + stop / step), 0), code_max)
 
         # PI filter
-        error = code - code_center - dither_list[n] / 8
+        error = code - code_center - dither_list[n] * subtracted / 64
         integral += ki * error
         control = kp * error + integral
 

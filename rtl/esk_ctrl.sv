@@ -8,7 +8,8 @@ module esk_ctrl #(
     parameter logic [6:0]  BAND_RESET = 7'd64,
     parameter logic [6:0]  FINE_RESET = 7'd32,
     parameter logic [3:0]  TAIL_RESET = 4'd10,
-    parameter logic [15:0] GAIN_RESET = 16'h0AA4
+    parameter logic [15:0] GAIN_RESET = 16'h0AA4,
+    parameter logic [5:0]  TRIM_RESET = 6'd8
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -54,13 +55,14 @@ module esk_ctrl #(
     // ------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------
-    logic              loop_en, dither_en;
-    logic [6:0]        fine_preset;
-    logic [15:0]       gain;
-    logic              lost, code_saturated, fine_at_rail;
-    logic [6:0]        fine_code;
-    logic signed [8:0] error;
-    logic [1:0]        duty_sync;
+    logic               loop_en, dither_en;
+    logic [6:0]         fine_preset;
+    logic [15:0]        gain;
+    logic [5:0]         trim;
+    logic               lost, code_saturated, fine_at_rail;
+    logic [6:0]         fine_code;
+    logic signed [11:0] error;
+    logic [1:0]         duty_sync;
 
     // Comparator sync
     // duty_cmp comes from a comparator with no relation to ref_clk.
@@ -76,7 +78,8 @@ module esk_ctrl #(
         .BAND_RESET (BAND_RESET),
         .FINE_RESET (FINE_RESET),
         .TAIL_RESET (TAIL_RESET),
-        .GAIN_RESET (GAIN_RESET)
+        .GAIN_RESET (GAIN_RESET),
+        .TRIM_RESET (TRIM_RESET)
     ) regs (
         .ref_clk        (ref_clk),
         .rst_n          (rst_sync_n),
@@ -98,6 +101,7 @@ module esk_ctrl #(
         .fine_preset    (fine_preset),
         .tail           (tail),
         .gain           (gain),
+        .trim           (trim),
         .duty_code      (duty_code),
         .duty_int       (duty_int),
         .duty_chop      (duty_chop),
@@ -113,11 +117,12 @@ module esk_ctrl #(
     // ------------------------------------------------------------------
     // Phase detection
     // ------------------------------------------------------------------
-    logic [2:0]  next_dither;
-    logic [31:0] word;
-    logic [2:0]  word_dither;
-    logic [31:0] filtered;
-    logic [5:0]  code;
+    logic [2:0]       next_dither;
+    logic [5:0]       row_trim;
+    logic [8:0]       next_offset, offset;
+    logic [3:0][31:0] word, filtered;
+    logic [8:0]       word_offset;
+    logic [5:0]       code;
 
     esk_dither dither_source (
         .ref_clk     (ref_clk),
@@ -127,40 +132,74 @@ module esk_ctrl #(
         .next_dither (next_dither)
     );
 
+    // Trim offset
+    // The offset that a conversion subtracts, dither times TRIM in 1/64
+    // step, moves with the trim pins and uses the TRIM of the filter rows.
+    assign next_offset = 9'(next_dither) * 9'(row_trim);
+
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            offset <= '0;
+        else
+            offset <= next_offset;
+    end
+
     // Capture
     // The TDC settles within 4 ns of the reference edge, so its word is taken
-    // on the falling edge together with the trim that the conversion used.
-    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            word        <= '0;
-            word_dither <= '0;
-        end else begin
-            word        <= tdc_q;
-            word_dither <= dither;
+    // on the falling edge together with the offset that the conversion used.
+    // Four copies of the word steer a quarter of the select tree each, and
+    // keep stops synthesis from merging them.
+    for (genvar k = 0; k < 4; k++) begin : capture
+        (* keep *)
+        always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+            if (!rst_sync_n)
+                word[k] <= '0;
+            else
+                word[k] <= tdc_q;
         end
     end
 
+    always_ff @(negedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n)
+            word_offset <= '0;
+        else
+            word_offset <= offset;
+    end
+
     esk_tdc_decode decode (
-        .word     (word),
-        .filtered (filtered),
+        .word     (word[0]),
+        .filtered (filtered[0]),
         .code     (code)
     );
 
-    // Phase error
+    // The other copies are filtered alike, and their codes are not used.
+    for (genvar k = 1; k < 4; k++) begin : copy
+        /* verilator lint_off UNUSEDSIGNAL */
+        logic [5:0] unused_code;
+        /* verilator lint_on UNUSEDSIGNAL */
+
+        esk_tdc_decode decode (
+            .word     (word[k]),
+            .filtered (filtered[k]),
+            .code     (unused_code)
+        );
+    end
+
+    // Phase error in 1/64 step
     logic [5:0] sample_code;
-    logic [2:0] sample_dither;
+    logic [8:0] sample_offset;
 
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             sample_code   <= 6'd16;
-            sample_dither <= '0;
+            sample_offset <= '0;
         end else begin
             sample_code   <= code;
-            sample_dither <= word_dither;
+            sample_offset <= word_offset;
         end
     end
 
-    assign error = $signed({sample_code, 3'd0}) - 9'sd128 - $signed({6'd0, sample_dither});
+    assign error = 12'($signed({1'b0, sample_code, 6'd0}) - 13'sd1024 - $signed({4'd0, sample_offset}));
 
     // ------------------------------------------------------------------
     // Loop filter
@@ -173,8 +212,10 @@ module esk_ctrl #(
         .loop_en     (loop_en),
         .preset      (fine_preset),
         .gain        (gain),
+        .trim        (trim),
         .next_dither (next_dither),
         .filtered    (filtered),
+        .row_trim    (row_trim),
         .fine        (fine),
         .fine_code   (fine_code)
     );

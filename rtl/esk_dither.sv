@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------
-// esk_dither.sv    LFSR dither for the TDC reference trim
+// esk_dither.sv    Dither sequence for the TDC reference trim
 // ----------------------------------------------------------------------
 `timescale 1ns/1ps
 
@@ -14,6 +14,7 @@ module esk_dither (
     localparam logic [14:0] SEED = 15'h0001;
 
     logic [14:0] lfsr;
+    logic [2:0]  count, mask;
 
     // LFSR, x^15 + x^14 + 1
     // The state steps on the rising edge, half a cycle before the pins take
@@ -25,7 +26,24 @@ module esk_dither (
             lfsr <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
     end
 
-    assign next_dither = enable ? {lfsr[14], lfsr[9], lfsr[4]} : 3'd0;
+    // Blocks of eight
+    // Every block of eight conversions uses each trim value once, in
+    // bit-reversed count order and scrambled by a mask that holds the LFSR's
+    // three bits at the block's first cycle. The trim then averages out
+    // within a block instead of over the LFSR's period. The mask loads the
+    // bits that the next shift moves into places 14, 9 and 4.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= 3'd0;
+            mask  <= {SEED[14], SEED[9], SEED[4]};
+        end else begin
+            count <= count + 3'd1;
+            if (count == 3'd7)
+                mask <= {lfsr[13], lfsr[8], lfsr[3]};
+        end
+    end
+
+    assign next_dither = enable ? mask ^ {count[0], count[1], count[2]} : 3'd0;
 
     // Trim pins
     // They change on the falling edge only, away from the conversion that

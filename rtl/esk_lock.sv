@@ -4,16 +4,16 @@
 `timescale 1ns/1ps
 
 module esk_lock (
-    input  logic              ref_clk,
-    input  logic              rst_n,
-    input  logic              arm,
-    input  logic signed [8:0] error,
-    input  logic [5:0]        code,
-    input  logic [6:0]        fine_code,
-    output logic              lock,
-    output logic              lost,
-    output logic              code_saturated,
-    output logic              fine_at_rail
+    input  logic               ref_clk,
+    input  logic               rst_n,
+    input  logic               arm,
+    input  logic signed [11:0] error,
+    input  logic [5:0]         code,
+    input  logic [6:0]         fine_code,
+    output logic               lock,
+    output logic               lost,
+    output logic               code_saturated,
+    output logic               fine_at_rail
 );
 
     localparam int GOOD_CYCLES      = 128;
@@ -31,8 +31,8 @@ module esk_lock (
     logic [7:0]  rail_count;
     logic        good;
 
-    // Sample classes
-    assign good           = (error >= -9'sd8) && (error <= 9'sd8);
+    // Sample classes, error in 1/64 step
+    assign good           = (error >= -12'sd64) && (error <= 12'sd64);
     assign code_saturated = (code == 6'd0) || (code == 6'd32);
     assign fine_at_rail   = (fine_code == 7'd0) || (fine_code == 7'd64);
 

@@ -8,44 +8,46 @@ module esk_regs #(
     parameter logic [6:0]  BAND_RESET = 7'd64,
     parameter logic [6:0]  FINE_RESET = 7'd32,
     parameter logic [3:0]  TAIL_RESET = 4'd10,
-    parameter logic [15:0] GAIN_RESET = 16'h0AA4
+    parameter logic [15:0] GAIN_RESET = 16'h0AA4,
+    parameter logic [5:0]  TRIM_RESET = 6'd8
 ) (
-    input  logic              ref_clk,
-    input  logic              rst_n,
+    input  logic               ref_clk,
+    input  logic               rst_n,
 
-    input  logic              psel,
-    input  logic              penable,
-    input  logic              pwrite,
-    input  logic [7:0]        paddr,
+    input  logic               psel,
+    input  logic               penable,
+    input  logic               pwrite,
+    input  logic [7:0]         paddr,
     // The write bus is wider than any register, so its top half is not read.
     /* verilator lint_off UNUSEDSIGNAL */
-    input  logic [31:0]       pwdata,
+    input  logic [31:0]        pwdata,
     /* verilator lint_on UNUSEDSIGNAL */
-    output logic [31:0]       prdata,
-    output logic              pready,
-    output logic              pslverr,
+    output logic [31:0]        prdata,
+    output logic               pready,
+    output logic               pslverr,
 
-    output logic              bias_en,
-    output logic              dco_en,
-    output logic              div_hold,
-    output logic              loop_en,
-    output logic              dither_en,
-    output logic              mon_en,
-    output logic [6:0]        band,
-    output logic [6:0]        fine_preset,
-    output logic [3:0]        tail,
-    output logic [15:0]       gain,
-    output logic [6:0]        duty_code,
-    output logic              duty_int,
-    output logic              duty_chop,
+    output logic               bias_en,
+    output logic               dco_en,
+    output logic               div_hold,
+    output logic               loop_en,
+    output logic               dither_en,
+    output logic               mon_en,
+    output logic [6:0]         band,
+    output logic [6:0]         fine_preset,
+    output logic [3:0]         tail,
+    output logic [15:0]        gain,
+    output logic [5:0]         trim,
+    output logic [6:0]         duty_code,
+    output logic               duty_int,
+    output logic               duty_chop,
 
-    input  logic              lock,
-    input  logic              lost,
-    input  logic              code_saturated,
-    input  logic              fine_at_rail,
-    input  logic [6:0]        fine_code,
-    input  logic signed [8:0] error,
-    input  logic              duty_cmp
+    input  logic               lock,
+    input  logic               lost,
+    input  logic               code_saturated,
+    input  logic               fine_at_rail,
+    input  logic [6:0]         fine_code,
+    input  logic signed [11:0] error,
+    input  logic               duty_cmp
 );
 
     // ------------------------------------------------------------------
@@ -59,6 +61,7 @@ module esk_regs #(
     localparam logic [7:0] ADDR_STATUS    = 8'h14;
     localparam logic [7:0] ADDR_FINE_CODE = 8'h18;
     localparam logic [7:0] ADDR_DUTY      = 8'h1C;
+    localparam logic [7:0] ADDR_TRIM      = 8'h20;
 
     localparam logic [6:0] FINE_TOP = 7'd64;
 
@@ -77,7 +80,8 @@ module esk_regs #(
         mapped   = 1'b1;
         writable = 1'b1;
         case (paddr)
-            ADDR_CTRL, ADDR_BAND, ADDR_FINE, ADDR_TAIL, ADDR_GAIN, ADDR_STATUS, ADDR_DUTY: ;
+            ADDR_CTRL, ADDR_BAND, ADDR_FINE, ADDR_TAIL, ADDR_GAIN, ADDR_STATUS, ADDR_DUTY,
+            ADDR_TRIM: ;
             ADDR_FINE_CODE: writable = 1'b0;
             default:        mapped   = 1'b0;
         endcase
@@ -95,6 +99,7 @@ module esk_regs #(
             ADDR_STATUS:    read_value[3:0]  = {fine_at_rail, code_saturated, lost_flag, lock};
             ADDR_FINE_CODE: read_value[23:0] = {16'(error), 1'b0, fine_code};
             ADDR_DUTY:      read_value[9:0]  = {duty_cmp, duty_chop, duty_int, duty_code};
+            ADDR_TRIM:      read_value[5:0]  = trim;
             default:        ;
         endcase
     end
@@ -123,6 +128,7 @@ module esk_regs #(
             fine_preset <= FINE_RESET;
             tail        <= TAIL_RESET;
             gain        <= GAIN_RESET;
+            trim        <= TRIM_RESET;
             duty_code   <= '0;
             duty_int    <= 1'b0;
             duty_chop   <= 1'b0;
@@ -134,6 +140,7 @@ module esk_regs #(
                 ADDR_TAIL: tail        <= pwdata[3:0];
                 ADDR_GAIN: gain        <= pwdata[15:0];
                 ADDR_DUTY: {duty_chop, duty_int, duty_code} <= pwdata[8:0];
+                ADDR_TRIM: trim        <= pwdata[5:0];
                 default:   ;
             endcase
         end

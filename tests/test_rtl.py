@@ -16,9 +16,9 @@ PACKAGE = ROOT / "verif" / "esk_tb_pkg.sv"
 # Testbench and the least number of passed checks it must report
 BENCHES = {
     "tb_decode": 9,
-    "tb_dither": 7,
+    "tb_dither": 9,
     "tb_lock":   14,
-    "tb_ctrl":   47,
+    "tb_ctrl":   51,
     "tb_reset":  10,
     "tb_loop":   30,
 }

@@ -10,7 +10,8 @@ package esk_tb_pkg;
     // ------------------------------------------------------------------
     localparam int ALPHA_P_Q16 = 6514;
     localparam int ALPHA_I_Q20 = 648;
-    localparam int STATE_TOP   = 64 << 16;
+    localparam int STATE_TOP   = 64 << 19;
+    localparam int TRIM_RESET  = 8;
 
     // ------------------------------------------------------------------
     // TDC word
@@ -56,11 +57,20 @@ package esk_tb_pkg;
         return int'({lfsr[14], lfsr[9], lfsr[4]});
     endfunction
 
+    // Conversion n of a block of eight takes the LFSR's bits at the block's
+    // first cycle XOR n bit-reversed
+    function automatic int dither_code(input int n, input logic [14:0] block_lfsr);
+        logic [2:0] count;
+        count = 3'(n);
+        return dither_bits(block_lfsr) ^ int'({count[0], count[1], count[2]});
+    endfunction
+
     // ------------------------------------------------------------------
     // Filter
     // ------------------------------------------------------------------
-    // Straight arithmetic of the filter: u = kt*e3 + I, with the integrator
-    // held as the fine target P + I in 2^-16 units.
+    // Straight arithmetic of the filter: u = kt*e + I, with e in 1/64 step,
+    // the sum in 2^-11 fine units and the integrator held as the fine target
+    // P + I in 2^-19 units.
     function automatic int gain_kt(input int gain);
         longint product;
         product = longint'(gain) * longint'(16 * ALPHA_P_Q16 + ALPHA_I_Q20) + (64'd1 << 22);
@@ -81,21 +91,25 @@ package esk_tb_pkg;
 
     function automatic filter_t filter_preset(input int preset);
         filter_t f;
-        f.state   = preset << 16;
+        f.state   = preset << 19;
         f.residue = 0;
         f.level   = preset;
         return f;
     endfunction
 
+    function automatic int phase_error(input int code, input int dither, input int trim);
+        return 64 * (code - 16) - dither * trim;
+    endfunction
+
     function automatic filter_t filter_step(input filter_t f, input int code, input int dither,
-                                            input int gain);
+                                            input int trim, input int gain);
         filter_t next;
         int      error, target, integral;
-        error    = 8 * (code - 16) - dither;
+        error    = phase_error(code, dither, trim);
         target   = (f.state >>> 8) + f.residue + gain_kt(gain) * error;
         integral = f.state + gain_ki(gain) * error;
-        next.level   = target < 0 ? 0 : (target >>> 8) > 64 ? 64 : target >>> 8;
-        next.residue = target & 255;
+        next.level   = target < 0 ? 0 : (target >>> 11) > 64 ? 64 : target >>> 11;
+        next.residue = target & 2047;
         next.state   = integral < 0 ? 0 : integral > STATE_TOP ? STATE_TOP : integral;
         return next;
     endfunction

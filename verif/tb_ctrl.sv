@@ -18,6 +18,7 @@ module tb_ctrl;
     localparam logic [7:0] STATUS    = 8'h14;
     localparam logic [7:0] FINE_CODE = 8'h18;
     localparam logic [7:0] DUTY      = 8'h1C;
+    localparam logic [7:0] TRIM      = 8'h20;
 
     localparam int LOOP_ON      = 32'h0B;
     localparam int DITHER_ON    = 32'h1B;
@@ -158,9 +159,11 @@ module tb_ctrl;
     // Reference model
     // ------------------------------------------------------------------
     // The model follows every conversion with the straight arithmetic of the
-    // filter and compares each fine code, level and e3 with the logic.
+    // filter and compares each fine code, level and phase error with the
+    // logic. GAIN and TRIM reach the filter rows three edges after a write.
     filter_t model;
-    int      gain_history [3];
+    int      gain_history [4];
+    int      trim_history [4];
     int      expected_error;
     bit      expect_valid   = 1'b0;
     bit      compare_enable = 1'b1;
@@ -168,7 +171,7 @@ module tb_ctrl;
     int      compared       = 0;
 
     always @(posedge ref_clk) begin
-        int code, trim;
+        int code, code_dither;
         #1;
         if (!rst_n) begin
             expect_valid = 1'b0;
@@ -179,20 +182,23 @@ module tb_ctrl;
                     || int'(dut.error) != expected_error) begin
                     mismatches++;
                     if (mismatches <= 5)
-                        $display("mismatch at %0t: fine %0d model %0d, e3 %0d model %0d", $time,
+                        $display("mismatch at %0t: fine %0d model %0d, error %0d model %0d", $time,
                                  ones(fine), model.level, dut.error, expected_error);
                 end
             end
 
-            gain_history[2] = gain_history[1];
-            gain_history[1] = gain_history[0];
+            for (int k = 3; k > 0; k--) begin
+                gain_history[k] = gain_history[k - 1];
+                trim_history[k] = trim_history[k - 1];
+            end
             gain_history[0] = int'(dut.gain);
+            trim_history[0] = int'(dut.trim);
 
             code = decode(word_now);
-            trim = int'(dither);
-            expected_error = 8 * (code - 16) - trim;
+            code_dither = int'(dither);
+            expected_error = phase_error(code, code_dither, trim_history[3]);
             if (dut.loop_en) begin
-                model = filter_step(model, code, trim, gain_history[2]);
+                model = filter_step(model, code, code_dither, trim_history[3], gain_history[3]);
             end else
                 model = filter_preset(int'(dut.fine_preset));
             expect_valid = 1'b1;
@@ -228,6 +234,7 @@ module tb_ctrl;
         read_register(TAIL, value);       check("TAIL resets to 10", value == 32'd10);
         read_register(GAIN, value);       check("GAIN resets to 0x0AA4", value == 32'h0AA4);
         read_register(DUTY, value);       check("DUTY resets to 0", value == 32'd0);
+        read_register(TRIM, value);       check("TRIM resets to 8 (1/8 step)", value == 32'd8);
         check("pins follow reset values", coarse == 7'd64 && tail == 4'd10 && div_hold
               && !dco_en && !bias_en && !mon_en && dither == 3'd0 && ones(fine) == 32);
 
@@ -237,6 +244,9 @@ module tb_ctrl;
         write_register(CTRL, 32'h23);
         read_register(BAND, value);       check("BAND write and read", value == 32'h5A);
         read_register(DUTY, value);       check("DUTY write and read", value == 32'h1C5);
+        write_register(TRIM, 32'hFFFF_FFCB);
+        read_register(TRIM, value);       check("TRIM keeps six bits", value == 32'h0B);
+        write_register(TRIM, 32'd8);
         check("pins follow writes", coarse == 7'h5A && tail == 4'd3 && duty_code == 7'h45
               && duty_int && duty_chop && bias_en && dco_en && mon_en && !div_hold);
 
@@ -246,7 +256,7 @@ module tb_ctrl;
         check("open loop fine code follows FINE", ones(fine) == 64);
 
         apb(1'b1, FINE_CODE, 32'h0, value, error);  check("FINE_CODE is read only", error);
-        apb(1'b0, 8'h20, 32'h0, value, error);      check("unmapped read errors", error);
+        apb(1'b0, 8'h24, 32'h0, value, error);      check("unmapped read errors", error);
         apb(1'b1, 8'h05, 32'h0, value, error);      check("misaligned write errors", error);
         apb(1'b0, STATUS, 32'h0, value, error);     check("STATUS reads without error", !error);
 
@@ -340,7 +350,7 @@ module tb_ctrl;
         int sum, lowest, highest, state, expected;
 
         // Fraction from the integrator
-        // With GAIN = 1.0 and no dither each code-17 sample adds 8*ki to the
+        // With GAIN = 1.0 and no dither each code-17 sample adds 64*ki to the
         // integrator. The code then returns to 16, so the quantizer sees a
         // constant P + I.
         restart(20, 16'h0100, LOOP_ON);
@@ -350,9 +360,9 @@ module tb_ctrl;
         cycles(400);
         source_code = 16;
         cycles(4);
-        state = (20 << 16) + 400 * 8 * gain_ki(16'h0100);
-        $display("sigma-delta: integrator %0d, expected %0d", dut.filter.state, state);
-        check("integrator holds P + 400 steps of 8*ki", int'(dut.filter.state) == state);
+        state = (20 << 19) + 400 * 64 * gain_ki(16'h0100);
+        $display("sigma-delta: integrator %0d, expected %0d", dut.filter.state_copy[0], state);
+        check("integrator holds P + 400 steps of 64*ki", int'(dut.filter.state_copy[0]) == state);
 
         sum = 0;
         lowest = 64;
@@ -364,9 +374,9 @@ module tb_ctrl;
             lowest  = ones(fine) < lowest  ? ones(fine) : lowest;
             highest = ones(fine) > highest ? ones(fine) : highest;
         end
-        expected = state >> 8;
+        expected = state >> 11;
         $display("sigma-delta: 256 cycles sum %0d, expected %0d (P + I = %.4f)",
-                 sum, expected, real'(state) / 65536.0);
+                 sum, expected, real'(state) / 524288.0);
         check("mean over 256 cycles within 1/256 of P + I", sum >= expected - 1 && sum <= expected + 1);
         check("output toggles between two adjacent codes", lowest == 20 && highest == 21);
 
@@ -377,7 +387,7 @@ module tb_ctrl;
         source_code = 32;
         cycles(150);
         check("fine code clamps at 64", ones(fine) == 64 && dut.fine_code == 7'd64);
-        check("integrator clamps at 64", dut.filter.state == 23'd64 << 16);
+        check("integrator clamps at 64", dut.filter.state_copy[0] == 26'd64 << 19);
         source_code = 15;
         cycles(2);
         check("leaves the top rail on the next sample", ones(fine) < 64);
@@ -386,7 +396,7 @@ module tb_ctrl;
         source_code = 0;
         cycles(150);
         check("fine code clamps at 0", ones(fine) == 0 && dut.fine_code == 7'd0);
-        check("integrator clamps at 0", dut.filter.state == 23'd0);
+        check("integrator clamps at 0", dut.filter.state_copy[0] == 26'd0);
         source_code = 17;
         cycles(2);
         check("leaves the bottom rail on the next sample", ones(fine) > 0);
@@ -411,12 +421,43 @@ module tb_ctrl;
             highest = ones(fine) > highest ? ones(fine) : highest;
         end
         source = CONSTANT;
-        $display("dither: worst |e3| %0d, mean e3 %.3f, fine code %0d to %0d",
+        $display("dither: worst |error| %0d/64, mean error %.3f/64, fine code %0d to %0d",
                  worst, real'(sum) / 512.0, lowest, highest);
-        check("trim subtracted, |e3| at most 4 (half a code)", worst <= 4);
-        check("mean phase error within 1/8 code", sum >= 0 && sum <= 512);
+        check("trim subtracted, |error| at most half a code", worst <= 32);
+        check("mean phase error within 1/8 code", sum >= 0 && sum <= 512 * 8);
         check("fine code stays within 3 of the preset", lowest >= 29 && highest <= 35);
         check("dither pins exercised", dut.dither_source.lfsr != 15'h0001);
+    endtask
+
+    // Trim register
+    // With the code held at 16 every error is the offset that the logic
+    // subtracts, so it must be TRIM times the dither of its conversion.
+    task automatic trim_subtraction();
+        int seen [8];
+        int wrong, missing;
+
+        for (int k = 0; k < 8; k++)
+            seen[k] = 0;
+        wrong = 0;
+        write_register(TRIM, 32'd11);
+        restart(32, 16'h0000, DITHER_ON);
+        cycles(4);
+        for (int n = 0; n < 256; n++) begin
+            @(posedge ref_clk);
+            #1;
+            if (dut.error > 0 || -dut.error % 11 != 0 || -dut.error > 77)
+                wrong++;
+            else
+                seen[-dut.error / 11]++;
+        end
+        missing = 0;
+        for (int k = 0; k < 8; k++)
+            missing += int'(seen[k] < 31 || seen[k] > 33);
+        $display("trim: TRIM 11, %0d errors off the 11/64 grid, %0d dither codes outside 31 to 33",
+                 wrong, missing);
+        check("error is minus TRIM times the dither code", wrong == 0);
+        check("every dither code 31 to 33 times in 256 cycles", missing == 0);
+        write_register(TRIM, 32'd8);
     endtask
 
     task automatic lock_status();
@@ -453,7 +494,7 @@ module tb_ctrl;
         read_register(STATUS, value);
         check("writing one clears the loss flag", !value[1]);
         read_register(FINE_CODE, value);
-        check("FINE_CODE reads level and e3", value[6:0] == 7'd64 && value[23:8] == 16'd128);
+        check("FINE_CODE reads level and error", value[6:0] == 7'd64 && value[23:8] == 16'd1024);
         source_code = 16;
     endtask
 
@@ -467,6 +508,7 @@ module tb_ctrl;
             source = RANDOM;
             cycles(300);
             write_register(GAIN, gains[(k + 1) % 5]);
+            write_register(TRIM, $urandom_range(63));
             write_register(FINE, $urandom_range(64));
             cycles(200);
             source = CONSTANT;
@@ -488,6 +530,7 @@ module tb_ctrl;
         sign();
         sigma_delta();
         dither_subtraction();
+        trim_subtraction();
         lock_status();
         random_run();
 

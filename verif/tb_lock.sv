@@ -5,14 +5,14 @@
 
 module tb_lock;
 
-    logic              ref_clk   = 1'b0;
-    logic              rst_n     = 1'b0;
-    logic              arm       = 1'b0;
-    logic signed [8:0] error     = '0;
-    logic [5:0]        code      = 6'd16;
-    logic [6:0]        fine_code = 7'd32;
-    logic              lock, lost, code_saturated, fine_at_rail;
-    int                passed, failed, losses;
+    logic               ref_clk   = 1'b0;
+    logic               rst_n     = 1'b0;
+    logic               arm       = 1'b0;
+    logic signed [11:0] error     = '0;
+    logic [5:0]         code      = 6'd16;
+    logic [6:0]         fine_code = 7'd32;
+    logic               lock, lost, code_saturated, fine_at_rail;
+    int                 passed, failed, losses;
 
     esk_lock dut (
         .ref_clk        (ref_clk),
@@ -42,9 +42,10 @@ module tb_lock;
         end
     endtask
 
-    // Hold one sample for a number of edges, then step past the falling edge
-    task automatic feed(input int e3, input int tdc, input int fine, input int cycles);
-        error     = 9'(e3);
+    // Hold one sample for a number of edges, then step past the falling edge.
+    // The error is in 1/64 step.
+    task automatic feed(input int phase, input int tdc, input int fine, input int cycles);
+        error     = 12'(phase);
         code      = 6'(tdc);
         fine_code = 7'(fine);
         repeat (cycles) @(posedge ref_clk);
@@ -71,21 +72,21 @@ module tb_lock;
         feed(0, 16, 32, 1);
         check("disarm clears lock", !lock);
         arm = 1'b1;
-        feed(8, 17, 32, 64);
-        feed(-8, 15, 32, 63);
-        feed(-9, 15, 32, 1);
+        feed(64, 17, 32, 64);
+        feed(-64, 15, 32, 63);
+        feed(-65, 15, 32, 1);
         feed(0, 16, 32, 127);
-        check("e3 of -9 restarts the count", !lock);
+        check("error of -65/64 step restarts the count", !lock);
         feed(0, 16, 32, 1);
-        check("e3 of +-8 counts as good", lock);
+        check("error of one step either way counts as good", lock);
 
         // Saturated code
-        feed(128, 32, 32, 15);
+        feed(1024, 32, 32, 15);
         feed(0, 16, 32, 1);
         check("15 saturated samples keep lock", lock && losses == 0);
-        feed(-128, 0, 32, 15);
+        feed(-1024, 0, 32, 15);
         check("code 0 counts as saturated", code_saturated && lock);
-        feed(-128, 0, 32, 1);
+        feed(-1024, 0, 32, 1);
         check("lock lost after 16 saturated samples", !lock && losses == 1);
         feed(0, 16, 32, 3);
         check("loss reported for one cycle", losses == 1);
@@ -102,7 +103,7 @@ module tb_lock;
         check("lock lost after 256 cycles at a rail", !lock && losses == 2);
 
         // Unlocked
-        feed(128, 32, 64, 300);
+        feed(1024, 32, 64, 300);
         check("no loss reported while unlocked", losses == 2 && !lock);
 
         $display("%0d passed, %0d failed", passed, failed);

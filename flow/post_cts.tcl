@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------
+# post_cts.tcl    Timing repair after the clock tree
+# ----------------------------------------------------------------------
+set ::clock_tree_built 1
+source $::env(LOGIC_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -41,18 +41,19 @@ The registers and their reset values in the product are listed below.
 | 0x0C | TAIL | RW | 10 | [3:0] tail code |
 | 0x10 | GAIN | RW | 0x0AA4 | [15:0] fine units per TDC code, UQ8.8 |
 | 0x14 | STATUS | R, W1C | 0 | [0] lock, [1] lock lost (sticky, cleared by writing 1), [2] code at 0 or 32 now, [3] fine code at 0 or 64 now |
-| 0x18 | FINE_CODE | R | 0x20 | [6:0] integer fine code, [23:8] phase error e3 (signed, 1/8 code) |
+| 0x18 | FINE_CODE | R | 0x20 | [6:0] integer fine code, [23:8] phase error e (signed, 1/64 code) |
 | 0x1C | DUTY | RW | 0 | [6:0] duty_code, [7] duty_int, [8] duty_chop, [9] duty_cmp (read only) |
+| 0x20 | TRIM | RW | 8 | [5:0] trim subtracted per dither code, 1/64 code (8 is 1/8 code) |
 
 CTRL, BAND, TAIL and DUTY drive their pins straight from flops clocked on the rising edge of ref_clk. The release of div_hold therefore always falls on a reference edge.
 
 ## 3. Loop operation
 
-With loop_en low the fine code follows FINE, registered on the next rising edge. Setting loop_en closes the loop, and the filter starts from the FINE preset with the integral and the sigma-delta residue at zero. FINE is read only while the loop is open. A GAIN write takes effect on the third rising edge after it, with the proportional and integral gains changing in the same cycle.
+With loop_en low the fine code follows FINE, registered on the next rising edge. Setting loop_en closes the loop, and the filter starts from the FINE preset with the integral and the sigma-delta residue at zero. FINE is read only while the loop is open. A GAIN or TRIM write takes effect on the third rising edge after it, with the proportional and integral gains and the trim changing in the same cycle.
 
 The TDC word of the conversion started by reference edge n is captured on the following falling edge, together with the dither trim that the conversion used. The fine code it produces is registered on edge n + 1, and the DCO phase that this code moves is sampled at edge n + 2. The loop delay is therefore z^-2, 1.5 cycles from the capture. The filter constants are designed for that delay by model/loop_filter_design.py (ALPHA_P = 0.0994, ALPHA_I = 0.000618, 2.01 MHz and 0.42 dB at the nominal loop gain of 0.0344 codes per unit).
 
-The dither LFSR is x^15 + x^14 + 1 in Fibonacci form with seed 0x0001, stepping as {lfsr[13:0], lfsr[14] ^ lfsr[13]}. The trim is {lfsr[14], lfsr[9], lfsr[4]}. The LFSR steps on the rising edge and the dither pins take its bits on the falling edge, so the trim never changes near a conversion edge. With dither_en low the pins are held at 0.
+The dither comes in blocks of eight conversions, each of which uses every trim value once. Within a block the value is the bit-reversed count (0, 4, 2, 6, 1, 5, 3, 7) XORed with a mask that holds three bits of an LFSR at the block's first cycle. The LFSR is x^15 + x^14 + 1 in Fibonacci form with seed 0x0001, stepping as {lfsr[13:0], lfsr[14] ^ lfsr[13]}, and the mask takes the bits that reach places 14, 9 and 4. Any 64 consecutive conversions from reset hold each trim value 7 to 9 times. The sequence steps on the rising edge and the dither pins take it on the falling edge, so the trim never changes near a conversion edge. With dither_en low the pins are held at 0.
 
 ## 4. Arithmetic
 
@@ -62,19 +63,19 @@ Each sample is processed with the quantities below, where P is the FINE preset, 
 
 | Quantity | Format | Value |
 |---|---|---|
-| e3 | signed, 9 bits, 1/8 code | 8 (code - 16) - dither |
-| kt | unsigned, 10 bits, 2^-8 unit per e3 LSB | round(G x 104872 / 2^23), that is (ALPHA_P + ALPHA_I) x GAIN |
-| ki | unsigned, 11 bits, 2^-16 unit per e3 LSB | round(G x 648 / 2^15), that is ALPHA_I x GAIN |
-| Z | unsigned Q7.16, 0 to 64 | integrator held as P + I |
-| r | unsigned, 8 bits, 2^-8 unit | sigma-delta residue |
-| x | signed, 20 bits, 2^-8 unit | floor(Z x 2^8) + r + kt x e3 |
-| fine code | 0 to 64 | floor(x / 256), clamped |
+| e | signed, 12 bits, 1/64 code | 64 (code - 16) - dither x TRIM |
+| kt | unsigned, 10 bits, 2^-11 unit per e LSB | round(G x 104872 / 2^23), that is (ALPHA_P + ALPHA_I) x GAIN |
+| ki | unsigned, 11 bits, 2^-19 unit per e LSB | round(G x 648 / 2^15), that is ALPHA_I x GAIN |
+| Z | unsigned Q7.19, 0 to 64 | integrator held as P + I |
+| r | unsigned, 11 bits, 2^-11 unit | sigma-delta residue |
+| x | signed, 23 bits, 2^-11 unit | floor(Z x 2^11) + r + kt x e |
+| fine code | 0 to 64 | floor(x / 2048), clamped |
 
-After each sample the residue becomes x mod 256 and Z becomes Z + ki x e3 x 2^-16, clamped to 0 to 64, so the integral can never push the fine code beyond its range. The filter output is u = (Kp + Ki) e[n] + I[n-1], which equals Kp e[n] + I[n] with I[n] = I[n-1] + Ki e[n]. kt and ki are within 0.3% of their exact values at the reset and nominal GAIN, and within 2% for any GAIN of 7.8 or more.
+After each sample the residue becomes x mod 2048 and Z becomes Z + ki x e x 2^-19, clamped to 0 to 64, so the integral can never push the fine code beyond its range. The filter output is u = (Kp + Ki) e[n] + I[n-1], which equals Kp e[n] + I[n] with I[n] = I[n-1] + Ki e[n]. kt and ki are within 0.3% of their exact values at the reset and nominal GAIN, and within 2% for any GAIN of 7.8 or more.
 
 ## 5. Lock detection
 
-Lock is asserted after 128 consecutive samples with |e3| of 8 or less. While locked, 16 consecutive samples with the code at 0 or 32, or 256 consecutive cycles with the fine code at 0 or 64, clear lock and set STATUS[1]. Clearing loop_en clears lock and restarts the count.
+Lock is asserted after 128 consecutive samples with |e| of 64 or less. While locked, 16 consecutive samples with the code at 0 or 32, or 256 consecutive cycles with the fine code at 0 or 64, clear lock and set STATUS[1]. Clearing loop_en clears lock and restarts the count.
 
 ## 6. Reset parameters
 
@@ -87,3 +88,4 @@ The reset values are parameters of esk_ctrl, listed below. A loop testbench can 
 | FINE_RESET | 32 | FINE, and the fine code and integrator in reset |
 | TAIL_RESET | 10 | TAIL |
 | GAIN_RESET | 16'h0AA4 (10.64) | GAIN |
+| TRIM_RESET | 6'd8 (1/8 code) | TRIM |
