@@ -9,7 +9,7 @@ SIGNOFF := signoff sim $(CONFIG)
 BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
 
-.PHONY: all setup test signoff $(BENCHES) $(BLOCKS) blocks clean
+.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks dco-drift clean
 
 all: test
 
@@ -27,6 +27,19 @@ $(BENCHES) $(BLOCKS):
 	$(SIGNOFF) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
+
+# TDC over ten mismatch seeds at tt, outside CI
+.PHONY: tdc-mismatch
+tdc-mismatch:
+	$(PYTHON) sim/tdc_mismatch.py --out build/tdc_mismatch
+
+# DCO drift over temperature at fixed codes, outside CI
+dco-drift:
+	$(SIGNOFF) dco_drift --corner tt --out build/dco_drift
+
+# OpenROAD flow of the logic, slow and fast corners
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - 3-bit LFSR trim of about step/8 in the reference offset delay, subtracted in the logic.
        First-order sigma-delta on the fine code with 8 fractional bits in the filter.
      - tests/test_loop_model.py (noiseless loop at a 10 ps step: 2.76 ps worst of five positions
-       undithered, 0.63 ps dithered). Model bench jitter rows not built.
+       undithered, 0.41 ps dithered with the balanced dither). Model bench jitter rows not built.
    * - R2
      - Normalization by a ±16 ramp clips for about a quarter of targets and tends to 1/Kp with the
        proportional path live.
@@ -128,6 +128,17 @@ below was shown by a case from those runs, and the table grows as the findings a
      - Severity
      - Fix
      - Covering test or run
+   * - L2
+     - loop.residual_steps was read through the TDC under test, so a TDC with wide or dead codes
+       passes. Measured from the edges, the settled loop sat 1.06 steps (tt) and 1.36 steps (ff_cold)
+       from the preset's code-16 point while the TDC read 0.
+     - Serious (lock_settle judged by the part it tests)
+     - The residual is the worst phase error of the last 20 cycles measured from the reference and
+       feedback edges, in mean TDC steps, against the centre of code 16. A fine sweep at a fifth of a
+       step finds that centre in a TDC deck whose feedback drive is the settling run's. The TDC's own
+       reading is printed beside it. The cause of the offset is in the failure notes.
+     - loop bench (loop.residual_steps, loop.residual_tdc_steps, loop.tdc_fine_bubbles),
+       tests/test_loop_measure.py (code centre).
    * - L3
      - loop.count_error was 2 at tt and ss_hot with every feedback period at 32 DCO cycles. div16's
        output flop is set while held, so fb_clk rises once at about 0.44 ns, and the count paired that
@@ -138,8 +149,124 @@ below was shown by a case from those runs, and the table grows as the findings a
        edge must be 32.
      - tests/test_loop_measure.py (a stray edge before the first window, the restart count), loop bench
        (loop.count_error, loop.restart_cycles_early and loop.restart_cycles_late).
+   * - L4
+     - The dco bench measured at tail code 8 while the logic resets the tail register to 10. At ss_hot,
+       8 to 10 moved band 0's top by 6.4 MHz and the overlap from 28.2 to 25.3%.
+     - Moderate
+     - The dco and loop benches read the tail code from the logic's reset parameter (TAIL_RESET). The
+       dco bench measures the bands at codes 8, 10 and 15 and reports the worst.
+     - tests/test_rtl_params.py, dco bench (overlap 27.45% worst at ss_hot, at code 15).
+   * - L5
+     - An off coarse bit held its plates at VDD with its switch gate at 0 V, and the plates follow the
+       tank, so gate to drain reached 2.18 V at ss_hot and 2.63 V at ff_cold on every off unit.
+     - Serious (oxide reliability)
+     - Each bit's off plates sit at 0.8 to 0.95 V, set by a follower in the bit's pull-up.
+     - dco bench (dco.stress_v over every device and bank state, 1.828 V tt, 1.760 V ss_hot, 1.925 V
+       ff_cold).
+   * - L6
+     - The tail DAC ran in triode with the tail node at 0.26 to 0.30 V, about 10 MHz/mA.
+     - Serious (drift after band search)
+     - Legs of L = 0.5 um stay in saturation down to a 0.2 V tail node, with the switches below the
+       mirrors. ibias is about 200 uA into a 16-unit reference, so the mirror gates settle after a band
+       change. The tail and bias noise in the jitter estimate comes with the model bench.
+     - dco bench (pushing -14.2, -7.1 and -21.0 MHz/mA and -13.5, -2.1 and -33.6 MHz/V at tt, ss_hot
+       and ff_cold). Jitter row pending.
+   * - L7
+     - GAIN 0x1D12 was set for a 10 ps TDC step and a 110 kHz fine step. At the schematic plant of the
+       three corners the model puts the loop at 4.05 to 6.53 MHz against 1.5 to 2.5 MHz.
+     - Serious (bandwidth)
+     - The loop bench presets GAIN from the corner's mean TDC step and the fine step of the table
+       segment that holds the preset, so that GAIN times the plant's loop gain is 1. The model gives
+       2.02 MHz and 0.42 dB at each corner's plant. Normalization in the logic replaces the preset.
+     - tests/test_gain.py, tests/test_step_response.py (the RTL in verif/tb_step.sv against the
+       edge-by-edge model on a 12-code phase step, 1/e cycle and overshoot within 15% at the three
+       corners' gains; a doubled kt, ki or plant fails), loop bench (loop.gain_preset).
+   * - L8
+     - The capture-to-fine path was estimated to miss by 3.2 to 3.7 ns at the slow corner.
+     - Serious (flow_setup_slow)
+     - Open. The kit's flow (flow/, slow ss_100C_1v60 and fast ff_n40C_1v95 with a 5% derate) gave a
+       worst setup slack of -2.52 ns on the committed logic after the clock tree, with hold met at both
+       corners. Four copies of the capture and state registers brought the half-cycle path from -2.45
+       to -2.27 ns only, and the full-cycle state path and the trim products of L9 now set the worst
+       slack, -3.43 ns after global routing. Neither run reached the end of detailed routing. The next
+       step is a pipelined filter with the latency and z-domain gains redesigned together.
+     - OpenSTA on the flow's databases (figures in the failure notes). Flow rows pending.
+   * - L9
+     - The logic subtracted exactly 1/8 code per dither code while the TDC's trim is 0.126 to 0.167 of
+       a step.
+     - Moderate (C1, jitter)
+     - TRIM register in 1/64 code, subtracted as dither times TRIM, and the phase error carried in
+       1/64 code. Normalization is to write the measured trim.
+     - verif/tb_ctrl.sv (4,782 cycles against a reference model with random TRIM writes, a directed
+       case at TRIM = 11), tests/test_loop_model.py (the model subtracts the same trim code).
+   * - L10
+     - The LFSR started from 0x0001, and in a 61-cycle run its three bits took only 0, 1, 2 and 4 (0 on
+       34 cycles).
+     - Moderate (jitter, residual)
+     - Each block of eight conversions uses every trim value once, in bit-reversed order scrambled by
+       three LFSR bits, so any 64 conversions from reset hold each value 7 to 9 times. A plain LFSR
+       cannot meet that in every window.
+     - verif/tb_dither.sv (8,192 windows of 64 from reset), tests/test_loop_model.py (the model's
+       sequence matches the logic).
+   * - L11
+     - An ideal 5 mA, 100 ps current pulse across the tank started the DCO, tdc_q was unloaded on the
+       bridge inputs, and the early and late runs started +3.1 and -4.9 steps from lock because the
+       reference shift came from the open run at the table's preset.
+     - Moderate
+     - The loop decks start the tank from an initial condition 0.2 V apart about mid-supply, and the
+       dco bench from one 20 mV apart. Each tdc_q bit carries
+       2 fF, the D pin of the capture flop (sky130_fd_sc_hd__dfrtn_1). A second open run at the preset
+       in use gives the shift, and the starting error is printed from the edges.
+     - loop bench (loop.start_error_early_steps and loop.start_error_late_steps, 4.01 and -3.99 steps
+       at tt).
 
-3. Loop cost
+3. Findings on the calibration plan
+===================================
+
+The plan's calibration was worked through with the plant that the benches measured before any of it was
+built. The table gives each finding with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - C1
+     - Normalization by a 4-unit, 32-cycle step averages the code widths over about ten codes, while
+       in lock the loop sees only the trim span. The local gain is 0.77 to 1.69 of the mean, which
+       puts the loop at up to 3.9 MHz with no flag.
+     - Serious (bandwidth)
+     - Gain measured at the lock point with the loop closed and the dither running, over no wider a
+       span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
+     - Not built (pending C1). The TRIM register of L9 is in place.
+   * - C2
+     - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
+       and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.
+     - Serious (loss of lock over temperature)
+     - Drift budgeted at fixed codes (make dco-drift, tt): 35.4 MHz from -40 to 125 C with the bias
+       cell, 16.5 MHz with ibias held, so a flat current alone cannot close it. Band hand-over in lock
+       is the fix.
+     - dco_drift bench (outside CI). Hand-over and its rtl case not built (pending C2).
+   * - C3
+     - With codes of 10.4 and 3.6 ps, 5 to 6% of locked samples fall outside one code, and no run of
+       128 good samples occurred in 380 us.
+     - Serious (lock never declared)
+     - Code widths of 12 to 20 within 20% of the mean (L1), and a lock rule of an 8-sample mean within
+       one code for 128 cycles.
+     - tdc bench (tdc.mid_spread_pct). Lock rule not built (pending C3).
+   * - C4
+     - At 20% overlap a coarse step is 51.2 fine units, so a target between two bands sits at code 6.4
+       in one and 57.6 in the other, and re-centring to 8 to 56 hunts.
+     - Moderate
+     - Re-centre once, to the band whose code is nearer 32, and check normalization and the drift
+       margin down to code 6.
+     - Not built (pending C4).
+
+4. Loop cost
 ============
 
 The whole transistor deck holds 1581 MOSFET instances (TDC 825, fine bank 128 varactors and 128 driver

@@ -5,13 +5,15 @@
 * ----------------------------------------------------------------------
 * Stages
 * ----------------------------------------------------------------------
-* Only the falling output of each stage is starved, so the reset edge runs fast.
+* Each stage is starved on its conversion edge only, so the reset edge runs fast.
+* Both stage types differ between the lines, because a PMOS stage shared by both
+* lines left the odd codes narrow and the even codes wide.
 * Output drains carry 1 um^2 of extra area on each device for about 1.5 fF of tap wiring.
 
 * NMOS-starved stage, start line
 .subckt tdc_slow_n in out vbn VDD VSS
 xn out  in  tail VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15  ad=1.244 as=0.244 pd=2.26  ps=2.26
-xs tail vbn VSS  VSS sky130_fd_pr__nfet_01v8 w=6.4  l=0.5   ad=1.856 as=1.856 pd=13.38 ps=13.38  $ the width ratio to the stop line sets the step
+xs tail vbn VSS  VSS sky130_fd_pr__nfet_01v8 w=6.64 l=0.5   ad=1.926 as=1.926 pd=13.86 ps=13.86  $ width ratio to the stop line sets the even codes
 xp out  in  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15  ad=1.244 as=0.244 pd=2.26  ps=2.26
 .ends tdc_slow_n
 
@@ -22,12 +24,19 @@ xs tail vbn VSS  VSS sky130_fd_pr__nfet_01v8 w=8    l=0.5   ad=2.32  as=2.32  pd
 xp out  in  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15  ad=1.244 as=0.244 pd=2.26  ps=2.26
 .ends tdc_fast_n
 
-* PMOS-starved stage, both lines
-.subckt tdc_stage_p in out vbp VDD VSS
+* PMOS-starved stage, start line
+.subckt tdc_slow_p in out vbp VDD VSS
+xp out  in  tail VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15  ad=1.487 as=0.487 pd=3.94  ps=3.94
+xs tail vbp VDD  VDD sky130_fd_pr__pfet_01v8 w=14.6 l=0.5   ad=4.234 as=4.234 pd=29.78 ps=29.78  $ width ratio to the stop line sets the odd codes
+xn out  in  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=1.122 as=0.122 pd=1.42  ps=1.42
+.ends tdc_slow_p
+
+* PMOS-starved stage, stop line
+.subckt tdc_fast_p in out vbp VDD VSS
 xp out  in  tail VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15  ad=1.487 as=0.487 pd=3.94  ps=3.94
 xs tail vbp VDD  VDD sky130_fd_pr__pfet_01v8 w=16   l=0.5   ad=4.64  as=4.64  pd=32.58 ps=32.58
 xn out  in  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  ad=1.122 as=0.122 pd=1.42  ps=1.42
-.ends tdc_stage_p
+.ends tdc_fast_p
 
 * NMOS-starved offset stage
 .subckt tdc_offset_n in out vbn VDD VSS
@@ -114,37 +123,37 @@ xcr  VSS  ref  VSS VSS sky130_fd_pr__nfet_01v8   w=10   l=10  ad=2.9 as=2.9 pd=2
 
 * start line
 xs0  start0 s0  vbn VDD VSS tdc_slow_n
-xs1  s0     s1  vbp VDD VSS tdc_stage_p
+xs1  s0     s1  vbp VDD VSS tdc_slow_p
 xs2  s1     s2  vbn VDD VSS tdc_slow_n
-xs3  s2     s3  vbp VDD VSS tdc_stage_p
+xs3  s2     s3  vbp VDD VSS tdc_slow_p
 xs4  s3     s4  vbn VDD VSS tdc_slow_n
-xs5  s4     s5  vbp VDD VSS tdc_stage_p
+xs5  s4     s5  vbp VDD VSS tdc_slow_p
 xs6  s5     s6  vbn VDD VSS tdc_slow_n
-xs7  s6     s7  vbp VDD VSS tdc_stage_p
+xs7  s6     s7  vbp VDD VSS tdc_slow_p
 xs8  s7     s8  vbn VDD VSS tdc_slow_n
-xs9  s8     s9  vbp VDD VSS tdc_stage_p
+xs9  s8     s9  vbp VDD VSS tdc_slow_p
 xs10 s9     s10 vbn VDD VSS tdc_slow_n
-xs11 s10    s11 vbp VDD VSS tdc_stage_p
+xs11 s10    s11 vbp VDD VSS tdc_slow_p
 xs12 s11    s12 vbn VDD VSS tdc_slow_n
-xs13 s12    s13 vbp VDD VSS tdc_stage_p
+xs13 s12    s13 vbp VDD VSS tdc_slow_p
 xs14 s13    s14 vbn VDD VSS tdc_slow_n
-xs15 s14    s15 vbp VDD VSS tdc_stage_p
+xs15 s14    s15 vbp VDD VSS tdc_slow_p
 xs16 s15    s16 vbn VDD VSS tdc_slow_n
-xs17 s16    s17 vbp VDD VSS tdc_stage_p
+xs17 s16    s17 vbp VDD VSS tdc_slow_p
 xs18 s17    s18 vbn VDD VSS tdc_slow_n
-xs19 s18    s19 vbp VDD VSS tdc_stage_p
+xs19 s18    s19 vbp VDD VSS tdc_slow_p
 xs20 s19    s20 vbn VDD VSS tdc_slow_n
-xs21 s20    s21 vbp VDD VSS tdc_stage_p
+xs21 s20    s21 vbp VDD VSS tdc_slow_p
 xs22 s21    s22 vbn VDD VSS tdc_slow_n
-xs23 s22    s23 vbp VDD VSS tdc_stage_p
+xs23 s22    s23 vbp VDD VSS tdc_slow_p
 xs24 s23    s24 vbn VDD VSS tdc_slow_n
-xs25 s24    s25 vbp VDD VSS tdc_stage_p
+xs25 s24    s25 vbp VDD VSS tdc_slow_p
 xs26 s25    s26 vbn VDD VSS tdc_slow_n
-xs27 s26    s27 vbp VDD VSS tdc_stage_p
+xs27 s26    s27 vbp VDD VSS tdc_slow_p
 xs28 s27    s28 vbn VDD VSS tdc_slow_n
-xs29 s28    s29 vbp VDD VSS tdc_stage_p
+xs29 s28    s29 vbp VDD VSS tdc_slow_p
 xs30 s29    s30 vbn VDD VSS tdc_slow_n
-xs31 s30    s31 vbp VDD VSS tdc_stage_p
+xs31 s30    s31 vbp VDD VSS tdc_slow_p
 
 * start line end load
 xsd1 sd s31 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -152,37 +161,37 @@ xsd2 sd s31 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15  ad=0.244 as=0.244 pd=
 
 * stop line
 xf0  stop_i f0  vbn VDD VSS tdc_fast_n
-xf1  f0     f1  vbp VDD VSS tdc_stage_p
+xf1  f0     f1  vbp VDD VSS tdc_fast_p
 xf2  f1     f2  vbn VDD VSS tdc_fast_n
-xf3  f2     f3  vbp VDD VSS tdc_stage_p
+xf3  f2     f3  vbp VDD VSS tdc_fast_p
 xf4  f3     f4  vbn VDD VSS tdc_fast_n
-xf5  f4     f5  vbp VDD VSS tdc_stage_p
+xf5  f4     f5  vbp VDD VSS tdc_fast_p
 xf6  f5     f6  vbn VDD VSS tdc_fast_n
-xf7  f6     f7  vbp VDD VSS tdc_stage_p
+xf7  f6     f7  vbp VDD VSS tdc_fast_p
 xf8  f7     f8  vbn VDD VSS tdc_fast_n
-xf9  f8     f9  vbp VDD VSS tdc_stage_p
+xf9  f8     f9  vbp VDD VSS tdc_fast_p
 xf10 f9     f10 vbn VDD VSS tdc_fast_n
-xf11 f10    f11 vbp VDD VSS tdc_stage_p
+xf11 f10    f11 vbp VDD VSS tdc_fast_p
 xf12 f11    f12 vbn VDD VSS tdc_fast_n
-xf13 f12    f13 vbp VDD VSS tdc_stage_p
+xf13 f12    f13 vbp VDD VSS tdc_fast_p
 xf14 f13    f14 vbn VDD VSS tdc_fast_n
-xf15 f14    f15 vbp VDD VSS tdc_stage_p
+xf15 f14    f15 vbp VDD VSS tdc_fast_p
 xf16 f15    f16 vbn VDD VSS tdc_fast_n
-xf17 f16    f17 vbp VDD VSS tdc_stage_p
+xf17 f16    f17 vbp VDD VSS tdc_fast_p
 xf18 f17    f18 vbn VDD VSS tdc_fast_n
-xf19 f18    f19 vbp VDD VSS tdc_stage_p
+xf19 f18    f19 vbp VDD VSS tdc_fast_p
 xf20 f19    f20 vbn VDD VSS tdc_fast_n
-xf21 f20    f21 vbp VDD VSS tdc_stage_p
+xf21 f20    f21 vbp VDD VSS tdc_fast_p
 xf22 f21    f22 vbn VDD VSS tdc_fast_n
-xf23 f22    f23 vbp VDD VSS tdc_stage_p
+xf23 f22    f23 vbp VDD VSS tdc_fast_p
 xf24 f23    f24 vbn VDD VSS tdc_fast_n
-xf25 f24    f25 vbp VDD VSS tdc_stage_p
+xf25 f24    f25 vbp VDD VSS tdc_fast_p
 xf26 f25    f26 vbn VDD VSS tdc_fast_n
-xf27 f26    f27 vbp VDD VSS tdc_stage_p
+xf27 f26    f27 vbp VDD VSS tdc_fast_p
 xf28 f27    f28 vbn VDD VSS tdc_fast_n
-xf29 f28    f29 vbp VDD VSS tdc_stage_p
+xf29 f28    f29 vbp VDD VSS tdc_fast_p
 xf30 f29    f30 vbn VDD VSS tdc_fast_n
-xf31 f30    f31 vbp VDD VSS tdc_stage_p
+xf31 f30    f31 vbp VDD VSS tdc_fast_p
 
 * stop line end load
 xfd1 fd f31 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15  ad=0.244 as=0.244 pd=2.26 ps=2.26

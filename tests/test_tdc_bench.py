@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------
+# test_tdc_bench.py    Tests of the TDC bench measurements
+# ----------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import tdc_bench as bench
+
+
+def staircase(widths, first=100e-12):
+    # tap thresholds falling by each code width from tap 0
+    return first - np.concatenate([[0.0], np.cumsum(widths)])
+
+
+def thermometer(thresholds, delay):
+    return [int(delay < t) for t in thresholds]
+
+
+# edges
+def test_rising_crossing_is_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 1.0, 1.0])
+    assert bench.crossing(time, value, 0.25) == pytest.approx(1.25)
+
+
+def test_falling_edge_is_not_read_as_rising():
+    time = np.arange(4.0)
+    value = np.array([1.0, 0.0, 0.0, 1.0])
+    assert bench.crossing(time, value, 0.5) == pytest.approx(2.5)
+    assert bench.crossing(time, value, 0.5, rising=False) == pytest.approx(0.5)
+
+
+def test_missing_edge_fails():
+    with pytest.raises(bench.MeasureError):
+        bench.crossing(np.arange(4.0), np.zeros(4), 0.5)
+
+
+def test_last_change_of_a_bit():
+    time = np.arange(6.0)
+    assert bench.last_change(time, [1, 1, 0, 0, 1, 1], 0.5) == 4.0
+
+
+# words
+def test_thermometer_word_has_no_bubble():
+    assert bench.bubbles([1] * 5 + [0] * 27) == 0
+    assert bench.bubbles([0] * 32) == 0
+    assert bench.bubbles([1] * 32) == 0
+
+
+def test_bubble_is_counted():
+    assert bench.bubbles([1, 1, 0, 1] + [0] * 28) == 1
+
+
+# brackets from the coarse sweep
+def test_brackets_hold_every_threshold():
+    widths = np.full(31, 7e-12)
+    thresholds = staircase(widths)
+    delays = np.arange(-150e-12, 151e-12, 12.5e-12)
+    words = [thermometer(thresholds, d) for d in delays]
+    brackets, flips = bench.tap_brackets(delays, words)
+    for (low, high), t in zip(brackets, thresholds):
+        assert low < t <= high
+        assert high - low == pytest.approx(12.5e-12)
+    assert flips == [1] * 32
+
+
+def test_sweep_order_does_not_matter():
+    thresholds = staircase(np.full(31, 6e-12))
+    delays = np.arange(-150e-12, 151e-12, 12.5e-12)
+    words = [thermometer(thresholds, d) for d in delays]
+    forward, _ = bench.tap_brackets(delays, words)
+    backward, _ = bench.tap_brackets(delays[::-1], words[::-1])
+    assert forward == backward
+
+
+def test_tap_outside_the_sweep_fails():
+    thresholds = staircase(np.full(31, 7e-12), first=400e-12)
+    delays = np.arange(-150e-12, 151e-12, 12.5e-12)
+    words = [thermometer(thresholds, d) for d in delays]
+    with pytest.raises(bench.MeasureError):
+        bench.tap_brackets(delays, words)
+
+
+def test_tap_that_comes_back_is_counted():
+    thresholds = staircase(np.full(31, 7e-12))
+    delays = np.arange(-150e-12, 151e-12, 12.5e-12)
+    words = [thermometer(thresholds, d) for d in delays]
+    words[21][3] = 1
+    _, flips = bench.tap_brackets(delays, words)
+    assert flips[3] == 3
+
+
+# widths and figures
+def test_widths_come_back_from_thresholds():
+    widths = np.linspace(5e-12, 9e-12, 31)
+    found = bench.code_widths(staircase(widths))
+    assert np.isnan(found[0])
+    assert found[1:] == pytest.approx(widths)
+
+
+def test_alternating_codes_fail_what_their_mean_passes():
+    # first-loop pattern at ss_hot: 10.4 and 3.6 ps, mean 7 ps
+    widths = np.where(np.arange(1, 32) % 2, 10.4e-12, 3.6e-12)
+    figures = bench.width_figures(bench.code_widths(staircase(widths)))
+    assert figures["mean_step"] == pytest.approx(np.mean(widths))
+    assert figures["step"] == pytest.approx(10.4e-12)
+    assert figures["mid_spread"] > 20
+    assert figures["dnl"] == pytest.approx(1 - 3.6e-12 / np.mean(widths), rel=1e-6)
+
+
+def test_even_codes_pass():
+    figures = bench.width_figures(bench.code_widths(staircase(np.full(31, 7e-12))))
+    assert figures["step"] == pytest.approx(7e-12)
+    assert figures["dnl"] == pytest.approx(0, abs=1e-9)
+    assert figures["mid_spread"] == pytest.approx(0, abs=1e-6)
+    assert figures["missing"] == 0
+
+
+def test_step_ignores_the_end_codes():
+    widths = np.full(31, 7e-12)
+    widths[0] = widths[-1] = 14e-12
+    figures = bench.width_figures(bench.code_widths(staircase(widths)))
+    assert figures["step"] == pytest.approx(7e-12)
+    assert figures["widest"] == pytest.approx(14e-12)
+
+
+def test_crossed_thresholds_are_missing_codes():
+    widths = np.full(31, 7e-12)
+    widths[10] = -1e-12
+    widths[11] = 0.0
+    figures = bench.width_figures(bench.code_widths(staircase(widths)))
+    assert figures["missing"] == 2
+
+
+def test_code16_and_range():
+    thresholds = staircase(np.full(31, 8e-12), first=130e-12)
+    code16, reach = bench.place_figures(thresholds, 5e-12)
+    assert code16 == pytest.approx(130e-12 - 15.5 * 8e-12 + 5e-12)
+    assert reach == pytest.approx(15.5 * 8e-12)
+
+
+# printed results
+def test_thresholds_are_read_as_bracket_middles():
+    text = "\n".join(f"threshold {k} {k}e-12 {k + 1}e-12 {k % 2}" for k in range(32))
+    found, undecided = bench.parse_thresholds(text)
+    assert found[3] == pytest.approx(3.5e-12)
+    assert undecided == 16
+
+
+def test_missing_threshold_fails():
+    text = "\n".join(f"threshold {k} 0 1e-12 0" for k in range(31))
+    with pytest.raises(bench.MeasureError):
+        bench.parse_thresholds(text)
+
+
+def test_value_line_is_read():
+    assert bench.parse_value("vib#branch = 4.59e-05", "vib#branch") == pytest.approx(4.59e-5)
+    with pytest.raises(bench.MeasureError):
+        bench.parse_value("nothing here", "fb0")

@@ -51,16 +51,18 @@ not built stand in signoff/pending.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| DCO lowest frequency | 3.12 GHz max | 2.912 (tt), 2.710 (ss_hot), 3.094 GHz (ff_cold) | dco bench, schematic |
-| DCO highest frequency | 3.28 GHz min | 3.520 (tt), 3.347 (ss_hot), 3.685 GHz (ff_cold) | dco bench, schematic |
-| Least coarse band overlap | 20% min | 37.4 (tt), 27.7 (ss_hot), 48.2% (ff_cold) | dco bench, schematic |
-| Largest fine step | 150 kHz max | 132.6 (tt), 135.1 (ss_hot), 134.2 kHz (ff_cold) | dco bench, schematic |
-| Fine step by period calculation | | 137.5 (tt), 140.3 (ss_hot), 136.0 kHz (ff_cold) | dco bench, model on simulated amplitude |
+| DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | dco bench, schematic |
+| DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.321 (ss_hot), 3.659 GHz (ff_cold) | dco bench, schematic |
+| Least coarse band overlap, worst of tail codes 8, 10 and 15 | 20% min | 39.8 (tt), 27.4 (ss_hot), 50.6% (ff_cold) | dco bench, schematic |
+| Largest fine step | 150 kHz max | 135.1 (tt), 136.4 (ss_hot), 132.7 kHz (ff_cold) | dco bench, schematic |
+| Fine step by period calculation | | 142.7 (tt), 142.4 (ss_hot), 141.1 kHz (ff_cold) | dco bench, model on simulated amplitude |
+| Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench, schematic |
+| DCO pushing by tail current and by supply | | -14.1, -7.1, -21.0 MHz/mA and -13.5, -2.1, -33.6 MHz/V (tt, ss_hot, ff_cold) | dco bench, schematic |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
 | TDC step | 12 ps max | 6.57 (tt), 6.89 (ss_hot), 5.47 ps (ff_cold) | tdc bench, schematic |
-| Loop bandwidth and peaking at nominal gain | 1.5 to 2.5 MHz, 1 dB | 2.01 MHz, 0.42 dB | model/loop.py, model |
-| Integrated jitter, noiseless loop at a 10 ps step | | 2.76 ps undithered, 0.63 ps dithered (estimate) | tests/test_loop_model.py, model |
+| Loop bandwidth and peaking at the GAIN preset from each corner's plant | 1.5 to 2.5 MHz, 1 dB | 2.02 MHz and 0.42 dB at tt, ss_hot and ff_cold | model.gain on the schematic steps of tests/cases/plant_steps.json, model |
+| Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
 | Settling run residual | 1 step max | 0.5 (tt), 1.0 (ss_hot), 0.5 step (ff_cold) | loop bench settling run, schematic TDC with behavioural oscillator |
 | Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
@@ -75,9 +77,10 @@ The table below lists the folders.
 |---|---|
 | spice/ | One subcircuit a cell, the coil model and the analog top eskstepclock.sp |
 | rtl/ | SystemVerilog logic |
-| sim/ | Benches: ngspice decks and the command benches |
-| model/ | Period calculation, edge-by-edge loop model, jitter, filter design |
+| sim/ | Benches: ngspice decks, the command benches (pll_bench.py is the loop bench) and their measurements |
+| model/ | Period calculation, edge-by-edge loop model, jitter, filter design, GAIN preset, step response |
 | verif/ | Icarus testbenches of the logic |
+| flow/ | OpenROAD flow settings, SDC and run script of the logic (run by `make flow`, outside CI) |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
-| doc/ | Datasheet, design review, failure notes, plots |
-| tests/ | pytest tests, with cases/ and faults/ |
+| doc/ | Datasheet, registers, design review, failure notes |
+| tests/ | pytest tests, with their inputs in cases/ |

@@ -21,7 +21,35 @@ in the z-domain for the loop's latency of 1.5 reference cycles, drives the fine 
 first-order sigma-delta modulator. The registers and the logic are described in the document "Loop logic
 and registers".
 
-## 2. Blocks
+## 2. Pins and operating conditions
+
+The macro is the analog top (cell eskstepclock with the coil) and the loop logic (esk_ctrl). The table
+gives the pins that the integrator connects. The nets between the two halves (tdc_q, fine, coarse, tail,
+the enables, dither and the duty detector's controls) stay inside the macro.
+
+| Pin | Direction | Description |
+|---|---|---|
+| ref_in | input | 100 MHz reference, rail-to-rail CMOS |
+| clk_out | output | 1.6 GHz core clock, drives a 200 fF spine input |
+| rst_n | input | Reset, active low, asynchronous assertion, released through two ref_clk flops |
+| psel, penable, pwrite | input | Register port (APB), synchronous to the buffered reference |
+| paddr[7:0], pwdata[31:0] | input | Register address and write data |
+| prdata[31:0], pready, pslverr | output | Register read data, ready and error |
+| lock | output | Loop in lock, in the reference clock domain |
+| avdd, avss | supply | Analog supply and ground of every cell |
+
+The logic is clocked by ref_clk, the buffered reference, so a host writes registers from that domain.
+The table gives the conditions over which every figure of this datasheet is specified.
+
+| Condition | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| Supply avdd | 1.71 | 1.8 | 1.89 | V |
+| Junction temperature | -40 | 27 | 125 | C |
+| Reference frequency | | 100 | | MHz |
+| Load on clk_out | | 200 | | fF |
+| Coil, differential (pi model, Q of 11 at 3.2 GHz and 27 C) | | 1.0 | | nH |
+
+## 3. Blocks
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The table gives each cell, its
 devices and its main figures from its own bench on the schematic.
@@ -42,7 +70,7 @@ devices and its main figures from its own bench on the schematic.
 The coil is a pi model outside every cell: 1.0 nH differential, 1.828 ohm at 27 C with aluminium's
 temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 at 125 C, with 15 fF pads.
 
-## 3. Oscillator
+## 4. Oscillator
 
 The table below gives the DCO figures of the dco bench on the schematic, with the fine driver and the
 dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest) and at coarse 0 and
@@ -62,7 +90,7 @@ simulated dc level and amplitude, reads 1.4 to 3.7% above the measured step. On 
 tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it matches ngspice within
 0.0088% at 39 switching voltages.
 
-## 4. Dividers and output
+## 5. Dividers and output
 
 The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
 from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schematic.
@@ -73,7 +101,7 @@ from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schem
 | ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 |
 | ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 |
 
-## 5. Phase detector
+## 6. Phase detector
 
 The TDC figures below come from the tdc bench on the schematic, with the bias and reference buffer cells,
 the reference through 50 ohm and the feedback clock through a series resistor. The step is the slope of
@@ -94,7 +122,7 @@ reference edge at any of them. The beta multiplier's current moves by -33% and +
 which the DCO tail DAC must still be checked against. The reference buffer (ref_buffer bench at tt) has
 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
 
-## 6. Loop
+## 7. Loop
 
 The loop bench runs in the two-run form. The whole transistor deck (1581 MOSFET instances with the coil,
 the logic in d_cosim) costs about 5 s of CPU for each nanosecond simulated at tt with a 6.25 ps maximum
@@ -125,7 +153,7 @@ all three corners). In each of those runs div2_tspc took exactly 32 DCO cycles f
 div_hold to the first feedback edge. The edge that div16 puts out while it is held comes before the first
 judged reference cycle and is not counted. The model comparison is not built.
 
-## 7. Open items
+## 8. Open items
 
 Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
 items are the start-up sequencer, band search and normalization, the model bench with the jitter

@@ -14,6 +14,23 @@ project flow still misses by 3.17 ns at the slow corner, so the flow slack rows 
 throw the integrator to a rail. A binary mux tree steered by the filtered TDC bits always picks exactly one
 legal candidate.
 
+**Slack in the kit's flow.** The first run of the flow on the logic failed global routing with congestion
+too high at 40% utilization, because of the 33 candidate sums and their select tree. At 25% utilization
+and 0.50 placement density it routes globally. The platform's adder map built ripple-carry chains of full
+adders that put the candidate sums alone at about 18.8 ns at the slow corner, so adders are left to yosys
+and abc. After the clock tree the worst setup slack at the slow corner was -2.52 ns (half-cycle path
+-2.45 ns, full-cycle state path -2.52 ns, tdc_q to the capture flop -0.68 ns), with hold met at both
+corners. Four copies of the capture and state registers, kept apart with a keep attribute because
+synthesis merged them, gained only 0.18 ns once placed, and the trim products of the new TRIM register
+sit in the row-register path. The worst slack after global routing is now -3.43 ns. These figures come
+from OpenSTA on the flow's databases with placement-estimated parasitics, since neither run reached the
+end of detailed routing. The filter is still open.
+
+**Unbalanced dither.** From seed 0x0001 the trim took only the values 0, 1, 2 and 4, and 0 on 34 of 61
+cycles. Each block of eight conversions now uses every trim value once, scrambled by LFSR bits. In the
+model the quantization-only jitter of a noiseless loop fell from 0.60 to 0.63 ps to 0.39 to 0.41 ps over
+five target positions.
+
 ## 2. Loop testbench
 
 **d_cosim hung on wide ports.** The loop logic hung ngspice at time zero once its ports were 34 and 84
@@ -105,6 +122,27 @@ release to the first feedback edge, which must be 32. Counting tank crossings fr
 gave 31 at tt, because the release is asynchronous to the DCO and the first edge that the divider counted
 came 37 ps before the crossing. The count now starts at the divider's own first d2 transition.
 
+**Settled loop one step from the lock point.** Measured from the edges, the settling run sat 1.06 steps
+(tt) from the code-16 point of the TDC preset run while the TDC read code 16. Two offsets in the preset
+were found. The preset deck drove fb_clk with a 30 ps edge through 200 ohm, while the settling run drives
+it from the logic's bridge with a 50 ps edge through 1.2 kohm, and the TDC resolves a slower edge later.
+A straight-line fit over codes 6 to 25 also put code 16 where the alternating code widths do not. At tt
+the fitted point moved from -6.8 to -9.4 ps with the drive, and the centre of code 16 from a fine sweep
+lies at -11.3 ps. The preset deck now drives fb_clk as the settling run does, and a fine sweep at a fifth
+of a step finds the centre of code 16. In the first run with both changes (and GAIN set from the plant)
+the settled loop sat 0.09 steps from it at tt. The rest of the 1.06 steps was not separated from the
+change of gain in the same run.
+
+**Loop bandwidth of 4 to 6.5 MHz.** GAIN 0x1D12 was set for a 10 ps TDC step and a 110 kHz fine step, a
+loop gain of 0.0344 codes a unit and cycle. The schematic plant has 0.0596 to 0.0803, mostly because the
+TDC step is smaller, and the model gives 4.05 to 6.53 MHz over the corners. The loop bench now presets
+GAIN from the corner's measured steps, which gives 2.02 MHz and 0.42 dB at each corner (model).
+
+**Starting errors of +3.1 and -4.9 steps.** The early and late runs were aimed at 4 steps each side of
+lock with the feedback skew of an open run at the table's fine preset, while they ran at the corrected
+preset. A second open run at the preset in use now gives the skew, and the runs started at 4.01 and -3.99
+steps at tt.
+
 ## 7. TDC and bias
 
 **Unequal line loads.** Stop taps drove the flop clocks while start taps drove only data inputs, so the
@@ -130,3 +168,38 @@ area, and nb carries a 0.85 pF MOS capacitor.
 **Offset drift.** The code-16 point moved from +29 to -20 ps over corners, because the flop decision time
 follows unstarved gates while the offset follows the starved lines. Unstarved inverters in the start
 path and a longer starved offset cut it to -8.6 to +24.6 ps.
+
+## 8. Oscillator
+
+**Off coarse switches overstressed.** An off coarse bit held its plates at VDD with its switch gate at 0
+V. The plates follow the tank at about 0.84 of its swing, so gate to drain reached 2.18 V at ss_hot and
+2.63 V at ff_cold. The off plates now sit at 0.8 to 0.95 V, set by a follower in each bit's pull-up, and
+the largest device voltage over every bank state is 1.76 V at ss_hot and 1.93 V at ff_cold.
+
+**Shared plate rail sagged.** The first cut fed the off plates from one follower rail near 1 V. A change
+from band 127 to band 0 draws about 4 pC of plate charge, so the rail fell from 0.82 to 0.6 V and the
+pull-ups lost their drive, and 20 ns later the band tops at ss_hot were still rising 2 MHz a window.
+Each bit now has its own follower, gated from one bias node, so the plate charge comes from VDD.
+
+**Bleed on the mirror gate line.** The follower bleed was first biased from the tail mirror's gate line.
+The 0 to 0.7 V step of a bit's control coupled onto that line and moved the tail current by about 15% for
+60 ns. The bleed is now a diode on the bit's own control node.
+
+**Slow tail mirror gates.** The saturated legs put about 10 pF on the mirror gate line, which a 50 uA
+reference took over 50 ns to settle, so the tail current fell from 5.8 to 4.95 mA across the windows
+after a band change. ibias is now about 200 uA into a 16-unit reference, and the windows drift by less
+than 40 kHz.
+
+**dco_en carried the tail ripple.** With the leg switches above the mirrors, the base leg's switch gate
+on the dco_en pin picked up the tail ripple through the 1 kohm source and reached 1.94 V at ff_cold. The
+switches now sit below the mirrors, and a local inverter drives the base leg.
+
+**Temperature-flat ibias raised the ff_cold stress.** Mixing the beta-multiplier and resistor-referenced
+branches 4 to 3 held ibias within 0.5% from -40 to 125 C at tt, but it also raised ibias at ff_cold 39%
+above ss_hot, and the fine varactors then saw 1.947 V. ibias is back to the beta multiplier alone, whose
+corner values match (196 uA at ss_hot, 201 uA at ff_cold), and the DAC step is 0.15 mA. The DCO's drift
+over temperature stays open.
+
+**Band windows read while settling.** After band changes that turn off many units, the first windows read
+up to 360 kHz low, which cut the measured ss_hot overlap to 22%. Changes that turn off 15 or more units now
+get 30 ns to settle.
