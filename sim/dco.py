@@ -6,7 +6,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,6 +18,7 @@ for folder in (ROOT, ROOT / "sim"):
         sys.path.insert(0, str(folder))
 
 from rtl_params import ParameterError, reset_value  # noqa: E402
+from spice_run import SpiceError, rule, run_spice, write_deck  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -284,11 +284,6 @@ def unit_step_parameters(voltage, c_on, c_off, v_low, v_high):
 # Decks
 # ----------------------------------------------------------------------
 
-def rule(title):
-    line = "* " + "-" * 70
-    return ["", line, f"* {title}", line]
-
-
 def pwl(schedule, level):
     # schedule: (time, on) pairs, starting at 0
     return pwl_values([(time, level if state else 0.0) for time, state in schedule])
@@ -476,21 +471,6 @@ def transient_control(stop, data, nodes):
     ]
 
 
-def write_deck(path, lines, control):
-    text = lines + rule("control") + [".control", "set num_threads=1"] + control + [".endc", ".end", ""]
-    path.write_text("\n".join(text))
-
-
-def run_ngspice(deck, log):
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0 or "simulation interrupted" in text.lower() or "error:" in text.lower():
-        raise MeasureError(f"ngspice failed on {deck.name}, see {log}")
-    return text
-
-
 # ----------------------------------------------------------------------
 # Waveforms
 # ----------------------------------------------------------------------
@@ -606,7 +586,7 @@ def run_bands(env, work, tail, devices, with_cv):
         lines += cv_lines()
         control = cv_control(env["vdd"]) + control
     write_deck(work / f"{name}.sp", lines, control)
-    text = run_ngspice(work / f"{name}.sp", work / f"{name}.log")
+    text, _ = run_spice(work / f"{name}.sp", work / f"{name}.log")
     wave = load_waveforms(work / f"{name}.raw")
     bands, figures = {}, []
     for code, units, start, end in windows:
@@ -631,7 +611,7 @@ def run_step(env, work, code, tail, devices):
     lines = bench_lines(env, "dco fine step and pushing", coarse, groups, fine, tails, supply)
     control = transient_control(stop, work / "dco_step.raw", {n for d in devices for n in d[1:] if n != "0"})
     write_deck(work / "dco_step.sp", lines, control)
-    run_ngspice(work / "dco_step.sp", work / "dco_step.log")
+    run_spice(work / "dco_step.sp", work / "dco_step.log")
     wave = load_waveforms(work / "dco_step.raw")
     figures = [window_figures(wave, start, end) for _, _, start, end in windows]
     for (kind, level, _, _), item in zip(windows, figures):
@@ -653,7 +633,7 @@ def run_drift(env, work, temperature, bias_cell, band, fine, tail):
                         temperature=temperature, bias_cell=bias_cell)
     control = transient_control(stop, work / f"{name}.raw", {"xdco.tail", "ibias"})
     write_deck(work / f"{name}.sp", lines, control)
-    run_ngspice(work / f"{name}.sp", work / f"{name}.log")
+    run_spice(work / f"{name}.sp", work / f"{name}.log")
     wave = load_waveforms(work / f"{name}.raw")
     return window_figures(wave, DRIFT_WARM_UP, stop)
 
@@ -783,6 +763,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MeasureError, ParameterError) as error:
+    except (MeasureError, ParameterError, SpiceError) as error:
         log(f"dco bench: {error}")
         sys.exit(1)

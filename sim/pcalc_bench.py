@@ -7,15 +7,16 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "sim"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 from model.pcalc import period_single_ended, swing_single_ended  # noqa: E402
+from spice_run import SpiceError, run_spice  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Tank and sweep
@@ -223,15 +224,9 @@ def main(argv=None):
                               os.environ.get("SIGNOFF_NETLIST")))
 
     try:
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=work,
-                                    stdout=output, stderr=subprocess.STDOUT)
-    except OSError as problem:
-        print(f"ngspice did not start: {problem}", file=sys.stderr)
-        return 1
-    log_text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        print(f"ngspice exited with {result.returncode}, see {log}", file=sys.stderr)
+        log_text, _ = run_spice(deck, log)
+    except (OSError, SpiceError) as problem:
+        print(problem, file=sys.stderr)
         return 1
     try:
         periods, swings = parse_points(log_text, len(V_SWITCH))

@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 import os
 import pathlib
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +15,7 @@ sys.path.insert(1, str(pathlib.Path(__file__).resolve().parent.parent))
 import loop_measure as measure  # noqa: E402
 from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
+from spice_run import run_spice  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -61,24 +61,13 @@ def bus(name, count, reverse=False):
 # ngspice
 # ----------------------------------------------------------------------
 def ngspice(name, text):
-    """One run in its own folder, so that runs can go side by side."""
+    """One run in its own folder, so that runs can go side by side; returns its CPU seconds."""
     folder = RUN / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    with open(folder / f"{name}.log", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
-                                   stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    log(f"{name}: exit {code}, CPU {cpu:.0f} s")
-    text = (folder / f"{name}.log").read_text()
-    errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|failed|aborted|singular matrix", line, re.I)
-              and not line.lstrip().lower().startswith("warning")]
-    if code != 0 or errors:
-        raise RuntimeError(f"{name}: ngspice failed: {errors[:3]}")
+    _, cpu = run_spice(deck)
+    log(f"{name}: CPU {cpu:.0f} s")
     return cpu
 
 

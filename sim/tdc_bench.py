@@ -4,11 +4,13 @@
 # ----------------------------------------------------------------------
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from spice_run import SpiceError, rule, run_spice, write_deck  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -135,11 +137,6 @@ def place_figures(thresholds, input_offset):
 # Deck
 # ----------------------------------------------------------------------
 
-def rule(title):
-    line = "* " + "-" * 70
-    return ["", line, f"* {title}", line]
-
-
 def bus(name, count=TAPS):
     return " ".join(f"{name}{k}" for k in range(count))
 
@@ -182,8 +179,7 @@ def deck_lines(title, header, netlist):
 
 def sweep_control(vdd):
     bits = " ".join(f"v(tdc_q{k})" for k in range(TAPS))
-    lines = ["set num_threads=1",
-             "set wr_singlescale",
+    lines = ["set wr_singlescale",
              "set wr_vecnames",
              f"save v(ref_clk) v(fb_clk) v(xtdc.cf0) {bits} vib#branch",
              "op",
@@ -223,7 +219,7 @@ def bisection_control(vdd, fb0, brackets, stops, bisections=BISECTIONS):
     # cleared output bit has fallen through the latch. Runs stop once that tap has
     # settled in the sweep, which keeps them short.
     nodes = " ".join(f"v(xtdc.xq{k}.sb) v(xtdc.xq{k}.rb)" for k in range(TAPS))
-    lines = ["set num_threads=1", f"save {nodes}"]
+    lines = [f"save {nodes}"]
     for k, ((low, high), stop) in enumerate(zip(brackets, stops)):
         lines += ["",
                   f"set low = {low:.9g}",
@@ -273,22 +269,6 @@ def parse_value(text, name):
     raise MeasureError(f"{name} was not printed")
 
 
-def write_deck(path, lines, control):
-    text = lines + rule("control") + [".control"] + control + [".endc", ".end", ""]
-    path.write_text("\n".join(text))
-
-
-def run_ngspice(deck, log_path):
-    with open(log_path, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = Path(log_path).read_text(errors="replace")
-    lowered = text.lower()
-    if result.returncode != 0 or "error" in lowered or "failed" in lowered or "interrupted" in lowered:
-        raise MeasureError(f"ngspice failed on {deck.name}, see {log_path}")
-    return text
-
-
 def load_table(path, columns):
     try:
         data = np.loadtxt(path, skiprows=1)
@@ -331,7 +311,7 @@ def read_dither(path, vdd):
 def sweep(work, header, netlist, vdd, title):
     deck = work / "tdc_sweep.sp"
     write_deck(deck, deck_lines(title, header, netlist), sweep_control(vdd))
-    text = run_ngspice(deck, work / "tdc_sweep.log")
+    text, _ = run_spice(deck, work / "tdc_sweep.log")
     conversions = [read_conversion(work / f"sweep{k}.txt", vdd) for k in range(len(SWEEP_PS))]
     shifts = [c["delay"] - d * 1e-12 for c, d in zip(conversions, SWEEP_PS)]
     if np.ptp(shifts) > 0.5e-12:
@@ -360,7 +340,7 @@ def thresholds(work, header, netlist, vdd, title, record, bisections):
     deck = work / "tdc_bisection.sp"
     control = bisection_control(vdd, record["fb0"], brackets, stops, bisections)
     write_deck(deck, deck_lines(title, header, netlist), control)
-    text = run_ngspice(deck, work / "tdc_bisection.log")
+    text, _ = run_spice(deck, work / "tdc_bisection.log")
     found, undecided = parse_thresholds(text)
     for k, (low, high) in enumerate(brackets):
         if not low < found[k] < high:
@@ -433,7 +413,7 @@ def main():
         return 2
     try:
         report(run_bench(work, header, netlist, vdd))
-    except MeasureError as error:
+    except (MeasureError, SpiceError) as error:
         log(f"tdc bench: {error}")
         return 1
     return 0

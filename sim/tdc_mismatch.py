@@ -64,7 +64,7 @@ def run_seed(out, seed, bisections):
     try:
         figures = bench.run_bench(work, header, netlist, VDD,
                                   title=f"TDC code widths, mismatch seed {seed}", bisections=bisections)
-    except bench.MeasureError as error:
+    except (bench.MeasureError, bench.SpiceError) as error:
         return seed, None, str(error)
     return seed, figures, None
 
