@@ -10,7 +10,7 @@ import sys
 from typing import NamedTuple
 
 from model.loop import LoopResponse, closed_loop_response
-from model.loop_filter_design import ALPHA_I, ALPHA_P, register_gains
+from model.loop_filter_design import ALPHA_I, ALPHA_P, fine_gains
 
 # ----------------------------------------------------------------------
 # Register format
@@ -71,9 +71,8 @@ def filter_gains(register: int) -> tuple[float, float]:
     """Proportional and integral gains in fine units per code, as rounded in the logic."""
     if not 0 <= register <= GAIN_TOP:
         raise ValueError(f"GAIN {register} is outside the register")
-    kt, ki = register_gains(register)
-    integral = ki * 8 / 2 ** 16
-    return kt / 32 - integral, integral
+    total, integral = fine_gains(register)
+    return total - integral, integral
 
 
 def register_response(register: int, loop_gain: float, latency: float = LATENCY) -> LoopResponse:

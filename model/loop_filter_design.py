@@ -81,6 +81,12 @@ def register_gains(register):
     return kt, ki
 
 
+def fine_gains(register):
+    # proportional-plus-integral and integral gains in fine units per code
+    kt, ki = register_gains(register)
+    return kt / 32, ki * 8 / 2**16
+
+
 def main():
     failures = []
 
@@ -113,8 +119,7 @@ def main():
     for name, register in (("GAIN reset", 0x0AA4), ("GAIN nominal", 0x1D12)):
         kt, ki = register_gains(register)
         gain = register / 256
-        total = kt / 32
-        integral = ki * 8 / 2**16
+        total, integral = fine_gains(register)
         kt_error = total / ((ALPHA_P + ALPHA_I) * gain) - 1
         ki_error = integral / (ALPHA_I * gain) - 1
         bandwidth, peaking = bandwidth_and_peaking(
