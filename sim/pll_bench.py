@@ -238,7 +238,8 @@ def tdc_sweep(name, skews):
 
 def tdc_presets():
     """Mean step from a coarse sweep, and the centre of code 16 from a fine one."""
-    measured, codes, buffer_delay = tdc_sweep("tdc_coarse", [step * 40e-12 for step in range(-3, 4)])
+    requested = np.arange(-3, 4) * 40e-12
+    measured, codes, buffer_delay = tdc_sweep("tdc_coarse", list(requested))
     inside = (codes > 0) & (codes < 32)
     if np.count_nonzero(inside) < 3:
         raise RuntimeError(f"TDC presets: too few codes in range: skews {measured}, codes {codes}")
@@ -247,11 +248,15 @@ def tdc_presets():
         raise RuntimeError(f"TDC presets: code rises with feedback delay: codes {codes}")
     step = -1.0 / slope
     estimate = (16 - intercept) / slope
-    offsets = estimate + np.arange(-12, 13) * step / 5
+    # The deck places the feedback edge after a guessed reference buffer delay, and
+    # its drive adds its own, so the measured skew differs from the requested one.
+    lag = float(np.median(measured - requested))
+    offsets = estimate - lag + np.arange(-12, 13) * step / 5
     fine_measured, fine_codes, _ = tdc_sweep("tdc_fine", list(offsets))
     lock_skew, width, bubbles = measure.code_centre(fine_measured, fine_codes, 16)
     log(f"TDC mean step {step * 1e12:.2f} ps, code 16 centred at fb - ref = {lock_skew * 1e12:.1f} ps "
-        f"(fit {estimate * 1e12:.1f} ps), code 16 width {width * 1e12:.1f} ps, coarse codes {codes}, "
+        f"(fit {estimate * 1e12:.1f} ps, sweep lag {lag * 1e12:.1f} ps), "
+        f"code 16 width {width * 1e12:.1f} ps, coarse codes {codes}, "
         f"fine codes {fine_codes}, {bubbles} bubbles, reference buffer {buffer_delay * 1e12:.0f} ps")
     return step, lock_skew, buffer_delay, bubbles
 
