@@ -9,7 +9,7 @@ SIGNOFF := signoff sim $(CONFIG)
 BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
 
-.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks dco-drift clean
+.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift clean
 
 all: test
 
@@ -29,7 +29,6 @@ $(BENCHES) $(BLOCKS):
 blocks: $(BLOCKS)
 
 # TDC over ten mismatch seeds at tt, outside CI
-.PHONY: tdc-mismatch
 tdc-mismatch:
 	$(PYTHON) sim/tdc_mismatch.py --out build/tdc_mismatch
 

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_measure  # noqa: E402
 from spice_run import SpiceError, rule, run_spice, write_deck  # noqa: E402
 
 # ----------------------------------------------------------------------
@@ -46,22 +47,16 @@ def log(message):
 # ----------------------------------------------------------------------
 
 def crossing(time, value, level, rising=True, after=None):
-    # first crossing in the given direction, linearly interpolated
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("waveform is empty or its vectors differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a non-finite sample")
-    shifted = value - level if rising else level - value
-    index = np.where((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
+    # first crossing in the given direction (after a time, if given), linearly interpolated
+    try:
+        edges = loop_measure.crossings(time, value, level, rising)
+    except loop_measure.MeasureError as error:
+        raise MeasureError(str(error)) from error
     if after is not None:
-        index = index[time[index + 1] > after]
-    if index.size == 0:
+        edges = edges[edges > after]
+    if edges.size == 0:
         raise MeasureError("edge not found")
-    i = index[0]
-    fraction = -shifted[i] / (shifted[i + 1] - shifted[i])
-    return time[i] + fraction * (time[i + 1] - time[i])
+    return float(edges[0])
 
 
 def last_change(time, value, level):
