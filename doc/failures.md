@@ -143,6 +143,14 @@ lock with the feedback skew of an open run at the table's fine preset, while the
 preset. A second open run at the preset in use now gives the skew, and the runs started at 4.01 and -3.99
 steps at tt.
 
+**Fine TDC sweep placed off code 16 at ss_hot and ff_cold.** In CI the loop bench stopped at both corners
+because the fine sweep held codes 27 to 21 (ss_hot) and 12 to 6 (ff_cold), never code 16. The coarse fit
+gives code 16 in measured skew, but the fine sweep was placed in requested skew, and the two differ by
+the reference buffer's delay against its 0.3 ns guess and by the feedback drive. The difference was
+-58.5 ps at ss_hot and +38.8 ps at ff_cold. At tt, the only corner run before CI, the fine sweep still
+held code 16. The fine sweep is now shifted by the median difference seen in the coarse sweep, and the sweeps
+then centred code 16 at both corners.
+
 ## 7. TDC and bias
 
 **Unequal line loads.** Stop taps drove the flop clocks while start taps drove only data inputs, so the
