@@ -10,6 +10,8 @@ from typing import Callable, NamedTuple
 import numpy as np
 from scipy.optimize import brentq
 
+from model.plant import FineTable, Plant, Tdc
+
 
 # ----------------------------------------------------------------------
 # Parameters
@@ -125,32 +127,36 @@ class LoopRun:
     output_edges:    np.ndarray | None
 
 
+def parameter_plant(params: LoopParameters) -> Plant:
+    """Plant of one band with the DCO law, TDC and trim of the parameters."""
+    tdc = Tdc(params.tdc_step, params.tdc_offset, params.tdc_codes, params.trim_step)
+    return Plant(FineTable(params.frequencies()), tdc, params.reference_period,
+                 params.divide_ratio)
+
+
 def simulate(params: LoopParameters, cycles: int, initial_phase_error: float = 0.0,
              initial_integral: float = 0.0, output: bool = False,
-             seed: int = 1) -> LoopRun:
+             seed: int = 1, plant: Plant | None = None) -> LoopRun:
     """Run the loop for a number of reference cycles.
 
     initial_phase_error is the time by which the feedback edge leads the
-    reference edge at the first conversion (positive raises the code).
+    reference edge at the first conversion (positive raises the code). A
+    plant that is given replaces the DCO and TDC of the parameters, and the
+    phase error is added to its own.
     """
     if cycles < 1:
         raise ValueError("cycles must be at least 1")
 
-    # tables
-    ratio = params.divide_ratio
-    period = params.reference_period
-    nominal = ratio / period
-    frequency = params.frequencies()
-    if np.any(~np.isfinite(frequency)) or np.any(frequency <= 0):
-        raise ValueError("DCO frequency table must be finite and positive")
-    excess_phase = ((frequency - nominal) * period).tolist()
-    slope = frequency.tolist()
-    fine_max = params.fine_codes
-    code_max = params.tdc_codes
-    code_center = code_max // 2
-    step = params.tdc_step
-    offset = params.tdc_offset
-    trim = params.trim_step
+    # plant
+    if plant is None:
+        plant = parameter_plant(params)
+    plant.shift(initial_phase_error)
+    ratio = plant.divide_ratio
+    period = plant.reference_period
+    nominal = plant.nominal
+    frequency = np.asarray(plant.table()[0])
+    fine_max = len(frequency) - 1
+    code_center = plant.tdc.center
     subtracted = trim_code(params)
     kp = params.kp
     ki = params.ki
@@ -184,26 +190,19 @@ def simulate(params: LoopParameters, cycles: int, initial_phase_error: float = 0
     interval_code = np.empty(cycles, dtype=np.int64)
 
     # initial state
-    lead = initial_phase_error * nominal
     integral = initial_integral
     residue = 0.0
     fine_now = min(max(math.floor(params.fine_preset + initial_integral), 0), fine_max)
-    fine_before = fine_now
 
     for n in range(cycles):
-        lead_out[n] = lead
+        lead_out[n] = plant.lead
         interval_code[n] = fine_now
 
-        # feedback edge against reference edge n
-        # Lead and lag are each taken on the neighbouring interval's slope, which is
-        # exact while the phase error stays inside one reference period.
-        gap = lead - feedback_delay[n]
-        delta = gap / (slope[fine_before] if gap >= 0 else slope[fine_now])
-        delta_out[n] = delta
-
-        # TDC
-        stop = delta + offset + dither_list[n] * trim + tdc_noise[n]
-        code = min(max(math.floor(code_center + stop / step), 0), code_max)
+        # feedback edge against reference edge n, then DCO phase over interval n
+        conversion = plant.cycle(fine_now, dither_list[n], timing_noise=tdc_noise[n],
+                                 feedback_delay=feedback_delay[n])
+        delta_out[n] = conversion.lead
+        code = conversion.code
 
         # PI filter
         error = code - code_center - dither_list[n] * subtracted / 64
@@ -222,13 +221,9 @@ def simulate(params: LoopParameters, cycles: int, initial_phase_error: float = 0
         error_out[n] = error
         control_out[n] = control
         fine_out[n] = fine
-
-        # DCO phase over interval n
-        lead += excess_phase[fine_now]
-        fine_before = fine_now
         fine_now = fine
 
-    lead_out[cycles] = lead
+    lead_out[cycles] = plant.lead
     reference = np.arange(cycles) * period
     feedback = reference - delta_out
 

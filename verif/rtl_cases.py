@@ -1,0 +1,392 @@
+# ----------------------------------------------------------------------
+# rtl_cases.py    Closed-loop cases of the logic bench
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from model.gain import gain_preset
+from model.loop import dither_sequence, simulate
+from model.plant import load_corners
+from model.step_response import logic_parameters, relative_difference, step_figures
+from rtl_harness import (AT_RAIL, BAND, BIAS_EN, CTRL, DCO_EN, DITHER_EN, DIV_HOLD, FINE,
+                         FINE_CODE, LOCKED, LOST, STATUS, Harness, check, close_loop, preset,
+                         record, require_ports)
+
+ROOT    = Path(__file__).resolve().parents[1]
+PLANTS  = Path(os.environ.get("RTL_BENCH_PLANTS", ROOT / "tests" / "cases" / "corner_plants.json"))
+CORNERS = load_corners(PLANTS)
+CASES   = []
+
+# Step response (the L7 criterion)
+STEP          = 12.0      # TDC codes
+STEP_CYCLES   = 200
+STEP_REST     = 64        # cycles in lock before the step
+TOLERANCE     = 0.15
+
+# Acquisition
+LOCK_LIMIT    = 2000      # cycles, the 20 us acquisition budget
+HOLD_CYCLES   = 2048
+PRESET_OFFSET = 4         # fine units between the preset and the on-frequency code
+PHASE_ERROR   = 6.0       # TDC steps at the divider release
+CENTRE_LIMIT  = 0.05      # fine units, mean fine code against the on-frequency code
+
+# Rail and bands outside the target
+RAIL_CYCLES   = 256
+RAIL_SLACK    = 4
+DRIFT         = 5e3       # Hz per reference cycle
+DRIFT_LIMIT   = 3000
+SLOW_DRIFT    = 300.0     # Hz per reference cycle
+SLOW_LIMIT    = 20000
+RUN_CYCLES    = 1000
+
+
+def case(*, needs=()):
+    """A cocotb test that records its figures and fails when a port it needs is absent."""
+    def wrap(body):
+        name = body.__name__
+
+        async def run(dut):
+            figures = {}
+            try:
+                require_ports(dut, needs)
+                await body(dut, figures)
+            except BaseException as error:
+                record(name, False, figures, f"{type(error).__name__}: {error}")
+                raise
+            record(name, True, figures)
+
+        run.__name__ = run.__qualname__ = name
+        CASES.append(name)
+        return cocotb.test(run)
+    return wrap
+
+
+def presets(corner):
+    gain = gain_preset(corner.fine_step, corner.tdc_step, corner.target,
+                       corner.reference_period).register
+    trim = min(max(round(64 * corner.dither_step / corner.tdc_step), 0), 63)
+    return gain, trim
+
+
+def lock_cycle(errors, good=128) -> int | None:
+    """First sample after which the model's error stayed within a code for good samples."""
+    run = 0
+    for index, error in enumerate(errors):
+        run = run + 1 if abs(error) <= 1 else 0
+        if run == good:
+            return index
+    return None
+
+
+# ----------------------------------------------------------------------
+# Phase step in lock
+# ----------------------------------------------------------------------
+async def step_in_lock(dut, figures, corner_name: str, sign: float) -> None:
+    # The DCO is trimmed onto the target at the preset and the dither is off,
+    # so the loop rests at exactly zero phase until the step, as in tb_step.
+    corner = CORNERS[corner_name]
+    band_map = corner.band_map()
+    band, fine = band_map.nearest(corner.target)
+    gain, trim = presets(corner)
+
+    def trimmed_plant():
+        plant = corner.plant(dco=band_map, coarse=band)
+        plant.offset = plant.nominal - band_map.frequency(band, fine)
+        return plant
+
+    plant = trimmed_plant()
+    harness = Harness(dut, plant)
+    await harness.start()
+    await preset(harness, band, fine, gain, trim)
+    closed = await close_loop(harness, dither=False)
+    locked = await harness.wait_for(lambda cycle: cycle.lock, LOCK_LIMIT)
+    figures.update(band=band, fine=fine, gain=f"0x{gain:04X}")
+    check(locked is not None, f"no lock within {LOCK_LIMIT} cycles of closing the loop")
+    figures["lock_cycles"] = locked - closed
+    await harness.wait(STEP_REST)
+    rest = harness.cycles[-STEP_REST:]
+    check(all(cycle.code == 16 and cycle.fine == fine for cycle in rest),
+          "loop not at rest before the step")
+
+    step = sign * STEP
+    plant.shift(step * corner.tdc_step)
+    first = harness.index + 1
+    await harness.wait(STEP_CYCLES)
+    after = harness.since(first)[:STEP_CYCLES]
+    logic = step_figures([cycle.lead / corner.tdc_step for cycle in after], step)
+
+    params = logic_parameters(gain, corner.fine_step, corner.tdc_step, corner.target,
+                              corner.reference_period, dither=False, fine_preset=fine)
+    run = simulate(params, STEP_CYCLES, initial_phase_error=step * corner.tdc_step,
+                   plant=trimmed_plant())
+    model = step_figures((run.reference_edges - run.feedback_edges) / corner.tdc_step, step)
+    difference = relative_difference(logic, model)
+    figures.update(decay=round(float(logic.decay_cycle), 2),
+                   model_decay=round(float(model.decay_cycle), 2),
+                   overshoot_pct=round(100 * logic.overshoot, 2),
+                   model_overshoot_pct=round(100 * model.overshoot, 2),
+                   decay_diff_pct=round(100 * float(difference.decay_cycle), 1),
+                   overshoot_diff_pct=round(100 * float(difference.overshoot), 1))
+
+    status = await harness.read(STATUS)
+    figures["status"] = status
+    check(all(cycle.lock for cycle in harness.since(locked)), "lock dropped")
+    check(status & LOCKED and not status & LOST, f"STATUS {status:#x} after the step")
+    check(difference.decay_cycle <= TOLERANCE, "decay cycle differs from the model by over 15%")
+    check(difference.overshoot <= TOLERANCE, "overshoot differs from the model by over 15%")
+
+
+@case()
+async def step_up_tt(dut, figures):
+    await step_in_lock(dut, figures, "tt", 1.0)
+
+
+@case()
+async def step_down_tt(dut, figures):
+    await step_in_lock(dut, figures, "tt", -1.0)
+
+
+@case()
+async def step_up_ss_hot(dut, figures):
+    await step_in_lock(dut, figures, "ss_hot", 1.0)
+
+
+@case()
+async def step_down_ss_hot(dut, figures):
+    await step_in_lock(dut, figures, "ss_hot", -1.0)
+
+
+@case()
+async def step_up_ff_cold(dut, figures):
+    await step_in_lock(dut, figures, "ff_cold", 1.0)
+
+
+@case()
+async def step_down_ff_cold(dut, figures):
+    await step_in_lock(dut, figures, "ff_cold", -1.0)
+
+
+# ----------------------------------------------------------------------
+# Acquisition from a preset with the dither on
+# ----------------------------------------------------------------------
+async def acquire(dut, figures, corner):
+    """Lock from a preset off frequency and a phase error, with the corner's own DCO."""
+    band_map = corner.band_map()
+    band, _ = band_map.nearest(corner.target)
+    centre = band_map.fine_code_at(band, corner.target)
+    fine = round(centre) + PRESET_OFFSET
+    gain, trim = presets(corner)
+
+    plant = corner.plant(dco=band_map, coarse=band)
+    harness = Harness(dut, plant)
+    await harness.start()
+    await preset(harness, band, fine, gain, trim)
+    phase_error = PHASE_ERROR * corner.tdc_step
+    closed = await close_loop(harness, dither=True)
+    plant.shift(phase_error)
+    locked = await harness.wait_for(lambda cycle: cycle.lock, LOCK_LIMIT)
+    figures.update(band=band, preset=fine, centre=round(centre, 3), gain=f"0x{gain:04X}",
+                   trim=trim)
+    check(locked is not None, f"no lock within {LOCK_LIMIT} cycles of closing the loop")
+    figures["lock_cycles"] = locked - closed
+
+    params = logic_parameters(gain, corner.fine_step, corner.tdc_step, corner.target,
+                              corner.reference_period, fine_preset=fine,
+                              dither_step=corner.dither_step)
+    model = simulate(params, LOCK_LIMIT, initial_phase_error=phase_error,
+                     plant=corner.plant(dco=band_map, coarse=band))
+    figures["model_lock_cycles"] = lock_cycle(model.error)
+    return harness, plant, band, centre, locked
+
+
+async def acquisition(dut, figures, corner_name: str) -> None:
+    corner = CORNERS[corner_name]
+    harness, _, _, centre, locked = await acquire(dut, figures, corner)
+    await harness.wait(HOLD_CYCLES)
+    held = harness.since(locked)
+    tail = held[-1024:]
+    mean_fine = float(np.mean([cycle.fine for cycle in tail]))
+    mean_phase = float(np.mean([cycle.lead for cycle in tail])) / corner.tdc_step
+    status = await harness.read(STATUS)
+    figures.update(mean_fine=round(mean_fine, 3), mean_phase_steps=round(mean_phase, 3),
+                   status=status)
+    check(all(cycle.lock for cycle in held), "lock dropped while held")
+    check(not status & LOST, "STATUS reports lock lost")
+    check(status & LOCKED, "STATUS does not report lock")
+    check(abs(mean_fine - centre) <= CENTRE_LIMIT,
+          f"mean fine code {mean_fine:.3f} is off the on-frequency code {centre:.3f}")
+    check(abs(mean_phase) <= 1.0, f"mean phase {mean_phase:.2f} steps off the lock point")
+
+
+@case()
+async def acquire_tt(dut, figures):
+    await acquisition(dut, figures, "tt")
+
+
+@case()
+async def acquire_ss_hot(dut, figures):
+    await acquisition(dut, figures, "ss_hot")
+
+
+@case()
+async def acquire_ff_cold(dut, figures):
+    await acquisition(dut, figures, "ff_cold")
+
+
+# ----------------------------------------------------------------------
+# Fine code at a rail
+# ----------------------------------------------------------------------
+async def fine_rail(dut, figures, drift: float, limit: int) -> None:
+    # The DCO drifts up after lock, so the loop raises the fine code until
+    # it sits at 64, and lock must fall after RAIL_CYCLES cycles there.
+    corner = CORNERS["tt"]
+    harness, plant, band, _, locked = await acquire(dut, figures, corner)
+    await harness.wait(RAIL_CYCLES)
+    drift_start = harness.index
+    lost = None
+    for _ in range(limit):
+        plant.offset += drift
+        await harness.wait()
+        if not harness.cycles[-1].lock:
+            lost = harness.index
+            break
+    check(lost is not None, f"lock held for {limit} cycles of drift")
+    run = harness.since(drift_start)
+    rail = next(index for index in range(len(run) - 1, -1, -1) if run[index].fine != 64) + 1
+    rail_start = run[rail].index if rail < len(run) else None
+    await harness.wait(4)
+    status = await harness.read(STATUS)
+    fine_code = (await harness.read(FINE_CODE)) & 0x7F
+    figures.update(drift_khz_per_cycle=drift / 1e3, rail_start=rail_start, lock_fell=lost,
+                   status=status, fine_code=fine_code)
+    check(rail_start is not None, "lock fell before the fine code reached 64")
+    figures["cycles_at_rail"] = lost - rail_start
+    check(all(cycle.lock for cycle in harness.since(locked) if cycle.index < rail_start),
+          "lock fell before the rail")
+    check(abs(lost - rail_start - RAIL_CYCLES) <= RAIL_SLACK,
+          f"lock fell {lost - rail_start} cycles after the rail, not {RAIL_CYCLES}")
+    check(status & LOST and status & AT_RAIL and not status & LOCKED,
+          f"STATUS {status:#x} does not report the rail and the loss")
+    check(fine_code == 64, f"FINE_CODE reads {fine_code}, not 64")
+    check(all(cycle.coarse == band for cycle in harness.cycles[-8:]), "band moved")
+
+
+# Listed miss: at 5 kHz a cycle the loop trails the ramp by about 4 codes, and
+# the code saturates about 110 cycles after the rail, so the saturated-code
+# rule ends the lock before the rail rule does.
+@case()
+async def fine_rail_tt(dut, figures):
+    await fine_rail(dut, figures, DRIFT, DRIFT_LIMIT)
+
+
+# At 300 Hz a cycle the phase stays within about 7 codes over the 256 cycles
+# at the rail, so the rail rule and not the saturated code ends the lock.
+@case()
+async def fine_rail_slow_tt(dut, figures):
+    await fine_rail(dut, figures, SLOW_DRIFT, SLOW_LIMIT)
+
+
+# ----------------------------------------------------------------------
+# Dither
+# ----------------------------------------------------------------------
+@case()
+async def dither_to_plant(dut, figures):
+    # Open loop, on frequency and 0.3 step early, so the trim alone moves the code.
+    corner = CORNERS["tt"]
+    band_map = corner.band_map()
+    band, fine = band_map.nearest(corner.target)
+    gain, trim = presets(corner)
+    plant = corner.plant(dco=band_map, coarse=band, equal_codes=True)
+    plant.offset = plant.nominal - band_map.frequency(band, fine)
+    harness = Harness(dut, plant)
+    await harness.start()
+    await preset(harness, band, fine, gain, trim)
+    await harness.write(CTRL, BIAS_EN | DCO_EN)
+    await harness.wait(2)
+    plant.shift(0.3 * corner.tdc_step)
+    await harness.write(CTRL, BIAS_EN | DCO_EN | DITHER_EN)
+    start = harness.index + 2
+    await harness.wait(1026)
+    await harness.write(CTRL, BIAS_EN | DCO_EN)
+    stop = harness.index + 2
+    await harness.wait(66)
+
+    enabled = [cycle for cycle in harness.cycles if start <= cycle.index < start + 1024]
+    disabled = [cycle for cycle in harness.cycles if cycle.index < start - 4 or cycle.index >= stop]
+    values = np.array([cycle.dither for cycle in enabled])
+    sequence = dither_sequence(start + 1024 + 16)
+    matches = [shift for shift in range(-8, 9)
+               if 0 <= start - shift and np.array_equal(
+                   values, sequence[start - shift:start - shift + 1024])]
+    by_code = [np.mean([cycle.code for cycle in enabled if cycle.dither == value] or [math.nan])
+               for value in range(8)]
+    figures.update(alignment=matches, trim=trim,
+                   mean_code_by_dither=[round(float(value), 3) for value in by_code])
+    check(len(values) == 1024, "dither window not recorded")
+    check(len(matches) == 1, f"dither matches the model's sequence at shifts {matches}")
+    check(not any(cycle.dither for cycle in disabled), "dither pins not at 0 with dither_en low")
+    check(by_code[7] > by_code[0], "the trim does not reach the TDC")
+
+
+# ----------------------------------------------------------------------
+# Banks that cannot reach the target
+# ----------------------------------------------------------------------
+async def railed_run(harness, band: int, fine: int, rail: int, figures, label: str) -> None:
+    await harness.write(CTRL, BIAS_EN | DCO_EN | DIV_HOLD)
+    await harness.write(BAND, band)
+    await harness.write(FINE, fine)
+    await harness.wait(2)
+    start = await close_loop(harness, dither=True)
+    await harness.wait(RUN_CYCLES)
+    run = harness.since(start)
+    status = await harness.read(STATUS)
+    figures[f"{label}_fine"] = run[-1].fine
+    figures[f"{label}_status"] = status
+    check(not any(cycle.lock for cycle in run), f"{label}: lock reported")
+    check(all(cycle.fine == rail for cycle in run[-RAIL_CYCLES:]), f"{label}: fine code not at {rail}")
+    check(status & AT_RAIL and not status & LOCKED, f"{label}: STATUS {status:#x}")
+
+
+async def outside_bands(dut, figures, corner_name, runs) -> None:
+    """Loop closed in each (bank, band, rail, label) of runs; the fine code must rail."""
+    corner = CORNERS[corner_name]
+    gain, trim = presets(corner)
+    first = runs[0]
+    plant = corner.plant(dco=first[0])
+    harness = Harness(dut, plant)
+    await harness.start()
+    await preset(harness, first[1], 32, gain, trim)
+    for band_map, band, rail, label in runs:
+        plant.dco = band_map
+        figures[f"{label}_band"] = band
+        await railed_run(harness, band, 32, rail, figures, label)
+
+
+@case()
+async def band_gap_ss_hot(dut, figures):
+    # Target in the middle of a gap of a tenth of a band above the nearest band
+    corner = CORNERS["ss_hot"]
+    designed = corner.band_map()
+    band, _ = designed.nearest(corner.target)
+    band_map = designed.with_gap_around(corner.target, 0.1)
+    figures["gap_mhz"] = round((band_map.band(band)[-1] - band_map.band(band + 1)[0]) / 1e6, 3)
+    await outside_bands(dut, figures, "ss_hot",
+                        [(band_map, band, 64, "above"), (band_map, band + 1, 0, "below")])
+
+
+@case()
+async def target_missed_tt(dut, figures):
+    # The whole bank 1% fast, then the whole bank 1% slow
+    corner = CORNERS["tt"]
+    designed = corner.band_map()
+    fast = designed.scaled(1.01 * corner.target / designed.band(127)[-1])
+    slow = designed.scaled(0.99 * corner.target / designed.band(0)[0])
+    figures.update(fast_lowest_ghz=round(fast.band(127)[-1] / 1e9, 4),
+                   slow_highest_ghz=round(slow.band(0)[0] / 1e9, 4))
+    await outside_bands(dut, figures, "tt", [(fast, 127, 64, "fast"), (slow, 0, 0, "slow")])
