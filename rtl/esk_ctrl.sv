@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module esk_ctrl #(
-    parameter logic [5:0]  CTRL_RESET = 6'b000100,
+    parameter logic [6:0]  CTRL_RESET = 7'b1000100,
     parameter logic [6:0]  BAND_RESET = 7'd64,
     parameter logic [6:0]  FINE_RESET = 7'd32,
     parameter logic [3:0]  TAIL_RESET = 4'd10,
@@ -14,6 +14,7 @@ module esk_ctrl #(
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic [31:0] tdc_q,
+    input  logic        fb_clk,
     input  logic        psel,
     input  logic        penable,
     input  logic        pwrite,
@@ -55,14 +56,27 @@ module esk_ctrl #(
     // ------------------------------------------------------------------
     // Registers
     // ------------------------------------------------------------------
-    logic               loop_en, dither_en;
-    logic [6:0]         fine_preset;
-    logic [15:0]        gain;
+    logic               manual_bias, manual_dco, manual_hold, manual_loop;
+    logic               loop_en, dither_en, seq_en, restart;
+    logic [6:0]         manual_band, manual_preset, fine_preset;
+    logic [15:0]        manual_gain, gain;
     logic [5:0]         trim;
     logic               lost, code_saturated, fine_at_rail;
     logic [6:0]         fine_code;
     logic signed [11:0] error;
     logic [1:0]         duty_sync;
+
+    // Sequencer
+    logic [13:0] fb_count;
+    logic [6:0]  integral, seq_coarse, seq_preset, step_units;
+    logic [15:0] seq_gain, norm_gain;
+    logic [3:0]  seq_step;
+    logic [10:0] slope_sum;
+    logic [5:0]  trim_value;
+    logic [2:0]  held_dither;
+    logic        seq_bias, seq_dco, seq_hold, seq_loop, seq_locked, hold_dither;
+    logic        lock_arm, lock_blank, detected;
+    logic        flag_outside, flag_gap, flag_norm, calibrated, trim_load;
 
     // Comparator sync
     // duty_cmp comes from a comparator with no relation to ref_clk.
@@ -91,16 +105,18 @@ module esk_ctrl #(
         .prdata         (prdata),
         .pready         (pready),
         .pslverr        (pslverr),
-        .bias_en        (bias_en),
-        .dco_en         (dco_en),
-        .div_hold       (div_hold),
-        .loop_en        (loop_en),
+        .bias_en        (manual_bias),
+        .dco_en         (manual_dco),
+        .div_hold       (manual_hold),
+        .loop_en        (manual_loop),
         .dither_en      (dither_en),
         .mon_en         (mon_en),
-        .band           (coarse),
-        .fine_preset    (fine_preset),
+        .seq_en         (seq_en),
+        .restart        (restart),
+        .band           (manual_band),
+        .fine_preset    (manual_preset),
         .tail           (tail),
-        .gain           (gain),
+        .gain           (manual_gain),
         .trim           (trim),
         .duty_code      (duty_code),
         .duty_int       (duty_int),
@@ -111,7 +127,18 @@ module esk_ctrl #(
         .fine_at_rail   (fine_at_rail),
         .fine_code      (fine_code),
         .error          (error),
-        .duty_cmp       (duty_sync[1])
+        .duty_cmp       (duty_sync[1]),
+        .seq_step       (seq_step),
+        .coarse         (coarse),
+        .step_units     (step_units),
+        .flag_outside   (flag_outside),
+        .flag_gap       (flag_gap),
+        .flag_norm      (flag_norm),
+        .calibrated     (calibrated),
+        .slope_sum      (slope_sum),
+        .norm_gain      (norm_gain),
+        .trim_load      (trim_load),
+        .trim_value     (trim_value)
     );
 
     // ------------------------------------------------------------------
@@ -127,7 +154,9 @@ module esk_ctrl #(
     esk_dither dither_source (
         .ref_clk     (ref_clk),
         .rst_n       (rst_sync_n),
-        .enable      (dither_en),
+        .enable      (seq_en ? seq_loop : dither_en),
+        .hold        (hold_dither),
+        .held_value  (held_dither),
         .dither      (dither),
         .next_dither (next_dither)
     );
@@ -207,17 +236,18 @@ module esk_ctrl #(
     esk_pi #(
         .FINE_RESET (int'(FINE_RESET))
     ) filter (
-        .ref_clk     (ref_clk),
-        .rst_n       (rst_sync_n),
-        .loop_en     (loop_en),
-        .preset      (fine_preset),
-        .gain        (gain),
-        .trim        (trim),
-        .next_dither (next_dither),
-        .filtered    (filtered),
-        .row_trim    (row_trim),
-        .fine        (fine),
-        .fine_code   (fine_code)
+        .ref_clk        (ref_clk),
+        .rst_n          (rst_sync_n),
+        .loop_en        (loop_en),
+        .preset         (fine_preset),
+        .gain           (gain),
+        .trim           (trim),
+        .next_dither    (next_dither),
+        .filtered       (filtered),
+        .row_trim       (row_trim),
+        .fine           (fine),
+        .fine_code      (fine_code),
+        .integral_units (integral)
     );
 
     // ------------------------------------------------------------------
@@ -226,14 +256,73 @@ module esk_ctrl #(
     esk_lock lock_detect (
         .ref_clk        (ref_clk),
         .rst_n          (rst_sync_n),
-        .arm            (loop_en),
+        .arm            (seq_en ? lock_arm : manual_loop),
+        .smooth         (seq_en),
+        .blank          (seq_en & lock_blank),
         .error          (error),
         .code           (sample_code),
         .fine_code      (fine_code),
-        .lock           (lock),
+        .lock           (detected),
         .lost           (lost),
         .code_saturated (code_saturated),
         .fine_at_rail   (fine_at_rail)
     );
+
+    // ------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------
+    esk_fb_count feedback_count (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_sync_n),
+        .fb_clk  (fb_clk),
+        .count   (fb_count)
+    );
+
+    esk_seq sequencer (
+        .ref_clk      (ref_clk),
+        .rst_n        (rst_sync_n),
+        .enable       (seq_en),
+        .restart      (restart),
+        .count        (fb_count),
+        .integral     (integral),
+        .sample_code  (sample_code),
+        .lock_detect  (detected),
+        .lost         (lost),
+        .gain_default (manual_gain),
+        .bias_en      (seq_bias),
+        .dco_en       (seq_dco),
+        .div_hold     (seq_hold),
+        .coarse       (seq_coarse),
+        .loop_en      (seq_loop),
+        .preset       (seq_preset),
+        .gain         (seq_gain),
+        .dither_hold  (hold_dither),
+        .dither_value (held_dither),
+        .lock_arm     (lock_arm),
+        .lock_blank   (lock_blank),
+        .locked       (seq_locked),
+        .flag_outside (flag_outside),
+        .flag_gap     (flag_gap),
+        .flag_norm    (flag_norm),
+        .calibrated   (calibrated),
+        .step         (seq_step),
+        .step_units   (step_units),
+        .slope_sum    (slope_sum),
+        .norm_gain    (norm_gain),
+        .trim_load    (trim_load),
+        .trim_value   (trim_value)
+    );
+
+    // Mode select
+    // seq_en only moves on a register write, so these muxes are static in
+    // operation and the manual pins keep their direct flop timing.
+    assign bias_en     = seq_en ? seq_bias   : manual_bias;
+    assign dco_en      = seq_en ? seq_dco    : manual_dco;
+    assign div_hold    = seq_en ? seq_hold   : manual_hold;
+    assign coarse      = seq_en ? seq_coarse : manual_band;
+    assign loop_en     = seq_en ? seq_loop   : manual_loop;
+    assign fine_preset = seq_en ? seq_preset : manual_preset;
+    assign gain        = seq_en ? seq_gain   : manual_gain;
+    assign lock        = seq_en ? seq_locked : detected;
 
 endmodule

@@ -7,6 +7,8 @@ module esk_dither (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       hold,
+    input  logic [2:0] held_value,
     output logic [2:0] dither,
     output logic [2:0] next_dither
 );
@@ -43,7 +45,8 @@ module esk_dither (
         end
     end
 
-    assign next_dither = enable ? mask ^ {count[0], count[1], count[2]} : 3'd0;
+    // A held value overrides the sequence, which keeps running underneath.
+    assign next_dither = hold ? held_value : enable ? mask ^ {count[0], count[1], count[2]} : 3'd0;
 
     // Trim pins
     // They change on the falling edge only, away from the conversion that

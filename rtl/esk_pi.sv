@@ -16,7 +16,8 @@ module esk_pi #(
     input  logic [3:0][31:0] filtered,
     output logic [5:0]  row_trim,
     output logic [63:0] fine,
-    output logic [6:0]  fine_code
+    output logic [6:0]  fine_code,
+    output logic [6:0]  integral_units
 );
 
     // ------------------------------------------------------------------
@@ -219,6 +220,9 @@ module esk_pi #(
             .chosen    (chosen[q * SLICE +: SLICE])
         );
     end
+
+    // Integral rounded to a whole fine unit, at most 64
+    assign integral_units = 7'((state_copy[0] + 26'(1 << 18)) >> 19);
 
     // ------------------------------------------------------------------
     // Registers

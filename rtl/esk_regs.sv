@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module esk_regs #(
-    parameter logic [5:0]  CTRL_RESET = 6'b000100,
+    parameter logic [6:0]  CTRL_RESET = 7'b1000100,
     parameter logic [6:0]  BAND_RESET = 7'd64,
     parameter logic [6:0]  FINE_RESET = 7'd32,
     parameter logic [3:0]  TAIL_RESET = 4'd10,
@@ -32,6 +32,8 @@ module esk_regs #(
     output logic               loop_en,
     output logic               dither_en,
     output logic               mon_en,
+    output logic               seq_en,
+    output logic               restart,
     output logic [6:0]         band,
     output logic [6:0]         fine_preset,
     output logic [3:0]         tail,
@@ -47,7 +49,19 @@ module esk_regs #(
     input  logic               fine_at_rail,
     input  logic [6:0]         fine_code,
     input  logic signed [11:0] error,
-    input  logic               duty_cmp
+    input  logic               duty_cmp,
+
+    input  logic [3:0]         seq_step,
+    input  logic [6:0]         coarse,
+    input  logic [6:0]         step_units,
+    input  logic               flag_outside,
+    input  logic               flag_gap,
+    input  logic               flag_norm,
+    input  logic               calibrated,
+    input  logic [10:0]        slope_sum,
+    input  logic [15:0]        norm_gain,
+    input  logic               trim_load,
+    input  logic [5:0]         trim_value
 );
 
     // ------------------------------------------------------------------
@@ -62,10 +76,12 @@ module esk_regs #(
     localparam logic [7:0] ADDR_FINE_CODE = 8'h18;
     localparam logic [7:0] ADDR_DUTY      = 8'h1C;
     localparam logic [7:0] ADDR_TRIM      = 8'h20;
+    localparam logic [7:0] ADDR_SEQ       = 8'h24;
+    localparam logic [7:0] ADDR_NORM      = 8'h28;
 
     localparam logic [6:0] FINE_TOP = 7'd64;
 
-    logic [5:0]  ctrl;
+    logic [6:0]  ctrl;
     logic        lost_flag;
     logic        setup, write;
     logic        mapped, writable;
@@ -81,8 +97,8 @@ module esk_regs #(
         writable = 1'b1;
         case (paddr)
             ADDR_CTRL, ADDR_BAND, ADDR_FINE, ADDR_TAIL, ADDR_GAIN, ADDR_STATUS, ADDR_DUTY,
-            ADDR_TRIM: ;
-            ADDR_FINE_CODE: writable = 1'b0;
+            ADDR_TRIM, ADDR_SEQ: ;
+            ADDR_FINE_CODE, ADDR_NORM: writable = 1'b0;
             default:        mapped   = 1'b0;
         endcase
     end
@@ -91,15 +107,18 @@ module esk_regs #(
     always_comb begin
         read_value = '0;
         case (paddr)
-            ADDR_CTRL:      read_value[5:0]  = ctrl;
+            ADDR_CTRL:      read_value[6:0]  = ctrl;
             ADDR_BAND:      read_value[6:0]  = band;
             ADDR_FINE:      read_value[6:0]  = fine_preset;
             ADDR_TAIL:      read_value[3:0]  = tail;
             ADDR_GAIN:      read_value[15:0] = gain;
-            ADDR_STATUS:    read_value[3:0]  = {fine_at_rail, code_saturated, lost_flag, lock};
+            ADDR_STATUS:    read_value[7:0]  = {calibrated, flag_norm, flag_gap, flag_outside,
+                                                fine_at_rail, code_saturated, lost_flag, lock};
             ADDR_FINE_CODE: read_value[23:0] = {16'(error), 1'b0, fine_code};
             ADDR_DUTY:      read_value[9:0]  = {duty_cmp, duty_chop, duty_int, duty_code};
             ADDR_TRIM:      read_value[5:0]  = trim;
+            ADDR_SEQ:       read_value[22:0] = {step_units, 1'b0, coarse, 4'd0, seq_step};
+            ADDR_NORM:      read_value[26:0] = {slope_sum, norm_gain};
             default:        ;
         endcase
     end
@@ -134,7 +153,7 @@ module esk_regs #(
             duty_chop   <= 1'b0;
         end else if (write) begin
             case (paddr)
-                ADDR_CTRL: ctrl        <= pwdata[5:0];
+                ADDR_CTRL: ctrl        <= pwdata[6:0];
                 ADDR_BAND: band        <= pwdata[6:0];
                 ADDR_FINE: fine_preset <= pwdata[6:0] > FINE_TOP ? FINE_TOP : pwdata[6:0];
                 ADDR_TAIL: tail        <= pwdata[3:0];
@@ -143,7 +162,16 @@ module esk_regs #(
                 ADDR_TRIM: trim        <= pwdata[5:0];
                 default:   ;
             endcase
-        end
+        end else if (trim_load)
+            trim <= trim_value;
+    end
+
+    // Calibration restart, one cycle
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            restart <= 1'b0;
+        else
+            restart <= write && paddr == ADDR_SEQ && pwdata[0];
     end
 
     // Sticky loss of lock
@@ -157,6 +185,6 @@ module esk_regs #(
             lost_flag <= 1'b0;
     end
 
-    assign {mon_en, dither_en, loop_en, div_hold, dco_en, bias_en} = ctrl;
+    assign {seq_en, mon_en, dither_en, loop_en, div_hold, dco_en, bias_en} = ctrl;
 
 endmodule

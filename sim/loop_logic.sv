@@ -45,7 +45,8 @@ module loop_logic #(
     assign fine_low  = fine[31:0];
 
     // manual presets from reset
-    localparam logic [5:0] CTRL = {1'b0, DITHER, LOOP, 1'b0, 1'b1, 1'b1};
+    // CTRL[6] low keeps the sequencer off, so the registers drive the pins.
+    localparam logic [6:0] CTRL = {1'b0, 1'b0, DITHER, LOOP, 1'b0, 1'b1, 1'b1};
 
     esk_ctrl #(
         .CTRL_RESET (CTRL),
@@ -57,6 +58,7 @@ module loop_logic #(
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .tdc_q     (tdc_q),
+        .fb_clk    (1'b0),
         .psel      (1'b0),
         .penable   (1'b0),
         .pwrite    (1'b0),
@@ -81,8 +83,8 @@ module loop_logic #(
     );
 
     // divider restart on the first reference edge
-    // The sequencer that would release div_hold is not built, so the testbench
-    // holds the dividers until the first reference edge and releases them there.
+    // In manual mode div_hold is low from reset, so the testbench holds the
+    // dividers until the first reference edge and releases them there.
     initial hold_start = 1'b1;
     always @(posedge ref_clk) hold_start <= 1'b0;
 

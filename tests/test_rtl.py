@@ -17,10 +17,12 @@ PACKAGE = ROOT / "verif" / "esk_tb_pkg.sv"
 BENCHES = {
     "tb_decode": 9,
     "tb_dither": 9,
-    "tb_lock":   14,
-    "tb_ctrl":   51,
-    "tb_reset":  10,
+    "tb_lock":   21,
+    "tb_ctrl":   52,
+    "tb_reset":  11,
     "tb_loop":   30,
+    "tb_band":   18,
+    "tb_seq":    54,
 }
 
 FINAL_LINE = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
@@ -42,7 +44,7 @@ def simulate(bench, folder):
                  str(PACKAGE), str(ROOT / "verif" / f"{bench}.sv"), *map(str, RTL)])
     assert build.returncode == 0, build.stdout + build.stderr
     assert build.stdout + build.stderr == "", f"iverilog warnings:\n{build.stdout}{build.stderr}"
-    result = run([tool("vvp"), "-n", str(image)])
+    result = run([tool("vvp"), "-n", str(image)], timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 

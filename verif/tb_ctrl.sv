@@ -56,6 +56,7 @@ module tb_ctrl;
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .tdc_q     (tdc_q),
+        .fb_clk    (1'b0),
         .psel      (psel),
         .penable   (penable),
         .pwrite    (pwrite),
@@ -228,15 +229,15 @@ module tb_ctrl;
         logic [31:0] value;
         logic        error;
 
-        read_register(CTRL, value);       check("CTRL resets to div_hold only", value == 32'h04);
+        read_register(CTRL, value);       check("CTRL resets to the sequencer and div_hold", value == 32'h44);
         read_register(BAND, value);       check("BAND resets to 64", value == 32'd64);
         read_register(FINE, value);       check("FINE resets to 32", value == 32'd32);
         read_register(TAIL, value);       check("TAIL resets to 10", value == 32'd10);
         read_register(GAIN, value);       check("GAIN resets to 0x0AA4", value == 32'h0AA4);
         read_register(DUTY, value);       check("DUTY resets to 0", value == 32'd0);
         read_register(TRIM, value);       check("TRIM resets to 8 (1/8 step)", value == 32'd8);
-        check("pins follow reset values", coarse == 7'd64 && tail == 4'd10 && div_hold
-              && !dco_en && !bias_en && !mon_en && dither == 3'd0 && ones(fine) == 32);
+        check("sequencer starts with the bias", coarse == 7'd64 && tail == 4'd10 && div_hold
+              && !dco_en && bias_en && !mon_en && dither == 3'd0 && ones(fine) == 32);
 
         write_register(BAND, 32'h5A);
         write_register(TAIL, 32'h3);
@@ -256,7 +257,8 @@ module tb_ctrl;
         check("open loop fine code follows FINE", ones(fine) == 64);
 
         apb(1'b1, FINE_CODE, 32'h0, value, error);  check("FINE_CODE is read only", error);
-        apb(1'b0, 8'h24, 32'h0, value, error);      check("unmapped read errors", error);
+        apb(1'b1, 8'h28, 32'h0, value, error);      check("NORM is read only", error);
+        apb(1'b0, 8'h2C, 32'h0, value, error);      check("unmapped read errors", error);
         apb(1'b1, 8'h05, 32'h0, value, error);      check("misaligned write errors", error);
         apb(1'b0, STATUS, 32'h0, value, error);     check("STATUS reads without error", !error);
 

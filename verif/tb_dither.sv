@@ -21,6 +21,8 @@ module tb_dither;
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
         .enable      (enable),
+        .hold        (1'b0),
+        .held_value  (3'd0),
         .dither      (dither),
         .next_dither (next_dither)
     );

@@ -8,6 +8,8 @@ module tb_lock;
     logic               ref_clk   = 1'b0;
     logic               rst_n     = 1'b0;
     logic               arm       = 1'b0;
+    logic               smooth    = 1'b0;
+    logic               blank     = 1'b0;
     logic signed [11:0] error     = '0;
     logic [5:0]         code      = 6'd16;
     logic [6:0]         fine_code = 7'd32;
@@ -18,6 +20,8 @@ module tb_lock;
         .ref_clk        (ref_clk),
         .rst_n          (rst_n),
         .arm            (arm),
+        .smooth         (smooth),
+        .blank          (blank),
         .error          (error),
         .code           (code),
         .fine_code      (fine_code),
@@ -105,6 +109,51 @@ module tb_lock;
         // Unlocked
         feed(1024, 32, 64, 300);
         check("no loss reported while unlocked", losses == 2 && !lock);
+
+        // Mean of eight
+        // Samples of +-1.5 codes in turn never lock on single samples, but
+        // their mean is zero.
+        arm    = 1'b0;
+        smooth = 1'b1;
+        feed(0, 16, 32, 2);
+        arm = 1'b1;
+        for (int n = 0; n < 200; n++)
+            feed(n % 2 ? 96 : -96, 16, 32, 1);
+        check("alternating 1.5-code samples lock on their mean", lock);
+        feed(0, 16, 32, 1);
+        arm = 1'b0;
+        smooth = 1'b0;
+        feed(0, 16, 32, 1);
+        arm = 1'b1;
+        for (int n = 0; n < 200; n++)
+            feed(n % 2 ? 96 : -96, 16, 32, 1);
+        check("the same samples never lock one at a time", !lock);
+
+        // One wide sample in sixteen
+        arm    = 1'b0;
+        smooth = 1'b1;
+        feed(0, 16, 32, 1);
+        arm = 1'b1;
+        for (int n = 0; n < 200; n++)
+            feed(n % 16 == 5 ? 400 : 8, 16, 32, 1);
+        check("isolated samples of 6 codes do not hold off lock", lock);
+
+        // Mean just over a code
+        arm = 1'b0;
+        feed(0, 16, 32, 1);
+        arm = 1'b1;
+        feed(66, 17, 32, 300);
+        check("a mean of 66/64 code never locks", !lock);
+        feed(62, 17, 32, 140);
+        check("a mean of 62/64 code locks", lock);
+
+        // Blanking
+        blank = 1'b1;
+        feed(-1024, 0, 32, 40);
+        check("saturation is ignored while blanked", lock && losses == 2);
+        blank = 1'b0;
+        feed(-1024, 0, 32, 16);
+        check("saturation counts again after the blanking", !lock && losses == 3);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

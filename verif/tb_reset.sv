@@ -15,10 +15,14 @@ module tb_reset;
     logic        rst_n    = 1'b1;
     logic [31:0] tdc_q    = 32'h0000_FFFF;
     logic        duty_cmp = 1'b0;
+    logic        fb_clk   = 1'b0;
 
     int          passed, failed, unknowns, samples;
 
     always #5 ref_clk = ~ref_clk;
+
+    // Feedback clock unrelated to the reference
+    always #5.013 fb_clk = ~fb_clk;
 
     // ------------------------------------------------------------------
     // Product defaults and loop presets
@@ -36,12 +40,13 @@ module tb_reset;
         logic        lock;
 
         esk_ctrl #(
-            .CTRL_RESET (v == 0 ? 6'b000100 : LOOP_PRESET),
+            .CTRL_RESET (v == 0 ? 7'b1000100 : {1'b0, LOOP_PRESET}),
             .GAIN_RESET (v == 0 ? 16'h0AA4 : GAIN_NOMINAL)
         ) dut (
             .ref_clk   (ref_clk),
             .rst_n     (rst_n),
             .tdc_q     (tdc_q),
+            .fb_clk    (fb_clk),
             .psel      (1'b0),
             .penable   (1'b0),
             .pwrite    (1'b0),
@@ -149,6 +154,8 @@ module tb_reset;
               && !variant[1].div_hold && variant[1].coarse == 7'd64
               && ones(variant[1].fine) >= 24 && ones(variant[1].fine) <= 40);
         check("product defaults keep the divider held", variant[0].div_hold && !variant[0].dco_en);
+        check("product defaults start the sequencer with the bias", variant[0].bias_en
+              && variant[0].dut.sequencer.step == 4'd1);
 
         // Reset in mid cycle
         #3.3 rst_n = 1'b0;

@@ -54,6 +54,7 @@ module tb_step #(
         .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .tdc_q     (tdc_q),
+        .fb_clk    (1'b0),
         .psel      (1'b0),
         .penable   (1'b0),
         .pwrite    (1'b0),
