@@ -193,3 +193,63 @@ def local_fine_step(codes, table, code):
     """Fall in frequency per fine unit over the table segment that holds code."""
     segment = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, len(codes) - 2))
     return (table[segment] - table[segment + 1]) / (codes[segment + 1] - codes[segment])
+
+
+# ----------------------------------------------------------------------
+# Plant for the model
+# ----------------------------------------------------------------------
+def tdc_thresholds(skews, codes, count=32):
+    """Lead (reference minus feedback time) at which the code rises from c to c + 1,
+    for c = 0 to count - 1, from a sweep of feedback skews (feedback minus reference).
+
+    Each threshold lies midway between the last sweep point that reads c or less
+    and the first point after it that reads more, in order of lead, so a bubble
+    moves a threshold but cannot make two of them cross.
+    """
+    skews = np.asarray(skews, dtype=float)
+    codes = np.asarray(codes)
+    if skews.ndim != 1 or skews.shape != codes.shape or skews.size < 2 * count:
+        raise MeasureError(f"a sweep of {count} codes needs {2 * count} or more points")
+    if not np.all(np.isfinite(skews)):
+        raise MeasureError("sweep skews hold NaN or infinite points")
+    order = np.argsort(-skews)
+    lead, codes = -skews[order], codes[order]
+    if codes[0] != 0 or codes[-1] != count:
+        raise MeasureError(f"the sweep does not run from code 0 to code {count}: codes {codes}")
+    thresholds = []
+    for code in range(count):
+        last = np.nonzero(codes <= code)[0][-1]
+        if last + 1 >= codes.size:
+            raise MeasureError(f"no point reads above code {code}")
+        thresholds.append(0.5 * (lead[last] + lead[last + 1]))
+    thresholds = np.array(thresholds)
+    if np.any(np.diff(thresholds) <= 0):
+        missing = [code + 1 for code in np.nonzero(np.diff(thresholds) <= 0)[0]]
+        raise MeasureError(f"codes {missing} were never read between their neighbours")
+    return thresholds
+
+
+def band_map_fit(highest, bit_frequencies, band, band_ends, fine_codes=64):
+    """Tank capacitance of each coarse code and of one fine unit, relative to band 0
+    at fine 0, on the law f = highest / sqrt(1 + C).
+
+    bit_frequencies holds band 2^k at fine 0 for every coarse bit k, and band_ends
+    the given band at fine 0 and at the top fine code. Returns the capacitance of
+    every coarse code (the sum of its bits), the fine unit's, and the error of the
+    sum of bits at the measured band, in Hz.
+    """
+    values = np.asarray([highest, *bit_frequencies, *band_ends], dtype=float)
+    if np.any(~np.isfinite(values)) or np.any(values <= 0):
+        raise MeasureError("DCO frequencies must be finite and positive")
+    bits = (highest / np.asarray(bit_frequencies, dtype=float)) ** 2 - 1.0
+    if np.any(bits <= 0):
+        raise MeasureError("a coarse bit raised the frequency")
+    codes = np.arange(2 ** bits.size)
+    coarse = np.array([sum(bits[k] for k in range(bits.size) if (code >> k) & 1) for code in codes])
+    top, bottom = band_ends
+    base = (highest / top) ** 2 - 1.0
+    fine = ((highest / bottom) ** 2 - 1.0 - base) / fine_codes
+    if fine <= 0:
+        raise MeasureError("the fine bank raised the frequency")
+    fit_error = highest / np.sqrt(1.0 + coarse[band]) - top
+    return coarse, fine, float(fit_error)

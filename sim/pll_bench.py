@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------
 # pll_bench.py    Closed-loop bench on transistors with the logic
 # ----------------------------------------------------------------------
+import json
 import os
 import pathlib
 import subprocess
@@ -189,7 +190,7 @@ def fine_for(codes, table, frequency):
 # ----------------------------------------------------------------------
 # TDC block runs
 # ----------------------------------------------------------------------
-def tdc_deck(skews, title):
+def tdc_deck(skews, title, dither=0):
     """The reference buffer, bias and TDC at 100 MHz, one feedback skew a cycle.
     The feedback edge has the settling run's drive, a 50 ps ramp through 1.2 kohm."""
     points = ["0 0"]
@@ -201,7 +202,7 @@ def tdc_deck(skews, title):
              reference(0.0),
              "vfb fb_src 0 pwl(" + " ".join(points) + ")",
              "rfb fb_src fb_clk 1.2k",
-             static_code("dither", 3, 0),
+             static_code("dither", 3, dither),
              "rbias bias_en avdd 1k",
              "xref_buffer ref_in ref_clk avdd avss ref_buffer",
              f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp avdd avss tdc",
@@ -218,9 +219,9 @@ def tdc_deck(skews, title):
     return "\n".join(lines) + "\n"
 
 
-def tdc_sweep(name, skews):
+def tdc_sweep(name, skews, dither=0):
     """Measured skew (fb after ref), code, and the reference buffer delay."""
-    ngspice(name, tdc_deck(skews, f"TDC sweep {name}"))
+    ngspice(name, tdc_deck(skews, f"TDC sweep {name}", dither))
     table = read_table(RUN / name / "tdc.dat")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
@@ -258,7 +259,7 @@ def tdc_presets():
         f"(fit {estimate * 1e12:.1f} ps, sweep lag {lag * 1e12:.1f} ps), "
         f"code 16 width {width * 1e12:.1f} ps, coarse codes {codes}, "
         f"fine codes {fine_codes}, {bubbles} bubbles, reference buffer {buffer_delay * 1e12:.0f} ps")
-    return step, lock_skew, buffer_delay, bubbles
+    return step, lock_skew, buffer_delay, bubbles, lag
 
 
 # ----------------------------------------------------------------------
@@ -469,15 +470,79 @@ def transistor_runs(pool, step, lock_skew, band, codes, table, gain):
 
 
 # ----------------------------------------------------------------------
+# Plant for the model
+# ----------------------------------------------------------------------
+COARSE_BIT_RUNS = ([(0, 0), (1, 0), (2, 0), (4, 0)], [(8, 0), (16, 0), (32, 0), (64, 0)])
+SWEEP_DECKS     = 4
+SWEEP_DENSITY   = 3            # sweep points a mean step
+SWEEP_SPAN      = 19           # mean steps either side of code 16
+TRIM_DITHER     = 7
+
+
+def tdc_plant(pool, step, lock_skew, lag):
+    """Thresholds of every code from a sweep over the whole range, split into decks
+    side by side, and the trim step from the centre of code 16 at the top dither code."""
+    skews = lock_skew + np.arange(-SWEEP_SPAN * SWEEP_DENSITY, SWEEP_SPAN * SWEEP_DENSITY + 1) \
+        * step / SWEEP_DENSITY
+    parts = np.array_split(skews - lag, SWEEP_DECKS)
+    sweeps = [pool.submit(tdc_sweep, f"tdc_range{index}", list(part)) for index, part in enumerate(parts)]
+    offsets = lock_skew - lag + np.arange(-12, 13) * step / 5
+    trim_job = pool.submit(tdc_sweep, "tdc_trim", list(offsets), TRIM_DITHER)
+    measured = np.concatenate([job.result()[0] for job in sweeps])
+    codes = np.concatenate([job.result()[1] for job in sweeps])
+    thresholds = measure.tdc_thresholds(measured, codes)
+    trim_measured, trim_codes, _ = trim_job.result()
+    trim_centre, _, _ = measure.code_centre(trim_measured, trim_codes, 16)
+    trim = (trim_centre - lock_skew) / TRIM_DITHER
+    log(f"TDC thresholds {np.round(thresholds * 1e12, 1)} ps of lead, code 16 at dither "
+        f"{TRIM_DITHER} centred at {trim_centre * 1e12:.1f} ps, trim step {trim * 1e12:.3f} ps")
+    return thresholds, trim
+
+
+def dco_plant(bit_frequencies, band, table):
+    """Band map from band 0 and each coarse bit alone at fine 0, and the measured band's ends."""
+    highest, bits = bit_frequencies[0], bit_frequencies[1:]
+    coarse, fine, error = measure.band_map_fit(highest, bits, band, (table[0], table[-1]))
+    log(f"band map: band 0 at {highest / 1e9:.5f} GHz, bits {np.round(np.array(bits) / 1e9, 5)} GHz, "
+        f"fine unit {fine:.3e}, band {band} fitted {error / 1e6:+.2f} MHz from the measured one")
+    return {"highest_hz": highest, "coarse": coarse.tolist(), "fine": fine, "fit_error_hz": error}
+
+
+def plant_figures(pool, bit_jobs, band, codes, table, step, lock_skew, lag):
+    """The corner's plant as the model takes it, written to plant.json in the run folder."""
+    thresholds, trim = tdc_plant(pool, step, lock_skew, lag)
+    band_map = dco_plant([f for job in bit_jobs for f in job.result()], band, table)
+    plant = {"target_hz": F_TARGET, "reference_period_s": REF_PERIOD, "divide_ratio": 32,
+             "tail_code": TAIL_CODE, "band": band, "fine_codes": codes, "fine_table_hz": table,
+             "band_map": band_map,
+             "tdc": {"thresholds_s": thresholds.tolist(), "mean_step_s": step,
+                     "trim_step_s": trim, "lock_skew_s": lock_skew}}
+    (RUN / "plant.json").write_text(json.dumps(plant, indent=1) + "\n")
+    return plant
+
+
+# ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
-def main():
+def main(model_only):
     RUN.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=SWEEP_DECKS + 1) as pool:
         dco_job = pool.submit(band_and_table)
         tdc_job = pool.submit(tdc_presets)
+        bit_jobs = []
+        if model_only:
+            bit_jobs = [pool.submit(dco_frequencies, settings, f"dco_bits{index}")
+                        for index, settings in enumerate(COARSE_BIT_RUNS)]
         band, codes, table = dco_job.result()
-        step, lock_skew, buffer_delay, bubbles = tdc_job.result()
+        step, lock_skew, buffer_delay, bubbles, lag = tdc_job.result()
+        if model_only:
+            plant = plant_figures(pool, bit_jobs, band, codes, table, step, lock_skew, lag)
+            widths = np.diff(plant["tdc"]["thresholds_s"])
+            print(f"tdc_mean_step_ps = {step * 1e12:.3f}")
+            print(f"tdc_widest_middle_ps = {widths[11:20].max() * 1e12:.3f}")
+            print(f"trim_step_ps = {plant['tdc']['trim_step_s'] * 1e12:.3f}")
+            print(f"band_fit_error_mhz = {plant['band_map']['fit_error_hz'] / 1e6:.3f}")
+            return
     fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
     preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
     gain = preset.register
@@ -519,7 +584,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(model_only="--model" in sys.argv[1:])
     except Exception as error:  # noqa: BLE001
         log(f"loop bench failed: {error}")
         sys.exit(1)

@@ -179,3 +179,65 @@ def test_local_fine_step_takes_the_segment_of_the_code():
     assert measure.local_fine_step(codes, table, 40.0) == pytest.approx(125e3)
     assert measure.local_fine_step(codes, table, 5.0) == pytest.approx(100e3)
     assert measure.local_fine_step(codes, table, 64.0) == pytest.approx(125e3)
+
+
+# plant for the model
+def staircase(thresholds, leads):
+    return np.array([np.searchsorted(thresholds, lead, side="right") for lead in leads])
+
+
+def test_tdc_thresholds_of_unequal_codes():
+    thresholds = np.cumsum(np.r_[0.0, np.tile([10.4, 3.6], 15), 7.0]) - 110.0
+    leads = np.arange(-130.0, 130.0, 0.5)
+    found = measure.tdc_thresholds(-leads, staircase(thresholds, leads))
+    assert np.max(np.abs(found - thresholds)) <= 0.25
+    assert np.diff(found)[1] == pytest.approx(3.6, abs=0.5)
+    assert np.diff(found)[2] == pytest.approx(10.4, abs=0.5)
+
+
+def test_tdc_thresholds_take_the_sign_of_the_lead():
+    thresholds = np.arange(32) * 6.0 - 93.0
+    leads = np.arange(-120.0, 120.0, 1.0)
+    codes = staircase(thresholds, leads)
+    found = measure.tdc_thresholds(-leads, codes)
+    assert found[0] == pytest.approx(-93.0, abs=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.tdc_thresholds(leads, codes)
+
+
+def test_tdc_thresholds_fail_on_a_missing_code_or_short_sweep():
+    thresholds = np.arange(32) * 6.0 - 93.0
+    thresholds[19] += 0.3
+    thresholds[20] = thresholds[19] + 0.2
+    leads = np.arange(-120.0, 120.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tdc_thresholds(-leads, staircase(thresholds, leads))
+    with pytest.raises(measure.MeasureError):
+        measure.tdc_thresholds(-leads[:200], staircase(np.arange(32) * 6.0 - 93.0, leads[:200]))
+
+
+def test_band_map_fit_recovers_bits_and_fine_unit():
+    highest, bits, fine = 3.6e9, 0.0021 * 2.0 ** np.arange(7), 0.00016
+    bit_frequencies = highest / np.sqrt(1 + bits)
+    band = 57
+    base = sum(bits[k] for k in range(7) if (band >> k) & 1)
+    ends = highest / np.sqrt(1 + base + np.array([0, 64]) * fine)
+    coarse, found, error = measure.band_map_fit(highest, bit_frequencies, band, ends)
+    assert coarse[band] == pytest.approx(base)
+    assert coarse[127] == pytest.approx(bits.sum())
+    assert found == pytest.approx(fine)
+    assert error == pytest.approx(0.0, abs=1.0)
+
+
+def test_band_map_fit_reports_a_wrong_bit_and_rejects_garbage():
+    highest, bits = 3.6e9, 0.0021 * 2.0 ** np.arange(7)
+    bit_frequencies = highest / np.sqrt(1 + bits)
+    ends = highest / np.sqrt(1 + bits[0] + bits[3] * 1.1 + np.array([0, 64]) * 0.00016)
+    _, _, error = measure.band_map_fit(highest, bit_frequencies, 9, ends)
+    assert abs(error) > 1e6
+    with pytest.raises(measure.MeasureError):
+        measure.band_map_fit(highest, bit_frequencies[::-1] * 1.2, 9, ends)
+    with pytest.raises(measure.MeasureError):
+        measure.band_map_fit(highest, bit_frequencies, 9, ends[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.band_map_fit(np.nan, bit_frequencies, 9, ends)
