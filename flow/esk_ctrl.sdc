@@ -63,3 +63,16 @@ set_output_delay {*}$outside -min 0.0 $analog_outputs
 # keep a bound of half a period and no hold check.
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {rst_n duty_cmp}]
 set_false_path -hold -from [get_ports {rst_n duty_cmp}]
+
+# ----------------------------------------------------------------------
+# Feedback clock
+# ----------------------------------------------------------------------
+# The band search counts fb_clk in its own domain and reads the count as a
+# Gray code through two flops, so the crossing needs only a bound of half
+# a period on the skew between the code's bits, and no hold check.
+create_clock -name fb_clk -period $clk_period [get_ports fb_clk]
+
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fb_clk] -to [get_clocks ref_clk]
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fb_clk]
+set_false_path -hold -from [get_clocks fb_clk] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb_clk]
