@@ -34,10 +34,17 @@ and the tests with
 
     make setup test
 
-The loop bench takes about 35 minutes at tt on one core, most of it in the two ten-cycle runs of the
-whole transistor deck, and up to about 50 minutes a corner when the whole sign-off runs the corners side
-by side. Each ngspice run logs its exit status and CPU time, with the presets and phase
-errors, to build/signoff/eskstepclock/spec/loop/tt/command.log as the bench goes.
+The loop bench takes about 30 minutes a corner when it has three cores to itself, and up to about
+45 minutes when the whole sign-off runs every bench and corner side by side (2608 s for the whole spec
+check in the last CI run). Most of it goes into the two ten-cycle runs of the whole transistor deck,
+which run side by side after the settling run has started. Each ngspice run logs its CPU time, with
+the presets and phase errors, to build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench
+goes. The TDC bench takes 20 to 30 minutes a corner and logs each tap's bisection the same way.
+
+The model bench is the loop bench's script run with --model. It measures the corner's plant through
+the netlist (band map, every TDC threshold, trim step) in about 10 minutes a corner and writes it to
+plant.json in its run folder. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with
+the reset test) takes a few minutes and has no corner.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
@@ -60,14 +67,17 @@ not built stand in signoff/pending.
 | DCO pushing by tail current and by supply | | -14.1, -7.1, -21.0 MHz/mA and -13.5, -2.1, -33.6 MHz/V (tt, ss_hot, ff_cold) | dco bench, schematic |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
-| TDC step | 12 ps max | 6.57 (tt), 6.89 (ss_hot), 5.47 ps (ff_cold) | tdc bench, schematic |
+| TDC step, widest of codes 2 to 30 | 12 ps max | 6.64 (tt), 8.59 (ss_hot), 6.64 ps (ff_cold) | tdc bench in CI, schematic |
+| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 6.33 and 7.4% (tt), 7.37 and 15.2% (ss_hot), 5.07 ps and 31.1% (ff_cold) | tdc bench in CI, schematic |
 | Loop bandwidth and peaking at the GAIN preset from each corner's plant | 1.5 to 2.5 MHz, 1 dB | 2.02 MHz and 0.42 dB at tt, ss_hot and ff_cold | model.gain on the schematic steps of tests/cases/plant_steps.json, model |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
-| Settling run residual | 1 step max | 0.5 (tt), 1.0 (ss_hot), 0.5 step (ff_cold) | loop bench settling run, schematic TDC with behavioural oscillator |
+| Settling run residual, from the edges | 1 step max | 0.44 (tt), 0.32 (ss_hot), 0.41 step (ff_cold) | loop bench settling run in CI, schematic TDC with behavioural oscillator |
 | Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
-| Power in lock, analog blocks | 90 mW max | 16.0 mW (tt) | loop bench, whole transistor deck, schematic |
+| Power in lock, analog blocks | 90 mW max | 14.6 mW (tt) | loop bench in CI, whole transistor deck, schematic |
+| Static phase offset, from the edges | 20 ps max (stretch) | 7.5 (tt), 2.6 (ss_hot), 11.3 ps (ff_cold) | loop bench settling run in CI, schematic TDC |
+| Logic bench cases, manual mode around the corner plants | 0 failed | 13 of 14 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
 
 ## 3. Files
 
@@ -77,10 +87,10 @@ The table below lists the folders.
 |---|---|
 | spice/ | One subcircuit a cell, the coil model and the analog top eskstepclock.sp |
 | rtl/ | SystemVerilog logic |
-| sim/ | Benches: ngspice decks, the command benches (pll_bench.py is the loop bench) and their measurements |
-| model/ | Period calculation, edge-by-edge loop model, jitter, filter design, GAIN preset, step response |
-| verif/ | Icarus testbenches of the logic |
+| sim/ | Benches: ngspice decks, the command benches (pll_bench.py is the loop and model bench, rtl_bench.py the logic bench) and their measurements |
+| model/ | Period calculation, the stepping plant and edge-by-edge loop model, jitter, filter design, GAIN preset, step response |
+| verif/ | Icarus testbenches of the logic, and the cocotb harness and cases of the logic bench |
 | flow/ | OpenROAD flow settings, SDC and run script of the logic (run by `make flow`, outside CI) |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, registers, design review, failure notes |
-| tests/ | pytest tests, with their inputs in cases/ |
+| tests/ | pytest tests, with their inputs in cases/ and the planted faults in faults/ |

@@ -72,21 +72,23 @@ temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 a
 
 ## 4. Oscillator
 
-The table below gives the DCO figures of the dco bench on the schematic, with the fine driver and the
-dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest) and at coarse 0 and
-fine 0 (highest), the overlap over the seven binary carries at both fine ends, and the fine step near the
-top of the used range by toggling one unit at each end of the band.
+The table below gives the DCO figures of the dco bench in the last CI run, on the schematic, with the
+fine driver and the dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest) and
+at coarse 0 and fine 0 (highest), and the band limits and overlap are the worst of tail codes 8, 10 and
+15. The overlap is taken over the seven binary carries at both fine ends, and the fine step near the top
+of the used range by toggling one unit at each end of the band.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| dco.low_ghz | 3.12 max | 2.912 | 2.710 | 3.094 |
-| dco.high_ghz | 3.28 min | 3.520 | 3.347 | 3.685 |
-| dco.overlap_pct | 20 min | 37.4 | 27.7 | 48.2 |
-| dco.fine_step_khz | 150 max | 132.6 | 135.1 | 134.2 |
-| Period calculation's fine step (kHz) | | 137.5 | 140.3 | 136.0 |
+| dco.low_ghz | 3.12 max | 2.916 | 2.710 | 3.104 |
+| dco.high_ghz | 3.28 min | 3.496 | 3.321 | 3.659 |
+| dco.overlap_pct | 20 min | 39.8 | 27.4 | 50.6 |
+| dco.fine_step_khz | 150 max | 135.1 | 136.4 | 132.6 |
+| dco.stress_v | 1.95 max | 1.83 | 1.76 | 1.93 |
+| Period calculation's fine step (kHz) | | 142.6 | 142.4 | 141.1 |
 
 Period calculation, fed with the unit's switching voltage and capacitances from a C-V run and the tank's
-simulated dc level and amplitude, reads 1.4 to 3.7% above the measured step. On the ideal single-ended
+simulated dc level and amplitude, reads 4.5 to 6.3% above the measured step. On the ideal single-ended
 tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it matches ngspice within
 0.0088% at 39 switching voltages.
 
@@ -103,24 +105,27 @@ from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schem
 
 ## 6. Phase detector
 
-The TDC figures below come from the tdc bench on the schematic, with the bias and reference buffer cells,
-the reference through 50 ohm and the feedback clock through a series resistor. The step is the slope of
-the code against the input skew over a 25-point sweep of single conversions across 150 ps either side,
-with the trim at 0. The last two columns are the crossings, run with `--at` outside CI.
+The TDC figures below come from the tdc bench in the last CI run, on the schematic, with the bias and
+reference buffer cells, the reference through 50 ohm and the feedback clock through a series resistor.
+The bench finds the input skew at which each tap's sense amplifier flips, by bisection of single
+conversions, so every code's width is measured. tdc.step_ps is the widest of codes 2 to 30, and the
+spread is the largest difference of codes 12 to 20 from the mean step.
 
-| Figure | Limit | tt | ss_hot | ff_cold | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
-|---|---|---|---|---|---|---|
-| tdc.step_ps | 12 max | 6.57 | 6.89 | 5.47 | 7.29 | 5.32 |
-| tdc.offset_ps (skew at code 16) | | 0.7 | 21.6 | -8.6 | 24.6 | 7.9 |
-| tdc.range_ps | | 102.6 | 111.0 | 93.3 | 110.8 | 84.8 |
-| tdc.latest_bit_ns | | 2.32 | 3.09 | 1.81 | 3.11 | 2.13 |
-| tdc.dither_lsb_ps | | 0.91 | 0.99 | 0.69 | 1.22 | 0.79 |
-| tdc.ibias_ua | | 48.7 | 49.5 | 50.4 | 32.9 | 75.1 |
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| tdc.step_ps (widest code) | 12 max | 6.64 | 8.59 | 6.64 |
+| tdc.mean_step_ps | | 6.33 | 7.37 | 5.07 |
+| tdc.mid_spread_pct | | 7.4 | 15.2 | 31.1 |
+| tdc.dnl_lsb | | 0.17 | 0.32 | 0.31 |
+| tdc.offset_ps (skew at code 16) | | 5.1 | 16.4 | -1.3 |
+| tdc.range_ps | | 97.5 | 113.1 | 77.7 |
+| tdc.latest_bit_ns | | 2.33 | 3.09 | 1.81 |
+| tdc.dither_lsb_ps | | 0.90 | 0.99 | 0.69 |
 
-The step spread over these five points is 1.37 to 1, and no tdc_q bit moves between 4 and 5 ns after the
-reference edge at any of them. The beta multiplier's current moves by -33% and +54% at the crossings,
-which the DCO tail DAC must still be checked against. The reference buffer (ref_buffer bench at tt) has
-197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
+The lock rule asks for codes 12 to 20 within 20% of the mean, which ff_cold misses. Over ten local
+mismatch seeds at tt (make tdc-mismatch, outside CI) every seed had 4 to 10 missing codes and a widest
+code of 18.8 to 34.4 ps. The crossings have not been run with this circuit. The reference buffer
+(ref_buffer bench at tt) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
 
 ## 7. Loop
 
@@ -132,29 +137,34 @@ runs of the dco, driver, buffer and divider cells, and the reference buffer, bia
 product. Ten reference cycles then run on the whole transistor deck from the measured presets, once with
 the feedback 4 steps early and once 4 steps late.
 
-The settling runs of the loop bench in CI start with the feedback about 5.6 steps early, measured from
-the edges, and reach lock in 12 to 14 reference cycles. The worst phase error of the last 20 of 61 cycles,
-read by the TDC from the code-16 lock point with the dither removed, is given below (schematic, with the
+The settling runs of the loop bench in the last CI run start with the feedback 6 steps early, and the
+TDC reads within about one step of lock from the 20th to the 30th reference cycle on. The residual is the worst phase error of the last 20 of 61 cycles,
+measured from the reference and feedback edges against the centre of code 16 that a fine sweep of the
+same deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
 oscillator and dividers behavioural as described above).
 
-| Corner | Band | TDC step (ps) | loop.residual_steps | Limit |
-|---|---|---|---|---|
-| tt | 56 | 6.32 | 0.5 | 1 |
-| ss_hot | 22 | 7.09 | 1.0 | 1 |
-| ff_cold | 96 | 5.22 | 0.5 | 1 |
+| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) |
+|---|---|---|---|---|---|---|
+| tt | 57 | 0x0F77 | 6.17 | 0.44 | 0.88 | 7.5 |
+| ss_hot | 20 | 0x12CB | 7.57 | 0.32 | 1.00 | 2.6 |
+| ff_cold | 100 | 0x0BD2 | 4.73 | 0.41 | 1.00 | 11.3 |
 
-Measured from the edges against the preset run's code-16 skew, the mean phase over the same cycles is
-0.5 to 1.4 steps, so the TDC's code-16 point in the loop sits about one step from the point found by the
-seven-conversion preset run. In the two runs of ten cycles on the whole transistor deck, started 4 steps
-early and 4 steps late, every correction had the right sign (loop.sign_errors = 0 at tt, ss_hot and
-ff_cold), and the supply power of the analog blocks in lock was 16.0 mW at tt. Every judged feedback
-period held exactly 32 DCO cycles and every reference cycle one feedback edge (loop.count_error = 0 at
-all three corners). In each of those runs div2_tspc took exactly 32 DCO cycles from the release of
-div_hold to the first feedback edge. The edge that div16 puts out while it is held comes before the first
-judged reference cycle and is not counted. The model comparison is not built.
+GAIN is preset from the corner's measured fine step and TDC step (model/gain.py), which puts the loop at
+2.02 MHz and 0.42 dB in the model. In the two runs of ten cycles on the whole transistor deck, started 4
+steps early and 4 steps late (3.98 to 4.01 steps, measured from the edges), every correction had the right
+sign (loop.sign_errors = 0) and every judged feedback period held exactly 32 DCO cycles
+(loop.count_error = 0) at all three corners. In each of those runs div2_tspc took exactly 32 DCO cycles
+from the release of div_hold to the first feedback edge. The supply power of the analog blocks in lock was
+14.6 mW at tt, 13.6 mW at ss_hot and 15.9 mW at ff_cold. The model comparison is not built.
+
+The logic bench (rtl, cocotb around the stepping plant at the three corner plants) passes 13 of its 14
+cases in manual mode, and the reset test finds no unknown output. The case that fails drifts the plant at
+5 kHz a cycle and expects lock to fall by the 256-cycle rail rule, while the 16-cycle saturation rule ends
+it first. The sequencer's cases are being added to it.
 
 ## 8. Open items
 
 Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
-items are the start-up sequencer, band search and normalization, the model bench with the jitter
-estimate, the monitor, the DCO layout and its extraction, the logic's flow, and the four fault entries.
+items are the sequencer's cases around the model and the model bench's lock time, bandwidth and jitter,
+the TDC's code spread at ff_cold and under mismatch, the monitor, the DCO layout and its extraction, the
+logic's flow, and two of the four fault entries.
