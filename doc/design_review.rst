@@ -33,7 +33,8 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Serious
      - Both filter paths held, ±4 units for 32 cycles each way, 24 pairs. Re-centring keeps the
        locked code within 8 to 56.
-     - Not built (pending R2).
+     - verif/tb_seq.sv (Icarus): normalized gain within 2.0, 2.4 and 3.6% at loop gains of 0.034,
+       0.023 and 0.094 codes a unit, and the window flag at 0.012. cocotb and model cases pending (R2).
    * - R3
      - Continuous-time gains with two or three cycles of latency give 2.46 or 2.96 MHz and peaking near
        1 dB.
@@ -48,13 +49,15 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Serious at 20 to 25% overlap
      - Final choice by the sum of both counts plus one against twice the target, and a band step towards
        the centre after first lock.
-     - Not built (pending R4).
+     - verif/tb_band.sv (Icarus): the target swept across the overlap at 33% (0.1 MHz steps) and 20%
+       (0.2 MHz steps) chose no wrong band, at most three long windows. cocotb cases pending (R4).
    * - R5
      - An uncompensated band step after loss of lock saturates the TDC for 94 to 162 cycles at ff_cold,
        so the loop hunts between bands.
      - Serious
      - Integral preloaded with one coarse step in fine units, saturation blanked after a step.
-     - Not built (pending R5).
+     - verif/tb_seq.sv (Icarus): an 8 MHz frequency step relocks two bands up in 11.4 us. The ff_cold
+       drift case in cocotb is pending (R5).
    * - R6
      - A beta-multiplier current falls at cold, so a current-starved TDC step designed for ss_hot
        exceeds 12 ps at ff_cold and the slow, cold crossing.
@@ -111,7 +114,8 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Serious
      - On a saturated code the divider restarts and the loop re-acquires in the same band with the
        integral kept. The band steps only when the integral path itself stays at a rail.
-     - Not built (pending S4, with the sequencer).
+     - verif/tb_seq.sv (Icarus): a 1 ns phase jump relocks in the same band in 2.6 us. The cocotb
+       case is pending (S4).
 
 2. Findings from the first loop
 ===============================
@@ -242,7 +246,8 @@ built. The table gives each finding with its state.
      - Serious (bandwidth)
      - Gain measured at the lock point with the loop closed and the dither running, over no wider a
        span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
-     - Not built (pending C1). The TRIM register of L9 is in place.
+     - Not built (pending C1). Normalization still uses the 4-unit step of R2; it measures the trim
+       step and writes TRIM (L9). The model bench measures every TDC threshold and the trim step.
    * - C2
      - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
        and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.
@@ -250,21 +255,24 @@ built. The table gives each finding with its state.
      - Drift budgeted at fixed codes (make dco-drift, tt): 35.4 MHz from -40 to 125 C with the bias
        cell, 16.5 MHz with ibias held, so a flat current alone cannot close it. Band hand-over in lock
        is the fix.
-     - dco_drift bench (outside CI). Hand-over and its rtl case not built (pending C2).
+     - dco_drift bench (outside CI). verif/tb_seq.sv (Icarus): a 3.5 MHz drift in 20 us is handed over
+       to the next band with lock held. The cocotb case at the measured drift is pending (C2).
    * - C3
      - With codes of 10.4 and 3.6 ps, 5 to 6% of locked samples fall outside one code, and no run of
        128 good samples occurred in 380 us.
      - Serious (lock never declared)
      - Code widths of 12 to 20 within 20% of the mean (L1), and a lock rule of an 8-sample mean within
        one code for 128 cycles.
-     - tdc bench (tdc.mid_spread_pct). Lock rule not built (pending C3).
+     - tdc bench (tdc.mid_spread_pct, 31.1% at ff_cold, pending L1). The lock rule is in the logic and
+       covered by verif/tb_lock.sv.
    * - C4
      - At 20% overlap a coarse step is 51.2 fine units, so a target between two bands sits at code 6.4
        in one and 57.6 in the other, and re-centring to 8 to 56 hunts.
      - Moderate
      - Re-centre once, to the band whose code is nearer 32, and check normalization and the drift
        margin down to code 6.
-     - Not built (pending C4).
+     - verif/tb_seq.sv (Icarus): re-centring keeps the band whose locked code is nearer 32, in both
+       directions. The check down to code 6 is pending (C4).
 
 4. Loop cost
 ============
