@@ -522,6 +522,53 @@ def plant_figures(pool, bit_jobs, band, codes, table, step, lock_skew, lag):
 
 
 # ----------------------------------------------------------------------
+# Cold start of the logic around the measured plant
+# ----------------------------------------------------------------------
+COLD_START_FIGURES = ("lock_time_us", "gain_register", "loop_gain", "bandwidth_mhz", "peaking_db",
+                      "band", "fine")
+
+
+def cold_start():
+    """The RTL's sequencer run from reset around plant.json, in its own subfolder."""
+    from cocotb_tools.runner import get_results, get_runner
+    from rtl_bench import RTL, TOPLEVEL
+
+    folder = (RUN / "cold_start").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    results = folder / "cold_start.json"
+    xml = folder / "results.xml"
+    results.unlink(missing_ok=True)
+    xml.unlink(missing_ok=True)
+    verif = pathlib.Path(__file__).resolve().parent.parent / "verif"
+    path = os.pathsep.join([str(verif.parent), str(verif), os.environ.get("PYTHONPATH", "")])
+    runner = get_runner("icarus")
+    runner.build(sources=RTL, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
+                 always=True, log_file=folder / "build.log")
+    try:
+        runner.test(test_module="model_cases", hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
+                    test_dir=folder, results_xml=str(xml), seed=1,
+                    extra_env={"PYTHONPATH": path, "MODEL_PLANT": str((RUN / "plant.json").resolve()),
+                               "MODEL_RESULTS": str(results)},
+                    log_file=folder / "cold_start.log")
+    except SystemExit as error:
+        raise RuntimeError(f"cocotb cold start stopped: {error}") from error
+    if not xml.exists() or not results.exists():
+        raise RuntimeError("cocotb cold start left no results; see cold_start/cold_start.log")
+    total, failed = get_results(xml)
+    figures = json.loads(results.read_text())
+    if total != 1 or failed or not figures.get("passed"):
+        raise RuntimeError(f"cold start failed: {figures.get('reason', 'no reason recorded')}")
+    missing = [name for name in COLD_START_FIGURES if figures.get(name) is None]
+    if missing:
+        raise RuntimeError(f"cold start gave no {', '.join(missing)}")
+    log(f"cold start: lock at {figures['lock_time_us']:.1f} us in band {figures['band']} "
+        f"(nearest {figures['nearest_band']}), code {figures['fine']}, NORM gain "
+        f"0x{figures['gain_register']:04X}, slope sum {figures['slope_sum']}, TRIM {figures['trim']}, "
+        f"codes of {figures['code_width_ps']:.2f} ps, gain error {figures['gain_error_pct']:+.1f}%")
+    return figures
+
+
+# ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
 def main(model_only):
@@ -542,7 +589,16 @@ def main(model_only):
             print(f"tdc_widest_middle_ps = {widths[11:20].max() * 1e12:.3f}")
             print(f"trim_step_ps = {plant['tdc']['trim_step_s'] * 1e12:.3f}")
             print(f"band_fit_error_mhz = {plant['band_map']['fit_error_hz'] / 1e6:.3f}")
-            return
+    if model_only:
+        loop = cold_start()
+        print(f"lock_time_us = {loop['lock_time_us']:.2f}")
+        print(f"gain_register = {loop['gain_register']}")
+        print(f"loop_gain = {loop['loop_gain']:.5f}")
+        print(f"bandwidth_mhz = {loop['bandwidth_mhz']:.3f}")
+        print(f"peaking_db = {loop['peaking_db']:.3f}")
+        print(f"locked_band = {loop['band']}")
+        print(f"locked_code = {loop['fine']}")
+        return
     fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
     preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
     gain = preset.register

@@ -12,11 +12,13 @@ import numpy as np
 
 from model.gain import gain_preset
 from model.loop import dither_sequence, simulate
-from model.plant import load_corners
+from model.plant import Plant, Tdc, load_corners
 from model.step_response import logic_parameters, relative_difference, step_figures
+from cold_start import (CALIBRATED, GAP, LOCK_BUDGET, NORM_WINDOW, OUTSIDE, SEQ, SIT_CYCLES,
+                        STEP_FAILED, STEP_LOCK, calibrate, local_loop_gain, lock_figures)
 from rtl_harness import (AT_RAIL, BAND, BIAS_EN, CTRL, DCO_EN, DITHER_EN, DIV_HOLD, FINE,
-                         FINE_CODE, LOCKED, LOST, STATUS, Harness, check, close_loop, preset,
-                         record, require_ports)
+                         FINE_CODE, LOCKED, LOST, STATUS, CaseFailure, Harness, check,
+                         close_loop, preset, record, require_ports)
 
 ROOT    = Path(__file__).resolve().parents[1]
 PLANTS  = Path(os.environ.get("RTL_BENCH_PLANTS", ROOT / "tests" / "cases" / "corner_plants.json"))
@@ -390,3 +392,265 @@ async def target_missed_tt(dut, figures):
     figures.update(fast_lowest_ghz=round(fast.band(127)[-1] / 1e9, 4),
                    slow_highest_ghz=round(slow.band(0)[0] / 1e9, 4))
     await outside_bands(dut, figures, "tt", [(fast, 127, 64, "fast"), (slow, 0, 0, "slow")])
+
+
+# ----------------------------------------------------------------------
+# Sequencer: cold start
+# ----------------------------------------------------------------------
+CENTRE_LOW       = 8
+CENTRE_HIGH      = 56
+HANDOVER_LOW     = 4
+HANDOVER_HIGH    = 60
+GAIN_ERROR       = 0.10
+RELOCK_LIMIT     = 2000     # cycles, the 20 us acquisition budget
+JUMP             = 1e-9     # s, reference phase jump in lock
+JUMP_SATURATED   = 11       # saturated samples after the divider restart
+RAIL_DRIFT       = 20e3     # Hz per reference cycle, beyond what the loop tracks
+RAIL_RAMP        = 300      # cycles of drift, about 47 fine units at ff_cold
+TEMPERATURE      = 500.0    # Hz per reference cycle
+TEMPERATURE_RAMP = 19000    # cycles, about 9.5 MHz, two band hand-overs at ss_hot
+SETTLE_AFTER     = 3000     # cycles watched after a drift stops
+GAP_OVERLAP      = -0.1     # gap of a tenth of a band
+EDGE_OVERLAP     = 0.2
+RECENTRING       = 5        # SEQ step
+EDGE_CODE        = 57.0     # target's code in the lower band of the narrow carry
+NORM_TDC_FAST    = 3.0e-12  # s, loop gain about 0.14 codes a unit at tt
+NORM_TDC_SLOW    = 25e-12   # s, loop gain about 0.017 codes a unit at tt
+
+
+async def sequencer_start(dut, plant, limit: int = LOCK_BUDGET):
+    harness = Harness(dut, plant)
+    await harness.start()
+    result = await calibrate(harness, limit)
+    return harness, result
+
+
+async def cold_lock(dut, figures, plant, target: float):
+    """Cold start to lock, with the lock time, band, gain and locked code checked."""
+    harness, result = await sequencer_start(dut, plant)
+    figures.update(step=result.step, steps=list(result.steps), status=f"{result.status:#x}")
+    check(result.step == STEP_LOCK,
+          f"calibration ended in step {result.step} with STATUS {result.status:#x}")
+    await harness.wait(SIT_CYCLES)
+    try:
+        lock = lock_figures(harness, result)
+    except ValueError as error:
+        raise CaseFailure(str(error)) from error
+    expected, _ = plant.dco.nearest(target)
+    figures.update(lock_time_us=round(lock["lock_time_us"], 1), band=lock["band"],
+                   nearest_band=expected, fine=lock["fine"],
+                   gain=f"0x{lock['gain_register']:04X}", slope_sum=lock["slope_sum"],
+                   loop_gain=round(lock["loop_gain"], 5),
+                   gain_error_pct=round(lock["gain_error_pct"], 1),
+                   bandwidth_mhz=round(lock["bandwidth_mhz"], 3),
+                   peaking_db=round(lock["peaking_db"], 3))
+    check(lock["lock_time_us"] <= LOCK_BUDGET * plant.reference_period * 1e6,
+          f"lock after {lock['lock_time_us']:.1f} us")
+    check(not result.status & (OUTSIDE | GAP | NORM_WINDOW) and result.status & CALIBRATED,
+          f"STATUS {result.status:#x} at lock")
+    return harness, result, lock
+
+
+async def cold_start(dut, figures, corner_name: str) -> None:
+    corner = CORNERS[corner_name]
+    plant = corner.plant()
+    _, _, lock = await cold_lock(dut, figures, plant, corner.target)
+    expected, _ = plant.dco.nearest(corner.target)
+    check(lock["band"] == expected, f"band {lock['band']}, the nearest is {expected}")
+    check(abs(lock["gain_error_pct"]) <= 100 * GAIN_ERROR,
+          f"normalized gain {lock['gain_error_pct']:+.1f}% off the plant's loop gain")
+    check(CENTRE_LOW <= lock["fine"] <= CENTRE_HIGH, f"locked code {lock['fine']}")
+
+
+@case(needs=("fb_clk",))
+async def cold_start_tt(dut, figures):
+    await cold_start(dut, figures, "tt")
+
+
+@case(needs=("fb_clk",))
+async def cold_start_ss_hot(dut, figures):
+    await cold_start(dut, figures, "ss_hot")
+
+
+@case(needs=("fb_clk",))
+async def cold_start_ff_cold(dut, figures):
+    await cold_start(dut, figures, "ff_cold")
+
+
+# ----------------------------------------------------------------------
+# Sequencer: calibration failures
+# ----------------------------------------------------------------------
+async def calibration_fails(dut, figures, plant, flag: int, restart_with=None) -> None:
+    """Calibration must end in step 12 with flag set and no lock on the pin."""
+    harness, result = await sequencer_start(dut, plant)
+    runs = [result]
+    if restart_with is not None:
+        await harness.write(SEQ, 1)
+        plant.dco = restart_with
+        start = harness.index
+        runs.append(await calibrate(harness, start + LOCK_BUDGET))
+    for index, run in enumerate(runs):
+        figures[f"run{index}"] = (f"steps {list(run.steps)} band {run.band} "
+                                  f"status {run.status:#x} after {run.done} cycles")
+    check(not any(cycle.lock for cycle in harness.cycles), "lock pin rose")
+    for run in runs:
+        check(run.step == STEP_FAILED, f"calibration ended in step {run.step}")
+        check(run.status & flag, f"STATUS {run.status:#x} lacks {flag:#x}")
+        check(not run.status & (LOCKED | CALIBRATED), f"STATUS {run.status:#x} reports lock")
+
+
+@case(needs=("fb_clk",))
+async def seq_band_gap_ss_hot(dut, figures):
+    corner = CORNERS["ss_hot"]
+    designed = corner.band_map()
+    band, _ = designed.nearest(corner.target)
+    band_map = designed.with_gap_around(corner.target, -GAP_OVERLAP)
+    figures["gap_mhz"] = round((band_map.band(band)[-1] - band_map.band(band + 1)[0]) / 1e6, 3)
+    await calibration_fails(dut, figures, corner.plant(dco=band_map), GAP)
+
+
+@case(needs=("fb_clk",))
+async def seq_target_outside_tt(dut, figures):
+    # The whole bank 1% fast, then 1% slow after a restart
+    corner = CORNERS["tt"]
+    designed = corner.band_map()
+    fast = designed.scaled(1.01 * corner.target / designed.band(127)[-1])
+    slow = designed.scaled(0.99 * corner.target / designed.band(0)[0])
+    await calibration_fails(dut, figures, corner.plant(dco=fast), OUTSIDE, restart_with=slow)
+
+
+async def norm_window(dut, figures, tdc_step: float) -> None:
+    corner = CORNERS["tt"]
+    band_map = corner.band_map()
+    plant = Plant(band_map, Tdc(tdc_step, trim_step=corner.dither_step), corner.reference_period,
+                  corner.divide_ratio)
+    band, fine = band_map.nearest(corner.target)
+    loop_gain = local_loop_gain(band_map, band, fine, tdc_step, corner.reference_period)
+    figures["loop_gain"] = round(loop_gain, 4)
+    await calibration_fails(dut, figures, plant, NORM_WINDOW)
+
+
+@case(needs=("fb_clk",))
+async def seq_norm_high_tt(dut, figures):
+    await norm_window(dut, figures, NORM_TDC_FAST)
+
+
+@case(needs=("fb_clk",))
+async def seq_norm_low_tt(dut, figures):
+    await norm_window(dut, figures, NORM_TDC_SLOW)
+
+
+# ----------------------------------------------------------------------
+# Sequencer: disturbances in lock
+# ----------------------------------------------------------------------
+def band_moves(cycles) -> list:
+    return [(after.index, after.coarse - before.coarse)
+            for before, after in zip(cycles, cycles[1:]) if after.coarse != before.coarse]
+
+
+@case(needs=("fb_clk",))
+async def seq_phase_jump_tt(dut, figures):
+    corner = CORNERS["tt"]
+    plant = corner.plant()
+    harness, _, lock = await cold_lock(dut, figures, plant, corner.target)
+    plant.shift(JUMP)
+    jump = harness.index + 1
+    lost = await harness.wait_for(lambda cycle: not cycle.lock, RELOCK_LIMIT)
+    check(lost is not None, "lock held through the jump")
+    relocked = await harness.wait_for(lambda cycle: cycle.lock, RELOCK_LIMIT)
+    check(relocked is not None, f"no lock within {RELOCK_LIMIT} cycles of the loss")
+    await harness.wait(SIT_CYCLES)
+    after = harness.since(jump)
+    status = await harness.read(STATUS)
+    held = [cycle.index for cycle in after if cycle.div_hold]
+    check(held, "no divider restart after the jump")
+    restarted = held[-1] + 1
+    saturated = sum(1 for cycle in harness.since(restarted)
+                    if cycle.code in (0, 32) and math.isfinite(cycle.lead))
+    figures.update(lost_after=lost - jump, relocked_after=relocked - jump,
+                   status_after=f"{status:#x}", restart_after=restarted - jump,
+                   saturated_after_restart=saturated)
+    check(saturated <= JUMP_SATURATED, f"{saturated} saturated samples after the restart")
+    check(all(cycle.coarse == lock["band"] for cycle in after), "band moved")
+    check(all(cycle.lock for cycle in harness.since(relocked)), "lock dropped again")
+    check(status & LOCKED and status & LOST and status & CALIBRATED, f"STATUS {status:#x}")
+
+
+async def drift_in_lock(dut, figures, corner_name: str, rate: float, cycles: int):
+    corner = CORNERS[corner_name]
+    plant = corner.plant()
+    harness, _, lock = await cold_lock(dut, figures, plant, corner.target)
+    start = harness.index + 1
+    for _ in range(cycles):
+        plant.offset += rate
+        await harness.wait()
+    await harness.wait(SETTLE_AFTER)
+    run = harness.since(start)
+    moves = band_moves(run)
+    status = await harness.read(STATUS)
+    tail = run[-SIT_CYCLES:]
+    figures.update(drift_mhz=round(rate * cycles / 1e6, 2), moves=moves,
+                   unlocked_cycles=sum(1 for cycle in run if not cycle.lock),
+                   fine_end=tail[-1].fine, status_after=f"{status:#x}")
+    check(all(cycle.lock for cycle in tail), "not locked at the end")
+    check(all(HANDOVER_LOW <= cycle.fine <= HANDOVER_HIGH for cycle in tail),
+          "fine code outside 4 to 60 at the end")
+    check(all(step == 1 for _, step in moves), f"band steps {moves} not all up by one")
+    return run, moves, status
+
+
+# The drift outruns the loop, so lock falls on saturated codes, the integral
+# rails in acquisition and the band steps from the rail.
+@case(needs=("fb_clk",))
+async def seq_rail_drift_ff_cold(dut, figures):
+    run, moves, _ = await drift_in_lock(dut, figures, "ff_cold", RAIL_DRIFT, RAIL_RAMP)
+    check(len(moves) == 1, f"{len(moves)} band steps")
+    stepped = moves[0][0]
+    at_rail = [cycle.index for cycle in run if cycle.fine in (0, 64) and cycle.index < stepped]
+
+    # Saturation is counted from the divider release after the step. The
+    # conversions before it still carry the phase that the drift built up.
+    released = next((cycle.index for before, cycle in zip(run, run[1:])
+                     if cycle.index > stepped and before.div_hold and not cycle.div_hold), None)
+    check(released is not None, "no divider release after the band step")
+    saturated = [cycle.index for cycle in run if cycle.code in (0, 32) and cycle.index >= released
+                 and math.isfinite(cycle.lead)]
+    figures.update(rail_cycles=len(at_rail), released_after_step=released - stepped,
+                   saturated_after_release=len(saturated))
+    check(at_rail, "the fine code never reached a rail")
+    check(not saturated, f"saturated codes after the band step at cycles {saturated[:4]}")
+
+
+@case(needs=("fb_clk",))
+async def seq_handover_ss_hot(dut, figures):
+    run, moves, status = await drift_in_lock(dut, figures, "ss_hot", TEMPERATURE,
+                                             TEMPERATURE_RAMP)
+    check(len(moves) == 2, f"{len(moves)} band steps")
+    check(all(cycle.lock for cycle in run), "lock dropped during the drift")
+    check(not status & LOST, f"STATUS {status:#x} reports a loss")
+
+
+# ----------------------------------------------------------------------
+# Sequencer: target near a band edge
+# ----------------------------------------------------------------------
+@case(needs=("fb_clk",))
+async def seq_recentre_ss_hot(dut, figures):
+    # A narrow carry between bands c and c + 1 puts the target near a fine end
+    # of both, so first lock lands outside 8 to 56 whichever band the search picks.
+    corner = CORNERS["ss_hot"]
+    designed = corner.band_map()
+    lower, _ = designed.nearest(corner.target)
+    narrow = designed.with_carry(lower, EDGE_OVERLAP)
+    place = narrow.frequency(lower, EDGE_CODE) / corner.target
+    band_map = narrow.scaled(1 / place)
+    codes = {band: band_map.fine_code_at(band, corner.target) for band in (lower, lower + 1)}
+    figures["codes"] = {band: round(code, 2) for band, code in codes.items()}
+    plant = corner.plant(dco=band_map)
+    _, result, lock = await cold_lock(dut, figures, plant, corner.target)
+    check(RECENTRING in result.steps, "no re-centring step was seen")
+    check(lock["band"] in codes, f"band {lock['band']} is neither final band")
+    nearer = min(abs(code - 32) for code in codes.values())
+    distance = abs(lock["fine"] - 32)
+    check(CENTRE_LOW <= lock["fine"] <= CENTRE_HIGH or distance <= nearer + 1,
+          f"locked code {lock['fine']}, and the nearer band's code is {32 - nearer:.1f} "
+          f"or {32 + nearer:.1f}")

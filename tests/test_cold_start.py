@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------
+# test_cold_start.py    Lock figures of a sequencer cold start
+# ----------------------------------------------------------------------
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT  = Path(__file__).resolve().parents[1]
+PLANT = ROOT / "tests" / "cases" / "plant_ss_hot.json"
+sys.path.insert(0, str(ROOT / "verif"))
+
+from cold_start import (gain_error, local_loop_gain, measured_plant, settled_cycle,  # noqa: E402
+                        sitting_width, tdc_thresholds)
+from model.gain import plant_loop_gain  # noqa: E402
+from model.plant import BandMap, Tdc  # noqa: E402
+
+
+# ----------------------------------------------------------------------
+# Settled cycle
+# ----------------------------------------------------------------------
+def test_settled_cycle_after_the_last_excursion():
+    leads = [math.nan, 5.0, -0.5, 2.0, 0.9, -1.0, 0.2, 0.0]
+    assert settled_cycle(leads, 1.0) == 4
+    assert settled_cycle([0.1, -0.2], 1.0) == 0
+
+
+def test_settled_cycle_none_when_the_last_sample_is_out():
+    assert settled_cycle([0.0, 0.1, 3.0], 1.0) is None
+    assert settled_cycle([math.nan], 1.0) is None
+
+
+@pytest.mark.parametrize("leads, step", [([], 1.0), ([[0.0]], 1.0), ([0.0], 0.0),
+                                         ([0.0], math.nan)])
+def test_settled_cycle_refuses_garbled_input(leads, step):
+    with pytest.raises(ValueError):
+        settled_cycle(leads, step)
+
+
+# ----------------------------------------------------------------------
+# Code widths and loop gain
+# ----------------------------------------------------------------------
+def test_sitting_width_of_equal_codes_is_the_step():
+    thresholds = tdc_thresholds(Tdc(5e-12))
+    assert np.allclose(np.diff(thresholds), 5e-12)
+    assert sitting_width([15, 16, 16, 17], thresholds) == pytest.approx(5e-12)
+
+
+def test_sitting_width_weights_by_stop_density():
+    # Codes 1 and 2 of 2 and 6 units, taken as a uniform stop would take them
+    thresholds = [0.0, 2.0, 8.0, 9.0]
+    assert sitting_width([1] * 2 + [2] * 6, thresholds) == pytest.approx(4.0)
+    assert sitting_width([2], thresholds) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("codes, thresholds", [([0], [0.0, 1.0, 2.0]), ([3], [0.0, 1.0, 2.0]),
+                                               ([], [0.0, 1.0]), ([1], [0.0, 0.0, 1.0])])
+def test_sitting_width_refuses_garbled_input(codes, thresholds):
+    with pytest.raises(ValueError):
+        sitting_width(codes, thresholds)
+
+
+def test_local_loop_gain_matches_the_preset_formula():
+    band_map = BandMap(3.5e9, np.linspace(0.0, 0.4, 128), 1e-4)
+    band, fine = 40, 30
+    step = band_map.fine_step(band, fine)
+    expected = plant_loop_gain(step, 6e-12, band_map.frequency(band, fine), 10e-9)
+    assert local_loop_gain(band_map, band, fine, 6e-12, 10e-9) == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        local_loop_gain(band_map, band, fine, 0.0, 10e-9)
+
+
+def test_gain_error():
+    assert gain_error(256 * 20, 0.05) == pytest.approx(0.0)
+    assert gain_error(256 * 18, 0.05) == pytest.approx(-0.1)
+
+
+# ----------------------------------------------------------------------
+# Plant of the model bench
+# ----------------------------------------------------------------------
+def test_measured_plant_of_the_ss_hot_copy():
+    plant, target = measured_plant(PLANT)
+    table = json.loads(PLANT.read_text())
+    assert target == 3.2e9
+    assert plant.tdc.thresholds == table["tdc"]["thresholds_s"]
+    assert plant.tdc.trim_step == table["tdc"]["trim_step_s"]
+    band = table["band"]
+    # the fit reproduces the measured band's ends within its fit error
+    error = table["band_map"]["fit_error_hz"]
+    assert abs(plant.dco.frequency(band, 0) - table["fine_table_hz"][0]) <= 2 * error + 1e5
+    assert plant.dco.nearest(target)[0] in (band - 1, band, band + 1)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda table: table["tdc"].pop("thresholds_s"),
+    lambda table: table["tdc"]["thresholds_s"].pop(),
+    lambda table: table["tdc"]["thresholds_s"].reverse(),
+    lambda table: table["band_map"]["coarse"].__setitem__(5, "x"),
+    lambda table: table["band_map"].__setitem__("fine", -1.0),
+    lambda table: table.__setitem__("divide_ratio", 32.0),
+    lambda table: table.pop("target_hz"),
+])
+def test_measured_plant_refuses_garbled_files(tmp_path, edit):
+    table = json.loads(PLANT.read_text())
+    edit(table)
+    path = tmp_path / "plant.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(ValueError):
+        measured_plant(path)
+
+
+def test_measured_plant_refuses_a_file_that_is_not_json(tmp_path):
+    path = tmp_path / "plant.json"
+    path.write_text("band_map = 3\n")
+    with pytest.raises(ValueError):
+        measured_plant(path)

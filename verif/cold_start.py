@@ -1,0 +1,217 @@
+# ----------------------------------------------------------------------
+# cold_start.py    Sequencer cold start and its lock figures
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import json
+import math
+import os
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from model.gain import register_response
+from model.plant import BandMap, Plant, Tdc
+from rtl_harness import STATUS, TRIM
+
+SEQ  = 0x24
+NORM = 0x28
+
+STEP_LOCK   = 8
+STEP_FAILED = 12
+
+OUTSIDE     = 1 << 4
+GAP         = 1 << 5
+NORM_WINDOW = 1 << 6
+CALIBRATED  = 1 << 7
+
+LOCK_BUDGET = 40000        # reference cycles, the 400 us lock time limit
+POLL        = 256          # cycles between SEQ reads
+SIT_CYCLES  = 1024         # locked cycles whose codes give the local loop gain
+
+MODEL_PLANT   = "MODEL_PLANT"
+MODEL_RESULTS = "MODEL_RESULTS"
+
+
+class Calibration(NamedTuple):
+    step:    int
+    done:    int | None    # cycle at which SEQ first read lock or failure
+    status:  int
+    band:    int
+    gain:    int
+    slope:   int
+    trim:    int
+    steps:   tuple = ()    # steps read in SEQ, each once in the order first seen
+
+
+# ----------------------------------------------------------------------
+# Plant of the model bench
+# ----------------------------------------------------------------------
+def _finite(name: str, value, positive: bool = True) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{name} is not a number")
+    value = float(value)
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise ValueError(f"{name} = {value} is not a finite positive number")
+    return value
+
+
+def measured_plant(path) -> tuple[Plant, float]:
+    """The plant and target of a plant.json that the model bench measured."""
+    table = json.loads(Path(path).read_text())
+    if not isinstance(table, dict):
+        raise ValueError(f"{path}: not a table")
+    try:
+        band_map, tdc = table["band_map"], table["tdc"]
+        target = _finite("target_hz", table["target_hz"])
+        period = _finite("reference_period_s", table["reference_period_s"])
+        ratio = table["divide_ratio"]
+        coarse = band_map["coarse"]
+        thresholds = tdc["thresholds_s"]
+        highest = _finite("band_map.highest_hz", band_map["highest_hz"])
+        fine = _finite("band_map.fine", band_map["fine"])
+        step = _finite("tdc.mean_step_s", tdc["mean_step_s"])
+        trim = _finite("tdc.trim_step_s", tdc["trim_step_s"])
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: missing field {error}") from error
+    if not isinstance(ratio, int) or isinstance(ratio, bool) or ratio < 1:
+        raise ValueError(f"{path}: divide_ratio must be a positive integer")
+    if not isinstance(coarse, list) or len(coarse) != 128:
+        raise ValueError(f"{path}: band_map.coarse needs 128 capacitances")
+    if not isinstance(thresholds, list) or len(thresholds) != 32:
+        raise ValueError(f"{path}: tdc.thresholds_s needs 32 thresholds")
+    coarse = [_finite(f"band_map.coarse[{index}]", value, positive=False)
+              for index, value in enumerate(coarse)]
+    thresholds = [_finite(f"tdc.thresholds_s[{index}]", value, positive=False)
+                  for index, value in enumerate(thresholds)]
+    plant = Plant(BandMap(highest, coarse, fine), Tdc(step, 0.0, 32, trim, thresholds),
+                  period, ratio)
+    return plant, target
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+def settled_cycle(leads, step: float) -> int | None:
+    """Index of the first record from which the lead stays within one step to the end."""
+    leads = np.asarray(leads, dtype=float)
+    if leads.ndim != 1 or leads.size == 0:
+        raise ValueError("no leads to search")
+    if not math.isfinite(step) or step <= 0:
+        raise ValueError("TDC step must be finite and positive")
+    outside = np.nonzero(~(np.abs(leads) <= step))[0]
+    if outside.size == 0:
+        return 0
+    first = int(outside[-1]) + 1
+    return first if first < leads.size else None
+
+
+def tdc_thresholds(tdc) -> list:
+    """Thresholds of a Tdc, worked out from the step and offset when it has equal codes."""
+    if tdc.thresholds is not None:
+        return list(tdc.thresholds)
+    return [(code - tdc.center + 1) * tdc.step - tdc.offset for code in range(tdc.codes)]
+
+
+def sitting_width(codes, thresholds) -> float:
+    """Width of the codes taken, as the loop's quantizer gain sees them.
+
+    The count of a code over its width is the density of stops in it, and
+    the gain is the density at the thresholds crossed, so the widths are
+    averaged harmonically with the counts as weights.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    codes = np.asarray(codes)
+    if thresholds.ndim != 1 or thresholds.size < 2 or np.any(np.diff(thresholds) <= 0):
+        raise ValueError("thresholds must rise with the code")
+    if codes.ndim != 1 or codes.size == 0:
+        raise ValueError("no codes")
+    if np.any(codes < 1) or np.any(codes > thresholds.size - 1):
+        raise ValueError("a saturated code has no width")
+    widths = np.diff(thresholds)[codes - 1]
+    return float(codes.size / np.sum(1.0 / widths))
+
+
+def local_loop_gain(band_map, band: int, fine: int, width: float,
+                    reference_period: float) -> float:
+    """Feedback shift per fine unit and reference cycle at (band, fine), in codes of width."""
+    if not math.isfinite(width) or width <= 0:
+        raise ValueError("code width must be finite and positive")
+    frequency = band_map.frequency(band, fine)
+    return reference_period * band_map.fine_step(band, fine) / frequency / width
+
+
+def gain_error(register: int, loop_gain: float) -> float:
+    """Normalized gain times the true loop gain, less one."""
+    return register / 256 * loop_gain - 1.0
+
+
+# ----------------------------------------------------------------------
+# Sequencer runs
+# ----------------------------------------------------------------------
+async def calibrate(harness, limit: int = LOCK_BUDGET, poll: int = POLL) -> Calibration:
+    """Wait for SEQ to read lock or failure, up to limit cycles from reset release."""
+    done = None
+    step = 0
+    steps = []
+    while harness.index < limit:
+        await harness.wait(poll)
+        step = (await harness.read(SEQ)) & 0xF
+        if step not in steps:
+            steps.append(step)
+        if step in (STEP_LOCK, STEP_FAILED):
+            done = harness.index
+            break
+    seq = await harness.read(SEQ)
+    status = await harness.read(STATUS)
+    norm = await harness.read(NORM)
+    trim = await harness.read(TRIM)
+    return Calibration(step, done, status, (seq >> 8) & 0x7F, norm & 0xFFFF,
+                       (norm >> 16) & 0x7FF, trim & 0x3F, tuple(steps))
+
+
+def lock_figures(harness, result: Calibration) -> dict:
+    """Lock time, locked band and code and the plant's local loop gain after a cold start."""
+    plant = harness.plant
+    period = plant.reference_period
+    step = plant.tdc.step
+    thresholds = tdc_thresholds(plant.tdc)
+    if result.step != STEP_LOCK:
+        raise ValueError(f"calibration ended in step {result.step}, status {result.status:#x}")
+    locked = [cycle for cycle in harness.cycles if cycle.lock]
+    if not locked:
+        raise ValueError("SEQ reads lock but the lock pin never rose")
+    first_lock = locked[0].index
+    settled = settled_cycle([cycle.lead for cycle in harness.cycles], step)
+    if settled is None or harness.cycles[settled].index > first_lock:
+        raise ValueError("the phase error did not stay within one step from before lock")
+    sitting = harness.cycles[-min(SIT_CYCLES, len(harness.cycles)):]
+    band = sitting[-1].coarse
+    fine = int(round(float(np.mean([cycle.fine for cycle in sitting]))))
+    if any(cycle.coarse != band for cycle in sitting):
+        raise ValueError("the band moved while the loop gain was measured")
+    width = sitting_width([cycle.code for cycle in sitting], thresholds)
+    loop_gain = local_loop_gain(plant.dco, band, fine, width, period)
+    response = register_response(result.gain, loop_gain)
+
+    # rst_n is released on a falling edge, half a cycle before record 0
+    return {"lock_time_us": (harness.cycles[settled].index + 0.5) * period * 1e6,
+            "lock_cycle": first_lock, "band": band, "fine": fine,
+            "gain_register": result.gain, "slope_sum": result.slope, "trim": result.trim,
+            "loop_gain": loop_gain, "code_width_ps": width * 1e12,
+            "gain_error_pct": 100 * gain_error(result.gain, loop_gain),
+            "bandwidth_mhz": response.bandwidth_mhz, "peaking_db": response.peaking_db}
+
+
+def write_result(path, result: dict) -> None:
+    clean = {key: (None if isinstance(value, float) and not math.isfinite(value) else value)
+             for key, value in result.items()}
+    Path(path).write_text(json.dumps(clean, indent=1) + "\n")
+
+
+def results_path() -> Path:
+    path = os.environ.get(MODEL_RESULTS)
+    if not path:
+        raise ValueError(f"{MODEL_RESULTS} is not set")
+    return Path(path)

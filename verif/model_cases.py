@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------
+# model_cases.py    Cold start of the logic around a measured plant
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import os
+
+import cocotb
+
+from cold_start import (LOCK_BUDGET, MODEL_PLANT, SIT_CYCLES, STEP_LOCK, calibrate, lock_figures,
+                        measured_plant, results_path, write_result)
+from rtl_harness import CaseFailure, Harness, require_ports
+
+# A lock time beyond the limit is still measured, so the run goes on past it.
+RUN_LIMIT = 2 * LOCK_BUDGET
+
+
+@cocotb.test()
+async def measured_cold_start(dut):
+    path = results_path()
+    figures = {"passed": False}
+    try:
+        require_ports(dut, ("fb_clk",))
+        plant, target = measured_plant(os.environ[MODEL_PLANT])
+        harness = Harness(dut, plant)
+        await harness.start()
+        result = await calibrate(harness, RUN_LIMIT)
+        figures.update(step=result.step, status=result.status, band=result.band,
+                       gain_register=result.gain, slope_sum=result.slope, trim=result.trim)
+        if result.step != STEP_LOCK:
+            raise CaseFailure(f"calibration ended in step {result.step} with STATUS "
+                              f"{result.status:#x} after {harness.index} cycles")
+        await harness.wait(SIT_CYCLES)
+        figures.update(lock_figures(harness, result))
+        figures["nearest_band"] = plant.dco.nearest(target)[0]
+        figures["passed"] = True
+    except BaseException as error:
+        figures["reason"] = f"{type(error).__name__}: {error}"
+        write_result(path, figures)
+        raise
+    write_result(path, figures)
