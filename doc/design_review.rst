@@ -56,8 +56,9 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
        so the loop hunts between bands.
      - Serious
      - Integral preloaded with one coarse step in fine units, saturation blanked after a step.
-     - verif/tb_seq.sv (Icarus): an 8 MHz frequency step relocks two bands up in 11.4 us. The ff_cold
-       drift case in cocotb is pending (R5).
+     - verif/tb_seq.sv (Icarus): an 8 MHz frequency step relocks two bands up in 11.4 us. rtl bench
+       case seq_rail_drift_ff_cold: a 6 MHz drift takes the fine code to the rail, exactly one band
+       step follows, no saturated sample after the divider release, and the loop relocks at code 46.
    * - R6
      - A beta-multiplier current falls at cold, so a current-starved TDC step designed for ss_hot
        exceeds 12 ps at ff_cold and the slow, cold crossing.
@@ -114,8 +115,9 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Serious
      - On a saturated code the divider restarts and the loop re-acquires in the same band with the
        integral kept. The band steps only when the integral path itself stays at a rail.
-     - verif/tb_seq.sv (Icarus): a 1 ns phase jump relocks in the same band in 2.6 us. The cocotb
-       case is pending (S4).
+     - verif/tb_seq.sv (Icarus): a 1 ns phase jump relocks in the same band in 2.6 us. rtl bench case
+       seq_phase_jump_tt: lock regained in the same band 287 cycles after the jump, with no saturated
+       sample after the divider restart.
 
 2. Findings from the first loop
 ===============================
@@ -247,7 +249,9 @@ built. The table gives each finding with its state.
      - Gain measured at the lock point with the loop closed and the dither running, over no wider a
        span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
      - Not built (pending C1). Normalization still uses the 4-unit step of R2; it measures the trim
-       step and writes TRIM (L9). The model bench measures every TDC threshold and the trim step.
+       step and writes TRIM (L9). The model bench measures every TDC threshold and the trim step, and
+       its cold start at ss_hot shows the finding on the measured plant: the gain is left 17.6% low
+       and the bandwidth at 1.63 MHz.
    * - C2
      - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
        and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.

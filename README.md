@@ -77,7 +77,8 @@ not built stand in signoff/pending.
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Power in lock, analog blocks | 90 mW max | 14.6 mW (tt) | loop bench in CI, whole transistor deck, schematic |
 | Static phase offset, from the edges | 20 ps max (stretch) | 7.5 (tt), 2.6 (ss_hot), 11.3 ps (ff_cold) | loop bench settling run in CI, schematic TDC |
-| Logic bench cases, manual mode around the corner plants | 0 failed | 13 of 14 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 24 of 25 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
+| Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
 
 ## 3. Files
 

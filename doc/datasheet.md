@@ -157,10 +157,12 @@ sign (loop.sign_errors = 0) and every judged feedback period held exactly 32 DCO
 from the release of div_hold to the first feedback edge. The supply power of the analog blocks in lock was
 14.6 mW at tt, 13.6 mW at ss_hot and 15.9 mW at ff_cold. The model comparison is not built.
 
-The logic bench (rtl, cocotb around the stepping plant at the three corner plants) passes 13 of its 14
-cases in manual mode, and the reset test finds no unknown output. The case that fails drifts the plant at
+The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
+schematic benches) passes 24 of its 25 cases, and the reset test finds no unknown output. From reset the
+sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
+with the normalized gain within 0.2, 6.8 and 2.3% of the plant's. The case that fails drifts the plant at
 5 kHz a cycle and expects lock to fall by the 256-cycle rail rule, while the 16-cycle saturation rule ends
-it first. The sequencer's cases are being added to it.
+it first.
 
 ## 8. Open items
 
