@@ -31,6 +31,13 @@ cycles. Each block of eight conversions now uses every trim value once, scramble
 model the quantization-only jitter of a noiseless loop fell from 0.60 to 0.63 ps to 0.39 to 0.41 ps over
 five target positions.
 
+**Normalized gain 17.6% low on the measured plant.** On the corner plants typed in from the benches,
+normalization left the gain within 7% of the plant's. On the plant that the model bench measures at
+ss_hot, with every TDC threshold, it left the gain 17.6% low and the bandwidth at 1.63 MHz. The 4-unit
+steps move the phase across codes of 5 to 10 ps and average them, while the locked loop sits on codes of
+about 8.6 ps. Measuring the gain at the lock point over the span the loop uses is the fix that the design
+review gives (C1), and it is not built yet.
+
 ## 2. Loop testbench
 
 **d_cosim hung on wide ports.** The loop logic hung ngspice at time zero once its ports were 34 and 84
