@@ -207,8 +207,9 @@ class Tdc:
                 raise ValueError(f"a TDC of {codes} codes needs {codes} thresholds")
             if not all(math.isfinite(value) for value in thresholds):
                 raise ValueError("TDC thresholds must be finite")
-            if any(b <= a for a, b in zip(thresholds, thresholds[1:])):
-                raise ValueError("TDC thresholds must rise with the code")
+            # equal neighbours are a code of no width, a missing code
+            if any(b < a for a, b in zip(thresholds, thresholds[1:])):
+                raise ValueError("TDC thresholds must not fall with the code")
             self.thresholds = thresholds
 
     @classmethod

@@ -204,7 +204,8 @@ def tdc_thresholds(skews, codes, count=32):
 
     Each threshold lies midway between the last sweep point that reads c or less
     and the first point after it that reads more, in order of lead, so a bubble
-    moves a threshold but cannot make two of them cross.
+    moves a threshold but cannot make two of them cross. A code that no point
+    reads gets no width: it is narrower than the sweep's spacing, or missing.
     """
     skews = np.asarray(skews, dtype=float)
     codes = np.asarray(codes)
@@ -222,11 +223,7 @@ def tdc_thresholds(skews, codes, count=32):
         if last + 1 >= codes.size:
             raise MeasureError(f"no point reads above code {code}")
         thresholds.append(0.5 * (lead[last] + lead[last + 1]))
-    thresholds = np.array(thresholds)
-    if np.any(np.diff(thresholds) <= 0):
-        missing = [code + 1 for code in np.nonzero(np.diff(thresholds) <= 0)[0]]
-        raise MeasureError(f"codes {missing} were never read between their neighbours")
-    return thresholds
+    return np.array(thresholds)
 
 
 def band_map_fit(highest, bit_frequencies, band, band_ends, fine_codes=64):

@@ -587,6 +587,7 @@ def main(model_only):
             widths = np.diff(plant["tdc"]["thresholds_s"])
             print(f"tdc_mean_step_ps = {step * 1e12:.3f}")
             print(f"tdc_widest_middle_ps = {widths[11:20].max() * 1e12:.3f}")
+            print(f"tdc_unread_codes = {np.count_nonzero(widths[1:-1] == 0)}")
             print(f"trim_step_ps = {plant['tdc']['trim_step_s'] * 1e12:.3f}")
             print(f"band_fit_error_mhz = {plant['band_map']['fit_error_hz'] / 1e6:.3f}")
     if model_only:

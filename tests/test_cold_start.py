@@ -13,7 +13,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 PLANT = ROOT / "tests" / "cases" / "plant_ss_hot.json"
 sys.path.insert(0, str(ROOT / "verif"))
 
-from cold_start import (gain_error, local_loop_gain, measured_plant, settled_cycle,  # noqa: E402
+from cold_start import (gain_error, local_loop_gain, lock_lead, measured_plant, settled_cycle,  # noqa: E402
                         sitting_width, tdc_thresholds)
 from model.gain import plant_loop_gain  # noqa: E402
 from model.plant import BandMap, Tdc  # noqa: E402
@@ -117,3 +117,28 @@ def test_measured_plant_refuses_a_file_that_is_not_json(tmp_path):
     path.write_text("band_map = 3\n")
     with pytest.raises(ValueError):
         measured_plant(path)
+
+
+def test_lock_lead_is_the_middle_of_the_lock_code():
+    thresholds = np.arange(32) * 6.0 - 99.0
+    assert lock_lead(thresholds, 16) == pytest.approx(-6.0)
+    assert lock_lead(tdc_thresholds(Tdc(5e-12)), 16) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(ValueError):
+        lock_lead(thresholds, 0)
+    with pytest.raises(ValueError):
+        lock_lead(thresholds, 32)
+
+
+def test_sitting_width_takes_no_code_of_no_width():
+    thresholds = [0.0, 2.0, 2.0, 9.0]
+    assert sitting_width([1, 3], thresholds) == pytest.approx(2 / (1 / 2.0 + 1 / 7.0))
+    with pytest.raises(ValueError):
+        sitting_width([2], thresholds)
+
+
+def test_plant_tdc_skips_a_code_of_no_width():
+    thresholds = list((np.arange(32) - 15.5) * 5e-12)
+    thresholds[20] = thresholds[19]
+    tdc = Tdc(5e-12, thresholds=thresholds)
+    assert tdc.code(thresholds[19] - 1e-13) == 19
+    assert tdc.code(thresholds[19] + 1e-13) == 21

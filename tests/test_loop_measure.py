@@ -205,13 +205,19 @@ def test_tdc_thresholds_take_the_sign_of_the_lead():
         measure.tdc_thresholds(leads, codes)
 
 
-def test_tdc_thresholds_fail_on_a_missing_code_or_short_sweep():
+def test_tdc_thresholds_give_an_unread_code_no_width():
     thresholds = np.arange(32) * 6.0 - 93.0
     thresholds[19] += 0.3
     thresholds[20] = thresholds[19] + 0.2
     leads = np.arange(-120.0, 120.0, 1.0)
-    with pytest.raises(measure.MeasureError):
-        measure.tdc_thresholds(-leads, staircase(thresholds, leads))
+    widths = np.diff(measure.tdc_thresholds(-leads, staircase(thresholds, leads)))
+    assert widths[19] == 0.0
+    assert np.count_nonzero(widths == 0.0) == 1
+    assert widths[18] == pytest.approx(6.3, abs=1.0)
+
+
+def test_tdc_thresholds_fail_on_a_short_sweep():
+    leads = np.arange(-120.0, 120.0, 1.0)
     with pytest.raises(measure.MeasureError):
         measure.tdc_thresholds(-leads[:200], staircase(np.arange(32) * 6.0 - 93.0, leads[:200]))
 

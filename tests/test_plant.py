@@ -112,7 +112,7 @@ def test_centre_code_width():
     assert tdc.code(3.3e-12) == 16 and tdc.code(3.4e-12) == 17
     assert tdc.code(-3.4e-12) == 15
     with pytest.raises(ValueError):
-        Tdc(5e-12, thresholds=[0.0] * 32)
+        Tdc(5e-12, thresholds=list(np.arange(32.0)[::-1] * 1e-12))
 
 
 def test_fine_thermometer():

@@ -114,6 +114,14 @@ def tdc_thresholds(tdc) -> list:
     return [(code - tdc.center + 1) * tdc.step - tdc.offset for code in range(tdc.codes)]
 
 
+def lock_lead(thresholds, center: int) -> float:
+    """Lead at the middle of the lock code, where the loop settles with the trim matched."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.ndim != 1 or not 0 < center < thresholds.size:
+        raise ValueError("the lock code has no thresholds on both sides")
+    return float(0.5 * (thresholds[center - 1] + thresholds[center]))
+
+
 def sitting_width(codes, thresholds) -> float:
     """Width of the codes taken, as the loop's quantizer gain sees them.
 
@@ -123,13 +131,15 @@ def sitting_width(codes, thresholds) -> float:
     """
     thresholds = np.asarray(thresholds, dtype=float)
     codes = np.asarray(codes)
-    if thresholds.ndim != 1 or thresholds.size < 2 or np.any(np.diff(thresholds) <= 0):
-        raise ValueError("thresholds must rise with the code")
+    if thresholds.ndim != 1 or thresholds.size < 2 or np.any(np.diff(thresholds) < 0):
+        raise ValueError("thresholds must not fall with the code")
     if codes.ndim != 1 or codes.size == 0:
         raise ValueError("no codes")
     if np.any(codes < 1) or np.any(codes > thresholds.size - 1):
         raise ValueError("a saturated code has no width")
     widths = np.diff(thresholds)[codes - 1]
+    if np.any(widths <= 0):
+        raise ValueError("a code of no width was taken")
     return float(codes.size / np.sum(1.0 / widths))
 
 
@@ -183,7 +193,8 @@ def lock_figures(harness, result: Calibration) -> dict:
     if not locked:
         raise ValueError("SEQ reads lock but the lock pin never rose")
     first_lock = locked[0].index
-    settled = settled_cycle([cycle.lead for cycle in harness.cycles], step)
+    centre = lock_lead(thresholds, plant.tdc.center)
+    settled = settled_cycle([cycle.lead - centre for cycle in harness.cycles], step)
     if settled is None or harness.cycles[settled].index > first_lock:
         raise ValueError("the phase error did not stay within one step from before lock")
     sitting = harness.cycles[-min(SIT_CYCLES, len(harness.cycles)):]
