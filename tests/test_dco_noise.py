@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------
+# test_dco_noise.py    Tests of the phase and timing noise estimates
+# ----------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+import dco_noise as noise
+from model.loop import period_jitter
+
+FREQUENCY   = 3.2e9
+PERIOD      = 1 / FREQUENCY
+CAPACITANCE = 4.95e-12
+AMPLITUDE   = 0.6
+RESISTANCE  = 221.0
+TEMPERATURE = 300.0
+
+
+def ideal_tank_runs(kicks, cycles=400, relaxation=()):
+    """Crossings of an ideal tank, unkicked and kicked, and the kick times.
+
+    A charge q at phase x of A sin(x) moves the phase by q cos(x) / (C A),
+    and every later crossing moves by minus that over omega. Each pair
+    (share, ratio) of relaxation adds a decay of that share of the step,
+    shrinking by the ratio each cycle, as the amplitude and tail give."""
+    reference = 1e-9 + PERIOD * np.arange(cycles)
+    times, delay = [], np.zeros(cycles)
+    for index, (phase, charge) in enumerate(kicks):
+        cycle = 10 * (index + 1)
+        time = reference[cycle] + phase / (2 * math.pi) * PERIOD
+        step = -charge * math.cos(phase) / (CAPACITANCE * AMPLITUDE) / (2 * math.pi * FREQUENCY)
+        lag = np.arange(cycles - cycle - 1)
+        delay[cycle + 1:] += step * (1 + sum(share * ratio ** lag for share, ratio in relaxation))
+        times.append(time)
+    return reference, reference + delay, np.array(times)
+
+
+# impulse sensitivity from phase shifts
+def test_ideal_tank_gives_cosine_sensitivity():
+    phases = 2 * math.pi * np.arange(16) / 16 + 0.1
+    reference, kicked, times = ideal_tank_runs([(x, 10e-15) for x in phases])
+    measured = noise.kick_phases(reference, times)
+    assert measured == pytest.approx(phases, abs=1e-9)
+    shifts, _, misfit = noise.phase_shifts(reference, kicked, times)
+    assert misfit < 1e-18
+    coefficients = noise.isf_fit(measured, shifts / 10e-15, 4)
+    peak = 1 / (CAPACITANCE * AMPLITUDE)
+    assert coefficients[1] == pytest.approx(peak, rel=1e-6)
+    assert np.abs(np.delete(coefficients, 1)).max() < 1e-6 * peak
+
+
+def test_unsettled_relaxation_is_fitted_out():
+    # Kicks ten cycles apart, with a slow decay that is far from over when
+    # the next kick comes; a plain before-and-after read would be a fifth off.
+    phases = 2 * math.pi * np.arange(16) / 16 + 0.1
+    reference, kicked, times = ideal_tank_runs([(x, 10e-15) for x in phases],
+                                               relaxation=((-0.3, 0.6), (0.4, 0.9)))
+    shifts, ratios, _ = noise.phase_shifts(reference, kicked, times)
+    assert ratios == pytest.approx((0.6, 0.9), abs=1e-6)
+    expected = 10e-15 * np.cos(phases) / (CAPACITANCE * AMPLITUDE)
+    assert shifts == pytest.approx(expected, abs=1e-6 * np.abs(expected).max())
+
+
+def test_doubled_kick_doubles_the_shift():
+    reference, kicked, times = ideal_tank_runs([(0.3, 10e-15), (0.3, 20e-15)])
+    single, double = noise.phase_shifts(reference, kicked, times)[0]
+    assert double / single == pytest.approx(2.0, rel=1e-9)
+
+
+def test_lag_reads_as_negative_phase():
+    reference = 1e-9 + PERIOD * np.arange(60)
+    kicked = reference.copy()
+    kicked[21:] += 1e-12
+    shift = noise.phase_shifts(reference, kicked, [reference[20] + 0.1 * PERIOD])[0][0]
+    assert shift == pytest.approx(-2 * math.pi * 1e-12 / PERIOD, rel=1e-6)
+
+
+# phase noise of an ideal tank
+def test_ideal_tank_phase_noise_matches_leeson():
+    # only the tank resistor is noisy: L = (2kT/P) (f0 / (2 Q offset))^2
+    power = AMPLITUDE ** 2 / (2 * RESISTANCE)
+    quality = 2 * math.pi * FREQUENCY * RESISTANCE * CAPACITANCE
+    offset = 1e6
+    expected = 2 * noise.BOLTZMANN * TEMPERATURE / power * (FREQUENCY / (2 * quality * offset)) ** 2
+    value = noise.tank_phase_noise(TEMPERATURE, RESISTANCE, CAPACITANCE, AMPLITUDE, offset)
+    assert value == pytest.approx(expected, rel=1e-6)
+
+
+def test_differential_source_counts_both_nodes_together():
+    # A current pushed into one node and pulled from the other moves the
+    # phase twice as much as either node alone, so its power counts four times.
+    phases = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    isf = {"p": np.cos(phases), "n": -np.cos(phases)}
+    own = np.full(phases.shape, 1e-22)
+    correlated = {("p", "p"): own, ("n", "n"): own,
+                  ("p", "n"): noise.cross_density(own, own, 4 * own)}
+    independent = {("p", "p"): own, ("n", "n"): own}
+    single = noise.white_drive({"p": isf["p"]}, {("p", "p"): own})
+    assert noise.white_drive(isf, correlated) == pytest.approx(4 * single, rel=1e-9)
+    assert noise.white_drive(isf, independent) == pytest.approx(2 * single, rel=1e-9)
+
+
+def test_flicker_corner_follows_the_mean_of_the_sensitivity():
+    phases = np.linspace(0, 2 * math.pi, 128, endpoint=False)
+    isf = {"tail": 0.3 + np.cos(phases)}
+    white, flicker = 1e-22, 1e-17
+    frequency = np.logspace(4, 7, 10)
+    fitted = noise.flicker_fit(frequency, white + flicker / frequency)
+    assert fitted == pytest.approx((white, flicker), rel=1e-6)
+    drive = noise.white_drive(isf, {("tail", "tail"): np.full(phases.shape, white)})
+    slow = noise.flicker_drive(isf, {"tail": np.full(phases.shape, flicker)})
+    corner = noise.flicker_corner(drive, slow)
+    assert corner == pytest.approx(0.09 * flicker / ((0.09 + 0.5) * white), rel=1e-6)
+
+
+def test_low_frequency_noise_goes_through_the_mean_sensitivity():
+    # A tail current that pushes the DCO by 12 MHz/mA has a mean sensitivity
+    # of 2 pi 12e9 rad/C, and its noise at the offset moves the phase alone.
+    phases = np.linspace(0, 2 * math.pi, 64, endpoint=False)
+    mean = 2 * math.pi * 12e9
+    isf = {"tail": mean + 5e10 * np.cos(2 * phases)}
+    density = noise.density_at([1e4, 1e5, 1e6, 1e7], [1e-14, 1e-15, 1e-16, 1e-17], 3e5)
+    assert density == pytest.approx(1e-14 * 1e4 / 3e5, rel=1e-9)
+    drive = noise.low_drive(isf, {"tail": np.full(phases.shape, 9e-18)})
+    assert drive == pytest.approx(mean ** 2 * 9e-18, rel=1e-9)
+    # FM of 12e9 Hz/A times 3 nA/rtHz is 36 Hz/rtHz, so L(1 MHz) = 36^2 / (2 (1e6)^2)
+    assert noise.phase_noise(drive, 0.0, 1e6) == pytest.approx(36.0 ** 2 / 2e12, rel=1e-9)
+    with pytest.raises(noise.MeasureError):
+        noise.density_at([1e4, 1e5], [1e-14, 1e-15], 1e6)
+
+
+def test_period_jitter_agrees_with_the_loop_model():
+    assert noise.period_jitter(-110.0, 1e6, FREQUENCY) == pytest.approx(period_jitter(-110.0, 1e6, FREQUENCY))
+    # white FM: L = f0^3 sigma^2 / offset^2
+    sigma = noise.period_jitter(-110.0, 1e6, FREQUENCY)
+    assert 10 * math.log10(FREQUENCY ** 3 * sigma ** 2 / 1e12) == pytest.approx(-110.0)
+
+
+# timing noise
+def test_timing_noise_is_voltage_over_slope():
+    assert noise.timing_noise(2e-3, -40e9) == pytest.approx(50e-15)
+    assert noise.integrated_rms([0, 1e9], [1e-18, 1e-18]) == pytest.approx(math.sqrt(1e-9))
+
+
+def test_edge_slope_of_a_ramp():
+    time = np.arange(0, 200e-12, 1e-12)
+    value = np.clip((time - 50e-12) * 18e9, 0, 1.8)
+    assert noise.edge_slope(time, value, 0.9, 10e-12) == pytest.approx(18e9, rel=1e-6)
+
+
+# garbled input
+def test_garbled_inputs_fail():
+    phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
+    values = np.cos(phases)
+    with pytest.raises(noise.MeasureError):
+        noise.isf_fit(phases, np.append(values[:-1], np.nan), 4)
+    with pytest.raises(noise.MeasureError):
+        noise.isf_fit(phases[:8] / 2, values[:8], 2)       # half the cycle unkicked
+    with pytest.raises(noise.MeasureError):
+        noise.isf_fit(phases, values[:-1], 4)
+    reference = 1e-9 + PERIOD * np.arange(60)
+    with pytest.raises(noise.MeasureError):
+        noise.phase_shifts(reference, reference[:-1], [reference[20]])
+    with pytest.raises(noise.MeasureError):
+        noise.phase_shifts(reference, reference + 0.3 * PERIOD, [reference[20]])
+    with pytest.raises(noise.MeasureError):
+        noise.timing_noise(1e-3, 0.0)
+    with pytest.raises(noise.MeasureError):
+        noise.flicker_fit([1e4, 1e5, 1e6], [1e-20, -1e-21, 1e-22])
+
+
+def test_garbled_spectrum_file_fails(tmp_path):
+    path = tmp_path / "spectrum.dat"
+    path.write_text(" frequency       inoise_spectrum\n 1.0e4 2.0e-12\n 1.0e5 garbled\n")
+    with pytest.raises(noise.MeasureError):
+        noise.read_spectrum(path)
+    path.write_text(" frequency       onoise_spectrum\n 1.0e4 2.0e-12\n")
+    with pytest.raises(noise.MeasureError):
+        noise.read_spectrum(path)
