@@ -134,6 +134,18 @@ below was shown by a case from those runs, and the table grows as the findings a
      - Severity
      - Fix
      - Covering test or run
+   * - L1
+     - The PMOS-starved stage was the same cell in both vernier lines, so only the NMOS stages carried
+       the delay difference, and at ss_hot the codes alternated about 10.4 and 3.6 ps while the slope
+       fit printed their 6.9 ps mean. Separate start and stop PMOS stages still left codes 12 to 20
+       31.1% from the mean at ff_cold, because the two stage types follow different corner trends.
+     - Serious (lock rule, normalization, tdc_step judged by a mean)
+     - Every tap is taken from an NMOS-starved falling edge, each starved stage followed by a plain
+       inverter common to both lines. Tap buffers twice the size and sense inputs twice as wide
+       against mismatch. The tdc bench measures every code by per-tap bisection and prints the widest
+       code as tdc.step_ps, with the mean, the DNL and the spread of codes 12 to 20.
+     - tdc bench at the three corners: spread 2.8, 4.9 and 8.2%, widest code 7.4, 7.8 and 6.6 ps.
+       The ten-seed mismatch run (make tdc-mismatch) has not been run on this circuit (pending L1).
    * - L2
      - loop.residual_steps was read through the TDC under test, so a TDC with wide or dead codes
        passes. Measured from the edges, the settled loop sat 1.06 steps (tt) and 1.36 steps (ff_cold)
@@ -267,7 +279,7 @@ built. The table gives each finding with its state.
      - Serious (lock never declared)
      - Code widths of 12 to 20 within 20% of the mean (L1), and a lock rule of an 8-sample mean within
        one code for 128 cycles.
-     - tdc bench (tdc.mid_spread_pct, 31.1% at ff_cold, pending L1). The lock rule is in the logic and
+     - tdc bench (tdc.mid_spread_pct, 8.2% at worst, see L1). The lock rule is in the logic and
        covered by verif/tb_lock.sv.
    * - C4
      - At 20% overlap a coarse step is 51.2 fine units, so a target between two bands sits at code 6.4

@@ -67,8 +67,8 @@ not built stand in signoff/pending.
 | DCO pushing by tail current and by supply | | -14.1, -7.1, -21.0 MHz/mA and -13.5, -2.1, -33.6 MHz/V (tt, ss_hot, ff_cold) | dco bench, schematic |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
-| TDC step, widest of codes 2 to 30 | 12 ps max | 6.64 (tt), 8.59 (ss_hot), 6.64 ps (ff_cold) | tdc bench in CI, schematic |
-| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 6.33 and 7.4% (tt), 7.37 and 15.2% (ss_hot), 5.07 ps and 31.1% (ff_cold) | tdc bench in CI, schematic |
+| TDC step, widest of codes 2 to 30 | 12 ps max | 7.42 (tt), 7.81 (ss_hot), 6.64 ps (ff_cold) | tdc bench, schematic |
+| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 2.8% (tt), 7.45 and 4.9% (ss_hot), 6.14 ps and 8.2% (ff_cold) | tdc bench, schematic |
 | Loop bandwidth and peaking at the GAIN preset from each corner's plant | 1.5 to 2.5 MHz, 1 dB | 2.02 MHz and 0.42 dB at tt, ss_hot and ff_cold | model.gain on the schematic steps of tests/cases/plant_steps.json, model |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
 | Settling run residual, from the edges | 1 step max | 0.44 (tt), 0.32 (ss_hot), 0.41 step (ff_cold) | loop bench settling run in CI, schematic TDC with behavioural oscillator |

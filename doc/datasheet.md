@@ -63,7 +63,7 @@ devices and its main figures from its own bench on the schematic.
 | div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 32 DCO cycles after release, 186 ps after the last d2 edge, tt |
 | out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.4 to 50.6% over corners and mismatch |
 | ref_buffer | Reference input buffer, four tapered inverters | 8 | 197 ps delay, tt |
-| tdc | Vernier TDC, 32 stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 892 | 6.57 ps step, tt |
+| tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 956 | 7.22 ps mean step, tt |
 | bias | Beta multiplier with start-up, resistor-referenced TDC starving bias | 24 | 48.7 uA ibias and 9.76 uA iduty, tt |
 | duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading within 0.63 points at 47% and 53%, three corners |
 
@@ -105,7 +105,7 @@ from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schem
 
 ## 6. Phase detector
 
-The TDC figures below come from the tdc bench in the last CI run, on the schematic, with the bias and
+The TDC figures below come from the tdc bench on the schematic, run at each corner on the present circuit, with the bias and
 reference buffer cells, the reference through 50 ohm and the feedback clock through a series resistor.
 The bench finds the input skew at which each tap's sense amplifier flips, by bisection of single
 conversions, so every code's width is measured. tdc.step_ps is the widest of codes 2 to 30, and the
@@ -113,18 +113,20 @@ spread is the largest difference of codes 12 to 20 from the mean step.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| tdc.step_ps (widest code) | 12 max | 6.64 | 8.59 | 6.64 |
-| tdc.mean_step_ps | | 6.33 | 7.37 | 5.07 |
-| tdc.mid_spread_pct | | 7.4 | 15.2 | 31.1 |
-| tdc.dnl_lsb | | 0.17 | 0.32 | 0.31 |
-| tdc.offset_ps (skew at code 16) | | 5.1 | 16.4 | -1.3 |
-| tdc.range_ps | | 97.5 | 113.1 | 77.7 |
-| tdc.latest_bit_ns | | 2.33 | 3.09 | 1.81 |
-| tdc.dither_lsb_ps | | 0.90 | 0.99 | 0.69 |
+| tdc.step_ps (widest code) | 12 max | 7.42 | 7.81 | 6.64 |
+| tdc.mean_step_ps | | 7.22 | 7.45 | 6.14 |
+| tdc.mid_spread_pct | | 2.8 | 4.9 | 8.2 |
+| tdc.dnl_lsb | | 0.03 | 0.06 | 0.08 |
+| tdc.offset_ps (skew at code 16) | | -15.6 | -9.0 | -18.3 |
+| tdc.range_ps | | 111.1 | 114.7 | 94.3 |
+| tdc.latest_bit_ns | | 2.67 | 3.34 | 2.17 |
+| tdc.dither_lsb_ps | | 0.79 | 0.83 | 0.61 |
 
-The lock rule asks for codes 12 to 20 within 20% of the mean, which ff_cold misses. Over ten local
-mismatch seeds at tt (make tdc-mismatch, outside CI) every seed had 4 to 10 missing codes and a widest
-code of 18.8 to 34.4 ps. The crossings have not been run with this circuit. The reference buffer
+Every tap is taken from an NMOS-starved falling edge, so the codes follow one corner trend, and codes 12
+to 20 lie within 8.2% of the mean at every corner, inside the 20% that the lock rule needs. The TDC draws
+358 uA at tt with one conversion every 10 ns (a deck of its own, coincident inputs). Over ten local
+mismatch seeds at tt (make tdc-mismatch, outside CI) the former circuit had 4 to 10 missing codes a seed
+and a widest code of 18.8 to 34.4 ps. That run and the crossings have not been repeated on this circuit. The reference buffer
 (ref_buffer bench at tt) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
 
 ## 7. Loop

@@ -184,6 +184,29 @@ area, and nb carries a 0.85 pF MOS capacitor.
 follows unstarved gates while the offset follows the starved lines. Unstarved inverters in the start
 path and a longer starved offset cut it to -8.6 to +24.6 ps.
 
+**Alternating code widths.** With one PMOS-starved cell shared by both lines only the NMOS stages
+carried the vernier difference, and at ss_hot the codes alternated about 10.4 and 3.6 ps. Separate start
+and stop PMOS stages evened them at tt and ss_hot, but at ff_cold the codes still alternated about 6.1 and
+3.9 ps (codes 12 to 20 up to 31.1% from the mean), because PMOS-starved and NMOS-starved stages follow
+different corner trends. Every tap now comes from an NMOS-starved falling edge, each starved stage
+followed by a plain inverter that both lines share. With the former tail widths the step grew to about
+10.9 ps at tt and the last stop tap came 3.5 ns after the reference at ss_hot, so the starved tails were
+widened to 11.8 and 14.4 um. Codes 12 to 20 now lie within 2.8, 4.9 and 8.2% of the mean at tt, ss_hot and
+ff_cold (tdc bench, schematic).
+
+**Code 16 drifting with corner after the line change.** The new lines keep code 16 within 2 ps over
+corners, while the old alternating lines drifted by -19 ps and had been cancelling the sense flop's own
+drift of +32 to +40 ps. Code 16 then sat 50 ps from its tt place at ss_hot, and the bench's sweep no longer
+took tap 0 from high to low there. A slower flop input at l = 0.3 made it worse. One pair of unstarved
+inverters in the start path, an offset stage tail of 3.0 um and the flop input back at l = 0.15 hold the
+offset at -18 to -9 ps over the three corners.
+
+**Mismatch of taps and flops.** The ten-seed run gave 4 to 10 missing codes a seed. In short decks with
+ideal ramps and tt mismatch models, the spread of one code's decision point was 2.65 to 2.93 ps with the
+former sizes, 2.38 ps with tap buffers of twice the size, and 1.63 ps with the final sizes (tap buffers
+twice the size, sense inputs 2 um wide). Tap buffers at l = 0.3 gave 1.89 ps, worse than at twice the
+width. The ten-seed run has not been repeated on the new circuit.
+
 ## 8. Oscillator
 
 **Off coarse switches overstressed.** An off coarse bit held its plates at VDD with its switch gate at 0
