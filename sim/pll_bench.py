@@ -530,31 +530,17 @@ COLD_START_FIGURES = ("lock_time_us", "gain_register", "loop_gain", "bandwidth_m
 
 def cold_start():
     """The RTL's sequencer run from reset around plant.json, in its own subfolder."""
-    from cocotb_tools.runner import get_results, get_runner
-    from rtl_bench import RTL, TOPLEVEL
+    from rtl_bench import run_cocotb
 
     folder = (RUN / "cold_start").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "cold_start.json"
-    xml = folder / "results.xml"
     results.unlink(missing_ok=True)
-    xml.unlink(missing_ok=True)
-    verif = pathlib.Path(__file__).resolve().parent.parent / "verif"
-    path = os.pathsep.join([str(verif.parent), str(verif), os.environ.get("PYTHONPATH", "")])
-    runner = get_runner("icarus")
-    runner.build(sources=RTL, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
-                 always=True, log_file=folder / "build.log")
-    try:
-        runner.test(test_module="model_cases", hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
-                    test_dir=folder, results_xml=str(xml), seed=1,
-                    extra_env={"PYTHONPATH": path, "MODEL_PLANT": str((RUN / "plant.json").resolve()),
-                               "MODEL_RESULTS": str(results)},
-                    log_file=folder / "cold_start.log")
-    except SystemExit as error:
-        raise RuntimeError(f"cocotb cold start stopped: {error}") from error
-    if not xml.exists() or not results.exists():
+    total, failed = run_cocotb(folder, "model_cases",
+                               {"MODEL_PLANT": str((RUN / "plant.json").resolve()),
+                                "MODEL_RESULTS": str(results)}, "cold_start.log")
+    if not results.exists():
         raise RuntimeError("cocotb cold start left no results; see cold_start/cold_start.log")
-    total, failed = get_results(xml)
     figures = json.loads(results.read_text())
     if total != 1 or failed or not figures.get("passed"):
         raise RuntimeError(f"cold start failed: {figures.get('reason', 'no reason recorded')}")

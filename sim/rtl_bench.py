@@ -74,11 +74,10 @@ def expected_cases() -> list:
     return list(rtl_cases.CASES)
 
 
-def run_cases(folder: Path, names, selected=None) -> list:
+def run_cocotb(folder: Path, module: str, extra_env: dict, log_name: str, selected=None):
+    """Builds the RTL and runs one cocotb module in folder; returns the tests run and failed."""
     from cocotb_tools.runner import get_results, get_runner
 
-    results = folder / "cases.jsonl"
-    results.unlink(missing_ok=True)
     xml = folder / "results.xml"
     xml.unlink(missing_ok=True)
     runner = get_runner("icarus")
@@ -86,15 +85,23 @@ def run_cases(folder: Path, names, selected=None) -> list:
                  always=True, log_file=folder / "build.log")
     path = os.pathsep.join([str(ROOT), str(ROOT / "verif"), os.environ.get("PYTHONPATH", "")])
     try:
-        runner.test(test_module=MODULE, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
+        runner.test(test_module=module, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
                     test_dir=folder, results_xml=str(xml), seed=1, testcase=selected,
-                    extra_env={"PYTHONPATH": path, "RTL_BENCH_RESULTS": str(results)},
-                    log_file=folder / "cases.log")
+                    extra_env={"PYTHONPATH": path, **extra_env}, log_file=folder / log_name)
     except SystemExit as error:
         raise BenchError(f"cocotb run stopped: {error}") from error
-    if not xml.exists() or not results.exists():
+    if not xml.exists():
+        raise BenchError(f"cocotb left no results; see {log_name}")
+    return get_results(xml)
+
+
+def run_cases(folder: Path, names, selected=None) -> list:
+    results = folder / "cases.jsonl"
+    results.unlink(missing_ok=True)
+    total, failed = run_cocotb(folder, MODULE, {"RTL_BENCH_RESULTS": str(results)}, "cases.log",
+                               selected)
+    if not results.exists():
         raise BenchError("cocotb left no results; see cases.log")
-    total, failed = get_results(xml)
 
     lines = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
     found = [line["case"] for line in lines]
