@@ -202,10 +202,12 @@ def tdc_thresholds(skews, codes, count=32):
     """Lead (reference minus feedback time) at which the code rises from c to c + 1,
     for c = 0 to count - 1, from a sweep of feedback skews (feedback minus reference).
 
-    Each threshold lies midway between the last sweep point that reads c or less
-    and the first point after it that reads more, in order of lead, so a bubble
-    moves a threshold but cannot make two of them cross. A code that no point
-    reads gets no width: it is narrower than the sweep's spacing, or missing.
+    The codes are first put in rising order along the lead, so a bubble (a
+    conversion that reads across a neighbour) leaves every threshold where the
+    count of readings puts it, rather than widening one code and narrowing the
+    next. Each threshold then lies midway between the last point that reads c
+    or less and the first that reads more. A code that no point reads gets no
+    width: it is narrower than the sweep's spacing, or missing.
     """
     skews = np.asarray(skews, dtype=float)
     codes = np.asarray(codes)
@@ -215,6 +217,10 @@ def tdc_thresholds(skews, codes, count=32):
         raise MeasureError("sweep skews hold NaN or infinite points")
     order = np.argsort(-skews)
     lead, codes = -skews[order], codes[order]
+    steps = np.diff(codes)
+    if np.count_nonzero(steps < 0) * 4 > np.count_nonzero(steps > 0):
+        raise MeasureError(f"codes do not rise with the lead: codes {codes}")
+    codes = np.sort(codes)
     if codes[0] != 0 or codes[-1] != count:
         raise MeasureError(f"the sweep does not run from code 0 to code {count}: codes {codes}")
     thresholds = []

@@ -247,3 +247,15 @@ def test_band_map_fit_reports_a_wrong_bit_and_rejects_garbage():
         measure.band_map_fit(highest, bit_frequencies, 9, ends[::-1])
     with pytest.raises(measure.MeasureError):
         measure.band_map_fit(np.nan, bit_frequencies, 9, ends)
+
+
+def test_tdc_thresholds_put_a_bubble_back_in_order():
+    thresholds = np.arange(32) * 6.0 - 93.0
+    leads = np.arange(-120.0, 120.0, 1.0)
+    codes = staircase(thresholds, leads)
+    bubbled = codes.copy()
+    at = np.nonzero(codes == 17)[0][-1]
+    bubbled[at], bubbled[at + 1] = bubbled[at + 1], bubbled[at]
+    clean = measure.tdc_thresholds(-leads, codes)
+    found = measure.tdc_thresholds(-leads, bubbled)
+    assert np.allclose(found, clean)
