@@ -26,6 +26,11 @@ sit in the row-register path. The worst slack after global routing is now -3.43 
 from OpenSTA on the flow's databases with placement-estimated parasitics, since neither run reached the
 end of detailed routing. The filter is still open.
 
+**Logic fault no longer caught.** The planted off-by-one in the select tree's steering made 8 of the
+logic bench's 14 cases fail, which took the passed count under its floor of 8. Once the sequencer's 11
+cases came, 10 of 25 still passed, so the fault no longer failed its row. The logic's planted fault is now
+a dither flop without its asynchronous reset, which the bench's reset test finds as 2 unknown outputs.
+
 **Unbalanced dither.** From seed 0x0001 the trim took only the values 0, 1, 2 and 4, and 0 on 34 of 61
 cycles. Each block of eight conversions now uses every trim value once, scrambled by LFSR bits. In the
 model the quantization-only jitter of a noiseless loop fell from 0.60 to 0.63 ps to 0.39 to 0.41 ps over
@@ -35,7 +40,9 @@ five target positions.
 normalization left the gain within 7% of the plant's. On the plant that the model bench measures at
 ss_hot, with every TDC threshold, it left the gain 17.6% low and the bandwidth at 1.63 MHz. The 4-unit
 steps move the phase across codes of 5 to 10 ps and average them, while the locked loop sits on codes of
-about 8.6 ps. Measuring the gain at the lock point over the span the loop uses is the fix that the design
+about 8.6 ps. With the TDC's uniform codes the gain is still 19.2% low at ss_hot (bandwidth 1.58 MHz),
+and 2.8% and 8.0% low at tt and ff_cold, because the sweep that gives the model its thresholds still finds
+codes of 8.9 ps where the loop settles, against a mean of 7.4 ps. Measuring the gain at the lock point over the span the loop uses is the fix that the design
 review gives (C1), and it is not built yet.
 
 ## 2. Loop testbench
