@@ -262,8 +262,8 @@ built. The table gives each finding with its state.
        span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
      - Not built (pending C1). Normalization still uses the 4-unit step of R2; it measures the trim
        step and writes TRIM (L9). The model bench measures every TDC threshold and the trim step, and
-       its cold start at ss_hot shows the finding on the measured plant: the gain is left 17.6% low
-       and the bandwidth at 1.63 MHz.
+       its cold start at ss_hot shows the finding on the measured plant: the gain is left 19.2% low
+       and the bandwidth at 1.58 MHz.
    * - C2
      - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
        and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.

@@ -69,7 +69,6 @@ not built stand in signoff/pending.
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
 | TDC step, widest of codes 2 to 30 | 12 ps max | 7.42 (tt), 7.81 (ss_hot), 6.64 ps (ff_cold) | tdc bench, schematic |
 | TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 2.8% (tt), 7.45 and 4.9% (ss_hot), 6.14 ps and 8.2% (ff_cold) | tdc bench, schematic |
-| Loop bandwidth and peaking at the GAIN preset from each corner's plant | 1.5 to 2.5 MHz, 1 dB | 2.02 MHz and 0.42 dB at tt, ss_hot and ff_cold | model.gain on the schematic steps of tests/cases/plant_steps.json, model |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
 | Settling run residual, from the edges | 1 step max | 0.44 (tt), 0.32 (ss_hot), 0.41 step (ff_cold) | loop bench settling run in CI, schematic TDC with behavioural oscillator |
 | Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
@@ -79,6 +78,8 @@ not built stand in signoff/pending.
 | Static phase offset, from the edges | 20 ps max (stretch) | 7.5 (tt), 2.6 (ss_hot), 11.3 ps (ff_cold) | loop bench settling run in CI, schematic TDC |
 | Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 24 of 25 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
+| Cold start to lock on the measured plant | 400 us max | 244.8 (tt), 203.4 (ss_hot), 244.9 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
+| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 1.94 and 0.43 (tt), 1.58 and 0.50 (ss_hot), 1.83 MHz and 0.45 dB (ff_cold) | model bench, model on the measured plant |
 
 ## 3. Files
 

@@ -159,6 +159,21 @@ sign (loop.sign_errors = 0) and every judged feedback period held exactly 32 DCO
 from the release of div_hold to the first feedback edge. The supply power of the analog blocks in lock was
 14.6 mW at tt, 13.6 mW at ss_hot and 15.9 mW at ff_cold. The model comparison is not built.
 
+The model bench measures the corner's plant through the netlist (the band map from band 0 and each
+coarse bit alone, every TDC threshold from a sweep of the loop's TDC deck, and the trim step), runs the
+RTL from reset around it in cocotb, and takes the bandwidth and peaking of the discrete-time loop at the
+gain that normalization left and the loop gain where the loop settles. Its figures are given below
+(model, on the schematic plant).
+
+| Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|
+| tt | 244.8 | 58 | 0x1142 | -2.8% | 1.94 | 0.43 |
+| ss_hot | 203.4 | 20 | 0x11CF | -19.2% | 1.58 | 0.50 |
+| ff_cold | 244.9 | 100 | 0x0D72 | -8.0% | 1.83 | 0.45 |
+
+The limits are 400 us, 1.5 to 2.5 MHz and 1 dB. At ss_hot normalization leaves the gain 19.2% low, which
+the design review's C1 explains and which is open.
+
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
 schematic benches) passes 24 of its 25 cases, and the reset test finds no unknown output. From reset the
 sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
