@@ -199,10 +199,10 @@ def local_fine_step(codes, table, code):
 # Plant for the model
 # ----------------------------------------------------------------------
 def tdc_thresholds(skews, codes, count=32):
-    """Lead (reference minus feedback time) at which the code rises from c to c + 1,
+    """Phase lead (reference minus feedback time) at which the code rises from c to c + 1,
     for c = 0 to count - 1, from a sweep of feedback skews (feedback minus reference).
 
-    The codes are first put in rising order along the lead, so a bubble (a
+    The codes are first put in rising order along the phase lead, so a bubble (a
     conversion that reads across a neighbour) leaves every threshold where the
     count of readings puts it, rather than widening one code and narrowing the
     next. Each threshold then lies midway between the last point that reads c
@@ -216,10 +216,10 @@ def tdc_thresholds(skews, codes, count=32):
     if not np.all(np.isfinite(skews)):
         raise MeasureError("sweep skews hold NaN or infinite points")
     order = np.argsort(-skews)
-    lead, codes = -skews[order], codes[order]
+    advance, codes = -skews[order], codes[order]
     steps = np.diff(codes)
     if np.count_nonzero(steps < 0) * 4 > np.count_nonzero(steps > 0):
-        raise MeasureError(f"codes do not rise with the lead: codes {codes}")
+        raise MeasureError(f"codes do not rise with the phase lead: codes {codes}")
     codes = np.sort(codes)
     if codes[0] != 0 or codes[-1] != count:
         raise MeasureError(f"the sweep does not run from code 0 to code {count}: codes {codes}")
@@ -228,7 +228,7 @@ def tdc_thresholds(skews, codes, count=32):
         last = np.nonzero(codes <= code)[0][-1]
         if last + 1 >= codes.size:
             raise MeasureError(f"no point reads above code {code}")
-        thresholds.append(0.5 * (lead[last] + lead[last + 1]))
+        thresholds.append(0.5 * (advance[last] + advance[last + 1]))
     return np.array(thresholds)
 
 

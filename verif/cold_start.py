@@ -94,7 +94,7 @@ def measured_plant(path) -> tuple[Plant, float]:
 # Figures
 # ----------------------------------------------------------------------
 def settled_cycle(leads, step: float) -> int | None:
-    """Index of the first record from which the lead stays within one step to the end."""
+    """Index of the first record from which the phase lead stays within one step to the end."""
     leads = np.asarray(leads, dtype=float)
     if leads.ndim != 1 or leads.size == 0:
         raise ValueError("no leads to search")
@@ -115,7 +115,7 @@ def tdc_thresholds(tdc) -> list:
 
 
 def lock_lead(thresholds, center: int) -> float:
-    """Lead at the middle of the lock code, where the loop settles with the trim matched."""
+    """Phase lead at the middle of the lock code, where the loop settles with the trim matched."""
     thresholds = np.asarray(thresholds, dtype=float)
     if thresholds.ndim != 1 or not 0 < center < thresholds.size:
         raise ValueError("the lock code has no thresholds on both sides")
