@@ -377,7 +377,11 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
     top = ("xtop ref_in clk_out mon_clk fb_clk ref_clk tank_p tank_n " + bus("tdc_q", 32) + " " + bus("fine", 64) + " "
            + bus("coarse", 7) + " " + bus("tail", 4) + " dco_en bias_en div_hold mon_en " + bus("dither", 3)
            + " " + bus("duty_code", 7) + " duty_int duty_chop duty_cmp avdd avss eskstepclock")
+    # At ff_cold every stepping method fails on the whole top cell's operating point,
+    # and ngspice's transient operating point then never settles, as the DCO runs;
+    # 1 Gohm from every node to ground (under 2 nA a node) lets gmin stepping converge.
     lines = [header("Loop on transistors"),
+             ".options rshunt=1e9",
              reference(shift),
              top,
              "cspine clk_out avss 200f",
