@@ -26,7 +26,8 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - 3-bit LFSR trim of about step/8 in the reference offset delay, subtracted in the logic.
        First-order sigma-delta on the fine code with 8 fractional bits in the filter.
      - tests/test_loop_model.py (noiseless loop at a 10 ps step: 2.76 ps worst of five positions
-       undithered, 0.41 ps dithered with the balanced dither). Model bench jitter rows not built.
+       undithered, 0.41 ps dithered with the balanced dither). Model bench on the measured plant: the
+       quantizers alone give 0.30 to 0.31 ps at tt over five target positions (estimate).
    * - R2
      - Normalization by a ±16 ramp clips for about a quarter of targets and tends to 1/Kp with the
        proportional path live.
@@ -186,9 +187,10 @@ below was shown by a case from those runs, and the table grows as the findings a
      - Serious (drift after band search)
      - Legs of L = 0.5 um stay in saturation down to a 0.2 V tail node, with the switches below the
        mirrors. ibias is about 200 uA into a 16-unit reference, so the mirror gates settle after a band
-       change. The tail and bias noise in the jitter estimate comes with the model bench.
+       change. The tail's noise enters the jitter estimate through charge kicks on the tail node.
      - dco bench (pushing -14.2, -7.1 and -21.0 MHz/mA and -13.5, -2.1 and -33.6 MHz/V at tt, ss_hot
-       and ff_cold). Jitter row pending.
+       and ff_cold). Model bench: the tail's low-frequency noise sets the DCO's L(f) and the jitter,
+       which stays pending.
    * - L7
      - GAIN 0x1D12 was set for a 10 ps TDC step and a 110 kHz fine step. At the schematic plant of the
        three corners the model puts the loop at 4.05 to 6.53 MHz against 1.5 to 2.5 MHz.
@@ -261,9 +263,11 @@ built. The table gives each finding with its state.
      - Gain measured at the lock point with the loop closed and the dither running, over no wider a
        span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
      - Not built (pending C1). Normalization still uses the 4-unit step of R2; it measures the trim
-       step and writes TRIM (L9). The model bench measures every TDC threshold and the trim step, and
-       its cold start at ss_hot shows the finding on the measured plant: the gain is left 19.2% low
-       and the bandwidth at 1.58 MHz.
+       step and writes TRIM (L9). The model bench's cold starts on the measured plant leave the gain
+       +1.4% (tt), -0.5% (ss_hot) and -0.9% (ff_cold) from the plant's. Its thresholds are a cubic through
+       a half-step sweep, so they hold no code-to-code spread; the tdc bench puts codes 12 to 20 within
+       2.8, 4.9 and 8.2% of the mean, which bounds the local gain against the mean. The 19.2% seen
+       before came from numerical timing noise in the sweep decks (failure notes, section 6).
    * - C2
      - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
        and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.
@@ -272,7 +276,9 @@ built. The table gives each finding with its state.
        cell, 16.5 MHz with ibias held, so a flat current alone cannot close it. Band hand-over in lock
        is the fix.
      - dco_drift bench (outside CI). verif/tb_seq.sv (Icarus): a 3.5 MHz drift in 20 us is handed over
-       to the next band with lock held. The cocotb case at the measured drift is pending (C2).
+       to the next band with lock held. Logic bench case seq_full_temperature_tt (cocotb, tt plant): the
+       35.4 MHz at 500 Hz a cycle is handed over through eight bands, one up each time, with lock held
+       in every cycle and no loss flagged.
    * - C3
      - With codes of 10.4 and 3.6 ps, 5 to 6% of locked samples fall outside one code, and no run of
        128 good samples occurred in 380 us.

@@ -29,6 +29,7 @@ class LoopParameters:
     tdc_codes:         int   = 32
     dither:            bool  = True
     dither_step:       float | None = None  # None means tdc_step / 8
+    dither_start:      int   = 0           # sequence position of the first conversion
     gain:              float = 29.07       # fine units per TDC code
     alpha_p:           float = 0.0994
     alpha_i:           float = 0.000618
@@ -81,23 +82,26 @@ def lfsr_dither(state: int) -> int:
     return (((state >> 14) & 1) << 2) | (((state >> 9) & 1) << 1) | ((state >> 4) & 1)
 
 
-def dither_sequence(cycles: int, enabled: bool = True) -> np.ndarray:
+def dither_sequence(cycles: int, enabled: bool = True, start: int = 0) -> np.ndarray:
     """Dither code used by each conversion, from the reset state on.
 
     Each block of eight conversions takes every code once, in bit-reversed
-    order, XORed with the LFSR's bits at the block's first cycle.
+    order, XORed with the LFSR's bits at the block's first cycle. With a
+    start, the sequence begins at that position after reset.
     """
-    values = np.zeros(cycles, dtype=np.int64)
+    if start < 0:
+        raise ValueError("dither start must not be negative")
+    values = np.zeros(start + cycles, dtype=np.int64)
     if not enabled:
-        return values
+        return values[start:]
     state = LFSR_RESET
     mask = 0
-    for n in range(cycles):
+    for n in range(start + cycles):
         if n % 8 == 0:
             mask = lfsr_dither(state)
         values[n] = BIT_REVERSED[n % 8] ^ mask
         state = lfsr_next(state)
-    return values
+    return values[start:]
 
 
 def trim_code(params: LoopParameters) -> int:
@@ -178,7 +182,7 @@ def simulate(params: LoopParameters, cycles: int, initial_phase_error: float = 0
         dco_delay = np.zeros(ratio * cycles + 1)
     feedback_delay = dco_delay[::ratio][:cycles].tolist()
 
-    dither = dither_sequence(cycles, params.dither)
+    dither = dither_sequence(cycles, params.dither, params.dither_start)
     dither_list = dither.tolist()
 
     code_out = np.empty(cycles, dtype=np.int64)

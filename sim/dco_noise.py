@@ -55,7 +55,8 @@ LINEARITY      = (1.8, 2.2)  # doubled kick over single kick
 
 BIAS_PHASES    = 16
 HOLD_RES       = 1e-3        # noiseless, so it sets the bias and adds nothing
-LOW_BAND       = (1e4, 1e7)  # flicker fit
+LOW_BAND       = (1e4, 1e8)  # flicker fit and the phase noise spectrum
+LOW_POINTS     = 4           # a decade
 OFFSET         = 1e6
 BOLTZMANN      = 1.380649e-23
 
@@ -457,7 +458,7 @@ def noise_deck(env, work, band, fine, tail, voltages):
         for first, second in PAIRS:
             output = f"v({PROBE_NODE[first]})" if first == second \
                 else f"v({PROBE_NODE[first]},{PROBE_NODE[second]})"
-            for kind, sweep in (("low", f"dec 3 {low:g} {high:g}"), ("carrier", "lin 1 {f0} {f0}")):
+            for kind, sweep in (("low", f"dec {LOW_POINTS} {low:g} {high:g}"), ("carrier", "lin 1 {f0} {f0}")):
                 control += [f"noise {output} itest_{first} {sweep}", "setplot noise1",
                             f"wrdata noise_{point}_{first}_{second}_{kind}.dat inoise_spectrum",
                             "destroy all"]
@@ -491,6 +492,8 @@ def noise_run(env, work, band, fine, tail, voltages, frequency):
     white = {pair: np.zeros(BIAS_PHASES) for pair in PAIRS}
     flicker = {node: np.zeros(BIAS_PHASES) for node in NODES}
     low = {node: np.zeros(BIAS_PHASES) for node in NODES}
+    spectra = {node: [None] * BIAS_PHASES for node in NODES}
+    swept = None
     for point in range(BIAS_PHASES):
         for first, second in PAIRS:
             stem = work / f"noise_{point}_{first}_{second}"
@@ -500,6 +503,10 @@ def noise_run(env, work, band, fine, tail, voltages, frequency):
                 frequencies, density = read_spectrum(f"{stem}_low.dat")
                 flicker[first][point] = flicker_fit(frequencies, density)[1]
                 low[first][point] = density_at(frequencies, density, OFFSET)
+                if swept is not None and not np.allclose(frequencies, swept):
+                    raise MeasureError(f"{stem}_low.dat has a sweep of its own")
+                swept = frequencies
+                spectra[first][point] = density
     density = {}
     for first, second in PAIRS:
         if first == second:
@@ -507,15 +514,21 @@ def noise_run(env, work, band, fine, tail, voltages, frequency):
         else:
             density[(first, second)] = cross_density(white[(first, first)], white[(second, second)],
                                                      white[(first, second)])
-    return density, flicker, low, cpu
+    spectra = {node: np.array(rows) for node, rows in spectra.items()}
+    return density, flicker, low, (swept, spectra), cpu
 
 
 # ----------------------------------------------------------------------
 # DCO estimate
 # ----------------------------------------------------------------------
 
-def dco_estimate(env, work, tail):
-    band, fine, cpu = find_setting(env, work, tail)
+def dco_estimate(env, work, tail, setting=None):
+    """Phase noise figures at (band, fine), or at the setting nearest the
+    target when none is given, and the phase noise against offset."""
+    if setting is None:
+        band, fine, cpu = find_setting(env, work, tail)
+    else:
+        (band, fine), cpu = setting, 0.0
 
     # kicked and unkicked runs at one step setting
     period_guess = 1.0 / TARGET
@@ -563,7 +576,8 @@ def dco_estimate(env, work, tail):
 
     # frozen bias points and their noise
     bias_phases, voltages = bias_points(reference_wave, reference)
-    density, flicker, low, noise_cpu = noise_run(env, work, band, fine, tail, voltages, frequency)
+    density, flicker, low, (swept, spectra), noise_cpu = noise_run(env, work, band, fine, tail, voltages,
+                                                                  frequency)
     cpu += noise_cpu
     isf = {node: isf_values(coefficients[node], bias_phases) for node in NODES}
     for point in range(BIAS_PHASES):
@@ -589,46 +603,62 @@ def dco_estimate(env, work, tail):
     log(f"white FM alone would give {period_jitter(10 * math.log10(phase_noise(white, 0.0, OFFSET)), OFFSET, frequency) * 1e15:.2f} fs "
         "a period; dco_jitter_fs matches the whole L(f) at 1 MHz, which overstates it where the low-frequency noise rolls off")
     log(f"DCO at {frequency / 1e9:.5f} GHz (200 steps a cycle), band {band}, fine {fine}, tail {tail}")
-    return {"dco_pn_1mhz_dbc": level, "dco_flicker_corner_khz": corner / 1e3,
-            "dco_jitter_fs": jitter * 1e15}, cpu
+    spectrum = phase_noise_spectrum(isf, white, swept, spectra)
+    figures = {"dco_pn_1mhz_dbc": level, "dco_flicker_corner_khz": corner / 1e3, "dco_jitter_fs": jitter * 1e15}
+    return figures, {"frequency": frequency, "offset": swept, "phase_noise": spectrum}, cpu
+
+
+def phase_noise_spectrum(isf, white, offsets, spectra):
+    """L(f) (1/Hz) at each swept offset: the carrier noise through the varying
+    sensitivity and the low-frequency noise at that offset through its mean."""
+    values = []
+    for index, offset in enumerate(offsets):
+        near_zero = low_drive(isf, {node: spectra[node][:, index] for node in spectra})
+        values.append(phase_noise(white + near_zero, 0.0, offset))
+    return np.array(values)
 
 
 # ----------------------------------------------------------------------
 # TDC and reference buffer timing noise
 # ----------------------------------------------------------------------
-# One conversion near lock passes the reference buffer, the TDC's input
-# stages and 16 stages of each line. The line stages alternate between two
-# kinds, so one of each kind, away from the line's ends, stands for eight.
+# Near lock both edges reach tap 16. The stop edge passes the reference
+# buffer, the input inverters, the offset stage and the stop line driver,
+# the start edge the feedback inverters; then each passes 16 line stages and
+# the tap of stage 16 to its tap buffer. Every line stage is alike, so
+# stage 8 of each line stands for all of them.
 LINE_STAGES    = 16
 REF_INNER      = ["a1", "a2", "a3"]
-TDC_INNER      = ["ref_a", "ref_b", "stop_o", "stop_i", "fb_a", "fb_b", "fb_c", "start0",
-                  "f6", "f7", "f8", "s6", "s7", "s8"]
+TDC_INNER      = ["ref_a", "ref_b", "stop_o", "stop_i", "fb_a", "fb_b", "fb_c", "fb_d", "fb_e", "start0",
+                  "f7", "tf8", "f8", "cf8", "s7", "ts8", "s8", "ds8"]
 TDC_LOAD       = 2e-15       # capture flop input on every output
-TRIP_COARSE    = (0.25, 0.75, 0.02)  # start and stop as shares of the supply, V step
-TRIP_FINE      = (0.02, 0.002)      # V either side, V step
-TIMING_BAND    = (1e4, 1e11)
 TDC_STEP       = 1e-12
-TDC_EDGE_AT    = 2e-9
-TDC_STOP       = 6e-9
+TDC_EDGE_AT    = 1e-9
+TDC_STOP       = 3.0e-9
 REF_EDGE       = 300e-12     # reference source, 50 ohm
 FB_EDGE        = 50e-12      # feedback drive, 1.2 kohm
+FB_DELAY       = 0.3e-9      # feedback source after the reference source, about the buffer's delay
+WHITE_AT       = 1e9         # above every stage's flicker corner
+EDGE_START     = 0.05        # share of the swing that opens the integration window
 
 
 def timing_stages():
-    """(group, input net, output net, stages it stands for)."""
+    """(group, input net, output net, passes a conversion makes)."""
     ref = ["ref_in"] + [f"rb_{n}" for n in REF_INNER] + ["ref_clk"]
     stages = [("reference buffer", first, second, 1) for first, second in zip(ref[:-1], ref[1:])]
     for group, head, line in (("stop side", ["ref_clk", "ref_a", "ref_b", "stop_o", "stop_i"], "f"),
-                              ("start side", ["fb_clk", "fb_a", "fb_b", "fb_c", "start0"], "s")):
+                              ("start side", ["fb_clk", "fb_a", "fb_b", "fb_c", "fb_d", "fb_e", "start0"], "s")):
         nets = [head[0]] + [f"t_{n}" for n in head[1:]]
         stages += [(group, first, second, 1) for first, second in zip(nets[:-1], nets[1:])]
-        stages += [(group, f"t_{line}6", f"t_{line}7", LINE_STAGES // 2),
-                   (group, f"t_{line}7", f"t_{line}8", LINE_STAGES // 2)]
+        tap = "tf8" if line == "f" else "ts8"
+        buffer = "cf8" if line == "f" else "ds8"
+        stages += [(group, f"t_{line}7", f"t_{tap}", LINE_STAGES + 1),
+                   (group, f"t_{tap}", f"t_{line}8", LINE_STAGES),
+                   (group, f"t_{tap}", f"t_{buffer}", 1)]
     return stages
 
 
 def integrated_rms(frequency, density):
-    """rms of a one-sided density (V^2/Hz) over the swept band, trapezoids in log f."""
+    """rms of a one-sided density (V^2/Hz) over the swept band, trapezoids in f."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or np.any(density < 0):
@@ -658,6 +688,44 @@ def edge_slope(time, value, level, after):
     return float(np.polyfit(time[lo:hi + 1], value[lo:hi + 1], 1)[0])
 
 
+def edge_window(time, value, supply, after, start_share=EDGE_START):
+    """Mid-supply crossing of the first edge after a time, and the time since
+    the node left its rail by start_share of the supply."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("edge record is too short or garbled")
+    begin = int(np.searchsorted(time, after))
+    shifted = value[begin:] - 0.5 * supply
+    index = np.where(np.sign(shifted[:-1]) != np.sign(shifted[1:]))[0]
+    if index.size == 0:
+        raise MeasureError(f"no edge crosses mid-supply after {after:.3g} s")
+    k = begin + index[0]
+    cross = time[k] - shifted[index[0]] * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+    rising = value[k + 1] > value[k]
+    rail = 0.0 if rising else supply
+    leave = rail + (start_share * supply if rising else -start_share * supply)
+    before = value[begin:k + 1]
+    outside = np.where(before <= leave)[0] if rising else np.where(before >= leave)[0]
+    if outside.size == 0:
+        raise MeasureError("the edge starts before the record")
+    j = begin + outside[-1]
+    start = time[j] + (leave - value[j]) * (time[j + 1] - time[j]) / (value[j + 1] - value[j])
+    return float(cross), float(cross - start)
+
+
+def edge_timing_noise(density, window, current):
+    """Timing noise (s rms) of an edge whose node integrates a white noise
+    current of one-sided density (A^2/Hz) over window (s) against the
+    charging current (A) at the switching point."""
+    for name, value in (("density", density), ("window", window)):
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasureError(f"edge {name} must be finite and not negative")
+    if not (math.isfinite(current) and abs(current) > 0):
+        raise MeasureError("the node carries no charging current at its switching point")
+    return math.sqrt(0.5 * density * window) / abs(current)
+
+
 def timing_lines(env, title):
     vdd = env["vdd"]
     tdc_ports = " ".join(["ref_clk", "fb_clk", "dither0", "dither1", "dither2"]
@@ -676,7 +744,7 @@ def timing_lines(env, title):
               "vss     avss    0  0",
               f"vref    ref_src 0  pwl(0 0 {edge:.6g} 0 {edge + REF_EDGE:.6g} {vdd:g})",
               "rref    ref_src ref_in  50 noisy=0",
-              f"vfb     fb_src  0  pwl(0 0 {edge + 0.3e-9:.6g} 0 {edge + 0.3e-9 + FB_EDGE:.6g} {vdd:g})",
+              f"vfb     fb_src  0  pwl(0 0 {edge + FB_DELAY:.6g} 0 {edge + FB_DELAY + FB_EDGE:.6g} {vdd:g})",
               "rfb     fb_src  fb_clk  1.2k noisy=0",
               "rbias_en avdd   bias_en 1k"]
     lines += [f"rdither{k} dither{k} avss 1k" for k in range(3)]
@@ -687,86 +755,86 @@ def timing_lines(env, title):
               "xdco_load ibias ibias avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
               "xduty_load iduty iduty avss avss sky130_fd_pr__nfet_01v8 w=10 l=1"]
     lines += [f"cq{k} tdc_q{k} avss {TDC_LOAD:g}" for k in range(32)]
-    lines += rule("holds")
-    for _, net, _, _ in timing_stages():
-        lines += [f"vhold_{net} hold_{net} 0 dc 0 ac 1", f"rhold_{net} hold_{net} {net} 1e12 noisy=0"]
     return lines
 
 
-def trip_deck(work, env, name, windows):
-    """DC sweep of every stage input through its hold, the others let go."""
-    lines = timing_lines(env, "TDC stage trip points")
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for (_, net, out, _), (low, high, step) in zip(timing_stages(), windows):
-        control += [f"alter rhold_{net} = {HOLD_RES:g}",
-                    f"dc vhold_{net} {low:.6g} {high:.6g} {step:.6g}",
-                    f"wrdata {name}_{net}.dat v({out})", "destroy all",
-                    f"alter rhold_{net} = 1e12"]
-    deck = work / f"{name}.sp"
-    write_deck(deck, lines, control)
-    _, cpu = run_spice(deck)
-    trips = []
-    for _, net, out, _ in timing_stages():
-        table = np.loadtxt(work / f"{name}_{net}.dat", skiprows=1, ndmin=2)
-        if table.ndim != 2 or table.shape[1] != 2 or table.shape[0] < 3:
-            raise MeasureError(f"{name}_{net}.dat is garbled")
-        voltage, output = table[:, 0], table[:, 1] - 0.5 * env["vdd"]
-        index = np.where(np.sign(output[:-1]) != np.sign(output[1:]))[0]
-        if index.size == 0:
-            raise MeasureError(f"the stage from {net} never crosses mid-supply")
-        k = index[0]
-        trips.append(float(voltage[k] - output[k] * (voltage[k + 1] - voltage[k]) / (output[k + 1] - output[k])))
-    return trips, cpu
+def hold_nets():
+    return sorted({net for _, first, second, _ in timing_stages() for net in (first, second)})
 
 
 def timing_noise_run(env, work):
+    """Each stage frozen at the instant its output crosses mid-supply: its
+    input held at the value it had then and its output at mid-supply. The
+    hold current is the charging current, and .noise at the output gives the
+    noise current that the node integrates while its edge forms."""
     vdd = env["vdd"]
     stages = timing_stages()
-    low, high, step = TRIP_COARSE
-    coarse, cpu = trip_deck(work, env, "trip_coarse", [(low * vdd, high * vdd, step)] * len(stages))
-    span, fine_step = TRIP_FINE
-    trips, more = trip_deck(work, env, "trip_fine", [(v - span, v + span, fine_step) for v in coarse])
-    cpu += more
+    nets = hold_nets()
 
-    # frozen stages and the conversion edge
-    # A stage held at its trip point shows its full noise times its own gain,
-    # where a switching stage gathers noise only during its edge, so the
-    # figure reads high; it is kept as the conservative bound.
-    lines = timing_lines(env, "TDC stage noise at the trip points")
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    band_low, band_high = TIMING_BAND
-    for (_, net, out, _), trip in zip(stages, trips):
-        control += [f"alter rhold_{net} = {HOLD_RES:g}", f"alter vhold_{net} dc = {trip:.6g}",
-                    f"noise v({out}) vhold_{net} dec 10 {band_low:g} {band_high:g}", "setplot noise1",
-                    f"wrdata stage_{net}.dat onoise_spectrum", "destroy all",
-                    f"alter rhold_{net} = 1e12"]
-    deck = work / "tdc_stage_noise.sp"
-    write_deck(deck, lines, control)
+    # conversion edges
     edge_deck = work / "tdc_edges.sp"
-    nets = sorted({n for stage in stages for n in stage[1:3]})
     write_deck(edge_deck, timing_lines(env, "TDC conversion edges"),
                ["save " + " ".join(f"v({n})" for n in nets),
                 f"tran {TDC_STEP:g} {TDC_STOP:g} 0 {TDC_STEP:g}",
                 "set filetype=binary", "write tdc_edges.raw"])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(run_spice, deck), pool.submit(run_spice, edge_deck)]
-        cpu += sum(job.result()[1] for job in jobs)
+    _, cpu = run_spice(edge_deck)
     wave = read_raw(work / "tdc_edges.raw")
+    time = wave["time"]
+    frozen = []
+    for group, net, out, count in stages:
+        cross, window = edge_window(time, wave[f"v({out})"], vdd, TDC_EDGE_AT)
+        slope = edge_slope(time, wave[f"v({out})"], 0.5 * vdd, TDC_EDGE_AT)
+        held = float(np.interp(cross, time, wave[f"v({net})"]))
+        frozen.append((cross, window, slope, held))
+
+    # frozen stages
+    lines = timing_lines(env, "TDC stages frozen at their switching points")
+    lines += rule("holds and test currents")
+    for net in nets:
+        lines += [f"vhold_{net} hold_{net} 0 dc 0", f"rhold_{net} hold_{net} {net} 1e12 noisy=0"]
+    for out in sorted({stage[2] for stage in stages}):
+        lines += [f"itest_{out} 0 {out} dc 0 ac 1"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for index, ((_, net, out, _), (_, _, _, held)) in enumerate(zip(stages, frozen)):
+        control += [f"alter rhold_{net} = {HOLD_RES:g}", f"alter vhold_{net} dc = {held:.6g}",
+                    f"alter rhold_{out} = {HOLD_RES:g}", f"alter vhold_{out} dc = {0.5 * vdd:.6g}",
+                    "op", f"wrdata stage{index}_current.dat i(vhold_{out})", "destroy all",
+                    f"noise v({out}) itest_{out} lin 1 {WHITE_AT:g} {WHITE_AT:g}", "setplot noise1",
+                    f"wrdata stage{index}_noise.dat inoise_spectrum", "destroy all",
+                    f"alter rhold_{net} = 1e12", f"alter rhold_{out} = 1e12"]
+    deck = work / "tdc_stage_noise.sp"
+    write_deck(deck, lines, control)
+    _, more = run_spice(deck)
+    cpu += more
 
     groups = {}
-    for (group, net, out, count), trip in zip(stages, trips):
-        table = np.loadtxt(work / f"stage_{net}.dat", skiprows=1, ndmin=2)
-        if table.ndim != 2 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
-            raise MeasureError(f"stage_{net}.dat is garbled")
-        voltage = integrated_rms(table[:, 0], table[:, 1] ** 2)
-        slope = edge_slope(wave["time"], wave[f"v({out})"], 0.5 * vdd, TDC_EDGE_AT)
-        sigma = timing_noise(voltage, slope)
+    for index, ((group, net, out, count), (cross, window, slope, held)) in enumerate(zip(stages, frozen)):
+        current = read_value(work / f"stage{index}_current.dat")
+        _, density = read_spectrum(work / f"stage{index}_noise.dat")
+        sigma = edge_timing_noise(float(density[0]), window, current)
         groups[group] = groups.get(group, 0.0) + count * sigma ** 2
-        log(f"{group} stage {net} to {out}: trip {trip:.3f} V, {voltage * 1e3:.2f} mV rms, "
-            f"slope {slope * 1e-9:+.2f} V/ns, {sigma * 1e15:.1f} fs" + (f", for {count} stages" if count > 1 else ""))
+        log(f"{group} stage {net} to {out}: input held at {held:.3f} V, {abs(current) * 1e6:.0f} uA, "
+            f"{math.sqrt(density[0]) * 1e12:.1f} pA/rtHz, window {window * 1e12:.1f} ps, "
+            f"slope {slope * 1e-9:+.2f} V/ns ({abs(current / slope) * 1e15:.1f} fF), {sigma * 1e15:.1f} fs"
+            + (f", passed {count} times" if count > 1 else ""))
     for group, value in groups.items():
         log(f"{group}: {math.sqrt(value) * 1e15:.1f} fs rms")
     return math.sqrt(sum(groups.values())), cpu
+
+
+def read_value(path):
+    """The one value of a wrdata file written at an operating point."""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    try:
+        value = float(lines[1].split()[-1])
+    except (IndexError, ValueError) as error:
+        raise MeasureError(f"{path} holds no value") from error
+    if len(lines) != 2 or not math.isfinite(value):
+        raise MeasureError(f"{path} is garbled")
+    return value
 
 
 # ----------------------------------------------------------------------
@@ -785,8 +853,11 @@ def main():
 
     work.mkdir(parents=True, exist_ok=True)
     tail = reset_value("TAIL_RESET")
-    results, cpu = dco_estimate(env, work, tail)
-    timing, more = timing_noise_run(env, work)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_job = pool.submit(dco_estimate, env, work, tail)
+        tdc_job = pool.submit(timing_noise_run, env, work)
+        results, _, cpu = dco_job.result()
+        timing, more = tdc_job.result()
     results["tdc_noise_fs"] = timing * 1e15
     cpu += more
     log(f"ngspice CPU {cpu:.0f} s")

@@ -189,6 +189,21 @@ def code_centre(skews, codes, code):
     return (early + late) / 2, late - early, bubbles
 
 
+def fitted_centre(skews, codes, code):
+    """Skew at which the least-squares line through a fine sweep's codes reads code.
+    On even codes that is the middle of the code, and a point that a 20 ps step
+    misreads by one code moves it by a fraction of a step instead of a whole edge."""
+    skews, codes = np.asarray(skews, dtype=float), np.asarray(codes, dtype=float)
+    if skews.shape != codes.shape or skews.size < 4 or not np.all(np.isfinite(skews)):
+        raise MeasureError("a fitted centre needs four or more finite points")
+    if not codes.min() < code < codes.max():
+        raise MeasureError(f"the sweep does not read either side of code {code}: codes {codes}")
+    slope, intercept = np.polyfit(skews, codes, 1)
+    if slope >= 0:
+        raise MeasureError(f"codes do not fall with the feedback delay: codes {codes}")
+    return (code - intercept) / slope
+
+
 def local_fine_step(codes, table, code):
     """Fall in frequency per fine unit over the table segment that holds code."""
     segment = int(np.clip(np.searchsorted(codes, code, side="right") - 1, 0, len(codes) - 2))
@@ -230,6 +245,20 @@ def tdc_thresholds(skews, codes, count=32):
             raise MeasureError(f"no point reads above code {code}")
         thresholds.append(0.5 * (advance[last] + advance[last + 1]))
     return np.array(thresholds)
+
+
+def smooth_thresholds(thresholds, degree=3):
+    """A polynomial in the code through the thresholds, and the rms residual. Each
+    threshold of a sweep on a 20 ps maximum step carries about a picosecond of
+    numerical timing noise, more than the spread of the codes themselves."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.ndim != 1 or thresholds.size <= degree + 1 or not np.all(np.isfinite(thresholds)):
+        raise MeasureError("thresholds to smooth must be finite and more than the degree plus one")
+    codes = np.arange(thresholds.size)
+    fitted = np.polyval(np.polyfit(codes, thresholds, degree), codes)
+    if np.any(np.diff(fitted) <= 0):
+        raise MeasureError("smoothed thresholds do not rise with the code")
+    return fitted, float(np.sqrt(np.mean((fitted - thresholds) ** 2)))
 
 
 def band_map_fit(highest, bit_frequencies, band, band_ends, fine_codes=64):

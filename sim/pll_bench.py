@@ -192,13 +192,19 @@ def fine_for(codes, table, frequency):
 # ----------------------------------------------------------------------
 def tdc_deck(skews, title, dither=0):
     """The reference buffer, bias and TDC at 100 MHz, one feedback skew a cycle.
-    The feedback edge has the settling run's drive, a 50 ps ramp through 1.2 kohm."""
+    The feedback edge has the settling run's drive, a 50 ps ramp through 1.2 kohm.
+    The first conversion after the operating point reads about two codes high, so
+    every deck starts with a warm-up conversion at the first skew."""
+    skews = [skews[0]] + list(skews)
     points = ["0 0"]
     for cycle, skew in enumerate(skews):
         edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew
         points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {VDD}",
                    f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.05e-9:.6e} 0"]
+    # The settling run's d_cosim devices bring ngspice's trtol down to 1. At the
+    # default of 7 the code-16 centre at ff_cold sat 5 ps early against that run.
     lines = [header(title),
+             ".options trtol=1",
              reference(0.0),
              "vfb fb_src 0 pwl(" + " ".join(points) + ")",
              "rfb fb_src fb_clk 1.2k",
@@ -227,12 +233,12 @@ def tdc_sweep(name, skews, dither=0):
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
     capture = measure.crossings(time, table["v(ref_clk)"], VDD / 2, rising=False)
     fb = measure.crossings(time, table["v(fb_clk)"], VDD / 2)
-    count = len(skews)
+    count = len(skews) + 1
     if ref.size < count or fb.size < count or capture.size < count:
         raise RuntimeError(f"{name}: missing reference or feedback edges")
-    measured = fb[:count] - ref[:count]
+    measured = fb[1:count] - ref[1:count]
     codes = measure.thermometer_code(time, [table[f"v(tdc_q{bit})"] for bit in range(32)],
-                                     capture[:count], VDD)
+                                     capture[1:count], VDD)
     buffer_delay = float(np.median(ref[:count] - FIRST_EDGE - REF_PERIOD * np.arange(count)))
     return measured, codes, buffer_delay
 
@@ -254,7 +260,8 @@ def tdc_presets():
     lag = float(np.median(measured - requested))
     offsets = estimate - lag + np.arange(-12, 13) * step / 5
     fine_measured, fine_codes, _ = tdc_sweep("tdc_fine", list(offsets))
-    lock_skew, width, bubbles = measure.code_centre(fine_measured, fine_codes, 16)
+    _, width, bubbles = measure.code_centre(fine_measured, fine_codes, 16)
+    lock_skew = measure.fitted_centre(fine_measured, fine_codes, 16)
     log(f"TDC mean step {step * 1e12:.2f} ps, code 16 centred at fb - ref = {lock_skew * 1e12:.1f} ps "
         f"(fit {estimate * 1e12:.1f} ps, sweep lag {lag * 1e12:.1f} ps), "
         f"code 16 width {width * 1e12:.1f} ps, coarse codes {codes}, "
@@ -478,7 +485,8 @@ def transistor_runs(pool, step, lock_skew, band, codes, table, gain):
 # ----------------------------------------------------------------------
 COARSE_BIT_RUNS = ([(0, 0), (1, 0), (2, 0), (4, 0)], [(8, 0), (16, 0), (32, 0), (64, 0)])
 SWEEP_DECKS     = 4
-SWEEP_DENSITY   = 3            # sweep points a mean step
+SWEEP_DENSITY   = 2            # sweep points a mean step
+SMOOTH_LIMIT    = 0.25         # largest rms residual of the smoothed thresholds, in mean steps
 SWEEP_SPAN      = 19           # mean steps either side of code 16
 TRIM_DITHER     = 7
 
@@ -494,13 +502,20 @@ def tdc_plant(pool, step, lock_skew, lag):
     trim_job = pool.submit(tdc_sweep, "tdc_trim", list(offsets), TRIM_DITHER)
     measured = np.concatenate([job.result()[0] for job in sweeps])
     codes = np.concatenate([job.result()[1] for job in sweeps])
-    thresholds = measure.tdc_thresholds(measured, codes)
+    # The 20 ps step reads code widths of 3 to 11 ps where a 5 ps step reads
+    # 7.4 ps (ss_hot, codes 15 and 16), so the model takes a cubic through them.
+    swept = measure.tdc_thresholds(measured, codes)
+    thresholds, residual = measure.smooth_thresholds(swept)
+    if residual > SMOOTH_LIMIT * step:
+        raise RuntimeError(f"TDC thresholds lie {residual * 1e12:.2f} ps rms off a cubic, more than "
+                           f"{SMOOTH_LIMIT} mean steps: {np.round(swept * 1e12, 1)} ps")
     trim_measured, trim_codes, _ = trim_job.result()
-    trim_centre, _, _ = measure.code_centre(trim_measured, trim_codes, 16)
+    trim_centre = measure.fitted_centre(trim_measured, trim_codes, 16)
     trim = (trim_centre - lock_skew) / TRIM_DITHER
-    log(f"TDC thresholds {np.round(thresholds * 1e12, 1)} ps of lead, code 16 at dither "
+    log(f"TDC thresholds {np.round(swept * 1e12, 1)} ps of lead as swept, cubic through them "
+        f"{np.round(thresholds * 1e12, 1)} ps, residual {residual * 1e12:.2f} ps rms; code 16 at dither "
         f"{TRIM_DITHER} centred at {trim_centre * 1e12:.1f} ps, trim step {trim * 1e12:.3f} ps")
-    return thresholds, trim
+    return thresholds, trim, residual
 
 
 def dco_plant(bit_frequencies, band, table):
@@ -514,13 +529,13 @@ def dco_plant(bit_frequencies, band, table):
 
 def plant_figures(pool, bit_jobs, band, codes, table, step, lock_skew, lag):
     """The corner's plant as the model takes it, written to plant.json in the run folder."""
-    thresholds, trim = tdc_plant(pool, step, lock_skew, lag)
+    thresholds, trim, residual = tdc_plant(pool, step, lock_skew, lag)
     band_map = dco_plant([f for job in bit_jobs for f in job.result()], band, table)
     plant = {"target_hz": F_TARGET, "reference_period_s": REF_PERIOD, "divide_ratio": 32,
              "tail_code": TAIL_CODE, "band": band, "fine_codes": codes, "fine_table_hz": table,
              "band_map": band_map,
              "tdc": {"thresholds_s": thresholds.tolist(), "mean_step_s": step,
-                     "trim_step_s": trim, "lock_skew_s": lock_skew}}
+                     "trim_step_s": trim, "lock_skew_s": lock_skew, "smoothing_residual_s": residual}}
     (RUN / "plant.json").write_text(json.dumps(plant, indent=1) + "\n")
     return plant
 
@@ -559,6 +574,63 @@ def cold_start():
 
 
 # ----------------------------------------------------------------------
+# Jitter and spur through the model
+# ----------------------------------------------------------------------
+def noise_sources(band, fine):
+    """DCO phase noise at the locked band and code, and the TDC's timing noise
+    of one conversion, side by side in their own subfolders."""
+    import dco_noise
+
+    env = {"header": HEADER, "netlist": NETLIST, "vdd": VDD}
+    folders = {name: RUN / name for name in ("dco_noise", "tdc_noise")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        dco_job = pool.submit(dco_noise.dco_estimate, env, folders["dco_noise"], TAIL_CODE, (band, fine))
+        tdc_job = pool.submit(dco_noise.timing_noise_run, env, folders["tdc_noise"])
+        figures, spectrum, cpu_dco = dco_job.result()
+        tdc_sigma, cpu_tdc = tdc_job.result()
+    log(f"noise runs: DCO CPU {cpu_dco:.0f} s, TDC CPU {cpu_tdc:.0f} s")
+    return figures, spectrum, tdc_sigma, cpu_dco + cpu_tdc
+
+
+def jitter_figures(plant, loop, spectrum, tdc_sigma):
+    """Worst integrated jitter and spur of the model in lock over the target shares.
+
+    The noisy runs carry the TDC's timing noise and white frequency noise on
+    the DCO sized so that, through the loop's error transfer, it gives what
+    the DCO's own L(f) gives. The spur comes from runs without noise.
+    """
+    import model_jitter as mj
+
+    band, register, trim = loop["band"], loop["gain_register"], loop["trim"]
+    carrier = plant["divide_ratio"] / plant["reference_period_s"]
+    contributors = mj.linear_contributors(plant, register, loop["loop_gain"], band, trim,
+                                          (spectrum["offset"], spectrum["phase_noise"]), tdc_sigma)
+    kp, ki = mj.filter_gains(register)
+    _, dco_side = mj.loop_transfers(kp, ki, loop["loop_gain"], 1 / plant["reference_period_s"])
+    period_jitter = mj.equivalent_period_jitter(contributors["DCO"], carrier, dco_side)
+    levels = mj.density_on(np.array([1e5, 1e6, 1e7]), spectrum["offset"], spectrum["phase_noise"])
+    log("DCO phase noise " + ", ".join(f"{10 * np.log10(level):.1f} dBc/Hz at {offset:g} MHz"
+                                       for offset, level in zip((0.1, 1, 10), levels)))
+    for name, value in contributors.items():
+        log(f"linear check, {name}: {value * 1e12:.3f} ps rms")
+    log(f"linear check, total: {mj.total(contributors) * 1e12:.3f} ps rms; DCO as white FM of "
+        f"{period_jitter * 1e15:.2f} fs a period in the model runs")
+
+    quiet = mj.edge_figures(plant, mj.loop_parameters(plant, register, trim), band, carrier)
+    noisy = mj.edge_figures(plant, mj.loop_parameters(plant, register, trim, tdc_noise=tdc_sigma,
+                                                      dco_jitter=period_jitter), band, carrier)
+    for (share, quiet_jitter, spur, at), (_, jitter, _, _) in zip(quiet, noisy):
+        log(f"target moved {share:.1f} fine step: {jitter * 1e12:.3f} ps rms with noise, "
+            f"{quiet_jitter * 1e12:.3f} ps from the quantizers alone, largest spur {spur:.1f} dBc at "
+            f"{at / 1e6:.3f} MHz")
+    log("jitter_ps and spur_dbc are estimates from simulated sensitivities and device noise through "
+        "the edge-by-edge model, not from a noise simulation of the running circuit")
+    return max(row[1] for row in noisy), max(row[2] for row in quiet)
+
+
+# ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
 def main(model_only):
@@ -577,7 +649,7 @@ def main(model_only):
             widths = np.diff(plant["tdc"]["thresholds_s"])
             print(f"tdc_mean_step_ps = {step * 1e12:.3f}")
             print(f"tdc_widest_middle_ps = {widths[11:20].max() * 1e12:.3f}")
-            print(f"tdc_unread_codes = {np.count_nonzero(widths[1:-1] == 0)}")
+            print(f"tdc_smoothing_residual_ps = {plant['tdc']['smoothing_residual_s'] * 1e12:.3f}")
             print(f"trim_step_ps = {plant['tdc']['trim_step_s'] * 1e12:.3f}")
             print(f"band_fit_error_mhz = {plant['band_map']['fit_error_hz'] / 1e6:.3f}")
     if model_only:
@@ -589,6 +661,21 @@ def main(model_only):
         print(f"peaking_db = {loop['peaking_db']:.3f}")
         print(f"locked_band = {loop['band']}")
         print(f"locked_code = {loop['fine']}")
+
+        # A kick fit that does not settle leaves the jitter and spur rows without a
+        # figure, and so failed, while the rows above keep theirs.
+        from dco_noise import MeasureError as NoiseFitError
+        try:
+            noise, spectrum, tdc_sigma, noise_cpu = noise_sources(loop["band"], loop["fine"])
+            jitter, spur = jitter_figures(plant, loop, spectrum, tdc_sigma)
+        except NoiseFitError as error:
+            log(f"jitter estimate failed: {error}; jitter_ps and spur_dbc are not printed")
+            return
+        print(f"dco_pn_1mhz_dbc = {noise['dco_pn_1mhz_dbc']:.2f}")
+        print(f"tdc_noise_fs = {tdc_sigma * 1e15:.1f}")
+        print(f"jitter_ps = {jitter * 1e12:.4f}")
+        print(f"spur_dbc = {spur:.2f}")
+        print(f"noise_cpu_s = {noise_cpu:.1f}")
         return
     fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
     preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
@@ -627,6 +714,23 @@ def main(model_only):
     print(f"settle_cpu_s = {cpu_settle:.1f}")
     for name, cpu in transistors["cpu"].items():
         print(f"{name}_cpu_s = {cpu:.1f}")
+
+    # model against the settling run
+    from model_agreement import settling_agreement
+
+    agreement = settling_agreement(settle, gain, codes, table, step, fine, REF_PERIOD)
+    log(f"model agreement: first judged conversion {agreement.first}, dither from position "
+        f"{agreement.dither_start}, step {agreement.step:.3f} steps, code 16 centred "
+        f"{agreement.centre:.3f} steps off lock_skew in the run")
+    try:
+        uniform = settling_agreement(settle, gain, codes, table, step, fine, REF_PERIOD,
+                                     in_run_centre=False)
+        log(f"model agreement: {uniform.figure_pct:.2f}% with code 16 centred on lock_skew")
+    except ValueError as error:
+        log(f"model agreement: none with code 16 centred on lock_skew: {error}")
+    log("model agreement: model " + " ".join(f"{value:5.2f}" for value in agreement.model[:20]))
+    log("model agreement: run   " + " ".join(f"{value:5.2f}" for value in agreement.measured[:20]))
+    print(f"phase_step_error_pct = {agreement.figure_pct:.3f}")
 
 
 if __name__ == "__main__":

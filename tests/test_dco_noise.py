@@ -149,6 +149,46 @@ def test_edge_slope_of_a_ramp():
     assert noise.edge_slope(time, value, 0.9, 10e-12) == pytest.approx(18e9, rel=1e-6)
 
 
+def test_edge_window_of_rising_and_falling_ramps():
+    time = np.arange(0, 300e-12, 0.5e-12)
+    rising = np.clip((time - 50e-12) * 20e9, 0, 1.8)
+    cross, window = noise.edge_window(time, rising, 1.8, 10e-12)
+    assert cross == pytest.approx(50e-12 + 0.9 / 20e9, rel=1e-6)
+    assert window == pytest.approx(0.81 / 20e9, rel=1e-6)
+    falling = 1.8 - np.clip((time - 80e-12) * 10e9, 0, 1.8)
+    cross, window = noise.edge_window(time, falling, 1.8, 10e-12)
+    assert cross == pytest.approx(80e-12 + 0.9 / 10e9, rel=1e-6)
+    assert window == pytest.approx(0.81 / 10e9, rel=1e-6)
+
+
+def test_edge_timing_noise_of_an_integrated_current():
+    # variance of the charge is S T / 2, so 1e-22 A^2/Hz over 20 ps at 100 uA gives 316 fs
+    assert noise.edge_timing_noise(1e-22, 20e-12, 100e-6) == pytest.approx(math.sqrt(1e-33) / 100e-6)
+    assert noise.edge_timing_noise(4e-22, 20e-12, -100e-6) == pytest.approx(2 * math.sqrt(1e-33) / 100e-6)
+    assert noise.edge_timing_noise(1e-22, 20e-12, 200e-6) == pytest.approx(0.5 * math.sqrt(1e-33) / 100e-6)
+
+
+def test_timing_stages_follow_both_edges_to_tap_16():
+    stages = noise.timing_stages()
+    passes = {}
+    for group, first, second, count in stages:
+        passes[group] = passes.get(group, 0) + count
+        for net in (first, second):
+            if net.startswith("t_"):
+                assert net[2:] in noise.TDC_INNER
+            elif net.startswith("rb_"):
+                assert net[3:] in noise.REF_INNER
+    assert passes == {"reference buffer": 4, "stop side": 4 + 34, "start side": 6 + 34}
+
+
+def test_phase_noise_spectrum_of_a_constant_sensitivity():
+    offsets = np.array([1e5, 1e6])
+    isf = {"tail": np.full(16, 2e10)}
+    spectra = {"tail": np.tile([4e-20, 1e-20], (16, 1))}
+    expected = [(2e10) ** 2 * s / (2 * (2 * math.pi * f) ** 2) for s, f in zip((4e-20, 1e-20), offsets)]
+    assert noise.phase_noise_spectrum(isf, 0.0, offsets, spectra) == pytest.approx(expected)
+
+
 # garbled input
 def test_garbled_inputs_fail():
     phases = np.linspace(0, 2 * math.pi, 16, endpoint=False)
@@ -168,6 +208,15 @@ def test_garbled_inputs_fail():
         noise.timing_noise(1e-3, 0.0)
     with pytest.raises(noise.MeasureError):
         noise.flicker_fit([1e4, 1e5, 1e6], [1e-20, -1e-21, 1e-22])
+    with pytest.raises(noise.MeasureError):
+        noise.edge_timing_noise(1e-22, 20e-12, 0.0)
+    with pytest.raises(noise.MeasureError):
+        noise.edge_timing_noise(float("nan"), 20e-12, 1e-4)
+    time = np.arange(0, 100e-12, 1e-12)
+    with pytest.raises(noise.MeasureError):
+        noise.edge_window(time, np.full(time.shape, 0.2), 1.8, 0.0)      # no edge
+    with pytest.raises(noise.MeasureError):
+        noise.edge_window(time, np.full(time.size - 1, 0.2), 1.8, 0.0)
 
 
 def test_garbled_spectrum_file_fails(tmp_path):
@@ -178,3 +227,17 @@ def test_garbled_spectrum_file_fails(tmp_path):
     path.write_text(" frequency       onoise_spectrum\n 1.0e4 2.0e-12\n")
     with pytest.raises(noise.MeasureError):
         noise.read_spectrum(path)
+
+
+def test_garbled_operating_point_file_fails(tmp_path):
+    path = tmp_path / "current.dat"
+    path.write_text(" i(vhold_t_f8)\n 1.5e-04\n")
+    assert noise.read_value(path) == pytest.approx(1.5e-4)
+    path.write_text(" i(vhold_t_f8)\n nan\n")
+    with pytest.raises(noise.MeasureError):
+        noise.read_value(path)
+    path.write_text(" i(vhold_t_f8)\n")
+    with pytest.raises(noise.MeasureError):
+        noise.read_value(path)
+    with pytest.raises(noise.MeasureError):
+        noise.read_value(tmp_path / "missing.dat")

@@ -259,3 +259,44 @@ def test_tdc_thresholds_put_a_bubble_back_in_order():
     clean = measure.tdc_thresholds(-leads, codes)
     found = measure.tdc_thresholds(-leads, bubbled)
     assert np.allclose(found, clean)
+
+
+# smoothed TDC thresholds
+def test_cubic_thresholds_come_back_unchanged():
+    codes = np.arange(32)
+    thresholds = -110e-12 + 7e-12 * codes + 2e-15 * codes ** 2 - 1e-16 * codes ** 3
+    fitted, residual = measure.smooth_thresholds(thresholds)
+    assert fitted == pytest.approx(thresholds, abs=1e-16)
+    assert residual == pytest.approx(0.0, abs=1e-16)
+
+
+def test_numerical_noise_is_smoothed_out():
+    rng = np.random.default_rng(3)
+    clean = -110e-12 + 7e-12 * np.arange(32)
+    fitted, residual = measure.smooth_thresholds(clean + 1e-12 * rng.standard_normal(32))
+    assert np.max(np.abs(np.diff(fitted) - 7e-12)) < 0.5e-12
+    assert 0.5e-12 < residual < 1.5e-12
+
+
+def test_smoothed_thresholds_that_fall_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.smooth_thresholds(-7e-12 * np.arange(32))
+
+
+# fitted code centre
+def test_fitted_centre_of_an_even_staircase():
+    skews = np.arange(-12, 13) * 1.2e-12
+    codes = 16 - np.floor(skews / 6e-12 + 0.5).astype(int)
+    assert measure.fitted_centre(skews, codes, 16) == pytest.approx(0.0, abs=0.3e-12)
+
+
+def test_one_misread_point_moves_the_fitted_centre_little():
+    skews = np.arange(-12, 13) * 1.2e-12
+    codes = 16 - np.floor(skews / 6e-12 + 0.5).astype(int)
+    codes[14] = 15
+    assert abs(measure.fitted_centre(skews, codes, 16)) < 0.2 * 6e-12
+
+
+def test_fitted_centre_needs_codes_either_side():
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_centre(np.arange(6.0), np.full(6, 16), 16)

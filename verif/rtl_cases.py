@@ -410,6 +410,7 @@ RAIL_RAMP        = 300      # cycles of drift, about 47 fine units at ff_cold
 TEMPERATURE      = 500.0    # Hz per reference cycle
 TEMPERATURE_RAMP = 19000    # cycles, about 9.5 MHz, two band hand-overs at ss_hot
 SETTLE_AFTER     = 3000     # cycles watched after a drift stops
+FULL_RANGE_RAMP  = 70800    # cycles, the 35.4 MHz of -40 to 125 C at fixed codes (dco-drift, tt)
 GAP_OVERLAP      = -0.1     # gap of a tenth of a band
 EDGE_OVERLAP     = 0.2
 RECENTRING       = 5        # SEQ step
@@ -626,6 +627,14 @@ async def seq_handover_ss_hot(dut, figures):
     run, moves, status = await drift_in_lock(dut, figures, "ss_hot", TEMPERATURE,
                                              TEMPERATURE_RAMP)
     check(len(moves) == 2, f"{len(moves)} band steps")
+    check(all(cycle.lock for cycle in run), "lock dropped during the drift")
+    check(not status & LOST, f"STATUS {status:#x} reports a loss")
+
+
+@case(needs=("fb_clk",))
+async def seq_full_temperature_tt(dut, figures):
+    run, moves, status = await drift_in_lock(dut, figures, "tt", TEMPERATURE, FULL_RANGE_RAMP)
+    check(moves, "no band step over the whole drift")
     check(all(cycle.lock for cycle in run), "lock dropped during the drift")
     check(not status & LOST, f"STATUS {status:#x} reports a loss")
 

@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------
+# test_model_jitter.py    Tests of the jitter and spur estimate
+# ----------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+import model_jitter as mj
+
+CARRIER = 3.2e9
+RATE    = 100e6
+LOW     = 10e3
+HIGH    = 50e6
+
+
+def first_order(corner):
+    return lambda frequency: 1 / (1 + 1j * np.asarray(frequency) / corner)
+
+
+def high_pass(corner):
+    return lambda frequency: 1 - first_order(corner)(frequency)
+
+
+def clock_edges(frequency, count, tones=()):
+    """Edges of a clock whose time error holds tones of (amplitude s, frequency Hz)."""
+    ideal = np.arange(count) / frequency
+    return ideal + sum(amplitude * np.sin(2 * math.pi * rate * ideal) for amplitude, rate in tones)
+
+
+# white phase noise
+def test_white_phase_noise_over_the_band():
+    offsets = np.logspace(3, 8, 11)
+    level = 1e-12
+    expected = math.sqrt(2 * level * (HIGH - LOW)) / (2 * math.pi * CARRIER)
+    result = mj.phase_noise_jitter(offsets, np.full(offsets.shape, level), CARRIER)
+    assert result == pytest.approx(expected, rel=1e-6)
+    doubled = mj.phase_noise_jitter(offsets, np.full(offsets.shape, 4 * level), CARRIER)
+    assert doubled == pytest.approx(2 * expected, rel=1e-6)
+
+
+def test_falling_phase_noise_is_read_in_log_log():
+    # white FM: L = a / f^2 integrates to 2 a (1/f1 - 1/f2)
+    offsets = np.logspace(3, 8, 6)
+    result = mj.phase_noise_jitter(offsets, 1e-2 / offsets ** 2, CARRIER)
+    expected = math.sqrt(2e-2 * (1 / LOW - 1 / HIGH)) / (2 * math.pi * CARRIER)
+    assert result == pytest.approx(expected, rel=1e-4)
+
+
+# loop shaping
+def test_first_order_low_pass_of_sampled_white_noise():
+    sigma, corner = 1e-12, 2e6
+    density = 2 * sigma ** 2 / RATE
+    expected = math.sqrt(density * corner * (math.atan(HIGH / corner) - math.atan(LOW / corner)))
+    assert mj.sampled_jitter(sigma, RATE, first_order(corner)) == pytest.approx(expected, rel=1e-4)
+    assert mj.sampled_jitter(sigma, RATE) == pytest.approx(math.sqrt(density * (HIGH - LOW)), rel=1e-9)
+
+
+def test_first_order_high_pass_of_sampled_white_noise():
+    sigma, corner = 1e-12, 2e6
+    density = 2 * sigma ** 2 / RATE
+    passed = (HIGH - LOW) - corner * (math.atan(HIGH / corner) - math.atan(LOW / corner))
+    assert mj.sampled_jitter(sigma, RATE, high_pass(corner)) == pytest.approx(math.sqrt(density * passed), rel=1e-4)
+
+
+def test_sequence_of_white_noise_matches_its_density():
+    sigma = 1e-12
+    sequence = sigma * np.random.default_rng(3).standard_normal(200000)
+    measured = mj.sequence_jitter(sequence, RATE, first_order(2e6))
+    assert measured == pytest.approx(mj.sampled_jitter(sigma, RATE, first_order(2e6)), rel=0.05)
+
+
+def test_loop_transfers_split_the_input():
+    reference_side, dco_side = mj.loop_transfers(1.7, 0.0106, 0.0563, RATE)
+    frequency = np.array([1e4, 1e6, 2e7])
+    assert np.allclose(reference_side(frequency) + dco_side(frequency), 1.0)
+    assert abs(reference_side(1e4)) == pytest.approx(1.0, abs=1e-3)
+    assert abs(dco_side(1e4)) < 1e-3
+
+
+def test_equivalent_white_fm_gives_the_target():
+    target = 0.4e-12
+    sigma = mj.equivalent_period_jitter(target, CARRIER, high_pass(2e6))
+    grid = mj.band_grid()
+    again = mj.phase_noise_jitter(grid, mj.white_fm_phase_noise(sigma, CARRIER, grid), CARRIER, high_pass(2e6))
+    assert again == pytest.approx(target, rel=1e-6)
+
+
+# quantizers
+def test_fine_step_sigma():
+    assert mj.fine_step_sigma(128e3, CARRIER, 10e-9) == pytest.approx(128e3 / CARRIER * 10e-9 / math.sqrt(12))
+
+
+def test_undithered_quantization_is_a_twelfth_of_the_step_squared():
+    step = 7e-12
+    thresholds = (np.arange(32) - 15.5) * step
+    leads = (np.arange(1000) + 0.5) / 1000 * step - step / 2
+    errors = [mj.quantization_error(thresholds, 0.0, 0.0, lead, np.zeros(4, dtype=int))[0] for lead in leads]
+    assert np.sqrt(np.mean(np.square(errors))) == pytest.approx(step / math.sqrt(12), rel=1e-3)
+
+
+def test_subtracted_dither_spreads_one_lead_over_the_step():
+    step = 8e-12
+    thresholds = (np.arange(32) - 15.5) * step
+    error = mj.quantization_error(thresholds, step / 8, 1 / 8, 0.3e-12, np.arange(8))
+    assert np.ptp(error) == pytest.approx(7 / 8 * step, rel=1e-9)
+    assert np.sqrt(np.mean((error - error.mean()) ** 2)) == pytest.approx(step * math.sqrt(63 / 768), rel=1e-6)
+
+
+# spur
+def test_spur_of_a_known_tone():
+    output = 1.6e9
+    edges = clock_edges(output, 160000, [(1e-12, 2e6)])
+    level, frequency = mj.largest_spur(edges, output)
+    assert level == pytest.approx(20 * math.log10(math.pi * output * 1e-12), abs=0.2)
+    assert frequency == pytest.approx(2e6, rel=0.01)
+
+
+@pytest.mark.parametrize("tones, expected", [([(2e-12, 3e6), (0.5e-12, 7e6)], 3e6),
+                                             ([(0.5e-12, 3e6), (2e-12, 7e6)], 7e6)])
+def test_larger_spur_is_taken_in_either_order(tones, expected):
+    _, frequency = mj.largest_spur(clock_edges(1.6e9, 160000, tones), 1.6e9)
+    assert frequency == pytest.approx(expected, rel=0.01)
+
+
+# garbled input
+def test_garbled_inputs_fail():
+    offsets = np.logspace(3, 8, 11)
+    level = np.full(offsets.shape, 1e-12)
+    with pytest.raises(ValueError):
+        mj.phase_noise_jitter(offsets, np.append(level[:-1], np.nan), CARRIER)
+    with pytest.raises(ValueError):
+        mj.phase_noise_jitter(offsets[3:], level[3:], CARRIER)         # sweep starts above the band
+    with pytest.raises(ValueError):
+        mj.phase_noise_jitter(offsets, -level, CARRIER)
+    with pytest.raises(ValueError):
+        mj.phase_noise_jitter(offsets[::-1], level, CARRIER)
+    with pytest.raises(ValueError):
+        mj.phase_noise_jitter(offsets, level[:-1], CARRIER)
+    with pytest.raises(ValueError):
+        mj.sampled_jitter(1e-12, 50e6)                                  # band above Nyquist
+    with pytest.raises(ValueError):
+        mj.sampled_jitter(float("nan"), RATE)
+    with pytest.raises(ValueError):
+        mj.fine_step_sigma(-1.0, CARRIER, 10e-9)
+    thresholds = (np.arange(32) - 15.5) * 7e-12
+    with pytest.raises(ValueError):
+        mj.quantization_error(thresholds[::-1], 0.0, 0.0, 0.0, np.zeros(2, dtype=int))
+    with pytest.raises(ValueError):
+        mj.quantization_error(thresholds, 0.0, 0.0, 1e-9, np.zeros(2, dtype=int))   # saturates
+    with pytest.raises(ValueError):
+        mj.largest_spur(np.arange(10) / 1.6e9, 1.6e9)

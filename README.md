@@ -34,17 +34,18 @@ and the tests with
 
     make setup test
 
-The loop bench takes about 30 minutes a corner when it has three cores to itself, and up to about
-45 minutes when the whole sign-off runs every bench and corner side by side (2608 s for the whole spec
-check in the last CI run). Most of it goes into the two ten-cycle runs of the whole transistor deck,
-which run side by side after the settling run has started. Each ngspice run logs its CPU time, with
-the presets and phase errors, to build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench
-goes. The TDC bench takes 20 to 30 minutes a corner and logs each tap's bisection the same way.
+The loop bench takes about 40 minutes a corner when it has three to five cores to itself. Most of it
+goes into the settling run and the two ten-cycle runs of the whole transistor deck, which run side by
+side. Each ngspice run logs its CPU time, with the presets and phase errors, to
+build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench goes. The TDC bench takes 20 to 30
+minutes a corner and logs each tap's bisection the same way.
 
-The model bench is the loop bench's script run with --model. It measures the corner's plant through
-the netlist (band map, every TDC threshold, trim step) in about 10 minutes a corner and writes it to
-plant.json in its run folder. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with
-the reset test) takes a few minutes and has no corner.
+The model bench is the loop bench's script run with --model. It measures the corner's plant through the
+netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
+RTL's cold start around it, and then the noise runs of the jitter estimate, in about 25 minutes a
+corner. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) takes
+about 10 minutes and has no corner. The whole sign-off runs every bench and corner side by side and takes
+about 90 minutes on 8 cores, and the benches' time-outs in signoff/eskstepclock.toml are set for that load.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
@@ -70,16 +71,19 @@ not built stand in signoff/pending.
 | TDC step, widest of codes 2 to 30 | 12 ps max | 7.42 (tt), 7.81 (ss_hot), 6.64 ps (ff_cold) | tdc bench, schematic |
 | TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 2.8% (tt), 7.45 and 4.9% (ss_hot), 6.14 ps and 8.2% (ff_cold) | tdc bench, schematic |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
-| Settling run residual, from the edges | 1 step max | 0.44 (tt), 0.32 (ss_hot), 0.41 step (ff_cold) | loop bench settling run in CI, schematic TDC with behavioural oscillator |
+| Settling run residual, from the edges | 1 step max | 0.10 (tt), 0.08 (ss_hot), 0.25 step (ff_cold) | loop bench settling run (tt, ff_cold: this revision; ss_hot: CI at 113b603), schematic TDC with behavioural oscillator |
 | Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
-| Power in lock, analog blocks | 90 mW max | 14.6 mW (tt) | loop bench in CI, whole transistor deck, schematic |
-| Static phase offset, from the edges | 20 ps max (stretch) | 7.5 (tt), 2.6 (ss_hot), 11.3 ps (ff_cold) | loop bench settling run in CI, schematic TDC |
-| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 24 of 25 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
+| Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench, whole transistor deck, schematic |
+| Static phase offset, from the edges | 20 ps max (stretch) | 32.2 (tt), 31.7 (ss_hot), 29.0 ps (ff_cold) | loop bench settling run, schematic TDC |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 25 of 26 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
-| Cold start to lock on the measured plant | 400 us max | 244.8 (tt), 203.4 (ss_hot), 244.9 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
-| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 1.94 and 0.43 (tt), 1.58 and 0.50 (ss_hot), 1.83 MHz and 0.45 dB (ff_cold) | model bench, model on the measured plant |
+| Cold start to lock on the measured plant | 400 us max | 244.9 (tt), 203.4 (ss_hot), 244.8 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
+| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.03 and 0.42 (tt), 2.02 and 0.42 (ss_hot), 2.01 MHz and 0.42 dB (ff_cold) | model bench, model on the measured plant |
+| Model against the settling run, rms difference as a share of the step | 20% max | 1.16 (tt), 1.89 (ss_hot), 2.46% (ff_cold) | loop bench, model and schematic TDC |
+| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 1.80 (tt), none (ss_hot, kick fit unsettled), 2.68 ps (ff_cold) | model bench, estimate from simulated sensitivities and device noise through the model |
+| Largest reference spur | -45 dBc max (stretch) | -69.6 (tt), -63.0 dBc (ff_cold) | model bench, model |
 
 ## 3. Files
 

@@ -139,43 +139,70 @@ runs of the dco, driver, buffer and divider cells, and the reference buffer, bia
 product. Ten reference cycles then run on the whole transistor deck from the measured presets, once with
 the feedback 4 steps early and once 4 steps late.
 
-The settling runs of the loop bench in the last CI run start with the feedback 6 steps early, and the
-TDC reads within about one step of lock from the 20th to the 30th reference cycle on. The residual is the worst phase error of the last 20 of 61 cycles,
-measured from the reference and feedback edges against the centre of code 16 that a fine sweep of the
-same deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
-oscillator and dividers behavioural as described above).
+The settling runs start with the feedback 6 steps early, and the TDC reads within about one step of
+lock from the 20th to the 30th reference cycle on. The residual is the worst phase error of the last 20 of
+61 cycles, measured from the reference and feedback edges against the centre of code 16 that a fine sweep
+of the same TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC,
+with the oscillator and dividers behavioural as described above). The sweep decks run with trtol at 1, as
+the settling run's d_cosim devices set it, and start with a warm-up conversion. The tt and ff_cold figures
+below come from loop bench runs (signoff sim) of this revision, and the ss_hot figures from the CI run at
+113b603, whose sweeps ran at ngspice's default trtol.
 
-| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) |
-|---|---|---|---|---|---|---|
-| tt | 57 | 0x0F77 | 6.17 | 0.44 | 0.88 | 7.5 |
-| ss_hot | 20 | 0x12CB | 7.57 | 0.32 | 1.00 | 2.6 |
-| ff_cold | 100 | 0x0BD2 | 4.73 | 0.41 | 1.00 | 11.3 |
+| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | loop.phase_step_error_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 57 | 0x11C2 | 7.08 | 0.10 | 0.88 | 32.2 | 1.16 |
+| ss_hot | 20 | 0x124E | 7.37 | 0.08 | 0.88 | 31.7 | 1.89 |
+| ff_cold | 100 | 0x0F09 | 6.02 | 0.25 | 0.63 | 29.0 | 2.46 |
 
-GAIN is preset from the corner's measured fine step and TDC step (model/gain.py), which puts the loop at
-2.02 MHz and 0.42 dB in the model. In the two runs of ten cycles on the whole transistor deck, started 4
-steps early and 4 steps late (3.98 to 4.01 steps, measured from the edges), every correction had the right
-sign (loop.sign_errors = 0) and every judged feedback period held exactly 32 DCO cycles
-(loop.count_error = 0) at all three corners. In each of those runs div2_tspc took exactly 32 DCO cycles
-from the release of div_hold to the first feedback edge. The supply power of the analog blocks in lock was
-14.6 mW at tt, 13.6 mW at ss_hot and 15.9 mW at ff_cold. The model comparison is not built.
+The model agreement runs model/loop.py's edge-by-edge model on the run's own plant (its fine table, mean
+TDC step, GAIN, the RTL's dither from the position the run starts at, and its measured start) and gives
+the rms difference of the two phase-error trajectories over the settling cycles as a share of the start.
+The model's code 16 is centred where the run's own conversions centre it, 0.02 to 0.18 steps from the
+fine sweep's centre. The ss_hot figure was computed from the CI run's settling waveform after the run.
+Because the step decays within about 20 of the 58 cycles, a doubled proportional gain or a plant twice as
+steep gives only about 12% against the nominal model, and a doubled integral gain about 3%. The figure
+therefore confirms the model on the run. A wrong gain is caught where the RTL's step response is
+compared with the model's, within 15% of the 1/e cycle and of the overshoot at the three corner gains
+(logic bench step cases and tests/test_step_response.py).
+
+GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). In the two runs of ten
+cycles on the whole transistor deck, started 4 steps early and 4 steps late (3.99 to 4.02 steps, measured
+from the edges), every correction had the right sign (loop.sign_errors = 0) and every judged feedback
+period held exactly 32 DCO cycles (loop.count_error = 0) at all three corners. In each of those runs
+div2_tspc took exactly 32 DCO cycles from the release of div_hold to the first feedback edge. The supply
+power of the analog blocks in lock was 14.8 mW at tt, 13.8 mW at ss_hot and 16.1 mW at ff_cold. The static
+phase offset of 29 to 32 ps misses the 20 ps stretch limit, because the new TDC centres code 16 with the
+feedback edge about 30 ps ahead of the reference at its pins.
 
 The model bench measures the corner's plant through the netlist (the band map from band 0 and each
-coarse bit alone, every TDC threshold from a sweep of the loop's TDC deck, and the trim step), runs the
-RTL from reset around it in cocotb, and takes the bandwidth and peaking of the discrete-time loop at the
-gain that normalization left and the loop gain where the loop settles. Its figures are given below
-(model, on the schematic plant).
+coarse bit alone, the TDC thresholds from a sweep of the loop's TDC deck at half a step, and the trim
+step), runs the RTL from reset around it in cocotb, and takes the bandwidth and peaking of the
+discrete-time loop at the gain that normalization left and the loop gain where the loop settles. The
+swept thresholds carry the quantization of the half-step sweep, so the model takes a cubic through them.
+The rms residual is 0.9 to 1.5 ps, and the bench fails above a quarter of a step. Its figures are given
+below (model, on the schematic plant, from model bench runs of this revision).
 
-| Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) |
-|---|---|---|---|---|---|---|
-| tt | 244.8 | 58 | 0x1142 | -2.8% | 1.94 | 0.43 |
-| ss_hot | 203.4 | 20 | 0x11CF | -19.2% | 1.58 | 0.50 |
-| ff_cold | 244.9 | 100 | 0x0D72 | -8.0% | 1.83 | 0.45 |
+| Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 1.80 | -69.6 |
+| ss_hot | 203.4 | 20 | 0x1249 | -0.5% | 2.02 | 0.42 | not printed | not printed |
+| ff_cold | 244.8 | 100 | 0x0F2C | -0.9% | 2.01 | 0.42 | 2.68 | -63.0 |
 
-The limits are 400 us, 1.5 to 2.5 MHz and 1 dB. At ss_hot normalization leaves the gain 19.2% low, which
-the design review's C1 explains and which is open.
+The limits are 400 us, 1.5 to 2.5 MHz, 1 dB and 1.5 ps. The jitter and spur are estimates from simulated
+sensitivities and device noise through the edge-by-edge model. The DCO's phase noise comes from its
+impulse sensitivity (37 charge kicks on the tank and tail nodes) and .noise at 16 points of the cycle,
+and enters the model as white frequency noise sized to match its L(f) through the loop. The TDC's timing
+noise comes from .noise of each stage frozen at its switching point. At tt the DCO alone gives 1.75 ps,
+the TDC's noise 0.27 ps, its quantization 0.20 ps and the fine quantization 0.12 ps (linear estimate),
+so the row is missed by the DCO, whose L(f) of -92 dBc/Hz at 1 MHz is set by low-frequency noise of the
+tail current. At ss_hot the kick fit does not settle within the 10-cycle spacing of the kicks, and the
+bench prints no jitter there. The tt and ff_cold figures were taken with 8 fraction bits in the model's
+sigma-delta, and the bench now uses the logic's 11.
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
-schematic benches) passes 24 of its 25 cases, and the reset test finds no unknown output. From reset the
+schematic benches) passes 25 of its 26 cases, and the reset test finds no unknown output. Under the
+35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C (dco_drift bench, tt), applied at 500 Hz a
+cycle, the loop hands over through eight bands with lock held in every cycle. From reset the
 sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
 with the normalized gain within 0.2, 6.8 and 2.3% of the plant's. The case that fails drifts the plant at
 5 kHz a cycle and expects lock to fall by the 256-cycle rail rule, while the 16-cycle saturation rule ends
@@ -184,6 +211,6 @@ it first.
 ## 8. Open items
 
 Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
-items are the sequencer's cases around the model and the model bench's lock time, bandwidth and jitter,
-the TDC's code spread at ff_cold and under mismatch, the monitor, the DCO layout and its extraction, the
-logic's flow, and two of the four fault entries.
+items are the jitter, which the DCO's tail noise puts over its limit, normalization at the lock point,
+the TDC under mismatch, the monitor, the DCO layout and its extraction, the logic's flow, and two of the
+four fault entries.

@@ -165,6 +165,31 @@ the reference buffer's delay against its 0.3 ns guess and by the feedback drive.
 held code 16. The fine sweep is now shifted by the median difference seen in the coarse sweep, and the sweeps
 then centred code 16 at both corners.
 
+**Whole-deck run hung at ff_cold.** With the new TDC, the open-loop table run of the whole top cell
+failed every operating-point method at ff_cold (gmin stepping, then source stepping, singular at the
+buffer's AC-coupled input). ngspice then fell back to its transient operating point, which never settles
+while the DCO oscillates, and the run sat for 50 minutes until the sign-off time-out. The tt and ss_hot
+runs converged by gmin stepping. The whole-deck runs now carry 1 Gohm from every node to ground, under 2 nA
+a node, and gmin stepping converges at ff_cold.
+
+**Model plant with ragged TDC codes.** The model bench's thresholds, swept at a third of a step, gave
+code widths of 2.5 to 11.7 ps at tt and a zero-width code at ff_cold, while the tdc bench bisects every
+code to within 2.8 to 8.2% of the mean. The cold start at ss_hot then sat on codes of 8.9 ps, and
+normalization left the gain 19.2% low. Two causes were found in the TDC decks. The first conversion after
+the operating point read about two codes high, so every deck now starts with a warm-up conversion. The
+decks also ran at ngspice's default trtol of 7, while the d_cosim devices of the settling run bring it
+down to 1 (see the next note). At 7 the same 25 skews about code 16 at ss_hot read codes 15 and 16 as 9
+and 7 points wide, and as 8 points each at a 5 ps maximum step. The model takes a cubic through the swept
+thresholds, whose rms residual the bench prints, and the cold start at ss_hot then leaves the gain 1.0%
+low (2.01 MHz, before the trtol change).
+
+**Settling residual of 1.47 steps at ff_cold.** The first ff_cold run with the new TDC settled 1.1 to 1.5
+steps from the code-16 centre that the fine sweep found, in every window of the run, while its own TDC
+read within 0.63 steps. The settling run holds d_cosim devices, for which ngspice lowers trtol to 1, and
+the sweep decks held none. The same sweep at ff_cold put the centre at -24.2 ps with trtol 7, -28.0 ps
+with trtol 1 and -29.2 ps with a 5 ps maximum step, and the settling run's conversions put it at
+-29.2 ps. The TDC decks now set trtol to 1, at 1.4 times the CPU.
+
 ## 7. TDC and bias
 
 **Unequal line loads.** Stop taps drove the flop clocks while start taps drove only data inputs, so the
@@ -213,6 +238,14 @@ ideal ramps and tt mismatch models, the spread of one code's decision point was 
 former sizes, 2.38 ps with tap buffers of twice the size, and 1.63 ps with the final sizes (tap buffers
 twice the size, sense inputs 2 um wide). Tap buffers at l = 0.3 gave 1.89 ps, worse than at twice the
 width. The ten-seed run has not been repeated on the new circuit.
+
+**Code widths from tap edges disagreed with bisection.** To cut the tdc bench's 160 bisection runs, each
+tap's threshold was taken from its start and stop edge times in the sweep's own conversions, placed by
+bisecting three taps. On the buffered tap outputs the sense amplifiers' kickback moved the edges by up to
+3 ps in the conversions near each tap's decision. On the line nodes ahead of the tap buffers the edges were
+clean, but the three bisected taps placed the thresholds at 23.6, 26.1 and 28.6 ps for taps 4, 16 and 28,
+so the edge times read every width about 0.2 ps (3%) away from the decisions (tt). The bench keeps the
+bisection of every tap.
 
 ## 8. Oscillator
 
