@@ -26,7 +26,7 @@ FRACTION_BITS   = 11                           # the logic's sigma-delta residue
 TARGET_SHARES   = (0.0, 0.2, 0.4, 0.6, 0.8)   # of a fine step
 SETTLE_CYCLES   = 2000
 RECORD_CYCLES   = 24000                        # 240 us resolves the lower band edge
-QUANTIZER_LEADS = 16                           # static leads across the locked code
+QUANTIZER_PHASES = 16                          # static phase leads across the locked code
 SPUR_FROM       = 100e3
 NOISE_SEED      = 1
 
@@ -163,26 +163,27 @@ def fine_step_sigma(fine_step, carrier, reference_period):
     return fine_step / carrier * reference_period / math.sqrt(12)
 
 
-def quantization_error(thresholds, trim_step, subtracted, lead, dither):
-    """Conversion error (s) of a static lead: the code less the subtracted
-    dither, read at the mean width of the codes taken, less the lead.
+def quantization_error(thresholds, trim_step, subtracted, phase_lead, dither):
+    """Conversion error (s) of a static phase lead: the code less the
+    subtracted dither, read at the mean width of the codes taken, less the
+    phase lead.
 
-    thresholds are the leads (s) at which the code rises, trim_step (s) the
-    lead that one dither code adds and subtracted the trim in codes that the
-    logic takes off for one dither code.
+    thresholds are the phase leads (s) at which the code rises, trim_step (s)
+    the phase lead that one dither code adds and subtracted the trim in codes
+    that the logic takes off for one dither code.
     """
     thresholds = _finite_array("thresholds", thresholds)
     if np.any(np.diff(thresholds) < 0):
         raise ValueError("thresholds must not fall with the code")
     dither = np.asarray(dither)
-    codes = np.searchsorted(thresholds, lead + dither * trim_step, side="right")
+    codes = np.searchsorted(thresholds, phase_lead + dither * trim_step, side="right")
     if np.any(codes < 1) or np.any(codes > thresholds.size - 1):
-        raise ValueError("a dithered conversion of the lead saturates")
+        raise ValueError("a dithered conversion of the phase lead saturates")
     widths = np.diff(thresholds)[codes - 1]
     width = codes.size / np.sum(1.0 / widths)
     centre = thresholds.size // 2
     middle = 0.5 * (thresholds[centre - 1] + thresholds[centre])
-    return (codes - centre - dither * subtracted) * width - (lead - middle)
+    return (codes - centre - dither * subtracted) * width - (phase_lead - middle)
 
 
 # ----------------------------------------------------------------------
@@ -273,15 +274,15 @@ def linear_contributors(table, register, loop_gain, band, trim, phase_noise, tdc
     fine = int(math.floor(plant.dco.fine_code_at(band, carrier)))
     fine_step = plant.dco.fine_step(band, fine)
 
-    # TDC quantization at static leads across the code the loop sits on
+    # TDC quantization at static phase leads across the code the loop sits on
     tdc = table["tdc"]
     thresholds = np.asarray(tdc["thresholds_s"])
     centre = thresholds.size // 2
     dither = dither_sequence(RECORD_CYCLES)
     span = thresholds[centre] - thresholds[centre - 1]
-    leads = thresholds[centre - 1] + (np.arange(QUANTIZER_LEADS) + 0.5) / QUANTIZER_LEADS * span
-    quantization = [sequence_jitter(quantization_error(thresholds, tdc["trim_step_s"], trim / 64, lead, dither),
-                                    rate, reference_side) for lead in leads]
+    phase_leads = thresholds[centre - 1] + (np.arange(QUANTIZER_PHASES) + 0.5) / QUANTIZER_PHASES * span
+    quantization = [sequence_jitter(quantization_error(thresholds, tdc["trim_step_s"], trim / 64, phase, dither),
+                                    rate, reference_side) for phase in phase_leads]
 
     return {"DCO": phase_noise_jitter(*phase_noise, carrier, dco_side),
             "TDC noise": sampled_jitter(tdc_noise, rate, reference_side),

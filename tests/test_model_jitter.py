@@ -94,8 +94,8 @@ def test_fine_step_sigma():
 def test_undithered_quantization_is_a_twelfth_of_the_step_squared():
     step = 7e-12
     thresholds = (np.arange(32) - 15.5) * step
-    leads = (np.arange(1000) + 0.5) / 1000 * step - step / 2
-    errors = [mj.quantization_error(thresholds, 0.0, 0.0, lead, np.zeros(4, dtype=int))[0] for lead in leads]
+    phases = (np.arange(1000) + 0.5) / 1000 * step - step / 2
+    errors = [mj.quantization_error(thresholds, 0.0, 0.0, phase, np.zeros(4, dtype=int))[0] for phase in phases]
     assert np.sqrt(np.mean(np.square(errors))) == pytest.approx(step / math.sqrt(12), rel=1e-3)
 
 

@@ -144,23 +144,22 @@ lock from the 20th to the 30th reference cycle on. The residual is the worst pha
 61 cycles, measured from the reference and feedback edges against the centre of code 16 that a fine sweep
 of the same TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC,
 with the oscillator and dividers behavioural as described above). The sweep decks run with trtol at 1, as
-the settling run's d_cosim devices set it, and start with a warm-up conversion. The tt and ff_cold figures
-below come from loop bench runs (signoff sim) of this revision, and the ss_hot figures from the CI run at
-113b603, whose sweeps ran at ngspice's default trtol.
+the settling run's d_cosim devices set it, and start with a warm-up conversion. The figures below come
+from the CI run at e89f0ce.
 
 | Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | loop.phase_step_error_pct |
 |---|---|---|---|---|---|---|---|
 | tt | 57 | 0x11C2 | 7.08 | 0.10 | 0.88 | 32.2 | 1.16 |
-| ss_hot | 20 | 0x124E | 7.37 | 0.08 | 0.88 | 31.7 | 1.89 |
+| ss_hot | 20 | 0x1273 | 7.43 | 0.36 | 0.88 | 30.9 | 0.82 |
 | ff_cold | 100 | 0x0F09 | 6.02 | 0.25 | 0.63 | 29.0 | 2.46 |
 
 The model agreement runs model/loop.py's edge-by-edge model on the run's own plant (its fine table, mean
 TDC step, GAIN, the RTL's dither from the position the run starts at, and its measured start) and gives
 the rms difference of the two phase-error trajectories over the settling cycles as a share of the start.
-The model's code 16 is centred where the run's own conversions centre it, 0.02 to 0.18 steps from the
-fine sweep's centre. The ss_hot figure was computed from the CI run's settling waveform after the run.
-Because the step decays within about 20 of the 58 cycles, a doubled proportional gain or a plant twice as
-steep gives only about 12% against the nominal model, and a doubled integral gain about 3%. The figure
+The model's code 16 is centred where the run's own conversions centre it, 0.03 to 0.18 steps from the
+fine sweep's centre. Because the step decays within about 20 of the 58 cycles, a doubled proportional
+gain or a plant twice as steep gives only about 12% against the nominal model, and a doubled integral
+gain about 3%. The figure
 therefore confirms the model on the run. A wrong gain is caught where the RTL's step response is
 compared with the model's, within 15% of the 1/e cycle and of the overshoot at the three corner gains
 (logic bench step cases and tests/test_step_response.py).
@@ -171,8 +170,8 @@ from the edges), every correction had the right sign (loop.sign_errors = 0) and 
 period held exactly 32 DCO cycles (loop.count_error = 0) at all three corners. In each of those runs
 div2_tspc took exactly 32 DCO cycles from the release of div_hold to the first feedback edge. The supply
 power of the analog blocks in lock was 14.8 mW at tt, 13.8 mW at ss_hot and 16.1 mW at ff_cold. The static
-phase offset of 29 to 32 ps misses the 20 ps stretch limit, because the new TDC centres code 16 with the
-feedback edge about 30 ps ahead of the reference at its pins.
+phase offset of 29 to 32 ps misses the 20 ps stretch limit. The loop's TDC sweeps centre code 16 with
+the feedback edge 28 to 32 ps ahead of the reference at the TDC's pins.
 
 The model bench measures the corner's plant through the netlist (the band map from band 0 and each
 coarse bit alone, the TDC thresholds from a sweep of the loop's TDC deck at half a step, and the trim
@@ -180,13 +179,13 @@ step), runs the RTL from reset around it in cocotb, and takes the bandwidth and 
 discrete-time loop at the gain that normalization left and the loop gain where the loop settles. The
 swept thresholds carry the quantization of the half-step sweep, so the model takes a cubic through them.
 The rms residual is 0.9 to 1.5 ps, and the bench fails above a quarter of a step. Its figures are given
-below (model, on the schematic plant, from model bench runs of this revision).
+below (model, on the schematic plant, from the CI run at e89f0ce).
 
 | Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 1.80 | -69.6 |
+| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 1.81 | -67.7 |
 | ss_hot | 203.4 | 20 | 0x1249 | -0.5% | 2.02 | 0.42 | not printed | not printed |
-| ff_cold | 244.8 | 100 | 0x0F2C | -0.9% | 2.01 | 0.42 | 2.68 | -63.0 |
+| ff_cold | 244.8 | 100 | 0x0F2C | -0.9% | 2.01 | 0.42 | 2.69 | -65.1 |
 
 The limits are 400 us, 1.5 to 2.5 MHz, 1 dB and 1.5 ps. The jitter and spur are estimates from simulated
 sensitivities and device noise through the edge-by-edge model. The DCO's phase noise comes from its
@@ -196,8 +195,7 @@ noise comes from .noise of each stage frozen at its switching point. At tt the D
 the TDC's noise 0.27 ps, its quantization 0.20 ps and the fine quantization 0.12 ps (linear estimate),
 so the row is missed by the DCO, whose L(f) of -92 dBc/Hz at 1 MHz is set by low-frequency noise of the
 tail current. At ss_hot the kick fit does not settle within the 10-cycle spacing of the kicks, and the
-bench prints no jitter there. The tt and ff_cold figures were taken with 8 fraction bits in the model's
-sigma-delta, and the bench now uses the logic's 11.
+bench prints no jitter there.
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
 schematic benches) passes 25 of its 26 cases, and the reset test finds no unknown output. Under the

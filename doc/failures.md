@@ -188,7 +188,7 @@ steps from the code-16 centre that the fine sweep found, in every window of the 
 read within 0.63 steps. The settling run holds d_cosim devices, for which ngspice lowers trtol to 1, and
 the sweep decks held none. The same sweep at ff_cold put the centre at -24.2 ps with trtol 7, -28.0 ps
 with trtol 1 and -29.2 ps with a 5 ps maximum step, and the settling run's conversions put it at
--29.2 ps. The TDC decks now set trtol to 1, at 1.4 times the CPU.
+-29.2 ps. The TDC decks now set trtol to 1, at 1.2 to 1.9 times their CPU (ff_cold).
 
 ## 7. TDC and bias
 
