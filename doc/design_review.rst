@@ -24,7 +24,7 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
        against the 1.5 ps jitter limit.
      - Serious
      - 3-bit LFSR trim of about step/8 in the reference offset delay, subtracted in the logic.
-       First-order sigma-delta on the fine code with 8 fractional bits in the filter.
+       First-order sigma-delta on the fine code with 11 fractional bits in the filter.
      - tests/test_loop_model.py (noiseless loop at a 10 ps step: 2.76 ps worst of five positions
        undithered, 0.41 ps dithered with the balanced dither). Model bench on the measured plant: the
        quantizers alone give 0.30 to 0.31 ps at tt over five target positions (estimate).

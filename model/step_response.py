@@ -60,6 +60,9 @@ def relative_difference(measured: StepFigures, reference: StepFigures) -> StepFi
 # ----------------------------------------------------------------------
 # Model run
 # ----------------------------------------------------------------------
+LOGIC_FRACTION_BITS = 11   # the filter's sigma-delta residue below the fine code
+
+
 def logic_parameters(register: int, fine_step: float, tdc_step: float,
                      dco_frequency: float, reference_period: float,
                      kt_scale: float = 1.0, ki_scale: float = 1.0,
@@ -75,7 +78,8 @@ def logic_parameters(register: int, fine_step: float, tdc_step: float,
     ki = ki_scale * ki
     settings = dict(reference_period=reference_period, center_frequency=dco_frequency,
                     fine_step=plant_scale * fine_step, tdc_step=tdc_step, tdc_offset=tdc_step / 2,
-                    gain=gain, alpha_p=(kt - ki) / gain, alpha_i=ki / gain, fraction_bits=8)
+                    gain=gain, alpha_p=(kt - ki) / gain, alpha_i=ki / gain,
+                    fraction_bits=LOGIC_FRACTION_BITS)
     settings.update(changes)
     return LoopParameters(**settings)
 

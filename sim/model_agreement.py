@@ -11,9 +11,9 @@ import numpy as np
 from model.loop import dither_sequence, simulate
 from model.plant import FineTable, Plant, Tdc
 from model.step_response import logic_parameters
+from rtl_params import reset_value
 
-FRACTION_BITS = 11             # sigma-delta target of the logic, 2^-11 fine unit
-TRIM_CODE     = 8              # TRIM reset, 1/64 step a dither code
+TRIM_CODE     = reset_value("TRIM_RESET")   # 1/64 step a dither code
 ALIGN_MOVE    = 0.15           # steps, the first correction of the step is larger
 DITHER_SEARCH = 256
 
@@ -139,7 +139,7 @@ def model_phase_error(register: int, codes, table, tdc_step: float, fine_preset:
     target = divide_ratio / reference_period
     fine_step = (frequency[0] - frequency[-1]) / (frequency.size - 1)
     params = logic_parameters(register, fine_step, tdc_step, target, reference_period,
-                              fine_preset=fine_preset, fraction_bits=FRACTION_BITS,
+                              fine_preset=fine_preset,
                               dither_start=dither_start)
     params.alpha_p *= kp_scale
     params.alpha_i *= ki_scale

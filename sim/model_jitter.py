@@ -16,13 +16,13 @@ from model.gain import filter_gains  # noqa: E402
 from model.jitter import integrated_jitter, time_error  # noqa: E402
 from model.loop import LoopParameters, closed_loop_transfer, dither_sequence, simulate  # noqa: E402
 from model.plant import BandMap, Plant, Tdc  # noqa: E402
+from model.step_response import LOGIC_FRACTION_BITS  # noqa: E402
 
 BAND_LOW        = 10e3
 BAND_HIGH       = 50e6
 OUTPUT_DIVIDE   = 2
 GRID_POINTS     = 4000
 LATENCY         = 1.5
-FRACTION_BITS   = 11                           # the logic's sigma-delta residue
 TARGET_SHARES   = (0.0, 0.2, 0.4, 0.6, 0.8)   # of a fine step
 SETTLE_CYCLES   = 2000
 RECORD_CYCLES   = 24000                        # 240 us resolves the lower band edge
@@ -225,7 +225,7 @@ def loop_parameters(table, register, trim, **changes):
     step = table["tdc"]["mean_step_s"]
     settings = dict(reference_period=table["reference_period_s"], divide_ratio=table["divide_ratio"],
                     tdc_step=step, dither=True, dither_step=trim / 64 * step, gain=gain,
-                    alpha_p=kp / gain, alpha_i=ki / gain, fraction_bits=FRACTION_BITS)
+                    alpha_p=kp / gain, alpha_i=ki / gain, fraction_bits=LOGIC_FRACTION_BITS)
     settings.update(changes)
     return LoopParameters(**settings)
 
