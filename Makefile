@@ -9,7 +9,8 @@ SIGNOFF := signoff sim $(CONFIG)
 BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
 
-.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift clean
+.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift \
+        overlap-sweep norm-sweep clean
 
 all: test
 
@@ -35,6 +36,14 @@ tdc-mismatch:
 # DCO drift over temperature at fixed codes, outside CI
 dco-drift:
 	$(SIGNOFF) dco_drift --corner tt --out build/dco_drift
+
+# Logic cold starts across band overlaps, outside CI
+overlap-sweep:
+	$(PYTHON) sim/logic_sweep.py overlap --workers 2 --out build/overlap_sweep
+
+# Normalization cases the logic bench leaves out, outside CI
+norm-sweep:
+	$(PYTHON) sim/logic_sweep.py normalization --workers 2 --out build/norm_sweep
 
 # OpenROAD flow of the logic, slow and fast corners
 flow:

@@ -35,7 +35,14 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Both filter paths held, ±4 units for 32 cycles each way, 24 pairs. Re-centring keeps the
        locked code within 8 to 56.
      - verif/tb_seq.sv (Icarus): normalized gain within 2.0, 2.4 and 3.6% at loop gains of 0.034,
-       0.023 and 0.094 codes a unit, and the window flag at 0.012. cocotb and model cases pending (R2).
+       0.023 and 0.094 codes a unit, and the window flag at 0.012. Logic bench cases norm_gain047_*
+       and make norm-sweep (cocotb): the search keeps the band with the target at code 2, 8, 32, 56
+       or 62, and first lock reaches it from above and from below. Codes 2 and 62 are re-centred
+       before normalization. With the present TDC in the corner plants all 40 pass: the gain lies
+       -1.2 to +3.9% from the plant's on the tt DCO at 0.023, 0.047 and 0.094 codes a unit, -0.7 to
+       +2.0% on the ss_hot plant and 0.0 to +1.4% on the ff_cold plant, within 1.99 to 2.14 MHz and
+       0.40 to 0.43 dB. No slope sum reaches the clamp and no open-loop preset reaches a rail. A step
+       that would pass code 0 or 64 sets STATUS[6] (case seq_norm_rail_code6_tt).
    * - R3
      - Continuous-time gains with two or three cycles of latency give 2.46 or 2.96 MHz and peaking near
        1 dB.
@@ -51,7 +58,12 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Final choice by the sum of both counts plus one against twice the target, and a band step towards
        the centre after first lock.
      - verif/tb_band.sv (Icarus): the target swept across the overlap at 33% (0.1 MHz steps) and 20%
-       (0.2 MHz steps) chose no wrong band, at most three long windows. cocotb cases pending (R4).
+       (0.2 MHz steps) chose no wrong band, at most three long windows. make overlap-sweep (cocotb, tt
+       plant, carry from band 56 at 20, 30 and 33%, 72 cold starts 0.1 MHz apart): 70 pass, with
+       lock in 203 to 245 us, no flag and no band step off a rail. The two misses lie 0.8 and 0.9 MHz
+       into the 20% overlap, where the target sits at codes 58.0 and 6.8 or 57.2 and 6.0 of the two
+       bands, so the kept code is 7 or 57 (C4). Where the target lies at code 56 to 59.5, the slew of
+       first lock from code 32 touches code 64, for up to 139 cycles in a row.
    * - R5
      - An uncompensated band step after loss of lock saturates the TDC for 94 to 162 cycles at ff_cold,
        so the loop hunts between bands.
@@ -146,7 +158,9 @@ below was shown by a case from those runs, and the table grows as the findings a
        against mismatch. The tdc bench measures every code by per-tap bisection and prints the widest
        code as tdc.step_ps, with the mean, the DNL and the spread of codes 12 to 20.
      - tdc bench at the three corners: spread 2.8, 4.9 and 8.2%, widest code 7.4, 7.8 and 6.6 ps.
-       The ten-seed mismatch run (make tdc-mismatch) has not been run on this circuit (pending L1).
+       make tdc-mismatch (ten seeds at tt, outside CI): missing codes in three of eight completed
+       seeds, widest codes 12.5 to 15.6 ps, codes 12 to 20 up to 146% from the mean, two seeds stopped
+       on a non-monotonic trim. Sizing for mismatch is open (pending L1).
    * - L2
      - loop.residual_steps was read through the TDC under test, so a TDC with wide or dead codes
        passes. Measured from the edges, the settled loop sat 1.06 steps (tt) and 1.36 steps (ff_cold)
@@ -187,10 +201,12 @@ below was shown by a case from those runs, and the table grows as the findings a
      - Serious (drift after band search)
      - Legs of L = 0.5 um stay in saturation down to a 0.2 V tail node, with the switches below the
        mirrors. ibias is about 200 uA into a 16-unit reference, so the mirror gates settle after a band
-       change. The tail's noise enters the jitter estimate through charge kicks on the tail node.
+       change. The tail's noise enters the jitter estimate through charge kicks on the tail node. The
+       gate of the ibias source in the bias cell is filtered (110 kohm, about 7 pF), because the beta
+       multiplier's noise made 96% of the tail's noise at 1 MHz.
      - dco bench (pushing -14.2, -7.1 and -21.0 MHz/mA and -13.5, -2.1 and -33.6 MHz/V at tt, ss_hot
-       and ff_cold). Model bench: the tail's low-frequency noise sets the DCO's L(f) and the jitter,
-       which stays pending.
+       and ff_cold). Model bench: with the filter the DCO's L(f) at 1 MHz fell from -91.9 to -104.3
+       dBc/Hz at tt and the jitter estimate from 1.81 to 0.84 ps.
    * - L7
      - GAIN 0x1D12 was set for a 10 ps TDC step and a 110 kHz fine step. At the schematic plant of the
        three corners the model puts the loop at 4.05 to 6.53 MHz against 1.5 to 2.5 MHz.
@@ -294,7 +310,13 @@ built. The table gives each finding with its state.
      - Re-centre once, to the band whose code is nearer 32, and check normalization and the drift
        margin down to code 6.
      - verif/tb_seq.sv (Icarus): re-centring keeps the band whose locked code is nearer 32, in both
-       directions. The check down to code 6 is pending (C4).
+       directions. Logic bench case seq_recentre_code6_tt (tt, carry narrowed to 16%, target at codes
+       59.7 and 6.0 of bands 56 and 57): band 57 is kept and normalized at code 6, -1.6% from the
+       plant's gain. The fine range leaves 0.79 MHz below code 6 and 7.65 MHz above it, against the
+       1.25 MHz that the 500 Hz a cycle of seq_full_temperature_tt adds in the 2509 cycles from
+       normalization to lock, when no hand-over runs. The case is a listed miss. With that drift
+       going downward the normalization steps reached code 0 and the logic locked with a GAIN about
+       80% high and no flag. Such a step now sets STATUS[6] (case seq_norm_rail_code6_tt).
 
 4. Loop cost
 ============

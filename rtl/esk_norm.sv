@@ -62,6 +62,7 @@ module esk_norm (
     logic [4:0]         pair;
     logic [6:0]         cycle;
     logic [6:0]         locked_code;
+    logic               clamped;
     logic [5:0]         code_a, code_b;
     logic signed [12:0] slope_total;
     logic signed [15:0] trim_total;
@@ -96,6 +97,9 @@ module esk_norm (
         clamp_slope = total < 0 ? 11'd0 : total > 13'sd2047 ? 11'd2047 : 11'(total);
     endfunction
 
+    function automatic logic clamps(input logic [6:0] base, input logic up);
+        clamps = up ? base > 7'(64 - STEP) : base < 7'(STEP);
+    endfunction
     function automatic logic [6:0] offset_code(input logic [6:0] base, input logic up);
         if (up)
             offset_code = base > 7'(64 - STEP) ? 7'd64 : base + 7'(STEP);
@@ -112,6 +116,7 @@ module esk_norm (
             pair         <= '0;
             cycle        <= '0;
             locked_code  <= 7'd32;
+            clamped      <= 1'b0;
             code_a       <= '0;
             code_b       <= '0;
             slope_total  <= '0;
@@ -146,6 +151,7 @@ module esk_norm (
                         pair         <= '0;
                         cycle        <= '0;
                         locked_code  <= integral;
+                        clamped      <= clamps(integral, 1'b1);
                         slope_total  <= '0;
                         trim_total   <= '0;
                         loop_en      <= 1'b0;
@@ -162,14 +168,18 @@ module esk_norm (
                     loop_en      <= next_cycle > 7'(2 * HALF) && next_cycle < shift_start;
                     dither_hold  <= next_cycle <= 7'(2 * HALF);
                     dither_value <= high_code(next_cycle) ? TRIM_CODE : 3'd0;
-                    if (next_cycle == 7'd0)
-                        preset <= offset_code(shift == 3'd0 ? integral : locked_code, 1'b1);
-                    else if (next_cycle == 7'(HALF))
-                        preset <= offset_code(locked_code, 1'b0);
-                    else if (next_cycle == 7'(2 * HALF))
+                    if (next_cycle == 7'd0) begin
+                        preset  <= offset_code(shift == 3'd0 ? integral : locked_code, 1'b1);
+                        clamped <= clamped || clamps(shift == 3'd0 ? integral : locked_code, 1'b1);
+                    end else if (next_cycle == 7'(HALF)) begin
+                        preset  <= offset_code(locked_code, 1'b0);
+                        clamped <= clamped || clamps(locked_code, 1'b0);
+                    end else if (next_cycle == 7'(2 * HALF))
                         preset <= locked_code;
-                    else if (next_cycle == shift_start)
-                        preset <= offset_code(integral, 1'b0);
+                    else if (next_cycle == shift_start) begin
+                        preset  <= offset_code(integral, 1'b0);
+                        clamped <= clamped || clamps(integral, 1'b0);
+                    end
                     if (next_cycle == shift_start || (next_cycle == 7'd0 && shift == 3'd0))
                         locked_code <= integral;
 
@@ -190,7 +200,9 @@ module esk_norm (
                             loop_en        <= 1'b1;
                             dither_hold    <= 1'b0;
                             slope_sum      <= clamp_slope(slope_total);
-                            outside_window <= slope_total < SLOPE_LOW || slope_total > SLOPE_HIGH;
+                            // A step cut short at a rail reads a wrong gain, so it is
+                            // flagged with the window.
+                            outside_window <= slope_total < SLOPE_LOW || slope_total > SLOPE_HIGH || clamped;
                             dividend       <= GAIN_DIVIDEND;
                             divisor        <= slope_total < 13'sd1 ? 11'd1 : clamp_slope(slope_total);
                             divide_start   <= 1'b1;

@@ -11,7 +11,7 @@ Bias currents, starving voltages and start-up
 vdd   VDD   0 {vdd}
 
 * enable from the sequencer, released at 100 ns
-ven   en_s  0 pulse(0 {vdd} 100n 1n 1n 10u 20u)
+ven   en_s  0 pulse(0 {vdd} 100n 1n 1n 20u 40u)
 ren   en_s  bias_en 1k
 
 * ----------------------------------------------------------------------
@@ -37,13 +37,13 @@ cvbp  vbp 0 2.2p
 * ----------------------------------------------------------------------
 .control
 set num_threads=1
-tran 0.1n 3u 0 1n
+tran 0.1n 15u 0 1n
 * Currents are averaged over the last 200 ns, because trapezoidal integration leaves an
 * alternating error in the capacitive current of a quiet node.
-meas tran ib_end avg i(vib) from=2.7u to=2.9u
-meas tran id_end avg i(vid) from=2.7u to=2.9u
-meas tran vn_end find v(vbn) at=2.9u
-meas tran vp_end find v(vbp) at=2.9u
+meas tran ib_end avg i(vib) from=14.7u to=14.9u
+meas tran id_end avg i(vid) from=14.7u to=14.9u
+meas tran vn_end find v(vbn) at=14.9u
+meas tran vp_end find v(vbp) at=14.9u
 let half = v(VDD)[0]/2
 let settle = 0.9*ib_end
 let vn_90 = 0.9*vn_end

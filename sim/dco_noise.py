@@ -40,11 +40,11 @@ SEARCH_FROM    = 8e-9
 SEARCH_BANDS   = (40, 88)
 KICK_STEP      = 1.5625e-12  # 200 steps a cycle
 KICK_WARM_UP   = 20e-9
-KICK_SPACING   = 10          # DCO cycles from one kick to the next
+KICK_SPACING   = 16          # DCO cycles from one kick to the next
 KICK_WIDTH     = 6.25e-12
 KICK_EDGE      = 1.5625e-12
 KICK_TANK      = 10e-15      # C, about 0.3% of the tank's charge swing
-KICK_TAIL      = 25e-15
+KICK_TAIL      = 10e-15      # C; at ss_hot the tail reads 9% above linear even so
 TANK_PHASES    = 12          # on each tank node
 TAIL_PHASES    = 10
 SETTLED_FROM   = 2           # cycles after a kick before its relaxation is fitted
@@ -371,13 +371,11 @@ def find_setting(env, work, tail):
 
 def kick_schedule(period):
     """Kick times, nodes and charges: every tank node and the tail at spread
-    phases, each kick KICK_SPACING cycles after the last, then three doubled
-    kicks for the linearity check."""
+    phases, each kick KICK_SPACING cycles after the last."""
     kicks = []
     for node, count, charge in (("tank_p", TANK_PHASES, KICK_TANK), ("tank_n", TANK_PHASES, KICK_TANK),
                                 ("tail", TAIL_PHASES, KICK_TAIL)):
         kicks += [(node, charge, k / count) for k in range(count)]
-    kicks += [("tank_p", 2 * KICK_TANK, 0.25), ("tank_n", 2 * KICK_TANK, 0.75), ("tail", 2 * KICK_TAIL, 0.5)]
     schedule = []
     for index, (node, charge, fraction) in enumerate(kicks):
         time = KICK_WARM_UP + ((index + 1) * KICK_SPACING + fraction) * period
@@ -386,8 +384,40 @@ def kick_schedule(period):
     return schedule, stop
 
 
-def is_single(charge):
-    return any(math.isclose(charge, single, rel_tol=1e-6) for single in (KICK_TANK, KICK_TAIL))
+def linearity(schedule, reference, kicked, doubled, kick_times):
+    """Least-squares ratio of each node's delay increments in the doubled-kick
+    run to those of the single-kick run, which must lie within LINEARITY.
+
+    The increment of a kick is the change in crossing delay from just before
+    it to just before the next kick. It needs no fit, so the ratio tests the
+    circuit alone, where the relaxation fit would amplify fs of numerical
+    noise into a single kick's shift. Returns {node: ratio}.
+    """
+    reference, kicked, doubled = (np.asarray(x, dtype=float) for x in (reference, kicked, doubled))
+    times = np.asarray(kick_times, dtype=float)
+    if not reference.shape == kicked.shape == doubled.shape or times.size != len(schedule):
+        raise MeasureError(f"{doubled.size} doubled, {kicked.size} kicked and {reference.size} unkicked "
+                           f"crossings for {len(schedule)} kicks")
+    first = np.searchsorted(reference, times)
+    ends = np.append(first[1:], reference.size - 1)
+    if times.size == 0 or first[0] < 1 or np.any(ends <= first):
+        raise MeasureError("the kicks have too few crossings around them")
+    single = (kicked - reference)[ends - 1] - (kicked - reference)[first - 1]
+    twice = (doubled - reference)[ends - 1] - (doubled - reference)[first - 1]
+    nodes = np.array([node for _, node, _ in schedule])
+    ratios = {}
+    for node in NODES:
+        chosen = nodes == node
+        if not np.any(chosen):
+            raise MeasureError(f"no kick on {node}")
+        power = float(np.sum(single[chosen] ** 2))
+        if not np.isfinite(power) or power == 0:
+            raise MeasureError(f"the kicks on {node} moved no crossing")
+        ratio = float(np.sum(single[chosen] * twice[chosen]) / power)
+        if not LINEARITY[0] <= ratio <= LINEARITY[1]:
+            raise MeasureError(f"doubling the kicks on {node} gave {ratio:.3f} times the delay, so they are not linear")
+        ratios[node] = ratio
+    return ratios
 
 
 def kick_sources(schedule, scale):
@@ -530,17 +560,18 @@ def dco_estimate(env, work, tail, setting=None):
     else:
         (band, fine), cpu = setting, 0.0
 
-    # kicked and unkicked runs at one step setting
+    # unkicked, kicked and doubled runs at one step setting
     period_guess = 1.0 / TARGET
     schedule, stop = kick_schedule(period_guess)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = [pool.submit(kick_run, env, work, name, band, fine, tail, schedule, stop, scale)
-                for name, scale in (("dco_unkicked", 0.0), ("dco_kicked", 1.0))]
-        (reference_wave, cpu_a), (kicked_wave, cpu_b) = (job.result() for job in jobs)
-    cpu += cpu_a + cpu_b
+                for name, scale in (("dco_unkicked", 0.0), ("dco_kicked", 1.0), ("dco_doubled", 2.0))]
+        (reference_wave, cpu_a), (kicked_wave, cpu_b), (doubled_wave, cpu_c) = (job.result() for job in jobs)
+    cpu += cpu_a + cpu_b + cpu_c
     reference, kicked = crossings_of(reference_wave), crossings_of(kicked_wave)
-    count = min(reference.size, kicked.size)
-    reference, kicked = reference[:count], kicked[:count]
+    doubled = crossings_of(doubled_wave)
+    count = min(reference.size, kicked.size, doubled.size)
+    reference, kicked, doubled = reference[:count], kicked[:count], doubled[:count]
     frequency = 1.0 / float(np.median(np.diff(reference[reference > KICK_WARM_UP])))
     times = np.array([s[0] for s in schedule])
     # A kick's phase is read on the kicked run, which the earlier kicks moved.
@@ -550,11 +581,10 @@ def dco_estimate(env, work, tail, setting=None):
     charges = np.array([s[2] for s in schedule])
     sensitivity = shifts / charges
 
-    # sensitivity of every node from its single kicks
-    coefficients, singles = {}, {}
+    # sensitivity of every node
+    coefficients = {}
     for node in NODES:
-        chosen = np.array([s[1] == node and is_single(s[2]) for s in schedule])
-        singles[node] = chosen
+        chosen = np.array([s[1] == node for s in schedule])
         coefficients[node] = isf_fit(phases[chosen], sensitivity[chosen], HARMONICS[node])
         fitted = isf_values(coefficients[node], phases[chosen])
         residual = np.sqrt(np.mean((fitted - sensitivity[chosen]) ** 2))
@@ -564,15 +594,9 @@ def dco_estimate(env, work, tail, setting=None):
         for phase, value in sorted(zip(phases[chosen], sensitivity[chosen])):
             log(f"  {node} kick at {phase / (2 * math.pi):.3f} cycle: {value:+.4g} rad/C")
 
-    # doubled kicks against the fit at their own phase
-    for (time, node, charge), phase, shift in zip(schedule, phases, shifts):
-        if is_single(charge):
-            continue
-        single = float(isf_values(coefficients[node], [phase])[0]) * charge / 2
-        ratio = shift / single
-        log(f"doubled kick on {node} at {phase / (2 * math.pi):.3f} cycle: {ratio:.3f} times the single kick")
-        if not LINEARITY[0] <= ratio <= LINEARITY[1]:
-            raise MeasureError(f"doubling the kick on {node} gave {ratio:.3f} times the shift, so it is not linear")
+    # the same kicks doubled
+    for node, ratio in linearity(schedule, reference, kicked, doubled, times).items():
+        log(f"doubled kicks on {node}: {ratio:.3f} times the delay of the single kicks")
 
     # frozen bias points and their noise
     bias_phases, voltages = bias_points(reference_wave, reference)

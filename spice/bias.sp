@@ -31,7 +31,14 @@ xid iduty vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=2  ad=1.16 as=1.16 pd=8.5
 * within about 10 ns of a band change. A temperature-flat mix with the
 * resistor-referenced branch was tried and dropped, because it raised ibias
 * by a quarter at ff_cold and put the fine varactors at 1.95 V.
-xib ibias vp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 200 uA
+* The gate is filtered because the beta multiplier's noise, mirrored 470
+* times into the tail, made 96% of the tail's noise at 1 MHz. The filter
+* sits here rather than at the DCO's mirror gates, which must stay stiff
+* through band changes. It settles within 0.1 mV by 11 us after bias_en,
+* and the band search starts at 15 us.
+xib   ibias       vp_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 m=40 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 200 uA
+xfilt vp          vp_filtered VSS     sky130_fd_pr__res_xhigh_po w=0.69 l=35                                $ 110 kohm
+xcf   VDD         vp_filtered VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 7 pF
 
 * resistor-referenced starving current
 * The replica gate voltage is forced across xr2, so the TDC stage current goes as 1/R and

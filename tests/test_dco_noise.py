@@ -241,3 +241,39 @@ def test_garbled_operating_point_file_fails(tmp_path):
         noise.read_value(path)
     with pytest.raises(noise.MeasureError):
         noise.read_value(tmp_path / "missing.dat")
+
+
+
+
+def kicked_three_nodes(scale=1.0, tail_scale=None):
+    """Ideal tank runs with four kicks on each node, the tail's at tail_scale."""
+    kicks = []
+    for node in noise.NODES:
+        for phase in (0.2, 1.0, 2.5, 4.0):
+            factor = tail_scale if node == "tail" and tail_scale is not None else scale
+            kicks.append((phase, factor * 10e-15))
+    reference, kicked, times = ideal_tank_runs(kicks, relaxation=((0.3, 0.8),))
+    schedule = [(time, node, 10e-15) for time, node in zip(times, np.repeat(noise.NODES, 4))]
+    return schedule, reference, kicked, times
+
+
+def test_linearity_is_the_ratio_of_delay_increments():
+    schedule, reference, kicked, times = kicked_three_nodes()
+    _, _, doubled, _ = kicked_three_nodes(2.0)
+    ratios = noise.linearity(schedule, reference, kicked, doubled, times)
+    assert all(ratio == pytest.approx(2.0, rel=1e-6) for ratio in ratios.values())
+
+
+def test_linearity_fails_on_a_superlinear_missing_or_garbled_run():
+    schedule, reference, kicked, times = kicked_three_nodes()
+    _, _, superlinear, _ = kicked_three_nodes(2.0, tail_scale=2.6)
+    with pytest.raises(noise.MeasureError, match="on tail gave 2.59"):
+        noise.linearity(schedule, reference, kicked, superlinear, times)
+    with pytest.raises(noise.MeasureError, match="no kick on tail"):
+        noise.linearity(schedule[:8], reference, kicked, 2 * kicked - reference, times[:8])
+    with pytest.raises(noise.MeasureError, match="crossings for"):
+        noise.linearity(schedule, reference, kicked, kicked[:-5], times)
+    # the single run given as the doubled one reads a ratio of 1
+    with pytest.raises(noise.MeasureError, match="1.000 times"):
+        noise.linearity(schedule, reference, kicked, kicked, times)
+

@@ -18,7 +18,11 @@ from rtl_harness import STATUS, TRIM
 SEQ  = 0x24
 NORM = 0x28
 
+STEP_FIRST  = 4
+STEP_HOP    = 5
+STEP_NORM   = 6
 STEP_LOCK   = 8
+STEP_RAIL   = 10
 STEP_FAILED = 12
 
 OUTSIDE     = 1 << 4
@@ -32,6 +36,8 @@ SIT_CYCLES  = 1024         # locked cycles whose codes give the local loop gain
 
 MODEL_PLANT   = "MODEL_PLANT"
 MODEL_RESULTS = "MODEL_RESULTS"
+SWEEP_POINTS  = "SWEEP_POINTS"
+SWEEP_RESULTS = "SWEEP_RESULTS"
 
 
 class Calibration(NamedTuple):
@@ -88,6 +94,29 @@ def measured_plant(path) -> tuple[Plant, float]:
     plant = Plant(BandMap(highest, coarse, fine), Tdc(step, 0.0, 32, trim, thresholds),
                   period, ratio)
     return plant, target
+
+
+# ----------------------------------------------------------------------
+# Target across a band overlap
+# ----------------------------------------------------------------------
+def overlap_map(band_map, target: float, band: int, overlap: float, position: float):
+    """band_map with the carry from band set to overlap, scaled so that target lies
+    position Hz above the bottom of band, which is the low edge of the overlap."""
+    if not math.isfinite(position):
+        raise ValueError("position must be finite")
+    narrow = band_map.with_carry(band, overlap)
+    return narrow.scaled(target / (narrow.band(band)[-1] + position))
+
+
+def overlap_positions(band_map, band: int, overlap: float, spacing: float) -> list:
+    """Positions from the low edge of the overlap to its high edge, spacing Hz apart."""
+    if not math.isfinite(spacing) or spacing <= 0:
+        raise ValueError("spacing must be finite and positive")
+    narrow = band_map.with_carry(band, overlap)
+    width = narrow.band(band + 1)[0] - narrow.band(band)[-1]
+    if width <= 0:
+        raise ValueError(f"overlap {overlap} leaves no overlap")
+    return [index * spacing for index in range(int(math.floor(width / spacing * (1 + 1e-9))) + 1)]
 
 
 # ----------------------------------------------------------------------
@@ -152,6 +181,19 @@ def local_loop_gain(band_map, band: int, fine: int, width: float,
     return reference_period * band_map.fine_step(band, fine) / frequency / width
 
 
+def fine_room(band_map, band: int, code: float) -> tuple[float, float]:
+    """DCO drift in Hz that the fine code can follow from code, down and up.
+
+    A DCO that drifts down needs lower fine codes, down to 0, and one that
+    drifts up needs higher ones, up to the top code.
+    """
+    if not 0 <= code <= band_map.fine_codes:
+        raise ValueError(f"fine code {code} is outside the bank")
+    now = band_map.frequency(band, code)
+    return (band_map.frequency(band, 0) - now,
+            now - band_map.frequency(band, band_map.fine_codes))
+
+
 def gain_error(register: int, loop_gain: float) -> float:
     """Normalized gain times the true loop gain, less one."""
     return register / 256 * loop_gain - 1.0
@@ -213,6 +255,120 @@ def lock_figures(harness, result: Calibration) -> dict:
             "loop_gain": loop_gain, "code_width_ps": width * 1e12,
             "gain_error_pct": 100 * gain_error(result.gain, loop_gain),
             "bandwidth_mhz": response.bandwidth_mhz, "peaking_db": response.peaking_db}
+
+
+# ----------------------------------------------------------------------
+# Sequencer signals
+# ----------------------------------------------------------------------
+class SequencerWatch:
+    """Steps, first lock and normalization of the sequencer, read every cycle.
+
+    slope_total is the sum that the logic clamps to 0..2047 when it writes
+    slope_sum, so it is read inside the sequencer and not through NORM.
+    """
+
+    def __init__(self, dut):
+        try:
+            self.sequencer = dut.sequencer
+            self.norm = dut.sequencer.norm
+            for handle in (self.sequencer.step, self.sequencer.first_code, self.norm.state,
+                           self.norm.slope_total, self.norm.locked_code, self.norm.loop_en,
+                           self.norm.preset):
+                _ = handle.value
+        except AttributeError as error:
+            raise ValueError(f"sequencer signal missing: {error}") from error
+        self.steps = []            # (cycle, step) at every change of step
+        self.first_code = None     # integral read at the end of first lock
+        self.norm_codes = []       # locked codes of the pairs, in order
+        self.slope_low = None
+        self.slope_high = None
+        self.slope_final = None
+        self.preset_clamps = 0     # open-loop pair cycles with the preset at 0 or 64
+        self.norm_start = None
+
+    def _integer(self, handle, signed: bool = False) -> int:
+        value = handle.value
+        if not value.is_resolvable:
+            raise ValueError(f"{getattr(handle, '_path', 'a sequencer signal')} is unknown")
+        return value.to_signed() if signed else int(value)
+
+    def sample(self, index: int) -> None:
+        step = self._integer(self.sequencer.step)
+        if self.steps and self.steps[-1][1] == STEP_FIRST and step != STEP_FIRST \
+                and self.first_code is None:
+            self.first_code = self._integer(self.sequencer.first_code)
+        if not self.steps or self.steps[-1][1] != step:
+            self.steps.append((index, step))
+        if step != STEP_NORM:
+            return
+        if self.norm_start is None:
+            self.norm_start = index
+        if self._integer(self.norm.state) == 0:
+            return
+        code = self._integer(self.norm.locked_code)
+        if not self.norm_codes or self.norm_codes[-1] != code:
+            self.norm_codes.append(code)
+        total = self._integer(self.norm.slope_total, signed=True)
+        self.slope_low = total if self.slope_low is None else min(self.slope_low, total)
+        self.slope_high = total if self.slope_high is None else max(self.slope_high, total)
+        self.slope_final = total
+        if not self._integer(self.norm.loop_en) and self._integer(self.norm.preset) in (0, 64):
+            self.preset_clamps += 1
+
+    def seen(self, step: int) -> bool:
+        return any(seen == step for _, seen in self.steps)
+
+    def entered(self, step: int) -> int | None:
+        return next((index for index, seen in self.steps if seen == step), None)
+
+
+async def follow(harness, watch: SequencerWatch, steer=None) -> None:
+    """Sample the sequencer after every plant cycle, and steer the plant if asked."""
+    while True:
+        await harness.wait()
+        watch.sample(harness.index)
+        if steer is not None:
+            steer(harness, watch)
+
+
+# ----------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------
+def sweep_tests(namespace: dict, body) -> None:
+    """One cocotb test in namespace for every point listed in SWEEP_POINTS.
+
+    body(dut, point, figures) runs a point, and every point writes one line
+    to SWEEP_RESULTS, with the reason when it failed.
+    """
+    import cocotb
+
+    listing = os.environ.get(SWEEP_POINTS)
+    if not listing:
+        return
+    for point in json.loads(Path(listing).read_text()):
+        namespace[point["name"]] = cocotb.test(_point_test(point, body))
+
+
+def _point_test(point: dict, body):
+    async def run(dut):
+        figures = {}
+        try:
+            await body(dut, point, figures)
+        except BaseException as error:
+            _write_point(point, False, figures, f"{type(error).__name__}: {error}")
+            raise
+        _write_point(point, True, figures, "")
+
+    run.__name__ = run.__qualname__ = point["name"]
+    return run
+
+
+def _write_point(point: dict, passed: bool, figures: dict, reason: str) -> None:
+    clean = {key: (None if isinstance(value, float) and not math.isfinite(value) else value)
+             for key, value in figures.items()}
+    with open(os.environ[SWEEP_RESULTS], "a") as stream:
+        stream.write(json.dumps({**point, "passed": passed, "figures": clean,
+                                 "reason": reason}) + "\n")
 
 
 def write_result(path, result: dict) -> None:

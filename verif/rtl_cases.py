@@ -15,7 +15,8 @@ from model.loop import dither_sequence, simulate
 from model.plant import Plant, Tdc, load_corners
 from model.step_response import logic_parameters, relative_difference, step_figures
 from cold_start import (CALIBRATED, GAP, LOCK_BUDGET, NORM_WINDOW, OUTSIDE, SEQ, SIT_CYCLES,
-                        STEP_FAILED, STEP_LOCK, calibrate, local_loop_gain, lock_figures)
+                        STEP_FAILED, STEP_FIRST, STEP_HOP, STEP_LOCK, SequencerWatch, calibrate,
+                        fine_room, follow, local_loop_gain, lock_figures)
 from rtl_harness import (AT_RAIL, BAND, BIAS_EN, CTRL, DCO_EN, DITHER_EN, DIV_HOLD, FINE,
                          FINE_CODE, LOCKED, LOST, STATUS, CaseFailure, Harness, check,
                          close_loop, preset, record, require_ports)
@@ -419,16 +420,18 @@ NORM_TDC_FAST    = 3.0e-12  # s, loop gain about 0.14 codes a unit at tt
 NORM_TDC_SLOW    = 25e-12   # s, loop gain about 0.017 codes a unit at tt
 
 
-async def sequencer_start(dut, plant, limit: int = LOCK_BUDGET):
+async def sequencer_start(dut, plant, limit: int = LOCK_BUDGET, watch=None, steer=None):
     harness = Harness(dut, plant)
     await harness.start()
+    if watch is not None:
+        cocotb.start_soon(follow(harness, watch, steer))
     result = await calibrate(harness, limit)
     return harness, result
 
 
-async def cold_lock(dut, figures, plant, target: float):
+async def cold_lock(dut, figures, plant, target: float, watch=None, steer=None):
     """Cold start to lock, with the lock time, band, gain and locked code checked."""
-    harness, result = await sequencer_start(dut, plant)
+    harness, result = await sequencer_start(dut, plant, watch=watch, steer=steer)
     figures.update(step=result.step, steps=list(result.steps), status=f"{result.status:#x}")
     check(result.step == STEP_LOCK,
           f"calibration ended in step {result.step} with STATUS {result.status:#x}")
@@ -481,9 +484,10 @@ async def cold_start_ff_cold(dut, figures):
 # ----------------------------------------------------------------------
 # Sequencer: calibration failures
 # ----------------------------------------------------------------------
-async def calibration_fails(dut, figures, plant, flag: int, restart_with=None) -> None:
+async def calibration_fails(dut, figures, plant, flag: int, restart_with=None, watch=None,
+                            steer=None) -> None:
     """Calibration must end in step 12 with flag set and no lock on the pin."""
-    harness, result = await sequencer_start(dut, plant)
+    harness, result = await sequencer_start(dut, plant, watch=watch, steer=steer)
     runs = [result]
     if restart_with is not None:
         await harness.write(SEQ, 1)
@@ -663,3 +667,182 @@ async def seq_recentre_ss_hot(dut, figures):
     check(CENTRE_LOW <= lock["fine"] <= CENTRE_HIGH or distance <= nearer + 1,
           f"locked code {lock['fine']}, and the nearer band's code is {32 - nearer:.1f} "
           f"or {32 + nearer:.1f}")
+
+
+# ----------------------------------------------------------------------
+# Sequencer: normalization across the fine range
+# ----------------------------------------------------------------------
+NORM_GAINS     = (0.023, 0.047, 0.094)   # codes a fine unit at the target's code
+BENCH_GAIN     = 0.047      # the others run in make norm-sweep, for the bench's run time
+NORM_CODES     = (2, 8, 32, 56, 62)
+NORM_SIDES     = {1: "above", -1: "below"}
+APPROACH       = 8          # fine units past the target's code, on the side it is approached from
+APPROACH_HOLD  = 300        # cycles of first lock with the plant moved
+APPROACH_RAMP  = 256        # cycles over which the move is taken away
+BANDWIDTH_LOW  = 1.5        # MHz
+BANDWIDTH_HIGH = 2.5
+PEAKING_LIMIT  = 1.0        # dB
+SLOPE_TOP      = 2047
+SLOPE_LOW      = 120        # normalization window of the slope sum
+SLOPE_HIGH     = 690
+NORM_CODE_SLIP = 1.5        # fine units, normalized code against the kept band's on-frequency code
+NARROW_CARRY   = 0.16       # overlap that leaves the far band's code beyond 59
+RECENTRED_CODE = 6.0
+
+
+def approach(target: float, band_map, band: int, code: int, side: int):
+    """Plant steering of a normalization case.
+
+    Through the band search the plant runs with the target at the middle of
+    band, so the search keeps band wherever the target's code lies in it.
+    First lock then starts with the target APPROACH units past code on side
+    (+1 above, -1 below), and the move is ramped away before the locked
+    code is read, so the loop reaches code from that side.
+    """
+    search = target - band_map.frequency(band, 32)
+    past = target - band_map.frequency(band, code + side * APPROACH)
+
+    def steer(harness, watch) -> None:
+        first = watch.entered(STEP_FIRST)
+        if first is None:
+            harness.plant.offset = search
+            return
+        elapsed = harness.index - first
+        fraction = min(max((elapsed - APPROACH_HOLD) / APPROACH_RAMP, 0.0), 1.0)
+        harness.plant.offset = past * (1.0 - fraction)
+    return steer
+
+
+def check_normalization(figures, watch, lock, band_map, target) -> None:
+    """Normalized gain, response and clamps of a locked cold start."""
+    kept = lock["band"]
+    on_frequency = band_map.fine_code_at(kept, target)
+    codes = watch.norm_codes
+    figures.update(first_code=watch.first_code, recentred=watch.seen(STEP_HOP),
+                   kept_code=round(on_frequency, 2), norm_code=codes[0] if codes else None,
+                   norm_codes=f"{min(codes)} to {max(codes)}" if codes else None,
+                   slope_total=watch.slope_final,
+                   slope_range=f"{watch.slope_low} to {watch.slope_high}",
+                   preset_clamps=watch.preset_clamps)
+    check(codes, "normalization never ran a pair")
+    check(all(abs(code - on_frequency) <= NORM_CODE_SLIP for code in codes),
+          f"normalization ran at codes {codes}, the kept band's code is {on_frequency:.2f}")
+    check(watch.slope_final is not None and 0 < watch.slope_final < SLOPE_TOP,
+          f"slope sum {watch.slope_final} reaches the clamp")
+    check(watch.slope_final == lock["slope_sum"],
+          f"NORM reads slope sum {lock['slope_sum']}, the logic summed {watch.slope_final}")
+    check(watch.preset_clamps == 0, f"{watch.preset_clamps} open-loop cycles with the preset at a rail")
+    check(abs(lock["gain_error_pct"]) <= 100 * GAIN_ERROR,
+          f"normalized gain {lock['gain_error_pct']:+.1f}% off the plant's loop gain")
+    check(BANDWIDTH_LOW <= lock["bandwidth_mhz"] <= BANDWIDTH_HIGH,
+          f"bandwidth {lock['bandwidth_mhz']:.2f} MHz")
+    check(lock["peaking_db"] < PEAKING_LIMIT, f"peaking {lock['peaking_db']:.2f} dB")
+
+
+async def normalization(dut, figures, gain, code: int, side: int, corner_name: str = "tt") -> None:
+    """Cold start with the target at code of the searched band.
+
+    With gain None the corner's own TDC is kept, centre code and all.
+    Otherwise the TDC has equal codes with the step that gives gain at code.
+    """
+    corner = CORNERS[corner_name]
+    designed = corner.band_map()
+    band, _ = designed.nearest(corner.target)
+    band_map = designed.scaled(corner.target / designed.frequency(band, code))
+    if gain is None:
+        plant = corner.plant(dco=band_map)
+        step = corner.tdc_step
+    else:
+        step = local_loop_gain(band_map, band, code, 1.0, corner.reference_period) / gain
+        plant = Plant(band_map, Tdc(step, trim_step=corner.dither_step), corner.reference_period,
+                      corner.divide_ratio)
+    figures.update(target_code=code, approach=NORM_SIDES[side],
+                   tdc_step_ps=round(step * 1e12, 2), search_band=band)
+    watch = SequencerWatch(dut)
+    _, _, lock = await cold_lock(dut, figures, plant, corner.target, watch,
+                                 approach(corner.target, band_map, band, code, side))
+    check_normalization(figures, watch, lock, band_map, corner.target)
+
+
+def normalization_name(gain, code: int, side: int, corner_name: str = "tt") -> str:
+    scale = corner_name if gain is None else f"gain{round(gain * 1000):03d}"
+    return f"norm_{scale}_code{code:02d}_{NORM_SIDES[side]}"
+
+
+def normalization_case(gain: float, code: int, side: int) -> None:
+    async def body(dut, figures):
+        await normalization(dut, figures, gain, code, side)
+
+    body.__name__ = normalization_name(gain, code, side)
+    globals()[body.__name__] = case(needs=("fb_clk",))(body)
+
+
+for _code in NORM_CODES:
+    for _side in NORM_SIDES:
+        normalization_case(BENCH_GAIN, _code, _side)
+
+
+# Drift margin at the lowest code re-centring keeps
+# The carry below the target's band is narrowed until the band above has
+# the target at code 59.7, so the code-6 band is the one nearer 32. No band
+# hand-over runs from normalization to lock, so the fine range on each side
+# must hold the drift of seq_full_temperature_tt over that span.
+# Listed miss: normalization and lock take about 2500 cycles, in which
+# 500 Hz a cycle moves the DCO 1.25 MHz, and code 6 leaves 0.79 MHz below.
+@case(needs=("fb_clk",))
+async def seq_recentre_code6_tt(dut, figures):
+    corner = CORNERS["tt"]
+    designed = corner.band_map()
+    lower, _ = designed.nearest(corner.target)
+    narrow = designed.with_carry(lower, NARROW_CARRY)
+    band_map = narrow.scaled(corner.target / narrow.frequency(lower + 1, RECENTRED_CODE))
+    codes = {band: band_map.fine_code_at(band, corner.target) for band in (lower, lower + 1)}
+    figures["codes"] = {band: round(code, 2) for band, code in codes.items()}
+    watch = SequencerWatch(dut)
+    harness, _, lock = await cold_lock(dut, figures, corner.plant(dco=band_map), corner.target,
+                                       watch)
+    check(lock["band"] == lower + 1, f"band {lock['band']} kept, not {lower + 1}")
+    check_normalization(figures, watch, lock, band_map, corner.target)
+
+    kept = lock["band"]
+    code = codes[kept]
+    locked = next(cycle.index for cycle in harness.cycles if cycle.lock)
+    span = locked - watch.norm_start
+    drift = TEMPERATURE * span
+    below, above = fine_room(band_map, kept, code)
+    figures.update(unguarded_cycles=span, drift_mhz=round(drift / 1e6, 3),
+                   room_below_units=round(code, 2), room_below_mhz=round(below / 1e6, 3),
+                   room_above_units=round(band_map.fine_codes - code, 2),
+                   room_above_mhz=round(above / 1e6, 3))
+    check(min(below, above) >= drift,
+          f"{min(below, above) / 1e6:.3f} MHz of fine range left against a drift of "
+          f"{drift / 1e6:.3f} MHz from normalization to lock")
+
+
+# The same geometry with the DCO drifting down from the start of
+# normalization. The locked code follows the drift to 0, so the steps below
+# it are cut short at the rail and the slope sum reads a wrong gain that
+# still lies inside the window. The rail must be flagged and calibration stop.
+@case(needs=("fb_clk",))
+async def seq_norm_rail_code6_tt(dut, figures):
+    corner = CORNERS["tt"]
+    designed = corner.band_map()
+    lower, _ = designed.nearest(corner.target)
+    narrow = designed.with_carry(lower, NARROW_CARRY)
+    band_map = narrow.scaled(corner.target / narrow.frequency(lower + 1, RECENTRED_CODE))
+
+    def steer(harness, watch) -> None:
+        if watch.norm_start is not None and watch.steps[-1][1] not in (STEP_LOCK, STEP_FAILED):
+            harness.plant.offset -= TEMPERATURE
+
+    watch = SequencerWatch(dut)
+    try:
+        await calibration_fails(dut, figures, corner.plant(dco=band_map), NORM_WINDOW,
+                                watch=watch, steer=steer)
+    finally:
+        codes = watch.norm_codes
+        figures.update(norm_codes=f"{codes[0]} to {codes[-1]}" if codes else None,
+                       slope_total=watch.slope_final, preset_clamps=watch.preset_clamps)
+    check(watch.preset_clamps > 0, "the preset never reached a rail in normalization")
+    check(watch.slope_final is not None and SLOPE_LOW < watch.slope_final < SLOPE_HIGH,
+          f"slope sum {watch.slope_final} outside the window, so the rail is not what is flagged")

@@ -43,14 +43,24 @@ the same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
-RTL's cold start around it, and then the noise runs of the jitter estimate, in about 25 minutes a
+RTL's cold start around it, and then the noise runs of the jitter estimate, in about 30 minutes a
 corner. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) takes
-about 10 minutes and has no corner. The whole sign-off runs every bench and corner side by side and takes
+about 13 minutes and has no corner. The whole sign-off runs every bench and corner side by side and takes
 about 90 minutes on 8 cores, and the benches' time-outs in signoff/eskstepclock.toml are set for that load.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
 whole sign-off, and prints signoff/pending.
+
+Longer sweeps are make targets outside CI, and the datasheet records their results. They are listed
+below with their time on a loaded 8-core machine.
+
+| Target | Run | Time | Progress |
+|---|---|---|---|
+| tdc-mismatch | TDC code widths over ten mismatch seeds at tt, two seeds at a time | about 100 minutes | stderr, and build/tdc_mismatch/seedN |
+| dco-drift | DCO frequency at fixed codes from -40 to 125 C | within its 20-minute time-out | build/dco_drift |
+| overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes | stderr, table in build/overlap_sweep/table.md |
+| norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes | stderr, table in build/norm_sweep/table.md |
 
 ## 2. Results
 
@@ -78,13 +88,13 @@ not built stand in signoff/pending.
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench, whole transistor deck, schematic |
 | Static phase offset, from the edges | 20 ps max (stretch) | 32.2 (tt), 30.9 (ss_hot), 29.0 ps (ff_cold) | loop bench settling run in CI, schematic TDC |
-| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 25 of 26 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 35 of 37 pass, 0 unknown outputs after reset | rtl bench, RTL and model |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
 | Cold start to lock on the measured plant | 400 us max | 244.9 (tt), 203.4 (ss_hot), 244.8 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
 | Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.03 and 0.42 (tt), 2.02 and 0.42 (ss_hot), 2.01 MHz and 0.42 dB (ff_cold) | model bench, model on the measured plant |
 | Model against the settling run, rms difference as a share of the step | 20% max | 1.16 (tt), 0.82 (ss_hot), 2.46% (ff_cold) | loop bench in CI, model and schematic TDC |
-| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 1.81 (tt), none (ss_hot, kick fit unsettled), 2.69 ps (ff_cold) | model bench, estimate from simulated sensitivities and device noise through the model |
-| Largest reference spur | -45 dBc max (stretch) | -67.7 (tt), -65.1 dBc (ff_cold) | model bench in CI, model |
+| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.84 (tt), 0.72 (ss_hot), 1.20 ps (ff_cold) | model bench runs with the filtered bias, estimate from simulated sensitivities and device noise through the model |
+| Largest reference spur | -45 dBc max (stretch) | -67.7 (tt), -64.0 (ss_hot), -65.2 dBc (ff_cold) | model bench runs with the filtered bias, model |
 
 ## 3. Files
 

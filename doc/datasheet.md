@@ -64,7 +64,7 @@ devices and its main figures from its own bench on the schematic.
 | out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.4 to 50.6% over corners and mismatch |
 | ref_buffer | Reference input buffer, four tapered inverters | 8 | 197 ps delay, tt |
 | tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 956 | 7.22 ps mean step, tt |
-| bias | Beta multiplier with start-up, resistor-referenced TDC starving bias | 24 | 48.7 uA ibias and 9.76 uA iduty, tt |
+| bias | Beta multiplier with start-up, filtered DCO tail reference, resistor-referenced TDC starving bias | 25 | 193.6 uA ibias (90% within 4.4 us of bias_en) and 9.76 uA iduty, tt |
 | duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading within 0.63 points at 47% and 53%, three corners |
 
 The coil is a pi model outside every cell: 1.0 nH differential, 1.828 ohm at 27 C with aluminium's
@@ -124,10 +124,29 @@ spread is the largest difference of codes 12 to 20 from the mean step.
 
 Every tap is taken from an NMOS-starved falling edge, so the codes follow one corner trend, and codes 12
 to 20 lie within 8.2% of the mean at every corner, inside the 20% that the lock rule needs. The TDC draws
-358 uA at tt with one conversion every 10 ns (a deck of its own, coincident inputs). Over ten local
-mismatch seeds at tt (make tdc-mismatch, outside CI) the former circuit had 4 to 10 missing codes a seed
-and a widest code of 18.8 to 34.4 ps. That run and the crossings have not been repeated on this circuit. The reference buffer
+358 uA at tt with one conversion every 10 ns (a deck of its own, coincident inputs). The reference buffer
 (ref_buffer bench at tt) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
+
+Local mismatch is not yet covered by the TDC's sizing. The table below gives the ten fixed mismatch seeds
+at tt (make tdc-mismatch, outside CI, on the TDC of 21c73f7, schematic), with each tap bisected to 1.56
+ps. The former circuit had 4 to 10 missing codes a seed and a widest code of 18.8 to 34.4 ps.
+
+| Seed | Missing codes | Bubbles | Widest code (ps) | Mean step (ps) | DNL (LSB) | Codes 12 to 20 from the mean (%) |
+|---:|---:|---:|---:|---:|---:|---:|
+| 1 | 2 | 1 | 14.06 | 6.80 | 1.46 | 145.9 |
+| 2 | run failed, dither trim not monotonic | | | | | |
+| 3 | 3 | 1 | 15.63 | 7.41 | 1.21 | 121.1 |
+| 4 | 1 | 0 | 14.06 | 6.75 | 1.08 | 76.9 |
+| 5 | 0 | 0 | 12.50 | 6.60 | 0.89 | 52.7 |
+| 6 | 0 | 0 | 12.50 | 7.01 | 0.78 | 56.1 |
+| 7 | 0 | 0 | 12.50 | 7.56 | 0.65 | 65.3 |
+| 8 | run failed, dither trim not monotonic | | | | | |
+| 9 | 0 | 0 | 12.50 | 7.76 | 0.80 | 40.9 |
+| 10 | 0 | 0 | 15.63 | 7.66 | 1.04 | 103.9 |
+
+Three of the eight completed seeds have missing codes, every seed reads a widest code of 12.5 ps or more
+(within the 1.56 ps of the bisection) against the 12 ps limit, and codes 12 to 20 spread 41 to 146% from the mean, far beyond the 20% that the lock
+rule needs. In two seeds the dither trim does not move the code-16 centre monotonically.
 
 ## 7. Loop
 
@@ -179,36 +198,43 @@ step), runs the RTL from reset around it in cocotb, and takes the bandwidth and 
 discrete-time loop at the gain that normalization left and the loop gain where the loop settles. The
 swept thresholds carry the quantization of the half-step sweep, so the model takes a cubic through them.
 The rms residual is 0.9 to 1.5 ps, and the bench fails above a quarter of a step. Its figures are given
-below (model, on the schematic plant, from the CI run at e89f0ce).
+below (model, on the schematic plant, from the CI run at e89f0ce, and the jitter and spur from model bench
+runs at each corner with the bias cell's filter, made before it was committed).
 
 | Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 1.81 | -67.7 |
-| ss_hot | 203.4 | 20 | 0x1249 | -0.5% | 2.02 | 0.42 | not printed | not printed |
-| ff_cold | 244.8 | 100 | 0x0F2C | -0.9% | 2.01 | 0.42 | 2.69 | -65.1 |
+| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 0.84 | -67.7 |
+| ss_hot | 203.4 | 20 | 0x1249 | -0.5% | 2.02 | 0.42 | 0.72 | -64.0 |
+| ff_cold | 244.8 | 100 | 0x0F2C | -0.9% | 2.01 | 0.42 | 1.20 | -65.2 |
 
 The limits are 400 us, 1.5 to 2.5 MHz, 1 dB and 1.5 ps. The jitter and spur are estimates from simulated
 sensitivities and device noise through the edge-by-edge model. The DCO's phase noise comes from its
-impulse sensitivity (37 charge kicks on the tank and tail nodes) and .noise at 16 points of the cycle,
-and enters the model as white frequency noise sized to match its L(f) through the loop. The TDC's timing
-noise comes from .noise of each stage frozen at its switching point. At tt the DCO alone gives 1.75 ps,
-the TDC's noise 0.27 ps, its quantization 0.20 ps and the fine quantization 0.12 ps (linear estimate),
-so the row is missed by the DCO, whose L(f) of -92 dBc/Hz at 1 MHz is set by low-frequency noise of the
-tail current. At ss_hot the kick fit does not settle within the 10-cycle spacing of the kicks, and the
-bench prints no jitter there.
+impulse sensitivity (34 charge kicks on the tank and tail nodes, repeated at twice the charge to check
+linearity) and .noise at 16 points of the cycle, and enters the model as white frequency noise sized to
+match its L(f) through the loop. The TDC's timing noise comes from .noise of each stage frozen at its
+switching point. The DCO's largest source is the low-frequency noise of its tail current, which reaches
+the phase through pushing. Most of it came from the beta multiplier, mirrored 470 times, until the gate
+of the bias cell's ibias source was filtered (failure notes, section 8). That took the DCO's L(f) at 1 MHz
+from -91.9 to -104.3 dBc/Hz and the jitter from 1.81 to 0.84 ps at tt.
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
-schematic benches) passes 25 of its 26 cases, and the reset test finds no unknown output. Under the
-35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C (dco_drift bench, tt), applied at 500 Hz a
-cycle, the loop hands over through eight bands with lock held in every cycle. From reset the
+schematic benches, with the present TDC's mean step, code-16 width and trim) passes 36 of its 38 cases,
+and the reset test finds no unknown output (rtl bench, run before this change was committed).
+Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C (dco_drift bench, tt), applied
+at 500 Hz a cycle, the loop hands over through eight bands with lock held in every cycle. From reset the
 sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
-with the normalized gain within 0.2, 6.8 and 2.3% of the plant's. The case that fails drifts the plant at
-5 kHz a cycle and expects lock to fall by the 256-cycle rail rule, while the 16-cycle saturation rule ends
-it first.
+with the normalized gain -0.6, +1.6 and +0.2% from the plant's. Normalization at locked codes 2 to 62,
+reached from above and below, stays within -1.2 to +3.9% of the plant's gain on every corner plant
+(rtl bench and make norm-sweep, 40 cases), and a normalization step that would pass a rail sets
+STATUS[6]. Of 72 cold starts across band overlaps of 20, 30 and 33% (make overlap-sweep, tt plant), 70
+lock in 203 to 245 us with the locked code within 8 to 56. The two others lie where the target sits at
+codes 7 and 57 of neighbouring bands at 20% overlap. The two cases that fail are listed misses. One
+drifts the plant at 5 kHz a cycle and expects lock to fall by the 256-cycle rail rule, while the
+16-cycle saturation rule ends it first. The other normalizes at code 6 and finds less fine range below it
+(0.79 MHz) than 500 Hz a cycle adds before lock (1.25 MHz).
 
 ## 8. Open items
 
 Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
-items are the jitter, which the DCO's tail noise puts over its limit, normalization at the lock point,
-the TDC under mismatch, the monitor, the DCO layout and its extraction, the logic's flow, and two of the
-four fault entries.
+items are the TDC's sizing for mismatch, normalization at the lock point, the monitor, the DCO layout
+and its extraction, the logic's flow, and the layout's fault entry.

@@ -45,6 +45,17 @@ and 2.8% and 8.0% low at tt and ff_cold, because the sweep that gives the model 
 codes of 8.9 ps where the loop settles, against a mean of 7.4 ps. Measuring the gain at the lock point over the span the loop uses is the fix that the design
 review gives (C1), and it is not built yet.
 
+**Normalization cut short at a rail.** With the plant drifting down at 500 Hz a cycle from a locked code
+of 6, normalization's L - 4 steps reached code 0 and the preset sat there for 618 open-loop cycles. The
+slope sum read 198 where the undisturbed case reads 356, still inside the window, so the logic locked
+with a GAIN about 80% high and no flag. A step that would pass code 0 or 64 now sets STATUS[6], and
+calibration ends in step 12 (logic bench case seq_norm_rail_code6_tt, which fails on the former logic).
+
+**Corner plants of the logic bench behind the TDC.** The logic bench's corner plants still carried the
+former TDC, whose ss_hot centre code was 6.0 ps against a 7.57 ps mean, so normalization cases on that
+plant read the gain 8 to 12% high. The plants now carry the present TDC's mean step, code-16 width and
+trim from the tdc and model benches, and the same cases lie within -0.7 to +2.0%.
+
 ## 2. Loop testbench
 
 **d_cosim hung on wide ports.** The loop logic hung ngspice at time zero once its ports were 34 and 84
@@ -237,7 +248,12 @@ offset at -18 to -9 ps over the three corners.
 ideal ramps and tt mismatch models, the spread of one code's decision point was 2.65 to 2.93 ps with the
 former sizes, 2.38 ps with tap buffers of twice the size, and 1.63 ps with the final sizes (tap buffers
 twice the size, sense inputs 2 um wide). Tap buffers at l = 0.3 gave 1.89 ps, worse than at twice the
-width. The ten-seed run has not been repeated on the new circuit.
+width. Repeated on the present circuit (make tdc-mismatch, taps bisected to 1.56 ps), the ten-seed run
+gives 1 to 3 missing codes in three of the eight seeds that completed, widest codes of 12.5 to 15.6 ps,
+and codes 12 to 20 up to 146% from the mean. That fits a decision-point spread of 1.63 ps against a 7 ps
+code. Two seeds stopped because the dither trim did not move the code-16 centre monotonically. Sizing the
+TDC for mismatch is open. Halving the spread needs about four times the area of the sense inputs and tap
+buffers.
 
 **Code widths from tap edges disagreed with bisection.** To cut the tdc bench's 160 bisection runs, each
 tap's threshold was taken from its start and stop edge times in the sweep's own conversions, placed by
@@ -281,3 +297,25 @@ over temperature stays open.
 **Band windows read while settling.** After band changes that turn off many units, the first windows read
 up to 360 kHz low, which cut the measured ss_hot overlap to 22%. Changes that turn off 15 or more units now
 get 30 ns to settle.
+
+**Beta-multiplier noise in the tail.** The model bench estimated 1.81 ps of jitter at tt and 2.69 ps at
+ff_cold against 1.5 ps, almost all from the DCO, whose L(f) of -92 dBc/Hz at 1 MHz came from
+low-frequency noise of the tail current. A .noise run of the tail held at its bias put 96% of that noise
+at 1 MHz in the beta multiplier's devices, which reach the tail through mirror ratios of 20 and 23.5, 3%
+in the DCO's reference device and 0.2% in the tail legs. The gate of the 200 uA ibias source is now fed
+through 110 kohm with about 7 pF, which takes the tail's noise at 1 MHz down by 12.9 dB. The filter sits
+in the bias cell because the DCO's mirror gates must stay stiff through band changes. It settles within
+0.1 mV 11 us after bias_en, before the band search starts at 15 us. The model bench at tt then gave
+-104.3 dBc/Hz at 1 MHz and 0.84 ps of jitter.
+
+**Kick linearity read from ill-conditioned fits.** The DCO's noise estimate checked linearity by one
+doubled kick a node against the single-kick fit at its phase. At ss_hot that ratio read 2.23, 2.43 and
+1.50 in three runs. The doubled kick's phase drifts with the run, and in one run it landed near a zero of
+the sensitivity. Away from a zero the ratio missed as well, because a slow relaxation (0.99 a cycle) is
+nearly collinear with a kick's step over its few cycles, so the fit turns femtoseconds of numerical
+noise into a large error in one kick's shift. A second run now repeats every kick at twice the charge,
+and the check takes the least-squares ratio of each node's delay increments between kicks, which needs
+no fit. Recomputed from the waveforms of an ss_hot dco_noise run, it reads 1.99 for both tank nodes and
+2.19 for the tail, whose response is slightly above linear there, against the 1.8 to 2.2 bounds. The kicks are 16 cycles apart instead of 10,
+which brought the fit's delay misfit at ss_hot from 2.1 to 0.013 fs, and the tail kick is 10 fC instead
+of 25 fC.

@@ -43,7 +43,7 @@ The registers and their reset values in the product are listed below.
 | 0x08 | FINE | RW | 32 | [6:0] fine preset, 0 to 64 (a larger value is stored as 64) |
 | 0x0C | TAIL | RW | 10 | [3:0] tail code |
 | 0x10 | GAIN | RW | 0x0AA4 | [15:0] fine units per TDC code, UQ8.8 |
-| 0x14 | STATUS | R, W1C | 0 | [0] lock, [1] lock lost (sticky, cleared by writing 1), [2] code at 0 or 32 now, [3] fine code at 0 or 64 now, [4] target outside every band, [5] gap between the final bands, [6] loop gain outside the normalization window, [7] calibrated |
+| 0x14 | STATUS | R, W1C | 0 | [0] lock, [1] lock lost (sticky, cleared by writing 1), [2] code at 0 or 32 now, [3] fine code at 0 or 64 now, [4] target outside every band, [5] gap between the final bands, [6] loop gain outside the normalization window or a normalization step at a rail, [7] calibrated |
 | 0x18 | FINE_CODE | R | 0x20 | [6:0] integer fine code, [23:8] phase error e (signed, 1/64 code) |
 | 0x1C | DUTY | RW | 0 | [6:0] duty_code, [7] duty_int, [8] duty_chop, [9] duty_cmp (read only) |
 | 0x20 | TRIM | RW | 8 | [5:0] trim subtracted per dither code, 1/64 code (8 is 1/8 code) |
@@ -137,9 +137,9 @@ With ca, cb and cc the codes of the conversions at the start, at the turn and at
 | NORM[26:16] slope sum | 6144 Kg, 211 at Kg = 0.0344 |
 | NORM[15:0] normalized gain | round(1572864 / slope sum), UQ8.8, so that gain x Kg = 1 |
 | TRIM | round(trim sum / 84), in 1/64 code, written when normalization ends |
-| STATUS[6] | slope sum outside 120 to 690 (Kg outside 0.0195 to 0.112) |
+| STATUS[6] | slope sum outside 120 to 690 (Kg outside 0.0195 to 0.112), or a step of L +/- 4 that would pass code 0 or 64 |
 
-Both divisions are done one quotient bit a cycle after the last pair. When STATUS[6] is set the gain and TRIM are left unchanged.
+Both divisions are done one quotient bit a cycle after the last pair. When STATUS[6] is set the gain and TRIM are left unchanged. A step cut short at a rail would read a wrong gain without leaving the window, which is why it sets STATUS[6] as well.
 
 ### 6.4 Lock supervision and failures
 
