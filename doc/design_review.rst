@@ -205,8 +205,8 @@ below was shown by a case from those runs, and the table grows as the findings a
        gate of the ibias source in the bias cell is filtered (110 kohm, about 7 pF), because the beta
        multiplier's noise made 96% of the tail's noise at 1 MHz.
      - dco bench (pushing -14.2, -7.1 and -21.0 MHz/mA and -13.5, -2.1 and -33.6 MHz/V at tt, ss_hot
-       and ff_cold). Model bench: with the filter the DCO's L(f) at 1 MHz fell from -91.9 to -104.3
-       dBc/Hz at tt and the jitter estimate from 1.81 to 0.84 ps.
+       and ff_cold). Model bench: with the filter the DCO's L(f) at 1 MHz fell from -91.9 to -106.2
+       dBc/Hz at tt and the jitter estimate from 1.81 to 0.73 ps (CI at e163159).
    * - L7
      - GAIN 0x1D12 was set for a 10 ps TDC step and a 110 kHz fine step. At the schematic plant of the
        three corners the model puts the loop at 4.05 to 6.53 MHz against 1.5 to 2.5 MHz.
@@ -280,7 +280,7 @@ built. The table gives each finding with its state.
        span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
      - Not built (pending C1). Normalization still uses the 4-unit step of R2; it measures the trim
        step and writes TRIM (L9). The model bench's cold starts on the measured plant leave the gain
-       +1.4% (tt), -0.5% (ss_hot) and -0.9% (ff_cold) from the plant's. Its thresholds are a cubic through
+       +1.4% (tt), -0.2% (ss_hot) and +0.6% (ff_cold) from the plant's. Its thresholds are a cubic through
        a half-step sweep, so they hold no code-to-code spread; the tdc bench puts codes 12 to 20 within
        2.8, 4.9 and 8.2% of the mean, which bounds the local gain against the mean. The 19.2% seen
        before came from numerical timing noise in the sweep decks (failure notes, section 6).

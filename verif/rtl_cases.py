@@ -782,6 +782,15 @@ for _code in NORM_CODES:
         normalization_case(BENCH_GAIN, _code, _side)
 
 
+def code6_band_map(corner):
+    """The lower of the two bands around the target, and a map in which the band
+    above it holds the target at code 6 and the lower band at code 59.7."""
+    designed = corner.band_map()
+    lower, _ = designed.nearest(corner.target)
+    narrow = designed.with_carry(lower, NARROW_CARRY)
+    return lower, narrow.scaled(corner.target / narrow.frequency(lower + 1, RECENTRED_CODE))
+
+
 # Drift margin at the lowest code re-centring keeps
 # The carry below the target's band is narrowed until the band above has
 # the target at code 59.7, so the code-6 band is the one nearer 32. No band
@@ -792,10 +801,7 @@ for _code in NORM_CODES:
 @case(needs=("fb_clk",))
 async def seq_recentre_code6_tt(dut, figures):
     corner = CORNERS["tt"]
-    designed = corner.band_map()
-    lower, _ = designed.nearest(corner.target)
-    narrow = designed.with_carry(lower, NARROW_CARRY)
-    band_map = narrow.scaled(corner.target / narrow.frequency(lower + 1, RECENTRED_CODE))
+    lower, band_map = code6_band_map(corner)
     codes = {band: band_map.fine_code_at(band, corner.target) for band in (lower, lower + 1)}
     figures["codes"] = {band: round(code, 2) for band, code in codes.items()}
     watch = SequencerWatch(dut)
@@ -826,10 +832,7 @@ async def seq_recentre_code6_tt(dut, figures):
 @case(needs=("fb_clk",))
 async def seq_norm_rail_code6_tt(dut, figures):
     corner = CORNERS["tt"]
-    designed = corner.band_map()
-    lower, _ = designed.nearest(corner.target)
-    narrow = designed.with_carry(lower, NARROW_CARRY)
-    band_map = narrow.scaled(corner.target / narrow.frequency(lower + 1, RECENTRED_CODE))
+    lower, band_map = code6_band_map(corner)
 
     def steer(harness, watch) -> None:
         if watch.norm_start is not None and watch.steps[-1][1] not in (STEP_LOCK, STEP_FAILED):

@@ -164,13 +164,13 @@ lock from the 20th to the 30th reference cycle on. The residual is the worst pha
 of the same TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC,
 with the oscillator and dividers behavioural as described above). The sweep decks run with trtol at 1, as
 the settling run's d_cosim devices set it, and start with a warm-up conversion. The figures below come
-from the CI run at e89f0ce.
+from the CI run at e163159.
 
 | Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | loop.phase_step_error_pct |
 |---|---|---|---|---|---|---|---|
-| tt | 57 | 0x11C2 | 7.08 | 0.10 | 0.88 | 32.2 | 1.16 |
-| ss_hot | 20 | 0x1273 | 7.43 | 0.36 | 0.88 | 30.9 | 0.82 |
-| ff_cold | 100 | 0x0F09 | 6.02 | 0.25 | 0.63 | 29.0 | 2.46 |
+| tt | 57 | 0x11C3 | 7.08 | 0.10 | 0.88 | 32.2 | 1.50 |
+| ss_hot | 20 | 0x1273 | 7.43 | 0.26 | 0.88 | 31.6 | 1.06 |
+| ff_cold | 100 | 0x0F07 | 6.02 | 0.25 | 0.63 | 29.3 | 1.70 |
 
 The model agreement runs model/loop.py's edge-by-edge model on the run's own plant (its fine table, mean
 TDC step, GAIN, the RTL's dither from the position the run starts at, and its measured start) and gives
@@ -188,7 +188,7 @@ cycles on the whole transistor deck, started 4 steps early and 4 steps late (3.9
 from the edges), every correction had the right sign (loop.sign_errors = 0) and every judged feedback
 period held exactly 32 DCO cycles (loop.count_error = 0) at all three corners. In each of those runs
 div2_tspc took exactly 32 DCO cycles from the release of div_hold to the first feedback edge. The supply
-power of the analog blocks in lock was 14.8 mW at tt, 13.8 mW at ss_hot and 16.1 mW at ff_cold. The static
+power of the analog blocks in lock was 14.8 mW at tt, 13.8 mW at ss_hot and 16.2 mW at ff_cold. The static
 phase offset of 29 to 32 ps misses the 20 ps stretch limit. The loop's TDC sweeps centre code 16 with
 the feedback edge 28 to 32 ps ahead of the reference at the TDC's pins.
 
@@ -198,14 +198,13 @@ step), runs the RTL from reset around it in cocotb, and takes the bandwidth and 
 discrete-time loop at the gain that normalization left and the loop gain where the loop settles. The
 swept thresholds carry the quantization of the half-step sweep, so the model takes a cubic through them.
 The rms residual is 0.9 to 1.5 ps, and the bench fails above a quarter of a step. Its figures are given
-below (model, on the schematic plant, from the CI run at e89f0ce, and the jitter and spur from model bench
-runs at each corner with the bias cell's filter, made before it was committed).
+below (model, on the schematic plant, from the CI run at e163159).
 
 | Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 0.84 | -67.7 |
-| ss_hot | 203.4 | 20 | 0x1249 | -0.5% | 2.02 | 0.42 | 0.72 | -64.0 |
-| ff_cold | 244.8 | 100 | 0x0F2C | -0.9% | 2.01 | 0.42 | 1.20 | -65.2 |
+| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 0.73 | -67.7 |
+| ss_hot | 203.4 | 20 | 0x1257 | -0.2% | 2.02 | 0.42 | 0.72 | -64.0 |
+| ff_cold | 244.8 | 100 | 0x0F66 | +0.6% | 2.01 | 0.42 | 1.20 | -65.2 |
 
 The limits are 400 us, 1.5 to 2.5 MHz, 1 dB and 1.5 ps. The jitter and spur are estimates from simulated
 sensitivities and device noise through the edge-by-edge model. The DCO's phase noise comes from its
@@ -214,12 +213,12 @@ linearity) and .noise at 16 points of the cycle, and enters the model as white f
 match its L(f) through the loop. The TDC's timing noise comes from .noise of each stage frozen at its
 switching point. The DCO's largest source is the low-frequency noise of its tail current, which reaches
 the phase through pushing. Most of it came from the beta multiplier, mirrored 470 times, until the gate
-of the bias cell's ibias source was filtered (failure notes, section 8). That took the DCO's L(f) at 1 MHz
-from -91.9 to -104.3 dBc/Hz and the jitter from 1.81 to 0.84 ps at tt.
+of the bias cell's ibias source was filtered (failure notes, section 8). The DCO's L(f) at 1 MHz is now
+-106.2, -111.5 and -99.8 dBc/Hz at tt, ss_hot and ff_cold, against -91.9 dBc/Hz at tt before.
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
 schematic benches, with the present TDC's mean step, code-16 width and trim) passes 36 of its 38 cases,
-and the reset test finds no unknown output (rtl bench, run before this change was committed).
+and the reset test finds no unknown output (rtl bench, CI run at e163159).
 Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C (dco_drift bench, tt), applied
 at 500 Hz a cycle, the loop hands over through eight bands with lock held in every cycle. From reset the
 sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
@@ -237,4 +236,4 @@ drifts the plant at 5 kHz a cycle and expects lock to fall by the 256-cycle rail
 
 Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
 items are the TDC's sizing for mismatch, normalization at the lock point, the monitor, the DCO layout
-and its extraction, the logic's flow, and the layout's fault entry.
+and its extraction, the logic's flow, the circuit fault on a model row, and the layout's fault entry.

@@ -45,6 +45,14 @@ and 2.8% and 8.0% low at tt and ff_cold, because the sweep that gives the model 
 codes of 8.9 ps where the loop settles, against a mean of 7.4 ps. Measuring the gain at the lock point over the span the loop uses is the fix that the design
 review gives (C1), and it is not built yet.
 
+**Circuit fault left the model's row without a figure.** A planted fault drew the fine varactors at
+L = 0.5 um, so the fine step grew about 2.5 times. The model bench's cold start then ended with STATUS[6]
+(loop gain outside the normalization window), and the bench stopped without printing lock_time_us. The
+sign-off counts a row with no figure as an error, not as the fail that a fault must cause (CI at e163159),
+so the entry was withdrawn. An earlier attempt, the varactors' terminals swapped, stopped at the bench's
+own check that the fine bank lowers the frequency. A fault on a model row must leave the model bench
+printing a figure outside its limit, which is still open.
+
 **Normalization cut short at a rail.** With the plant drifting down at 500 Hz a cycle from a locked code
 of 6, normalization's L - 4 steps reached code 0 and the preset sat there for 618 open-loop cycles. The
 slope sum read 198 where the undisturbed case reads 356, still inside the window, so the logic locked
@@ -305,8 +313,9 @@ at 1 MHz in the beta multiplier's devices, which reach the tail through mirror r
 in the DCO's reference device and 0.2% in the tail legs. The gate of the 200 uA ibias source is now fed
 through 110 kohm with about 7 pF, which takes the tail's noise at 1 MHz down by 12.9 dB. The filter sits
 in the bias cell because the DCO's mirror gates must stay stiff through band changes. It settles within
-0.1 mV 11 us after bias_en, before the band search starts at 15 us. The model bench at tt then gave
--104.3 dBc/Hz at 1 MHz and 0.84 ps of jitter.
+0.1 mV 11 us after bias_en, before the band search starts at 15 us. In the CI run at e163159 the model
+bench gave -106.2, -111.5 and -99.8 dBc/Hz at 1 MHz and 0.73, 0.72 and 1.20 ps of jitter at tt, ss_hot
+and ff_cold.
 
 **Kick linearity read from ill-conditioned fits.** The DCO's noise estimate checked linearity by one
 doubled kick a node against the single-kick fit at its phase. At ss_hot that ratio read 2.23, 2.43 and
