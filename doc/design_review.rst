@@ -313,10 +313,44 @@ built. The table gives each finding with its state.
        directions. Logic bench case seq_recentre_code6_tt (tt, carry narrowed to 16%, target at codes
        59.7 and 6.0 of bands 56 and 57): band 57 is kept and normalized at code 6, -1.6% from the
        plant's gain. The fine range leaves 0.79 MHz below code 6 and 7.65 MHz above it, against the
-       1.25 MHz that the 500 Hz a cycle of seq_full_temperature_tt adds in the 2509 cycles from
-       normalization to lock, when no hand-over runs. The case is a listed miss. With that drift
-       going downward the normalization steps reached code 0 and the logic locked with a GAIN about
+       5.4 kHz that a die slew of 1000 C/s adds in the 2509 cycles from normalization to lock, when no
+       hand-over runs (G3). With a drift of 500 Hz a cycle going downward the normalization steps reached code 0 and the logic locked with a GAIN about
        80% high and no flag. Such a step now sets STATUS[6] (case seq_norm_rail_code6_tt).
+
+3a. Findings of the second review
+=================================
+
+The landed calibration, model bench and benches were read again with short ngspice runs and new logic
+sequences. The findings that are fixed so far are below. The others stand in signoff/pending under
+their own names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - G3
+     - Both listed misses of the logic bench were bench artefacts. The rail case expected the 256-cycle
+       rail rule when the 16-sample saturated-code rule acts first at 5 kHz a cycle, and the code-6
+       drift margin took 500 Hz a cycle, about 230,000 C/s, so rtl.failures could never reach 0.
+     - Moderate (logic_bench never met)
+     - The rail case accepts whichever loss rule acts first, each within its own count. The drift
+       margin takes the DCO's 35.4 MHz from -40 to 125 C at a die slew of 1000 C/s. 500 Hz a cycle
+       stays only in the ramp cases that cover a range in a short run.
+     - Logic bench cases fine_rail_tt (saturated rule, 17 samples after the code saturated),
+       fine_rail_slow_tt (rail rule, 256 cycles) and seq_recentre_code6_tt (5.4 kHz against 0.79 MHz).
+       tests/test_rtl_bench.py checks the rule selection on counts that match neither rule.
+   * - M2
+     - The model agreement compared the model with the settling run, whose oscillator and dividers
+       are interpolated from the same table the model is given.
+     - Serious (agreement blind to gain)
+     - The settling-run comparison is printed under its own name, loop.settle_agreement_pct, and the
+       row waits for the whole-deck phase-step runs.
+     - Not built (pending model_agreement).
 
 4. Loop cost
 ============

@@ -561,7 +561,14 @@ def cold_start():
     if not results.exists():
         raise RuntimeError("cocotb cold start left no results; see cold_start/cold_start.log")
     figures = json.loads(results.read_text())
-    if total != 1 or failed or not figures.get("passed"):
+    if total != 1:
+        raise RuntimeError(f"cocotb ran {total} cold starts, not 1")
+    if figures.get("locked") is False and figures.get("lock_time_us") is not None and failed:
+        log(f"cold start: calibration ended in step {figures['step']} with STATUS "
+            f"0x{figures['status']:02X} and no lock in {figures['run_cycles']} cycles, so "
+            f"lock_time_us is the run's length, a lower bound")
+        return figures
+    if failed or not figures.get("passed"):
         raise RuntimeError(f"cold start failed: {figures.get('reason', 'no reason recorded')}")
     missing = [name for name in COLD_START_FIGURES if figures.get(name) is None]
     if missing:
@@ -655,6 +662,12 @@ def main(model_only):
     if model_only:
         loop = cold_start()
         print(f"lock_time_us = {loop['lock_time_us']:.2f}")
+        print(f"calibration_status = {loop['status']}")
+
+        # With no lock there is no loop to measure, so the rows below are left
+        # without a figure.
+        if not loop["locked"]:
+            return
         print(f"gain_register = {loop['gain_register']}")
         print(f"loop_gain = {loop['loop_gain']:.5f}")
         print(f"bandwidth_mhz = {loop['bandwidth_mhz']:.3f}")
@@ -730,7 +743,7 @@ def main(model_only):
         log(f"model agreement: none with code 16 centred on lock_skew: {error}")
     log("model agreement: model " + " ".join(f"{value:5.2f}" for value in agreement.model[:20]))
     log("model agreement: run   " + " ".join(f"{value:5.2f}" for value in agreement.measured[:20]))
-    print(f"phase_step_error_pct = {agreement.figure_pct:.3f}")
+    print(f"settle_agreement_pct = {agreement.figure_pct:.3f}")
 
 
 if __name__ == "__main__":

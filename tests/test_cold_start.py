@@ -13,8 +13,9 @@ ROOT  = Path(__file__).resolve().parents[1]
 PLANT = ROOT / "tests" / "cases" / "plant_ss_hot.json"
 sys.path.insert(0, str(ROOT / "verif"))
 
-from cold_start import (gain_error, local_loop_gain, lock_lead, measured_plant, settled_cycle,  # noqa: E402
-                        sitting_width, tdc_thresholds)
+from cold_start import (STEP_FAILED, STEP_LOCK, STEP_NORM, Calibration, gain_error,  # noqa: E402
+                        local_loop_gain, lock_lead, measured_plant, settled_cycle, sitting_width,
+                        tdc_thresholds, unlocked_figures)
 from model.gain import plant_loop_gain  # noqa: E402
 from model.plant import BandMap, Tdc  # noqa: E402
 
@@ -142,3 +143,37 @@ def test_plant_tdc_skips_a_code_of_no_width():
     tdc = Tdc(5e-12, thresholds=thresholds)
     assert tdc.code(thresholds[19] - 1e-13) == 19
     assert tdc.code(thresholds[19] + 1e-13) == 21
+
+
+# ----------------------------------------------------------------------
+# Cold start without lock
+# ----------------------------------------------------------------------
+class _Cycle:
+    def __init__(self, lock):
+        self.lock = lock
+
+
+class _Harness:
+    def __init__(self, index, locks=()):
+        self.index = index
+        self.cycles = [_Cycle(lock) for lock in locks]
+        self.plant = type("Plant", (), {"reference_period": 10e-9})()
+
+
+def _ended(step):
+    return Calibration(step, None, 0x40, 60, 0x1400, 356, 9)
+
+
+def test_unlocked_lock_time_is_the_run_from_release():
+    figures = unlocked_figures(_Harness(80000, [False] * 5), _ended(STEP_FAILED), 80000)
+    assert figures["lock_time_us"] == pytest.approx(800.005)
+    assert figures["locked"] is False
+    assert unlocked_figures(_Harness(80000), _ended(STEP_NORM), 80000)["run_cycles"] == 80000
+
+
+@pytest.mark.parametrize("harness, step", [(_Harness(80000), STEP_LOCK),
+                                           (_Harness(30000), STEP_FAILED),
+                                           (_Harness(80000, [False, True]), STEP_FAILED)])
+def test_unlocked_figures_refuse_a_run_that_locked_or_stopped_short(harness, step):
+    with pytest.raises(ValueError):
+        unlocked_figures(harness, _ended(step), 80000)

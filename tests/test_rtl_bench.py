@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -14,6 +15,7 @@ BENCH = ROOT / "sim" / "rtl_bench.py"
 sys.path.insert(0, str(ROOT / "verif"))
 
 from rtl_harness import CaseFailure, feedback_schedule, require_ports  # noqa: E402
+from rtl_cases import RAIL_CYCLES, SATURATED_RUN, loss_rule, run_start  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\d+)$", re.MULTILINE)
 
@@ -61,3 +63,22 @@ def test_feedback_schedule():
     assert schedule == [(1125, 1), (5000, 0), (5000, 1), (5000, 0)]
     assert sum(wait for wait, _ in schedule) == 16125
     assert feedback_schedule((), 5e-9, 2e-9) == []
+
+
+def test_run_start():
+    cycles = [SimpleNamespace(index=index, fine=fine)
+              for index, fine in enumerate((63, 64, 12, 64, 64, 64))]
+    assert run_start(cycles, lambda cycle: cycle.fine == 64) == 3
+    assert run_start(cycles[:3], lambda cycle: cycle.fine == 64) is None
+    assert run_start([], lambda cycle: cycle.fine == 64) is None
+
+
+def test_loss_rules():
+    rail = 1000
+    assert loss_rule(rail + RAIL_CYCLES + 1, rail, None) == "rail"
+    assert loss_rule(rail + 129, rail, rail + 129 - SATURATED_RUN - 1) == "saturated"
+
+    # Counts that match neither rule
+    assert loss_rule(rail + 129, rail, None) is None
+    assert loss_rule(rail + 129, rail, rail + 129 - 2 * SATURATED_RUN) is None
+    assert loss_rule(rail + RAIL_CYCLES + 8, rail, rail + RAIL_CYCLES - 40) is None

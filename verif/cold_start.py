@@ -249,12 +249,29 @@ def lock_figures(harness, result: Calibration) -> dict:
     response = register_response(result.gain, loop_gain)
 
     # rst_n is released on a falling edge, half a cycle before record 0
-    return {"lock_time_us": (harness.cycles[settled].index + 0.5) * period * 1e6,
+    return {"lock_time_us": (harness.cycles[settled].index + 0.5) * period * 1e6, "locked": True,
             "lock_cycle": first_lock, "band": band, "fine": fine,
             "gain_register": result.gain, "slope_sum": result.slope, "trim": result.trim,
             "loop_gain": loop_gain, "code_width_ps": width * 1e12,
             "gain_error_pct": 100 * gain_error(result.gain, loop_gain),
             "bandwidth_mhz": response.bandwidth_mhz, "peaking_db": response.peaking_db}
+
+
+def unlocked_figures(harness, result: Calibration, limit: int) -> dict:
+    """Lock time of a cold start that never locked, as the run's length from reset release.
+
+    The logic never reports lock after a calibration flag, so a run that
+    ended flagged or timed out and then ran on to limit without the lock pin
+    rising gives a lower bound on the lock time.
+    """
+    if result.step == STEP_LOCK:
+        raise ValueError("calibration reached lock")
+    if harness.index < limit:
+        raise ValueError(f"the run stopped at cycle {harness.index}, short of {limit}")
+    if any(cycle.lock for cycle in harness.cycles):
+        raise ValueError("the lock pin rose while SEQ never read lock")
+    return {"lock_time_us": (harness.index + 0.5) * harness.plant.reference_period * 1e6,
+            "locked": False, "run_cycles": harness.index}
 
 
 # ----------------------------------------------------------------------

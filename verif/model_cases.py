@@ -8,7 +8,7 @@ import os
 import cocotb
 
 from cold_start import (LOCK_BUDGET, MODEL_PLANT, SIT_CYCLES, STEP_LOCK, calibrate, lock_figures,
-                        measured_plant, results_path, write_result)
+                        measured_plant, results_path, unlocked_figures, write_result)
 from rtl_harness import CaseFailure, Harness, require_ports
 
 # A lock time beyond the limit is still measured, so the run goes on past it.
@@ -28,8 +28,14 @@ async def measured_cold_start(dut):
         figures.update(step=result.step, status=result.status, band=result.band,
                        gain_register=result.gain, slope_sum=result.slope, trim=result.trim)
         if result.step != STEP_LOCK:
+            # A flagged or timed-out calibration runs on to the limit, so that
+            # the lock time still gets its figure, a lower bound past the limit.
+            ended = harness.index
+            await harness.wait(max(RUN_LIMIT - harness.index, 0))
+            figures.update(unlocked_figures(harness, result, RUN_LIMIT))
             raise CaseFailure(f"calibration ended in step {result.step} with STATUS "
-                              f"{result.status:#x} after {harness.index} cycles")
+                              f"{result.status:#x} after {ended} cycles, and no lock by "
+                              f"cycle {harness.index}")
         await harness.wait(SIT_CYCLES)
         figures.update(lock_figures(harness, result))
         figures["nearest_band"] = plant.dco.nearest(target)[0]

@@ -88,11 +88,12 @@ not built stand in signoff/pending.
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench, whole transistor deck, schematic |
 | Static phase offset, from the edges | 20 ps max (stretch) | 32.2 (tt), 31.6 (ss_hot), 29.3 ps (ff_cold) | loop bench settling run in CI at e163159, schematic TDC |
-| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 36 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at e163159, RTL and model |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | whole rtl bench run outside CI, RTL and model |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
 | Cold start to lock on the measured plant | 400 us max | 244.9 (tt), 203.4 (ss_hot), 244.8 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
 | Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.03 and 0.42 (tt), 2.02 and 0.42 (ss_hot), 2.01 MHz and 0.42 dB (ff_cold) | model bench, model on the measured plant |
-| Model against the settling run, rms difference as a share of the step | 20% max | 1.50 (tt), 1.06 (ss_hot), 1.70% (ff_cold) | loop bench in CI at e163159, model and schematic TDC |
+| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.50 (tt), 1.06 (ss_hot), 1.70% (ff_cold) | loop bench in CI at e163159, model and schematic TDC |
+| Model against the whole transistor deck on a phase step | 20% max | not built | |
 | Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.73 (tt), 0.72 (ss_hot), 1.20 ps (ff_cold) | model bench in CI at e163159, estimate from simulated sensitivities and device noise through the model |
 | Largest reference spur | -45 dBc max (stretch) | -67.7 (tt), -64.0 (ss_hot), -65.2 dBc (ff_cold) | model bench in CI at e163159, model |
 

@@ -46,12 +46,14 @@ codes of 8.9 ps where the loop settles, against a mean of 7.4 ps. Measuring the 
 review gives (C1), and it is not built yet.
 
 **Circuit fault left the model's row without a figure.** A planted fault drew the fine varactors at
-L = 0.5 um, so the fine step grew about 2.5 times. The model bench's cold start then ended with STATUS[6]
+L = 0.5 um, so the fine step grew about 2.8 times. The model bench's cold start then ended with STATUS[6]
 (loop gain outside the normalization window), and the bench stopped without printing lock_time_us. The
 sign-off counts a row with no figure as an error, not as the fail that a fault must cause (CI at e163159),
 so the entry was withdrawn. An earlier attempt, the varactors' terminals swapped, stopped at the bench's
-own check that the fine bank lowers the frequency. A fault on a model row must leave the model bench
-printing a figure outside its limit, which is still open.
+own check that the fine bank lowers the frequency. The cold start now runs on to 800 us when
+calibration ends flagged or without lock, checks that lock never rose, and prints that length as the
+lock time, a lower bound. With the same fault the model bench at tt printed lock_time_us = 800 and
+calibration_status = 64 (STATUS[6]) in 10 minutes, and the entry is back.
 
 **Normalization cut short at a rail.** With the plant drifting down at 500 Hz a cycle from a locked code
 of 6, normalization's L - 4 steps reached code 0 and the preset sat there for 618 open-loop cycles. The
