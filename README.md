@@ -46,7 +46,8 @@ netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its
 RTL's cold start around it, and then the noise runs of the jitter estimate, in about 30 minutes a
 corner. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) takes
 about 13 minutes and has no corner. The whole sign-off runs every bench and corner side by side and takes
-about 90 minutes on 8 cores, and the benches' time-outs in signoff/eskstepclock.toml are set for that load.
+about 105 minutes on 8 cores (CI at 3392be3: 109 minutes in all, 78 of them the benches and 28 the
+three planted faults), and the benches' time-outs in signoff/eskstepclock.toml are set for that load.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
@@ -76,26 +77,26 @@ not built stand in signoff/pending.
 | Largest fine step | 150 kHz max | 135.1 (tt), 136.4 (ss_hot), 132.7 kHz (ff_cold) | dco bench, schematic |
 | Fine step by period calculation | | 142.7 (tt), 142.4 (ss_hot), 141.1 kHz (ff_cold) | dco bench, model on simulated amplitude |
 | Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench, schematic |
-| DCO pushing by tail current and by supply | | -14.1, -7.1, -21.0 MHz/mA and -13.5, -2.1, -33.6 MHz/V (tt, ss_hot, ff_cold) | dco bench, schematic |
+| DCO pushing by tail current and by supply | | -14.1, -7.1, -21.0 MHz/mA and -0.4, +5.2, -14.3 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 3392be3, schematic |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
 | TDC step, widest of codes 2 to 30 | 12 ps max | 7.42 (tt), 7.81 (ss_hot), 6.64 ps (ff_cold) | tdc bench, schematic |
 | TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 2.8% (tt), 7.45 and 4.9% (ss_hot), 6.14 ps and 8.2% (ff_cold) | tdc bench, schematic |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
-| Settling run residual, from the edges | 1 step max | 0.10 (tt), 0.26 (ss_hot), 0.25 step (ff_cold) | loop bench settling run in CI at e163159, schematic TDC with behavioural oscillator |
+| Settling run residual, from the edges | 1 step max | 0.10 (tt), 0.26 (ss_hot), 0.25 step (ff_cold) | loop bench settling run in CI at 3392be3, schematic TDC with behavioural oscillator |
 | Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
 | Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench, whole transistor deck, schematic |
-| Static phase offset, from the edges | 20 ps max (stretch) | 32.2 (tt), 31.6 (ss_hot), 29.3 ps (ff_cold) | loop bench settling run in CI at e163159, schematic TDC |
-| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | whole rtl bench run outside CI, RTL and model |
+| Static phase offset, from the edges | 20 ps max (stretch) | 32.2 (tt), 31.6 (ss_hot), 29.3 ps (ff_cold) | loop bench settling run in CI at 3392be3, schematic TDC |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 3392be3, RTL and model |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
 | Cold start to lock on the measured plant | 400 us max | 244.9 (tt), 203.4 (ss_hot), 244.8 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
 | Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.03 and 0.42 (tt), 2.02 and 0.42 (ss_hot), 2.01 MHz and 0.42 dB (ff_cold) | model bench, model on the measured plant |
-| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.50 (tt), 1.06 (ss_hot), 1.70% (ff_cold) | loop bench in CI at e163159, model and schematic TDC |
+| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.50 (tt), 1.06 (ss_hot), 1.70% (ff_cold) | loop bench in CI at 3392be3, model and schematic TDC |
 | Model against the whole transistor deck on a phase step | 20% max | not built | |
-| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.73 (tt), 0.72 (ss_hot), 1.20 ps (ff_cold) | model bench in CI at e163159, estimate from simulated sensitivities and device noise through the model |
-| Largest reference spur | -45 dBc max (stretch) | -67.7 (tt), -64.0 (ss_hot), -65.2 dBc (ff_cold) | model bench in CI at e163159, model |
+| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.73 (tt), 0.72 (ss_hot), 1.20 ps (ff_cold) | model bench in CI at 3392be3, estimate from simulated sensitivities and device noise through the model |
+| Largest reference spur | -45 dBc max (stretch) | -67.7 (tt), -64.0 (ss_hot), -65.2 dBc (ff_cold) | model bench in CI at 3392be3, model |
 
 ## 3. Files
 

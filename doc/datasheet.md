@@ -164,7 +164,7 @@ lock from the 20th to the 30th reference cycle on. The residual is the worst pha
 of the same TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC,
 with the oscillator and dividers behavioural as described above). The sweep decks run with trtol at 1, as
 the settling run's d_cosim devices set it, and start with a warm-up conversion. The figures below come
-from the CI run at e163159.
+from the CI run at 3392be3.
 
 | Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Model against the settling run (%) |
 |---|---|---|---|---|---|---|---|
@@ -203,7 +203,7 @@ The rms residual is 0.9 to 1.5 ps, and the bench fails above a quarter of a step
 ends with a calibration flag, or without lock, runs on to 800 us and prints that length as the lock
 time, a lower bound, with STATUS beside it, and the rows that need a locked loop get no figure. Its
 figures are given
-below (model, on the schematic plant, from the CI run at e163159).
+below (model, on the schematic plant, from the CI run at 3392be3).
 
 | Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
@@ -223,8 +223,7 @@ of the bias cell's ibias source was filtered (failure notes, section 8). The DCO
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
 schematic benches, with the present TDC's mean step, code-16 width and trim) passes all 38 of its
-cases, and the reset test finds no unknown output (a whole rtl bench run on the present cases, outside
-CI). Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C
+cases, and the reset test finds no unknown output (rtl bench, CI run at 3392be3). Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C
 (dco_drift bench, tt), applied at 500 Hz a cycle to cover the range in a short run, the loop hands over
 through eight bands with lock held in every cycle. From reset the
 sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
