@@ -10,7 +10,7 @@ BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
 
 .PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift \
-        overlap-sweep norm-sweep clean
+        overlap-sweep norm-sweep freq-step clean
 
 all: test
 
@@ -44,6 +44,10 @@ overlap-sweep:
 # Normalization cases the logic bench leaves out, outside CI
 norm-sweep:
 	$(PYTHON) sim/logic_sweep.py normalization --workers 2 --out build/norm_sweep
+
+# Model against the whole deck on a frequency step, outside CI
+freq-step:
+	$(SIGNOFF) freq_step --corner $(CORNER)
 
 # OpenROAD flow of the logic, slow and fast corners
 flow:

@@ -18,7 +18,7 @@ for folder in (ROOT, ROOT / "sim"):
         sys.path.insert(0, str(folder))
 
 from rtl_params import ParameterError, reset_value  # noqa: E402
-from spice_run import SpiceError, rule, run_spice, write_deck  # noqa: E402
+from spice_run import SpiceError, print_cpu, rule, run_spice, write_deck  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -687,6 +687,7 @@ def main():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
             print(f"{name} = {value:.6g}")
+        print_cpu()
         return 0
     if sys.argv[1:]:
         raise MeasureError(f"unknown arguments {sys.argv[1:]}")
@@ -757,6 +758,7 @@ def main():
             raise MeasureError(f"{name} is not finite")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    print_cpu()
     return 0
 
 

@@ -285,3 +285,40 @@ def band_map_fit(highest, bit_frequencies, band, band_ends, fine_codes=64):
         raise MeasureError("the fine bank raised the frequency")
     fit_error = highest / np.sqrt(1.0 + coarse[band]) - top
     return coarse, fine, float(fit_error)
+
+
+WORD_SLOPES    = np.arange(-1.0, 1.0005, 0.002) * 1e-12   # s a tap
+WORD_TOLERANCE = 1.0e-12
+
+
+def word_offset_line(arrivals, words, tolerance=WORD_TOLERANCE):
+    """Sense-amplifier offset of every tap as a line over the tap index, from the
+    conversions' own words: tap k reads high while its arrival difference
+    (start-line tap minus stop-line tap crossing) lies under o_k.
+
+    Each high tap bounds the line from below and each low tap from above. The
+    slope with the widest gap between the bounds is taken, and the intercept
+    in its middle. A gap narrower than -tolerance means the words disagree with
+    any line by more than that. Returns the offset of every tap, the intercept,
+    the slope and the gap, all in s.
+    """
+    arrivals = np.asarray(arrivals, dtype=float)
+    words = np.asarray(words)
+    if arrivals.ndim != 2 or arrivals.shape != words.shape or arrivals.shape[0] < 2:
+        raise MeasureError("offset line needs two or more conversions of arrivals and words alike")
+    if not np.all(np.isfinite(arrivals)) or not np.all((words == 0) | (words == 1)):
+        raise MeasureError("arrivals must be finite and words of 0 and 1")
+    high, low = words == 1, words == 0
+    if not high.any() or not low.any():
+        raise MeasureError("the words hold no high or no low tap, so they bound no offset")
+    taps = np.arange(arrivals.shape[1])
+    shifted = arrivals[None, :, :] - WORD_SLOPES[:, None, None] * taps[None, None, :]
+    below = np.where(high[None], shifted, -np.inf).max(axis=(1, 2))
+    above = np.where(low[None], shifted, np.inf).min(axis=(1, 2))
+    best = int(np.argmax(above - below))
+    gap = float(above[best] - below[best])
+    if gap < -tolerance:
+        raise MeasureError(f"the words disagree with every offset line by {-gap * 1e12:.2f} ps or more")
+    slope = float(WORD_SLOPES[best])
+    intercept = 0.5 * float(above[best] + below[best])
+    return intercept + slope * taps, intercept, slope, gap

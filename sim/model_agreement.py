@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# model_agreement.py    Loop model against the settling run
+# model_agreement.py    Loop model against the loop bench's runs
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
@@ -8,14 +8,18 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.loop import dither_sequence, simulate
+from model.loop import LoopRun, dither_sequence, simulate
 from model.plant import FineTable, Plant, Tdc
-from model.step_response import logic_parameters
+from model.step_response import DECAY_LEVEL, logic_parameters
 from rtl_params import reset_value
 
 TRIM_CODE     = reset_value("TRIM_RESET")   # 1/64 step a dither code
 ALIGN_MOVE    = 0.15           # steps, the first correction of the step is larger
 DITHER_SEARCH = 256
+JUDGED_CYCLES = 12             # fewest cycles from the first correction to the end of a run
+TDC_CODES     = 32
+LATENCY       = 2              # cycles from a conversion to the first phase error its fine code moves
+LEAST_SWING   = 1.0            # steps a frequency step must move the phase error from its start
 
 
 class Agreement(NamedTuple):
@@ -28,8 +32,35 @@ class Agreement(NamedTuple):
     step:         float        # initial phase error, steps
 
 
+class PhaseStepAgreement(NamedTuple):
+    figure_pct:   float        # rms difference over the rms of the run, from the first correction
+    model:        np.ndarray   # phase error in steps, from the first judged conversion
+    measured:     np.ndarray
+    first:        int          # index of the first judged conversion in the run
+    correction:   int          # cycle of the first correction, counted from the first judged one
+    dither_start: int
+    step:         float        # phase error at the first judged conversion, steps
+    anchor_shift: float        # Hz added to the fine table to meet the whole deck
+    centre:       float        # phase error at the middle of the thresholds' code 16, steps
+    codes_read:   float        # share of the run's codes that the model's TDC reads alike
+
+
+class FreqStepAgreement(NamedTuple):
+    figure_pct:   float        # rms difference over the rms of the run, from the first correction
+    model:        np.ndarray   # phase error in steps, from the first judged conversion
+    measured:     np.ndarray
+    first:        int          # index of the first judged conversion in the run
+    correction:   int          # cycle of the first correction, counted from the first judged one
+    dither_start: int
+    start:        float        # phase error at the first judged conversion, steps
+    swing:        float        # widest move of the run from its start in the window, steps
+    anchor_shift: float        # Hz added to the fine table to meet the whole deck
+    centre:       float        # phase error at the middle of the thresholds' code 16, steps
+    codes_read:   float        # share of the run's codes that the model's TDC reads alike
+
+
 # ----------------------------------------------------------------------
-# Figure
+# Figures
 # ----------------------------------------------------------------------
 def _trajectory(name, values) -> np.ndarray:
     values = np.asarray(values, dtype=float)
@@ -40,12 +71,17 @@ def _trajectory(name, values) -> np.ndarray:
     return values
 
 
-def phase_step_error_pct(model, measured, step: float) -> float:
-    """Rms difference of two phase-error trajectories as a percentage of the step."""
+def _pair(model, measured) -> tuple[np.ndarray, np.ndarray]:
     model = _trajectory("model", model)
     measured = _trajectory("measured", measured)
     if model.size != measured.size:
         raise ValueError(f"model has {model.size} cycles and the run {measured.size}")
+    return model, measured
+
+
+def settling_error_pct(model, measured, step: float) -> float:
+    """Rms difference of two phase-error trajectories as a percentage of the step."""
+    model, measured = _pair(model, measured)
     if not math.isfinite(step) or step == 0:
         raise ValueError("step must be finite and nonzero")
     return 100 * math.sqrt(np.mean((model - measured) ** 2)) / abs(step)
@@ -60,8 +96,68 @@ def first_move(trajectory, threshold: float = ALIGN_MOVE) -> int:
     return int(moved[0])
 
 
+def judged_window(measured, shortest: int = JUDGED_CYCLES) -> int:
+    """Cycle of the first correction, where the phase-step window opens.
+
+    measured starts at the first judged conversion, whose phase error is the
+    step. The window runs from the first cycle that the correction moves to
+    the end of the run, and the run counts as settled there only if its
+    phase error has fallen past 1/e of the step inside the window.
+    """
+    measured = _trajectory("measured", measured)
+    if measured[0] == 0:
+        raise ValueError("the run starts with no phase error")
+    start = first_move(measured)
+    if measured.size - start < shortest:
+        raise ValueError(f"only {measured.size - start} cycles from the first correction, "
+                         f"{shortest} needed")
+    if not np.any(measured[start:] / measured[0] <= DECAY_LEVEL):
+        raise ValueError("the run's phase error never falls past 1/e of its start")
+    return start
+
+
+def phase_step_error_pct(model, measured) -> float:
+    """Rms difference over the rms of the measured phase error on the window, in percent.
+
+    Both trajectories start at the first judged conversion, in the same units.
+    """
+    model, measured = _pair(model, measured)
+    start = judged_window(measured)
+    difference = math.sqrt(np.mean((model[start:] - measured[start:]) ** 2))
+    return 100 * difference / math.sqrt(np.mean(measured[start:] ** 2))
+
+
+def freq_step_window(measured, correction: int = LATENCY, least: float = LEAST_SWING,
+                     shortest: int = JUDGED_CYCLES) -> int:
+    """Cycle of the first correction, where the frequency-step window opens.
+
+    measured starts at the first judged conversion, near zero phase error,
+    and drifts from there before the fine code acts, so the window opens
+    at the given correction cycle instead of the first move. The run must
+    hold shortest cycles from there and move least steps from its start.
+    """
+    measured = _trajectory("measured", measured)
+    if not 0 < correction < measured.size:
+        raise ValueError(f"the first correction at cycle {correction} lies outside the run")
+    if measured.size - correction < shortest:
+        raise ValueError(f"only {measured.size - correction} cycles from the first correction, "
+                         f"{shortest} needed")
+    if np.max(np.abs(measured[correction:] - measured[0])) < least:
+        raise ValueError(f"the run's phase error never moves from its start by {least:g} or "
+                         f"more steps")
+    return correction
+
+
+def freq_step_error_pct(model, measured, correction: int = LATENCY) -> float:
+    """Rms difference over the rms of the measured phase error on the window, in percent."""
+    model, measured = _pair(model, measured)
+    start = freq_step_window(measured, correction)
+    difference = math.sqrt(np.mean((model[start:] - measured[start:]) ** 2))
+    return 100 * difference / math.sqrt(np.mean(measured[start:] ** 2))
+
+
 # ----------------------------------------------------------------------
-# Settling run
+# Run and plant
 # ----------------------------------------------------------------------
 def first_judged(fine) -> int:
     """Conversion that sets the first fine code away from the preset."""
@@ -111,6 +207,17 @@ def tdc_centre(lead, code, dither, trim: float = TRIM_CODE / 64) -> float:
     return 0.5 - float((edges[widest[0]] + edges[widest[-1] + 1]) / 2)
 
 
+def run_dither_position(dither, first: int) -> int:
+    """Place in the dither sequence of a whole-deck run's conversion first.
+
+    The run's first conversion comes before the dither generator leaves its
+    reset value, so the sequence is placed from the second conversion on.
+    """
+    if first < 1:
+        raise ValueError("the first judged conversion is the run's first, before the dither starts")
+    return find_dither_start(np.asarray(dither)[1:]) + first - 1
+
+
 def fine_frequencies(codes, table, fine_codes: int = 64) -> np.ndarray:
     """DCO frequency of every fine code, linear between the measured points."""
     codes = np.asarray(codes, dtype=float)
@@ -120,35 +227,94 @@ def fine_frequencies(codes, table, fine_codes: int = 64) -> np.ndarray:
     return np.interp(np.arange(fine_codes + 1), codes, table)
 
 
+def anchored_frequencies(codes, table, anchor_code: float, anchor_hz: float) -> np.ndarray:
+    """Fine table moved, slope kept, to pass through the whole deck's frequency at one code."""
+    frequency = fine_frequencies(codes, table)
+    if not 0 <= anchor_code <= frequency.size - 1:
+        raise ValueError(f"anchor code {anchor_code} is outside the fine bank")
+    if not math.isfinite(anchor_hz) or anchor_hz <= 0:
+        raise ValueError("anchor frequency must be finite and positive")
+    return frequency + (anchor_hz - np.interp(anchor_code, np.arange(frequency.size), frequency))
+
+
+def threshold_tdc(thresholds, tdc_step: float, trim_step: float) -> Tdc:
+    """Model TDC from the skews (fb - ref, s) below which each tap reads high.
+
+    The model's threshold c is the lead (ref - fb) at which the code rises
+    from c to c + 1, where tap c goes high, so it is -thresholds[c]. The
+    skews fall with the tap, and thresholds that rise were given as leads.
+    trim_step is the skew by which one dither code moves every code.
+    """
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (TDC_CODES,) or not np.all(np.isfinite(thresholds)):
+        raise ValueError(f"the TDC needs {TDC_CODES} finite thresholds")
+    if np.any(np.diff(thresholds) > 0):
+        raise ValueError("TDC thresholds must fall with the tap, as fb - ref skews")
+    if not math.isfinite(trim_step):
+        raise ValueError("trim step must be finite")
+    return Tdc(tdc_step, codes=TDC_CODES, trim_step=trim_step, thresholds=-thresholds)
+
+
 # ----------------------------------------------------------------------
 # Model
 # ----------------------------------------------------------------------
+def model_run(register: int, frequency, tdc: Tdc, fine_preset: int, initial_lead: float,
+              cycles: int, dither_start: int = 0, reference_period: float = 10e-9,
+              divide_ratio: int = 32, kp_scale: float = 1.0, ki_scale: float = 1.0,
+              plant_scale: float = 1.0) -> LoopRun:
+    """Edge-by-edge run of the logic's filter on a fine table and a TDC.
+
+    frequency holds the DCO frequency of every fine code and initial_lead
+    the reference minus feedback time at the first conversion, in seconds.
+    The scales multiply the proportional gain, the integral gain and the
+    fall of frequency with the fine code about the preset.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    frequency = frequency[fine_preset] + plant_scale * (frequency - frequency[fine_preset])
+    target = divide_ratio / reference_period
+    fine_step = (frequency[0] - frequency[-1]) / (frequency.size - 1)
+    params = logic_parameters(register, fine_step, tdc.step, target, reference_period,
+                              fine_preset=fine_preset,
+                              dither_start=dither_start)
+    params.alpha_p *= kp_scale
+    params.alpha_i *= ki_scale
+    plant = Plant(FineTable(frequency), tdc, reference_period, divide_ratio)
+    return simulate(params, cycles, initial_phase_error=initial_lead, plant=plant)
+
+
 def model_phase_error(register: int, codes, table, tdc_step: float, fine_preset: int,
                       initial_steps: float, cycles: int, dither_start: int = 0,
                       centre: float = 0.0, reference_period: float = 10e-9,
                       divide_ratio: int = 32, kp_scale: float = 1.0, ki_scale: float = 1.0,
                       plant_scale: float = 1.0) -> np.ndarray:
-    """Phase error in steps at each conversion of the edge-by-edge model.
+    """Phase error in steps at each conversion of the model with equal TDC codes.
 
-    centre is the phase error at the middle of code 16, in steps. The
-    scales multiply the proportional gain, the integral gain and the fall of
-    frequency with the fine code about the preset.
+    centre is the phase error at the middle of code 16, in steps.
     """
-    frequency = fine_frequencies(codes, table)
-    frequency = frequency[fine_preset] + plant_scale * (frequency - frequency[fine_preset])
-    target = divide_ratio / reference_period
-    fine_step = (frequency[0] - frequency[-1]) / (frequency.size - 1)
-    params = logic_parameters(register, fine_step, tdc_step, target, reference_period,
-                              fine_preset=fine_preset,
-                              dither_start=dither_start)
-    params.alpha_p *= kp_scale
-    params.alpha_i *= ki_scale
-    tdc = Tdc(tdc_step, (0.5 - centre) * tdc_step, 32, TRIM_CODE / 64 * tdc_step)
-    plant = Plant(FineTable(frequency), tdc, reference_period, divide_ratio)
-    run = simulate(params, cycles, initial_phase_error=initial_steps * tdc_step, plant=plant)
+    tdc = Tdc(tdc_step, (0.5 - centre) * tdc_step, TDC_CODES, TRIM_CODE / 64 * tdc_step)
+    run = model_run(register, fine_frequencies(codes, table), tdc, fine_preset,
+                    initial_steps * tdc_step, cycles, dither_start, reference_period,
+                    divide_ratio, kp_scale, ki_scale, plant_scale)
     return (run.reference_edges - run.feedback_edges) / tdc_step
 
 
+def model_phase_step(register: int, frequency, tdc: Tdc, lock_skew: float, tdc_step: float,
+                     fine_preset: int, initial_steps: float, cycles: int,
+                     dither_start: int = 0, reference_period: float = 10e-9,
+                     divide_ratio: int = 32, **scales) -> np.ndarray:
+    """Phase error at each conversion of the model, in steps as the loop bench gives it.
+
+    The phase error is (ref + lock_skew - fb) / tdc_step, zero with the
+    feedback edge at lock_skew from the reference.
+    """
+    run = model_run(register, frequency, tdc, fine_preset, initial_steps * tdc_step - lock_skew,
+                    cycles, dither_start, reference_period, divide_ratio, **scales)
+    return (run.reference_edges - run.feedback_edges + lock_skew) / tdc_step
+
+
+# ----------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------
 def settling_agreement(figures: dict, register: int, codes, table, tdc_step: float,
                        fine_preset: int, reference_period: float = 10e-9,
                        divide_ratio: int = 32, in_run_centre: bool = True,
@@ -183,5 +349,125 @@ def settling_agreement(figures: dict, register: int, codes, table, tdc_step: flo
     if model_move != run_move - first:
         raise ValueError(f"the model first moves at cycle {model_move} and the run at "
                          f"{run_move - first}")
-    return Agreement(phase_step_error_pct(model, measured, step), model, measured, first,
+    return Agreement(settling_error_pct(model, measured, step), model, measured, first,
                      start, centre, float(step))
+
+
+# ----------------------------------------------------------------------
+# Whole-deck phase-step runs
+# ----------------------------------------------------------------------
+def _deck_figures(figures: dict, kind: str, fine_code: int, named: str) -> None:
+    for key in ("code", "dither", "fine", "true_error"):
+        if key not in figures:
+            raise ValueError(f"{kind} figures hold no {key}")
+    if len({len(figures[key]) for key in ("code", "dither", "fine", "true_error")}) != 1:
+        raise ValueError("code, dither, fine and true_error differ in length")
+    if int(figures["fine"][0]) != fine_code:
+        raise ValueError(f"the run starts at fine code {figures['fine'][0]}, not {named} "
+                         f"{fine_code}")
+
+
+def _deck_plant(codes, table, anchor_code: float, anchor_hz: float, thresholds,
+                trim_step: float, lock_skew: float, tdc_step: float):
+    """Model TDC, code 16's centre in steps, anchored fine table and its shift."""
+    tdc = threshold_tdc(thresholds, tdc_step, trim_step)
+    lead_low, lead_high = tdc.thresholds[15], tdc.thresholds[16]
+    if not lead_low <= -lock_skew < lead_high:
+        raise ValueError(f"lock_skew {lock_skew * 1e12:.2f} ps lies outside the thresholds' "
+                         f"code 16")
+    centre = (lock_skew + (lead_low + lead_high) / 2) / tdc_step
+    frequency = anchored_frequencies(codes, table, anchor_code, anchor_hz)
+    shift = float(frequency[0] - fine_frequencies(codes, table)[0])
+    return tdc, centre, frequency, shift
+
+
+def _codes_read(tdc: Tdc, code, measured, dither, tdc_step: float, lock_skew: float) -> float:
+    """Share of the run's codes that the model's TDC reads from the run's own edges."""
+    read = [tdc.code(lead, int(value)) for lead, value in
+            zip(np.asarray(measured) * tdc_step - lock_skew, dither)]
+    return float(np.mean(np.asarray(read) == np.asarray(code)))
+
+
+def phase_step_agreement(figures: dict, register: int, anchor_code: float, anchor_hz: float,
+                         codes, table, thresholds, trim_step: float, lock_skew: float,
+                         tdc_step: float, fine_preset: int, reference_period: float = 10e-9,
+                         divide_ratio: int = 32, **scales) -> PhaseStepAgreement:
+    """The model against one closed-loop run of the whole transistor deck.
+
+    figures are the run's cycle figures: per conversion the TDC code, the
+    dither, the fine code in force after it and the phase error from the
+    edges (true_error, in steps of tdc_step, zero with fb at lock_skew from
+    ref). Cycle 0 is the first judged conversion, and the model starts there
+    from the run's phase error, the fine preset and the run's place in the
+    dither sequence. Its fine table is codes and table moved to pass
+    through anchor_hz at anchor_code, and its TDC is threshold_tdc of the
+    thresholds and trim_step, so code 16 is never fitted to the run.
+    scales are kp_scale, ki_scale and plant_scale of model_run.
+    """
+    _deck_figures(figures, "phase-step", fine_preset, "the preset")
+    tdc, centre, frequency, shift = _deck_plant(codes, table, anchor_code, anchor_hz, thresholds,
+                                                trim_step, lock_skew, tdc_step)
+
+    # run from the first judged conversion
+    measured_all = _trajectory("measured", figures["true_error"])
+    first = first_judged(figures["fine"])
+    measured = measured_all[first:]
+    dither = np.asarray(figures["dither"])[first:]
+    start = run_dither_position(figures["dither"], first)
+    model = model_phase_step(register, frequency, tdc, lock_skew, tdc_step, fine_preset,
+                             measured[0], measured.size, start, reference_period,
+                             divide_ratio, **scales)
+
+    # The first correction must show in the same cycle of both.
+    model_move, run_move = first_move(model), first_move(measured)
+    if model_move != run_move:
+        raise ValueError(f"the model first moves at cycle {model_move} and the run at {run_move}")
+    figure = phase_step_error_pct(model, measured)
+    codes_read = _codes_read(tdc, np.asarray(figures["code"])[first:], measured, dither,
+                             tdc_step, lock_skew)
+    return PhaseStepAgreement(figure, model, measured, first, run_move, start,
+                              float(measured[0]), shift, centre, codes_read)
+
+
+# ----------------------------------------------------------------------
+# Whole-deck frequency-step run
+# ----------------------------------------------------------------------
+def freq_step_agreement(figures: dict, register: int, anchor_code: float, anchor_hz: float,
+                        codes, table, thresholds, trim_step: float, lock_skew: float,
+                        tdc_step: float, start_code: int, reference_period: float = 10e-9,
+                        divide_ratio: int = 32, **scales) -> FreqStepAgreement:
+    """The model against a whole-deck run started in phase at a fine code off the preset.
+
+    figures are the run's cycle figures, as phase_step_agreement takes them,
+    and start_code is the fine code that the logic starts from. The model
+    starts at the first judged conversion from the run's phase error, the
+    fine code in force there and the run's place in the dither sequence, on
+    the anchored fine table and the thresholds' TDC, and the window runs
+    from the first correction to the end of the run.
+    """
+    _deck_figures(figures, "frequency-step", start_code, "the start code")
+    tdc, centre, frequency, shift = _deck_plant(codes, table, anchor_code, anchor_hz, thresholds,
+                                                trim_step, lock_skew, tdc_step)
+
+    # run from the first judged conversion
+    measured_all = _trajectory("measured", figures["true_error"])
+    first = first_judged(figures["fine"])
+    fine_code = int(figures["fine"][first])
+    measured = measured_all[first:]
+    dither = np.asarray(figures["dither"])[first:]
+    start = run_dither_position(figures["dither"], first)
+
+    # The model holds its start in DCO cycles at the target frequency and reads it
+    # at the start code's, so the lead is scaled to start where the run starts.
+    lead = ((measured[0] * tdc_step - lock_skew) * frequency[fine_code]
+            * reference_period / divide_ratio)
+    run = model_run(register, frequency, tdc, fine_code, lead, measured.size, start,
+                    reference_period, divide_ratio, **scales)
+    model = (run.reference_edges - run.feedback_edges + lock_skew) / tdc_step
+
+    figure = freq_step_error_pct(model, measured, LATENCY)
+    swing = float(np.max(np.abs(measured[LATENCY:] - measured[0])))
+    codes_read = _codes_read(tdc, np.asarray(figures["code"])[first:], measured, dither,
+                             tdc_step, lock_skew)
+    return FreqStepAgreement(figure, model, measured, first, LATENCY, start,
+                             float(measured[0]), swing, shift, centre, codes_read)

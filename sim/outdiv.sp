@@ -108,6 +108,7 @@ echo duty_pct = $&duty
 echo freq_ghz = $&freq
 echo power_mw = $&p_div
 echo buffer_power_mw = $&p_buf
+rusage cputime
 .endc
 
 .end

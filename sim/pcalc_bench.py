@@ -16,7 +16,7 @@ for folder in (ROOT, ROOT / "sim"):
         sys.path.insert(0, str(folder))
 
 from model.pcalc import period_single_ended, swing_single_ended  # noqa: E402
-from spice_run import SpiceError, run_spice  # noqa: E402
+from spice_run import SpiceError, print_cpu, run_spice  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Tank and sweep
@@ -259,6 +259,7 @@ def main(argv=None):
     print(f"end_points = {len(end_errors)}")
     print(f"end_error_pct = {max(end_errors):.4g}")
     print(f"swing_error_pct = {max(swing_errors):.4g}")
+    print_cpu()
     return 0
 
 

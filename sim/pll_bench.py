@@ -14,9 +14,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(1, str(pathlib.Path(__file__).resolve().parent.parent))
 import loop_measure as measure  # noqa: E402
+import tdc_crossing  # noqa: E402
 from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
-from spice_run import run_spice  # noqa: E402
+from model.plant import BandMap  # noqa: E402
+from spice_run import print_cpu, run_spice  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -30,12 +32,16 @@ DCO_STEP = 6.25e-12
 FIRST_EDGE = 8e-9
 RESET_RELEASE = FIRST_EDGE - 1e-9
 PHASE_STEPS = 6.0
-SIGN_STEPS = 4.0
 SETTLE_CYCLES = 60
-TRANSISTOR_CYCLES = 10
+PHASE_STEP_AIM = 8.0
+PHASE_STEP_LEAST = 6.0
+PHASE_STEP_CYCLES = 16
 TAIL_CODE = reset_value("TAIL_RESET")
 DCO_WARM_UP = 10e-9
 DCO_STOP = 20e-9
+BIT_DECKS = ([(0, 0), (0, 64), (1, 0)], [(2, 0), (4, 0), (8, 0)], [(16, 0), (32, 0), (64, 0)])
+FINE_CODES = [0, 16, 32, 48, 64]
+FINE_DECKS = ([0, 16], [32, 48], [64])
 START_SPLIT = 0.2
 
 # Capture flop input (sky130_fd_sc_hd__dfrtn_1 D pin, 1.97 fF in the kit's tt Liberty)
@@ -47,6 +53,14 @@ ENABLES = "rbias_en avdd bias_en 1k\nrdco_en avdd dco_en 1k"
 TDC_TMAX = 20e-12
 REF_BUFFER_GUESS = 0.3e-9
 BRIDGE_DELAY = 130e-12
+
+# TDC conversions from below code 31 to above code 0 at every corner. Kickback from the
+# neighbouring taps' decisions bends a conversion's estimate of a threshold by 2 ps or more
+# once it lies 15 ps or more away, so they are as close as the tdc bench's sweep.
+TDC_SKEWS = [(-165 + 12.5 * index) * 1e-12 for index in range(23)]
+TRIM_PAIR = 11
+TRIM_DITHER = 7
+DITHER_LEAD = 2.5e-9
 
 
 def log(text):
@@ -61,14 +75,13 @@ def bus(name, count, reverse=False):
 # ----------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------
-def ngspice(name, text):
+def ngspice(name, text, critical=False):
     """One run in its own folder, so that runs can go side by side; returns its CPU seconds."""
     folder = RUN / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    _, cpu = run_spice(deck)
-    log(f"{name}: CPU {cpu:.0f} s")
+    _, cpu = run_spice(deck, critical=critical)
     return cpu
 
 
@@ -164,21 +177,31 @@ def dco_frequencies(settings, name):
     return result
 
 
-def band_and_table():
-    """Band nearest the target at mid fine code, and the fine-code table of that band."""
-    low, high = 40, 88
-    f_low, f_high = dco_frequencies([(low, 32), (high, 32)], "dco_bands")
-    inverse_low, inverse_high = f_low ** -2, f_high ** -2
-    estimate = low + (F_TARGET ** -2 - inverse_low) / (inverse_high - inverse_low) * (high - low)
-    candidates = [int(np.clip(round(estimate) + offset, 0, 127)) for offset in (-1, 0, 1)]
-    middle = dco_frequencies([(band, 32) for band in candidates], "dco_near")
-    nearest = int(np.argmin(np.abs(np.array(middle) - F_TARGET)))
-    band = candidates[nearest]
-    codes = [0, 16, 32, 48, 64]
-    ends = dco_frequencies([(band, code) for code in (0, 16, 48, 64)], "dco_fine")
-    table = ends[:2] + [middle[nearest]] + ends[2:]
+def dco_runs(pool, name, decks):
+    """Frequencies of every (band, fine) setting, one deck of runs per list, side by side."""
+    jobs = [pool.submit(dco_frequencies, settings, f"{name}{index}") for index, settings in enumerate(decks)]
+    return [frequency for job in jobs for frequency in job.result()]
+
+
+def band_map(pool):
+    """Band 0 at both fine ends and each coarse bit alone at fine 0, the law that places
+    every band, and the band whose mid code lies nearest the target."""
+    highest, fine_top, *bits = dco_runs(pool, "dco_bits", BIT_DECKS)
+    coarse, fine, _ = measure.band_map_fit(highest, bits, 0, (highest, fine_top))
+    law = BandMap(highest, coarse, fine)
+    band, fine_code = law.nearest(F_TARGET)
+    log(f"band map: band 0 from {highest / 1e9:.5f} to {fine_top / 1e9:.5f} GHz, bits "
+        f"{np.round(np.array(bits) / 1e9, 5)} GHz, band {band} at fine {fine_code} nearest the target")
+    return {"highest": highest, "bits": bits, "band": band, "fine": fine_code}
+
+
+def fine_table(pool, band):
+    """Frequency of the band at fine codes 0, 16, 32, 48 and 64."""
+    table = dco_runs(pool, "dco_fine", [[(band, code) for code in deck] for deck in FINE_DECKS])
     log(f"band {band}, fine table {[f'{f / 1e9:.5f}' for f in table]} GHz")
-    return band, codes, table
+    if not min(table) < F_TARGET < max(table):
+        raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz: {table}")
+    return FINE_CODES, table
 
 
 def fine_for(codes, table, frequency):
@@ -190,17 +213,29 @@ def fine_for(codes, table, frequency):
 # ----------------------------------------------------------------------
 # TDC block runs
 # ----------------------------------------------------------------------
-def tdc_deck(skews, title, dither=0):
-    """The reference buffer, bias and TDC at 100 MHz, one feedback skew a cycle.
-    The feedback edge has the settling run's drive, a 50 ps ramp through 1.2 kohm.
-    The first conversion after the operating point reads about two codes high, so
-    every deck starts with a warm-up conversion at the first skew."""
-    skews = [skews[0]] + list(skews)
+def tdc_deck(conversions, title):
+    """The reference buffer, bias and TDC at 100 MHz, one conversion a cycle at its
+    feedback skew and dither code. The feedback edge has the settling run's drive, a
+    50 ps ramp through 1.2 kohm. The first conversion after the operating point reads
+    about two codes high, so every deck starts with a warm-up conversion like its first."""
+    conversions = [conversions[0]] + list(conversions)
     points = ["0 0"]
-    for cycle, skew in enumerate(skews):
+    for cycle, (skew, _) in enumerate(conversions):
         edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew
         points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {VDD}",
                    f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.05e-9:.6e} 0"]
+
+    # dither codes change in the low half of the reference, after the capture
+    dither = []
+    for bit in range(3):
+        levels = ["0 0"]
+        for cycle, (_, code) in enumerate(conversions):
+            at = FIRST_EDGE + cycle * REF_PERIOD - DITHER_LEAD
+            level = VDD if (code >> bit) & 1 else 0.0
+            levels += [f"{at:.6e} {levels[-1].split()[1]}", f"{at + 50e-12:.6e} {level}"]
+        dither.append(f"vd{bit} dither{bit}_src 0 pwl(" + " ".join(levels) + ")\n"
+                      f"rd{bit} dither{bit}_src dither{bit} 1k")
+
     # The settling run's d_cosim devices bring ngspice's trtol down to 1. At the
     # default of 7 the code-16 centre at ff_cold sat 5 ps early against that run.
     lines = [header(title),
@@ -208,7 +243,7 @@ def tdc_deck(skews, title, dither=0):
              reference(0.0),
              "vfb fb_src 0 pwl(" + " ".join(points) + ")",
              "rfb fb_src fb_clk 1.2k",
-             static_code("dither", 3, dither),
+             *dither,
              "rbias bias_en avdd 1k",
              "xref_buffer ref_in ref_clk avdd avss ref_buffer",
              f"xtdc ref_clk fb_clk {bus('dither', 3)} {bus('tdc_q', 32)} vbn vbp avdd avss tdc",
@@ -217,56 +252,69 @@ def tdc_deck(skews, title, dither=0):
              "xduty_load iduty iduty avss avss sky130_fd_pr__nfet_01v8 w=10 l=1",
              ]
     lines += [f"cq{bit} tdc_q{bit} avss {TDC_LOAD}" for bit in range(32)]
-    stop = FIRST_EDGE + (len(skews) - 0.4) * REF_PERIOD
+    stop = FIRST_EDGE + (len(conversions) - 0.4) * REF_PERIOD
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 2p {stop} 0 {TDC_TMAX}",
-              "wrdata tdc.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(tdc_q{bit})" for bit in range(32)),
+              "wrdata tdc.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
+              + " " + " ".join(tdc_crossing.tap_nodes()),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def tdc_sweep(name, skews, dither=0):
-    """Measured skew (fb after ref), code, and the reference buffer delay."""
-    ngspice(name, tdc_deck(skews, f"TDC sweep {name}", dither))
+def tdc_conversions(name, conversions):
+    """Measured skew (fb after ref), word, and arrival differences of the taps of every
+    conversion after the warm-up, and the reference buffer delay."""
+    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"))
     table = read_table(RUN / name / "tdc.dat")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
     capture = measure.crossings(time, table["v(ref_clk)"], VDD / 2, rising=False)
     fb = measure.crossings(time, table["v(fb_clk)"], VDD / 2)
-    count = len(skews) + 1
+    count = len(conversions) + 1
     if ref.size < count or fb.size < count or capture.size < count:
         raise RuntimeError(f"{name}: missing reference or feedback edges")
-    measured = fb[1:count] - ref[1:count]
-    codes = measure.thermometer_code(time, [table[f"v(tdc_q{bit})"] for bit in range(32)],
-                                     capture[1:count], VDD)
+    bits = [table[f"v(tdc_q{bit})"] for bit in range(32)]
+    waves = np.column_stack([table[node] for node in tdc_crossing.tap_nodes()])
+    records = []
+    for index in range(1, count):
+        word = [int(np.interp(capture[index], time, bit) > VDD / 2) for bit in bits]
+        records.append({"skew": fb[index] - ref[index], "word": word,
+                        "arrivals": tdc_crossing.arrivals(time, waves, VDD / 2, ref[index])})
     buffer_delay = float(np.median(ref[:count] - FIRST_EDGE - REF_PERIOD * np.arange(count)))
-    return measured, codes, buffer_delay
+    return records, buffer_delay
 
 
-def tdc_presets():
-    """Mean step from a coarse sweep, and the centre of code 16 from a fine one."""
-    requested = np.arange(-3, 4) * 40e-12
-    measured, codes, buffer_delay = tdc_sweep("tdc_coarse", list(requested))
-    inside = (codes > 0) & (codes < 32)
-    if np.count_nonzero(inside) < 3:
-        raise RuntimeError(f"TDC presets: too few codes in range: skews {measured}, codes {codes}")
-    slope, intercept = np.polyfit(measured[inside], codes[inside], 1)
-    if slope >= 0:
-        raise RuntimeError(f"TDC presets: code rises with feedback delay: codes {codes}")
-    step = -1.0 / slope
-    estimate = (16 - intercept) / slope
-    # The deck places the feedback edge after a guessed reference buffer delay, and
-    # its drive adds its own, so the measured skew differs from the requested one.
-    lag = float(np.median(measured - requested))
-    offsets = estimate - lag + np.arange(-12, 13) * step / 5
-    fine_measured, fine_codes, _ = tdc_sweep("tdc_fine", list(offsets))
-    _, width, bubbles = measure.code_centre(fine_measured, fine_codes, 16)
-    lock_skew = measure.fitted_centre(fine_measured, fine_codes, 16)
-    log(f"TDC mean step {step * 1e12:.2f} ps, code 16 centred at fb - ref = {lock_skew * 1e12:.1f} ps "
-        f"(fit {estimate * 1e12:.1f} ps, sweep lag {lag * 1e12:.1f} ps), "
-        f"code 16 width {width * 1e12:.1f} ps, coarse codes {codes}, "
-        f"fine codes {fine_codes}, {bubbles} bubbles, reference buffer {buffer_delay * 1e12:.0f} ps")
-    return step, lock_skew, buffer_delay, bubbles, lag
+def tdc_runs(pool):
+    """Every tap's threshold from crossing times, the sense amplifiers' offset line from
+    the conversions' own words, and the trim step from two conversions alike but for the
+    dither code."""
+    conversions = [(skew, 0) for skew in TDC_SKEWS] + [(TDC_SKEWS[TRIM_PAIR], TRIM_DITHER)]
+    records, buffer_delay = tdc_conversions("tdc_conversions", conversions)
+    plain, trimmed = records[:-1], records[-1]
+    skews = np.array([record["skew"] for record in plain])
+    arrivals = np.array([record["arrivals"] for record in plain])
+    words = np.array([record["word"] for record in plain])
+    offset, intercept, slope, gap = measure.word_offset_line(arrivals, words)
+    found = tdc_crossing.thresholds(skews, arrivals, offset)
+    thresholds = found["thresholds"]
+    if np.any(np.diff(thresholds) > 0):
+        raise RuntimeError(f"TDC thresholds do not fall with the tap: {np.round(thresholds * 1e12, 1)} ps")
+
+    # The conversion pair differs only in its dither code, so their arrival differences
+    # differ by the trim alone.
+    trim = float(np.mean(plain[TRIM_PAIR]["arrivals"] - trimmed["arrivals"])) / TRIM_DITHER
+    step = float(thresholds[0] - thresholds[-1]) / 31
+    lock_skew = float(0.5 * (thresholds[15] + thresholds[16]))
+    bubbles = sum(int(any(bit != (k < sum(r["word"])) for k, bit in enumerate(r["word"]))) for r in records)
+    log(f"TDC: sense offset {intercept * 1e12:.2f} ps at tap 0 and {slope * 1e12:+.3f} ps a tap, the words "
+        f"{'within' if gap >= 0 else 'off'} it by {abs(gap) * 1e12:.2f} ps, conversions at "
+        f"{np.round(skews * 1e12, 1)} ps, codes "
+        f"{[sum(r['word']) for r in plain]}, widest spread {found['spread'].max() * 1e12:.2f} ps")
+    log(f"TDC thresholds {np.round(thresholds * 1e12, 1)} ps of skew; mean step {step * 1e12:.3f} ps, "
+        f"code 16 centred at fb - ref = {lock_skew * 1e12:.1f} ps, trim {trim * 1e12:.3f} ps a dither code, "
+        f"{bubbles} words with bubbles, reference buffer {buffer_delay * 1e12:.0f} ps")
+    return {"thresholds": thresholds, "step": step, "lock_skew": lock_skew, "trim": trim,
+            "buffer_delay": buffer_delay, "bubbles": bubbles, "offset": offset}
 
 
 # ----------------------------------------------------------------------
@@ -408,24 +456,24 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
              + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
              ".endc", ".end"]
-    cpu = ngspice(name, "\n".join(lines) + "\n")
+    cpu = ngspice(name, "\n".join(lines) + "\n", critical=True)
     table = read_table(RUN / name / f"{name}.dat")
     tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
     return table, cpu
 
 
-def open_loop(name, band, fine, lock_skew, gain):
-    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=2, gain=gain)
+def open_loop(name, band, fine, gain):
+    """DCO frequency after the DCO block runs' warm-up, and the edges to place the feedback by."""
+    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=1, gain=gain)
     ref = measure.crossings(run["time"], run["v(ref_clk)"], VDD / 2)
     fb = measure.crossings(run["time"], run["v(fb_clk)"], VDD / 2)
-    frequency = measure.mean_frequency(run["dco_edges"], ref[1], ref[2])
-    skew = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))] - ref[1]
-    return frequency, skew, cpu
+    frequency = measure.mean_frequency(run["dco_edges"], DCO_WARM_UP, run["time"][-1])
+    return {"frequency": frequency, "ref": ref, "fb": fb, "cpu": cpu}
 
 
 def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
-    run, cpu = whole_deck(name, band, fine, loop=True, shift=shift, cycles=TRANSISTOR_CYCLES + 1, gain=gain)
+    run, cpu = whole_deck(name, band, fine, loop=True, shift=shift, cycles=PHASE_STEP_CYCLES + 1, gain=gain)
     cycles = cycle_figures(run, step, lock_skew, "fine")
     ref = cycles["ref"]
     dco = run["dco_edges"]
@@ -446,96 +494,73 @@ def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
     periods = measure.count_errors(dco, cycles["fb"], ref)
     window = (run["time"] >= ref[-3]) & (run["time"] <= ref[-1])
     current = np.trapezoid(-run["i(vdd)"][window], run["time"][window]) / (ref[-1] - ref[-3])
+    start = float(cycles["true_error"][first])
     log(f"{name}: release at {release[0] * 1e9:.3f} ns, {restart} DCO cycles to the first feedback "
-        f"edge, {periods} period errors, starting error {cycles['true_error'][0]:.2f} steps "
-        f"(aimed at {sense * SIGN_STEPS:.0f})")
-    log(f"{name}: true error {np.round(true_error, 2)}, corrections "
+        f"edge, {periods} period errors, error at the first correction {start:.2f} steps "
+        f"(aimed at {sense * PHASE_STEP_AIM:.0f})")
+    log(f"{name}: true error {np.round(cycles['true_error'], 2)}, corrections "
         f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")
+    if sense * start < PHASE_STEP_LEAST:
+        raise RuntimeError(f"{name}: the run starts {start:.2f} steps off, not {PHASE_STEP_LEAST:g} or "
+                           f"more {'early' if sense > 0 else 'late'}")
     return {"sign": measure.sign_errors(true_error, np.array(corrections)),
             "count": periods + (restart != 32), "restart": restart,
-            "power": current * VDD * 1e3, "start": float(cycles["true_error"][0]), "cpu": cpu}
+            "power": current * VDD * 1e3, "start": start, "cpu": cpu, "cycles": cycles}
 
 
-def transistor_runs(pool, step, lock_skew, band, codes, table, gain):
-    """Two open runs find the fine preset and the feedback skew at that preset,
-    then the early and late closed runs go side by side."""
-    fine = int(round(fine_for(codes, table, F_TARGET)))
-    f_open, _, cpu_table = open_loop("open_table", band, fine, lock_skew, gain)
-    slope = (table[-1] - table[0]) / (codes[-1] - codes[0])
-    fine = int(np.clip(round(fine + (F_TARGET - f_open) / slope), 0, 64))
-    f_used, skew, cpu_used = open_loop("open", band, fine, lock_skew, gain)
-    log(f"open loop: {f_open / 1e9:.5f} GHz at the table's preset, fine preset now {fine}, "
-        f"{f_used / 1e9:.5f} GHz and skew {skew * 1e12:.1f} ps there")
+def transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain):
+    """The early and late phase steps on the whole deck, side by side.
+
+    The open run at the band map's fine code gives the whole deck's own frequency
+    there. The fine preset is taken from the block runs' table moved onto that
+    point, and the feedback skew at the preset from the open run's skew, moved
+    by the change of DCO period over the cycles that lead to that feedback edge.
+    """
+    step, lock_skew = tdc["step"], tdc["lock_skew"]
+    opened = open_job.result()
+    anchored = np.asarray(table) + opened["frequency"] - np.interp(anchor_code, codes, table)
+    fine = int(np.clip(round(fine_for(codes, anchored, F_TARGET)), 0, 64))
+    f_preset = float(np.interp(fine, codes, anchored))
+    ref, fb = opened["ref"], opened["fb"]
+    edge = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))]
+    skew = edge - ref[1] - edge * (f_preset - opened["frequency"]) / opened["frequency"]
+    log(f"open loop: {opened['frequency'] / 1e9:.5f} GHz at fine {anchor_code}, skew "
+        f"{(edge - ref[1]) * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
+        f"skew there {skew * 1e12:.1f} ps")
 
     jobs = {}
     for sense, name in ((+1, "early"), (-1, "late")):
-        shift = skew - (lock_skew - sense * SIGN_STEPS * step)
+        shift = skew - (lock_skew - sense * PHASE_STEP_AIM * step)
         jobs[name] = pool.submit(closed_loop, name, sense, band, fine, shift, step, lock_skew, gain)
     runs = {name: job.result() for name, job in jobs.items()}
     return {"count": sum(run["count"] for run in runs.values()),
             "sign": sum(run["sign"] for run in runs.values()),
             "power": max(run["power"] for run in runs.values()),
-            "runs": runs, "fine": fine,
-            "cpu": {"open_table": cpu_table, "open": cpu_used,
-                    "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
+            "runs": runs, "fine": fine, "anchor": (anchor_code, opened["frequency"]),
+            "cpu": {"open": opened["cpu"], "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
 
 
 # ----------------------------------------------------------------------
 # Plant for the model
 # ----------------------------------------------------------------------
-COARSE_BIT_RUNS = ([(0, 0), (1, 0), (2, 0), (4, 0)], [(8, 0), (16, 0), (32, 0), (64, 0)])
-SWEEP_DECKS     = 4
-SWEEP_DENSITY   = 2            # sweep points a mean step
-SMOOTH_LIMIT    = 0.25         # largest rms residual of the smoothed thresholds, in mean steps
-SWEEP_SPAN      = 19           # mean steps either side of code 16
-TRIM_DITHER     = 7
-
-
-def tdc_plant(pool, step, lock_skew, lag):
-    """Thresholds of every code from a sweep over the whole range, split into decks
-    side by side, and the trim step from the centre of code 16 at the top dither code."""
-    skews = lock_skew + np.arange(-SWEEP_SPAN * SWEEP_DENSITY, SWEEP_SPAN * SWEEP_DENSITY + 1) \
-        * step / SWEEP_DENSITY
-    parts = np.array_split(skews - lag, SWEEP_DECKS)
-    sweeps = [pool.submit(tdc_sweep, f"tdc_range{index}", list(part)) for index, part in enumerate(parts)]
-    offsets = lock_skew - lag + np.arange(-12, 13) * step / 5
-    trim_job = pool.submit(tdc_sweep, "tdc_trim", list(offsets), TRIM_DITHER)
-    measured = np.concatenate([job.result()[0] for job in sweeps])
-    codes = np.concatenate([job.result()[1] for job in sweeps])
-    # The 20 ps step reads code widths of 3 to 11 ps where a 5 ps step reads
-    # 7.4 ps (ss_hot, codes 15 and 16), so the model takes a cubic through them.
-    swept = measure.tdc_thresholds(measured, codes)
-    thresholds, residual = measure.smooth_thresholds(swept)
-    if residual > SMOOTH_LIMIT * step:
-        raise RuntimeError(f"TDC thresholds lie {residual * 1e12:.2f} ps rms off a cubic, more than "
-                           f"{SMOOTH_LIMIT} mean steps: {np.round(swept * 1e12, 1)} ps")
-    trim_measured, trim_codes, _ = trim_job.result()
-    trim_centre = measure.fitted_centre(trim_measured, trim_codes, 16)
-    trim = (trim_centre - lock_skew) / TRIM_DITHER
-    log(f"TDC thresholds {np.round(swept * 1e12, 1)} ps of lead as swept, cubic through them "
-        f"{np.round(thresholds * 1e12, 1)} ps, residual {residual * 1e12:.2f} ps rms; code 16 at dither "
-        f"{TRIM_DITHER} centred at {trim_centre * 1e12:.1f} ps, trim step {trim * 1e12:.3f} ps")
-    return thresholds, trim, residual
-
-
-def dco_plant(bit_frequencies, band, table):
+def dco_plant(bands, band, table):
     """Band map from band 0 and each coarse bit alone at fine 0, and the measured band's ends."""
-    highest, bits = bit_frequencies[0], bit_frequencies[1:]
+    highest, bits = bands["highest"], bands["bits"]
     coarse, fine, error = measure.band_map_fit(highest, bits, band, (table[0], table[-1]))
-    log(f"band map: band 0 at {highest / 1e9:.5f} GHz, bits {np.round(np.array(bits) / 1e9, 5)} GHz, "
-        f"fine unit {fine:.3e}, band {band} fitted {error / 1e6:+.2f} MHz from the measured one")
+    log(f"band map: fine unit {fine:.3e} from band {band}, which the sum of bits places "
+        f"{error / 1e6:+.2f} MHz from the measured one")
     return {"highest_hz": highest, "coarse": coarse.tolist(), "fine": fine, "fit_error_hz": error}
 
 
-def plant_figures(pool, bit_jobs, band, codes, table, step, lock_skew, lag):
-    """The corner's plant as the model takes it, written to plant.json in the run folder."""
-    thresholds, trim, residual = tdc_plant(pool, step, lock_skew, lag)
-    band_map = dco_plant([f for job in bit_jobs for f in job.result()], band, table)
+def plant_figures(bands, codes, table, tdc):
+    """The corner's plant as the model takes it, written to plant.json in the run folder.
+    The model reads thresholds as phase lead, reference minus feedback time."""
+    band = bands["band"]
     plant = {"target_hz": F_TARGET, "reference_period_s": REF_PERIOD, "divide_ratio": 32,
              "tail_code": TAIL_CODE, "band": band, "fine_codes": codes, "fine_table_hz": table,
-             "band_map": band_map,
-             "tdc": {"thresholds_s": thresholds.tolist(), "mean_step_s": step,
-                     "trim_step_s": trim, "lock_skew_s": lock_skew, "smoothing_residual_s": residual}}
+             "band_map": dco_plant(bands, band, table),
+             "tdc": {"thresholds_s": (-np.asarray(tdc["thresholds"])).tolist(), "mean_step_s": tdc["step"],
+                     "trim_step_s": tdc["trim"], "lock_skew_s": tdc["lock_skew"]}}
     (RUN / "plant.json").write_text(json.dumps(plant, indent=1) + "\n")
     return plant
 
@@ -642,23 +667,39 @@ def jitter_figures(plant, loop, spectrum, tdc_sigma):
 # ----------------------------------------------------------------------
 def main(model_only):
     RUN.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=SWEEP_DECKS + 1) as pool:
-        dco_job = pool.submit(band_and_table)
-        tdc_job = pool.submit(tdc_presets)
-        bit_jobs = []
+    try:
+        run_bench(model_only)
+    finally:
+        print_cpu()
+
+
+def run_bench(model_only):
+    with ThreadPoolExecutor(max_workers=16) as pool:
+        tdc_job = pool.submit(tdc_runs, pool)
+        bands = band_map(pool)
+        band = bands["band"]
+        if not model_only:
+            open_job = pool.submit(open_loop, "open", band, bands["fine"], reset_value("GAIN_RESET"))
+        codes, table = fine_table(pool, band)
+        tdc = tdc_job.result()
+        step, lock_skew = tdc["step"], tdc["lock_skew"]
         if model_only:
-            bit_jobs = [pool.submit(dco_frequencies, settings, f"dco_bits{index}")
-                        for index, settings in enumerate(COARSE_BIT_RUNS)]
-        band, codes, table = dco_job.result()
-        step, lock_skew, buffer_delay, bubbles, lag = tdc_job.result()
-        if model_only:
-            plant = plant_figures(pool, bit_jobs, band, codes, table, step, lock_skew, lag)
+            plant = plant_figures(bands, codes, table, tdc)
             widths = np.diff(plant["tdc"]["thresholds_s"])
             print(f"tdc_mean_step_ps = {step * 1e12:.3f}")
             print(f"tdc_widest_middle_ps = {widths[11:20].max() * 1e12:.3f}")
-            print(f"tdc_smoothing_residual_ps = {plant['tdc']['smoothing_residual_s'] * 1e12:.3f}")
-            print(f"trim_step_ps = {plant['tdc']['trim_step_s'] * 1e12:.3f}")
+            print(f"trim_step_ps = {tdc['trim'] * 1e12:.3f}")
             print(f"band_fit_error_mhz = {plant['band_map']['fit_error_hz'] / 1e6:.3f}")
+        else:
+            fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
+            preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
+            gain = preset.register
+            log(f"GAIN preset 0x{gain:04X} from a fine step of {fine_step / 1e3:.1f} kHz and a TDC step of "
+                f"{step * 1e12:.2f} ps, loop gain {preset.loop_gain:.4f} codes a unit")
+            settle_job = pool.submit(settling_run, step, lock_skew, tdc["buffer_delay"], band, codes, table, gain)
+            transistors = transistor_runs(pool, open_job, bands["fine"], tdc, codes, table, band, gain)
+            settle, cpu_settle, fine = settle_job.result()
+
     if model_only:
         loop = cold_start()
         print(f"lock_time_us = {loop['lock_time_us']:.2f}")
@@ -690,16 +731,11 @@ def main(model_only):
         print(f"spur_dbc = {spur:.2f}")
         print(f"noise_cpu_s = {noise_cpu:.1f}")
         return
-    fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
-    preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
-    gain = preset.register
-    log(f"GAIN preset 0x{gain:04X} from a fine step of {fine_step / 1e3:.1f} kHz and a TDC step of "
-        f"{step * 1e12:.2f} ps, loop gain {preset.loop_gain:.4f} codes a unit")
+    loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain, fine_step, band)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        settle_job = pool.submit(settling_run, step, lock_skew, buffer_delay, band, codes, table, gain)
-        transistors = transistor_runs(pool, step, lock_skew, band, codes, table, gain)
-        settle, cpu_settle, fine = settle_job.result()
+
+def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain, fine_step, band):
+    step, lock_skew = tdc["step"], tdc["lock_skew"]
     log(f"settling: from the TDC {np.round(settle['error'], 2)}, from the edges "
         f"{np.round(settle['true_error'], 2)}, CPU {cpu_settle:.0f} s")
     residual = measure.residual_steps(settle["true_error"])
@@ -718,7 +754,7 @@ def main(model_only):
     print(f"start_error_late_steps = {runs['late']['start']:.3f}")
     print(f"spo_ps = {abs(offset) * 1e12:.3f}")
     print(f"tdc_step_ps = {step * 1e12:.3f}")
-    print(f"tdc_fine_bubbles = {bubbles}")
+    print(f"tdc_bubbles = {tdc['bubbles']}")
     print(f"band = {band}")
     print(f"fine_preset_settle = {fine}")
     print(f"fine_preset = {transistors['fine']}")
@@ -744,6 +780,32 @@ def main(model_only):
     log("model agreement: model " + " ".join(f"{value:5.2f}" for value in agreement.model[:20]))
     log("model agreement: run   " + " ".join(f"{value:5.2f}" for value in agreement.measured[:20]))
     print(f"settle_agreement_pct = {agreement.figure_pct:.3f}")
+
+    # model against the whole deck's phase steps
+    from model_agreement import phase_step_agreement
+
+    anchor_code, anchor_hz = transistors["anchor"]
+    figures = {}
+    for name, run in runs.items():
+        try:
+            result = phase_step_agreement(run["cycles"], gain, anchor_code, anchor_hz, codes, table,
+                                          tdc["thresholds"], tdc["trim"], lock_skew, step,
+                                          transistors["fine"], REF_PERIOD)
+        except ValueError as error:
+            log(f"phase step {name}: no comparison: {error}")
+            continue
+        figures[name] = result.figure_pct
+        log(f"phase step {name}: {result.figure_pct:.2f}% from conversion {result.first}, first "
+            f"correction {result.correction} cycles on, dither from position {result.dither_start}, "
+            f"table moved {result.anchor_shift / 1e6:+.3f} MHz onto the open run, code 16 centred "
+            f"{result.centre:.3f} steps off lock_skew, {100 * result.codes_read:.0f}% of codes read alike")
+        log(f"phase step {name}: model " + " ".join(f"{value:5.2f}" for value in result.model))
+        log(f"phase step {name}: run   " + " ".join(f"{value:5.2f}" for value in result.measured))
+        print(f"phase_step_{name}_pct = {result.figure_pct:.3f}")
+
+    # Either run without a comparison leaves the row without a figure.
+    if len(figures) == len(runs):
+        print(f"phase_step_error_pct = {max(figures.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -4,19 +4,95 @@
 """A deck runs in its own folder, so that runs can go side by side, and
 fails on a non-zero exit or on any log line, other than a warning, that
 reports an error, a failure, an abort, an interruption or a singular
-matrix."""
+matrix.
+
+Every bench of the sign-off runs side by side, so ngspice runs take one of
+the machine's cores from a pool shared by every bench process: a slot is
+a lock file held for the length of the run. Runs of the loop bench's
+critical path may take any slot; every other run leaves CRITICAL_SLOTS
+of them free for those."""
+import fcntl
 import os
 import re
 import subprocess
+import sys
+import tempfile
+import threading
+import time
 from pathlib import Path
 
 FAILURE = re.compile(r"error|failed|aborted|interrupted|singular matrix", re.I)
+
+# ----------------------------------------------------------------------
+# Worker limit
+# ----------------------------------------------------------------------
+WORKERS        = len(os.sched_getaffinity(0))
+CRITICAL_SLOTS = 2 if WORKERS > 4 else 0
+SLOT_FOLDER    = Path(tempfile.gettempdir()) / f"eskstepclock-ngspice-{os.getuid()}"
+POLL           = 0.25          # s between looks at the slots
 
 
 class SpiceError(RuntimeError):
     """An ngspice run that did not finish cleanly."""
 
 
+class _Ledger:
+    """CPU seconds of every run of this bench process."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs = []
+
+    def add(self, name, seconds):
+        with self.lock:
+            self.runs.append((name, seconds))
+
+    def total(self):
+        with self.lock:
+            return sum(seconds for _, seconds in self.runs)
+
+
+LEDGER = _Ledger()
+
+
+def cpu_total():
+    """CPU seconds of every ngspice run of this process so far."""
+    return LEDGER.total()
+
+
+def print_cpu():
+    """The bench's ngspice total, as figure lines, after the per-run lines on stderr."""
+    print(f"ngspice_runs = {len(LEDGER.runs)}")
+    print(f"cpu_s = {LEDGER.total():.1f}")
+
+
+class _Slot:
+    def __init__(self, critical):
+        self.count = WORKERS if critical else max(1, WORKERS - CRITICAL_SLOTS)
+        self.stream = None
+
+    def __enter__(self):
+        SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+        while True:
+            for index in range(self.count):
+                stream = open(SLOT_FOLDER / f"slot{index}", "a")
+                try:
+                    fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    stream.close()
+                    continue
+                self.stream = stream
+                return self
+            time.sleep(POLL)
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.stream, fcntl.LOCK_UN)
+        self.stream.close()
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
 def rule(title):
     line = "* " + "-" * 70
     return ["", line, f"* {title}", line]
@@ -28,18 +104,21 @@ def write_deck(path, lines, control):
     Path(path).write_text("\n".join(text))
 
 
-def run_spice(deck, log=None):
-    """Runs deck in its folder; returns the log's text and the run's CPU seconds."""
+def run_spice(deck, log=None, critical=False):
+    """Runs deck in its folder once a slot is free; returns the log's text and the run's CPU seconds."""
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
-    with open(log, "w") as stream:
+    with _Slot(critical), open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                    stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    LEDGER.add(deck.name, cpu)
+    print(f"ngspice {deck.parent.name}/{deck.name}: CPU {cpu:.1f} s", file=sys.stderr, flush=True)
     code = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     problems = [line.strip() for line in text.splitlines()
                 if FAILURE.search(line) and not line.lstrip().lower().startswith("warning")]
     if code != 0 or problems:
         raise SpiceError(f"ngspice failed on {deck.name} (exit {code}, {problems[:3]}), see {log}")
-    return text, usage.ru_utime + usage.ru_stime
+    return text, cpu

@@ -11,7 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure  # noqa: E402
-from spice_run import SpiceError, rule, run_spice, write_deck  # noqa: E402
+import tdc_crossing  # noqa: E402
+from spice_run import SpiceError, print_cpu, rule, run_spice, write_deck  # noqa: E402
+from tdc_crossing import MeasureError  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -25,17 +27,11 @@ CAPTURE       = 4.5e-9       # falling ref_clk edge, after the rising one
 RUN_TIME      = 5.6e-9
 DITHER_TIME   = 2.5e-9
 MAX_STEP      = 5e-12
-BISECTIONS    = 5
-SETTLE_MARGIN = 0.3e-9
 DECISION_HELD = 4.0e-9
 REF_EDGE      = 300e-12
 FB_EDGE       = 30e-12
 Q_LOAD        = "5f"
 CLOCK_LOAD    = "30f"
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 def log(message):
@@ -121,9 +117,9 @@ def width_figures(widths):
     }
 
 
-def place_figures(thresholds, input_offset):
+def place_figures(thresholds):
     # code 16 centre and the distance to either saturated end, as fb-to-ref delay
-    edges = np.asarray(thresholds, dtype=float) + input_offset
+    edges = np.asarray(thresholds, dtype=float)
     code16 = 0.5 * (edges[15] + edges[16])
     return code16, min(code16 - edges[-1], edges[0] - code16)
 
@@ -172,32 +168,42 @@ def deck_lines(title, header, netlist):
     return lines
 
 
-def sweep_control(vdd):
+def centre_control(vdd):
     bits = " ".join(f"v(tdc_q{k})" for k in range(TAPS))
-    lines = ["set wr_singlescale",
-             "set wr_vecnames",
-             f"save v(ref_clk) v(fb_clk) v(xtdc.cf0) {bits} vib#branch",
-             "op",
-             "print vib#branch",
-             f"set vh = {0.5 * vdd:g}",
-             f"set vs = {vdd:g}",
-             "",
-             "* sweep centred on the reference edge at the converter input",
-             "tran 2p 1n 0 5p",
-             "meas tran tr0 when v(ref_clk)=$vh rise=1",
-             f"let fbt = tr0 - {CENTRE_SHIFT:g}",
-             "set fb0 = $&fbt",
-             "echo fb0 = $fb0",
-             "destroy all"]
+    taps = " ".join(tdc_crossing.tap_nodes())
+    return ["set wr_singlescale",
+            "set wr_vecnames",
+            f"save v(ref_clk) v(fb_clk) {bits} {taps} vib#branch",
+            "op",
+            "print vib#branch",
+            f"set vh = {0.5 * vdd:g}",
+            f"set vs = {vdd:g}",
+            "",
+            "* sweep centred on the reference edge at the converter input",
+            "tran 2p 1n 0 5p",
+            "meas tran tr0 when v(ref_clk)=$vh rise=1",
+            f"let fbt = tr0 - {CENTRE_SHIFT:g}",
+            "set fb0 = $&fbt",
+            "echo fb0 = $fb0",
+            "destroy all"]
 
+
+def conversion_control(name, shift):
     # The 5 ps maximum step is left to truncation-error control at the edges.
+    bits = " ".join(f"v(tdc_q{k})" for k in range(TAPS))
+    taps = " ".join(tdc_crossing.tap_nodes())
+    return ["",
+            f"let tfb = $fb0 + {shift:.6g}",
+            f"alter @vfb[pulse] = [ 0 $vs $&tfb {FB_EDGE:g} {FB_EDGE:g} 4.97n 10n ]",
+            f"tran 2p {RUN_TIME:g} 0 {MAX_STEP:g}",
+            f"wrdata {name} v(ref_clk) v(fb_clk) {bits} {taps}",
+            "destroy all"]
+
+
+def sweep_control(vdd):
+    lines = centre_control(vdd)
     for index, delay in enumerate(SWEEP_PS):
-        lines += ["",
-                  f"let tfb = $fb0 + {delay * 1e-12:.6g}",
-                  f"alter @vfb[pulse] = [ 0 $vs $&tfb {FB_EDGE:g} {FB_EDGE:g} 4.97n 10n ]",
-                  f"tran 2p {RUN_TIME:g} 0 {MAX_STEP:g}",
-                  f"wrdata sweep{index}.txt v(ref_clk) v(fb_clk) {bits}",
-                  "destroy all"]
+        lines += conversion_control(f"sweep{index}.txt", delay * 1e-12)
 
     lines += ["", f"alter @vfb[pulse] = [ 0 $vs $fb0 {FB_EDGE:g} {FB_EDGE:g} 4.97n 10n ]"]
     for code in range(8):
@@ -206,54 +212,6 @@ def sweep_control(vdd):
                   f"wrdata dither{code}.txt v(ref_clk) v(xtdc.cf0)",
                   "destroy all"]
     return lines
-
-
-def bisection_control(vdd, fb0, brackets, stops, bisections=BISECTIONS):
-    # Each tap's threshold is halved in its sweep bracket, to 12.5 ps/32 after five passes.
-    # The decision is read at the sense amplifier (rb above sb), which settles before a
-    # cleared output bit has fallen through the latch. Runs stop once that tap has
-    # settled in the sweep, which keeps them short.
-    nodes = " ".join(f"v(xtdc.xq{k}.sb) v(xtdc.xq{k}.rb)" for k in range(TAPS))
-    lines = [f"save {nodes}"]
-    for k, ((low, high), stop) in enumerate(zip(brackets, stops)):
-        lines += ["",
-                  f"set low = {low:.9g}",
-                  f"set high = {high:.9g}",
-                  "set open = 0",
-                  f"repeat {bisections}",
-                  "  let middle = 0.5*(($low) + ($high))",
-                  f"  let tfb = {fb0:.9g} + middle",
-                  f"  alter @vfb[pulse] = [ 0 {vdd:g} $&tfb {FB_EDGE:g} {FB_EDGE:g} 4.97n 10n ]",
-                  f"  tran 2p {stop:.6g} 0 {MAX_STEP:g}",
-                  f"  let sb = v(xtdc.xq{k}.sb)",
-                  f"  let rb = v(xtdc.xq{k}.rb)",
-                  "  let split = rb[length(rb) - 1] - sb[length(sb) - 1]",
-                  f"  if abs(split) < {0.5 * vdd:g}",
-                  "    let more = $open + 1",
-                  "    set open = $&more",
-                  "  end",
-                  "  if split > 0",
-                  "    set low = $&middle",
-                  "  else",
-                  "    set high = $&middle",
-                  "  end",
-                  "  destroy all",
-                  "end",
-                  f"echo threshold {k} $low $high $open"]
-    return lines
-
-
-def parse_thresholds(text):
-    # threshold lines: tap, bracket low and high, undecided reads
-    found, undecided = {}, 0
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 5 and words[0] == "threshold":
-            found[int(words[1])] = 0.5 * (float(words[2]) + float(words[3]))
-            undecided += int(words[4])
-    if sorted(found) != list(range(TAPS)):
-        raise MeasureError("a tap threshold was not printed")
-    return np.array([found[k] for k in range(TAPS)]), undecided
 
 
 def parse_value(text, name):
@@ -279,18 +237,20 @@ def load_table(path, columns):
 # ----------------------------------------------------------------------
 
 def read_conversion(path, vdd):
-    data = load_table(path, 2 + TAPS)
+    data = load_table(path, 2 + 3 * TAPS)
     time = data[:, 0]
     half = 0.5 * vdd
     ref = crossing(time, data[:, 1], half)
     feedback = crossing(time, data[:, 2], half)
-    bits = data[:, 3:]
+    bits = data[:, 3:3 + TAPS]
     capture = ref + CAPTURE
     if capture > time[-1]:
         raise MeasureError(f"{path} ends before the capture edge")
     word = [int(np.interp(capture, time, bits[:, k]) > half) for k in range(TAPS)]
     settled = [last_change(time, bits[:, k], half) for k in range(TAPS)]
-    return {"delay": feedback - ref, "word": word, "settled": settled, "ref": ref}
+    start, stop = tdc_crossing.crossing_times(time, data[:, 3 + TAPS:], half, ref)
+    return {"delay": feedback - ref, "word": word, "settled": settled, "ref": ref,
+            "arrivals": start - stop, "clocks": stop - ref}
 
 
 def read_dither(path, vdd):
@@ -321,39 +281,57 @@ def sweep(work, header, netlist, vdd, title):
     }
 
 
-def thresholds(work, header, netlist, vdd, title, record, bisections):
+def centre(record):
+    conversions = record["conversions"]
+    return {"fb0": record["fb0"],
+            "ref": min(c["ref"] for c in conversions),
+            "clocks": np.max([c["clocks"] for c in conversions], axis=0)}
+
+
+def crossing_thresholds(work, header, netlist, vdd, record):
+    # offset from a short bisection at a few taps, then every tap from the sweep's crossing times
     conversions = record["conversions"]
     words = [c["word"] for c in conversions]
-    brackets, flips = tap_brackets([d * 1e-12 for d in SWEEP_PS], words)
+    skews = [c["delay"] for c in conversions]
+    brackets, flips = tap_brackets(skews, words)
+    shifts, _ = tap_brackets([d * 1e-12 for d in SWEEP_PS], words)
+    taps = tdc_crossing.OFFSET_TAPS
+    measured = tdc_crossing.offset_bisection(work, header, netlist, vdd, taps,
+                                             brackets={k: shifts[k] for k in taps}, centre=centre(record))
+    found = tdc_crossing.thresholds(skews, [c["arrivals"] for c in conversions], measured["offset"],
+                                    brackets=brackets)
+    intercept, slope = measured["line"]
+    log("sense offsets (ps): " + " ".join(f"{k}:{o * 1e12:.2f}" for k, o in sorted(measured["offsets"].items()))
+        + f"; line {intercept * 1e12:.2f} + {slope * 1e12:.3f} a tap, {measured['residual'] * 1e12:.2f} off it")
+    log("neighbour disagreement (ps): " + " ".join(f"{v * 1e12:.2f}" for v in found["spread"]))
+    return found["thresholds"], flips, measured
 
-    # The sense amplifiers hold their decision until the reference falls.
-    latest_stop = min(c["ref"] for c in conversions) + DECISION_HELD
-    stops = []
-    for k in range(TAPS):
-        settled = max(c["settled"][k] for c in conversions)
-        stops.append(min(latest_stop, settled + SETTLE_MARGIN))
-    deck = work / "tdc_bisection.sp"
-    control = bisection_control(vdd, record["fb0"], brackets, stops, bisections)
-    write_deck(deck, deck_lines(title, header, netlist), control)
-    text, _ = run_spice(deck, work / "tdc_bisection.log")
-    found, undecided = parse_thresholds(text)
-    for k, (low, high) in enumerate(brackets):
-        if not low < found[k] < high:
-            raise MeasureError(f"tap {k} threshold left its bracket")
-    if undecided:
-        log(f"{undecided} bisection reads were still undecided at the stop time")
-    return found, flips
+
+def bisected_thresholds(work, header, netlist, vdd, record, bisections):
+    # every tap bisected on its own, for sense amplifiers with offsets of their own
+    conversions = record["conversions"]
+    words = [c["word"] for c in conversions]
+    shifts, flips = tap_brackets([d * 1e-12 for d in SWEEP_PS], words)
+    stops = tdc_crossing.read_stops(centre(record))
+    plan = {k: (low, high, float(stops[k])) for k, (low, high) in enumerate(shifts)}
+    reads = tdc_crossing.bisect(work, header, netlist, vdd, centre(record), plan, bisections,
+                                name="tdc_bisection", title="TDC tap thresholds, every tap bisected")
+    found = [tdc_crossing.bracket_threshold(low, high, reads[k]) for k, (low, high) in enumerate(shifts)]
+    return np.asarray(found) + record["input_offset"], flips, reads
 
 
 def run_bench(work, header, netlist, vdd, title="TDC code widths, offset, range and dither trim",
-              bisections=BISECTIONS):
+              bisections=tdc_crossing.BISECTIONS, every_tap=False):
     work.mkdir(parents=True, exist_ok=True)
     record = sweep(work, header, netlist, vdd, title)
-    found, flips = thresholds(work, header, netlist, vdd, title, record, bisections)
+    if every_tap:
+        found, flips, _ = bisected_thresholds(work, header, netlist, vdd, record, bisections)
+    else:
+        found, flips, _ = crossing_thresholds(work, header, netlist, vdd, record)
     conversions = record["conversions"]
     widths = code_widths(found)
     figures = width_figures(widths)
-    code16, reach = place_figures(found, record["input_offset"])
+    code16, reach = place_figures(found)
     figures.update({
         "widths": widths,
         "offset": code16,
@@ -410,7 +388,9 @@ def main():
         report(run_bench(work, header, netlist, vdd))
     except (MeasureError, SpiceError) as error:
         log(f"tdc bench: {error}")
+        print_cpu()
         return 1
+    print_cpu()
     return 0
 
 

@@ -62,8 +62,8 @@ def run_seed(out, seed, bisections):
     netlist = work / "cells.spice"
     netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in CELLS))
     try:
-        figures = bench.run_bench(work, header, netlist, VDD,
-                                  title=f"TDC code widths, mismatch seed {seed}", bisections=bisections)
+        figures = bench.run_bench(work, header, netlist, VDD, title=f"TDC code widths, mismatch seed {seed}",
+                                  bisections=bisections, every_tap=True)
     except (bench.MeasureError, bench.SpiceError) as error:
         return seed, None, str(error)
     return seed, figures, None

@@ -300,3 +300,52 @@ def test_one_misread_point_moves_the_fitted_centre_little():
 def test_fitted_centre_needs_codes_either_side():
     with pytest.raises(measure.MeasureError):
         measure.fitted_centre(np.arange(6.0), np.full(6, 16), 16)
+
+
+# sense-amplifier offset line from conversion words
+def offset_conversions(intercept, slope, skews, step=7e-12, taps=32):
+    """Arrival differences that grow with the skew and fall by a step a tap, and the words
+    that an offset line reads from them."""
+    tap = np.arange(taps)
+    arrivals = np.array([skew + step * tap for skew in skews])
+    words = (arrivals < intercept + slope * tap).astype(int)
+    return arrivals, words
+
+
+def test_offset_line_is_recovered_from_words():
+    skews = np.arange(-160e-12, 110e-12, 12.5e-12)
+    arrivals, words = offset_conversions(20e-12, 0.2e-12, skews)
+    offset, intercept, slope, gap = measure.word_offset_line(arrivals, words)
+    assert gap >= 0
+    assert intercept == pytest.approx(20e-12, abs=1.5e-12)
+    assert slope == pytest.approx(0.2e-12, abs=0.1e-12)
+    assert offset[16] == pytest.approx(20e-12 + 16 * 0.2e-12, abs=1e-12)
+
+
+def test_offset_line_of_the_opposite_slope():
+    skews = np.arange(-160e-12, 110e-12, 12.5e-12)
+    arrivals, words = offset_conversions(30e-12, -0.3e-12, skews)
+    _, intercept, slope, _ = measure.word_offset_line(arrivals, words)
+    assert slope == pytest.approx(-0.3e-12, abs=0.1e-12)
+    assert intercept == pytest.approx(30e-12, abs=2e-12)
+
+
+def test_words_that_fit_no_line_fail():
+    skews = np.arange(-160e-12, 110e-12, 12.5e-12)
+    arrivals, words = offset_conversions(20e-12, 0.2e-12, skews)
+    words[10] = 1 - words[10]
+    with pytest.raises(measure.MeasureError):
+        measure.word_offset_line(arrivals, words)
+
+
+@pytest.mark.parametrize("arrivals, words", [
+    (np.zeros((1, 32)), np.ones((1, 32), dtype=int)),
+    (np.zeros((3, 32)), np.ones((3, 32), dtype=int)),
+    (np.zeros((3, 32)), np.zeros((3, 32), dtype=int)),
+    (np.full((3, 32), np.nan), np.eye(3, 32, dtype=int)),
+    (np.zeros((3, 32)), np.full((3, 32), 2)),
+    (np.zeros((3, 31)), np.zeros((3, 32), dtype=int)),
+])
+def test_offset_line_refuses_garbled_input(arrivals, words):
+    with pytest.raises(measure.MeasureError):
+        measure.word_offset_line(arrivals, words)

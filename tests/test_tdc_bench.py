@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import tdc_bench as bench
+import tdc_crossing as crossing
 
 
 def staircase(widths, first=100e-12):
@@ -134,26 +135,87 @@ def test_crossed_thresholds_are_missing_codes():
 
 def test_code16_and_range():
     thresholds = staircase(np.full(31, 8e-12), first=130e-12)
-    code16, reach = bench.place_figures(thresholds, 5e-12)
-    assert code16 == pytest.approx(130e-12 - 15.5 * 8e-12 + 5e-12)
+    code16, reach = bench.place_figures(thresholds)
+    assert code16 == pytest.approx(130e-12 - 15.5 * 8e-12)
     assert reach == pytest.approx(15.5 * 8e-12)
 
 
-# printed results
-def test_thresholds_are_read_as_bracket_middles():
-    text = "\n".join(f"threshold {k} {k}e-12 {k + 1}e-12 {k % 2}" for k in range(32))
-    found, undecided = bench.parse_thresholds(text)
-    assert found[3] == pytest.approx(3.5e-12)
-    assert undecided == 16
+# deck and conversion records
+def test_conversions_save_the_tap_edges():
+    lines = bench.conversion_control("sweep3.txt", -112.5e-12)
+    written = [line for line in lines if line.startswith("wrdata")][0].split()
+    assert written[1] == "sweep3.txt"
+    assert written[2:4] == ["v(ref_clk)", "v(fb_clk)"]
+    assert written[4:36] == [f"v(tdc_q{k})" for k in range(32)]
+    assert written[36:] == crossing.tap_nodes()
+    saved = bench.centre_control(1.8)[2].split()
+    assert set(crossing.tap_nodes()) <= set(saved)
 
 
-def test_missing_threshold_fails():
-    text = "\n".join(f"threshold {k} 0 1e-12 0" for k in range(31))
+def conversion_file(path, skew=-10e-12, ref=0.3e-9, code=14, vdd=1.8):
+    time = np.arange(0, 5.6e-9, 2e-12)
+
+    def edge(at):
+        return np.clip((time - at) / 20e-12 + 0.5, 0, 1) * vdd
+
+    columns = [edge(ref), edge(ref + skew)]
+    columns += [vdd - edge(2e-9 + 50e-12 * k) if k >= code else np.full(time.size, vdd) for k in range(32)]
+    columns += [edge(ref + 0.2e-9 + 72e-12 * k + skew) for k in range(32)]
+    columns += [edge(ref + 0.29e-9 + 65e-12 * k) for k in range(32)]
+    header = " ".join(["time", "v(ref_clk)", "v(fb_clk)"] + [f"v(tdc_q{k})" for k in range(32)] + crossing.tap_nodes())
+    np.savetxt(path, np.column_stack([time] + columns), header=header, comments="")
+
+
+def test_conversion_record_carries_arrivals(tmp_path):
+    conversion_file(tmp_path / "sweep0.txt")
+    found = bench.read_conversion(tmp_path / "sweep0.txt", 1.8)
+    assert found["delay"] == pytest.approx(-10e-12, abs=1e-15)
+    assert sum(found["word"]) == 14 and bench.bubbles(found["word"]) == 0
+    k = np.arange(32)
+    assert found["arrivals"] == pytest.approx(0.2e-9 + 72e-12 * k - 10e-12 - 0.29e-9 - 65e-12 * k, abs=1e-15)
+    assert found["clocks"] == pytest.approx(0.29e-9 + 65e-12 * k, abs=1e-15)
+
+
+def test_conversion_without_tap_edges_fails(tmp_path):
+    conversion_file(tmp_path / "sweep0.txt")
+    data = np.loadtxt(tmp_path / "sweep0.txt", skiprows=1)
+    np.savetxt(tmp_path / "old.txt", data[:, :35], header="old", comments="")
     with pytest.raises(bench.MeasureError):
-        bench.parse_thresholds(text)
+        bench.read_conversion(tmp_path / "old.txt", 1.8)
 
 
 def test_value_line_is_read():
     assert bench.parse_value("vib#branch = 4.59e-05", "vib#branch") == pytest.approx(4.59e-5)
     with pytest.raises(bench.MeasureError):
         bench.parse_value("nothing here", "fb0")
+
+
+# thresholds of the bench
+def synthetic_record(offset):
+    skews = np.array(bench.SWEEP_PS) * 1e-12 + 2e-12
+    table = skews[:, None] + np.arange(32)[None, :] * 7e-12 - 100e-12
+    conversions = [{"delay": d, "word": [int(a < offset) for a in row], "arrivals": row,
+                    "ref": 0.3e-9, "clocks": 0.29e-9 + 65e-12 * np.arange(32)} for d, row in zip(skews, table)]
+    return {"fb0": 0.32e-9, "input_offset": 2e-12, "conversions": conversions}
+
+
+def test_bench_thresholds_from_crossing_times(monkeypatch):
+    offset = 29.7e-12
+    record = synthetic_record(offset)
+    taken = {}
+
+    def offset_bisection(work, header, netlist, vdd, taps, brackets, centre):
+        taken.update(taps=taps, brackets=brackets, centre=centre)
+        reads = {k: [{"arrival": offset - 0.1e-12, "high": True}, {"arrival": offset + 0.1e-12, "high": False}]
+                 for k in taps}
+        return crossing.offsets(reads)
+
+    monkeypatch.setattr(crossing, "offset_bisection", offset_bisection)
+    found, flips, _ = bench.crossing_thresholds(None, "header", "netlist", 1.8, record)
+    assert found == pytest.approx(offset + 100e-12 - 7e-12 * np.arange(32), abs=1e-16)
+    assert flips == [1] * 32
+    assert taken["taps"] == crossing.OFFSET_TAPS
+    for k in taken["taps"]:
+        low, high = taken["brackets"][k]
+        assert low < found[k] - 2e-12 < high
+    assert taken["centre"]["ref"] == pytest.approx(0.3e-9)

@@ -107,8 +107,10 @@ from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schem
 
 The TDC figures below come from the tdc bench on the schematic, run at each corner on the present circuit, with the bias and
 reference buffer cells, the reference through 50 ohm and the feedback clock through a series resistor.
-The bench finds the input skew at which each tap's sense amplifier flips, by bisection of single
-conversions, so every code's width is measured. tdc.step_ps is the widest of codes 2 to 30, and the
+The bench finds the input skew at which each tap's sense amplifier flips from the sweep's own
+conversions: where the tap's start edge trails its stop edge by the sense amplifiers' offset, between the
+two conversions either side. The offset comes from bisecting single conversions at taps 8, 16 and 24, as
+a line over the tap index, and at tap 0 on its own, so every code's width is measured. tdc.step_ps is the widest of codes 2 to 30, and the
 spread is the largest difference of codes 12 to 20 from the mean step.
 
 | Figure | Limit | tt | ss_hot | ff_cold |

@@ -211,6 +211,27 @@ the sweep decks held none. The same sweep at ff_cold put the centre at -24.2 ps 
 with trtol 1 and -29.2 ps with a 5 ps maximum step, and the settling run's conversions put it at
 -29.2 ps. The TDC decks now set trtol to 1, at 1.2 to 1.9 times their CPU (ff_cold).
 
+**Sense offset carried from the tdc bench's deck.** The loop and model benches first took the sense
+amplifiers' offset from a short bisection in the tdc bench's single-conversion deck and applied it to the
+edge times of their own 100 MHz conversions. At tt the thresholds then placed code 16 at -22.0 ps while the
+conversions' own words put it near -32 ps, two codes off. The comparator reference recovers over about
+68 ns, so at one conversion every 10 ns it sits lower than after an operating point, and the offset that
+the edge times need differs between the two decks by about 10 ps. The loop and model benches now fit the
+offset line to their own conversions' words (every high tap bounds it from below, every low tap from
+above). At tt the words fit the line within 0.32 ps, and code 16 lands at -31.9 ps against the former
+fine sweep's -32.2 ps.
+
+**Thresholds from conversions 20 ps apart.** With the loop's TDC conversions 20 ps apart, the estimate of a
+threshold from a conversion 15 ps or more below it ran up to 2.3 ps high, because the neighbouring taps'
+decisions kick the lines, and the agreement check stopped the bench at tap 0. The conversions are now 12.5
+ps apart, as in the tdc bench's sweep, and each threshold is interpolated between the two either side.
+
+**Loop bench over its 30 minutes.** The first phase-step runs ran 21 reference cycles from reset. Beside
+the model bench and other runs, the whole deck cost about 8 CPU s a nanosecond, and the two runs had not
+finished when the bench's 30 minutes ran out. The runs are now 17 cycles, which leaves 14 or more after the
+first correction, past the step response's 1/e point, and the open run, one cycle shorter, measures the
+frequency from 10 ns on.
+
 ## 7. TDC and bias
 
 **Unequal line loads.** Stop taps drove the flop clocks while start taps drove only data inputs, so the
@@ -270,8 +291,21 @@ tap's threshold was taken from its start and stop edge times in the sweep's own 
 bisecting three taps. On the buffered tap outputs the sense amplifiers' kickback moved the edges by up to
 3 ps in the conversions near each tap's decision. On the line nodes ahead of the tap buffers the edges were
 clean, but the three bisected taps placed the thresholds at 23.6, 26.1 and 28.6 ps for taps 4, 16 and 28,
-so the edge times read every width about 0.2 ps (3%) away from the decisions (tt). The bench keeps the
-bisection of every tap.
+so one offset for every tap read every width about 0.2 ps (3%) away from the decisions (tt). The cause is
+the comparator reference at 2/3 of the supply: each decision kicks it down, 67 mV over one conversion at tt
+against its 68 ns recovery, so every tap decides at a slightly lower reference than the one before. The
+bench now takes the offset as a line over the tap index through taps 8, 16 and 24, 0.22 ps a tap at tt,
+with tap 0 on its own offset, 0.6 ps below the line, because it decides before any kick. On the buffered
+taps the kickback bump rises by up to 2.8 ps near each threshold and lies in both conversions either
+side, so interpolating between them holds. Against every tap bisected in the same run, the thresholds
+differed by a common 0.26 ps and by at most 0.34 ps (0.17 ps rms) about it. Against a bisection to 0.05
+ps at taps 8 to 17, the edge times and the former five-pass bisection both erred by 0.13 ps rms about their
+means.
+
+**Undecided reads steered the bisection.** A bisection read whose sense amplifier had not decided by the
+run's stop was counted, but its sign still chose the half. Such a read now runs again to the time the
+decision is held, and the bench fails if it is still undecided. Every read is printed and decided in
+Python.
 
 ## 8. Oscillator
 
