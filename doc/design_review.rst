@@ -344,13 +344,93 @@ their own names.
      - Logic bench cases fine_rail_tt (saturated rule, 17 samples after the code saturated),
        fine_rail_slow_tt (rail rule, 256 cycles) and seq_recentre_code6_tt (5.4 kHz against 0.79 MHz).
        tests/test_rtl_bench.py checks the rule selection on counts that match neither rule.
+   * - P1
+     - The whole sign-off took 89 minutes on 8 cores, 109 at 3392be3, against a landing limit of 120
+       and an aim of 30, before the layout, its analog configuration, the flow and the monitor bench.
+       The tdc bench spent about 70% of its time bisecting 32 taps five times and took 67 minutes at
+       ff_cold inside the sign-off.
+     - Serious (landing lost once the rest is added)
+     - Every tap's threshold comes from the crossing times of the start and stop taps in the sweep's
+       own conversions, interpolated between the two either side, plus the sense amplifiers' offset. The
+       offset is a line over the tap index from a five-read bisection at taps 8, 16 and 24, with tap 0
+       on its own, because each decision kicks the comparator reference down a little. Every threshold
+       must lie in its sweep bracket and nearby conversions must agree within 3.5 ps, or the bench fails.
+     - tdc bench at the three corners (@@TDCRUN@@). tests/test_tdc_crossing.py and
+       tests/test_tdc_bench.py check the arithmetic, the bracket, the agreement and the offset line.
+   * - P2
+     - The model bench swept the loop's TDC deck four ways at every corner (about 1440 ns, 3150 CPU s at
+       tt beside other runs) and repeated the loop bench's DCO runs to find its band.
+     - Serious (cost)
+     - The loop and model benches run one 100 MHz deck of 23 conversions 12.5 ps apart, a warm-up and a
+       conversion at the top dither code, and take every threshold from crossing times. The offset
+       line is fitted to the deck's own words, because the comparator reference sits lower at one
+       conversion every 10 ns than after an operating point, and a bisection in the tdc bench's deck put
+       code 16 two codes off (failure notes, section 6). The trim step comes from the two conversions
+       that differ only in dither code, and the band from the bench's own band map (band 0 at both
+       fine ends and each coarse bit alone, then the chosen band's fine table).
+     - model and loop benches at the three corners (@@TDCPLANT@@). tests/test_loop_measure.py checks the
+       offset line from words, its slope in both signs and its refusals.
+   * - P3
+     - The loop bench's critical path held two open whole-deck runs in series before the early and late
+       runs.
+     - Moderate (cost)
+     - One open run at the band map's fine code measures the whole deck's frequency and feedback skew.
+       The preset is taken from the fine table moved onto that frequency, and the skew at the preset
+       from the open run's, moved by the change of DCO period over the cycles that lead to that edge.
+     - loop bench at the three corners: starting errors @@STARTS@@ steps against an aim of 8.
+   * - P4
+     - Command benches started up to five ngspice processes each while the sign-off ran every bench and
+       corner side by side, over 30 processes on 8 cores, and bench time-outs had been raised to 75 and
+       100 minutes to absorb it.
+     - Serious (cost)
+     - Every ngspice run of every command bench takes a slot of one machine-wide pool, as many slots as
+       cores, and all but two serve any run while the last two wait for the loop bench's whole-deck
+       runs, its critical path. The logic bench runs its cases in four shards. Every bench prints each
+       run's CPU time and its total (cpu_s), and the time-outs are 30 minutes.
+     - CI at @@CIRUN@@: @@CIWALL@@ in all, CPU per bench and corner in the datasheet, section 8.
+   * - Q1
+     - The tdc bench counted a sense-amplifier read that had not decided by its stop time, but still
+       took a half of the bisection from its sign, so a threshold could land up to 6 ps off.
+     - Moderate (tdc.step_ps)
+     - Every read is printed and decided in Python. An undecided read runs again to the time the
+       decision is held, and the bench fails if it is still undecided.
+     - tests/test_tdc_crossing.py: a read that never decides fails, one that decides on its second stop
+       passes.
+   * - M1
+     - loop.phase_step_error_pct was the rms difference over 58 settling cycles as a share of the step.
+       The step has decayed by cycle 20, so a model with twice or half the proportional or plant gain
+       scored 13 to 19% against the 20% limit.
+     - Serious (row blind to gain)
+     - The figure is the rms difference over the rms of the transistors' phase error, from the first
+       correction to the end of a run that must fall past 1/e of its step. A factor of 2 in the
+       proportional or plant gain now scores 42 to 61%, and 10% of either 1 to 12%. The integral gain,
+       about 1/160 of the proportional path, moves it little within 14 cycles (ki x4 scores 16 to 18%).
+     - tests/test_model_agreement.py at the limit in both directions, early and late, and the window's
+       refusals.
    * - M2
      - The model agreement compared the model with the settling run, whose oscillator and dividers
        are interpolated from the same table the model is given.
      - Serious (agreement blind to gain)
-     - The settling-run comparison is printed under its own name, loop.settle_agreement_pct, and the
-       row waits for the whole-deck phase-step runs.
-     - Not built (pending model_agreement).
+     - The loop bench's whole-deck runs are the phase-step runs: 17 reference cycles from reset with the
+       feedback 8 steps early and 8 late, which keep count_error, sign_errors, the restart count and
+       power. The model starts from each run's measured state (phase error from the edges, fine preset,
+       dither position) with the bench's own fine table and TDC thresholds, and code 16 where those
+       thresholds put it. The settling-run comparison stays as loop.settle_agreement_pct.
+     - loop bench at the three corners: @@AGREE@@.
+   * - M3
+     - loop.freq_step_error_pct, the stretch row freq_step_agreement, was printed by no bench.
+     - Minor (stretch row)
+     - A whole-deck run started in phase 6 fine codes off the preset, compared the same way, is the
+       make target freq-step, outside CI for its cost.
+     - make freq-step at tt: @@FREQ@@.
+   * - M4
+     - At tt the DCO block runs' fine table sits about 0.45 MHz below the whole deck at the same code,
+       so a model on that table alone sees an extra frequency step and misses a phase step by about 20%
+       of the step.
+     - Serious (agreement)
+     - The model's fine table is moved, slope kept, onto the open run's frequency at its code.
+     - tests/test_model_agreement.py (a table 0.45 MHz low, anchored, agrees within 0.01%; unanchored, the
+       model moves a cycle early and is refused). Loop bench: the table moved by @@ANCHOR@@ MHz.
 
 4. Loop cost
 ============

@@ -25,6 +25,7 @@ RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
+LOOP_BENCH = "--model" not in sys.argv[1:]
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -75,13 +76,14 @@ def bus(name, count, reverse=False):
 # ----------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------
-def ngspice(name, text, critical=False):
-    """One run in its own folder, so that runs can go side by side; returns its CPU seconds."""
+def ngspice(name, text):
+    """One run in its own folder, so that runs can go side by side; returns its CPU seconds.
+    The loop bench is the sign-off's longest, so its runs may take any of the machine's slots."""
     folder = RUN / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    _, cpu = run_spice(deck, critical=critical)
+    _, cpu = run_spice(deck, critical=LOOP_BENCH)
     return cpu
 
 
@@ -456,7 +458,7 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
              + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
              ".endc", ".end"]
-    cpu = ngspice(name, "\n".join(lines) + "\n", critical=True)
+    cpu = ngspice(name, "\n".join(lines) + "\n")
     table = read_table(RUN / name / f"{name}.dat")
     tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)

@@ -8,9 +8,9 @@ matrix.
 
 Every bench of the sign-off runs side by side, so ngspice runs take one of
 the machine's cores from a pool shared by every bench process: a slot is
-a lock file held for the length of the run. Runs of the loop bench's
-critical path may take any slot; every other run leaves CRITICAL_SLOTS
-of them free for those."""
+a lock file held for the length of the run. Runs of the loop bench, the
+sign-off's longest, may take any slot; every other run leaves
+CRITICAL_SLOTS of them free for those."""
 import fcntl
 import os
 import re
@@ -27,7 +27,7 @@ FAILURE = re.compile(r"error|failed|aborted|interrupted|singular matrix", re.I)
 # Worker limit
 # ----------------------------------------------------------------------
 WORKERS        = len(os.sched_getaffinity(0))
-CRITICAL_SLOTS = 2 if WORKERS > 4 else 0
+CRITICAL_SLOTS = 3 if WORKERS > 4 else 0
 SLOT_FOLDER    = Path(tempfile.gettempdir()) / f"eskstepclock-ngspice-{os.getuid()}"
 POLL           = 0.25          # s between looks at the slots
 
