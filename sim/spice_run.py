@@ -67,14 +67,15 @@ def print_cpu():
 
 
 class _Slot:
+    # The loop bench looks from the top slot down, so that it leaves the others' slots free.
     def __init__(self, critical):
-        self.count = WORKERS if critical else max(1, WORKERS - CRITICAL_SLOTS)
+        self.order = range(WORKERS - 1, -1, -1) if critical else range(max(1, WORKERS - CRITICAL_SLOTS))
         self.stream = None
 
     def __enter__(self):
         SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
         while True:
-            for index in range(self.count):
+            for index in self.order:
                 stream = open(SLOT_FOLDER / f"slot{index}", "a")
                 try:
                     fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)

@@ -304,6 +304,9 @@ def crossing_thresholds(work, header, netlist, vdd, record):
     log("sense offsets (ps): " + " ".join(f"{k}:{o * 1e12:.2f}" for k, o in sorted(measured["offsets"].items()))
         + f"; line {intercept * 1e12:.2f} + {slope * 1e12:.3f} a tap, {measured['residual'] * 1e12:.2f} off it")
     log("neighbour disagreement (ps): " + " ".join(f"{v * 1e12:.2f}" for v in found["spread"]))
+    moved = [f"{k}:{v * 1e12:.2f}" for k, v in enumerate(found["moved"]) if v]
+    if moved:
+        log("thresholds moved onto their sweep brackets (ps): " + " ".join(moved))
     return found["thresholds"], flips, measured
 
 

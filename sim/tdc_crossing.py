@@ -19,6 +19,7 @@ OWN_OFFSET_TAPS  = (0,)
 BISECTIONS       = 5
 REACH            = 12.5e-12     # conversions this near a threshold must agree
 AGREEMENT        = 3.5e-12      # kickback lifts a by up to 2.8 ps near the threshold (2.3 ps apart at tt)
+BRACKET_SLACK    = 0.5e-12      # interpolation reads thresholds up to 0.47 ps late (ff_cold)
 OFFSET_AGREEMENT = 0.5e-12      # twice the offset bracket of five reads
 WIDEN            = 1.0e-12      # more than a bracket over 2**BISECTIONS, so reads fall either side
 OFFSET_MARGIN    = 6.0e-12      # kickback, offset drift and a(d) slope between the initial read and a tap
@@ -107,17 +108,20 @@ def flip_pair(skews, column, offset):
     return None
 
 
-def thresholds(skews, arrivals_table, offset, tolerance=AGREEMENT, reach=REACH, brackets=None):
+def thresholds(skews, arrivals_table, offset, tolerance=AGREEMENT, reach=REACH, brackets=None,
+               slack=BRACKET_SLACK):
     """Tap thresholds in input skew d = t(fb_clk) - t(ref_clk), s; tap k reads high for d < theta_k.
     offset: s, one for every tap or one each.
     brackets: per tap, the skews of the conversions either side (a sweep's); without them a tap
     interpolates where its a crosses the offset, or else takes its nearest conversion's estimate.
-    Returns thresholds, spread (ptp of the estimates within reach) and the conversions used."""
+    A threshold within slack outside its bracket is moved onto the bracket's end; farther fails.
+    Returns thresholds, spread (ptp of the estimates within reach), the conversions used and
+    moved (s, how far each threshold was moved onto its bracket)."""
     skews = np.asarray(skews, dtype=float)
     table = np.asarray(arrivals_table, dtype=float)
     guess = estimates(skews, table, offset)
     levels = tap_offsets(offset)
-    found, spread, used = np.zeros(TAPS), np.zeros(TAPS), []
+    found, spread, moved, used = np.zeros(TAPS), np.zeros(TAPS), np.zeros(TAPS), []
     for k in range(TAPS):
         column, level = table[:, k], levels[k]
         if brackets is not None:
@@ -132,9 +136,11 @@ def thresholds(skews, arrivals_table, offset, tolerance=AGREEMENT, reach=REACH, 
             if column[hi] <= column[lo]:
                 raise MeasureError(f"tap {k} arrival difference does not grow with the skew")
             theta = skews[lo] + (level - column[lo]) * (skews[hi] - skews[lo]) / (column[hi] - column[lo])
-            if not skews[lo] < theta < skews[hi]:
+            if not skews[lo] - slack < theta < skews[hi] + slack:
                 raise MeasureError(f"tap {k} threshold {theta * 1e12:.2f} ps left its bracket "
                                    f"({skews[lo] * 1e12:.2f}, {skews[hi] * 1e12:.2f}) ps")
+            moved[k] = min(max(theta, skews[lo]), skews[hi]) - theta
+            theta += moved[k]
             near = set(pair)
         else:
             nearest = int(np.argmin(np.abs(column - level)))
@@ -152,7 +158,7 @@ def thresholds(skews, arrivals_table, offset, tolerance=AGREEMENT, reach=REACH, 
                                f"{spread[k] * 1e12:.2f} ps (limit {tolerance * 1e12:.2f} ps)")
         found[k] = theta
         used.append(near)
-    return {"thresholds": found, "spread": spread, "used": used}
+    return {"thresholds": found, "spread": spread, "used": used, "moved": moved}
 
 
 # ----------------------------------------------------------------------

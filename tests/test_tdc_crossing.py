@@ -146,6 +146,17 @@ def test_offset_outside_the_sweep_bracket_fails():
         crossing.thresholds(SKEWS, table, OFFSET + 15e-12, brackets=brackets)
 
 
+def test_threshold_just_past_its_bracket_is_moved_onto_it():
+    table = line_arrivals(SKEWS)
+    brackets, _ = bench.tap_brackets(SKEWS, words_of(table))
+    hi = crossing.conversion_at(SKEWS, brackets[7][1])
+    table[:, 7] -= table[hi, 7] - OFFSET + 0.2e-12
+    found = crossing.thresholds(SKEWS, table, OFFSET, brackets=brackets)
+    assert found["thresholds"][7] == pytest.approx(brackets[7][1], abs=1e-18)
+    assert found["moved"][7] == pytest.approx(-0.2e-12, abs=1e-16)
+    assert found["moved"][6] == 0
+
+
 def test_bracket_without_a_conversion_fails():
     table = line_arrivals(SKEWS)
     brackets, _ = bench.tap_brackets(SKEWS, words_of(table))
