@@ -18,7 +18,10 @@ from rtl_params import reset_value
 from spice_run import print_cpu
 
 FREQ_STEP_CODES = 6            # fine codes between the start and the lock preset
-FREQ_STEP_RUN   = 25           # conversions, about 20 from the first correction
+FREQ_STEP_RUN   = 18           # conversions, 13 from the first correction
+
+# The closed whole deck costs 5.5 to 7 CPU s a simulated ns here, so 18
+# conversions are what fits the bench's 30 minutes after the block runs.
 FINE_TOP        = 64
 
 

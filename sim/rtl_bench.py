@@ -20,7 +20,7 @@ for folder in (ROOT, ROOT / "sim", ROOT / "verif"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from spice_run import WORKERS  # noqa: E402
+from spice_run import WORKERS, core_slot  # noqa: E402
 
 RTL        = sorted((ROOT / "rtl").glob("*.sv"))
 PACKAGE    = ROOT / "verif" / "esk_tb_pkg.sv"
@@ -161,8 +161,9 @@ def run_shard(folder: Path, cases: list) -> Shard:
     results = folder / "cases.jsonl"
     results.unlink(missing_ok=True)
     try:
-        tests, failed = run_cocotb(folder, MODULE, {"RTL_BENCH_RESULTS": str(results)},
-                                   "cases.log", cases)
+        with core_slot():
+            tests, failed = run_cocotb(folder, MODULE, {"RTL_BENCH_RESULTS": str(results)},
+                                       "cases.log", cases)
         if not results.exists():
             raise BenchError("cocotb left no results; see cases.log")
         lines = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]

@@ -91,6 +91,11 @@ class _Slot:
         self.stream.close()
 
 
+def core_slot(critical=False):
+    """A slot of the pool, for a run of another simulator that takes a core."""
+    return _Slot(critical)
+
+
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------

@@ -28,7 +28,7 @@ LEAD_IN     = 3               # conversions before the first judged one, as in t
 STEP_CYCLES = 22              # first judged conversion to the end, 20 after the first correction
 DECK_OFFSET = 0.45e6          # Hz, the DCO block runs' table below the whole deck at tt
 FREQ_CODES  = 6               # fine codes from the start to the preset
-FREQ_CYCLES = 23              # first judged conversion to the end, 21 after the first correction
+FREQ_CYCLES = 15              # first judged conversion to the end, as in the frequency-step bench
 
 
 @pytest.fixture(scope="module")
@@ -284,7 +284,7 @@ def test_freq_step_window_refuses(measured, correction, message):
 # ----------------------------------------------------------------------
 # Frequency step made by the model at tt
 # ----------------------------------------------------------------------
-def freq_step_figures(start_code: int, dither_start: int = 5) -> dict:
+def freq_step_figures(start_code: int, dither_start: int = 5, cycles: int = FREQ_CYCLES) -> dict:
     """Cycle figures of a model run started in phase at start_code, as the bench writes them.
 
     The lead-in conversions drift at the start code's frequency, and the
@@ -296,7 +296,7 @@ def freq_step_figures(start_code: int, dither_start: int = 5) -> dict:
     lead_in = drift * np.arange(LEAD_IN)
     start = drift * LEAD_IN
     run = model_run(SETTLE["gain_register"], FREQUENCY, tdc, start_code, start * STEP - LOCK_SKEW,
-                    FREQ_CYCLES, dither_start)
+                    cycles, dither_start)
     lead_in_dither = dither_sequence(LEAD_IN, start=dither_start - LEAD_IN)
     error = (run.reference_edges - run.feedback_edges + LOCK_SKEW) / STEP
     return {"code":       np.r_[[tdc.code(lead * STEP - LOCK_SKEW, int(value))
@@ -353,7 +353,7 @@ def test_wrong_gain_scores_above_the_nominal_model(freq_run, scales):
     assert freq_agreement_of(figures, start_code, **scales).figure_pct > nominal.figure_pct
 
 
-# 38 to 44% on both steps at tt, against 0% for the nominal model
+# 27 to 36% on both steps at tt, against 0% for the nominal model
 @pytest.mark.parametrize("scales", GAIN_SCALES, ids=GAIN_IDS)
 def test_wrong_gain_fails_the_frequency_step_row(freq_run, scales):
     start_code, figures = freq_run
@@ -361,9 +361,9 @@ def test_wrong_gain_fails_the_frequency_step_row(freq_run, scales):
 
 
 def test_run_at_the_preset_never_moves():
-    # From dither position 21 the filter first moves the code at conversion 6, which
-    # leaves enough dither codes to place the run in the sequence.
-    figures = freq_step_figures(PRESET, dither_start=21)
+    # From dither position 21 the filter first moves the code at conversion 6, so the
+    # run is made longer to keep a full window after it.
+    figures = freq_step_figures(PRESET, dither_start=21, cycles=FREQ_CYCLES + 8)
     with pytest.raises(ValueError, match="never moves"):
         freq_agreement_of(figures, PRESET)
 

@@ -34,20 +34,20 @@ and the tests with
 
     make setup test
 
-The loop bench takes about 40 minutes a corner when it has three to five cores to itself. Most of it
-goes into the settling run and the two ten-cycle runs of the whole transistor deck, which run side by
-side. Each ngspice run logs its CPU time, with the presets and phase errors, to
-build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench goes. The TDC bench takes 20 to 30
-minutes a corner on its own, up to about 70 minutes in the whole sign-off, and logs each tap's bisection
-the same way.
+The loop bench takes about @@LOOPMIN@@ minutes a corner inside the whole sign-off. Most of it goes into
+the two phase-step runs of the whole transistor deck, 17 reference cycles each, which run side by side
+with the settling run. Each ngspice run logs its CPU time, with the presets and phase errors, to
+build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench goes, and the bench prints its total
+as loop.cpu_s. The TDC bench takes about @@TDCMIN@@ minutes a corner and logs its runs the same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
-RTL's cold start around it, and then the noise runs of the jitter estimate, in about 30 minutes a
-corner. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) takes
-about 13 minutes and has no corner. The whole sign-off runs every bench and corner side by side and takes
-about 105 minutes on 8 cores (CI at 3392be3: 109 minutes in all, 78 of them the benches and 28 the
-three planted faults), and the benches' time-outs in signoff/eskstepclock.toml are set for that load.
+RTL's cold start around it, and then the noise runs of the jitter estimate, in about @@MODELMIN@@ minutes
+a corner. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) runs
+its cases in four shards in about 5 minutes and has no corner. Every bench's ngspice runs take one of
+as many slots as the machine has cores, and the loop bench's runs may take the last three, so the
+sign-off starts every bench run at once. The whole of CI takes about @@CIMIN@@ minutes on 8 cores (CI at
+@@CIRUN@@), and every bench's time-out is 30 minutes.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
@@ -62,6 +62,7 @@ below with their time on a loaded 8-core machine.
 | dco-drift | DCO frequency at fixed codes from -40 to 125 C | within its 20-minute time-out | build/dco_drift |
 | overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes | stderr, table in build/overlap_sweep/table.md |
 | norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes | stderr, table in build/norm_sweep/table.md |
+| freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about @@FREQMIN@@ minutes a corner | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
 
 ## 2. Results
 

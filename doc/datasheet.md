@@ -153,59 +153,56 @@ rule needs. In two seeds the dither trim does not move the code-16 centre monoto
 ## 7. Loop
 
 The loop bench runs in the two-run form. The whole transistor deck (1581 MOSFET instances with the coil,
-the logic in d_cosim) costs about 5 s of CPU for each nanosecond simulated at tt with a 6.25 ps maximum
-step, so 50 reference cycles would take about 40 minutes against the 25 minutes allowed. The settling run
-therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to DCO
-runs of the dco, driver, buffer and divider cells, and the reference buffer, bias, TDC and logic as in the
-product. Ten reference cycles then run on the whole transistor deck from the measured presets, once with
-the feedback 4 steps early and once 4 steps late.
+the logic in d_cosim) costs 4 to 8 s of CPU for each nanosecond simulated with a 6.25 ps maximum step,
+depending on the load, so 50 reference cycles would take well over the bench's 30 minutes. The settling
+run therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to
+DCO runs of the dco, driver, buffer and divider cells, and the reference buffer, bias, TDC and logic as
+in the product. Two phase-step runs of 17 reference cycles then run on the whole transistor deck from the
+measured presets, once with the feedback 8 steps early and once 8 steps late.
 
-The settling runs start with the feedback 6 steps early, and the TDC reads within about one step of
-lock from the 20th to the 30th reference cycle on. The residual is the worst phase error of the last 20 of
-61 cycles, measured from the reference and feedback edges against the centre of code 16 that a fine sweep
-of the same TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC,
-with the oscillator and dividers behavioural as described above). The sweep decks run with trtol at 1, as
-the settling run's d_cosim devices set it, and start with a warm-up conversion. The figures below come
-from the CI run at 3392be3.
+The bench takes its band from a band map (band 0 at both fine ends and each coarse bit alone), and one
+open run of the whole deck at the map's fine code gives the deck's own frequency and feedback skew. The
+fine preset comes from the block runs' fine table moved onto that frequency. The TDC is measured in one
+100 MHz deck of the reference buffer, bias and TDC with 23 conversions 12.5 ps apart: each tap's threshold
+comes from the crossing times of its start and stop taps, interpolated between the conversions either
+side, and the sense amplifiers' offset is a line over the tap index fitted to the conversions' own words.
+The deck runs with trtol at 1, as the settling run's d_cosim devices set it.
 
-| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Model against the settling run (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 57 | 0x11C3 | 7.08 | 0.10 | 0.88 | 32.2 | 1.50 |
-| ss_hot | 20 | 0x1273 | 7.43 | 0.26 | 0.88 | 31.6 | 1.06 |
-| ff_cold | 100 | 0x0F07 | 6.02 | 0.25 | 0.63 | 29.3 | 1.70 |
+The settling runs start with the feedback 6 steps early. The residual is the worst phase error of the
+last 20 of 61 cycles, measured from the reference and feedback edges against the centre of code 16 that
+the TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
+oscillator and dividers behavioural as described above). The figures below come from the CI run at
+@@CIRUN@@.
 
-The model agreement runs model/loop.py's edge-by-edge model on the run's own plant (its fine table, mean
-TDC step, GAIN, the RTL's dither from the position the run starts at, and its measured start) and gives
-the rms difference of the two phase-error trajectories over the settling cycles as a share of the start.
-The model's code 16 is centred where the run's own conversions centre it, 0.03 to 0.18 steps from the
-fine sweep's centre. Because the step decays within about 20 of the 58 cycles, a doubled proportional
-gain or a plant twice as steep gives only about 12% against the nominal model, and a doubled integral
-gain about 3%. The figure
-therefore confirms the model on the run, and the bench prints it as loop.settle_agreement_pct. The
-specification's agreement row compares the model with the whole transistor deck's response to a phase
-step, which is not built yet. A wrong gain is caught where the RTL's step response is
-compared with the model's, within 15% of the 1/e cycle and of the overshoot at the three corner gains
-(logic bench step cases and tests/test_step_response.py).
+@@SETTLETABLE@@
 
-GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). In the two runs of ten
-cycles on the whole transistor deck, started 4 steps early and 4 steps late (3.99 to 4.02 steps, measured
-from the edges), every correction had the right sign (loop.sign_errors = 0) and every judged feedback
-period held exactly 32 DCO cycles (loop.count_error = 0) at all three corners. In each of those runs
-div2_tspc took exactly 32 DCO cycles from the release of div_hold to the first feedback edge. The supply
-power of the analog blocks in lock was 14.8 mW at tt, 13.8 mW at ss_hot and 16.2 mW at ff_cold. The static
-phase offset of 29 to 32 ps misses the 20 ps stretch limit. The loop's TDC sweeps centre code 16 with
-the feedback edge 28 to 32 ps ahead of the reference at the TDC's pins.
+The model agreement row compares model/loop.py's edge-by-edge model with each phase-step run of the
+whole deck. The model starts at the run's first correcting conversion from the run's phase error
+measured from the edges, its fine preset and its place in the dither sequence, with the bench's fine
+table moved onto the open run's frequency and the bench's own TDC thresholds and trim, so code 16 is
+never fitted to the compared run. The figure is the rms difference of the two phase-error trajectories
+over the rms of the run's, from the first correction to the end of the run, which must lie past the
+point where the error has fallen to 1/e of its start. The worse of the two runs is loop.phase_step_error_pct.
+A model with twice or half the proportional gain or the plant's gain scores 42 to 61% against a model-made
+run, and one 10% off scores 1 to 12% (tests/test_model_agreement.py). The integral path, about 1/160 of
+the proportional one, moves the figure little within the run. The comparison with the settling run, as
+the rms difference over the step, is printed beside it as loop.settle_agreement_pct. The figures below
+come from the CI run at @@CIRUN@@ (model against the schematic whole deck).
 
-The model bench measures the corner's plant through the netlist (the band map from band 0 and each
-coarse bit alone, the TDC thresholds from a sweep of the loop's TDC deck at half a step, and the trim
-step), runs the RTL from reset around it in cocotb, and takes the bandwidth and peaking of the
-discrete-time loop at the gain that normalization left and the loop gain where the loop settles. The
-swept thresholds carry the quantization of the half-step sweep, so the model takes a cubic through them.
-The rms residual is 0.9 to 1.5 ps, and the bench fails above a quarter of a step. A cold start that
-ends with a calibration flag, or without lock, runs on to 800 us and prints that length as the lock
-time, a lower bound, with STATUS beside it, and the rows that need a locked loop get no figure. Its
-figures are given
-below (model, on the schematic plant, from the CI run at 3392be3).
+@@AGREETABLE@@
+
+GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). In the two phase-step
+runs @@SIGNTEXT@@
+
+The model bench measures the corner's plant through the netlist as the loop bench does (the band map,
+the fine table of the chosen band, and every TDC threshold and the trim step from the same 100 MHz TDC
+deck, the trim from two conversions that differ only in dither code), runs the RTL from reset around it
+in cocotb, and takes the bandwidth and peaking of the discrete-time loop at the gain that normalization
+left and the loop gain where the loop settles. The thresholds now carry each code's own width, where the
+former half-step sweep needed a cubic through them. A cold start that ends with a calibration flag, or
+without lock, runs on to 800 us and prints that length as the lock time, a lower bound, with STATUS
+beside it, and the rows that need a locked loop get no figure. Its figures are given below (model, on
+the schematic plant, from the CI run at @@CIRUN@@).
 
 | Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
