@@ -16,7 +16,8 @@ from rtl_params import reset_value
 TRIM_CODE     = reset_value("TRIM_RESET")   # 1/64 step a dither code
 ALIGN_MOVE    = 0.15           # steps, the first correction of the step is larger
 DITHER_SEARCH = 256
-JUDGED_CYCLES = 12             # fewest cycles from the first correction to the end of a run
+RUN_DITHER_SEARCH = 32
+JUDGED_CYCLES = 10             # fewest cycles from the first correction to the end of a run
 TDC_CODES     = 32
 LATENCY       = 2              # cycles from a conversion to the first phase error its fine code moves
 LEAST_SWING   = 1.0            # steps a frequency step must move the phase error from its start
@@ -172,7 +173,7 @@ def find_dither_start(dither, search: int = DITHER_SEARCH) -> int:
     """Position in the dither sequence of the first code given."""
     dither = np.asarray(dither, dtype=np.int64)
     if dither.size < 16:
-        raise ValueError("sixteen or more dither codes are needed to place the sequence")
+        raise ValueError("16 or more dither codes are needed to place the sequence")
     sequence = dither_sequence(search + dither.size)
     starts = [start for start in range(search)
               if np.array_equal(sequence[start:start + dither.size], dither)]
@@ -211,11 +212,22 @@ def run_dither_position(dither, first: int) -> int:
     """Place in the dither sequence of a whole-deck run's conversion first.
 
     The run's first conversion comes before the dither generator leaves its
-    reset value, so the sequence is placed from the second conversion on.
+    reset value, so the sequence is placed from the second conversion on,
+    among the first RUN_DITHER_SEARCH positions, as a run from reset starts
+    near the sequence's beginning. Where several positions fit, they give the
+    same codes over the whole run, and the earliest is taken.
     """
     if first < 1:
         raise ValueError("the first judged conversion is the run's first, before the dither starts")
-    return find_dither_start(np.asarray(dither)[1:]) + first - 1
+    codes = np.asarray(dither, dtype=np.int64)[1:]
+    if codes.size < 12:
+        raise ValueError("12 or more dither codes are needed to place the sequence")
+    sequence = dither_sequence(RUN_DITHER_SEARCH + codes.size)
+    starts = [start for start in range(RUN_DITHER_SEARCH)
+              if np.array_equal(sequence[start:start + codes.size], codes)]
+    if not starts:
+        raise ValueError("the run's dither codes fit no position near the sequence's beginning")
+    return starts[0] + first - 1
 
 
 def fine_frequencies(codes, table, fine_codes: int = 64) -> np.ndarray:

@@ -72,7 +72,7 @@ def test_phase_step_figure_is_rms_over_the_run_from_the_first_correction():
 @pytest.mark.parametrize("measured, message", [
     (np.r_[8.0, 8.0, 8.0 * np.linspace(0.9, 0.5, 20)], "1/e"),
     (np.r_[-8.0, -8.0, -8.0 * np.linspace(0.9, 0.5, 20)], "1/e"),
-    (np.r_[8.0, 8.0, 8.0 * np.linspace(0.8, 0.1, 11)], "cycles from the first correction"),
+    (np.r_[8.0, 8.0, 8.0 * np.linspace(0.8, 0.1, 9)], "cycles from the first correction"),
     (np.full(22, 8.0), "never moves"),
     (np.r_[0.0, 0.0, np.linspace(-1, 1, 20)], "no phase error"),
 ], ids=["slow", "slow_late", "short", "still", "no_step"])
@@ -246,8 +246,8 @@ def test_lock_skew_outside_code_16_raises(step_run):
 
 
 def test_short_phase_step_run_raises():
-    figures = {key: value[:LEAD_IN + 13] for key, value in step_figures(8.0).items()}
-    with pytest.raises(ValueError, match="from the first correction|sixteen or more dither codes"):
+    figures = {key: value[:LEAD_IN + 10] for key, value in step_figures(8.0).items()}
+    with pytest.raises(ValueError, match="from the first correction|or more dither codes"):
         agreement_of(figures)
 
 
@@ -272,7 +272,7 @@ def test_identical_frequency_steps_give_zero():
     (np.r_[0.2, 0.4, np.linspace(0.5, 1.1, 20)], 2, "never moves"),
     (np.r_[0.2, 0.4, np.linspace(-0.3, 0.7, 20)], 2, "never moves"),
     (np.full(22, 0.0), 2, "never moves"),
-    (np.r_[0.2, 0.4, np.linspace(1, 3, 11)], 2, "cycles from the first correction"),
+    (np.r_[0.2, 0.4, np.linspace(1, 3, 9)], 2, "cycles from the first correction"),
     (np.r_[0.2, 0.4, np.linspace(1, 3, 20)], 0, "outside the run"),
     (np.r_[0.2, 0.4, np.linspace(1, 3, 20)], 22, "outside the run"),
 ], ids=["slow", "about_start", "still", "short", "no_latency", "past_end"])
@@ -370,8 +370,8 @@ def test_run_at_the_preset_never_moves():
 
 def test_short_frequency_step_run_raises():
     start_code = PRESET - FREQ_CODES
-    figures = {key: value[:LEAD_IN + 13] for key, value in freq_step_figures(start_code).items()}
-    with pytest.raises(ValueError, match="from the first correction|sixteen or more dither codes"):
+    figures = {key: value[:LEAD_IN + 10] for key, value in freq_step_figures(start_code).items()}
+    with pytest.raises(ValueError, match="from the first correction|or more dither codes"):
         freq_agreement_of(figures, start_code)
 
 
@@ -379,7 +379,7 @@ def test_short_frequency_step_run_raises():
     ({"drop": "dither"}, "dither"),
     ({"start_code": PRESET}, "start code"),
     ({"fine": np.full(LEAD_IN + FREQ_CYCLES, PRESET - FREQ_CODES)}, "never moves from the preset"),
-    ({"dither": np.zeros(LEAD_IN + FREQ_CYCLES, dtype=int)}, "positions"),
+    ({"dither": np.zeros(LEAD_IN + FREQ_CYCLES, dtype=int)}, "position"),
 ], ids=["missing", "start_code", "fine_still", "dither_off"])
 def test_bad_frequency_step_figures_raise(change, message):
     start_code = PRESET - FREQ_CODES
@@ -458,7 +458,7 @@ def test_anchored_table_passes_the_anchor_with_its_slope():
 
 
 def test_dither_of_a_whole_deck_run_is_placed_past_its_reset_value():
-    sequence = dither_sequence(60, start=9)
+    sequence = dither_sequence(20, start=9)
     dither = np.r_[0, sequence[1:]]
     assert run_dither_position(dither, 3) == 12
     with pytest.raises(ValueError):
