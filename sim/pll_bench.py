@@ -64,6 +64,9 @@ TRIM_PAIR = 15
 TRIM_DITHER = 7
 DITHER_LEAD = 2.5e-9
 
+# The earliest start taps rise before the reference crosses mid-supply at the pins.
+TAP_LOOKBACK = 2e-9
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -282,7 +285,7 @@ def tdc_conversions(name, conversions):
     for index in range(1, count):
         word = [int(np.interp(capture[index], time, bit) > VDD / 2) for bit in bits]
         records.append({"skew": fb[index] - ref[index], "word": word,
-                        "arrivals": tdc_crossing.arrivals(time, waves, VDD / 2, ref[index])})
+                        "arrivals": tdc_crossing.arrivals(time, waves, VDD / 2, ref[index] - TAP_LOOKBACK)})
     buffer_delay = float(np.median(ref[:count] - FIRST_EDGE - REF_PERIOD * np.arange(count)))
     return records, buffer_delay
 

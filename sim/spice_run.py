@@ -27,7 +27,7 @@ FAILURE = re.compile(r"error|failed|aborted|interrupted|singular matrix", re.I)
 # Worker limit
 # ----------------------------------------------------------------------
 WORKERS        = len(os.sched_getaffinity(0))
-CRITICAL_SLOTS = 3 if WORKERS > 4 else 0
+CRITICAL_SLOTS = 1 if WORKERS > 4 else 0
 SLOT_FOLDER    = Path(tempfile.gettempdir()) / f"eskstepclock-ngspice-{os.getuid()}"
 POLL           = 0.25          # s between looks at the slots
 
