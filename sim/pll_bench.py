@@ -55,11 +55,11 @@ TDC_TMAX = 20e-12
 REF_BUFFER_GUESS = 0.3e-9
 BRIDGE_DELAY = 130e-12
 
-# TDC conversions from below code 31 to above code 0 at every corner, in decks side by side.
-# Kickback from the neighbouring taps' decisions bends a conversion's estimate of a threshold
+# TDC conversions from below code 31 to above code 0 at every corner, in one deck, because the
+# comparator reference's state, and with it the sense offset, differs by about 1 ps from deck to
+# deck. Kickback from the neighbouring taps' decisions bends a conversion's estimate of a threshold
 # by 2 ps or more once it lies 15 ps or more away, so they are as close as the tdc bench's sweep.
 TDC_SKEWS = [(-215 + 12.5 * index) * 1e-12 for index in range(30)]
-TDC_DECKS = 3
 TRIM_PAIR = 15
 TRIM_DITHER = 7
 DITHER_LEAD = 2.5e-9
@@ -294,23 +294,9 @@ def tdc_runs(pool):
     """Every tap's threshold from crossing times, the sense amplifiers' offset line from
     the conversions' own words, and the trim step from two conversions alike but for the
     dither code."""
-    # The trim pair closes the deck that holds its plain conversion.
-    parts = np.array_split(np.arange(len(TDC_SKEWS)), TDC_DECKS)
-    jobs = []
-    for index, part in enumerate(parts):
-        conversions = [(TDC_SKEWS[k], 0) for k in part]
-        if TRIM_PAIR in part:
-            conversions.append((TDC_SKEWS[TRIM_PAIR], TRIM_DITHER))
-        jobs.append(pool.submit(tdc_conversions, f"tdc_conversions{index}", conversions))
-    plain, trimmed, delays = [], None, []
-    for part, job in zip(parts, jobs):
-        records, buffer_delay = job.result()
-        delays.append(buffer_delay)
-        plain += records[:len(part)]
-        if TRIM_PAIR in part:
-            trimmed = records[-1]
-    buffer_delay = float(np.median(delays))
-    records = plain + [trimmed]
+    conversions = [(skew, 0) for skew in TDC_SKEWS] + [(TDC_SKEWS[TRIM_PAIR], TRIM_DITHER)]
+    records, buffer_delay = tdc_conversions("tdc_conversions", conversions)
+    plain, trimmed = records[:-1], records[-1]
     skews = np.array([record["skew"] for record in plain])
     arrivals = np.array([record["arrivals"] for record in plain])
     words = np.array([record["word"] for record in plain])

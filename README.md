@@ -34,20 +34,24 @@ and the tests with
 
     make setup test
 
-The loop bench takes about @@LOOPMIN@@ minutes a corner inside the whole sign-off. Most of it goes into
-the two phase-step runs of the whole transistor deck, 17 reference cycles each, which run side by side
+The loop bench is expected to take 25 to 35 minutes a corner inside the whole sign-off, from the runs'
+cost measured so far; no CI run of it has finished yet. Most of it goes into
+the two phase-step runs of the whole transistor deck, 14 reference cycles each, which run side by side
 with the settling run. Each ngspice run logs its CPU time, with the presets and phase errors, to
 build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench goes, and the bench prints its total
-as loop.cpu_s. The TDC bench takes about @@TDCMIN@@ minutes a corner and logs its runs the same way.
+as loop.cpu_s. The TDC bench takes about 11 minutes a corner on its own and 10 to 15 minutes inside the
+sign-off, and logs its runs the same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
-RTL's cold start around it, and then the noise runs of the jitter estimate, in about @@MODELMIN@@ minutes
-a corner. The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) runs
+RTL's cold start around it, and then the noise runs of the jitter estimate, in about 25 minutes a
+corner beside other runs (one run at tt). The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) runs
 its cases in four shards in about 5 minutes and has no corner. Every bench's ngspice runs take one of
 as many slots as the machine has cores, and the loop bench's runs may take the last three, so the
-sign-off starts every bench run at once. The whole of CI takes about @@CIMIN@@ minutes on 8 cores (CI at
-@@CIRUN@@), and every bench's time-out is 30 minutes.
+sign-off starts every bench run at once. The last finished CI run (3392be3) took 109 minutes, and no
+CI run of the present benches has finished yet. The time-outs are 30 minutes, except the dco bench's 40
+and the loop and model benches' 75, which they still need while the whole sign-off asks for about 45
+minutes of the 8 cores' CPU.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
@@ -62,7 +66,7 @@ below with their time on a loaded 8-core machine.
 | dco-drift | DCO frequency at fixed codes from -40 to 125 C | within its 20-minute time-out | build/dco_drift |
 | overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes | stderr, table in build/overlap_sweep/table.md |
 | norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes | stderr, table in build/norm_sweep/table.md |
-| freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about @@FREQMIN@@ minutes a corner | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
+| freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about 30 minutes a corner (no run finished yet) | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
 
 ## 2. Results
 
@@ -81,8 +85,8 @@ not built stand in signoff/pending.
 | DCO pushing by tail current and by supply | | -14.1, -7.1, -21.0 MHz/mA and -0.4, +5.2, -14.3 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 3392be3, schematic |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
-| TDC step, widest of codes 2 to 30 | 12 ps max | 7.42 (tt), 7.81 (ss_hot), 6.64 ps (ff_cold) | tdc bench, schematic |
-| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 2.8% (tt), 7.45 and 4.9% (ss_hot), 6.14 ps and 8.2% (ff_cold) | tdc bench, schematic |
+| TDC step, widest of codes 2 to 30 | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 0a2347b (tt, ff_cold) and a33de26 (ss_hot), schematic |
+| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.45 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 0a2347b (tt, ff_cold) and a33de26 (ss_hot), schematic |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
 | Settling run residual, from the edges | 1 step max | 0.10 (tt), 0.26 (ss_hot), 0.25 step (ff_cold) | loop bench settling run in CI at 3392be3, schematic TDC with behavioural oscillator |
 | Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
@@ -95,7 +99,7 @@ not built stand in signoff/pending.
 | Cold start to lock on the measured plant | 400 us max | 244.9 (tt), 203.4 (ss_hot), 244.8 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
 | Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.03 and 0.42 (tt), 2.02 and 0.42 (ss_hot), 2.01 MHz and 0.42 dB (ff_cold) | model bench, model on the measured plant |
 | Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.50 (tt), 1.06 (ss_hot), 1.70% (ff_cold) | loop bench in CI at 3392be3, model and schematic TDC |
-| Model against the whole transistor deck on a phase step | 20% max | not built | |
+| Model against the whole transistor deck on a phase step | 20% max | built, no run finished yet | loop bench |
 | Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.73 (tt), 0.72 (ss_hot), 1.20 ps (ff_cold) | model bench in CI at 3392be3, estimate from simulated sensitivities and device noise through the model |
 | Largest reference spur | -45 dBc max (stretch) | -67.7 (tt), -64.0 (ss_hot), -65.2 dBc (ff_cold) | model bench in CI at 3392be3, model |
 

@@ -80,52 +80,26 @@ of the used range by toggling one unit at each end of the band.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| dco.low_ghz | 3.12 max | 2.916 | 2.710 | 3.104 |
-| dco.high_ghz | 3.28 min | 3.496 | 3.321 | 3.659 |
-| dco.overlap_pct | 20 min | 39.8 | 27.4 | 50.6 |
-| dco.fine_step_khz | 150 max | 135.1 | 136.4 | 132.6 |
-| dco.stress_v | 1.95 max | 1.83 | 1.76 | 1.93 |
-| Period calculation's fine step (kHz) | | 142.6 | 142.4 | 141.1 |
+| tdc.step_ps (widest code) | 12 max | 7.59 | 7.60 | 6.83 |
+| tdc.mean_step_ps | | 7.22 | 7.45 | 6.15 |
+| tdc.mid_spread_pct | | 4.4 | 1.3 | 9.8 |
+| tdc.dnl_lsb | | 0.06 | 0.05 | 0.11 |
+| tdc.offset_ps (skew at code 16) | | -15.4 | -8.7 | -18.2 |
+| tdc.range_ps | | 111.3 | 114.7 | 94.6 |
+| tdc.latest_bit_ns | | 2.67 | | 2.17 |
+| tdc.dither_lsb_ps | | 0.79 | | 0.61 |
 
-Period calculation, fed with the unit's switching voltage and capacitances from a C-V run and the tank's
-simulated dc level and amplitude, reads 4.5 to 6.3% above the measured step. On the ideal single-ended
-tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it matches ngspice within
-0.0088% at 39 switching voltages.
-
-## 5. Dividers and output
-
-The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
-from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schematic.
-
-| Corner | Limit | Nominal | Ten samples |
-|---|---|---|---|
-| tt | 48 to 52% | 50.10 | 49.49 to 50.43 |
-| ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 |
-| ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 |
-
-## 6. Phase detector
-
-The TDC figures below come from the tdc bench on the schematic, run at each corner on the present circuit, with the bias and
-reference buffer cells, the reference through 50 ohm and the feedback clock through a series resistor.
-The bench finds the input skew at which each tap's sense amplifier flips from the sweep's own
-conversions: where the tap's start edge trails its stop edge by the sense amplifiers' offset, between the
-two conversions either side. The offset comes from bisecting single conversions at taps 8, 16 and 24, as
-a line over the tap index, and at tap 0 on its own, so every code's width is measured. tdc.step_ps is the widest of codes 2 to 30, and the
-spread is the largest difference of codes 12 to 20 from the mean step.
-
-| Figure | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| tdc.step_ps (widest code) | 12 max | 7.42 | 7.81 | 6.64 |
-| tdc.mean_step_ps | | 7.22 | 7.45 | 6.14 |
-| tdc.mid_spread_pct | | 2.8 | 4.9 | 8.2 |
-| tdc.dnl_lsb | | 0.03 | 0.06 | 0.08 |
-| tdc.offset_ps (skew at code 16) | | -15.6 | -9.0 | -18.3 |
-| tdc.range_ps | | 111.1 | 114.7 | 94.3 |
-| tdc.latest_bit_ns | | 2.67 | 3.34 | 2.17 |
-| tdc.dither_lsb_ps | | 0.79 | 0.83 | 0.61 |
+The tt and ff_cold columns come from the tdc bench in the CI run at 0a2347b and the ss_hot column from
+the CI run at a33de26, both stopped before their end on the loop bench's account, with the same tdc
+bench (schematic). Against every tap bisected in one tt run, the thresholds from crossing times differed
+by a common 0.26 ps and by at most 0.34 ps about it. The kickback raises each tap's arrival difference
+by up to 2.8 ps near its threshold, so a threshold reads 0 to 0.5 ps late depending on where it falls
+between two conversions. At ff_cold, where the 12.5 ps sweep step spans two codes, this makes codes
+alternate by up to 0.37 ps, which raises the spread of codes 12 to 20 from 8.2 to 9.8% (failure notes,
+section 7).
 
 Every tap is taken from an NMOS-starved falling edge, so the codes follow one corner trend, and codes 12
-to 20 lie within 8.2% of the mean at every corner, inside the 20% that the lock rule needs. The TDC draws
+to 20 lie within 9.8% of the mean at every corner, inside the 20% that the lock rule needs. The TDC draws
 358 uA at tt with one conversion every 10 ns (a deck of its own, coincident inputs). The reference buffer
 (ref_buffer bench at tt) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
 
@@ -157,7 +131,7 @@ the logic in d_cosim) costs 4 to 8 s of CPU for each nanosecond simulated with a
 depending on the load, so 50 reference cycles would take well over the bench's 30 minutes. The settling
 run therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to
 DCO runs of the dco, driver, buffer and divider cells, and the reference buffer, bias, TDC and logic as
-in the product. Two phase-step runs of 17 reference cycles then run on the whole transistor deck from the
+in the product. Two phase-step runs of 14 reference cycles then run on the whole transistor deck from the
 measured presets, once with the feedback 8 steps early and once 8 steps late.
 
 The bench takes its band from a band map (band 0 at both fine ends and each coarse bit alone), and one
@@ -171,10 +145,16 @@ The deck runs with trtol at 1, as the settling run's d_cosim devices set it.
 The settling runs start with the feedback 6 steps early. The residual is the worst phase error of the
 last 20 of 61 cycles, measured from the reference and feedback edges against the centre of code 16 that
 the TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
-oscillator and dividers behavioural as described above). The figures below come from the CI run at
-@@CIRUN@@.
+oscillator and dividers behavioural as described above).
 
-@@SETTLETABLE@@
+No CI run of the present loop bench has finished yet (section 9). The table below comes from the CI run
+at 3392be3, whose bench took the TDC presets from two fine sweeps of the same deck.
+
+| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Model against the settling run (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 57 | 0x11C3 | 7.08 | 0.10 | 0.88 | 32.2 | 1.50 |
+| ss_hot | 20 | 0x1273 | 7.43 | 0.26 | 0.88 | 31.6 | 1.06 |
+| ff_cold | 100 | 0x0F07 | 6.02 | 0.25 | 0.63 | 29.3 | 1.70 |
 
 The model agreement row compares model/loop.py's edge-by-edge model with each phase-step run of the
 whole deck. The model starts at the run's first correcting conversion from the run's phase error
@@ -183,16 +163,22 @@ table moved onto the open run's frequency and the bench's own TDC thresholds and
 never fitted to the compared run. The figure is the rms difference of the two phase-error trajectories
 over the rms of the run's, from the first correction to the end of the run, which must lie past the
 point where the error has fallen to 1/e of its start. The worse of the two runs is loop.phase_step_error_pct.
-A model with twice or half the proportional gain or the plant's gain scores 42 to 61% against a model-made
-run, and one 10% off scores 1 to 12% (tests/test_model_agreement.py). The integral path, about 1/160 of
-the proportional one, moves the figure little within the run. The comparison with the settling run, as
-the rms difference over the step, is printed beside it as loop.settle_agreement_pct. The figures below
-come from the CI run at @@CIRUN@@ (model against the schematic whole deck).
+Over 12 cycles, as in the bench's runs, a model with twice or half the proportional gain or the plant's
+gain scores 34 to 52% against a model-made run, and one 10% off scores 1 to 9%
+(tests/test_model_agreement.py). The integral path, about 1/160 of the proportional one, moves the figure
+little within the run (twice or half of it scores about 2%). The comparison with the settling run, as
+the rms difference over the step, is printed beside it as loop.settle_agreement_pct. No run of the
+comparison on the whole deck has finished yet, so the row stands in signoff/pending. In the one run that
+reached the phase steps (ss_hot, in the CI run at 0a2347b, stopped before its end), the early run started
+7.99 steps off and fell to 2.76 steps by its 14th conversion.
 
-@@AGREETABLE@@
-
-GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). In the two phase-step
-runs @@SIGNTEXT@@
+GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). The two phase-step
+runs also give loop.sign_errors, loop.count_error, the divider's restart count and the power. In the CI
+run at 3392be3, whose ten-cycle runs started 4 steps early and late, every correction had the right sign
+and every judged feedback period held exactly 32 DCO cycles at all three corners, div2_tspc took exactly
+32 DCO cycles from the release of div_hold to the first feedback edge, and the analog blocks drew 14.8 mW
+at tt, 13.8 mW at ss_hot and 16.2 mW at ff_cold. The static phase offset of 29 to 32 ps misses the 20 ps
+stretch limit.
 
 The model bench measures the corner's plant through the netlist as the loop bench does (the band map,
 the fine table of the chosen band, and every TDC threshold and the trim step from the same 100 MHz TDC
@@ -202,7 +188,9 @@ left and the loop gain where the loop settles. The thresholds now carry each cod
 former half-step sweep needed a cubic through them. A cold start that ends with a calibration flag, or
 without lock, runs on to 800 us and prints that length as the lock time, a lower bound, with STATUS
 beside it, and the rows that need a locked loop get no figure. Its figures are given below (model, on
-the schematic plant, from the CI run at @@CIRUN@@).
+the schematic plant, from the CI run at 3392be3, with the former TDC sweeps). One run of the present
+bench at tt, outside CI and with the offset then taken from a bisection in the tdc bench's deck, gave a
+lock time of 244.8 us, 1.90 MHz, 0.44 dB and 0.73 ps.
 
 | Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|
@@ -237,9 +225,27 @@ the rail and lock falls 17 samples later, and at 300 Hz a cycle the rail rule en
 Re-centred to code 6, the loop keeps 0.79 MHz of fine range below it, against 5.4 kHz of drift from
 normalization to lock at a die slew of 1000 C/s.
 
-## 8. Open items
+## 8. Sign-off cost
+
+Every ngspice run of a command bench takes one of as many slots as the machine has cores, and one slot
+waits for the loop bench's runs. The logic bench's four cocotb shards take slots as well, and the
+sign-off starts every bench run at once. Every bench prints the CPU time of each ngspice run on stderr and
+its total as cpu_s. The table below gives the totals that the CI runs of this change printed before they
+were stopped (clean clones, 8 cores). No CI run of it has finished, so the loop and model benches and
+the whole of CI have no figure yet.
+
+| Bench | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| tdc | 11.4 | 9.3 | 15.2 | CI at 0a2347b (tt, ff_cold), a33de26 (ss_hot) |
+| rtl (no corner) | 14.6 | | | CI at 0a2347b |
+| pcalc (no corner) | 0.3 | | | CI at 0a2347b |
+
+The values are CPU minutes. In those runs the dco and model benches waited for slots past 30 minutes,
+so their time-outs stay at 40 and 75 minutes and the loop bench's at 75 (section 9).
+
+## 9. Open items
 
 Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
-items are the TDC's sizing for mismatch, normalization at the lock point, the model compared with the
-whole transistor deck, the monitor, the DCO layout and its extraction, the logic's flow, and the
+items are the TDC's sizing for mismatch, normalization at the lock point, a finished run of the model
+against the whole transistor deck, the sign-off's time, the monitor, the DCO layout and its extraction, the logic's flow, and the
 layout's fault entry.

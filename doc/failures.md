@@ -228,9 +228,21 @@ ps apart, as in the tdc bench's sweep, and each threshold is interpolated betwee
 
 **Loop bench over its 30 minutes.** The first phase-step runs ran 21 reference cycles from reset. Beside
 the model bench and other runs, the whole deck cost about 8 CPU s a nanosecond, and the two runs had not
-finished when the bench's 30 minutes ran out. The runs are now 17 cycles, which leaves 14 or more after the
-first correction, past the step response's 1/e point, and the open run, one cycle shorter, measures the
-frequency from 10 ns on.
+finished when the bench's 30 minutes ran out. A CI run at 17 cycles came within a minute of it at tt,
+because the three corners' TDC and DCO runs waited for slots behind the other benches. The runs are now
+14 cycles, which leaves 11 or more after the first correction, past the step response's 1/e point, which
+the comparison checks. The open run, one cycle shorter, measures the frequency from 10 ns on, and the
+dither position is placed among the first 32 of the sequence, since every run starts from reset, so 12
+codes suffice where 16 were needed.
+
+**TDC conversions short of code 0 at ss_hot, and split over decks.** In CI the 23 conversions from -165
+to +110 ps did not reach code 0 at ss_hot, where the reference buffer is slower, and the bench stopped at
+tap 0. The conversions now run from -215 to +147.5 ps. The earliest start taps then rise before the
+reference crosses mid-supply, and reading edges from the reference crossing on took the next cycle's,
+10 ns off, so the edges are read from 2 ns before it. Split over three decks side by side to save time,
+the words misfit every offset line by 1.07 ps at tt, because each deck's comparator reference starts
+from its own state, so the 30 conversions run in one deck again. Run on their own at tt, ss_hot and
+ff_cold, the words fit the line within 0.32 ps.
 
 ## 7. TDC and bias
 
@@ -299,8 +311,13 @@ with tap 0 on its own offset, 0.6 ps below the line, because it decides before a
 taps the kickback bump rises by up to 2.8 ps near each threshold and lies in both conversions either
 side, so interpolating between them holds. Against every tap bisected in the same run, the thresholds
 differed by a common 0.26 ps and by at most 0.34 ps (0.17 ps rms) about it. Against a bisection to 0.05
-ps at taps 8 to 17, the edge times and the former five-pass bisection both erred by 0.13 ps rms about their
-means.
+ps at taps 8 to 12 and 14 to 17, the edge times and the former five-pass bisection both erred by 0.13 ps
+rms about their means. The bump is steeper below a threshold than above it, so the interpolation reads a
+threshold up to 0.5 ps late, by where it falls between the two conversions. At ff_cold,
+where the 12.5 ps sweep spans two codes, that splits even from odd taps: against a bisection to 0.05 ps
+at taps 12 to 17, taps 12 and 14 read 0.54 ps late and taps 13 and 15 0.17 ps, so codes 13 to 16
+alternate by up to 0.37 ps about their widths, and one threshold (tap 29) fell 0.07 ps past its sweep
+bracket. Thresholds up to 0.5 ps past their bracket are moved onto its end; farther fails.
 
 **Undecided reads steered the bisection.** A bisection read whose sense amplifier had not decided by the
 run's stop was counted, but its sign still chose the half. Such a read now runs again to the time the
