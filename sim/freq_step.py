@@ -45,11 +45,9 @@ def start_point(opened, anchor_code, codes, table, lock_skew):
         raise RuntimeError(f"start code {start} lies outside the fine bank")
 
     f_start = float(anchored[start])
-    ref, fb = opened["ref"], opened["fb"]
-    edge = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))]
-    skew = edge - ref[1] - edge * (f_start - opened["frequency"]) / opened["frequency"]
+    measured, skew = bench.skew_at(opened, lock_skew, f_start)
     log(f"open loop: {opened['frequency'] / 1e9:.5f} GHz at fine {anchor_code}, skew "
-        f"{(edge - ref[1]) * 1e12:.1f} ps; preset {preset} at {anchored[preset] / 1e9:.5f} GHz, "
+        f"{measured * 1e12:.1f} ps; preset {preset} at {anchored[preset] / 1e9:.5f} GHz, "
         f"start {start} at {f_start / 1e9:.5f} GHz, skew there {skew * 1e12:.1f} ps")
     return {"preset": preset, "start": start, "shift": skew - lock_skew,
             "anchor": (anchor_code, opened["frequency"])}

@@ -514,6 +514,14 @@ def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
             "power": current * VDD * 1e3, "start": start, "cpu": cpu, "cycles": cycles}
 
 
+def skew_at(opened, lock_skew, frequency):
+    """The open run's feedback skew at its second reference edge, and the skew with the DCO at
+    frequency instead, every DCO period up to that feedback edge scaled alike."""
+    ref, fb = opened["ref"], opened["fb"]
+    edge = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))]
+    return edge - ref[1], edge - ref[1] - edge * (frequency - opened["frequency"]) / opened["frequency"]
+
+
 def transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain):
     """The early and late phase steps on the whole deck, side by side.
 
@@ -527,11 +535,9 @@ def transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain):
     anchored = np.asarray(table) + opened["frequency"] - np.interp(anchor_code, codes, table)
     fine = int(np.clip(round(fine_for(codes, anchored, F_TARGET)), 0, 64))
     f_preset = float(np.interp(fine, codes, anchored))
-    ref, fb = opened["ref"], opened["fb"]
-    edge = fb[np.argmin(np.abs(fb - ref[1] - lock_skew))]
-    skew = edge - ref[1] - edge * (f_preset - opened["frequency"]) / opened["frequency"]
+    measured, skew = skew_at(opened, lock_skew, f_preset)
     log(f"open loop: {opened['frequency'] / 1e9:.5f} GHz at fine {anchor_code}, skew "
-        f"{(edge - ref[1]) * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
+        f"{measured * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
         f"skew there {skew * 1e12:.1f} ps")
 
     jobs = {}
