@@ -26,9 +26,13 @@ FAILURE = re.compile(r"error|failed|aborted|interrupted|singular matrix", re.I)
 # ----------------------------------------------------------------------
 # Worker limit
 # ----------------------------------------------------------------------
-WORKERS        = len(os.sched_getaffinity(0))
+# CI runs the tests beside the sign-off on a pool of their own, one core wide
+# (ESKSTEPCLOCK_CORES and ESKSTEPCLOCK_SLOTS), so that a test's run never
+# waits behind the sign-off's benches.
+WORKERS        = int(os.environ.get("ESKSTEPCLOCK_CORES", 0)) or len(os.sched_getaffinity(0))
 CRITICAL_SLOTS = 1 if WORKERS > 4 else 0
-SLOT_FOLDER    = Path(tempfile.gettempdir()) / f"eskstepclock-ngspice-{os.getuid()}"
+SLOT_FOLDER    = Path(os.environ.get("ESKSTEPCLOCK_SLOTS")
+                      or Path(tempfile.gettempdir()) / f"eskstepclock-ngspice-{os.getuid()}")
 POLL           = 0.25          # s between looks at the slots
 
 
