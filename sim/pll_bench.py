@@ -36,7 +36,7 @@ PHASE_STEPS = 6.0
 SETTLE_CYCLES = 60
 PHASE_STEP_AIM = 8.0
 PHASE_STEP_LEAST = 6.0
-PHASE_STEP_CYCLES = 13
+PHASE_STEP_CYCLES = 15
 TAIL_CODE = reset_value("TAIL_RESET")
 DCO_WARM_UP = 10e-9
 DCO_STOP = 20e-9
@@ -44,6 +44,7 @@ BIT_DECKS = ([(0, 0), (0, 64), (1, 0)], [(2, 0), (4, 0), (8, 0)], [(16, 0), (32,
 FINE_CODES = [0, 16, 32, 48, 64]
 FINE_DECKS = ([0, 16], [32, 48], [64])
 START_SPLIT = 0.2
+TAIL_START = 0.40
 
 # Capture flop input (sky130_fd_sc_hd__dfrtn_1 D pin, 1.97 fF in the kit's tt Liberty)
 TDC_LOAD = "2f"
@@ -116,9 +117,28 @@ vss avss 0 0
 """
 
 
-def start_condition():
-    """The tank starts split by START_SPLIT about mid-supply, so no source acts on it."""
-    return f".ic v(tank_p)={VDD / 2 + START_SPLIT / 2:.4f} v(tank_n)={VDD / 2 - START_SPLIT / 2:.4f}"
+def start_condition(dco="xdco", lines=None):
+    """The tank starts split by START_SPLIT about mid-supply, so no source acts on it.
+
+    The tail node starts near its level in oscillation (0.34 to 0.42 V over the
+    tail codes and corners in the dco bench). From its resting level it takes
+    about 20 ns to settle and moves the frequency by up to 0.9 MHz on the way.
+    lines holds the logic's coarse, tail and fine nets at their presets, because
+    the logic's outputs are 0 V at the operating point, which starts the DCO in
+    band 0 with its plates charging through their bias resistors.
+    """
+    nodes = {"tank_p": VDD / 2 + START_SPLIT / 2, "tank_n": VDD / 2 - START_SPLIT / 2,
+             f"{dco}.tail": TAIL_START}
+    nodes.update(lines or {})
+    return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
+
+
+def preset_lines(band, fine):
+    """Levels of the logic's coarse, tail and fine nets at a preset."""
+    levels = {f"coarse{bit}": (band >> bit) & 1 for bit in range(7)}
+    levels.update({f"tail{bit}": (TAIL_CODE >> bit) & 1 for bit in range(4)})
+    levels.update({f"fine{unit}": int(unit < fine) for unit in range(64)})
+    return {node: VDD * level for node, level in levels.items()}
 
 
 def static_code(prefix, count, value):
@@ -454,7 +474,7 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              tdc_load(),
              logic_block(name, analog),
              ENABLES,
-             start_condition(),
+             start_condition("xtop.xdco", preset_lines(band, fine)),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
              f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) v(div_hold) v(xtop.d2) "

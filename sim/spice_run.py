@@ -10,7 +10,8 @@ Every bench of the sign-off runs side by side, so ngspice runs take one of
 the machine's cores from a pool shared by every bench process: a slot is
 a lock file held for the length of the run. Runs of the loop bench, the
 sign-off's longest, may take any slot; every other run leaves
-CRITICAL_SLOTS of them free for those."""
+CRITICAL_SLOTS of them free for those, and leaves any slot that frees to a
+loop-bench run that is waiting."""
 import fcntl
 import os
 import re
@@ -72,27 +73,70 @@ def print_cpu():
 
 class _Slot:
     # The loop bench looks from the top slot down, so that it leaves the others' slots free.
+    # While one of its runs waits, every other run leaves a freed slot to it.
     def __init__(self, critical):
+        self.critical = critical
         self.order = range(WORKERS - 1, -1, -1) if critical else range(max(1, WORKERS - CRITICAL_SLOTS))
         self.stream = None
 
     def __enter__(self):
         SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-        while True:
-            for index in self.order:
-                stream = open(SLOT_FOLDER / f"slot{index}", "a")
-                try:
-                    fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    stream.close()
-                    continue
-                self.stream = stream
-                return self
-            time.sleep(POLL)
+        marker = None
+        try:
+            while True:
+                if (self.critical or not _critical_waiting()) and self._take():
+                    return self
+                if self.critical and marker is None:
+                    marker = _mark_waiting()
+                time.sleep(POLL)
+        finally:
+            if marker is not None:
+                Path(marker.name).unlink(missing_ok=True)
+                marker.close()
+
+    def _take(self):
+        for index in self.order:
+            stream = open(SLOT_FOLDER / f"slot{index}", "a")
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                stream.close()
+                continue
+            self.stream = stream
+            return True
+        return False
 
     def __exit__(self, *exc):
         fcntl.flock(self.stream, fcntl.LOCK_UN)
         self.stream.close()
+
+
+# A waiting critical run holds a lock on its own marker file. A marker left by
+# a killed run holds no lock, so it is passed over.
+def _mark_waiting():
+    folder = SLOT_FOLDER / "waiting"
+    folder.mkdir(parents=True, exist_ok=True)
+    marker = open(folder / f"{os.getpid()}-{threading.get_ident()}", "a")
+    fcntl.flock(marker, fcntl.LOCK_EX)
+    return marker
+
+
+def _critical_waiting():
+    folder = SLOT_FOLDER / "waiting"
+    if not folder.is_dir():
+        return False
+    for path in folder.iterdir():
+        try:
+            stream = open(path, "a")
+        except FileNotFoundError:
+            continue
+        try:
+            fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            return True
+        finally:
+            stream.close()
+    return False
 
 
 def core_slot(critical=False):

@@ -229,9 +229,9 @@ ps apart, as in the tdc bench's sweep, and each threshold is interpolated betwee
 **Loop bench over its 30 minutes.** The first phase-step runs ran 21 reference cycles from reset. Beside
 the model bench and other runs, the whole deck cost about 8 CPU s a nanosecond, and the two runs had not
 finished when the bench's 30 minutes ran out. A CI run at 17 cycles came within a minute of it at tt,
-because the three corners' TDC and DCO runs waited for slots behind the other benches. The runs are now
-14 cycles, which leaves 11 or more after the first correction, past the step response's 1/e point, which
-the comparison checks. The open run, one cycle shorter, measures the frequency from 10 ns on, and the
+because the three corners' TDC and DCO runs waited for slots behind the other benches. The runs were cut
+to 14 cycles, which proved two cycles short (see below). The open run, one cycle long, measures the
+frequency from 10 ns on, and the
 dither position is placed among the first 32 of the sequence, since every run starts from reset, so 12
 codes suffice where 16 were needed.
 
@@ -243,6 +243,25 @@ reference crosses mid-supply, and reading edges from the reference crossing on t
 the words misfit every offset line by 1.07 ps at tt, because each deck's comparator reference starts
 from its own state, so the 30 conversions run in one deck again. Run on their own at tt, ss_hot and
 ff_cold, the words fit the line within 0.32 ps.
+
+**Phase-step runs two cycles short.** The clean-clone CI at 8d1b764 printed no model_agreement figure at
+any corner, because its 14-cycle runs held only 9 cycles from the first correction, where the comparison
+needs 10. The fine code first moves after the fourth conversion and the correction shows two cycles
+later, so five cycles come before the window. The runs are now 16 cycles.
+
+**DCO tables read while the tail settled.** Every deck with the DCO started from an operating point
+without oscillation, where the tail node rests away from its level in oscillation. It took about 20 ns
+to settle, and the frequency rose by about 0.9 MHz on the way (tt, band 58), so the block runs' fine
+table, read from 10 to 20 ns, sat up to 0.4 MHz low. The whole deck's open run read about 0.3 MHz below
+its settled frequency, which moved the phase-step runs' anchor by two to three fine codes. In the whole
+deck the logic's outputs are also 0 V at the operating point, which starts the DCO in band 0 at tail
+code 0. Every deck now starts the tail node at 0.40 V and the whole deck's coarse, tail and fine nets at
+their presets. At tt the open run's frequency from 8 ns on then lies within 0.06 MHz of its settled
+value.
+
+**Tests waited behind the sign-off.** In the CI at c8952bc two logic-bench tests ran past their 300 s,
+because their single case waited for one of the machine's slots while the sign-off's runs held them. The
+tests now run on a pool of their own, one core wide.
 
 ## 7. TDC and bias
 
