@@ -15,7 +15,7 @@ from model.gain import gain_preset
 from model_agreement import anchored_frequencies, freq_step_agreement
 from pll_bench import log
 from rtl_params import reset_value
-from spice_run import print_cpu
+from spice_run import LAST, print_cpu, set_priority
 
 FREQ_STEP_CODES = 6            # fine codes between the start and the lock preset
 FREQ_STEP_RUN   = 18           # conversions, 13 from the first correction
@@ -143,6 +143,7 @@ def run_bench():
 
 def main():
     bench.RUN.mkdir(parents=True, exist_ok=True)
+    set_priority(LAST)
     try:
         run_bench()
     finally:

@@ -18,14 +18,13 @@ import tdc_crossing  # noqa: E402
 from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
 from model.plant import BandMap  # noqa: E402
-from spice_run import print_cpu, run_spice  # noqa: E402
+from spice_run import CHAIN, LAST, print_cpu, run_spice, set_priority  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
-LOOP_BENCH = "--model" not in sys.argv[1:]
 
 F_TARGET = 3.2e9
 REF_PERIOD = 10e-9
@@ -82,13 +81,12 @@ def bus(name, count, reverse=False):
 # ngspice
 # ----------------------------------------------------------------------
 def ngspice(name, text):
-    """One run in its own folder, so that runs can go side by side; returns its CPU seconds.
-    The loop bench is the sign-off's longest, so its runs may take any of the machine's slots."""
+    """One run in its own folder, so that runs can go side by side; returns its CPU seconds."""
     folder = RUN / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    _, cpu = run_spice(deck, critical=LOOP_BENCH)
+    _, cpu = run_spice(deck)
     return cpu
 
 
@@ -699,6 +697,7 @@ def jitter_figures(plant, loop, spectrum, tdc_sigma):
 # ----------------------------------------------------------------------
 def main(model_only):
     RUN.mkdir(parents=True, exist_ok=True)
+    set_priority(LAST if model_only else CHAIN)
     try:
         run_bench(model_only)
     finally:

@@ -20,7 +20,7 @@ for folder in (ROOT, ROOT / "sim", ROOT / "verif"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from spice_run import WORKERS, core_slot  # noqa: E402
+from spice_run import SHORT, WORKERS, core_slot, set_priority  # noqa: E402
 
 RTL        = sorted((ROOT / "rtl").glob("*.sv"))
 PACKAGE    = ROOT / "verif" / "esk_tb_pkg.sv"
@@ -218,6 +218,7 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR or build/rtl_bench/run)")
     parser.add_argument("--case", action="append", help="run only this case, for debugging")
     arguments = parser.parse_args(argv)
+    set_priority(SHORT)
 
     folder = arguments.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "rtl_bench" / "run"))
     folder = folder.resolve()

@@ -8,10 +8,11 @@ matrix.
 
 Every bench of the sign-off runs side by side, so ngspice runs take one of
 the machine's cores from a pool shared by every bench process: a slot is
-a lock file held for the length of the run. Runs of the loop bench, the
-sign-off's longest, may take any slot; every other run leaves
-CRITICAL_SLOTS of them free for those, and leaves any slot that frees to a
-loop-bench run that is waiting."""
+a lock file held for the length of the run. A freed slot goes to a waiting
+run of the highest priority. The benches with short work and tight
+time-outs (tdc, dco, rtl) come first, the loop bench, the sign-off's
+longest chain, next, and the model bench last, which also leaves
+RESERVED_SLOTS free for the others."""
 import fcntl
 import os
 import re
@@ -31,10 +32,22 @@ FAILURE = re.compile(r"error|failed|aborted|interrupted|singular matrix", re.I)
 # (ESKSTEPCLOCK_CORES and ESKSTEPCLOCK_SLOTS), so that a test's run never
 # waits behind the sign-off's benches.
 WORKERS        = int(os.environ.get("ESKSTEPCLOCK_CORES", 0)) or len(os.sched_getaffinity(0))
-CRITICAL_SLOTS = 1 if WORKERS > 4 else 0
+RESERVED_SLOTS = 1 if WORKERS > 4 else 0
 SLOT_FOLDER    = Path(os.environ.get("ESKSTEPCLOCK_SLOTS")
                       or Path(tempfile.gettempdir()) / f"eskstepclock-ngspice-{os.getuid()}")
 POLL           = 0.25          # s between looks at the slots
+
+# priorities
+SHORT          = 2             # tdc, dco and rtl benches
+CHAIN          = 1             # loop bench
+LAST           = 0             # model bench and the rest
+PRIORITY       = LAST
+
+
+def set_priority(level):
+    """Priority of every later run of this process."""
+    global PRIORITY
+    PRIORITY = level
 
 
 class SpiceError(RuntimeError):
@@ -72,11 +85,10 @@ def print_cpu():
 
 
 class _Slot:
-    # The loop bench looks from the top slot down, so that it leaves the others' slots free.
-    # While one of its runs waits, every other run leaves a freed slot to it.
-    def __init__(self, critical):
-        self.critical = critical
-        self.order = range(WORKERS - 1, -1, -1) if critical else range(max(1, WORKERS - CRITICAL_SLOTS))
+    def __init__(self, priority):
+        self.priority = PRIORITY if priority is None else priority
+        top = WORKERS if self.priority > LAST else max(1, WORKERS - RESERVED_SLOTS)
+        self.order = range(top - 1, -1, -1)
         self.stream = None
 
     def __enter__(self):
@@ -84,10 +96,10 @@ class _Slot:
         marker = None
         try:
             while True:
-                if (self.critical or not _critical_waiting()) and self._take():
+                if not _waiting_above(self.priority) and self._take():
                     return self
-                if self.critical and marker is None:
-                    marker = _mark_waiting()
+                if marker is None:
+                    marker = _mark_waiting(self.priority)
                 time.sleep(POLL)
         finally:
             if marker is not None:
@@ -111,23 +123,25 @@ class _Slot:
         self.stream.close()
 
 
-# A waiting critical run holds a lock on its own marker file. A marker left by
-# a killed run holds no lock, so it is passed over.
-def _mark_waiting():
+# A waiting run holds a lock on its own marker file, named by its priority.
+# A marker left by a killed run holds no lock, so it is passed over.
+def _mark_waiting(priority):
     folder = SLOT_FOLDER / "waiting"
     folder.mkdir(parents=True, exist_ok=True)
-    marker = open(folder / f"{os.getpid()}-{threading.get_ident()}", "a")
+    marker = open(folder / f"{priority}-{os.getpid()}-{threading.get_ident()}", "a")
     fcntl.flock(marker, fcntl.LOCK_EX)
     return marker
 
 
-def _critical_waiting():
+def _waiting_above(priority):
     folder = SLOT_FOLDER / "waiting"
     if not folder.is_dir():
         return False
     for path in folder.iterdir():
+        if int(path.name.split("-")[0]) <= priority:
+            continue
         try:
-            stream = open(path, "a")
+            stream = open(path)
         except FileNotFoundError:
             continue
         try:
@@ -139,9 +153,9 @@ def _critical_waiting():
     return False
 
 
-def core_slot(critical=False):
+def core_slot(priority=None):
     """A slot of the pool, for a run of another simulator that takes a core."""
-    return _Slot(critical)
+    return _Slot(priority)
 
 
 # ----------------------------------------------------------------------
@@ -158,11 +172,11 @@ def write_deck(path, lines, control):
     Path(path).write_text("\n".join(text))
 
 
-def run_spice(deck, log=None, critical=False):
+def run_spice(deck, log=None, priority=None):
     """Runs deck in its folder once a slot is free; returns the log's text and the run's CPU seconds."""
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
-    with _Slot(critical), open(log, "w") as stream:
+    with _Slot(priority), open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                    stdout=stream, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)

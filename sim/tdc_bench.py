@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure  # noqa: E402
 import tdc_crossing  # noqa: E402
-from spice_run import SpiceError, print_cpu, rule, run_spice, write_deck  # noqa: E402
+from spice_run import SHORT, SpiceError, print_cpu, rule, run_spice, set_priority, write_deck  # noqa: E402
 from tdc_crossing import MeasureError  # noqa: E402
 
 # ----------------------------------------------------------------------
@@ -379,6 +379,7 @@ def report(figures):
 
 
 def main():
+    set_priority(SHORT)
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]

@@ -5,12 +5,13 @@ import threading
 import time
 
 import spice_run
+from spice_run import CHAIN, LAST, SHORT
 
 
 def pool(monkeypatch, tmp_path, workers):
     monkeypatch.setattr(spice_run, "SLOT_FOLDER", tmp_path / "slots")
     monkeypatch.setattr(spice_run, "WORKERS", workers)
-    monkeypatch.setattr(spice_run, "CRITICAL_SLOTS", 1 if workers > 4 else 0)
+    monkeypatch.setattr(spice_run, "RESERVED_SLOTS", 1 if workers > 4 else 0)
     monkeypatch.setattr(spice_run, "POLL", 0.01)
 
 
@@ -22,45 +23,50 @@ def wait_for(condition, limit=500):
     return False
 
 
-def test_other_runs_leave_the_critical_slots(monkeypatch, tmp_path):
+def test_the_last_runs_leave_the_reserved_slot(monkeypatch, tmp_path):
     pool(monkeypatch, tmp_path, 8)
-    held = [spice_run.core_slot().__enter__() for _ in range(7)]
-    assert not spice_run.core_slot()._take()
-    critical = spice_run.core_slot(critical=True).__enter__()
-    for slot in held + [critical]:
+    held = [spice_run.core_slot(LAST).__enter__() for _ in range(7)]
+    assert not spice_run.core_slot(LAST)._take()
+    held.append(spice_run.core_slot(CHAIN).__enter__())
+    assert not spice_run.core_slot(SHORT)._take()
+    for slot in held:
         slot.__exit__(None, None, None)
 
 
-def test_a_freed_slot_goes_to_the_waiting_critical_run(monkeypatch, tmp_path):
-    pool(monkeypatch, tmp_path, 2)
-    first = spice_run.core_slot().__enter__()
-    second = spice_run.core_slot().__enter__()
+def test_a_freed_slot_goes_to_the_highest_waiting_priority(monkeypatch, tmp_path):
+    pool(monkeypatch, tmp_path, 1)
+    blocker = spice_run.core_slot(LAST).__enter__()
     order = []
 
-    def take(name, critical):
-        with spice_run.core_slot(critical=critical):
-            order.append(name)
+    def take(priority):
+        with spice_run.core_slot(priority):
+            order.append(priority)
             time.sleep(0.05)
 
-    critical = threading.Thread(target=take, args=("critical", True))
-    critical.start()
-    assert wait_for(lambda: spice_run._critical_waiting())
-    other = threading.Thread(target=take, args=("other", False))
-    other.start()
-    time.sleep(0.05)
-    first.__exit__(None, None, None)
-    critical.join(5)
-    other.join(5)
-    second.__exit__(None, None, None)
-    assert order == ["critical", "other"]
-    assert not spice_run._critical_waiting()
+    threads = []
+    for priority in (LAST, CHAIN, SHORT):
+        threads.append(threading.Thread(target=take, args=(priority,)))
+        threads[-1].start()
+        assert wait_for(lambda: len(list((spice_run.SLOT_FOLDER / "waiting").glob(f"{priority}-*"))) == 1)
+    blocker.__exit__(None, None, None)
+    for thread in threads:
+        thread.join(5)
+    assert order == [SHORT, CHAIN, LAST]
+    assert not list((spice_run.SLOT_FOLDER / "waiting").iterdir())
+
+
+def test_the_process_priority_is_the_default(monkeypatch, tmp_path):
+    pool(monkeypatch, tmp_path, 8)
+    monkeypatch.setattr(spice_run, "PRIORITY", LAST)
+    spice_run.set_priority(SHORT)
+    assert spice_run.core_slot().priority == SHORT
 
 
 def test_a_marker_left_by_a_killed_run_blocks_nothing(monkeypatch, tmp_path):
     pool(monkeypatch, tmp_path, 2)
     folder = spice_run.SLOT_FOLDER / "waiting"
     folder.mkdir(parents=True)
-    (folder / "12345-1").write_text("")
-    assert not spice_run._critical_waiting()
-    with spice_run.core_slot():
+    (folder / f"{SHORT}-12345-1").write_text("")
+    assert not spice_run._waiting_above(LAST)
+    with spice_run.core_slot(LAST):
         pass
