@@ -38,15 +38,20 @@ SEARCH_STEP    = 6.25e-12    # 50 steps a cycle, band and fine code search
 SEARCH_STOP    = 14e-9
 SEARCH_FROM    = 8e-9
 SEARCH_BANDS   = (40, 88)
+SETTLE_STOP    = 20e-9       # standard start, 50 steps a cycle
+SETTLE_CYCLES  = 8           # averaged at the end of the settling run
 KICK_STEP      = 1.5625e-12  # 200 steps a cycle
-KICK_WARM_UP   = 20e-9
-KICK_SPACING   = 16          # DCO cycles from one kick to the next
+KICK_WARM_UP   = 3e-9        # from the settled start
+KICK_SPACING   = 10          # DCO cycles from one kick to the next
 KICK_WIDTH     = 6.25e-12
 KICK_EDGE      = 1.5625e-12
+KICK_LEAD      = 0.5 * (KICK_WIDTH + KICK_EDGE)  # kick time to the start of its pulse
 KICK_TANK      = 10e-15      # C, about 0.3% of the tank's charge swing
 KICK_TAIL      = 10e-15      # C
 TANK_PHASES    = 12          # on each tank node
 TAIL_PHASES    = 10
+DOUBLED_KICKS  = 9           # leading kicks of the doubled run, three a node
+QUIET_CYCLES   = 32          # without a kick, ending the doubled run
 SETTLED_FROM   = 2           # cycles after a kick before its relaxation is fitted
 FAST_RATIOS    = np.arange(0.40, 0.905, 0.02)
 SLOW_RATIOS    = np.arange(0.50, 0.995, 0.01)
@@ -85,16 +90,19 @@ def kick_phases(crossings, kick_times):
     return 2 * math.pi * (times - crossings[index]) / period
 
 
-def phase_shifts(reference, kicked, kick_times, settled=SETTLED_FROM):
+def phase_shifts(reference, kicked, kick_times, settled=SETTLED_FROM, ratios=None):
     """Excess phase (rad) that each kick leaves, read against the unkicked run.
 
     After a kick the amplitude and the tail relax over tens of cycles, and
     the next kick comes before they have done so. The crossing delay of the
     kicked run is therefore fitted, from `settled` cycles after each kick
     on, as a sum over the kicks so far of a step s plus two decays c r^n
-    whose ratios are common to the run, found by a grid search. A later
-    crossing is a phase lag, so the shift is -2 pi s / T. Returns the
-    shifts, the two ratios and the rms misfit in seconds.
+    whose ratios are common to the run, found by a grid search unless
+    given. A later crossing is a phase lag, so the shift is -2 pi s / T.
+    Returns the shifts, the two ratios and the rms misfit in seconds.
+
+    A kick counts from the first crossing after its pulse starts, because
+    a pulse that spans a crossing already moves that crossing.
     """
     reference = np.asarray(reference, dtype=float)
     kicked = np.asarray(kicked, dtype=float)
@@ -109,7 +117,7 @@ def phase_shifts(reference, kicked, kick_times, settled=SETTLED_FROM):
     delay = kicked - reference
     if np.any(np.abs(delay) > 0.25 * period):
         raise MeasureError("the kicked run slipped by a quarter cycle, so the kicks are not small")
-    first = np.searchsorted(reference, times)
+    first = np.searchsorted(reference, times - KICK_LEAD)
     ends = np.append(first[1:], reference.size)
     if first[0] < 3 or np.any(ends - first < settled + 4):
         raise MeasureError("the kicks have too few cycles around them")
@@ -124,14 +132,17 @@ def phase_shifts(reference, kicked, kick_times, settled=SETTLED_FROM):
     lag = np.maximum(since, 0)
     fixed = np.hstack([np.ones((rows.size, 1)), after.astype(float)])
 
+    if ratios is None:
+        grid = [(fast, slow) for fast in FAST_RATIOS for slow in SLOW_RATIOS[SLOW_RATIOS > fast + 0.03]]
+    else:
+        grid = [ratios]
     best = None
-    for fast in FAST_RATIOS:
-        for slow in SLOW_RATIOS[SLOW_RATIOS > fast + 0.03]:
-            basis = np.hstack([fixed, np.where(after, fast ** lag, 0.0), np.where(after, slow ** lag, 0.0)])
-            solution, *_ = np.linalg.lstsq(basis, delay[rows], rcond=None)
-            misfit = float(np.sqrt(np.mean((basis @ solution - delay[rows]) ** 2)))
-            if best is None or misfit < best[2]:
-                best = (solution, (float(fast), float(slow)), misfit)
+    for fast, slow in grid:
+        basis = np.hstack([fixed, np.where(after, fast ** lag, 0.0), np.where(after, slow ** lag, 0.0)])
+        solution, *_ = np.linalg.lstsq(basis, delay[rows], rcond=None)
+        misfit = float(np.sqrt(np.mean((basis @ solution - delay[rows]) ** 2)))
+        if best is None or misfit < best[2]:
+            best = (solution, (float(fast), float(slow)), misfit)
     solution, ratios, misfit = best
     steps = solution[1:1 + times.size]
     return -2 * math.pi * steps / period, ratios, misfit
@@ -315,7 +326,9 @@ def probe_subcircuit(netlist, cell="dco", nodes=("tail",)):
     return body
 
 
-def dco_lines(env, title, band, fine, tail, probe):
+def dco_lines(env, title, band, fine, tail, probe, start=None):
+    """The DCO bench deck; a start from start_state replaces the standard
+    ring-up, and needs the probe for the tail."""
     if not 0 <= fine <= UNITS:
         raise MeasureError(f"fine code {fine} is out of range")
     groups = [(name, units) for name, units in (("on", list(range(fine))), ("off", list(range(fine, UNITS))))
@@ -325,6 +338,13 @@ def dco_lines(env, title, band, fine, tail, probe):
         index = next(i for i, line in enumerate(lines) if line.startswith("xdco "))
         lines[index] = lines[index].rsplit(" ", 1)[0] + " dco_tail dco_probe"
         lines[index + 1:index + 1] = probe_subcircuit(env["netlist"])
+    if start is not None:
+        if not probe:
+            raise MeasureError("a settled start needs the tail probe")
+        common, apart = start["common"], start["apart"]
+        lines = [line for line in lines if not line.startswith(".ic")]
+        lines += [f".ic v(tank_p)={common + 0.5 * apart:.5g} v(tank_n)={common - 0.5 * apart:.5g} "
+                  f"v(dco_tail)={start['tail']:.5g}"]
     return lines
 
 
@@ -369,18 +389,72 @@ def find_setting(env, work, tail):
     return band, fine, cpu + more
 
 
+def start_state(wave, step, cycles=SETTLE_CYCLES):
+    """Steady oscillation read at the end of a ring-up: cycle means of the
+    tail and the tank common mode, the period at the kick runs' step, and
+    the tank difference to hold at the operating point.
+
+    The operating point holds the tank apart, so the coil starts with a
+    current in proportion to the difference. Held apart by the drop of the
+    coil's peak current, the tank starts at full swing near a zero
+    crossing, which with the tail at its mean leaves no slow ring-up.
+    """
+    for name in ("time", "v(tank_p)", "v(tank_n)", "v(dco_tail)", "i(l.xcoil.lcoil)"):
+        if name not in wave:
+            raise MeasureError(f"the ring-up holds no {name}")
+    time, coil = wave["time"], wave["i(l.xcoil.lcoil)"]
+    difference = wave["v(tank_p)"] - wave["v(tank_n)"]
+    crossings = rising_crossings(time, difference)
+    if crossings.size < cycles + 1:
+        raise MeasureError(f"the ring-up has {crossings.size} cycles, {cycles + 1} needed")
+    window = (time >= crossings[-cycles - 1]) & (time <= crossings[-1])
+    span = time[window][-1] - time[window][0]
+
+    def mean(values):
+        return float(np.trapezoid(values[window], time[window]) / span)
+
+    if not (difference[0] > 0 and coil[0] > 0):
+        raise MeasureError("the ring-up starts with no coil current")
+    peak = 0.5 * (coil[window].max() - coil[window].min())
+    frequency = trap_corrected(frequency_from_crossings(crossings[-cycles - 1:]), step)
+    frequency *= 1 - (2 * math.pi * frequency * KICK_STEP) ** 2 / 12
+    state = {"period": 1 / frequency, "tail": mean(wave["v(dco_tail)"]),
+             "common": 0.5 * mean(wave["v(tank_p)"] + wave["v(tank_n)"]),
+             "apart": float(difference[0] * peak / coil[0])}
+    if not all(math.isfinite(value) and value > 0 for value in state.values()):
+        raise MeasureError("the ring-up gives no steady state")
+    return state
+
+
+def settle_run(env, work, band, fine, tail):
+    deck = work / "dco_settle.sp"
+    lines = dco_lines(env, f"dco ring-up at band {band} fine {fine}", band, fine, tail, probe=True)
+    write_deck(deck, lines, ["save v(tank_p) v(tank_n) v(dco_tail) i(l.xcoil.lcoil)",
+                             f"tran {SEARCH_STEP:g} {SETTLE_STOP:g} 0 {SEARCH_STEP:g}",
+                             "set filetype=binary", "write dco_settle.raw"])
+    _, cpu = run_spice(deck)
+    state = start_state(read_raw(work / "dco_settle.raw"), SEARCH_STEP)
+    log(f"settled start: tail {state['tail']:.4f} V, tank common mode {state['common']:.4f} V, "
+        f"held {state['apart'] * 1e3:.1f} mV apart, {1e-9 / state['period']:.5f} GHz at 200 steps a cycle")
+    return state, cpu
+
+
+def spread_order(count):
+    """Phase steps 0 to count - 1 in an order whose leading steps lie far apart."""
+    stride = max(s for s in range(1, (count + 1) // 2) if math.gcd(s, count) == 1)
+    return [k * stride % count for k in range(count)]
+
+
 def kick_schedule(period):
-    """Kick times, nodes and charges: every tank node and the tail at spread
-    phases, each kick KICK_SPACING cycles after the last."""
-    kicks = []
-    for node, count, charge in (("tank_p", TANK_PHASES, KICK_TANK), ("tank_n", TANK_PHASES, KICK_TANK),
-                                ("tail", TAIL_PHASES, KICK_TAIL)):
-        kicks += [(node, charge, k / count) for k in range(count)]
-    schedule = []
-    for index, (node, charge, fraction) in enumerate(kicks):
-        time = KICK_WARM_UP + ((index + 1) * KICK_SPACING + fraction) * period
-        schedule.append((time, node, charge))
-    stop = KICK_WARM_UP + (len(kicks) + 1) * KICK_SPACING * period + period
+    """Kick times, nodes and charges: the tank nodes and the tail in turn,
+    each at spread phases, each kick KICK_SPACING cycles after the last."""
+    queues = [[(node, charge, k / count) for k in spread_order(count)]
+              for node, count, charge in (("tank_p", TANK_PHASES, KICK_TANK), ("tank_n", TANK_PHASES, KICK_TANK),
+                                          ("tail", TAIL_PHASES, KICK_TAIL))]
+    kicks = [queue[k] for k in range(max(map(len, queues))) for queue in queues if k < len(queue)]
+    schedule = [(KICK_WARM_UP + (index * KICK_SPACING + fraction) * period, node, charge)
+                for index, (node, charge, fraction) in enumerate(kicks)]
+    stop = KICK_WARM_UP + (len(kicks) * KICK_SPACING + 1) * period
     return schedule, stop
 
 
@@ -391,14 +465,16 @@ def linearity(schedule, reference, kicked, doubled, kick_times):
     The increment of a kick is the change in crossing delay from just before
     it to just before the next kick. It needs no fit, so the ratio tests the
     circuit alone, where the relaxation fit would amplify fs of numerical
-    noise into a single kick's shift. Returns {node: ratio}.
+    noise into a single kick's shift. The runs may end before the next kick
+    of a longer schedule, and the last increment then runs to their end.
+    Returns {node: ratio}.
     """
     reference, kicked, doubled = (np.asarray(x, dtype=float) for x in (reference, kicked, doubled))
     times = np.asarray(kick_times, dtype=float)
     if not reference.shape == kicked.shape == doubled.shape or times.size != len(schedule):
         raise MeasureError(f"{doubled.size} doubled, {kicked.size} kicked and {reference.size} unkicked "
                            f"crossings for {len(schedule)} kicks")
-    first = np.searchsorted(reference, times)
+    first = np.searchsorted(reference, times - KICK_LEAD)
     ends = np.append(first[1:], reference.size - 1)
     if times.size == 0 or first[0] < 1 or np.any(ends <= first):
         raise MeasureError("the kicks have too few crossings around them")
@@ -436,9 +512,9 @@ def kick_sources(schedule, scale):
     return lines
 
 
-def kick_run(env, work, name, band, fine, tail, schedule, stop, scale):
+def kick_run(env, work, name, band, fine, tail, schedule, stop, scale, start):
     deck = work / f"{name}.sp"
-    lines = dco_lines(env, f"dco charge kicks, scale {scale:g}", band, fine, tail, probe=True)
+    lines = dco_lines(env, f"dco charge kicks, scale {scale:g}", band, fine, tail, probe=True, start=start)
     lines += rule("charge kicks") + kick_sources(schedule, scale)
     write_deck(deck, lines, ["save v(tank_p) v(tank_n) v(dco_tail)",
                              f"tran {KICK_STEP:g} {stop:.9g} 0 {KICK_STEP:g}",
@@ -453,9 +529,9 @@ def crossings_of(wave):
 
 
 def bias_points(wave, reference):
-    """Tank and tail voltages at BIAS_PHASES spread phases of one late unkicked cycle."""
-    start = reference[np.searchsorted(reference, KICK_WARM_UP)]
-    end = reference[np.searchsorted(reference, KICK_WARM_UP) + 1]
+    """Tank and tail voltages at BIAS_PHASES spread phases of the unkicked cycle halfway through the run."""
+    middle = reference.size // 2
+    start, end = reference[middle], reference[middle + 1]
     phases = 2 * math.pi * np.arange(BIAS_PHASES) / BIAS_PHASES
     times = start + (end - start) * phases / (2 * math.pi)
     voltages = {node: np.interp(times, wave["time"], wave[f"v({PROBE_NODE[node]})"]) for node in NODES}
@@ -560,24 +636,36 @@ def dco_estimate(env, work, tail, setting=None):
     else:
         (band, fine), cpu = setting, 0.0
 
+    # steady start
+    start, more = settle_run(env, work, band, fine, tail)
+    cpu += more
+
     # unkicked, kicked and doubled runs at one step setting
-    period_guess = 1.0 / TARGET
-    schedule, stop = kick_schedule(period_guess)
+    # The doubled run holds only the leading kicks, then QUIET_CYCLES without one.
+    schedule, stop = kick_schedule(start["period"])
+    times = np.array([s[0] for s in schedule])
+    quiet = times[DOUBLED_KICKS - 1] + (KICK_SPACING + QUIET_CYCLES) * start["period"]
+    runs = (("dco_unkicked", schedule, stop, 0.0), ("dco_kicked", schedule, stop, 1.0),
+            ("dco_doubled", schedule[:DOUBLED_KICKS], quiet, 2.0))
     with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = [pool.submit(kick_run, env, work, name, band, fine, tail, schedule, stop, scale)
-                for name, scale in (("dco_unkicked", 0.0), ("dco_kicked", 1.0), ("dco_doubled", 2.0))]
+        jobs = [pool.submit(kick_run, env, work, name, band, fine, tail, kicks, end, scale, start)
+                for name, kicks, end, scale in runs]
         (reference_wave, cpu_a), (kicked_wave, cpu_b), (doubled_wave, cpu_c) = (job.result() for job in jobs)
     cpu += cpu_a + cpu_b + cpu_c
+    log(f"kick runs: CPU {cpu_a + cpu_b + cpu_c:.0f} s")
     reference, kicked = crossings_of(reference_wave), crossings_of(kicked_wave)
     doubled = crossings_of(doubled_wave)
-    count = min(reference.size, kicked.size, doubled.size)
-    reference, kicked, doubled = reference[:count], kicked[:count], doubled[:count]
+    count = min(reference.size, kicked.size)
+    reference, kicked = reference[:count], kicked[:count]
     frequency = 1.0 / float(np.median(np.diff(reference[reference > KICK_WARM_UP])))
-    times = np.array([s[0] for s in schedule])
     # A kick's phase is read on the kicked run, which the earlier kicks moved.
+    # The relaxation ratios come from the doubled run, whose quiet end shows
+    # the slow decay that KICK_SPACING cycles alone confuse with a step.
     phases = kick_phases(kicked, times)
-    shifts, ratios, misfit = phase_shifts(reference, kicked, times)
-    log(f"kick relaxation {ratios[0]:.2f} and {ratios[1]:.2f} a cycle, delay misfit {misfit * 1e15:.3f} fs rms")
+    _, ratios, quiet_misfit = phase_shifts(reference[:doubled.size], doubled, times[:DOUBLED_KICKS])
+    shifts, ratios, misfit = phase_shifts(reference, kicked, times, ratios=ratios)
+    log(f"kick relaxation {ratios[0]:.2f} and {ratios[1]:.2f} a cycle from the doubled run (delay misfit "
+        f"{quiet_misfit * 1e15:.3f} fs rms), delay misfit {misfit * 1e15:.3f} fs rms")
     charges = np.array([s[2] for s in schedule])
     sensitivity = shifts / charges
 
@@ -594,8 +682,10 @@ def dco_estimate(env, work, tail, setting=None):
         for phase, value in sorted(zip(phases[chosen], sensitivity[chosen])):
             log(f"  {node} kick at {phase / (2 * math.pi):.3f} cycle: {value:+.4g} rad/C")
 
-    # the same kicks doubled
-    for node, ratio in linearity(schedule, reference, kicked, doubled, times).items():
+    # the leading kicks doubled
+    lead = int(np.searchsorted(reference, times[DOUBLED_KICKS] - KICK_LEAD))
+    for node, ratio in linearity(schedule[:DOUBLED_KICKS], reference[:lead], kicked[:lead], doubled[:lead],
+                                 times[:DOUBLED_KICKS]).items():
         log(f"doubled kicks on {node}: {ratio:.3f} times the delay of the single kicks")
 
     # frozen bias points and their noise

@@ -60,6 +60,10 @@ def test_unsettled_relaxation_is_fitted_out():
     assert ratios == pytest.approx((0.6, 0.9), abs=1e-6)
     expected = 10e-15 * np.cos(phases) / (CAPACITANCE * AMPLITUDE)
     assert shifts == pytest.approx(expected, abs=1e-6 * np.abs(expected).max())
+    # the same ratios given, as the doubled run finds them
+    given, _, misfit = noise.phase_shifts(reference, kicked, times, ratios=(0.6, 0.9))
+    assert misfit < 1e-18
+    assert given == pytest.approx(shifts, abs=1e-6 * np.abs(expected).max())
 
 
 def test_doubled_kick_doubles_the_shift():
@@ -277,3 +281,70 @@ def test_linearity_fails_on_a_superlinear_missing_or_garbled_run():
     with pytest.raises(noise.MeasureError, match="1.000 times"):
         noise.linearity(schedule, reference, kicked, kicked, times)
 
+
+def test_linearity_of_the_leading_kicks_alone():
+    # The doubled run stops as the seventh kick's pulse would start.
+    kicks = [(phase, 10e-15) for phase in (0.2, 1.0, 2.5, 4.0) for _ in noise.NODES]
+    reference, kicked, times = ideal_tank_runs(kicks, relaxation=((0.3, 0.8),))
+    _, doubled, _ = ideal_tank_runs([(phase, 2 * charge) for phase, charge in kicks[:6]], relaxation=((0.3, 0.8),))
+    schedule = [(time, node, 10e-15) for time, node in zip(times, noise.NODES * 4)]
+    lead = int(np.searchsorted(doubled, times[6] - noise.KICK_LEAD))
+    ratios = noise.linearity(schedule[:6], reference[:lead], kicked[:lead], doubled[:lead], times[:6])
+    assert all(ratio == pytest.approx(2.0, rel=1e-6) for ratio in ratios.values())
+
+
+# kick schedule and start
+def test_kick_across_a_crossing_counts_from_that_crossing():
+    # A pulse that starts before a crossing moves it by part of the step;
+    # read as unkicked, that crossing would leave a misfit of fs.
+    charges = 1e-15 * np.arange(1, 9)
+    reference, kicked, times = ideal_tank_runs([(0.003, q) for q in charges])
+    first = np.searchsorted(reference, times)
+    assert np.all(times - noise.KICK_LEAD < reference[first - 1])
+    delay = kicked - reference
+    kicked[first - 1] += 0.5 * (delay[first] - delay[first - 1])
+    shifts, _, misfit = noise.phase_shifts(reference, kicked, times)
+    assert misfit < 1e-18
+    expected = charges * math.cos(0.003) / (CAPACITANCE * AMPLITUDE)
+    assert shifts == pytest.approx(expected, rel=1e-6)
+
+
+def test_kick_schedule_takes_the_nodes_in_turn():
+    schedule, stop = noise.kick_schedule(PERIOD)
+    nodes = [node for _, node, _ in schedule]
+    counts = {"tank_p": noise.TANK_PHASES, "tank_n": noise.TANK_PHASES, "tail": noise.TAIL_PHASES}
+    assert {node: nodes.count(node) for node in noise.NODES} == counts
+    leading = nodes[:noise.DOUBLED_KICKS]
+    assert {node: leading.count(node) for node in noise.NODES} == {node: noise.DOUBLED_KICKS // 3 for node in noise.NODES}
+    times = np.array([time for time, _, _ in schedule])
+    assert np.all(np.diff(times) > (noise.KICK_SPACING - 1) * PERIOD)
+    assert stop - times[-1] > noise.KICK_SPACING * PERIOD
+    for node, count in counts.items():
+        steps = sorted(round(((time - noise.KICK_WARM_UP) / PERIOD % 1) * count) % count
+                       for time, name, _ in schedule if name == node)
+        assert steps == list(range(count))
+    # the leading kicks of a node lie far apart in phase
+    assert noise.spread_order(12)[:3] == [0, 5, 10]
+    assert noise.spread_order(10)[:3] == [0, 3, 6]
+
+
+def test_start_state_of_a_steady_oscillation():
+    # The tank leads its zero crossing by 0.05 rad at t = 0, so the coil
+    # current is held at its peak times cos 0.05 and the tank A tan 0.05 apart.
+    step = PERIOD / 50
+    time = np.arange(0, 30 * PERIOD, step)
+    angle = 2 * math.pi * FREQUENCY * time + 0.05
+    wave = {"time": time, "v(tank_p)": 1.06 + 0.5 * AMPLITUDE * np.sin(angle),
+            "v(tank_n)": 1.06 - 0.5 * AMPLITUDE * np.sin(angle),
+            "v(dco_tail)": 0.40 + 0.02 * np.cos(2 * angle), "i(l.xcoil.lcoil)": 0.06 * np.cos(angle)}
+    state = noise.start_state(wave, step)
+    assert state["common"] == pytest.approx(1.06, abs=1e-4)
+    assert state["tail"] == pytest.approx(0.40, abs=1e-3)
+    # sampled 50 times a cycle, the coil's peak reads up to 0.2% low
+    assert state["apart"] == pytest.approx(AMPLITUDE * math.tan(0.05), rel=3e-3)
+    # read back at 200 steps a cycle from 50
+    expected = 1 + (2 * math.pi / 200) ** 2 / 12 - (2 * math.pi / 50) ** 2 / 12
+    assert state["period"] == pytest.approx(PERIOD * expected, rel=1e-5)
+    del wave["i(l.xcoil.lcoil)"]
+    with pytest.raises(noise.MeasureError, match="no i\\(l.xcoil.lcoil\\)"):
+        noise.start_state(wave, step)

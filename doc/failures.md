@@ -389,6 +389,21 @@ in the bias cell because the DCO's mirror gates must stay stiff through band cha
 bench gave -106.2, -111.5 and -99.8 dBc/Hz at 1 MHz and 0.73, 0.72 and 1.20 ps of jitter at tt, ss_hot
 and ff_cold.
 
+**Kick pulse read as unkicked.** The DCO noise estimate timed its kicks from the 3.2 GHz target, so at tt
+and ff_cold, where the DCO ran 0.1% fast, one kick's pulse began just before the zero crossing that the
+relaxation fit took as the last unkicked one. That crossing had already moved, which left a delay misfit
+of 0.8 to 1.4 fs, fit residuals of 8 to 38%, and L(f) at 1 MHz 1.5 dB optimistic at tt (-106.2 against
+-104.7 dBc/Hz). A kick now counts from the first crossing after its pulse starts, and the kicks are timed
+from a measured period.
+
+**Noise runs over budget.** The three kick runs took 1350 to 1500 CPU s a corner, most of it in a 20 ns
+ring-up at 200 steps a cycle and 16 cycles between kicks. A ring-up at 50 steps a cycle now measures the
+tail's mean, the tank's common mode and the coil's peak current, and the kick runs start from that state
+with 3 ns of warm-up. The kicks are 10 cycles apart, which alone cannot tell the slow relaxation from a
+step (at ss_hot the fit fell to a ratio of 0.99), so the doubled run repeats only the first nine kicks and
+then runs 32 quiet cycles, on which the relaxation ratios are fitted. The three runs hold 44% of the
+former time points.
+
 **Kick linearity read from ill-conditioned fits.** The DCO's noise estimate checked linearity by one
 doubled kick a node against the single-kick fit at its phase. At ss_hot that ratio read 2.23, 2.43 and
 1.50 in three runs. The doubled kick's phase drifts with the run, and in one run it landed near a zero of
