@@ -18,7 +18,7 @@ for folder in (ROOT, ROOT / "sim"):
         sys.path.insert(0, str(folder))
 
 from rtl_params import ParameterError, reset_value  # noqa: E402
-from spice_run import SpiceError, print_cpu, rule, run_spice, write_deck  # noqa: E402
+from spice_run import SHORT, SpiceError, print_cpu, rule, run_spice, set_priority, write_deck  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -39,14 +39,18 @@ KICK           = 0.02        # differential initial condition on the tank
 # The sequencer starts the DCO at the tail register's reset code, and the
 # register can be written. From code 8 up the lowest band reaches its full
 # swing within the warm-up at ss_hot, so codes 8 to 15 are the ones in use.
-# The bands are measured at both ends of that span and at the reset code,
-# which bound the swing, and not at the codes between.
+# Every band figure moves monotonically with the tail code, so the band
+# sweeps run at both ends of that span only. The reset code gets the range
+# ends and the fine step, and its band choice and tail preset are
+# interpolated between the two sweeps.
 TAIL_LOWEST    = 8
 
-WARM_UP        = 20e-9
-CODE_SETTLE    = 10e-9
+WARM_UP        = 20e-9       # from the operating point, in the lowest band
+CODE_SETTLE    = 2e-9
+PLATE_TAU      = 3e-9        # coarse plate recharge through the bias resistors
+RELEASE_FACTOR = 2           # for a change that only turns units off
 FINE_SETTLE    = 2e-9
-WINDOW         = 4e-9
+WINDOW         = 3e-9        # MIN_CROSSINGS down to 2.67 GHz
 STEP_WARM_UP   = 40e-9
 STEP_SETTLE    = 2e-9
 STEP_WINDOW    = 6e-9
@@ -84,6 +88,19 @@ def tail_codes(reset):
     if reset < TAIL_LOWEST:
         raise MeasureError(f"tail reset code {reset} is below the lowest code that starts the tank")
     return sorted({TAIL_LOWEST, reset, 2 ** TAIL_BITS - 1})
+
+
+def sweep_codes():
+    return [TAIL_LOWEST, 2 ** TAIL_BITS - 1]
+
+
+def between_sweeps(values, tail):
+    # values maps both swept tail codes to a number or an array
+    low, high = sweep_codes()
+    if set(values) != {low, high}:
+        raise MeasureError(f"sweeps at tail codes {sorted(values)}, {low} and {high} needed")
+    share = (tail - low) / (high - low)
+    return np.asarray(values[low]) + share * (np.asarray(values[high]) - np.asarray(values[low]))
 
 
 # ----------------------------------------------------------------------
@@ -403,36 +420,48 @@ def cv_control(vdd):
     ]
 
 
+def code_settle(previous, code):
+    # Every unit that switches kicks its plates, which then recharge through
+    # their bias resistors, so the settle grows with the log of the units.
+    # Units turned off with none turned on also kick the follower gates up,
+    # whose level takes longer to return.
+    switched = previous ^ code
+    if switched == 0:
+        raise MeasureError(f"band {code} follows itself")
+    settle = CODE_SETTLE + PLATE_TAU * math.log(switched)
+    return settle * (RELEASE_FACTOR if code & ~previous == 0 else 1)
+
+
 def band_schedule():
-    # The lowest band comes first, so the oscillator starts where the tank
-    # loss is highest. After each band change fine 64 is measured first, so
-    # the fine 0 window that a carry compares has had longer to settle.
+    # The oscillator starts in the lowest band, where the tank loss is
+    # highest, and steps down the codes so that the tail node follows in
+    # small steps. The fine code toggles once a band, and a band change keeps
+    # the fine code of the window before it.
     lowest = 2 ** COARSE_BITS - 1
-    coarse, fine = [(0.0, lowest)], [(0.0, UNITS)]
-    time = WARM_UP + CODE_SETTLE
-    windows = [(lowest, UNITS, time, time + WINDOW)]
+    units = UNITS
+    coarse, fine = [(0.0, lowest)], [(0.0, units)]
+    time = WARM_UP
+    windows = [(lowest, units, time, time + WINDOW)]
     time += WINDOW
     previous = lowest
-    for code in BAND_CODES:
-        # Plates that turn off charge through their bias resistors, so a
-        # change that turns off many units gets a longer settle.
-        released = previous & ~code
+    for code in sorted(BAND_CODES, reverse=True):
         coarse.append((time, code))
-        time += CODE_SETTLE * (3 if released >= 15 else 1)
+        time += code_settle(previous, code)
         previous = code
-        windows.append((code, UNITS, time, time + WINDOW))
+        windows.append((code, units, time, time + WINDOW))
         time += WINDOW
-        fine.append((time, 0))
+        units = UNITS - units
+        fine.append((time, units))
         time += FINE_SETTLE
-        windows.append((code, 0, time, time + WINDOW))
+        windows.append((code, units, time, time + WINDOW))
         time += WINDOW
-        fine.append((time, UNITS))
     return coarse, fine, windows, time
 
 
-def step_schedule(code, tail, vdd):
+def step_schedule(code, tail, vdd, range_ends=True):
     # One unit on and off at each end of the band, then one tail step and one
-    # supply step, each taken from and back to the reset state at fine 32.
+    # supply step, each taken from and back to the reset state at fine 32,
+    # then the two range ends.
     sequence = [0, 1, 0, UNITS - 1, UNITS, UNITS - 1]
     settle = {0: STEP_WARM_UP, 3: 2 * STEP_SETTLE}
     fine, windows = [], []
@@ -457,7 +486,16 @@ def step_schedule(code, tail, vdd):
         time += PUSH_SETTLE
         windows.append((name, level_supply, time, time + PUSH_WINDOW))
         time += PUSH_WINDOW
-    return [(0.0, code)], fine, supply, tails, windows, time
+
+    coarse, previous = [(0.0, code)], code
+    for band, units in ((0, 0), (2 ** COARSE_BITS - 1, UNITS)) if range_ends else ():
+        coarse.append((time, band))
+        fine.append((time, units))
+        time += code_settle(previous, band)
+        previous = band
+        windows.append(("range", band, time, time + WINDOW))
+        time += WINDOW
+    return coarse, fine, supply, tails, windows, time
 
 
 def transient_control(stop, data, nodes):
@@ -554,18 +592,43 @@ def parse_cv(text, vdd):
     return voltage, np.array([on[v] for v in voltage]), np.array([off[v] for v in voltage])
 
 
-def band_for_top(bands, target):
-    # Highest coarse code whose band top is still at or above the target,
-    # from a fit of 1/f^2 (linear in capacitance) over the measured tops.
+def predicted_tops(bands):
+    # band tops over every coarse code, from a fit of 1/f^2 (linear in
+    # capacitance) over the measured tops
     codes = np.array(sorted(bands))
     tops = np.array([bands[c][0] for c in codes])
     fit = np.polyfit(codes, 1.0 / tops ** 2, 2)
-    grid = np.arange(2 ** COARSE_BITS)
-    predicted = 1.0 / np.sqrt(np.polyval(fit, grid))
-    above = grid[predicted >= target]
+    return 1.0 / np.sqrt(np.polyval(fit, np.arange(2 ** COARSE_BITS)))
+
+
+def band_for_top(bands, target):
+    # highest coarse code whose band top is still at or above the target
+    predicted = predicted_tops(bands)
+    above = np.flatnonzero(predicted >= target)
     if above.size == 0:
         raise MeasureError("no band reaches the top of the used range")
     return int(above.max())
+
+
+def check_band_choice(bands, code, measured_top, target):
+    # The choice came from interpolated tops, so it must hold for the top
+    # measured at the reset code, with the next band a fitted step below.
+    predicted = predicted_tops(bands)
+    if code + 1 >= predicted.size:
+        raise MeasureError(f"band {code} is the last one")
+    below = measured_top - (predicted[code] - predicted[code + 1])
+    if not measured_top >= target > below:
+        raise MeasureError(f"band {code} tops out at {measured_top / 1e9:.6f} GHz, the next at about "
+                           f"{below / 1e9:.6f} GHz, which does not bracket {target / 1e9:.3f} GHz")
+
+
+def tail_preset(figures, code):
+    # tail node at a band code, interpolated over the windows of one sweep
+    levels = {}
+    for item in figures:
+        levels.setdefault(item["code"], []).append(item["v_tail"])
+    codes = sorted(levels)
+    return float(np.interp(code, codes, [np.mean(levels[c]) for c in codes]))
 
 
 def log(message):
@@ -576,53 +639,64 @@ def log(message):
 # Runs
 # ----------------------------------------------------------------------
 
-def run_bands(env, work, tail, devices, with_cv):
+def largest_drift(figures):
+    return max(abs(item["drift"]) for item in figures)
+
+
+def run_bands(env, work, tail, devices):
     name = f"dco_bands_tail{tail}"
     coarse, fine, windows, stop = band_schedule()
     lines = bench_lines(env, f"dco bands and carries at tail code {tail}", coarse,
                         [("all", list(range(UNITS)))], fine, [(0.0, tail)])
     control = transient_control(stop, work / f"{name}.raw", {n for d in devices for n in d[1:] if n != "0"})
-    if with_cv:
-        lines += cv_lines()
-        control = cv_control(env["vdd"]) + control
     write_deck(work / f"{name}.sp", lines, control)
-    text, _ = run_spice(work / f"{name}.sp", work / f"{name}.log")
+    run_spice(work / f"{name}.sp", work / f"{name}.log")
     wave = load_waveforms(work / f"{name}.raw")
     bands, figures = {}, []
     for code, units, start, end in windows:
         item = window_figures(wave, start, end)
+        item.update(code=code, units=units)
         figures.append(item)
         bands.setdefault(code, [None, None])[0 if units == 0 else 1] = item["frequency"]
         log(f"tail {tail:2d} band {code:3d} fine {units:2d}: {item['frequency'] / 1e9:.6f} GHz, "
             f"drift {item['drift'] / 1e3:+.1f} kHz, {item['differential']:.3f} V, "
-            f"{item['i_dco'] * 1e3:.2f} mA, tail node {item.get('v_tail', float('nan')):.3f} V")
+            f"{item['i_dco'] * 1e3:.2f} mA, tail node {item['v_tail']:.3f} V")
+    log(f"tail {tail:2d} largest drift in a window {largest_drift(figures) / 1e3:.1f} kHz")
     mask = np.zeros(wave["time"].shape, dtype=bool)
     for _, _, start, end in windows:
         mask |= window_mask(wave["time"], start, end)
     stress = device_stress(wave, devices, mask)
     log(f"tail {tail:2d} stress {stress[0]:.3f} V, {stress[2]} of {stress[1]}")
-    return {"bands": bands, "figures": figures, "stress": stress, "cv": text if with_cv else None}
+    return {"bands": bands, "figures": figures, "stress": stress}
 
 
-def run_step(env, work, code, tail, devices):
-    coarse, fine, supply, tails, windows, stop = step_schedule(code, tail, env["vdd"])
+def run_step(env, work, code, tail, preset, devices, range_ends):
+    coarse, fine, supply, tails, windows, stop = step_schedule(code, tail, env["vdd"], range_ends)
     groups = [("first", [0]), ("middle", list(range(1, UNITS // 2))), ("centre", [UNITS // 2]),
               ("upper", list(range(UNITS // 2 + 1, UNITS - 1))), ("last", [UNITS - 1])]
-    lines = bench_lines(env, "dco fine step and pushing", coarse, groups, fine, tails, supply)
-    control = transient_control(stop, work / "dco_step.raw", {n for d in devices for n in d[1:] if n != "0"})
+    lines = bench_lines(env, "dco fine step, pushing and range at the reset code", coarse, groups, fine,
+                        tails, supply)
+    # The tail node starts at its level in oscillation. From the operating
+    # point the frequency was still curving at ff_cold when the first fine
+    # step was taken, which read that step 4 % low.
+    lines += [f".ic v(xdco.tail)={preset:.4f}"] + cv_lines()
+    control = cv_control(env["vdd"])
+    control += transient_control(stop, work / "dco_step.raw", {n for d in devices for n in d[1:] if n != "0"})
     write_deck(work / "dco_step.sp", lines, control)
-    run_spice(work / "dco_step.sp", work / "dco_step.log")
+    text, _ = run_spice(work / "dco_step.sp", work / "dco_step.log")
     wave = load_waveforms(work / "dco_step.raw")
     figures = [window_figures(wave, start, end) for _, _, start, end in windows]
     for (kind, level, _, _), item in zip(windows, figures):
         log(f"{kind} window {level:g}: {item['frequency'] / 1e9:.7f} GHz, "
-            f"drift {item['drift'] / 1e3:+.2f} kHz, {item['i_dco'] * 1e3:.3f} mA, {item['differential']:.3f} V")
+            f"drift {item['drift'] / 1e3:+.2f} kHz, {item['i_dco'] * 1e3:.3f} mA, {item['differential']:.3f} V, "
+            f"tail node {item['v_tail']:.3f} V")
+    log(f"tail preset {preset:.3f} V, largest drift in a window {largest_drift(figures) / 1e3:.1f} kHz")
     mask = np.zeros(wave["time"].shape, dtype=bool)
     for _, _, start, end in windows:
         mask |= window_mask(wave["time"], start, end)
     stress = device_stress(wave, devices, mask)
-    log(f"step and pushing stress {stress[0]:.3f} V, {stress[2]} of {stress[1]}")
-    return windows, figures, stress
+    log(f"step, pushing and range stress {stress[0]:.3f} V, {stress[2]} of {stress[1]}")
+    return windows, figures, stress, text
 
 
 def run_drift(env, work, temperature, bias_cell, band, fine, tail):
@@ -670,6 +744,7 @@ def drift(env, work):
 # ----------------------------------------------------------------------
 
 def main():
+    set_priority(SHORT)
     try:
         env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
                "vdd": float(os.environ["SIGNOFF_VDD"])}
@@ -693,24 +768,39 @@ def main():
         raise MeasureError(f"unknown arguments {sys.argv[1:]}")
     reset = reset_value("TAIL_RESET")
     codes = tail_codes(reset)
+    swept = sweep_codes()
     devices = dco_devices(env["netlist"], dco_ports())
-    log(f"tail reset code {reset}, bands at tail codes {codes}, {len(devices)} DCO devices judged")
+    log(f"tail reset code {reset}, bands at tail codes {swept}, range ends at {codes}, "
+        f"{len(devices)} DCO devices judged")
 
-    # bands and carries at every tail code, C-V with the reset code
+    # bands and carries at both ends of the tail span
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {tail: pool.submit(run_bands, env, work, tail, devices, tail == reset) for tail in codes}
+        jobs = {tail: pool.submit(run_bands, env, work, tail, devices) for tail in swept}
         runs = {tail: job.result() for tail, job in jobs.items()}
     overlaps = {tail: worst_overlap_pct({c: run["bands"][c] for c in BAND_CODES}, CARRIES)
                 for tail, run in runs.items()}
     lows = {tail: run["bands"][2 ** COARSE_BITS - 1][1] for tail, run in runs.items()}
     highs = {tail: run["bands"][0][0] for tail, run in runs.items()}
-    voltage, c_on, c_off = parse_cv(runs[reset]["cv"], vdd)
 
-    # fine step and pushing at the top of the used range
-    bands = {c: runs[reset]["bands"][c] for c in BAND_CODES}
-    code = band_for_top(bands, TOP_OF_RANGE)
+    # band and tail preset for the reset code
+    if reset in runs:
+        bands = {c: runs[reset]["bands"][c] for c in BAND_CODES}
+        code = band_for_top(bands, TOP_OF_RANGE)
+        preset = tail_preset(runs[reset]["figures"], code)
+    else:
+        bands = {c: tuple(between_sweeps({t: runs[t]["bands"][c] for t in swept}, reset)) for c in BAND_CODES}
+        code = band_for_top(bands, TOP_OF_RANGE)
+        preset = float(between_sweeps({t: tail_preset(runs[t]["figures"], code) for t in swept}, reset))
     log(f"fine step and pushing measured in band {code}")
-    windows, figures, step_stress = run_step(env, work, code, reset, devices)
+
+    # fine step, pushing, C-V and the range ends at the reset code
+    windows, figures, step_stress, text = run_step(env, work, code, reset, preset, devices, reset not in runs)
+    check_band_choice(bands, code, figures[0]["frequency"], TOP_OF_RANGE)
+    voltage, c_on, c_off = parse_cv(text, vdd)
+    if reset not in runs:
+        ends = {window[1]: item["frequency"] for window, item in zip(windows, figures) if window[0] == "range"}
+        lows[reset] = ends[2 ** COARSE_BITS - 1]
+        highs[reset] = ends[0]
     steps = [step_between(*(f["frequency"] for f in figures[0:3])),
              step_between(*(f["frequency"] for f in figures[3:6]))]
     log(f"fine steps: {steps[0] / 1e3:.2f} kHz at 0 to 1, {steps[1] / 1e3:.2f} kHz at 63 to 64")
@@ -750,7 +840,8 @@ def main():
         "power_mw": (top["i_dco"] + top["i_driver"]) * vdd * 1e3,
     }
     for tail in codes:
-        results[f"overlap_tail{tail}_pct"] = overlaps[tail]
+        if tail in overlaps:
+            results[f"overlap_tail{tail}_pct"] = overlaps[tail]
         results[f"low_tail{tail}_ghz"] = lows[tail] / 1e9
         results[f"high_tail{tail}_ghz"] = highs[tail] / 1e9
     for name, value in results.items():

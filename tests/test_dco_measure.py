@@ -269,3 +269,82 @@ def test_tail_codes_span_the_codes_in_use():
     for code in (16, -1, 3):
         with pytest.raises(bench.MeasureError):
             bench.tail_codes(code)
+
+
+def test_sweeps_run_at_both_ends_of_the_span():
+    assert bench.sweep_codes() == [8, 15]
+    assert bench.between_sweeps({8: 3.5e9, 15: 3.43e9}, 10) == pytest.approx(3.48e9)
+    assert bench.between_sweeps({8: 3.5e9, 15: 3.43e9}, 15) == pytest.approx(3.43e9)
+    with pytest.raises(bench.MeasureError):
+        bench.between_sweeps({8: 3.5e9, 10: 3.48e9}, 10)
+
+
+# band schedule
+def test_every_carry_band_is_measured_at_both_fine_ends():
+    coarse, fine, windows, stop = bench.band_schedule()
+    measured = {(code, units) for code, units, _, _ in windows}
+    for code in bench.BAND_CODES:
+        assert (code, 0) in measured and (code, bench.UNITS) in measured
+    assert (127, bench.UNITS) in measured
+    assert len(windows) == 2 * len(bench.BAND_CODES) + 1
+    assert stop == pytest.approx(windows[-1][3])
+
+
+def test_windows_hold_enough_crossings_at_the_slowest_band():
+    assert bench.WINDOW * 2.7e9 >= bench.MIN_CROSSINGS
+
+
+def test_windows_follow_their_settles_and_never_overlap():
+    coarse, fine, windows, _ = bench.band_schedule()
+    changes = sorted(t for t, _ in coarse[1:] + fine[1:])
+    previous_end = 0.0
+    for _, _, start, end in windows:
+        before = [t for t in changes if t < start]
+        settled = start - (before[-1] if before else 0.0)
+        assert settled >= min(bench.FINE_SETTLE, bench.CODE_SETTLE) - 1e-15
+        assert start >= previous_end and end - start == pytest.approx(bench.WINDOW)
+        previous_end = end
+
+
+def test_settle_grows_with_the_units_switched():
+    assert bench.code_settle(0, 1) == pytest.approx(bench.CODE_SETTLE)
+    assert bench.code_settle(63, 64) > bench.code_settle(31, 32) > bench.code_settle(1, 2)
+    assert bench.code_settle(64, 63) == bench.code_settle(63, 64)
+    with pytest.raises(bench.MeasureError):
+        bench.code_settle(5, 5)
+
+
+def test_step_schedule_ends_with_the_range_ends_when_asked():
+    *_, windows, stop = bench.step_schedule(41, 10, 1.8)
+    assert [w[0] for w in windows[-2:]] == ["range", "range"]
+    assert [w[1] for w in windows[-2:]] == [0, 127]
+    *_, plain, _ = bench.step_schedule(41, 10, 1.8, range_ends=False)
+    assert len(plain) == len(windows) - 2 and "range" not in [w[0] for w in plain]
+
+
+# band choice and tail preset at the reset code
+def tank_bands(offset=0.0):
+    inductance = 0.5e-9
+    bands = {}
+    for code in bench.BAND_CODES:
+        capacitance = 4.089e-12 + code * 14.7e-15
+        bands[code] = (1 / (2 * math.pi * math.sqrt(inductance * capacitance)) + offset, 0.0)
+    return bands
+
+
+def test_band_choice_holds_for_the_measured_top():
+    bands = tank_bands()
+    code = bench.band_for_top(bands, 3.28e9)
+    top = bench.predicted_tops(bands)[code]
+    bench.check_band_choice(bands, code, top, 3.28e9)
+    with pytest.raises(bench.MeasureError):
+        bench.check_band_choice(bands, code, 3.279e9, 3.28e9)
+    with pytest.raises(bench.MeasureError):
+        bench.check_band_choice(bands, code, top + 20e6, 3.28e9)
+
+
+def test_tail_preset_is_interpolated_between_bands():
+    figures = [{"code": 32, "v_tail": 0.386}, {"code": 32, "v_tail": 0.388},
+               {"code": 63, "v_tail": 0.398}, {"code": 63, "v_tail": 0.400}]
+    assert bench.tail_preset(figures, 32) == pytest.approx(0.387)
+    assert bench.tail_preset(figures, 41) == pytest.approx(0.387 + 9 / 31 * 0.012)

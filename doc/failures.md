@@ -389,6 +389,15 @@ in the bias cell because the DCO's mirror gates must stay stiff through band cha
 bench gave -106.2, -111.5 and -99.8 dBc/Hz at 1 MHz and 0.73, 0.72 and 1.20 ps of jitter at tt, ss_hot
 and ff_cold.
 
+**Fine step read while the start settled.** The dco bench read the fine step 2 to 4% low at tt and
+ff_cold, because its first on-off-on windows came while the frequency still curved after the start from
+the operating point, and its two outer windows disagreed by about 20 kHz. Its band 0 also read up to one
+overlap point low, 30 ns after all 127 coarse units turned off at once. The tail node now starts at its
+level in oscillation, taken from the bench's own sweeps, the sweep runs down from band 127 with a settle
+that grows with the log of the units switched (twice that when units only turn off), and the outer
+windows of each step agree within 1 kHz. The band sweeps run at tail codes 8 and 15 only, which bound
+every band figure, and the reset code's range ends and fine step come from the step run.
+
 **Kick pulse read as unkicked.** The DCO noise estimate timed its kicks from the 3.2 GHz target, so at tt
 and ff_cold, where the DCO ran 0.1% fast, one kick's pulse began just before the zero crossing that the
 relaxation fit took as the last unkicked one. That crossing had already moved, which left a delay misfit
