@@ -18,34 +18,16 @@ from rtl_params import reset_value
 from spice_run import LAST, print_cpu, set_priority
 
 FREQ_STEP_CODES = 6            # fine codes between the start and the lock preset
-FREQ_STEP_RUN   = 18           # conversions, 13 from the first correction
-OPEN_CYCLES     = 5            # reference cycles of the open run
+FREQ_STEP_RUN   = 16           # conversions, 11 from the first correction
 FINE_TOP        = 64
 
 # The closed whole deck took 5.2 CPU s a simulated ns at tt on an idle machine
-# and more under load, so 18 conversions are what fits the bench's 30 minutes.
+# and more under load, so 16 conversions are what fits the bench's 30 minutes.
 
 
 # ----------------------------------------------------------------------
 # Presets and start
 # ----------------------------------------------------------------------
-def settled_open_run(band, fine, gain):
-    """DCO frequency over the open run's last reference cycle, and the edges
-    to place the feedback by.
-
-    The whole deck's DCO rises about 0.4 MHz over its first four reference
-    cycles while its amplitude settles, so the frequency is taken after them.
-    A frequency step of 6 codes is only 0.76 MHz, and the loop bench's window
-    inside the rise set the start 2.4 codes nearer the lock than intended.
-    """
-    run, cpu = bench.whole_deck("open", band, fine, loop=False, shift=0.0, cycles=OPEN_CYCLES,
-                                gain=gain)
-    ref = measure.crossings(run["time"], run["v(ref_clk)"], bench.VDD / 2)
-    fb = measure.crossings(run["time"], run["v(fb_clk)"], bench.VDD / 2)
-    frequency = measure.mean_frequency(run["dco_edges"], ref[OPEN_CYCLES - 1], run["time"][-1])
-    return {"frequency": frequency, "ref": ref, "fb": fb, "cpu": cpu}
-
-
 def start_point(opened, anchor_code, codes, table, lock_skew):
     """Lock preset on the block table moved onto the open run, the start code
     FREQ_STEP_CODES off it towards the middle of the bank, and the shift of
@@ -105,7 +87,7 @@ def run_bench():
         tdc_job = pool.submit(bench.tdc_runs, pool)
         bands = bench.band_map(pool)
         band = bands["band"]
-        open_job = pool.submit(settled_open_run, band, bands["fine"], reset_value("GAIN_RESET"))
+        open_job = pool.submit(bench.open_loop, "open", band, bands["fine"], reset_value("GAIN_RESET"))
         codes, table = bench.fine_table(pool, band)
         tdc = tdc_job.result()
         fine_step = measure.local_fine_step(codes, table, bench.fine_for(codes, table, bench.F_TARGET))
