@@ -18,7 +18,7 @@ import tdc_crossing  # noqa: E402
 from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
 from model.plant import BandMap  # noqa: E402
-from spice_run import CHAIN, LAST, print_cpu, run_spice, set_priority  # noqa: E402
+from spice_run import CHAIN, print_cpu, run_spice, set_priority  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -38,6 +38,7 @@ PHASE_STEP_LEAST = 6.0
 PHASE_STEP_CYCLES = 15
 TAIL_CODE = reset_value("TAIL_RESET")
 DCO_WARM_UP = 10e-9
+OPEN_FROM = 20e-9
 DCO_STOP = 20e-9
 BIT_DECKS = ([(0, 0), (0, 64), (1, 0)], [(2, 0), (4, 0), (8, 0)], [(16, 0), (32, 0), (64, 0)])
 FINE_CODES = [0, 16, 32, 48, 64]
@@ -115,28 +116,15 @@ vss avss 0 0
 """
 
 
-def start_condition(dco="xdco", lines=None):
+def start_condition(dco="xdco"):
     """The tank starts split by START_SPLIT about mid-supply, so no source acts on it.
 
     The tail node starts near its level in oscillation (0.34 to 0.42 V over the
     tail codes and corners in the dco bench). From its resting level it takes
     about 20 ns to settle and moves the frequency by up to 0.9 MHz on the way.
-    lines holds the logic's coarse, tail and fine nets at their presets, because
-    the logic's outputs are 0 V at the operating point, which starts the DCO in
-    band 0 with its plates charging through their bias resistors.
     """
-    nodes = {"tank_p": VDD / 2 + START_SPLIT / 2, "tank_n": VDD / 2 - START_SPLIT / 2,
-             f"{dco}.tail": TAIL_START}
-    nodes.update(lines or {})
-    return ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in nodes.items())
-
-
-def preset_lines(band, fine):
-    """Levels of the logic's coarse, tail and fine nets at a preset."""
-    levels = {f"coarse{bit}": (band >> bit) & 1 for bit in range(7)}
-    levels.update({f"tail{bit}": (TAIL_CODE >> bit) & 1 for bit in range(4)})
-    levels.update({f"fine{unit}": int(unit < fine) for unit in range(64)})
-    return {node: VDD * level for node, level in levels.items()}
+    return (f".ic v(tank_p)={VDD / 2 + START_SPLIT / 2:.4f} v(tank_n)={VDD / 2 - START_SPLIT / 2:.4f} "
+            f"v({dco}.tail)={TAIL_START:.4f}")
 
 
 def static_code(prefix, count, value):
@@ -459,6 +447,8 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
     # At ff_cold every stepping method fails on the whole top cell's operating point,
     # and ngspice's transient operating point then never settles, as the DCO runs;
     # 1 Gohm from every node to ground (under 2 nA a node) lets gmin stepping converge.
+    # The logic's nets start from the bridges' 0 V, because holding them at their
+    # presets at the operating point made every stepping method fail there again.
     lines = [header("Loop on transistors"),
              ".options rshunt=1e9",
              reference(shift),
@@ -472,7 +462,7 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              tdc_load(),
              logic_block(name, analog),
              ENABLES,
-             start_condition("xtop.xdco", preset_lines(band, fine)),
+             start_condition("xtop.xdco"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
              f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) v(div_hold) v(xtop.d2) "
@@ -488,11 +478,15 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
 
 
 def open_loop(name, band, fine, gain):
-    """DCO frequency after the DCO block runs' warm-up, and the edges to place the feedback by."""
-    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=1, gain=gain)
+    """DCO frequency from OPEN_FROM on, and the edges to place the feedback by.
+
+    The logic's nets switch the DCO from band 0 at tail code 0 to the preset as
+    the run starts, and the frequency settles over about 14 ns from there.
+    """
+    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=2, gain=gain)
     ref = measure.crossings(run["time"], run["v(ref_clk)"], VDD / 2)
     fb = measure.crossings(run["time"], run["v(fb_clk)"], VDD / 2)
-    frequency = measure.mean_frequency(run["dco_edges"], DCO_WARM_UP, run["time"][-1])
+    frequency = measure.mean_frequency(run["dco_edges"], OPEN_FROM, run["time"][-1])
     return {"frequency": frequency, "ref": ref, "fb": fb, "cpu": cpu}
 
 
@@ -697,7 +691,7 @@ def jitter_figures(plant, loop, spectrum, tdc_sigma):
 # ----------------------------------------------------------------------
 def main(model_only):
     RUN.mkdir(parents=True, exist_ok=True)
-    set_priority(LAST if model_only else CHAIN)
+    set_priority(CHAIN)
     try:
         run_bench(model_only)
     finally:

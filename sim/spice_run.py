@@ -10,8 +10,8 @@ Every bench of the sign-off runs side by side, so ngspice runs take one of
 the machine's cores from a pool shared by every bench process: a slot is
 a lock file held for the length of the run. A freed slot goes to a waiting
 run of the highest priority. The benches with short work and tight
-time-outs (tdc, dco, rtl) come first, the loop bench, the sign-off's
-longest chain, next, and the model bench last, which also leaves
+time-outs (tdc, dco, rtl) come first, the loop and model benches, the
+sign-off's longest chains, next, and the rest last, which also leaves
 RESERVED_SLOTS free for the others."""
 import fcntl
 import os
@@ -39,8 +39,8 @@ POLL           = 0.25          # s between looks at the slots
 
 # priorities
 SHORT          = 2             # tdc, dco and rtl benches
-CHAIN          = 1             # loop bench
-LAST           = 0             # model bench and the rest
+CHAIN          = 1             # loop and model benches
+LAST           = 0             # the rest
 PRIORITY       = LAST
 
 

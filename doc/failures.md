@@ -253,11 +253,11 @@ later, so five cycles come before the window. The runs are now 16 cycles.
 without oscillation, where the tail node rests away from its level in oscillation. It took about 20 ns
 to settle, and the frequency rose by about 0.9 MHz on the way (tt, band 58), so the block runs' fine
 table, read from 10 to 20 ns, sat up to 0.4 MHz low. The whole deck's open run read about 0.3 MHz below
-its settled frequency, which moved the phase-step runs' anchor by two to three fine codes. In the whole
-deck the logic's outputs are also 0 V at the operating point, which starts the DCO in band 0 at tail
-code 0. Every deck now starts the tail node at 0.40 V and the whole deck's coarse, tail and fine nets at
-their presets. At tt the open run's frequency from 8 ns on then lies within 0.06 MHz of its settled
-value.
+its settled frequency, which moved the phase-step runs' anchor by two to three fine codes. Every deck now
+starts the tail node at 0.40 V. The whole deck also held the logic's coarse, tail and fine nets at their
+presets at first, since the bridges put out 0 V at the operating point, but at ff_cold every stepping
+method then failed again and ngspice's transient operating point ran on without end, so those nets are
+left to the bridges.
 
 **Tests waited behind the sign-off.** In the CI at c8952bc two logic-bench tests ran past their 300 s,
 because their single case waited for one of the machine's slots while the sign-off's runs held them. The
