@@ -355,8 +355,7 @@ their own names.
        offset is a line over the tap index from a five-read bisection at taps 8, 16 and 24, with tap 0
        on its own, because each decision kicks the comparator reference down a little. Every threshold
        must lie in its sweep bracket and nearby conversions must agree within 3.5 ps, or the bench fails.
-     - tdc bench at the three corners (CI at 0a2347b and a33de26, both stopped before their end): widest
-       code 7.59, 7.60 and 6.83 ps. tests/test_tdc_crossing.py and
+     - tdc bench at the three corners (CI at 947f19e): widest code 7.59, 7.60 and 6.83 ps. tests/test_tdc_crossing.py and
        tests/test_tdc_bench.py check the arithmetic, the bracket, the agreement and the offset line.
    * - P2
      - The model bench swept the loop's TDC deck four ways at every corner (about 1440 ns, 3150 CPU s at
@@ -378,21 +377,23 @@ their own names.
      - One open run at the band map's fine code measures the whole deck's frequency and feedback skew.
        The preset is taken from the fine table moved onto that frequency, and the skew at the preset
        from the open run's, moved by the change of DCO period over the cycles that lead to that edge.
-     - Loop bench, ss_hot in the CI run at 0a2347b: the early run started 7.99 steps off against an aim
-       of 8. The other corners have not finished a run.
+     - Loop bench in the CI run at 947f19e: the early and late runs started 7.97 to 8.09 steps off against
+       an aim of 8 at tt, ss_hot and ff_cold.
    * - P4
      - Command benches started up to five ngspice processes each while the sign-off ran every bench and
        corner side by side, over 30 processes on 8 cores, and bench time-outs had been raised to 75 and
        100 minutes to absorb it.
      - Serious (cost)
      - Every ngspice run of every command bench takes a slot of one machine-wide pool, as many slots as
-       cores, and the last slot waits for the loop bench's runs, its critical path. The logic bench runs
+       cores, and a freed slot goes to the waiting run of the highest priority: the tdc, dco and logic
+       benches, whose work is short, then the loop and model benches, then the rest. The logic bench runs
        its cases in four shards, which take slots too, and the sign-off starts every bench run at once.
-       Every bench prints each run's CPU time and its total (cpu_s). The tdc and logic benches' time-outs
-       are back to 30 minutes.
-     - Not met. The CI runs of this change were stopped; the dco and model benches waited for slots
-       past 30 minutes, so the dco, loop and model time-outs stay at 40, 75 and 75 minutes (pending
-       signoff_time). CPU per bench in the datasheet, section 8.
+       The tests run beside it on a pool of their own, one core wide. Every bench prints each run's CPU
+       time and its total (cpu_s). The DCO's noise runs and the dco bench were cut to about half their
+       CPU (failure notes, sections 6 and 8).
+     - Not met. The CI run at 947f19e took 73 minutes on 8 cores, and the loop and model benches keep
+       75-minute time-outs and the dco bench 40 (pending signoff_time). CPU per bench in the datasheet,
+       section 8.
    * - Q1
      - The tdc bench counted a sense-amplifier read that had not decided by its stop time, but still
        took a half of the bisection from its sign, so a threshold could land up to 6 ps off.
@@ -407,8 +408,8 @@ their own names.
        scored 13 to 19% against the 20% limit.
      - Serious (row blind to gain)
      - The figure is the rms difference over the rms of the transistors' phase error, from the first
-       correction to the end of a run that must fall past 1/e of its step. Over the 12 cycles of the
-       loop bench's runs a factor of 2 in the proportional or plant gain now scores 34 to 52%, and 10%
+       correction to the end of a run that must fall past 1/e of its step. Over 12 cycles, about what
+       the loop bench's runs hold from their first correction, a factor of 2 in the proportional or plant gain now scores 34 to 52%, and 10%
        of either 1 to 9%. The integral gain, about 1/160 of the proportional path, moves it little
        within so short a run (twice or half of it scores about 2%).
      - tests/test_model_agreement.py at the limit in both directions, early and late, and the window's
@@ -417,26 +418,34 @@ their own names.
      - The model agreement compared the model with the settling run, whose oscillator and dividers
        are interpolated from the same table the model is given.
      - Serious (agreement blind to gain)
-     - The loop bench's whole-deck runs are the phase-step runs: 14 reference cycles from reset with the
+     - The loop bench's whole-deck runs are the phase-step runs: 16 reference cycles from reset with the
        feedback 8 steps early and 8 late, which keep count_error, sign_errors, the restart count and
        power. The model starts from each run's measured state (phase error from the edges, fine preset,
        dither position) with the bench's own fine table and TDC thresholds, and code 16 where those
-       thresholds put it. The settling-run comparison stays as loop.settle_agreement_pct.
-     - Built, with no finished run yet (pending model_agreement).
+       thresholds put it. The settling-run comparison stays as loop.settle_agreement_pct. At 14 cycles
+       the runs held only 9 cycles from the first correction (CI at 8d1b764), so they are 16.
+     - Loop bench in the CI run at 947f19e: loop.phase_step_error_pct 1.93% (tt),
+       8.97% (ss_hot) and 4.46% (ff_cold) against the 20% limit.
    * - M3
      - loop.freq_step_error_pct, the stretch row freq_step_agreement, was printed by no bench.
      - Minor (stretch row)
      - A whole-deck run started in phase 6 fine codes off the preset, compared the same way, is the
        make target freq-step, outside CI for its cost.
-     - make freq-step, with no finished run yet (pending freq_step_agreement).
+     - make freq-step at aadb26d, tt: 1.54% with the run started 6 codes off (a swing of 1.85 steps).
+       ss_hot and ff_cold have not been run (pending freq_step_agreement).
    * - M4
      - At tt the DCO block runs' fine table sits about 0.45 MHz below the whole deck at the same code,
        so a model on that table alone sees an extra frequency step and misses a phase step by about 20%
        of the step.
      - Serious (agreement)
-     - The model's fine table is moved, slope kept, onto the open run's frequency at its code.
+     - The model's fine table is moved, slope kept, onto the open run's frequency at its code. Most of
+       the offset came from the DCO's tail node, which started every deck away from its level in
+       oscillation and settled over about 20 ns, so the block runs read their table early in that
+       settling. Every deck now starts the tail at 0.40 V, and the open run reads its frequency from 20
+       ns on, after the logic's nets have switched the DCO to the preset.
      - tests/test_model_agreement.py (a table 0.45 MHz low, anchored, agrees within 0.01%; unanchored, the
-       model moves a cycle early and is refused).
+       model moves a cycle early and is refused). Loop bench in the CI run at 947f19e: the table moved
+       +0.17 (tt), -0.27 (ss_hot) and +0.45 MHz (ff_cold) onto the open run.
 
 4. Loop cost
 ============
@@ -452,6 +461,6 @@ took 421 s for 61 cycles.
 The loop and model benches' TDC deck of 30 conversions, run on its own outside CI on the sign-off's
 netlists at 0a2347b with the final single-deck code, placed code 16 at -31.9, -33.7 and -28.2 ps of skew
 with mean steps of 7.21, 7.52 and 6.03 ps and trim steps of 0.74, 0.68 and 0.63 ps a dither code at tt,
-ss_hot and ff_cold, with every word within 0.32 ps of its offset line. The two phase-step runs of 14
-cycles at about 5 to 8 CPU s a nanosecond take 13 to 21 CPU minutes each.
+ss_hot and ff_cold, with every word within 0.32 ps of its offset line. The two phase-step runs of 16
+cycles take 17.8 to 23.4 CPU minutes each (CI at 947f19e).
 

@@ -108,7 +108,10 @@ echo duty_pct = $&duty
 echo freq_ghz = $&freq
 echo power_mw = $&p_div
 echo buffer_power_mw = $&p_buf
-rusage cputime
+
+* ngspice reports the analysis time on the wall clock only, which bounds the
+* CPU time from above when other runs share the core
+rusage time
 .endc
 
 .end

@@ -34,24 +34,23 @@ and the tests with
 
     make setup test
 
-The loop bench is expected to take 25 to 35 minutes a corner inside the whole sign-off, from the runs'
-cost measured so far; no CI run of it has finished yet. Most of it goes into
-the two phase-step runs of the whole transistor deck, 14 reference cycles each, which run side by side
-with the settling run. Each ngspice run logs its CPU time, with the presets and phase errors, to
+The loop bench takes about 30 minutes a corner inside the whole sign-off. Most of it goes into the two
+phase-step runs of the whole transistor deck, 16 reference cycles each, which run side by side with the
+settling run once the TDC deck, the DCO runs and a two-cycle open run have given the presets. Each
+ngspice run logs its CPU time, with the presets and phase errors, to
 build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench goes, and the bench prints its total
-as loop.cpu_s. The TDC bench takes about 11 minutes a corner on its own and 10 to 15 minutes inside the
-sign-off, and logs its runs the same way.
+as loop.cpu_s. The TDC bench takes about 12 minutes a corner and logs its runs the same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
-RTL's cold start around it, and then the noise runs of the jitter estimate, in about 25 minutes a
-corner beside other runs (one run at tt). The logic bench (`rtl`, cocotb around the stepping plant in Icarus, with the reset test) runs
-its cases in four shards in about 5 minutes and has no corner. Every bench's ngspice runs take one of
-as many slots as the machine has cores, and the loop bench's runs may take the last three, so the
-sign-off starts every bench run at once. The last finished CI run (3392be3) took 109 minutes, and no
-CI run of the present benches has finished yet. The time-outs are 30 minutes, except the dco bench's 40
-and the loop and model benches' 75, which they still need while the whole sign-off asks for about 45
-minutes of the 8 cores' CPU.
+RTL's cold start around it, and then the noise runs of the jitter estimate. The logic bench (`rtl`,
+cocotb around the stepping plant in Icarus, with the reset test) runs its cases in four shards and has no
+corner. Every bench's ngspice runs and the logic bench's shards take one of as many slots as the machine
+has cores, and a freed slot goes to the waiting run of the highest priority: the tdc, dco and logic
+benches first, whose work is short and whose time-outs are 30 or 40 minutes, then the loop and model
+benches. The sign-off therefore starts every bench run at once. The CI run at 947f19e took 73 minutes on a clean
+clone with 8 cores, against the 35 minutes aimed at (datasheet, section 8). The time-outs are 30 minutes,
+except the dco bench's 40 and the loop and model benches' 75.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
@@ -66,7 +65,7 @@ below with their time on a loaded 8-core machine.
 | dco-drift | DCO frequency at fixed codes from -40 to 125 C | within its 20-minute time-out | build/dco_drift |
 | overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes | stderr, table in build/overlap_sweep/table.md |
 | norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes | stderr, table in build/norm_sweep/table.md |
-| freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about 30 minutes a corner (no run finished yet) | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
+| freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about 26 minutes at tt, within its 30-minute time-out | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
 
 ## 2. Results
 
@@ -76,32 +75,33 @@ not built stand in signoff/pending.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | dco bench, schematic |
-| DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.321 (ss_hot), 3.659 GHz (ff_cold) | dco bench, schematic |
-| Least coarse band overlap, worst of tail codes 8, 10 and 15 | 20% min | 39.8 (tt), 27.4 (ss_hot), 50.6% (ff_cold) | dco bench, schematic |
-| Largest fine step | 150 kHz max | 135.1 (tt), 136.4 (ss_hot), 132.7 kHz (ff_cold) | dco bench, schematic |
-| Fine step by period calculation | | 142.7 (tt), 142.4 (ss_hot), 141.1 kHz (ff_cold) | dco bench, model on simulated amplitude |
-| Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench, schematic |
-| DCO pushing by tail current and by supply | | -14.1, -7.1, -21.0 MHz/mA and -0.4, +5.2, -14.3 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 3392be3, schematic |
+| DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | dco bench in CI at 947f19e, schematic |
+| DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.320 (ss_hot), 3.659 GHz (ff_cold) | dco bench in CI at 947f19e, schematic |
+| Least coarse band overlap, worst of tail codes 8 and 15 | 20% min | 40.0 (tt), 28.3 (ss_hot), 50.3% (ff_cold) | dco bench in CI at 947f19e, schematic |
+| Largest fine step | 150 kHz max | 137.9 (tt), 137.2 (ss_hot), 138.5 kHz (ff_cold) | dco bench in CI at 947f19e, schematic |
+| Fine step by period calculation | | 142.8 (tt), 142.6 (ss_hot), 141.3 kHz (ff_cold) | dco bench in CI at 947f19e, model on simulated amplitude |
+| Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench in CI at 947f19e, schematic |
+| DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 947f19e, schematic |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
-| TDC step, widest of codes 2 to 30 | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 0a2347b (tt, ff_cold) and a33de26 (ss_hot), schematic |
-| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.45 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 0a2347b (tt, ff_cold) and a33de26 (ss_hot), schematic |
+| TDC step, widest of codes 2 to 30 | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic |
+| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
-| Settling run residual, from the edges | 1 step max | 0.10 (tt), 0.26 (ss_hot), 0.25 step (ff_cold) | loop bench settling run in CI at 3392be3, schematic TDC with behavioural oscillator |
-| Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
-| Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
-| Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench, whole transistor deck, schematic |
-| Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench, whole transistor deck, schematic |
-| Static phase offset, from the edges | 20 ps max (stretch) | 32.2 (tt), 31.6 (ss_hot), 29.3 ps (ff_cold) | loop bench settling run in CI at 3392be3, schematic TDC |
-| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 3392be3, RTL and model |
+| Settling run residual, from the edges | 1 step max | 0.25 (tt), 0.09 (ss_hot), 0.10 step (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC with behavioural oscillator |
+| Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic |
+| Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic |
+| Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic |
+| Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 947f19e, whole transistor deck, schematic |
+| Static phase offset, from the edges | 20 ps max (stretch) | 30.3 (tt), 33.1 (ss_hot), 28.7 ps (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 947f19e, RTL and model |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
-| Cold start to lock on the measured plant | 400 us max | 244.9 (tt), 203.4 (ss_hot), 244.8 us (ff_cold) | model bench, RTL around the plant measured on the schematic |
-| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.03 and 0.42 (tt), 2.02 and 0.42 (ss_hot), 2.01 MHz and 0.42 dB (ff_cold) | model bench, model on the measured plant |
-| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.50 (tt), 1.06 (ss_hot), 1.70% (ff_cold) | loop bench in CI at 3392be3, model and schematic TDC |
-| Model against the whole transistor deck on a phase step | 20% max | built, no run finished yet | loop bench |
-| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.73 (tt), 0.72 (ss_hot), 1.20 ps (ff_cold) | model bench in CI at 3392be3, estimate from simulated sensitivities and device noise through the model |
-| Largest reference spur | -45 dBc max (stretch) | -67.7 (tt), -64.0 (ss_hot), -65.2 dBc (ff_cold) | model bench in CI at 3392be3, model |
+| Cold start to lock on the measured plant | 400 us max | 244.5 (tt), 203.6 (ss_hot), 244.6 us (ff_cold) | model bench in CI at 947f19e, RTL around the plant measured on the schematic |
+| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.04 and 0.42 (tt), 1.96 and 0.43 (ss_hot), 1.86 MHz and 0.45 dB (ff_cold) | model bench in CI at 947f19e, model on the measured plant |
+| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.80 (tt), 0.96 (ss_hot), 1.69% (ff_cold) | loop bench in CI at 947f19e, model and schematic TDC |
+| Model against the whole transistor deck on a phase step, worse of early and late | 20% max | 1.93 (tt), 8.97 (ss_hot), 4.46% (ff_cold) | loop bench in CI at 947f19e, model and whole transistor deck |
+| Model against the whole transistor deck on a frequency step | 20% max (stretch) | 1.54% (tt) | make freq-step at aadb26d, model and whole transistor deck |
+| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.81 (tt), 0.72 (ss_hot), 1.22 ps (ff_cold) | model bench in CI at 947f19e, estimate from simulated sensitivities and device noise through the model |
+| Largest reference spur | -45 dBc max (stretch) | -64.4 (tt), -67.7 (ss_hot), -66.1 dBc (ff_cold) | model bench in CI at 947f19e, model |
 
 ## 3. Files
 

@@ -72,26 +72,61 @@ temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 a
 
 ## 4. Oscillator
 
-The table below gives the DCO figures of the dco bench in the last CI run, on the schematic, with the
-fine driver and the dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest) and
-at coarse 0 and fine 0 (highest), and the band limits and overlap are the worst of tail codes 8, 10 and
-15. The overlap is taken over the seven binary carries at both fine ends, and the fine step near the top
-of the used range by toggling one unit at each end of the band.
+The table below gives the DCO figures of the dco bench in the CI run at 947f19e, on the schematic, with
+the fine driver and the dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest)
+and at coarse 0 and fine 0 (highest), and they are the worst of tail codes 8, 10 and 15. The bands are
+swept at tail codes 8 and 15, which bound every band figure, and the overlap is the worst of those two,
+taken over the seven binary carries at both fine ends. The fine step near the top of the used range is
+taken by toggling one unit at each end of the band at the reset tail code.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| dco.low_ghz | 3.12 max | 2.916 | 2.710 | 3.104 |
+| dco.high_ghz | 3.28 min | 3.496 | 3.320 | 3.659 |
+| dco.overlap_pct | 20 min | 40.0 | 28.3 | 50.3 |
+| dco.fine_step_khz | 150 max | 137.9 | 137.2 | 138.5 |
+| dco.stress_v | 1.95 max | 1.83 | 1.76 | 1.93 |
+| Period calculation's fine step (kHz) | | 142.8 | 142.6 | 141.3 |
+
+Period calculation, fed with the unit's switching voltage and capacitances from a C-V run and the tank's
+simulated dc level and amplitude, reads 2.0 to 3.9% above the measured step. The former bench read the
+step 2 to 4% low during the start's settling (failure notes, section 8). On the ideal single-ended
+tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it matches ngspice within
+0.0088% at 39 switching voltages.
+
+## 5. Dividers and output
+
+The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
+from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schematic.
+
+| Corner | Limit | Nominal | Ten samples |
+|---|---|---|---|
+| tt | 48 to 52% | 50.10 | 49.49 to 50.43 |
+| ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 |
+| ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 |
+
+## 6. Phase detector
+
+The TDC figures below come from the tdc bench on the schematic, run at each corner on the present circuit, with the bias and
+reference buffer cells, the reference through 50 ohm and the feedback clock through a series resistor.
+The bench finds the input skew at which each tap's sense amplifier flips from the sweep's own
+conversions: where the tap's start edge trails its stop edge by the sense amplifiers' offset, between the
+two conversions either side. The offset comes from bisecting single conversions at taps 8, 16 and 24, as
+a line over the tap index, and at tap 0 on its own, so every code's width is measured. tdc.step_ps is the widest of codes 2 to 30, and the
+spread is the largest difference of codes 12 to 20 from the mean step.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | tdc.step_ps (widest code) | 12 max | 7.59 | 7.60 | 6.83 |
-| tdc.mean_step_ps | | 7.22 | 7.45 | 6.15 |
+| tdc.mean_step_ps | | 7.22 | 7.44 | 6.15 |
 | tdc.mid_spread_pct | | 4.4 | 1.3 | 9.8 |
 | tdc.dnl_lsb | | 0.06 | 0.05 | 0.11 |
 | tdc.offset_ps (skew at code 16) | | -15.4 | -8.7 | -18.2 |
 | tdc.range_ps | | 111.3 | 114.7 | 94.6 |
-| tdc.latest_bit_ns | | 2.67 | | 2.17 |
-| tdc.dither_lsb_ps | | 0.79 | | 0.61 |
+| tdc.latest_bit_ns | | 2.67 | 3.34 | 2.17 |
+| tdc.dither_lsb_ps | | 0.79 | 0.83 | 0.61 |
 
-The tt and ff_cold columns come from the tdc bench in the CI run at 0a2347b and the ss_hot column from
-the CI run at a33de26, both stopped before their end on the loop bench's account, with the same tdc
-bench (schematic). Against every tap bisected in one tt run, the thresholds from crossing times differed
+The columns come from the tdc bench in the CI run at 947f19e (schematic). Against every tap bisected in one tt run, the thresholds from crossing times differed
 by a common 0.26 ps and by at most 0.34 ps about it. The kickback raises each tap's arrival difference
 by up to 2.8 ps near its threshold, so a threshold reads 0 to 0.5 ps late depending on where it falls
 between two conversions. At ff_cold, where the 12.5 ps sweep step spans two codes, this makes codes
@@ -131,13 +166,15 @@ the logic in d_cosim) costs 4 to 8 s of CPU for each nanosecond simulated with a
 depending on the load, so 50 reference cycles would take well over the bench's 30 minutes. The settling
 run therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to
 DCO runs of the dco, driver, buffer and divider cells, and the reference buffer, bias, TDC and logic as
-in the product. Two phase-step runs of 14 reference cycles then run on the whole transistor deck from the
+in the product. Two phase-step runs of 16 reference cycles then run on the whole transistor deck from the
 measured presets, once with the feedback 8 steps early and once 8 steps late.
 
 The bench takes its band from a band map (band 0 at both fine ends and each coarse bit alone), and one
-open run of the whole deck at the map's fine code gives the deck's own frequency and feedback skew. The
-fine preset comes from the block runs' fine table moved onto that frequency. The TDC is measured in one
-100 MHz deck of the reference buffer, bias and TDC with 23 conversions 12.5 ps apart: each tap's threshold
+open run of the whole deck at the map's fine code gives the deck's own frequency (from 20 ns on) and
+feedback skew. Every deck starts the DCO's tail node at 0.40 V, near its level in oscillation, because
+from its resting level it settles over about 20 ns. The fine preset comes from the block runs' fine table
+moved onto the open run's frequency. The TDC is measured in one
+100 MHz deck of the reference buffer, bias and TDC with 30 conversions 12.5 ps apart: each tap's threshold
 comes from the crossing times of its start and stop taps, interpolated between the conversions either
 side, and the sense amplifiers' offset is a line over the tap index fitted to the conversions' own words.
 The deck runs with trtol at 1, as the settling run's d_cosim devices set it.
@@ -147,14 +184,13 @@ last 20 of 61 cycles, measured from the reference and feedback edges against the
 the TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
 oscillator and dividers behavioural as described above).
 
-No CI run of the present loop bench has finished yet (section 9). The table below comes from the CI run
-at 3392be3, whose bench took the TDC presets from two fine sweeps of the same deck.
+The table below comes from the loop bench in the CI run at 947f19e (schematic).
 
-| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Model against the settling run (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 57 | 0x11C3 | 7.08 | 0.10 | 0.88 | 32.2 | 1.50 |
-| ss_hot | 20 | 0x1273 | 7.43 | 0.26 | 0.88 | 31.6 | 1.06 |
-| ff_cold | 100 | 0x0F07 | 6.02 | 0.25 | 0.63 | 29.3 | 1.70 |
+| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Phase step, early and late (%) | Model against the settling run (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 58 | 0x1205 | 7.21 | 0.25 | 0.88 | 30.3 | 1.59, 1.93 | 1.80 |
+| ss_hot | 20 | 0x12B7 | 7.55 | 0.09 | 0.63 | 33.1 | 8.97, 8.86 | 0.96 |
+| ff_cold | 101 | 0x0F54 | 6.14 | 0.10 | 0.75 | 28.7 | 3.90, 4.46 | 1.69 |
 
 The model agreement row compares model/loop.py's edge-by-edge model with each phase-step run of the
 whole deck. The model starts at the run's first correcting conversion from the run's phase error
@@ -163,22 +199,27 @@ table moved onto the open run's frequency and the bench's own TDC thresholds and
 never fitted to the compared run. The figure is the rms difference of the two phase-error trajectories
 over the rms of the run's, from the first correction to the end of the run, which must lie past the
 point where the error has fallen to 1/e of its start. The worse of the two runs is loop.phase_step_error_pct.
-Over 12 cycles, as in the bench's runs, a model with twice or half the proportional gain or the plant's
-gain scores 34 to 52% against a model-made run, and one 10% off scores 1 to 9%
+Over 12 cycles, about what the bench's runs hold from their first correction, a model with twice or half
+the proportional gain or the plant's gain scores 34 to 52% against a model-made run, and one 10% off
+scores 1 to 9%
 (tests/test_model_agreement.py). The integral path, about 1/160 of the proportional one, moves the figure
 little within the run (twice or half of it scores about 2%). The comparison with the settling run, as
-the rms difference over the step, is printed beside it as loop.settle_agreement_pct. No run of the
-comparison on the whole deck has finished yet, so the row stands in signoff/pending. In the one run that
-reached the phase steps (ss_hot, in the CI run at 0a2347b, stopped before its end), the early run started
-7.99 steps off and fell to 2.76 steps by its 14th conversion.
+the rms difference over the step, is printed beside it as loop.settle_agreement_pct. In the CI run at
+947f19e the runs started 7.97 to 8.09 steps off and fell to 1.7 to 2.3 steps by their 16th conversion,
+and the worse run of each corner gave 1.93% (tt), 8.97% (ss_hot) and 4.46% (ff_cold) against the 20%
+limit. At ss_hot the early run falls faster and the late run slower than the model, by about 0.04 steps
+a cycle each, as a frequency about 0.1 MHz below the anchor would make them.
 
 GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). The two phase-step
 runs also give loop.sign_errors, loop.count_error, the divider's restart count and the power. In the CI
-run at 3392be3, whose ten-cycle runs started 4 steps early and late, every correction had the right sign
-and every judged feedback period held exactly 32 DCO cycles at all three corners, div2_tspc took exactly
-32 DCO cycles from the release of div_hold to the first feedback edge, and the analog blocks drew 14.8 mW
-at tt, 13.8 mW at ss_hot and 16.2 mW at ff_cold. The static phase offset of 29 to 32 ps misses the 20 ps
-stretch limit.
+run at 947f19e every correction had the right sign and every judged feedback period held exactly 32 DCO
+cycles at all three corners, div2_tspc took exactly 32 DCO cycles from the release of div_hold to the
+first feedback edge, and the analog blocks drew 14.8 mW at tt, 13.8 mW at ss_hot and 16.2 mW at ff_cold.
+The static phase offset of 29 to 33 ps misses the 20 ps stretch limit.
+
+A frequency step, the same comparison on a whole-deck run started in phase 6 fine codes off the lock
+preset, is the make target freq-step, outside CI for its cost. Its one run, at aadb26d at tt (schematic),
+gave loop.freq_step_error_pct = 1.54% with a swing of 1.85 steps against the 20% stretch limit.
 
 The model bench measures the corner's plant through the netlist as the loop bench does (the band map,
 the fine table of the chosen band, and every TDC threshold and the trim step from the same 100 MHz TDC
@@ -188,29 +229,35 @@ left and the loop gain where the loop settles. The thresholds now carry each cod
 former half-step sweep needed a cubic through them. A cold start that ends with a calibration flag, or
 without lock, runs on to 800 us and prints that length as the lock time, a lower bound, with STATUS
 beside it, and the rows that need a locked loop get no figure. Its figures are given below (model, on
-the schematic plant, from the CI run at 3392be3, with the former TDC sweeps). One run of the present
-bench at tt, outside CI and with the offset then taken from a bisection in the tdc bench's deck, gave a
-lock time of 244.8 us, 1.90 MHz, 0.44 dB and 0.73 ps.
+the schematic plant, from the CI run at 947f19e).
 
-| Corner | Lock time (us) | Band | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 244.9 | 58 | 0x1290 | +1.4% | 2.03 | 0.42 | 0.73 | -67.7 |
-| ss_hot | 203.4 | 20 | 0x1257 | -0.2% | 2.02 | 0.42 | 0.72 | -64.0 |
-| ff_cold | 244.8 | 100 | 0x0F66 | +0.6% | 2.01 | 0.42 | 1.20 | -65.2 |
+| Corner | Lock time (us) | Band | Locked code | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 244.5 | 58 | 21 | 0x119B | +1.9% | 2.04 | 0.42 | 0.81 | -64.4 |
+| ss_hot | 203.6 | 20 | 52 | 0x1265 | -2.2% | 1.96 | 0.43 | 0.72 | -67.7 |
+| ff_cold | 244.6 | 100 | 50 | 0x0EEA | -6.9% | 1.86 | 0.45 | 1.22 | -66.1 |
+
+The gain against the plant compares the normalized gain with the plant's loop gain at the codes where
+the loop sits. The thresholds now carry each code's own width (6.43 ps there at ff_cold against a mean
+step of 6.14 ps), so the figure holds the code-to-code spread that normalization at the lock point
+(pending C1) would remove.
 
 The limits are 400 us, 1.5 to 2.5 MHz, 1 dB and 1.5 ps. The jitter and spur are estimates from simulated
 sensitivities and device noise through the edge-by-edge model. The DCO's phase noise comes from its
-impulse sensitivity (34 charge kicks on the tank and tail nodes, repeated at twice the charge to check
-linearity) and .noise at 16 points of the cycle, and enters the model as white frequency noise sized to
+impulse sensitivity (34 charge kicks on the tank and tail nodes, 10 cycles apart from a measured
+steady start, with the first nine repeated at twice the charge to check linearity and fit the
+relaxation) and .noise at 16 points of the cycle, and enters the model as white frequency noise sized to
 match its L(f) through the loop. The TDC's timing noise comes from .noise of each stage frozen at its
 switching point. The DCO's largest source is the low-frequency noise of its tail current, which reaches
 the phase through pushing. Most of it came from the beta multiplier, mirrored 470 times, until the gate
 of the bias cell's ibias source was filtered (failure notes, section 8). The DCO's L(f) at 1 MHz is now
--106.2, -111.5 and -99.8 dBc/Hz at tt, ss_hot and ff_cold, against -91.9 dBc/Hz at tt before.
+-104.8, -111.7 and -100.3 dBc/Hz at tt, ss_hot and ff_cold (CI at 947f19e), against -91.9 dBc/Hz at tt
+before the filter. The former figures of -106.2 and -99.8 dBc/Hz at tt and ff_cold came from kicks that a
+fit read as unkicked (failure notes, section 8).
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
 schematic benches, with the present TDC's mean step, code-16 width and trim) passes all 38 of its
-cases, and the reset test finds no unknown output (rtl bench, CI run at 3392be3). Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C
+cases, and the reset test finds no unknown output (rtl bench, CI run at 947f19e). Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C
 (dco_drift bench, tt), applied at 500 Hz a cycle to cover the range in a short run, the loop hands over
 through eight bands with lock held in every cycle. From reset the
 sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
@@ -227,25 +274,32 @@ normalization to lock at a die slew of 1000 C/s.
 
 ## 8. Sign-off cost
 
-Every ngspice run of a command bench takes one of as many slots as the machine has cores, and one slot
-waits for the loop bench's runs. The logic bench's four cocotb shards take slots as well, and the
-sign-off starts every bench run at once. Every bench prints the CPU time of each ngspice run on stderr and
-its total as cpu_s. The table below gives the totals that the CI runs of this change printed before they
-were stopped (clean clones, 8 cores). No CI run of it has finished, so the loop and model benches and
-the whole of CI have no figure yet.
+Every ngspice run of a command bench and every shard of the logic bench takes one of as many slots as the
+machine has cores. A freed slot goes to the waiting run of the highest priority: the tdc, dco and logic
+benches first, whose work is short, then the loop and model benches, then the rest. The sign-off starts
+every bench run at once, and the tests run beside it on a pool of their own, one core wide. Every command
+bench prints the CPU time of each ngspice run on stderr and its total as cpu_s. The table below gives
+those totals in CPU minutes from the CI run at 947f19e on a clean clone (8 cores).
 
-| Bench | tt | ss_hot | ff_cold | Run |
+| Bench | tt | ss_hot | ff_cold | Total |
 |---|---|---|---|---|
-| tdc | 11.4 | 9.3 | 15.2 | CI at 0a2347b (tt, ff_cold), a33de26 (ss_hot) |
-| rtl (no corner) | 14.6 | | | CI at 0a2347b |
-| pcalc (no corner) | 0.3 | | | CI at 0a2347b |
+| loop | 71.1 | 60.9 | 81.4 | 213.4 |
+| model | 27.7 | 24.6 | 30.6 | 82.9 |
+| tdc | 12.0 | 11.3 | 16.4 | 39.7 |
+| dco | 11.9 | 11.9 | 13.7 | 37.5 |
+| rtl (no corner) | 17.0 | | | 17.0 |
+| pcalc (no corner) | 0.3 | | | 0.3 |
+| fault fine_varactor_long_channel (model bench) | 11.9 | 10.2 | 13.5 | 35.6 |
+| fault dither_flop_without_reset (rtl bench) | 15.8 | | | 15.8 |
 
-The values are CPU minutes. In those runs the dco and model benches waited for slots past 30 minutes,
-so their time-outs stay at 40 and 75 minutes and the loop bench's at 75 (section 9).
+The loop bench's two phase-step runs of the whole deck take 17.8 to 23.4 CPU minutes each, its settling
+run 11.8 to 17.1 and its open run 3.5 to 4.2. The outdiv deck bench prints only its analysis time on the
+wall clock, because ngspice gives no CPU time of its own. The whole CI run took 72.9 minutes of wall time
+and 463 minutes of user CPU, of which the spec stage took 60.1 minutes, the faults 12.8 and the tests,
+beside the sign-off, 5.8. The 35 minutes aimed at are not met (section 9).
 
 ## 9. Open items
 
 Everything that is not met or not built is listed in signoff/pending, which CI prints. The main open
-items are the TDC's sizing for mismatch, normalization at the lock point, a finished run of the model
-against the whole transistor deck, the sign-off's time, the monitor, the DCO layout and its extraction, the logic's flow, and the
-layout's fault entry.
+items are the TDC's sizing for mismatch, normalization at the lock point, the sign-off's time, the
+monitor, the DCO layout and its extraction, the logic's flow, and the layout's fault entry.
