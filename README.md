@@ -34,12 +34,15 @@ and the tests with
 
     make setup test
 
-The loop bench takes about 30 minutes a corner inside the whole sign-off. Most of it goes into the two
+The loop bench took 42 to 60 minutes a corner inside the whole sign-off in the CI run at 947f19e, where
+it waits for slots behind the shorter benches at first, and 30 to 35 minutes a corner of its own chain
+of runs. Most of it goes into the two
 phase-step runs of the whole transistor deck, 16 reference cycles each, which run side by side with the
 settling run once the TDC deck, the DCO runs and a two-cycle open run have given the presets. Each
 ngspice run logs its CPU time, with the presets and phase errors, to
 build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench goes, and the bench prints its total
-as loop.cpu_s. The TDC bench takes about 12 minutes a corner and logs its runs the same way.
+as loop.cpu_s. The TDC bench takes 12 to 18 minutes a corner and the model bench 33 to 45 minutes inside
+the sign-off, and both log their runs the same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
