@@ -438,7 +438,7 @@ their own names.
        so a model on that table alone sees an extra frequency step and misses a phase step by about 20%
        of the step.
      - Serious (agreement)
-     - The model's fine table is moved, slope kept, onto the open run's frequency at its code. Most of
+     - The model's fine table is moved, slope kept, onto the open run's frequency at its code. Part of
        the offset came from the DCO's tail node, which started every deck away from its level in
        oscillation and settled over about 20 ns, so the block runs read their table early in that
        settling. Every deck now starts the tail at 0.40 V, and the open run reads its frequency from 20
