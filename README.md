@@ -49,9 +49,9 @@ netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its
 RTL's cold start around it, and then the noise runs of the jitter estimate. The logic bench (`rtl`,
 cocotb around the stepping plant in Icarus, with the reset test) runs its cases in four shards and has no
 corner. Every bench's ngspice runs and the logic bench's shards take one of as many slots as the machine
-has cores, and a freed slot goes to the waiting run of the highest priority: the tdc, dco and logic
-benches first, whose work is short and whose time-outs are 30 or 40 minutes, then the loop and model
-benches. The sign-off therefore starts every bench run at once. The CI run at 947f19e took 73 minutes on a clean
+has cores, and a freed slot goes to the waiting run of the highest priority: the tdc, dco, logic and
+pcalc benches first, whose work is short and whose time-outs are 30 or 40 minutes, then the loop and
+model benches. The sign-off therefore starts every bench run at once. The CI run at 947f19e took 73 minutes on a clean
 clone with 8 cores, against the 35 minutes aimed at (datasheet, section 8). The time-outs are 30 minutes,
 except the dco bench's 40 and the loop and model benches' 75.
 

@@ -259,6 +259,11 @@ presets at first, since the bridges put out 0 V at the operating point, but at f
 method then failed again and ngspice's transient operating point ran on without end, so those nets are
 left to the bridges.
 
+**pcalc starved of a slot.** In a clean-clone CI run of e79551f the pcalc bench's single run, 11 CPU s,
+had not started after its 30 minutes, because a bench that set no priority ranked last and a run of the
+last rank waits while any other run waits. Every sign-off bench now ranks short unless it says otherwise,
+and only the make targets outside the sign-off rank last.
+
 **Tests waited behind the sign-off.** In the CI at c8952bc two logic-bench tests ran past their 300 s,
 because their single case waited for one of the machine's slots while the sign-off's runs held them. The
 tests now run on a pool of their own, one core wide.
