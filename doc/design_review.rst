@@ -385,8 +385,9 @@ their own names.
        100 minutes to absorb it.
      - Serious (cost)
      - Every ngspice run of every command bench takes a slot of one machine-wide pool, as many slots as
-       cores, and a freed slot goes to the waiting run of the highest priority: the tdc, dco and logic
-       benches, whose work is short, then the loop and model benches, then the rest. The logic bench runs
+       cores, and a freed slot goes to the waiting run of the highest priority: the tdc, dco, logic and
+       pcalc benches, whose work is short, then the loop and model benches, then the make targets
+       outside the sign-off. The logic bench runs
        its cases in four shards, which take slots too, and the sign-off starts every bench run at once.
        The tests run beside it on a pool of their own, one core wide. Every bench prints each run's CPU
        time and its total (cpu_s). The DCO's noise runs and the dco bench were cut to about half their
