@@ -10,7 +10,7 @@ BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
 
 .PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift \
-        overlap-sweep norm-sweep freq-step clean
+        overlap-sweep norm-sweep freq-step devices clean
 
 all: test
 
@@ -48,6 +48,10 @@ norm-sweep:
 # Model against the whole deck on a frequency step, outside CI
 freq-step:
 	$(SIGNOFF) freq_step --corner $(CORNER)
+
+# Kit device counts of every cell and of the analog top
+devices:
+	$(PYTHON) sim/device_count.py
 
 # OpenROAD flow of the logic, slow and fast corners
 flow:

@@ -344,6 +344,14 @@ their own names.
      - Logic bench cases fine_rail_tt (saturated rule, 17 samples after the code saturated),
        fine_rail_slow_tt (rail rule, 256 cycles) and seq_recentre_code6_tt (5.4 kHz against 0.79 MHz).
        tests/test_rtl_bench.py checks the rule selection on counts that match neither rule.
+   * - Minor
+     - The datasheet's and design review's device counts differed from the netlists (dco 58 MOSFET
+       instances besides the fine varactors, whole deck 1743).
+     - Minor (records)
+     - make devices counts every cell's kit devices through the hierarchy from spice/, and the datasheet
+       gives the counts once, in section 3, with the commit they were counted at.
+     - tests/test_device_count.py: a small hierarchy with m= at two levels, a missing subcircuit and an
+       unclosed one, and the top's count equal to the sum of its cells.
    * - P1
      - The whole sign-off took 89 minutes on 8 cores, 109 at 3392be3, against a landing limit of 120
        and an aim of 30, before the layout, its analog configuration, the flow and the monitor bench.
@@ -451,9 +459,10 @@ their own names.
 4. Loop cost
 ============
 
-The whole transistor deck holds 1581 MOSFET instances (TDC 825, fine bank 128 varactors and 128 driver
-devices, duty detector 166, DCO core and banks 39, dividers 254, buffers and bias 41), with the coil and
-the logic in d_cosim. A 34 ns open-loop run of it at tt, trap with a 6.25 ps maximum step and KLU, took
+The whole transistor deck is the analog top with the coil and the logic in d_cosim. Its device
+counts are in the datasheet, section 3 (make devices). This section once gave 1581 MOSFET
+instances, which differs from the present count of 1743 by 135 in the TDC, 19 in the DCO and 8 in the
+buffers and bias. A 34 ns open-loop run of it at tt, trap with a 6.25 ps maximum step and KLU, took
 171 s of CPU, and a 124 ns closed-loop run 531 s, about 5 s for each nanosecond. Fifty reference cycles
 would take about 40 minutes a corner against the 25 minutes allowed, so the loop bench uses the two-run
 form. The settling run, with the TDC, bias and reference buffer on transistors and a 20 ps maximum step,

@@ -721,6 +721,8 @@ def run_bench(model_only):
             gain = preset.register
             log(f"GAIN preset 0x{gain:04X} from a fine step of {fine_step / 1e3:.1f} kHz and a TDC step of "
                 f"{step * 1e12:.2f} ps, loop gain {preset.loop_gain:.4f} codes a unit")
+            print(f"preset_fine_step_hz = {fine_step:.9g}")
+            print(f"preset_tdc_step_s = {step:.9g}")
             settle_job = pool.submit(settling_run, step, lock_skew, tdc["buffer_delay"], band, codes, table, gain)
             transistors = transistor_runs(pool, open_job, bands["fine"], tdc, codes, table, band, gain)
             settle, cpu_settle, fine = settle_job.result()

@@ -20,7 +20,43 @@ from 1.71 to 1.89 V and -40 to 125 C.
                  └──► duty_detector (StrongARM) ──duty_cmp────────┘ logic     bias ─► dco, tdc, duty_detector
 ```
 
-## 1. Use
+## 1. Results
+
+The table below gives the main figures so far. Every figure comes from the schematic (no layout is
+extracted yet) or from the model, as stated, and names the bench that made it. Rows that are not met or
+not built stand in signoff/pending.
+
+| Figure | Limit | Value | Run | Met |
+|---|---|---|---|---|
+| DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
+| DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.320 (ss_hot), 3.659 GHz (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
+| Least coarse band overlap, worst of tail codes 8 and 15 | 20% min | 40.0 (tt), 28.3 (ss_hot), 50.3% (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
+| Largest fine step | 150 kHz max | 137.9 (tt), 137.2 (ss_hot), 138.5 kHz (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
+| Fine step by period calculation | | 142.8 (tt), 142.6 (ss_hot), 141.3 kHz (ff_cold) | dco bench in CI at 947f19e, model on simulated amplitude | no row |
+| Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
+| DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 947f19e, schematic | no row |
+| Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model | yes |
+| Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic | yes |
+| TDC step, widest of codes 2 to 30 | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic | yes |
+| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic | yes (design review, C3) |
+| Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model | no row |
+| Settling run residual, from the edges | 1 step max | 0.25 (tt), 0.09 (ss_hot), 0.10 step (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC with behavioural oscillator | yes |
+| Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
+| Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
+| Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | no row |
+| Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
+| Static phase offset, from the edges | 20 ps max (stretch) | 30.3 (tt), 33.1 (ss_hot), 28.7 ps (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC | no, pending (stretch) |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 947f19e, RTL and model | yes |
+| Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model | no row |
+| Cold start to lock on the measured plant | 400 us max | 244.5 (tt), 203.6 (ss_hot), 244.6 us (ff_cold) | model bench in CI at 947f19e, RTL around the plant measured on the schematic | yes |
+| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.04 and 0.42 (tt), 1.96 and 0.43 (ss_hot), 1.86 MHz and 0.45 dB (ff_cold) | model bench in CI at 947f19e, model on the measured plant | yes |
+| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.80 (tt), 0.96 (ss_hot), 1.69% (ff_cold) | loop bench in CI at 947f19e, model and schematic TDC | no row |
+| Model against the whole transistor deck on a phase step, worse of early and late | 20% max | 1.93 (tt), 8.97 (ss_hot), 4.46% (ff_cold) | loop bench in CI at 947f19e, model and whole transistor deck | yes |
+| Model against the whole transistor deck on a frequency step | 20% max (stretch) | 1.54% (tt) | make freq-step at aadb26d, model and whole transistor deck | no, pending (stretch) |
+| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.81 (tt), 0.72 (ss_hot), 1.22 ps (ff_cold) | model bench in CI at 947f19e, estimate from simulated sensitivities and device noise through the model | yes |
+| Largest reference spur | -45 dBc max (stretch) | -64.4 (tt), -67.7 (ss_hot), -66.1 dBc (ff_cold) | model bench in CI at 947f19e, model | yes (stretch) |
+
+## 2. Use
 
 The project needs the sign-off command `signoff`, which is installed on the design machines. It judges every
 bench against the specification's limits, and only a run whose last line reads SIGNOFF PASS is signed off.
@@ -56,7 +92,7 @@ clone with 8 cores, against the 35 minutes aimed at (datasheet, section 8). The 
 except the dco bench's 40 and the loop and model benches' 75.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
-tt, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
+tt, `make devices` counts the kit devices of every cell, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
 whole sign-off, and prints signoff/pending.
 
 Longer sweeps are make targets outside CI, and the datasheet records their results. They are listed
@@ -69,42 +105,6 @@ below with their time on a loaded 8-core machine.
 | overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes | stderr, table in build/overlap_sweep/table.md |
 | norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes | stderr, table in build/norm_sweep/table.md |
 | freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about 26 minutes at tt, within its 30-minute time-out | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
-
-## 2. Results
-
-The table below gives the main figures so far. Every figure comes from the schematic (no layout is
-extracted yet) or from the model, as stated, and names the bench that made it. Rows that are not met or
-not built stand in signoff/pending.
-
-| Figure | Limit | Value | Source |
-|---|---|---|---|
-| DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | dco bench in CI at 947f19e, schematic |
-| DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.320 (ss_hot), 3.659 GHz (ff_cold) | dco bench in CI at 947f19e, schematic |
-| Least coarse band overlap, worst of tail codes 8 and 15 | 20% min | 40.0 (tt), 28.3 (ss_hot), 50.3% (ff_cold) | dco bench in CI at 947f19e, schematic |
-| Largest fine step | 150 kHz max | 137.9 (tt), 137.2 (ss_hot), 138.5 kHz (ff_cold) | dco bench in CI at 947f19e, schematic |
-| Fine step by period calculation | | 142.8 (tt), 142.6 (ss_hot), 141.3 kHz (ff_cold) | dco bench in CI at 947f19e, model on simulated amplitude |
-| Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench in CI at 947f19e, schematic |
-| DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 947f19e, schematic |
-| Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model |
-| Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic |
-| TDC step, widest of codes 2 to 30 | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic |
-| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic |
-| Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model |
-| Settling run residual, from the edges | 1 step max | 0.25 (tt), 0.09 (ss_hot), 0.10 step (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC with behavioural oscillator |
-| Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic |
-| Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic |
-| Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic |
-| Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 947f19e, whole transistor deck, schematic |
-| Static phase offset, from the edges | 20 ps max (stretch) | 30.3 (tt), 33.1 (ss_hot), 28.7 ps (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC |
-| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 947f19e, RTL and model |
-| Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model |
-| Cold start to lock on the measured plant | 400 us max | 244.5 (tt), 203.6 (ss_hot), 244.6 us (ff_cold) | model bench in CI at 947f19e, RTL around the plant measured on the schematic |
-| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.04 and 0.42 (tt), 1.96 and 0.43 (ss_hot), 1.86 MHz and 0.45 dB (ff_cold) | model bench in CI at 947f19e, model on the measured plant |
-| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.80 (tt), 0.96 (ss_hot), 1.69% (ff_cold) | loop bench in CI at 947f19e, model and schematic TDC |
-| Model against the whole transistor deck on a phase step, worse of early and late | 20% max | 1.93 (tt), 8.97 (ss_hot), 4.46% (ff_cold) | loop bench in CI at 947f19e, model and whole transistor deck |
-| Model against the whole transistor deck on a frequency step | 20% max (stretch) | 1.54% (tt) | make freq-step at aadb26d, model and whole transistor deck |
-| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.81 (tt), 0.72 (ss_hot), 1.22 ps (ff_cold) | model bench in CI at 947f19e, estimate from simulated sensitivities and device noise through the model |
-| Largest reference spur | -45 dBc max (stretch) | -64.4 (tt), -67.7 (ss_hot), -66.1 dBc (ff_cold) | model bench in CI at 947f19e, model |
 
 ## 3. Files
 

@@ -52,18 +52,20 @@ The table gives the conditions over which every figure of this datasheet is spec
 ## 3. Blocks
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The table gives each cell, its
-devices and its main figures from its own bench on the schematic.
+MOSFET instances as counted through the hierarchy by make devices at 9cdecd1 (sim/device_count.py), and
+its main figures from its own bench on the schematic. The analog top eskstepclock holds 1743 MOSFET
+instances, 106 kit capacitors and 44 kit resistors.
 
 | Cell | Contents | MOSFET instances | Main figures (schematic) |
 |---|---|---|---|
-| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 39 and 128 varactors | 4.87 mA and 1.33 V differential peak at tail code 8, tt |
+| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 186, of which 128 are fine varactors | 4.87 mA and 1.33 V differential peak at tail code 8, tt |
 | dco_fine_driver | 64 inverters | 128 | 46 ps delay into the fine units, tt |
 | dco_buffer | AC-coupled self-biased inverters, feedback and output pairs | 16 | 9.4 fF and 12 kohm per side on the tank, 88 ps, tt |
 | div2_tspc | TSPC divide-by-two with synchronous clear | 18 | Divides at 4 GHz at ss_hot |
 | div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 32 DCO cycles after release, 186 ps after the last d2 edge, tt |
 | out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.4 to 50.6% over corners and mismatch |
 | ref_buffer | Reference input buffer, four tapered inverters | 8 | 197 ps delay, tt |
-| tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 956 | 7.22 ps mean step, tt |
+| tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 960 | 7.22 ps mean step, tt |
 | bias | Beta multiplier with start-up, filtered DCO tail reference, resistor-referenced TDC starving bias | 25 | 193.6 uA ibias (90% within 4.4 us of bias_en) and 9.76 uA iduty, tt |
 | duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading within 0.63 points at 47% and 53%, three corners |
 
@@ -161,7 +163,7 @@ rule needs. In two seeds the dither trim does not move the code-16 centre monoto
 
 ## 7. Loop
 
-The loop bench runs in the two-run form. The whole transistor deck (1581 MOSFET instances with the coil,
+The loop bench runs in the two-run form. The whole transistor deck (the analog top of section 3 with the coil,
 the logic in d_cosim) costs 4 to 8 s of CPU for each nanosecond simulated with a 6.25 ps maximum step,
 depending on the load, so 50 reference cycles would take well over the bench's 30 minutes. The settling
 run therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to
