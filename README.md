@@ -35,8 +35,8 @@ not built stand in signoff/pending.
 | Fine step by period calculation | | 142.8 (tt), 142.6 (ss_hot), 141.3 kHz (ff_cold) | dco bench in CI at 947f19e, model on simulated amplitude | no row |
 | Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
 | DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 947f19e, schematic | no row |
-| Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench, model | yes |
-| Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench, schematic | yes |
+| Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench in CI at 947f19e, model | yes |
+| Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench in CI at 947f19e, schematic | yes |
 | TDC step, widest of codes 2 to 30 | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic | yes |
 | TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic | yes (design review, C3) |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model | no row |
@@ -47,7 +47,7 @@ not built stand in signoff/pending.
 | Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
 | Static phase offset, from the edges | 20 ps max (stretch) | 30.3 (tt), 33.1 (ss_hot), 28.7 ps (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC | no, pending (stretch) |
 | Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 947f19e, RTL and model | yes |
-| Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench, RTL and model | no row |
+| Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench in CI at 947f19e, RTL and model | no row |
 | Cold start to lock on the measured plant | 400 us max | 244.5 (tt), 203.6 (ss_hot), 244.6 us (ff_cold) | model bench in CI at 947f19e, RTL around the plant measured on the schematic | yes |
 | Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.04 and 0.42 (tt), 1.96 and 0.43 (ss_hot), 1.86 MHz and 0.45 dB (ff_cold) | model bench in CI at 947f19e, model on the measured plant | yes |
 | Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.80 (tt), 0.96 (ss_hot), 1.69% (ff_cold) | loop bench in CI at 947f19e, model and schematic TDC | no row |
