@@ -172,7 +172,7 @@ def revision():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Count the kit devices of every cell.")
     parser.add_argument("files", nargs="*", type=Path)
     args = parser.parse_args(argv)
     files = args.files or sorted(SPICE.glob("*.sp"))
