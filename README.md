@@ -37,15 +37,17 @@ not built stand in signoff/pending.
 | DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 947f19e, schematic | no row |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench in CI at 947f19e, model | yes |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench in CI at 947f19e, schematic | yes |
-| TDC step, widest of codes 2 to 30 | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic | yes |
-| TDC mean step and spread of codes 12 to 20 about it | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic | yes (design review, C3) |
+| TDC step, widest of codes 2 to 30, nominal devices | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic | yes on nominal devices, no under mismatch (pending L1) |
+| TDC step under mismatch, ten fixed seeds at tt | 12 ps max | widest code 12.5 to 15.6 ps over the 8 completed seeds, missing codes in 3 of them, two seeds stopped on a non-monotonic trim | make tdc-mismatch on the TDC of 21c73f7 (unchanged since), schematic | no, pending L1 |
+| TDC mean step and spread of codes 12 to 20 about it, nominal devices | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic | yes on nominal devices, no under mismatch (pending L1) |
+| Spread of codes 12 to 20 under mismatch, ten fixed seeds at tt | 20% max (design review, C3) | 41 to 146% over the 8 completed seeds | make tdc-mismatch on the TDC of 21c73f7, schematic | no, pending L1 |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model | no row |
 | Settling run residual, from the edges | 1 step max | 0.25 (tt), 0.09 (ss_hot), 0.10 step (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC with behavioural oscillator | yes |
 | Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
 | Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | no row |
 | Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
-| Static phase offset, from the edges | 20 ps max (stretch) | 30.3 (tt), 33.1 (ss_hot), 28.7 ps (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC | no, pending (stretch) |
+| Static phase offset, printed as loop.spo_ps, the magnitude of the mean skew from ref_clk to fb_clk at the TDC over the last 20 settling cycles (fb_clk leads) | 20 ps max (stretch) | 30.3 (tt), 33.1 (ss_hot), 28.7 ps (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC | no, pending (stretch) |
 | Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 947f19e, RTL and model | yes |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench in CI at 947f19e, RTL and model | no row |
 | Cold start to lock on the measured plant | 400 us max | 244.5 (tt), 203.6 (ss_hot), 244.6 us (ff_cold) | model bench in CI at 947f19e, RTL around the plant measured on the schematic | yes |
