@@ -60,9 +60,23 @@ not built stand in signoff/pending.
 
 ## 2. Use
 
-The project needs the sign-off command `signoff`, which is installed on the design machines. It judges every
-bench against the specification's limits, and only a run whose last line reads SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The benches and tests need the tools below on the PATH. The versions are those in use on the design
+machines. `make setup` installs only the Python packages of requirements.txt, so every other tool must
+be installed beforehand.
+
+| Tool | Version in use | Needed by |
+|---|---|---|
+| ngspice with KLU and the XSPICE code models, including d_cosim (digital.cm) and its Icarus interface (ivlng.vpi and ivlng.so in /usr/local/lib/ngspice) | 45 | every bench (the loop and model benches with the logic in d_cosim) |
+| Icarus Verilog (iverilog, vvp) | 13.0 (stable) | logic bench, loop and model benches, Icarus testbenches in verif/ |
+| Verilator | 5.046 | lint test of the logic |
+| Yosys | 0.69 | synthesis test of the logic, and the flow |
+| sky130A PDK under PDK_ROOT, built by open_pdks | open_pdks 1.0.493, sky130_fd_pr afc63d2, sky130_fd_sc_hd 2a8fc29 | every transistor bench, the flow |
+| signoff, the sign-off command | 1.6c | every bench and the sign-off |
+| OpenROAD and the OpenROAD flow scripts under FLOW_HOME | OpenROAD 26Q2 | `make flow` only |
+| Python with the packages of requirements.txt | 3.11.7 (numpy 2.4.6, scipy 1.17.1, matplotlib 3.11.2, pytest 9.2.0, cocotb 2.1.0, gdstk 1.0.3) | model, benches and tests |
+
+`signoff` judges every bench against the specification's limits, and only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 The loop bench at the typical corner is the main job. On a fresh machine it is run with
 
@@ -72,26 +86,32 @@ and the tests with
 
     make setup test
 
-The loop bench took 42 to 60 minutes a corner inside the whole sign-off in the CI run at 947f19e, where
-it waits for slots behind the shorter benches at first, and 30 to 35 minutes a corner of its own chain
-of runs. Most of it goes into the two
+Every ngspice run of a bench and every shard of the logic bench takes one slot of a pool that holds as
+many slots as the machine has cores, so `make loop` takes every core it is given. ESKSTEPCLOCK_CORES
+limits the pool, for example `ESKSTEPCLOCK_CORES=4 make loop`. The slots are lock files in
+/tmp/eskstepclock-ngspice-UID, shared by every bench and checkout of the same user, and
+ESKSTEPCLOCK_SLOTS moves them to another folder. A freed slot goes to the waiting run of the highest
+priority: the tdc, dco, logic and pcalc benches first, whose work is short and whose time-outs are 30 or
+40 minutes, then the loop and model benches, then the make targets outside the sign-off.
+
+The loop bench takes about 30 to 45 minutes a corner on its own. Most of it goes into the two
 phase-step runs of the whole transistor deck, 16 reference cycles each, which run side by side with the
-settling run once the TDC deck, the DCO runs and a two-cycle open run have given the presets. Each
-ngspice run logs its CPU time, with the presets and phase errors, to
-build/signoff/eskstepclock/spec/loop/CORNER/command.log as the bench goes, and the bench prints its total
-as loop.cpu_s. The TDC bench takes 12 to 18 minutes a corner and the model bench 33 to 45 minutes inside
-the sign-off, and both log their runs the same way.
+settling run once the TDC deck, the DCO runs and a two-cycle open run have given the presets. Its
+progress can be followed in build/signoff/eskstepclock.sim.loop/spec/loop/CORNER/command.log, to which
+every ngspice run writes its CPU time, with the presets and phase errors, as the bench goes. Inside the
+whole sign-off the same log is build/signoff/eskstepclock/spec/loop/CORNER/command.log, and the bench
+prints its total as loop.cpu_s. There the loop bench waits for slots behind the shorter benches at
+first, and it took 42 to 60 minutes a corner in the CI run at 947f19e. The TDC bench takes 12 to 18
+minutes a corner and the model bench 33 to 45 minutes inside the sign-off, and both log their runs the
+same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
 RTL's cold start around it, and then the noise runs of the jitter estimate. The logic bench (`rtl`,
 cocotb around the stepping plant in Icarus, with the reset test) runs its cases in four shards and has no
-corner. Every bench's ngspice runs and the logic bench's shards take one of as many slots as the machine
-has cores, and a freed slot goes to the waiting run of the highest priority: the tdc, dco, logic and
-pcalc benches first, whose work is short and whose time-outs are 30 or 40 minutes, then the loop and
-model benches. The sign-off therefore starts every bench run at once. The CI run at 947f19e took 73 minutes on a clean
-clone with 8 cores, against the 35 minutes aimed at (datasheet, section 8). The time-outs are 30 minutes,
-except the dco bench's 40 and the loop and model benches' 75.
+corner. The sign-off starts every bench run at once. The CI run at 947f19e took 73 minutes on a clean
+clone with 8 cores, against the specification's aim of 30 minutes (datasheet, section 8). The time-outs
+are 30 minutes, except the dco bench's 40 and the loop and model benches' 75.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt, `make devices` counts the kit devices of every cell, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
