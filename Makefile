@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF := signoff sim $(CONFIG)
 
 BENCHES := pcalc dco tdc outdiv loop
-BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
+BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver power power_down
 
 .PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift \
         overlap-sweep norm-sweep freq-step devices clean
