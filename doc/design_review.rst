@@ -157,10 +157,11 @@ below was shown by a case from those runs, and the table grows as the findings a
        inverter common to both lines. Tap buffers twice the size and sense inputs twice as wide
        against mismatch. The tdc bench measures every code by per-tap bisection and prints the widest
        code as tdc.step_ps, with the mean, the DNL and the spread of codes 12 to 20.
-     - tdc bench at the three corners: spread 2.8, 4.9 and 8.2%, widest code 7.4, 7.8 and 6.6 ps.
-       make tdc-mismatch (ten seeds at tt, outside CI): missing codes in three of eight completed
-       seeds, widest codes 12.5 to 15.6 ps, codes 12 to 20 up to 146% from the mean, two seeds stopped
-       on a non-monotonic trim. Sizing for mismatch is open (pending L1).
+     - tdc bench at tt, ss_hot and ff_cold in the CI run at 947f19e, on nominal devices: spread 4.4,
+       1.3 and 9.8%, widest code 7.59, 7.60 and 6.83 ps. make tdc-mismatch (ten seeds at tt on the TDC
+       of 21c73f7, unchanged since, outside CI): missing codes in three of eight completed seeds,
+       widest codes 12.5 to 15.6 ps, codes 12 to 20 up to 146% from the mean, two seeds stopped on a
+       non-monotonic trim. Sizing for mismatch is open (pending L1).
    * - L2
      - loop.residual_steps was read through the TDC under test, so a TDC with wide or dead codes
        passes. Measured from the edges, the settled loop sat 1.06 steps (tt) and 1.36 steps (ff_cold)
@@ -278,12 +279,14 @@ built. The table gives each finding with its state.
      - Serious (bandwidth)
      - Gain measured at the lock point with the loop closed and the dither running, over no wider a
        span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
-     - Not built (pending C1). Normalization still uses the 4-unit step of R2; it measures the trim
-       step and writes TRIM (L9). The model bench's cold starts on the measured plant leave the gain
-       +1.4% (tt), -0.2% (ss_hot) and +0.6% (ff_cold) from the plant's. Its thresholds are a cubic through
-       a half-step sweep, so they hold no code-to-code spread; the tdc bench puts codes 12 to 20 within
-       2.8, 4.9 and 8.2% of the mean, which bounds the local gain against the mean. The 19.2% seen
-       before came from numerical timing noise in the sweep decks (failure notes, section 6).
+     - Not built (pending C1). Normalization still uses the 4-unit step of R2. It measures the trim
+       step and writes TRIM (L9). In the model bench's cold starts in the CI run at 947f19e, whose
+       thresholds carry each code's own width, the normalized gain lies +1.9% (tt), -2.2% (ss_hot)
+       and -6.9% (ff_cold) from the plant's loop gain at the codes where the loop sits. On nominal
+       devices the tdc bench in the same run puts codes 12 to 20 within 4.4, 1.3 and 9.8% of the mean,
+       which bounds the local gain against the mean, but under mismatch they spread up to 146% (make
+       tdc-mismatch, see L1). The 19.2% seen before came from numerical timing noise in the sweep
+       decks (failure notes, section 6).
    * - C2
      - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
        and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.
@@ -301,8 +304,9 @@ built. The table gives each finding with its state.
      - Serious (lock never declared)
      - Code widths of 12 to 20 within 20% of the mean (L1), and a lock rule of an 8-sample mean within
        one code for 128 cycles.
-     - tdc bench (tdc.mid_spread_pct, 8.2% at worst, see L1). The lock rule is in the logic and
-       covered by verif/tb_lock.sv.
+     - tdc bench (tdc.mid_spread_pct, 9.8% at worst, at ff_cold in the CI run at 947f19e) on nominal
+       devices only. Under mismatch the spread reaches 146% (make tdc-mismatch, see L1). The lock rule
+       is in the logic and covered by verif/tb_lock.sv.
    * - C4
      - At 20% overlap a coarse step is 51.2 fine units, so a target between two bands sits at code 6.4
        in one and 57.6 in the other, and re-centring to 8 to 56 hunts.
@@ -369,15 +373,16 @@ their own names.
      - The model bench swept the loop's TDC deck four ways at every corner (about 1440 ns, 3150 CPU s at
        tt beside other runs) and repeated the loop bench's DCO runs to find its band.
      - Serious (cost)
-     - The loop and model benches run one 100 MHz deck of 23 conversions 12.5 ps apart, a warm-up and a
+     - The loop and model benches run one 100 MHz deck of 30 conversions 12.5 ps apart, a warm-up and a
        conversion at the top dither code, and take every threshold from crossing times. The offset
        line is fitted to the deck's own words, because the comparator reference sits lower at one
        conversion every 10 ns than after an operating point, and a bisection in the tdc bench's deck put
        code 16 two codes off (failure notes, section 6). The trim step comes from the two conversions
        that differ only in dither code, and the band from the bench's own band map (band 0 at both
        fine ends and each coarse bit alone, then the chosen band's fine table).
-     - TDC runs of the present decks at tt, ss_hot and ff_cold outside CI (section 4). tests/test_loop_measure.py checks the
-       offset line from words, its slope in both signs and its refusals.
+     - Loop and model benches at tt, ss_hot and ff_cold in the CI run at 947f19e, whose TDC deck gave
+       mean steps of 7.21, 7.55 and 6.14 ps. tests/test_loop_measure.py checks the offset line from
+       words, its slope in both signs and its refusals.
    * - P3
      - The loop bench's critical path held two open whole-deck runs in series before the early and late
        runs.
