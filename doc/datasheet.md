@@ -24,30 +24,129 @@ and registers".
 ## 2. Pins and operating conditions
 
 The macro is the analog top (cell eskstepclock with the coil) and the loop logic (esk_ctrl). The table
-gives the pins that the integrator connects. The nets between the two halves (tdc_q, fine, coarse, tail,
-the enables, dither and the duty detector's controls) stay inside the macro.
+gives the pins that the integrator connects, with the clock domain of each. The nets between the two
+halves (tdc_q, fine, coarse, tail, the enables, dither and the duty detector's controls) stay inside
+the macro.
 
-| Pin | Direction | Description |
-|---|---|---|
-| ref_in | input | 100 MHz reference, rail-to-rail CMOS |
-| clk_out | output | 1.6 GHz core clock, drives a 200 fF spine input |
-| rst_n | input | Reset, active low, asynchronous assertion, released through two ref_clk flops |
-| psel, penable, pwrite | input | Register port (APB), synchronous to the buffered reference |
-| paddr[7:0], pwdata[31:0] | input | Register address and write data |
-| prdata[31:0], pready, pslverr | output | Register read data, ready and error |
-| lock | output | Loop in lock, in the reference clock domain |
-| avdd, avss | supply | Analog supply and ground of every cell |
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| ref_in | input | | 100 MHz reference, rail-to-rail CMOS on avdd (section 2.5) |
+| clk_out | output | | 1.6 GHz core clock in lock, drives a 200 fF spine input. It is not gated before lock (section 2.2) |
+| mon_clk | output | clk_out | clk_out divided by 16 (100 MHz in lock) while CTRL[5] (mon_en) is set, and held low while it is clear. Drives 10 fF. No block of the logic counts it yet |
+| rst_n | input | asynchronous | Reset, active low. Asserted asynchronously and released on the second rising edge of ref_clk |
+| psel, penable, pwrite | input | ref_clk | Register port (APB3) controls |
+| paddr[7:0], pwdata[31:0] | input | ref_clk | Register address and write data |
+| prdata[31:0], pready, pslverr | output | ref_clk | Register read data, ready (tied high) and error |
+| lock | output | ref_clk | Loop in lock |
+| avdd, avss | supply | | Analog supply and ground of every analog cell |
+| VDD, VSS | supply | | Supply and ground of the logic's standard cells, the nets of the flow's power grid |
 
-The logic is clocked by ref_clk, the buffered reference, so a host writes registers from that domain.
-The table gives the conditions over which every figure of this datasheet is specified.
+ref_clk is the reference after the reference buffer and the logic's clock tree. It is no pin, so the
+register port is timed from ref_in (section 2.1). The table gives the conditions over which every
+figure of this datasheet is specified.
 
 | Condition | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
 | Supply avdd | 1.71 | 1.8 | 1.89 | V |
+| Supply VDD (logic) | 1.71 | 1.8 | 1.89 | V |
 | Junction temperature | -40 | 27 | 125 | C |
 | Reference frequency | | 100 | | MHz |
 | Load on clk_out | | 200 | | fF |
 | Coil, differential (pi model, Q of 11 at 3.2 GHz and 27 C) | | 1.0 | | nH |
+
+The nets between the halves carry no level shifter, so VDD must be held at the level of avdd. The loop
+and model benches drive the logic's outputs at the analog supply. The flow times the logic at 1.60 V and
+100 C (slow) and at 1.95 V and -40 C (fast), which bracket this range.
+
+### 2.1 Register port and control timing
+
+The logic samples the register port and drives lock on the rising edge of ref_clk. The flow's
+constraints (flow/esk_ctrl.sdc) budget these pins against that edge at the logic's register nearest the
+clock tree's mean arrival, for a period of 10 ns. The table gives the budgets and what they mean at the
+pins.
+
+| Pins | Constraint | At the pin, against the rising edge of ref_clk |
+|---|---|---|
+| psel, penable, pwrite, paddr, pwdata | Input delay 3.0 ns max, 0.5 ns min | May change only between 0.5 and 3.0 ns after an edge (7.0 ns of setup, 0.5 ns of hold) |
+| prdata, pready, pslverr | Output delay 3.0 ns max, 0 ns min | Valid 7.0 ns after the edge at the latest, held until the next edge |
+| lock | Output delay 2.0 ns max, 0 ns min | Valid 8.0 ns after the edge at the latest, held until the next edge |
+| rst_n | 5.0 ns max to the first synchronizer flop, no hold check | Asynchronous. The release is taken by two flops |
+
+ref_clk at the logic's registers follows ref_in by the reference buffer's delay and the mean latency of
+the logic's clock tree. The ref_buffer bench (schematic, at 9f9e788, from a 50 ohm source with 300 ps
+edges, with the TDC and 30 fF as load) puts the buffer's delay at @REFTT ps at tt, @REFSS ps at ss_hot and
+@REFFF ps at ff_cold. The tree's latency comes from the flow, which has not closed timing (pending
+flow_setup_slow), so a host clocked from ref_in must add both to the budgets above. The budgets are the
+flow's constraints, not yet figures of routed logic.
+
+### 2.2 Start-up and lock
+
+rst_n must stay asserted until avdd and VDD are up and ref_in runs, because the logic is clocked by
+ref_clk and takes the release on its second edge. In reset the bias cell and the DCO are off (section
+2.4). After the release the sequencer (document "Loop logic and registers", section 6) enables the bias,
+starts the DCO 5 us later and searches the coarse band from 15 us on. It then locks, re-centres if
+needed, normalizes the loop gain and asserts lock. In the model bench's cold starts on the plants
+measured at the three corners, lock was asserted 203.6 to 244.6 us after the release (CI at 947f19e,
+model), within the specification's 400 us.
+
+clk_out is not gated. From the DCO's start it runs at half the frequency of every band that the search
+tries, so it can reach any frequency between half the DCO's lowest and highest. At the reset tail code
+of 10 that is 1.46 to 1.75 GHz at tt, 1.35 to 1.66 GHz at ss_hot and 1.55 to 1.84 GHz at ff_cold (dco
+bench at 9f9e788, schematic). The cores must therefore be held in reset until lock is asserted.
+
+<!-- clk_out during band search, per corner -->
+
+If calibration fails, the sequencer stops in step 12 with the cause in STATUS[6:4], and lock is never
+asserted. When lock is lost, lock falls and STATUS[1] is set, and the sequencer restarts the divider or
+steps the band while clk_out keeps running. A band hand-over in lock keeps lock asserted.
+
+### 2.3 Power
+
+The table gives the supply power of each analog block at tt from the power bench (make power at
+9f9e788, schematic). The bench wires the cells as in the analog top, each from a supply of its own, and
+runs them with the loop open at fixed codes (band 58, fine code 32 and tail code 10, as in lock at tt),
+with the reference running, the monitor off and the duty detector idle. The power is averaged over two
+reference cycles from 25 ns on.
+
+| Block | Power (mW) |
+|---|---|
+| dco (core, tail DAC and banks) | 8.07 |
+| dco_fine_driver (static codes) | 0.00 |
+| dco_buffer | 1.10 |
+| div2_tspc | 0.19 |
+| div16 | 0.22 |
+| out_div2 (divider and spine driver, monitor off) | 2.66 |
+| ref_buffer | 0.05 |
+| tdc | 0.60 |
+| bias (with the 194 uA of ibias and 10 uA of iduty it sources) | 0.66 |
+| duty_detector (idle) | 1.24 |
+| Total | 14.79 |
+
+The total agrees with the 14.8 mW that the loop bench's whole transistor deck drew in lock at tt (CI at
+947f19e), against the specification's 90 mW. The logic's power is not estimated yet, because the flow
+has not closed.
+
+### 2.4 Power-down
+
+@POWERDOWN
+
+### 2.5 Reference
+
+The benches drive ref_in from a 50 ohm source, rail to rail, with 300 ps edges and a 50% duty cycle, and
+every figure of this datasheet assumes such a reference. The DCO's range at every corner (3.12 to 3.28
+GHz) corresponds to a reference of 97.5 to 102.5 MHz, but the loop is specified at 100 MHz only.
+
+The TDC word is captured on the falling edge of ref_clk. The flow's constraints budget the word up to
+4.0 ns after the rising edge and capture it at 5.0 ns, and the TDC bench puts the latest bit at 2.17 to
+3.34 ns (CI at 947f19e, schematic). A duty cycle other than 50% takes 100 ps a percent from that margin.
+
+The jitter estimate (section 7) takes the reference as noiseless. Its sources are the DCO, the TDC's own
+timing noise with the reference buffer's, and the TDC and fine-step quantization. The loop passes the
+reference's phase to clk_out through its closed-loop response, a low-pass of about 2 MHz, with the same
+time error at the output as at the input. A reference's own jitter, integrated through that response
+from 10 kHz to 50 MHz, therefore adds in quadrature to the estimate. To keep the 1.5 ps limit, that
+filtered jitter must stay below 0.87 ps rms, which is the room left at ff_cold, where the estimate is
+1.22 ps (1.26 ps at tt and 1.32 ps at ss_hot).
 
 ## 3. Blocks
 
@@ -74,8 +173,9 @@ temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 a
 
 ## 4. Oscillator
 
-The table below gives the DCO figures of the dco bench in the CI run at 947f19e, on the schematic, with
-the fine driver and the dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest)
+The table below gives the DCO figures of the dco bench (make dco at tt, ss_hot and ff_cold at 9f9e788, on
+the schematic, with the fine driver and the dco_buffer as load). The CI run at 947f19e gave the same band,
+step and stress figures. The band limits are taken at coarse 127 and fine 64 (lowest)
 and at coarse 0 and fine 0 (highest), and they are the worst of tail codes 8, 10 and 15. The bands are
 swept at tail codes 8 and 15, which bound every band figure, and the overlap is the worst of those two,
 taken over the seven binary carries at both fine ends. The fine step near the top of the used range is
@@ -89,6 +189,11 @@ taken by toggling one unit at each end of the band at the reset tail code.
 | dco.fine_step_khz | 150 max | 137.9 | 137.2 | 138.5 |
 | dco.stress_v | 1.95 max | 1.83 | 1.76 | 1.93 |
 | Period calculation's fine step (kHz) | | 142.8 | 142.6 | 141.3 |
+| DCO current at tail code 10, near 3.28 GHz (mA) | | 4.50 | 4.54 | 4.64 |
+| Differential peak amplitude there (V) | | 1.25 | 0.97 | 1.52 |
+| DCO and fine driver power (mW) | | 8.10 | 7.76 | 8.76 |
+| Pushing by tail current (MHz/mA) | | -13.2 | -7.1 | -23.2 |
+| Pushing by supply (MHz/V) | | -2.5 | +5.3 | -14.6 |
 
 Period calculation, fed with the unit's switching voltage and capacitances from a C-V run and the tank's
 simulated dc level and amplitude, reads 2.0 to 3.9% above the measured step. The former bench read the
