@@ -189,7 +189,8 @@ below was shown by a case from those runs, and the table grows as the findings a
      - Moderate
      - The dco and loop benches read the tail code from the logic's reset parameter (TAIL_RESET). The
        dco bench measures the bands at codes 8, 10 and 15 and reports the worst.
-     - tests/test_rtl_params.py, dco bench (overlap 27.45% worst at ss_hot, at code 15).
+     - tests/test_rtl_params.py, dco bench (make dco at 9f9e788: overlap 28.3% worst at ss_hot, at tail
+       code 15, against 30.7% at code 8).
    * - L5
      - An off coarse bit held its plates at VDD with its switch gate at 0 V, and the plates follow the
        tank, so gate to drain reached 2.18 V at ss_hot and 2.63 V at ff_cold on every off unit.
@@ -205,9 +206,12 @@ below was shown by a case from those runs, and the table grows as the findings a
        change. The tail's noise enters the jitter estimate through charge kicks on the tail node. The
        gate of the ibias source in the bias cell is filtered (110 kohm, about 7 pF), because the beta
        multiplier's noise made 96% of the tail's noise at 1 MHz.
-     - dco bench (pushing -14.2, -7.1 and -21.0 MHz/mA and -13.5, -2.1 and -33.6 MHz/V at tt, ss_hot
-       and ff_cold). Model bench: with the filter the DCO's L(f) at 1 MHz fell from -91.9 to -106.2
-       dBc/Hz at tt and the jitter estimate from 1.81 to 0.73 ps (CI at e163159).
+     - dco bench (make dco at 9f9e788: pushing -13.2, -7.1 and -23.2 MHz/mA and -2.5, +5.3 and -14.6
+       MHz/V at tt, ss_hot and ff_cold, and a tail node of 0.218 V at the lowest, in band 127 at tail
+       code 15 at ss_hot). Model
+       bench: with the filter the DCO's L(f) at 1 MHz fell from -91.9 to -104.8 dBc/Hz at tt, and it is
+       -111.7 and -100.3 dBc/Hz at ss_hot and ff_cold, with jitter estimates of 0.81, 0.72 and 1.22 ps
+       (CI at 947f19e, estimates from simulated sensitivities and device noise).
    * - L7
      - GAIN 0x1D12 was set for a 10 ps TDC step and a 110 kHz fine step. At the schematic plant of the
        three corners the model puts the loop at 4.05 to 6.53 MHz against 1.5 to 2.5 MHz.

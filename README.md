@@ -28,13 +28,13 @@ not built stand in signoff/pending.
 
 | Figure | Limit | Value | Run | Met |
 |---|---|---|---|---|
-| DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
-| DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.320 (ss_hot), 3.659 GHz (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
-| Least coarse band overlap, worst of tail codes 8 and 15 | 20% min | 40.0 (tt), 28.3 (ss_hot), 50.3% (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
-| Largest fine step | 150 kHz max | 137.9 (tt), 137.2 (ss_hot), 138.5 kHz (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
-| Fine step by period calculation | | 142.8 (tt), 142.6 (ss_hot), 141.3 kHz (ff_cold) | dco bench in CI at 947f19e, model on simulated amplitude | no row |
-| Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | dco bench in CI at 947f19e, schematic | yes |
-| DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | dco bench in CI at 947f19e, schematic | no row |
+| DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
+| DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.320 (ss_hot), 3.659 GHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
+| Least coarse band overlap, worst of tail codes 8 and 15 | 20% min | 40.0 (tt), 28.3 (ss_hot), 50.3% (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
+| Largest fine step | 150 kHz max | 137.9 (tt), 137.2 (ss_hot), 138.5 kHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
+| Fine step by period calculation | | 142.8 (tt), 142.6 (ss_hot), 141.3 kHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, model on simulated amplitude | no row |
+| Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
+| DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | no row |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench in CI at 947f19e, model | yes |
 | Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench in CI at 947f19e, schematic | yes |
 | TDC step, widest of codes 2 to 30, nominal devices | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic | yes on nominal devices, no under mismatch (pending L1) |
