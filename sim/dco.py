@@ -650,7 +650,7 @@ def run_bands(env, work, tail, devices):
                         [("all", list(range(UNITS)))], fine, [(0.0, tail)])
     control = transient_control(stop, work / f"{name}.raw", {n for d in devices for n in d[1:] if n != "0"})
     write_deck(work / f"{name}.sp", lines, control)
-    run_spice(work / f"{name}.sp", work / f"{name}.log")
+    run_spice(work / f"{name}.sp", work / f"{name}.log", outputs=[f"{name}.raw"])
     wave = load_waveforms(work / f"{name}.raw")
     bands, figures = {}, []
     for code, units, start, end in windows:
@@ -683,7 +683,7 @@ def run_step(env, work, code, tail, preset, devices, range_ends):
     control = cv_control(env["vdd"])
     control += transient_control(stop, work / "dco_step.raw", {n for d in devices for n in d[1:] if n != "0"})
     write_deck(work / "dco_step.sp", lines, control)
-    text, _ = run_spice(work / "dco_step.sp", work / "dco_step.log")
+    text, _ = run_spice(work / "dco_step.sp", work / "dco_step.log", outputs=["dco_step.raw"])
     wave = load_waveforms(work / "dco_step.raw")
     figures = [window_figures(wave, start, end) for _, _, start, end in windows]
     for (kind, level, _, _), item in zip(windows, figures):
@@ -707,7 +707,7 @@ def run_drift(env, work, temperature, bias_cell, band, fine, tail):
                         temperature=temperature, bias_cell=bias_cell)
     control = transient_control(stop, work / f"{name}.raw", {"xdco.tail", "ibias"})
     write_deck(work / f"{name}.sp", lines, control)
-    run_spice(work / f"{name}.sp", work / f"{name}.log")
+    run_spice(work / f"{name}.sp", work / f"{name}.log", outputs=[f"{name}.raw"])
     wave = load_waveforms(work / f"{name}.raw")
     return window_figures(wave, DRIFT_WARM_UP, stop)
 

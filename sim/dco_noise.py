@@ -357,7 +357,7 @@ def frequency_runs(env, work, settings, name, tail):
         write_deck(deck, lines, ["save v(tank_p) v(tank_n)",
                                  f"tran {SEARCH_STEP:g} {SEARCH_STOP:g} 0 {SEARCH_STEP:g}",
                                  "set filetype=binary", f"write {deck.with_suffix('.raw').name}"])
-        _, cpu = run_spice(deck)
+        _, cpu = run_spice(deck, outputs=[deck.with_suffix(".raw").name])
         wave = read_raw(deck.with_suffix(".raw"))
         time = wave["time"]
         inside = time >= SEARCH_FROM
@@ -432,7 +432,7 @@ def settle_run(env, work, band, fine, tail):
     write_deck(deck, lines, ["save v(tank_p) v(tank_n) v(dco_tail) i(l.xcoil.lcoil)",
                              f"tran {SEARCH_STEP:g} {SETTLE_STOP:g} 0 {SEARCH_STEP:g}",
                              "set filetype=binary", "write dco_settle.raw"])
-    _, cpu = run_spice(deck)
+    _, cpu = run_spice(deck, outputs=["dco_settle.raw"])
     state = start_state(read_raw(work / "dco_settle.raw"), SEARCH_STEP)
     log(f"settled start: tail {state['tail']:.4f} V, tank common mode {state['common']:.4f} V, "
         f"held {state['apart'] * 1e3:.1f} mV apart, {1e-9 / state['period']:.5f} GHz at 200 steps a cycle")
@@ -519,7 +519,7 @@ def kick_run(env, work, name, band, fine, tail, schedule, stop, scale, start):
     write_deck(deck, lines, ["save v(tank_p) v(tank_n) v(dco_tail)",
                              f"tran {KICK_STEP:g} {stop:.9g} 0 {KICK_STEP:g}",
                              "set filetype=binary", f"write {name}.raw"])
-    _, cpu = run_spice(deck)
+    _, cpu = run_spice(deck, outputs=[f"{name}.raw"])
     log(f"{name}: CPU {cpu:.0f} s")
     return read_raw(work / f"{name}.raw"), cpu
 
@@ -593,7 +593,9 @@ def noise_run(env, work, band, fine, tail, voltages, frequency):
     control = [line.replace("{f0}", f"{frequency:.6g}") for line in control]
     deck = work / "dco_noise_points.sp"
     write_deck(deck, lines, control)
-    _, cpu = run_spice(deck)
+    outputs = [f"noise_{point}_{first}_{second}_{kind}.dat" for point in range(BIAS_PHASES)
+               for first, second in PAIRS for kind in ("low", "carrier")]
+    _, cpu = run_spice(deck, outputs=outputs)
     log(f"dco_noise_points: CPU {cpu:.0f} s")
     white = {pair: np.zeros(BIAS_PHASES) for pair in PAIRS}
     flicker = {node: np.zeros(BIAS_PHASES) for node in NODES}
@@ -891,7 +893,7 @@ def timing_noise_run(env, work):
                ["save " + " ".join(f"v({n})" for n in nets),
                 f"tran {TDC_STEP:g} {TDC_STOP:g} 0 {TDC_STEP:g}",
                 "set filetype=binary", "write tdc_edges.raw"])
-    _, cpu = run_spice(edge_deck)
+    _, cpu = run_spice(edge_deck, outputs=["tdc_edges.raw"])
     wave = read_raw(work / "tdc_edges.raw")
     time = wave["time"]
     frozen = []
@@ -918,7 +920,8 @@ def timing_noise_run(env, work):
                     f"alter rhold_{net} = 1e12", f"alter rhold_{out} = 1e12"]
     deck = work / "tdc_stage_noise.sp"
     write_deck(deck, lines, control)
-    _, more = run_spice(deck)
+    outputs = [f"stage{index}_{kind}.dat" for index in range(len(stages)) for kind in ("current", "noise")]
+    _, more = run_spice(deck, outputs=outputs)
     cpu += more
 
     groups = {}

@@ -2,9 +2,11 @@
 # spice_run.py    One checked ngspice batch run, for every command bench
 # ----------------------------------------------------------------------
 """A deck runs in its own folder, so that runs can go side by side, and
-fails on a non-zero exit or on any log line, other than a warning, that
+fails on a non-zero exit, on any log line, other than a warning, that
 reports an error, a failure, an abort, an interruption or a singular
-matrix.
+matrix, and on an output file that it was to write and did not. ngspice
+exits 0 after a failed meas and after wrdata of a missing vector, so
+only the log shows those.
 
 Every bench of the sign-off runs side by side, so ngspice runs take one of
 the machine's cores from a pool shared by every bench process: a slot is
@@ -173,10 +175,17 @@ def write_deck(path, lines, control):
     Path(path).write_text("\n".join(text))
 
 
-def run_spice(deck, log=None, priority=None):
-    """Runs deck in its folder once a slot is free; returns the log's text and the run's CPU seconds."""
+def run_spice(deck, log=None, priority=None, outputs=()):
+    """Runs deck in its folder once a slot is free; returns the log's text and the run's CPU seconds.
+
+    outputs names the files that the deck writes, relative to its folder. They
+    are removed before the run, so that a file of an earlier run is never read
+    as this one's, and the run fails if one of them was not written."""
     deck = Path(deck)
     log = Path(log) if log else deck.with_suffix(".log")
+    outputs = [deck.parent / name for name in outputs]
+    for path in outputs:
+        path.unlink(missing_ok=True)
     with _Slot(priority), open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                    stdout=stream, stderr=subprocess.STDOUT)
@@ -190,4 +199,7 @@ def run_spice(deck, log=None, priority=None):
                 if FAILURE.search(line) and not line.lstrip().lower().startswith("warning")]
     if code != 0 or problems:
         raise SpiceError(f"ngspice failed on {deck.name} (exit {code}, {problems[:3]}), see {log}")
+    missing = [path.name for path in outputs if not path.is_file()]
+    if missing:
+        raise SpiceError(f"ngspice did not write {missing[:3]} on {deck.name}, see {log}")
     return text, cpu

@@ -266,7 +266,8 @@ def read_dither(path, vdd):
 def sweep(work, header, netlist, vdd, title):
     deck = work / "tdc_sweep.sp"
     write_deck(deck, deck_lines(title, header, netlist), sweep_control(vdd))
-    text, _ = run_spice(deck, work / "tdc_sweep.log")
+    outputs = [f"sweep{k}.txt" for k in range(len(SWEEP_PS))] + [f"dither{code}.txt" for code in range(8)]
+    text, _ = run_spice(deck, work / "tdc_sweep.log", outputs=outputs)
     conversions = [read_conversion(work / f"sweep{k}.txt", vdd) for k in range(len(SWEEP_PS))]
     shifts = [c["delay"] - d * 1e-12 for c, d in zip(conversions, SWEEP_PS)]
     if np.ptp(shifts) > 0.5e-12:

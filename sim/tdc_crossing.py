@@ -352,11 +352,10 @@ def bisect(work, header, netlist, vdd, centre, plan, bisections=BISECTIONS, name
 
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    for tap, step in ((tap, step) for tap in plan for step in range(bisections)):
-        (work / read_file(tap, step)).unlink(missing_ok=True)
     deck = work / f"{name}.sp"
     write_deck(deck, bench.deck_lines(title, header, netlist), bisection_control(vdd, centre, plan, bisections))
-    text, _ = run_spice(deck, work / f"{name}.log")
+    outputs = [read_file(tap, step) for tap in plan for step in range(bisections)]
+    text, _ = run_spice(deck, work / f"{name}.log", outputs=outputs)
     return read_arrivals(work, parse_reads(text, plan, bisections, vdd), vdd)
 
 
@@ -382,7 +381,7 @@ def initial_read(work, header, netlist, vdd, title="TDC sense-amplifier offset, 
     deck = work / "tdc_initial.sp"
     control = bench.centre_control(vdd) + bench.conversion_control("initial.txt", 0.0)
     write_deck(deck, bench.deck_lines(title, header, netlist), control)
-    text, _ = run_spice(deck, work / "tdc_initial.log")
+    text, _ = run_spice(deck, work / "tdc_initial.log", outputs=["initial.txt"])
     conversion = bench.read_conversion(work / "initial.txt", vdd)
     return {"fb0": bench.parse_value(text, "fb0"), "ref": conversion["ref"], "clocks": conversion["clocks"],
             "skew": conversion["delay"], "word": conversion["word"], "arrivals": conversion["arrivals"]}

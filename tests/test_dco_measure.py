@@ -348,3 +348,29 @@ def test_tail_preset_is_interpolated_between_bands():
                {"code": 63, "v_tail": 0.398}, {"code": 63, "v_tail": 0.400}]
     assert bench.tail_preset(figures, 32) == pytest.approx(0.387)
     assert bench.tail_preset(figures, 41) == pytest.approx(0.387 + 9 / 31 * 0.012)
+
+
+# files of an earlier run
+ENV = {"header": "header.sp", "netlist": "netlist.sp", "vdd": 1.8}
+DEVICES = [("xdco.xtail", "xdco.tail", "ibias", "0")]
+
+
+def test_band_runs_never_read_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_bands_tail8.raw"])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        bench.run_bands(ENV, tmp_path, 8, DEVICES)
+    assert not earlier[0].exists()
+
+
+def test_the_step_run_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_step.raw"])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        bench.run_step(ENV, tmp_path, 57, 12, 0.3, DEVICES, True)
+    assert not earlier[0].exists()
+
+
+def test_drift_runs_never_read_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_drift_fixed_85.raw"])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        bench.run_drift(ENV, tmp_path, 85, False, 57, 32, 12)
+    assert not earlier[0].exists()

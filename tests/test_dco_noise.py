@@ -2,6 +2,7 @@
 # test_dco_noise.py    Tests of the phase and timing noise estimates
 # ----------------------------------------------------------------------
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -348,3 +349,67 @@ def test_start_state_of_a_steady_oscillation():
     del wave["i(l.xcoil.lcoil)"]
     with pytest.raises(noise.MeasureError, match="no i\\(l.xcoil.lcoil\\)"):
         noise.start_state(wave, step)
+
+
+# files of an earlier run
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def noise_env(tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    cells = ("dco", "ref_buffer", "tdc")
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells))
+    return {"header": "header.sp", "netlist": str(netlist), "vdd": 1.8}
+
+
+def test_frequency_runs_never_read_the_files_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["search0.raw", "search1.raw"])
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.frequency_runs(noise_env(tmp_path), tmp_path, [(40, 32), (88, 32)], "search", 12)
+    assert not any(path.exists() for path in earlier)
+
+
+def test_the_settling_run_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_settle.raw"])
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.settle_run(noise_env(tmp_path), tmp_path, 57, 32, 12)
+    assert not earlier[0].exists()
+
+
+def test_a_kick_run_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_kicks.raw"])
+    schedule, stop = noise.kick_schedule(PERIOD)
+    start = {"common": 1.06, "apart": 0.02, "tail": 0.4}
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.kick_run(noise_env(tmp_path), tmp_path, "dco_kicks", 57, 32, 12, schedule, stop, 1.0, start)
+    assert not earlier[0].exists()
+
+
+def test_the_noise_run_never_reads_the_files_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, [f"noise_0_{first}_{second}_{kind}.dat" for first, second in noise.PAIRS
+                                      for kind in ("low", "carrier")])
+    voltages = {node: np.full(noise.BIAS_PHASES, 0.9) for node in noise.NODES}
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.noise_run(noise_env(tmp_path), tmp_path, 57, 32, 12, voltages, FREQUENCY)
+    assert not any(path.exists() for path in earlier)
+
+
+def test_the_timing_runs_never_read_the_files_of_an_earlier_run(tmp_path, idle_ngspice, monkeypatch):
+    env = noise_env(tmp_path)
+    earlier = idle_ngspice(tmp_path, ["tdc_edges.raw"])
+    with pytest.raises(noise.SpiceError, match="did not write.*tdc_edges.sp"):
+        noise.timing_noise_run(env, tmp_path)
+    assert not earlier[0].exists()
+
+    # edges written, stage files of an earlier run left
+    time = np.linspace(0, noise.TDC_STOP, 3001)
+    ramp = np.clip((time - 1.5e-9) / 100e-12, 0, 1) * 1.8
+    monkeypatch.setenv("NGSPICE_WRITES", "tdc_edges.raw")
+    monkeypatch.setattr(noise, "read_raw", lambda path: {"time": time, **{f"v({net})": ramp
+                                                                           for net in noise.hold_nets()}})
+    stages = len(noise.timing_stages())
+    earlier = idle_ngspice(tmp_path, [f"stage{index}_{kind}.dat" for index in range(stages)
+                                      for kind in ("current", "noise")])
+    with pytest.raises(noise.SpiceError, match="did not write.*tdc_stage_noise.sp"):
+        noise.timing_noise_run(env, tmp_path)
+    assert not any(path.exists() for path in earlier)

@@ -219,3 +219,12 @@ def test_bench_thresholds_from_crossing_times(monkeypatch):
         low, high = taken["brackets"][k]
         assert low < found[k] - 2e-12 < high
     assert taken["centre"]["ref"] == pytest.approx(0.3e-9)
+
+
+# files of an earlier run
+def test_a_sweep_never_reads_the_files_of_an_earlier_run(tmp_path, idle_ngspice):
+    names = [f"sweep{k}.txt" for k in range(len(bench.SWEEP_PS))] + [f"dither{code}.txt" for code in range(8)]
+    earlier = idle_ngspice(tmp_path, names)
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        bench.sweep(tmp_path, "header.sp", "netlist.sp", 1.8, "TDC sweep")
+    assert not any(path.exists() for path in earlier)

@@ -379,3 +379,19 @@ def test_read_stops_end_at_the_held_decision():
     stops = crossing.read_stops(centre)
     assert stops[0] == pytest.approx(0.3e-9 + 0.29e-9 + crossing.READ_MARGIN)
     assert stops[-1] == pytest.approx(0.3e-9 + bench.DECISION_HELD)
+
+
+# files of an earlier run
+def test_an_initial_read_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["initial.txt"])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        crossing.initial_read(tmp_path, "header.sp", "netlist.sp", 1.8)
+    assert not earlier[0].exists()
+
+
+def test_a_bisection_never_reads_the_files_of_an_earlier_run(tmp_path, idle_ngspice):
+    plan = {3: (-20e-12, 20e-12, 1.5e-9), 28: (-20e-12, 20e-12, 3.0e-9)}
+    earlier = idle_ngspice(tmp_path, [crossing.read_file(tap, step) for tap in plan for step in range(2)])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        crossing.bisect(tmp_path, "header.sp", "netlist.sp", 1.8, {"fb0": 0.32e-9, "ref": 0.3e-9}, plan, 2)
+    assert not any(path.exists() for path in earlier)
