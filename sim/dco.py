@@ -165,6 +165,34 @@ def step_between(first, middle, last):
     return 0.5 * (first + last) - middle
 
 
+def worst_stress(stresses):
+    # stresses hold (voltage, device, kind), one for each run
+    if not stresses:
+        raise MeasureError("no run judged the device voltages")
+    return max(stresses, key=lambda item: item[0])
+
+
+def range_figures(lows, highs, overlaps, steps, stresses):
+    # Worst over the tail codes, in the sense of each row: the range must
+    # reach below its low end and above its high end at every code.
+    if not lows or set(lows) != set(highs):
+        raise MeasureError(f"range ends at tail codes {sorted(lows)} and {sorted(highs)} differ")
+    if not overlaps or not steps:
+        raise MeasureError("no overlap or no fine step was measured")
+    values = list(lows.values()) + list(highs.values()) + list(overlaps.values()) + list(steps)
+    if not all(np.isfinite(values)):
+        raise MeasureError("a range figure is not finite")
+    if min(steps) <= 0:
+        raise MeasureError(f"fine step {min(steps) / 1e3:.2f} kHz is not positive")
+    return {
+        "low_ghz": max(lows.values()) / 1e9,
+        "high_ghz": min(highs.values()) / 1e9,
+        "overlap_pct": min(overlaps.values()),
+        "fine_step_khz": max(steps) / 1e3,
+        "stress_v": worst_stress(stresses)[0],
+    }
+
+
 def pushing(nominal_before, moved, nominal_after, cause_before, cause_moved, cause_after):
     # frequency change over cause change, both taken A-B-A
     change = step_between(cause_before, cause_moved, cause_after)
@@ -822,23 +850,19 @@ def main():
         f"Vdc {top['v_dc']:.3f} V, A {top['amplitude']:.3f} V, Cside {c_fixed * 1e12:.4f} pF")
 
     stresses = [run["stress"] for run in runs.values()] + [step_stress]
-    worst = max(stresses, key=lambda item: item[0])
+    worst = worst_stress(stresses)
     log(f"largest device voltage {worst[0]:.3f} V, {worst[2]} of {worst[1]}")
 
-    results = {
-        "low_ghz": max(lows.values()) / 1e9,
-        "high_ghz": min(highs.values()) / 1e9,
-        "overlap_pct": min(overlaps.values()),
-        "fine_step_khz": max(steps) / 1e3,
+    results = range_figures(lows, highs, overlaps, steps, stresses)
+    results.update({
         "fine_step_pred_khz": predicted / 1e3,
-        "stress_v": worst[0],
         "pushing_mhz_per_ma": per_ma / 1e6 * 1e-3,
         "pushing_mhz_per_v": per_v / 1e6,
         "tail_code": reset,
         "amplitude_v": top["differential"],
         "tail_ma": top["i_dco"] * 1e3,
         "power_mw": (top["i_dco"] + top["i_driver"]) * vdd * 1e3,
-    }
+    })
     for tail in codes:
         if tail in overlaps:
             results[f"overlap_tail{tail}_pct"] = overlaps[tail]

@@ -4,6 +4,7 @@
 import os
 import pathlib
 import sys
+import tomllib
 
 import pytest
 
@@ -11,6 +12,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 for folder in (ROOT, ROOT / "sim"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
+
+
+# rows of the specification, by name
+@pytest.fixture(scope="session")
+def spec_rows():
+    with open(ROOT / "signoff" / "eskstepclock.limits.toml", "rb") as stream:
+        return {row["name"]: row for row in tomllib.load(stream)["spec"]}
 
 
 # An ngspice that runs nothing, exits 0 and writes only the files named in

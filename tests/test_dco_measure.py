@@ -245,6 +245,64 @@ def test_stress_with_a_missing_node_or_no_sample_raises():
         bench.device_stress(wave, [("first", "d1", "g1", "s1")], np.zeros_like(mask))
 
 
+# worst over the tail codes
+LOWS = {8: 3.10e9, 15: 3.13e9}
+HIGHS = {8: 3.31e9, 15: 3.29e9}
+OVERLAPS = {8: 31.0, 15: 24.0}
+STEPS = [128e3, 141e3]
+STRESSES = [(1.71, "xdco.xm1", "gd"), (1.86, "xdco.xm2", "ds"), (1.64, "xdco.xm3", "gs")]
+
+
+def reversed_order(values):
+    return dict(reversed(values.items())) if isinstance(values, dict) else values[::-1]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_range_figures_take_the_worst_of_unequal_codes_in_both_orders(flip):
+    inputs = [LOWS, HIGHS, OVERLAPS, STEPS, STRESSES]
+    if flip:
+        inputs = [reversed_order(values) for values in inputs]
+    figures = bench.range_figures(*inputs)
+    assert figures["low_ghz"] * 1e3 == pytest.approx(3130, abs=1e-6)
+    assert figures["high_ghz"] * 1e3 == pytest.approx(3290, abs=1e-6)
+    assert figures["overlap_pct"] == pytest.approx(24.0, abs=1e-9)
+    assert figures["fine_step_khz"] == pytest.approx(141.0, abs=1e-9)
+    assert figures["stress_v"] == pytest.approx(1.86, abs=1e-9)
+    assert bench.worst_stress(inputs[4])[1:] == ("xdco.xm2", "ds")
+
+
+def test_range_figures_pick_in_the_sense_of_each_row(spec_rows):
+    figures = bench.range_figures(LOWS, HIGHS, OVERLAPS, STEPS, STRESSES)
+    picks = {"low_ghz": [v / 1e9 for v in LOWS.values()], "high_ghz": [v / 1e9 for v in HIGHS.values()],
+             "overlap_pct": list(OVERLAPS.values()), "fine_step_khz": [v / 1e3 for v in STEPS],
+             "stress_v": [item[0] for item in STRESSES]}
+    rows = {row["figure"]: row for row in spec_rows.values()}
+    for name, values in picks.items():
+        row = rows[f"dco.{name}"]
+        assert ("max" in row) != ("min" in row)
+        worst = max(values) if "max" in row else min(values)
+        assert figures[name] == pytest.approx(worst, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("bad", [-12e3, 0.0])
+def test_a_fine_step_that_is_not_positive_fails(bad):
+    with pytest.raises(bench.MeasureError, match="not positive"):
+        bench.range_figures(LOWS, HIGHS, OVERLAPS, [bad, 141e3], STRESSES)
+    with pytest.raises(bench.MeasureError, match="not positive"):
+        bench.range_figures(LOWS, HIGHS, OVERLAPS, [141e3, bad], STRESSES)
+
+
+def test_range_figures_with_missing_or_unmatched_codes_fail():
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures(LOWS, {8: 3.31e9}, OVERLAPS, STEPS, STRESSES)
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures(LOWS, HIGHS, {}, STEPS, STRESSES)
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures(LOWS, HIGHS, OVERLAPS, STEPS, [])
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures({8: 3.10e9, 15: float("nan")}, HIGHS, OVERLAPS, STEPS, STRESSES)
+
+
 # pushing and tail codes
 def test_pushing_over_a_drifting_baseline():
     # 4 MHz up for 0.5 mA more, with 30 kHz of drift a window

@@ -55,6 +55,14 @@ def test_residual_is_taken_from_the_lock_point_not_the_mean():
         measure.residual_steps(np.zeros(10))
 
 
+
+@pytest.mark.parametrize("worst", [1.4, -1.4])
+def test_residual_is_the_largest_error_of_either_sign_in_both_orders(worst):
+    error = np.array([worst] + [0.2] * 19)
+    assert measure.residual_steps(error) == pytest.approx(1.4, abs=1e-12)
+    assert measure.residual_steps(error[::-1]) == pytest.approx(1.4, abs=1e-12)
+    assert measure.residual_steps(-error) == pytest.approx(1.4, abs=1e-12)
+
 def _edges(cycles_per_fb, fb_count=6):
     period = 10e-9 / 32
     dco, fb, time = [], [], 0.0

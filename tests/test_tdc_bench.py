@@ -125,6 +125,23 @@ def test_step_ignores_the_end_codes():
     assert figures["widest"] == pytest.approx(14e-12)
 
 
+# one middle code narrow, another wide by less, neither at the middle's ends
+MIDDLE_CASES = [(13, 4.2e-12, 18, 8.4e-12), (18, 4.2e-12, 13, 8.4e-12),
+                (13, 9.8e-12, 18, 6.3e-12), (18, 9.8e-12, 13, 6.3e-12)]
+
+
+@pytest.mark.parametrize("first, first_width, second, second_width", MIDDLE_CASES)
+def test_mid_spread_is_the_largest_departure_of_either_sign(first, first_width, second, second_width):
+    widths = np.linspace(6.5e-12, 7.5e-12, 31)
+    widths[first - 1] = first_width
+    widths[second - 1] = second_width
+    figures = bench.width_figures(bench.code_widths(staircase(widths)))
+    mean = np.mean(widths)
+    departures = [abs(first_width / mean - 1), abs(second_width / mean - 1)]
+    assert figures["mid_spread"] == pytest.approx(100 * max(departures), rel=1e-9)
+    assert figures["mid_spread"] > 100 * min(departures) + 5
+
+
 def test_crossed_thresholds_are_missing_codes():
     widths = np.full(31, 7e-12)
     widths[10] = -1e-12
@@ -139,6 +156,19 @@ def test_code16_and_range():
     assert code16 == pytest.approx(130e-12 - 15.5 * 8e-12)
     assert reach == pytest.approx(15.5 * 8e-12)
 
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_range_is_the_nearer_end_with_uneven_codes_in_both_orders(flip):
+    widths = 6e-12 + 3e-12 * (np.arange(31) / 30) ** 2
+    if flip:
+        widths = widths[::-1]
+    code16, reach = bench.place_figures(staircase(widths, first=130e-12))
+    above = (np.sum(widths[:15]) + widths[15] / 2) * 1e12
+    below = (widths[15] / 2 + np.sum(widths[16:])) * 1e12
+    assert abs(above - below) > 10
+    assert code16 * 1e12 == pytest.approx(130 - above, abs=1e-6)
+    assert reach * 1e12 == pytest.approx(min(above, below), abs=1e-6)
 
 # deck and conversion records
 def test_conversions_save_the_tap_edges():
