@@ -1,7 +1,10 @@
 # ----------------------------------------------------------------------
 # test_spice_run.py    Tests of the shared core slots
 # ----------------------------------------------------------------------
+import math
+import pathlib
 import re
+import shutil
 import threading
 import time
 
@@ -78,51 +81,49 @@ def test_a_marker_left_by_a_killed_run_blocks_nothing(monkeypatch, tmp_path):
 # ----------------------------------------------------------------------
 # Checked runs
 # ----------------------------------------------------------------------
-DIVIDER = ["resistor divider", "vin in 0 pwl(0 0 1n 1)", "r1 in out 1k", "r2 out 0 1k"]
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
-def divider_run(folder, control, extra=(), outputs=()):
-    folder.mkdir(exist_ok=True)
-    spice_run.write_deck(folder / "divider.sp", DIVIDER + list(extra), ["tran 10p 3n"] + control)
-    return spice_run.run_spice(folder / "divider.sp", outputs=outputs)
+def case_run(folder, name, outputs=()):
+    # a copy of the case deck, so that its outputs stay out of the tree
+    deck = folder / name
+    shutil.copy(CASES / name, deck)
+    return spice_run.run_spice(deck, outputs=outputs)
 
 
 def test_a_clean_run_passes(tmp_path):
-    text, _ = divider_run(tmp_path, ["meas tran middle find v(out) at=2n", "wrdata out.txt v(out)"],
-                          outputs=["out.txt"])
-    assert float(re.search(r"middle\s*=\s*(\S+)", text).group(1)) == pytest.approx(0.5, abs=1e-6)
+    text, _ = case_run(tmp_path, "rc_clean.sp", outputs=["out.txt"])
+    settled = float(re.search(r"settled\s*=\s*(\S+)", text).group(1))
+    assert settled == pytest.approx(1 - (1 - math.exp(-1)) * math.exp(-4), abs=1e-4)
     assert (tmp_path / "out.txt").is_file()
 
 
 def test_a_failed_meas_fails_although_ngspice_exits_0(tmp_path):
     with pytest.raises(spice_run.SpiceError, match=r"exit 0.*failed"):
-        divider_run(tmp_path, ["meas tran crossing when v(out)=2", "wrdata out.txt v(out)"])
+        case_run(tmp_path, "rc_unmet_meas.sp", outputs=["out.txt"])
+    assert (tmp_path / "out.txt").is_file()
 
 
 def test_wrdata_of_a_missing_vector_fails_although_ngspice_exits_0(tmp_path):
     with pytest.raises(spice_run.SpiceError, match=r"exit 0.*no such vector"):
-        divider_run(tmp_path, ["wrdata out.txt v(nowhere)"])
+        case_run(tmp_path, "rc_missing_vector.sp")
 
 
 def test_a_run_with_warnings_only_passes(tmp_path):
-    # a floating capacitor gives warnings that name a singular matrix and a failed gmin step
-    text, _ = divider_run(tmp_path, ["wrdata out.txt v(out)"], extra=["cfloat float 0 1p"])
+    # the floating capacitor's warnings name a singular matrix and failed gmin steps
+    text, _ = case_run(tmp_path, "rc_warning.sp", outputs=["out.txt"])
     warnings = [line for line in text.splitlines() if line.lstrip().lower().startswith("warning")]
     assert any(spice_run.FAILURE.search(line) for line in warnings)
 
 
 def test_a_non_zero_exit_fails(tmp_path):
-    with pytest.raises(spice_run.SpiceError, match="exit 3"):
-        divider_run(tmp_path, ["wrdata out.txt v(out)", "quit 3"])
-
-
-def test_an_output_the_deck_does_not_write_fails(tmp_path):
-    with pytest.raises(spice_run.SpiceError, match="other.txt"):
-        divider_run(tmp_path, ["wrdata out.txt v(out)"], outputs=["out.txt", "other.txt"])
+    with pytest.raises(spice_run.SpiceError, match=r"exit 3, \[\]"):
+        case_run(tmp_path, "rc_exit.sp", outputs=["out.txt"])
+    assert (tmp_path / "out.txt").is_file()
 
 
 def test_an_output_of_an_earlier_run_is_removed_first(tmp_path):
-    (tmp_path / "out.txt").write_text("earlier run\n")
-    with pytest.raises(spice_run.SpiceError, match="out.txt"):
-        divider_run(tmp_path, ["meas tran middle find v(out) at=2n"], outputs=["out.txt"])
-    assert not (tmp_path / "out.txt").exists()
+    (tmp_path / "other.txt").write_text("earlier run\n")
+    with pytest.raises(spice_run.SpiceError, match="did not write.*other.txt"):
+        case_run(tmp_path, "rc_clean.sp", outputs=["out.txt", "other.txt"])
+    assert not (tmp_path / "other.txt").exists()

@@ -1,0 +1,15 @@
+rc warning: floating capacitor
+* ----------------------------------------------------------------------
+* rc_warning.sp      RC low-pass with warnings only
+* ----------------------------------------------------------------------
+vin    in 0 pwl(0 0 1n 1)
+r1     in out 1k
+c1     out 0 1p
+cfloat float 0 1p
+
+.control
+set num_threads=1
+tran 10p 5n
+wrdata out.txt v(out)
+.endc
+.end
