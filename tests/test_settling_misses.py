@@ -45,7 +45,8 @@ def settling_figure(nominal, scales):
 # listed misses
 @pytest.mark.parametrize("scales", [
     pytest.param(scales, marks=pytest.mark.xfail(
-        strict=True, reason=f"{name.split('_')[0]} x2 scores {figure}% on the settling-run figure, below the model agreement limit"))
+        strict=True, reason=f"{name.split('_')[0]} x2 scores {figure}% on the settling-run figure, "
+                            "below the model agreement limit"))
     for name, scales, figure in MISSES], ids=NAMES)
 def test_doubled_gain_fails_the_settling_figure(nominal, limit, scales):
     assert settling_figure(nominal, scales) > limit
