@@ -4,12 +4,11 @@
 import os
 import pathlib
 import sys
-import tomllib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-for folder in (ROOT, ROOT / "sim"):
+for folder in (ROOT, ROOT / "sim", ROOT / "tests"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
@@ -17,8 +16,9 @@ for folder in (ROOT, ROOT / "sim"):
 # rows of the specification, by name
 @pytest.fixture(scope="session")
 def spec_rows():
-    with open(ROOT / "signoff" / "eskstepclock.limits.toml", "rb") as stream:
-        return {row["name"]: row for row in tomllib.load(stream)["spec"]}
+    from spec_rows import ROWS
+
+    return ROWS
 
 
 # An ngspice that runs nothing, exits 0 and writes only the files named in

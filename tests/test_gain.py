@@ -11,12 +11,15 @@ from model.gain import (GAIN_TOP, filter_gains, gain_preset, ideal_response, pla
                         register_response)
 from model.loop import LoopParameters
 from model.loop_filter_design import ALPHA_I, ALPHA_P
+from spec_rows import ROWS
 
 PLANTS    = json.loads((Path(__file__).parent / "cases" / "plant_steps.json").read_text())
 DCO       = PLANTS["dco_frequency_hz"]
 REFERENCE = PLANTS["reference_period_s"]
 CORNERS   = sorted(PLANTS["corners"])
 OLD_GAIN  = 0x1D12
+BANDWIDTH = ROWS["bandwidth"]
+PEAKING   = ROWS["peaking"]
 
 
 def preset_of(corner):
@@ -111,12 +114,12 @@ def test_normalized_loop_inside_the_window(corner):
     response = register_response(preset.register, preset.loop_gain)
     print(f"{corner}: GAIN 0x{preset.register:04X}, {response.bandwidth_mhz:.3f} MHz, "
           f"{response.peaking_db:.3f} dB")
-    assert 1.5 <= response.bandwidth_mhz <= 2.5
-    assert response.peaking_db < 1.0
+    assert BANDWIDTH["min"] <= response.bandwidth_mhz <= BANDWIDTH["max"]
+    assert response.peaking_db < PEAKING["max"]
     assert response.bandwidth_mhz == pytest.approx(ideal_response(1.0).bandwidth_mhz, rel=0.02)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_old_preset_runs_above_the_window(corner):
     response = register_response(OLD_GAIN, preset_of(corner).loop_gain)
-    assert response.bandwidth_mhz > 2.5
+    assert response.bandwidth_mhz > BANDWIDTH["max"]

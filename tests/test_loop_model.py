@@ -9,12 +9,15 @@ import pytest
 from model.jitter import integrated_jitter, time_error_spectrum
 from model.loop import (LFSR_RESET, LoopParameters, closed_loop_response, dither_sequence,
                         lfsr_dither, lfsr_next, period_jitter, response_of, simulate)
+from spec_rows import ROWS
 
 STEP        = 10e-12
 SETTLE      = 5000
 MEASURED    = 25000
 POSITIONS   = (0.0, 0.2, 0.4, 0.6, 0.8)
 R1_JITTER   = 2.9e-12
+BANDWIDTH   = ROWS["bandwidth"]
+PEAKING     = ROWS["peaking"]
 
 
 def settling_cycle(run, tolerance=1.0):
@@ -153,25 +156,25 @@ def test_period_callable_replaces_the_linear_dco():
 def test_bandwidth_at_nominal_gain():
     response = response_of(LoopParameters())
     assert response.bandwidth_mhz == pytest.approx(2.0, rel=0.05)
-    assert 0 < response.peaking_db < 1.0
+    assert 0 < response.peaking_db < PEAKING["max"]
 
 
 @pytest.mark.parametrize("scale", [0.8, 1.2])
 def test_bandwidth_inside_window_for_twenty_percent_gain_error(scale):
     params = LoopParameters()
     response = closed_loop_response(params.kp, params.ki, scale * params.loop_gain())
-    assert 1.5 <= response.bandwidth_mhz <= 2.5
+    assert BANDWIDTH["min"] <= response.bandwidth_mhz <= BANDWIDTH["max"]
     assert response.peaking_db < 0.7
 
 
 # At a quarter of gain error the discrete loop gives 1.46 and 2.62 MHz, just outside
-# 1.5 to 2.5 MHz, so normalization has to hold the gain within about 20%.
+# the bandwidth row, so normalization has to hold the gain within about 20%.
 @pytest.mark.parametrize("scale, bandwidth", [(0.75, 1.46), (1.25, 2.62)])
 def test_bandwidth_for_quarter_gain_error(scale, bandwidth):
     params = LoopParameters()
     response = closed_loop_response(params.kp, params.ki, scale * params.loop_gain())
     assert response.bandwidth_mhz == pytest.approx(bandwidth, rel=0.02)
-    assert response.peaking_db < 1.0
+    assert response.peaking_db < PEAKING["max"]
 
 
 def test_bandwidth_rises_with_gain():

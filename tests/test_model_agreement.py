@@ -14,10 +14,12 @@ from model_agreement import (anchored_frequencies, find_dither_start, fine_frequ
                              model_phase_step, model_run, phase_step_agreement,
                              phase_step_error_pct, run_dither_position, settling_agreement,
                              settling_error_pct, tdc_centre, threshold_tdc)
+from spec_rows import ROWS
 
 ROOT        = Path(__file__).resolve().parents[1]
 SETTLE      = json.loads((ROOT / "tests" / "cases" / "settle_tt.json").read_text())
-LIMIT       = 20.0            # percent, the model_agreement row
+LIMIT       = ROWS["model_agreement"]["max"]
+FREQ_LIMIT  = ROWS["freq_step_agreement"]["max"]
 STEP        = SETTLE["tdc_step_s"]
 PRESET      = SETTLE["fine_preset"]
 FREQUENCY   = fine_frequencies(SETTLE["fine_codes"], SETTLE["fine_table_hz"])
@@ -357,7 +359,7 @@ def test_wrong_gain_scores_above_the_nominal_model(freq_run, scales):
 @pytest.mark.parametrize("scales", GAIN_SCALES, ids=GAIN_IDS)
 def test_wrong_gain_fails_the_frequency_step_row(freq_run, scales):
     start_code, figures = freq_run
-    assert freq_agreement_of(figures, start_code, **scales).figure_pct > LIMIT
+    assert freq_agreement_of(figures, start_code, **scales).figure_pct > FREQ_LIMIT
 
 
 def test_run_at_the_preset_never_moves():

@@ -12,9 +12,11 @@ import pytest
 from scipy.integrate import quad
 
 from model import pcalc
+from spec_rows import ROWS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+LIMIT = ROWS["pcalc"]["max"]
 
 _spec = importlib.util.spec_from_file_location("pcalc_bench", ROOT / "sim" / "pcalc_bench.py")
 bench = importlib.util.module_from_spec(_spec)
@@ -124,19 +126,19 @@ def test_model_matches_ngspice(reference):
 
 def test_doubled_inductance_fails(reference):
     v_switch, periods = reference
-    assert bench.error_pct(v_switch, periods, inductance=2 * L) > 1
+    assert bench.error_pct(v_switch, periods, inductance=2 * L) > LIMIT
 
 
 def test_swapped_capacitances_fail(reference):
     v_switch, periods = reference
     with pytest.raises(ValueError):
         bench.error_pct(v_switch, periods, c_min=C_MAX, c_max=C_MIN)
-    assert bench.error_pct(v_switch, periods, mirror=True) > 1
+    assert bench.error_pct(v_switch, periods, mirror=True) > LIMIT
 
 
 def test_wrong_amplitude_fails(reference):
     v_switch, periods = reference
-    assert bench.error_pct(v_switch, periods, amplitude=2 * A_MIN) > 1
+    assert bench.error_pct(v_switch, periods, amplitude=2 * A_MIN) > LIMIT
 
 
 def test_worst_error_in_both_orders():

@@ -105,7 +105,7 @@ def test_alternating_codes_fail_what_their_mean_passes():
     figures = bench.width_figures(bench.code_widths(staircase(widths)))
     assert figures["mean_step"] == pytest.approx(np.mean(widths))
     assert figures["step"] == pytest.approx(10.4e-12)
-    assert figures["mid_spread"] > 20
+    assert figures["mid_spread"] == pytest.approx(100 * (1 - 3.6e-12 / np.mean(widths)), rel=1e-6)
     assert figures["dnl"] == pytest.approx(1 - 3.6e-12 / np.mean(widths), rel=1e-6)
 
 
