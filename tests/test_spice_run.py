@@ -55,8 +55,9 @@ def test_a_freed_slot_goes_to_the_highest_waiting_priority(monkeypatch, tmp_path
         threads[-1].start()
         assert wait_for(lambda: len(list((spice_run.SLOT_FOLDER / "waiting").glob(f"{priority}-*"))) == 1)
     blocker.__exit__(None, None, None)
+    assert wait_for(lambda: len(order) == 3)
     for thread in threads:
-        thread.join(5)
+        thread.join()
     assert order == [SHORT, CHAIN, LAST]
     assert not list((spice_run.SLOT_FOLDER / "waiting").iterdir())
 
