@@ -10,7 +10,7 @@ BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
 
 .PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift \
-        overlap-sweep norm-sweep freq-step devices clean
+        overlap-sweep norm-sweep freq-step devices rtl-reset clean
 
 all: test
 
@@ -28,6 +28,10 @@ $(BENCHES) $(BLOCKS):
 	$(SIGNOFF) $@ --corner $(CORNER)
 
 blocks: $(BLOCKS)
+
+# Reset test of the logic alone
+rtl-reset:
+	$(PYTHON) sim/rtl_bench.py --reset --out build/rtl_reset
 
 # TDC over ten mismatch seeds at tt, outside CI
 tdc-mismatch:

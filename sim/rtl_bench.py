@@ -10,6 +10,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import tomllib
 from collections import Counter
 from concurrent.futures import BrokenExecutor, ProcessPoolExecutor, wait
 from dataclasses import dataclass, field
@@ -27,6 +28,8 @@ PACKAGE    = ROOT / "verif" / "esk_tb_pkg.sv"
 RESET      = ROOT / "verif" / "tb_reset.sv"
 TOPLEVEL   = "esk_ctrl"
 MODULE     = "rtl_cases"
+LIMITS     = ROOT / "signoff" / "eskstepclock.limits.toml"
+RESET_ROW  = "logic_reset"
 MAX_SHARDS = 4
 UNKNOWNS   = re.compile(r"^reset: (\d+) unknown of (\d+) output samples$", re.MULTILINE)
 
@@ -85,6 +88,31 @@ def reset_unknowns(folder: Path) -> int:
         raise BenchError("tb_reset sampled no outputs")
     log(f"reset: {unknown} unknown of {samples} output samples")
     return unknown
+
+
+def reset_limit() -> int:
+    rows = tomllib.loads(LIMITS.read_text()).get("spec", [])
+    found = [row for row in rows if row.get("name") == RESET_ROW]
+    if len(found) != 1 or "max" not in found[0]:
+        raise BenchError(f"no single {RESET_ROW} row with a max in {LIMITS.name}")
+    return found[0]["max"]
+
+
+def reset_only(folder: Path) -> int:
+    try:
+        limit = reset_limit()
+        unknown = reset_unknowns(folder)
+    except (BenchError, OSError, subprocess.SubprocessError, tomllib.TOMLDecodeError) as error:
+        log(f"reset test failed: {error}")
+        return 1
+    print(f"reset_unknowns = {unknown}")
+    print(f"cpu_s = {cpu_seconds(resource.RUSAGE_CHILDREN):.1f}")
+
+    # Fail above the row's limit, since the fault entry runs this mode as its own test
+    if unknown > limit:
+        print(f"reset test failed: {unknown} outputs unknown after reset, {RESET_ROW} allows {limit}")
+        return 1
+    return 0
 
 
 # ----------------------------------------------------------------------
@@ -217,12 +245,18 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description="Closed-loop logic bench and reset test")
     parser.add_argument("--out", type=Path, help="run folder (default $SIGNOFF_DIR or build/rtl_bench/run)")
     parser.add_argument("--case", action="append", help="run only this case, for debugging")
+    parser.add_argument("--reset", action="store_true", help="run only the reset test")
     arguments = parser.parse_args(argv)
     set_priority(SHORT)
 
     folder = arguments.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "rtl_bench" / "run"))
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if arguments.reset:
+        if arguments.case:
+            parser.error("--reset runs no case")
+        return reset_only(folder)
+
     try:
         names = expected_cases()
         if arguments.case:
