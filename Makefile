@@ -9,7 +9,7 @@ SIGNOFF := signoff sim $(CONFIG)
 BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver
 
-.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift \
+.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift dco-step-bias \
         overlap-sweep norm-sweep freq-step devices rtl-reset clean
 
 all: test
@@ -40,6 +40,10 @@ tdc-mismatch:
 # DCO drift over temperature at fixed codes, outside CI
 dco-drift:
 	$(SIGNOFF) dco_drift --corner tt --out build/dco_drift
+
+# DCO at the maximum step and at half of it, each corner, outside CI
+dco-step-bias:
+	$(SIGNOFF) dco_step_bias --corner tt,ss_hot,ff_cold --out build/dco_step_bias
 
 # Logic cold starts across band overlaps, outside CI
 overlap-sweep:

@@ -18,7 +18,7 @@ for folder in (ROOT, ROOT / "sim"):
         sys.path.insert(0, str(folder))
 
 from rtl_params import ParameterError, reset_value  # noqa: E402
-from spice_run import SHORT, SpiceError, print_cpu, rule, run_spice, set_priority, write_deck  # noqa: E402
+from spice_run import LAST, SHORT, SpiceError, print_cpu, rule, run_spice, set_priority, write_deck  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -66,6 +66,14 @@ DRIFT_TEMPS    = [-40, 0, 27, 85, 125]
 DRIFT_WARM_UP  = 60e-9
 DRIFT_WINDOW   = 10e-9
 FINE_RANGE     = 8.6e6       # 64 units of about 134 kHz
+
+# step bias at the loop's bands, outside CI
+# The bands are the loop bench's in the CI run at 947f19e. The whole deck's
+# d_cosim devices hold trtol at 1 and this deck alone runs at ngspice's 7,
+# so both are measured.
+BIAS_BANDS     = {"tt": 58, "ss_hot": 20, "ff_cold": 101}
+BIAS_FINE      = UNITS // 2
+BIAS_TRTOLS    = [7, 1]
 
 CV_FREQUENCY   = 3.2e9
 CV_POINTS      = 21
@@ -498,12 +506,12 @@ def step_schedule(code, tail, vdd, range_ends=True):
     return coarse, fine, supply, tails, windows, time
 
 
-def transient_control(stop, data, nodes):
+def transient_control(stop, data, nodes, step=TIME_STEP):
     vectors = ["v(tank_p)", "v(tank_n)", "i(vdd)", "i(vddf)"]
     vectors += [f"v({n})" for n in sorted(nodes) if f"v({n})" not in vectors]
     return [
         "save " + " ".join(vectors),
-        f"tran {TIME_STEP:g} {stop:.6g} 0 {TIME_STEP:g}",
+        f"tran {step:g} {stop:.6g} 0 {step:g}",
         "set filetype=binary",
         f"write {data}",
     ]
@@ -739,6 +747,55 @@ def drift(env, work):
     return results
 
 
+def trap_bias(frequency, step):
+    # relative frequency error of trapezoidal integration at a fixed step
+    return -(2 * math.pi * frequency * step) ** 2 / 12
+
+
+def run_step_bias(env, work, band, fine, tail, step, trtol):
+    name = f"dco_step_bias_{step * 1e15:.0f}fs_trtol{trtol}"
+    stop = DRIFT_WARM_UP + DRIFT_WINDOW
+    raw = work / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    lines = bench_lines(env, f"dco at a {step * 1e12:g} ps step and trtol {trtol}", [(0.0, band)],
+                        [("all", list(range(UNITS)))], [(0.0, fine)], [(0.0, tail)])
+    lines += [f".options trtol={trtol}"]
+    write_deck(work / f"{name}.sp", lines, transient_control(stop, raw, {"xdco.tail"}, step))
+    run_spice(work / f"{name}.sp", work / f"{name}.log")
+    return window_figures(load_waveforms(raw), DRIFT_WARM_UP, stop)
+
+
+def step_bias(env, work):
+    # Frequency at the benches' maximum step and at half of it, same codes
+    # and same trtol. Its h^2 law puts the step's whole bias at 4/3 of the
+    # difference.
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in BIAS_BANDS:
+        raise MeasureError(f"no loop band known for corner '{corner}'")
+    band, fine, tail = BIAS_BANDS[corner], BIAS_FINE, reset_value("TAIL_RESET")
+    cases = [(step, trtol) for trtol in BIAS_TRTOLS for step in (TIME_STEP, TIME_STEP / 2)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run_step_bias, env, work, band, fine, tail, step, trtol) for step, trtol in cases]
+        figures = {case: job.result() for case, job in zip(cases, jobs)}
+
+    results = {"bias_band": band, "bias_fine": fine, "bias_tail": tail}
+    for trtol in BIAS_TRTOLS:
+        full, half = figures[(TIME_STEP, trtol)], figures[(TIME_STEP / 2, trtol)]
+        for label, item in (("full", full), ("half", half)):
+            points = 1.0 / (item["frequency"] * item["step"])
+            log(f"trtol {trtol} {label} step: {item['frequency'] / 1e9:.6f} GHz, {points:.1f} points a cycle, "
+                f"drift in window {item['drift'] / 1e3:+.1f} kHz, {item['differential']:.3f} V")
+            results[f"trtol{trtol}_{label}_ghz"] = item["frequency"] / 1e9
+            results[f"trtol{trtol}_{label}_points"] = points
+        difference = full["frequency"] - half["frequency"]
+        expected = trap_bias(full["frequency"], full["step"]) - trap_bias(half["frequency"], half["step"])
+        results[f"trtol{trtol}_bias_ppm"] = 1e6 * difference / half["frequency"]
+        results[f"trtol{trtol}_bias_mhz"] = difference / 1e6
+        results[f"trtol{trtol}_trap_ppm"] = 1e6 * expected
+        results[f"trtol{trtol}_whole_bias_ppm"] = 4 / 3 * results[f"trtol{trtol}_bias_ppm"]
+    return results
+
+
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
@@ -756,8 +813,10 @@ def main():
 
     work.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
-    if sys.argv[1:] == ["drift"]:
-        results = drift(env, work)
+    if sys.argv[1:] in (["drift"], ["step-bias"]):
+        if sys.argv[1] == "step-bias":
+            set_priority(LAST)
+        results = drift(env, work) if sys.argv[1] == "drift" else step_bias(env, work)
         for name, value in results.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
