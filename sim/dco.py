@@ -765,14 +765,27 @@ def run_step_bias(env, work, band, fine, tail, step, trtol):
     return window_figures(load_waveforms(raw), DRIFT_WARM_UP, stop)
 
 
+def step_bias_figures(full, half):
+    # Trapezoidal error goes as the step squared, so the full step's whole
+    # bias is 4/3 of its difference from the halved step.
+    difference = full["frequency"] - half["frequency"]
+    expected = trap_bias(full["frequency"], full["step"]) - trap_bias(half["frequency"], half["step"])
+    return {
+        "bias_ppm":       1e6 * difference / half["frequency"],
+        "bias_mhz":       difference / 1e6,
+        "trap_ppm":       1e6 * expected,
+        "whole_bias_ppm": 4 / 3 * 1e6 * difference / half["frequency"],
+    }
+
+
 def step_bias(env, work):
     # Frequency at the benches' maximum step and at half of it, same codes
-    # and same trtol. Its h^2 law puts the step's whole bias at 4/3 of the
-    # difference.
+    # and same trtol
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in BIAS_BANDS:
         raise MeasureError(f"no loop band known for corner '{corner}'")
     band, fine, tail = BIAS_BANDS[corner], BIAS_FINE, reset_value("TAIL_RESET")
+    log(f"step bias at {corner}: band {band}, fine code {fine}, tail code {tail}")
     cases = [(step, trtol) for trtol in BIAS_TRTOLS for step in (TIME_STEP, TIME_STEP / 2)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(run_step_bias, env, work, band, fine, tail, step, trtol) for step, trtol in cases]
@@ -787,12 +800,8 @@ def step_bias(env, work):
                 f"drift in window {item['drift'] / 1e3:+.1f} kHz, {item['differential']:.3f} V")
             results[f"trtol{trtol}_{label}_ghz"] = item["frequency"] / 1e9
             results[f"trtol{trtol}_{label}_points"] = points
-        difference = full["frequency"] - half["frequency"]
-        expected = trap_bias(full["frequency"], full["step"]) - trap_bias(half["frequency"], half["step"])
-        results[f"trtol{trtol}_bias_ppm"] = 1e6 * difference / half["frequency"]
-        results[f"trtol{trtol}_bias_mhz"] = difference / 1e6
-        results[f"trtol{trtol}_trap_ppm"] = 1e6 * expected
-        results[f"trtol{trtol}_whole_bias_ppm"] = 4 / 3 * results[f"trtol{trtol}_bias_ppm"]
+        for name, value in step_bias_figures(full, half).items():
+            results[f"trtol{trtol}_{name}"] = value
     return results
 
 

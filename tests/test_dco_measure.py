@@ -67,6 +67,23 @@ def test_trapezoidal_correction_at_50_steps():
     assert corrected / frequency - 1 == pytest.approx(1316e-6, rel=1e-3)
 
 
+
+# step bias
+def test_trapezoidal_bias_at_50_steps_reads_slow():
+    frequency = 3.2e9
+    assert 1e6 * bench.trap_bias(frequency, 1 / (50 * frequency)) == pytest.approx(-1316, rel=1e-3)
+
+
+def test_step_bias_of_a_slow_full_step():
+    full = {"frequency": 3.199e9, "step": 6.25e-12}
+    half = {"frequency": 3.202e9, "step": 3.125e-12}
+    figures = bench.step_bias_figures(full, half)
+    assert figures["bias_mhz"] == pytest.approx(-3.0, rel=1e-9)
+    assert figures["bias_ppm"] == pytest.approx(-936.91, rel=1e-4)
+    assert figures["whole_bias_ppm"] == pytest.approx(-1249.22, rel=1e-4)
+    assert figures["trap_ppm"] == pytest.approx(-985.73, rel=1e-4)
+
+
 # varactor step parameters
 def test_step_parameters_of_an_ideal_step():
     voltage = np.linspace(0, 2, 401)
