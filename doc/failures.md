@@ -434,9 +434,9 @@ of 25 fC.
 
 The specification aims at 30 minutes for CI. Every run below is a CI run on a clean clone with 8 cores.
 
-**68.7 minutes with one slot pool (CI at 8d1b764).** From a461822 on, every bench's ngspice runs took
-one of as many slots as cores, the logic bench ran in four shards, the sign-off started every bench run
-at once, and the TDC thresholds came from crossing times in place of a bisection of every tap. CI took 68.7
+**68.7 minutes with one slot pool (CI at 8d1b764).** From a461822 on, every bench's ngspice runs took one
+of as many slots as cores, the logic bench ran in four shards, the sign-off started every bench run at
+once, and the TDC thresholds came from crossing times in place of a bisection of every tap. CI took 68.7
 minutes, against 109 at 3392be3. It printed no model agreement figure, because the phase-step runs were
 two cycles short (section 6).
 
@@ -445,18 +445,18 @@ benches had changed, and CI took 67.6 minutes. Two logic-bench tests ran past th
 cases waited for slots behind the sign-off, so the tests now run on a pool of their own, one core wide
 (04c2e30).
 
-**72.9 minutes with priorities (CI at 947f19e).** Freed slots went to the short benches first and then
-to the loop and model benches (3e4dbbf, 947f19e), and the DCO noise runs and the dco bench were cut to
-about half their CPU (34a56ce, c6216a2). The phase-step runs grew from 14 to 16 cycles to give the
-comparison its window (0b87990). CI took 72.9 minutes and 463 CPU minutes, of which the loop bench took
-213 and the logic fault 15.8 (datasheet, section 8). The fault reran the whole 38-case logic bench for
-its reset row. It now runs the reset test alone (fa07656), which took 1.0 CPU s on a clean copy and
-1.3 CPU s on the fault's patch, where it read 2 unknown outputs and failed.
+**72.9 minutes with priorities (CI at 947f19e).** Freed slots went to the short benches first and then to
+the loop and model benches (3e4dbbf, 947f19e), and the DCO noise runs and the dco bench were cut to about
+half their CPU (34a56ce, c6216a2). The phase-step runs grew from 14 to 16 cycles to give the comparison
+its window (0b87990). CI took 72.9 minutes and 463 CPU minutes, of which the loop bench took 213 and the
+logic fault 15.8 (datasheet, section 8). The fault reran the whole 38-case logic bench for its reset row.
+It now runs the reset test alone (fa07656), which took 1.0 CPU s on a clean copy and 1.3 CPU s on the
+fault's patch, where it read 2 unknown outputs and failed.
 
 **Settings that moved figures (profile at c05600d).** The third design review (F1) profiled the whole
 transistor deck on one core with ngspice's own counters. It costs 6.1 to 6.7 CPU s per simulated ns, at
-188 to 214 time points a ns and 3.8 Newton iterations a point, and device evaluation takes 77% of it,
-of which the TDC takes 57%. The CI run at c05600d took 67.6 minutes and 407 minutes of user CPU. The
+188 to 214 time points a ns and 3.8 Newton iterations a point, and device evaluation takes 77% of it, of
+which the TDC takes 57%. The CI run at c05600d took 67.6 minutes and 407 minutes of user CPU. The
 settings in the table below were tried on the whole deck, and none is used for cost.
 
 | Setting | CPU | Figures |
@@ -466,5 +466,5 @@ settings in the table below were tried on the whole deck, and none is used for c
 | set xtrtol=7 | about 30 CPU minutes less over the sign-off | TDC edges moved by 1.4 ps |
 | save list of the written vectors | unchanged | unchanged, with 0.2 to 0.3 GB less memory a long run |
 
-Six long runs held 2.1 to 2.3 GB each during that CI run. Inside each bench no run repeats another.
-The model bench repeats the loop bench's plant decks (57 CPU minutes), because benches share no results.
+Six long runs held 2.1 to 2.3 GB each during that CI run. Inside each bench no run repeats another. The
+model bench repeats the loop bench's plant decks (57 CPU minutes), because benches share no results.
