@@ -42,8 +42,13 @@ dco-drift:
 	$(SIGNOFF) dco_drift --corner tt --out build/dco_drift
 
 # DCO at the maximum step and at half of it, each corner, outside CI
+# The corners run one after another, because this bench's runs rank last in
+# the slot pool and wait while any other run waits, and three corners side
+# by side outlast its time-out on a loaded machine.
 dco-step-bias:
-	$(SIGNOFF) dco_step_bias --corner tt,ss_hot,ff_cold --out build/dco_step_bias
+	for corner in tt ss_hot ff_cold; do \
+	    $(SIGNOFF) dco_step_bias --corner $$corner --out build/dco_step_bias/$$corner || exit 1; \
+	done
 
 # Logic cold starts across band overlaps, outside CI
 overlap-sweep:

@@ -102,6 +102,7 @@ below with their time on a loaded 8-core machine.
 |---|---|---|---|
 | tdc-mismatch | TDC code widths over ten mismatch seeds at tt, two seeds at a time | about 100 minutes | stderr, and build/tdc_mismatch/seedN |
 | dco-drift | DCO frequency at fixed codes from -40 to 125 C | within its 20-minute time-out | build/dco_drift |
+| dco-step-bias | DCO frequency at the 6.25 ps maximum step against a 3.125 ps step, at trtol 7 and 1, at tt, ss_hot and ff_cold one after another | about 10 minutes on 2 cores (15 CPU minutes), and longer beside other benches, whose runs go first | build/dco_step_bias/CORNER/spec/dco_step_bias/CORNER/command.log |
 | overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes | stderr, table in build/overlap_sweep/table.md |
 | norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes | stderr, table in build/norm_sweep/table.md |
 | freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about 26 minutes at tt, within its 30-minute time-out | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
