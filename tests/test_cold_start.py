@@ -46,8 +46,8 @@ def test_settled_cycle_refuses_garbled_input(leads, step):
 # ----------------------------------------------------------------------
 def test_sitting_width_of_equal_codes_is_the_step():
     thresholds = tdc_thresholds(Tdc(5e-12))
-    assert np.allclose(np.diff(thresholds), 5e-12)
-    assert sitting_width([15, 16, 16, 17], thresholds) == pytest.approx(5e-12)
+    assert np.allclose(np.diff(thresholds), 5e-12, rtol=1e-6, atol=0)
+    assert sitting_width([15, 16, 16, 17], thresholds) == pytest.approx(5e-12, rel=1e-6, abs=0)
 
 
 def test_sitting_width_weights_by_stop_density():
@@ -75,7 +75,7 @@ def test_local_loop_gain_matches_the_preset_formula():
 
 
 def test_gain_error():
-    assert gain_error(256 * 20, 0.05) == pytest.approx(0.0)
+    assert gain_error(256 * 20, 0.05) == pytest.approx(0.0, rel=1e-6, abs=0)
     assert gain_error(256 * 18, 0.05) == pytest.approx(-0.1)
 
 

@@ -25,7 +25,7 @@ def test_sine_gives_its_frequency():
 def test_rising_edge_is_taken_not_falling():
     time, value = sampled_sine(3.2e9, phase=math.pi / 2)
     first = bench.rising_crossings(time, value)[0]
-    assert first == pytest.approx(0.75 / 3.2e9, rel=1e-3)
+    assert first == pytest.approx(0.75 / 3.2e9, rel=1e-3, abs=0)
 
 
 def test_slow_sine_is_not_read_as_fast():
@@ -74,8 +74,8 @@ def test_step_parameters_of_an_ideal_step():
     c_off = np.full_like(voltage, 0.3e-15)
     v_switch, c_min, c_max = bench.unit_step_parameters(voltage, c_on, c_off, 0.3, 1.7)
     assert v_switch == pytest.approx(0.6, abs=0.01)
-    assert c_min == pytest.approx(0.3e-15)
-    assert c_max == pytest.approx(0.9e-15)
+    assert c_min == pytest.approx(0.3e-15, rel=1e-6, abs=0)
+    assert c_max == pytest.approx(0.9e-15, rel=1e-6, abs=0)
 
 
 def test_swapped_curves_raise():
@@ -152,7 +152,7 @@ def test_raw_file_gives_its_columns(tmp_path):
     table = [[k * 1e-12, 0.1 * k, -0.2 * k] for k in range(5)]
     write_raw(path, ["time", "v(tank_p)", "v(xdco.plate_p)"], table)
     wave = bench.read_raw(path)
-    assert wave["time"][3] == pytest.approx(3e-12)
+    assert wave["time"][3] == pytest.approx(3e-12, rel=1e-6, abs=0)
     assert wave["v(tank_p)"][4] == pytest.approx(0.4)
     assert wave["v(xdco.plate_p)"][2] == pytest.approx(-0.4)
 
@@ -287,7 +287,7 @@ def test_every_carry_band_is_measured_at_both_fine_ends():
         assert (code, 0) in measured and (code, bench.UNITS) in measured
     assert (127, bench.UNITS) in measured
     assert len(windows) == 2 * len(bench.BAND_CODES) + 1
-    assert stop == pytest.approx(windows[-1][3])
+    assert stop == pytest.approx(windows[-1][3], rel=1e-6, abs=0)
 
 
 def test_windows_hold_enough_crossings_at_the_slowest_band():
@@ -302,12 +302,12 @@ def test_windows_follow_their_settles_and_never_overlap():
         before = [t for t in changes if t < start]
         settled = start - (before[-1] if before else 0.0)
         assert settled >= min(bench.FINE_SETTLE, bench.CODE_SETTLE) - 1e-15
-        assert start >= previous_end and end - start == pytest.approx(bench.WINDOW)
+        assert start >= previous_end and end - start == pytest.approx(bench.WINDOW, rel=1e-6, abs=0)
         previous_end = end
 
 
 def test_settle_grows_with_the_units_switched():
-    assert bench.code_settle(0, 1) == pytest.approx(bench.CODE_SETTLE)
+    assert bench.code_settle(0, 1) == pytest.approx(bench.CODE_SETTLE, rel=1e-6, abs=0)
     assert bench.code_settle(63, 64) > bench.code_settle(31, 32) > bench.code_settle(1, 2)
     assert bench.code_settle(64, 63) == bench.code_settle(63, 64)
     with pytest.raises(bench.MeasureError):

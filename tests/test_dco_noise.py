@@ -88,7 +88,7 @@ def test_ideal_tank_phase_noise_matches_leeson():
     offset = 1e6
     expected = 2 * noise.BOLTZMANN * TEMPERATURE / power * (FREQUENCY / (2 * quality * offset)) ** 2
     value = noise.tank_phase_noise(TEMPERATURE, RESISTANCE, CAPACITANCE, AMPLITUDE, offset)
-    assert value == pytest.approx(expected, rel=1e-6)
+    assert value == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_differential_source_counts_both_nodes_together():
@@ -101,8 +101,8 @@ def test_differential_source_counts_both_nodes_together():
                   ("p", "n"): noise.cross_density(own, own, 4 * own)}
     independent = {("p", "p"): own, ("n", "n"): own}
     single = noise.white_drive({"p": isf["p"]}, {("p", "p"): own})
-    assert noise.white_drive(isf, correlated) == pytest.approx(4 * single, rel=1e-9)
-    assert noise.white_drive(isf, independent) == pytest.approx(2 * single, rel=1e-9)
+    assert noise.white_drive(isf, correlated) == pytest.approx(4 * single, rel=1e-9, abs=0)
+    assert noise.white_drive(isf, independent) == pytest.approx(2 * single, rel=1e-9, abs=0)
 
 
 def test_flicker_corner_follows_the_mean_of_the_sensitivity():
@@ -111,7 +111,7 @@ def test_flicker_corner_follows_the_mean_of_the_sensitivity():
     white, flicker = 1e-22, 1e-17
     frequency = np.logspace(4, 7, 10)
     fitted = noise.flicker_fit(frequency, white + flicker / frequency)
-    assert fitted == pytest.approx((white, flicker), rel=1e-6)
+    assert fitted == pytest.approx((white, flicker), rel=1e-6, abs=0)
     drive = noise.white_drive(isf, {("tail", "tail"): np.full(phases.shape, white)})
     slow = noise.flicker_drive(isf, {"tail": np.full(phases.shape, flicker)})
     corner = noise.flicker_corner(drive, slow)
@@ -125,17 +125,18 @@ def test_low_frequency_noise_goes_through_the_mean_sensitivity():
     mean = 2 * math.pi * 12e9
     isf = {"tail": mean + 5e10 * np.cos(2 * phases)}
     density = noise.density_at([1e4, 1e5, 1e6, 1e7], [1e-14, 1e-15, 1e-16, 1e-17], 3e5)
-    assert density == pytest.approx(1e-14 * 1e4 / 3e5, rel=1e-9)
+    assert density == pytest.approx(1e-14 * 1e4 / 3e5, rel=1e-9, abs=0)
     drive = noise.low_drive(isf, {"tail": np.full(phases.shape, 9e-18)})
     assert drive == pytest.approx(mean ** 2 * 9e-18, rel=1e-9)
     # FM of 12e9 Hz/A times 3 nA/rtHz is 36 Hz/rtHz, so L(1 MHz) = 36^2 / (2 (1e6)^2)
-    assert noise.phase_noise(drive, 0.0, 1e6) == pytest.approx(36.0 ** 2 / 2e12, rel=1e-9)
+    assert noise.phase_noise(drive, 0.0, 1e6) == pytest.approx(36.0 ** 2 / 2e12, rel=1e-9, abs=0)
     with pytest.raises(noise.MeasureError):
         noise.density_at([1e4, 1e5], [1e-14, 1e-15], 1e6)
 
 
 def test_period_jitter_agrees_with_the_loop_model():
-    assert noise.period_jitter(-110.0, 1e6, FREQUENCY) == pytest.approx(period_jitter(-110.0, 1e6, FREQUENCY))
+    expected = period_jitter(-110.0, 1e6, FREQUENCY)
+    assert noise.period_jitter(-110.0, 1e6, FREQUENCY) == pytest.approx(expected, rel=1e-6, abs=0)
     # white FM: L = f0^3 sigma^2 / offset^2
     sigma = noise.period_jitter(-110.0, 1e6, FREQUENCY)
     assert 10 * math.log10(FREQUENCY ** 3 * sigma ** 2 / 1e12) == pytest.approx(-110.0)
@@ -143,7 +144,7 @@ def test_period_jitter_agrees_with_the_loop_model():
 
 # timing noise
 def test_timing_noise_is_voltage_over_slope():
-    assert noise.timing_noise(2e-3, -40e9) == pytest.approx(50e-15)
+    assert noise.timing_noise(2e-3, -40e9) == pytest.approx(50e-15, rel=1e-6, abs=0)
     assert noise.integrated_rms([0, 1e9], [1e-18, 1e-18]) == pytest.approx(math.sqrt(1e-9))
 
 
@@ -157,19 +158,20 @@ def test_edge_window_of_rising_and_falling_ramps():
     time = np.arange(0, 300e-12, 0.5e-12)
     rising = np.clip((time - 50e-12) * 20e9, 0, 1.8)
     cross, window = noise.edge_window(time, rising, 1.8, 10e-12)
-    assert cross == pytest.approx(50e-12 + 0.9 / 20e9, rel=1e-6)
-    assert window == pytest.approx(0.81 / 20e9, rel=1e-6)
+    assert cross == pytest.approx(50e-12 + 0.9 / 20e9, rel=1e-6, abs=0)
+    assert window == pytest.approx(0.81 / 20e9, rel=1e-6, abs=0)
     falling = 1.8 - np.clip((time - 80e-12) * 10e9, 0, 1.8)
     cross, window = noise.edge_window(time, falling, 1.8, 10e-12)
-    assert cross == pytest.approx(80e-12 + 0.9 / 10e9, rel=1e-6)
-    assert window == pytest.approx(0.81 / 10e9, rel=1e-6)
+    assert cross == pytest.approx(80e-12 + 0.9 / 10e9, rel=1e-6, abs=0)
+    assert window == pytest.approx(0.81 / 10e9, rel=1e-6, abs=0)
 
 
 def test_edge_timing_noise_of_an_integrated_current():
     # variance of the charge is S T / 2, so 1e-22 A^2/Hz over 20 ps at 100 uA gives 316 fs
-    assert noise.edge_timing_noise(1e-22, 20e-12, 100e-6) == pytest.approx(math.sqrt(1e-33) / 100e-6)
-    assert noise.edge_timing_noise(4e-22, 20e-12, -100e-6) == pytest.approx(2 * math.sqrt(1e-33) / 100e-6)
-    assert noise.edge_timing_noise(1e-22, 20e-12, 200e-6) == pytest.approx(0.5 * math.sqrt(1e-33) / 100e-6)
+    sigma = math.sqrt(1e-33) / 100e-6
+    assert noise.edge_timing_noise(1e-22, 20e-12, 100e-6) == pytest.approx(sigma, rel=1e-6, abs=0)
+    assert noise.edge_timing_noise(4e-22, 20e-12, -100e-6) == pytest.approx(2 * sigma, rel=1e-6, abs=0)
+    assert noise.edge_timing_noise(1e-22, 20e-12, 200e-6) == pytest.approx(0.5 * sigma, rel=1e-6, abs=0)
 
 
 def test_timing_stages_follow_both_edges_to_tap_16():
@@ -190,7 +192,7 @@ def test_phase_noise_spectrum_of_a_constant_sensitivity():
     isf = {"tail": np.full(16, 2e10)}
     spectra = {"tail": np.tile([4e-20, 1e-20], (16, 1))}
     expected = [(2e10) ** 2 * s / (2 * (2 * math.pi * f) ** 2) for s, f in zip((4e-20, 1e-20), offsets)]
-    assert noise.phase_noise_spectrum(isf, 0.0, offsets, spectra) == pytest.approx(expected)
+    assert noise.phase_noise_spectrum(isf, 0.0, offsets, spectra) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 # garbled input
@@ -344,7 +346,7 @@ def test_start_state_of_a_steady_oscillation():
     assert state["apart"] == pytest.approx(AMPLITUDE * math.tan(0.05), rel=3e-3)
     # read back at 200 steps a cycle from 50
     expected = 1 + (2 * math.pi / 200) ** 2 / 12 - (2 * math.pi / 50) ** 2 / 12
-    assert state["period"] == pytest.approx(PERIOD * expected, rel=1e-5)
+    assert state["period"] == pytest.approx(PERIOD * expected, rel=1e-5, abs=0)
     del wave["i(l.xcoil.lcoil)"]
     with pytest.raises(noise.MeasureError, match="no i\\(l.xcoil.lcoil\\)"):
         noise.start_state(wave, step)

@@ -27,14 +27,14 @@ def modulated_clock(period, duration, tones=(), start=3e-9):
 # ----------------------------------------------------------------------
 def test_tone_inside_band():
     edges = modulated_clock(REFERENCE, 1e-3, [(1e-12, 1e6)])
-    assert integrated_jitter(edges) == pytest.approx(1e-12 / math.sqrt(2), rel=0.05)
-    assert rms_time_error(edges) == pytest.approx(1e-12 / math.sqrt(2), rel=0.02)
+    assert integrated_jitter(edges) == pytest.approx(1e-12 / math.sqrt(2), rel=0.05, abs=0)
+    assert rms_time_error(edges) == pytest.approx(1e-12 / math.sqrt(2), rel=0.02, abs=0)
 
 
 def test_double_amplitude_doubles_jitter():
     single = integrated_jitter(modulated_clock(REFERENCE, 1e-3, [(1e-12, 1e6)]))
     double = integrated_jitter(modulated_clock(REFERENCE, 1e-3, [(2e-12, 1e6)]))
-    assert double == pytest.approx(math.sqrt(2) * 1e-12, rel=0.05)
+    assert double == pytest.approx(math.sqrt(2) * 1e-12, rel=0.05, abs=0)
     assert double / single == pytest.approx(2, rel=0.01)
 
 
@@ -48,24 +48,24 @@ def test_tone_above_band_is_excluded_at_the_output_rate():
     inside = modulated_clock(OUTPUT, 250e-6, [(0.5e-12, 20e6)])
     both = modulated_clock(OUTPUT, 250e-6, [(0.5e-12, 20e6), (2e-12, 80e6)])
     expected = 0.5e-12 / math.sqrt(2)
-    assert integrated_jitter(inside) == pytest.approx(expected, rel=0.05)
-    assert integrated_jitter(both) == pytest.approx(expected, rel=0.05)
+    assert integrated_jitter(inside) == pytest.approx(expected, rel=0.05, abs=0)
+    assert integrated_jitter(both) == pytest.approx(expected, rel=0.05, abs=0)
 
 
 def test_white_time_error_scales_with_band():
     rng = np.random.default_rng(7)
     edges = modulated_clock(OUTPUT, 250e-6) + 1e-12 * rng.standard_normal(400000)
     expected = 1e-12 * math.sqrt((50e6 - 10e3) / (0.5 / OUTPUT))
-    assert integrated_jitter(edges) == pytest.approx(expected, rel=0.05)
+    assert integrated_jitter(edges) == pytest.approx(expected, rel=0.05, abs=0)
     assert integrated_jitter(edges, 10e3, 100e6) == pytest.approx(math.sqrt(2) * expected,
-                                                                   rel=0.05)
+                                                                   rel=0.05, abs=0)
 
 
 def test_mean_frequency_is_removed():
     edges = modulated_clock(OUTPUT * (1 + 300e-6), 250e-6, [(1e-12, 1e6)])
-    assert integrated_jitter(edges) == pytest.approx(1e-12 / math.sqrt(2), rel=0.05)
+    assert integrated_jitter(edges) == pytest.approx(1e-12 / math.sqrt(2), rel=0.05, abs=0)
     error, period = time_error(edges)
-    assert period == pytest.approx(OUTPUT * (1 + 300e-6), rel=1e-9)
+    assert period == pytest.approx(OUTPUT * (1 + 300e-6), rel=1e-9, abs=0)
     assert abs(error.mean()) < 1e-18
 
 

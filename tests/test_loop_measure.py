@@ -13,9 +13,9 @@ def test_crossings_of_a_sine_give_its_period():
     value = 0.9 - 0.6 * np.cos(2 * np.pi * 3.2e9 * time)
     rising = measure.crossings(time, value, 0.9, rising=True)
     falling = measure.crossings(time, value, 0.9, rising=False)
-    assert np.mean(np.diff(rising)) == pytest.approx(1 / 3.2e9, rel=1e-4)
-    assert rising[0] == pytest.approx(0.25 / 3.2e9, rel=1e-3)
-    assert falling[0] == pytest.approx(0.75 / 3.2e9, rel=1e-3)
+    assert np.mean(np.diff(rising)) == pytest.approx(1 / 3.2e9, rel=1e-4, abs=0)
+    assert rising[0] == pytest.approx(0.25 / 3.2e9, rel=1e-3, abs=0)
+    assert falling[0] == pytest.approx(0.75 / 3.2e9, rel=1e-3, abs=0)
 
 
 def test_garbled_waveforms_raise():

@@ -74,7 +74,7 @@ def test_open_loop_error_follows_phase(phase_steps):
                      initial_phase_error=phase_steps * STEP)
 
     assert np.all(dithered.fine_code == 32)
-    assert np.allclose(dithered.reference_edges - dithered.feedback_edges, phase_steps * STEP)
+    assert np.allclose(dithered.reference_edges - dithered.feedback_edges, phase_steps * STEP, rtol=1e-6, atol=0)
 
     # Every dither code lifts the stop by an eighth of a step and the logic takes the
     # same back, so the mean error is the phase rounded to an eighth of a step.
@@ -205,7 +205,7 @@ def test_undithered_limit_cycle_spans_a_whole_step():
 def test_r1_undithered_jitter_near_three_picoseconds():
     figures = [locked_jitter(between_codes(position, dither=False))[0]
                for position in POSITIONS]
-    assert max(figures) == pytest.approx(R1_JITTER, rel=0.2)
+    assert max(figures) == pytest.approx(R1_JITTER, rel=0.2, abs=0)
     assert min(figures) > 1.0e-12
 
 
@@ -230,7 +230,7 @@ def test_seeded_noise_run():
 # DCO noise source
 # ----------------------------------------------------------------------
 def test_period_jitter_of_white_frequency_noise():
-    assert period_jitter(-110, 1e6, 3.2e9) == pytest.approx(17.47e-15, rel=1e-3)
+    assert period_jitter(-110, 1e6, 3.2e9) == pytest.approx(17.47e-15, rel=1e-3, abs=0)
 
 
 def test_open_loop_dco_noise_level():

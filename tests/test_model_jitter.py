@@ -34,9 +34,9 @@ def test_white_phase_noise_over_the_band():
     level = 1e-12
     expected = math.sqrt(2 * level * (HIGH - LOW)) / (2 * math.pi * CARRIER)
     result = mj.phase_noise_jitter(offsets, np.full(offsets.shape, level), CARRIER)
-    assert result == pytest.approx(expected, rel=1e-6)
+    assert result == pytest.approx(expected, rel=1e-6, abs=0)
     doubled = mj.phase_noise_jitter(offsets, np.full(offsets.shape, 4 * level), CARRIER)
-    assert doubled == pytest.approx(2 * expected, rel=1e-6)
+    assert doubled == pytest.approx(2 * expected, rel=1e-6, abs=0)
 
 
 def test_falling_phase_noise_is_read_in_log_log():
@@ -44,7 +44,7 @@ def test_falling_phase_noise_is_read_in_log_log():
     offsets = np.logspace(3, 8, 6)
     result = mj.phase_noise_jitter(offsets, 1e-2 / offsets ** 2, CARRIER)
     expected = math.sqrt(2e-2 * (1 / LOW - 1 / HIGH)) / (2 * math.pi * CARRIER)
-    assert result == pytest.approx(expected, rel=1e-4)
+    assert result == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 # loop shaping
@@ -52,22 +52,23 @@ def test_first_order_low_pass_of_sampled_white_noise():
     sigma, corner = 1e-12, 2e6
     density = 2 * sigma ** 2 / RATE
     expected = math.sqrt(density * corner * (math.atan(HIGH / corner) - math.atan(LOW / corner)))
-    assert mj.sampled_jitter(sigma, RATE, first_order(corner)) == pytest.approx(expected, rel=1e-4)
-    assert mj.sampled_jitter(sigma, RATE) == pytest.approx(math.sqrt(density * (HIGH - LOW)), rel=1e-9)
+    assert mj.sampled_jitter(sigma, RATE, first_order(corner)) == pytest.approx(expected, rel=1e-4, abs=0)
+    assert mj.sampled_jitter(sigma, RATE) == pytest.approx(math.sqrt(density * (HIGH - LOW)), rel=1e-9, abs=0)
 
 
 def test_first_order_high_pass_of_sampled_white_noise():
     sigma, corner = 1e-12, 2e6
     density = 2 * sigma ** 2 / RATE
     passed = (HIGH - LOW) - corner * (math.atan(HIGH / corner) - math.atan(LOW / corner))
-    assert mj.sampled_jitter(sigma, RATE, high_pass(corner)) == pytest.approx(math.sqrt(density * passed), rel=1e-4)
+    expected = math.sqrt(density * passed)
+    assert mj.sampled_jitter(sigma, RATE, high_pass(corner)) == pytest.approx(expected, rel=1e-4, abs=0)
 
 
 def test_sequence_of_white_noise_matches_its_density():
     sigma = 1e-12
     sequence = sigma * np.random.default_rng(3).standard_normal(200000)
     measured = mj.sequence_jitter(sequence, RATE, first_order(2e6))
-    assert measured == pytest.approx(mj.sampled_jitter(sigma, RATE, first_order(2e6)), rel=0.05)
+    assert measured == pytest.approx(mj.sampled_jitter(sigma, RATE, first_order(2e6)), rel=0.05, abs=0)
 
 
 def test_loop_transfers_split_the_input():
@@ -83,12 +84,13 @@ def test_equivalent_white_fm_gives_the_target():
     sigma = mj.equivalent_period_jitter(target, CARRIER, high_pass(2e6))
     grid = mj.band_grid()
     again = mj.phase_noise_jitter(grid, mj.white_fm_phase_noise(sigma, CARRIER, grid), CARRIER, high_pass(2e6))
-    assert again == pytest.approx(target, rel=1e-6)
+    assert again == pytest.approx(target, rel=1e-6, abs=0)
 
 
 # quantizers
 def test_fine_step_sigma():
-    assert mj.fine_step_sigma(128e3, CARRIER, 10e-9) == pytest.approx(128e3 / CARRIER * 10e-9 / math.sqrt(12))
+    expected = 128e3 / CARRIER * 10e-9 / math.sqrt(12)
+    assert mj.fine_step_sigma(128e3, CARRIER, 10e-9) == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_undithered_quantization_is_a_twelfth_of_the_step_squared():
@@ -96,15 +98,15 @@ def test_undithered_quantization_is_a_twelfth_of_the_step_squared():
     thresholds = (np.arange(32) - 15.5) * step
     phases = (np.arange(1000) + 0.5) / 1000 * step - step / 2
     errors = [mj.quantization_error(thresholds, 0.0, 0.0, phase, np.zeros(4, dtype=int))[0] for phase in phases]
-    assert np.sqrt(np.mean(np.square(errors))) == pytest.approx(step / math.sqrt(12), rel=1e-3)
+    assert np.sqrt(np.mean(np.square(errors))) == pytest.approx(step / math.sqrt(12), rel=1e-3, abs=0)
 
 
 def test_subtracted_dither_spreads_one_lead_over_the_step():
     step = 8e-12
     thresholds = (np.arange(32) - 15.5) * step
     error = mj.quantization_error(thresholds, step / 8, 1 / 8, 0.3e-12, np.arange(8))
-    assert np.ptp(error) == pytest.approx(7 / 8 * step, rel=1e-9)
-    assert np.sqrt(np.mean((error - error.mean()) ** 2)) == pytest.approx(step * math.sqrt(63 / 768), rel=1e-6)
+    assert np.ptp(error) == pytest.approx(7 / 8 * step, rel=1e-9, abs=0)
+    assert np.sqrt(np.mean((error - error.mean()) ** 2)) == pytest.approx(step * math.sqrt(63 / 768), rel=1e-6, abs=0)
 
 
 # spur

@@ -56,21 +56,21 @@ def test_switch_above_swing_gives_cmin(v_switch):
 def test_mirror_swaps_the_ends():
     low = pcalc.period_single_ended(L, C_MIN, C_MAX, -5.0, V_DC, A_MIN, mirror=True)
     high = pcalc.period_single_ended(L, C_MIN, C_MAX, 9.0, V_DC, A_MIN, mirror=True)
-    assert low == pytest.approx(ideal_period(L, C_MIN), rel=1e-14)
-    assert high == pytest.approx(ideal_period(L, C_MAX), rel=1e-14)
+    assert low == pytest.approx(ideal_period(L, C_MIN), rel=1e-14, abs=0)
+    assert high == pytest.approx(ideal_period(L, C_MAX), rel=1e-14, abs=0)
 
 
 def test_curve_is_continuous_at_both_ends():
     for v_switch, capacitance in [(V_DC - A_MIN, C_MAX), (V_DC + 2 * A_MIN, C_MIN)]:
         for offset in (-1e-9, 1e-9):
             period = pcalc.period_single_ended(L, C_MIN, C_MAX, v_switch + offset, V_DC, A_MIN)
-            assert period == pytest.approx(ideal_period(L, capacitance), rel=1e-9)
+            assert period == pytest.approx(ideal_period(L, capacitance), rel=1e-9, abs=0)
 
 
 def test_switch_at_dc_is_half_of_each_period():
     period = pcalc.period_single_ended(L, C_MIN, C_MAX, V_DC, V_DC, A_MIN)
     assert period == pytest.approx(0.5 * (ideal_period(L, C_MAX) + ideal_period(L, C_MIN)),
-                                   rel=1e-14)
+                                   rel=1e-14, abs=0)
 
 
 def test_closed_form_matches_arc_sum():
@@ -80,7 +80,7 @@ def test_closed_form_matches_arc_sum():
         for mirror, capacitances in [(False, [C_MIN, C_MAX]), (True, [C_MAX, C_MIN])]:
             closed = pcalc.period_single_ended(L, C_MIN, C_MAX, v_switch, V_DC, A_MIN, mirror)
             arcs = pcalc.period_stepped(L, [v_switch - V_DC], capacitances, peak_current)
-            assert closed == pytest.approx(arcs, rel=1e-12)
+            assert closed == pytest.approx(arcs, rel=1e-12, abs=0)
 
 
 def test_swing_of_the_paper_tank():
@@ -307,7 +307,7 @@ def test_arc_sum_matches_quadrature():
         peak_current = 0.6 * math.sqrt(C_SIDE / half)
         arcs = pcalc.period_stepped(half, [edge], capacitances, peak_current)
         numeric = quadrature_period(half, [edge], capacitances, peak_current)
-        assert arcs == pytest.approx(numeric, rel=1e-10)
+        assert arcs == pytest.approx(numeric, rel=1e-10, abs=0)
 
 
 def test_fine_step_matches_quadrature():
@@ -357,7 +357,7 @@ def test_fine_bank_amplitude_is_half_peak_to_peak():
     assert 0.5 * (high - low) == pytest.approx(0.6, rel=1e-12)
     period = pcalc.period_fine_bank(COIL, C_SIDE, UNIT_MIN, UNIT_MAX, 0.5, 0.9, 0.6, 64)
     assert period == pytest.approx(pcalc.period_stepped(half, [-0.4], capacitances, peak_current),
-                                   rel=1e-14)
+                                   rel=1e-14, abs=0)
 
 
 @pytest.mark.parametrize("change", [

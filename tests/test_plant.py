@@ -107,8 +107,8 @@ def test_tdc_codes_and_trim():
 def test_centre_code_width():
     tdc = Tdc.with_centre_width(4.73e-12, 6.7e-12)
     widths = tdc.widths()
-    assert widths[15] == pytest.approx(6.7e-12)
-    assert widths[14] == pytest.approx(1.5 * 4.73e-12 - 3.35e-12)
+    assert widths[15] == pytest.approx(6.7e-12, rel=1e-6, abs=0)
+    assert widths[14] == pytest.approx(1.5 * 4.73e-12 - 3.35e-12, rel=1e-6, abs=0)
     assert tdc.code(3.3e-12) == 16 and tdc.code(3.4e-12) == 17
     assert tdc.code(-3.4e-12) == 15
     with pytest.raises(ValueError):
@@ -138,9 +138,10 @@ def test_divider_release_and_feedback_edges():
     release = plant.cycle(fine)
     frequency = band_map.frequency(band, fine)
     assert release.code == 0
-    assert release.feedback_edges == pytest.approx((32 / frequency,), rel=1e-12)
+    assert release.feedback_edges == pytest.approx((32 / frequency,), rel=1e-12, abs=0)
+    # lead is reference minus feedback edge, so a fast DCO leads
     after = plant.cycle(fine)
-    assert after.lead == pytest.approx(32 / frequency - corner.reference_period, rel=1e-9)
+    assert after.lead == pytest.approx(corner.reference_period - 32 / frequency, rel=1e-9, abs=0)
 
     plant.offset = plant.nominal - frequency
     counts = [len(plant.cycle(fine).feedback_edges) for _ in range(1024)]

@@ -61,7 +61,7 @@ def test_brackets_hold_every_threshold():
     brackets, flips = bench.tap_brackets(delays, words)
     for (low, high), t in zip(brackets, thresholds):
         assert low < t <= high
-        assert high - low == pytest.approx(12.5e-12)
+        assert high - low == pytest.approx(12.5e-12, rel=1e-6, abs=0)
     assert flips == [1] * 32
 
 
@@ -96,22 +96,22 @@ def test_widths_come_back_from_thresholds():
     widths = np.linspace(5e-12, 9e-12, 31)
     found = bench.code_widths(staircase(widths))
     assert np.isnan(found[0])
-    assert found[1:] == pytest.approx(widths)
+    assert found[1:] == pytest.approx(widths, rel=1e-6, abs=0)
 
 
 def test_alternating_codes_fail_what_their_mean_passes():
     # first-loop pattern at ss_hot: 10.4 and 3.6 ps, mean 7 ps
     widths = np.where(np.arange(1, 32) % 2, 10.4e-12, 3.6e-12)
     figures = bench.width_figures(bench.code_widths(staircase(widths)))
-    assert figures["mean_step"] == pytest.approx(np.mean(widths))
-    assert figures["step"] == pytest.approx(10.4e-12)
+    assert figures["mean_step"] == pytest.approx(np.mean(widths), rel=1e-6, abs=0)
+    assert figures["step"] == pytest.approx(10.4e-12, rel=1e-6, abs=0)
     assert figures["mid_spread"] > 20
     assert figures["dnl"] == pytest.approx(1 - 3.6e-12 / np.mean(widths), rel=1e-6)
 
 
 def test_even_codes_pass():
     figures = bench.width_figures(bench.code_widths(staircase(np.full(31, 7e-12))))
-    assert figures["step"] == pytest.approx(7e-12)
+    assert figures["step"] == pytest.approx(7e-12, rel=1e-6, abs=0)
     assert figures["dnl"] == pytest.approx(0, abs=1e-9)
     assert figures["mid_spread"] == pytest.approx(0, abs=1e-6)
     assert figures["missing"] == 0
@@ -121,8 +121,8 @@ def test_step_ignores_the_end_codes():
     widths = np.full(31, 7e-12)
     widths[0] = widths[-1] = 14e-12
     figures = bench.width_figures(bench.code_widths(staircase(widths)))
-    assert figures["step"] == pytest.approx(7e-12)
-    assert figures["widest"] == pytest.approx(14e-12)
+    assert figures["step"] == pytest.approx(7e-12, rel=1e-6, abs=0)
+    assert figures["widest"] == pytest.approx(14e-12, rel=1e-6, abs=0)
 
 
 def test_crossed_thresholds_are_missing_codes():
@@ -136,8 +136,8 @@ def test_crossed_thresholds_are_missing_codes():
 def test_code16_and_range():
     thresholds = staircase(np.full(31, 8e-12), first=130e-12)
     code16, reach = bench.place_figures(thresholds)
-    assert code16 == pytest.approx(130e-12 - 15.5 * 8e-12)
-    assert reach == pytest.approx(15.5 * 8e-12)
+    assert code16 == pytest.approx(130e-12 - 15.5 * 8e-12, rel=1e-6, abs=0)
+    assert reach == pytest.approx(15.5 * 8e-12, rel=1e-6, abs=0)
 
 
 # deck and conversion records
@@ -218,4 +218,4 @@ def test_bench_thresholds_from_crossing_times(monkeypatch):
     for k in taken["taps"]:
         low, high = taken["brackets"][k]
         assert low < found[k] - 2e-12 < high
-    assert taken["centre"]["ref"] == pytest.approx(0.3e-9)
+    assert taken["centre"]["ref"] == pytest.approx(0.3e-9, rel=1e-6, abs=0)

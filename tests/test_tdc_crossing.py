@@ -78,8 +78,8 @@ def test_estimate_of_one_conversion():
     table = np.zeros((1, 32))
     table[0, 3] = 10e-12
     found = crossing.estimates([5e-12], table, 2e-12)
-    assert found[0, 3] == pytest.approx(5e-12 - 10e-12 + 2e-12)
-    assert found[0, 0] == pytest.approx(7e-12)
+    assert found[0, 3] == pytest.approx(5e-12 - 10e-12 + 2e-12, rel=1e-6, abs=0)
+    assert found[0, 0] == pytest.approx(7e-12, rel=1e-6, abs=0)
 
 
 def test_thresholds_of_a_straight_line_are_exact():
@@ -96,7 +96,7 @@ def test_slope_is_interpolated_out():
     brackets, _ = bench.tap_brackets(SKEWS, words_of(table))
     found = crossing.thresholds(SKEWS, table, OFFSET, brackets=brackets)
     assert found["thresholds"] == pytest.approx(line_thresholds(slope=1.04), abs=1e-16)
-    assert found["spread"] == pytest.approx(np.full(32, 0.04 * 12.5e-12), rel=1e-6)
+    assert found["spread"] == pytest.approx(np.full(32, 0.04 * 12.5e-12), rel=1e-6, abs=0)
 
 
 def test_threshold_sits_between_its_conversions():
@@ -210,19 +210,19 @@ def test_offset_is_the_middle_of_its_reads():
     reads = {8: reads_of([(25e-12, True), (29e-12, True), (30e-12, False), (33e-12, False)]),
              16: bracketing(29.8e-12), 24: bracketing(30.1e-12)}
     found = crossing.offsets(reads)
-    assert found["offsets"][8] == pytest.approx(29.5e-12)
-    assert found["offsets"][16] == pytest.approx(29.8e-12)
-    assert found["bounds"][8] == pytest.approx((29e-12, 30e-12))
-    assert found["line"][1] == pytest.approx(0.6e-12 / 16)
+    assert found["offsets"][8] == pytest.approx(29.5e-12, rel=1e-6, abs=0)
+    assert found["offsets"][16] == pytest.approx(29.8e-12, rel=1e-6, abs=0)
+    assert found["bounds"][8] == pytest.approx((29e-12, 30e-12), rel=1e-6, abs=0)
+    assert found["line"][1] == pytest.approx(0.6e-12 / 16, rel=1e-6, abs=0)
 
 
 def test_offset_drift_is_a_line_over_the_taps():
     # 0.2 ps a tap, as at tt
     reads = {tap: bracketing(26.6e-12 + 0.2e-12 * tap) for tap in (8, 16, 24)}
     found = crossing.offsets(reads)
-    assert found["line"] == pytest.approx((26.6e-12, 0.2e-12))
+    assert found["line"] == pytest.approx((26.6e-12, 0.2e-12), rel=1e-6, abs=0)
     assert found["residual"] == pytest.approx(0, abs=1e-18)
-    assert found["offset"] == pytest.approx(26.6e-12 + 0.2e-12 * np.arange(32))
+    assert found["offset"] == pytest.approx(26.6e-12 + 0.2e-12 * np.arange(32), rel=1e-6, abs=0)
 
 
 def test_first_tap_keeps_its_own_offset():
@@ -230,16 +230,16 @@ def test_first_tap_keeps_its_own_offset():
     reads = {tap: bracketing(26.6e-12 + 0.2e-12 * tap) for tap in (8, 16, 24)}
     reads[0] = bracketing(25.9e-12)
     found = crossing.offsets(reads)
-    assert found["offset"][0] == pytest.approx(25.9e-12)
-    assert found["offset"][1] == pytest.approx(26.8e-12)
-    assert found["line"] == pytest.approx((26.6e-12, 0.2e-12))
+    assert found["offset"][0] == pytest.approx(25.9e-12, rel=1e-6, abs=0)
+    assert found["offset"][1] == pytest.approx(26.8e-12, rel=1e-6, abs=0)
+    assert found["line"] == pytest.approx((26.6e-12, 0.2e-12), rel=1e-6, abs=0)
 
 
 def test_offset_off_its_line_fails():
     reads = {8: bracketing(28.2e-12), 16: bracketing(32.0e-12), 24: bracketing(31.8e-12)}
     with pytest.raises(crossing.MeasureError, match="from their line"):
         crossing.offsets(reads, tolerance=1e-12)
-    assert crossing.offsets(reads, tolerance=2e-12)["residual"] == pytest.approx(2e-12 * 2 / 3, rel=1e-6)
+    assert crossing.offsets(reads, tolerance=2e-12)["residual"] == pytest.approx(2e-12 * 2 / 3, rel=1e-6, abs=0)
 
 
 def test_two_offsets_cannot_be_checked():
@@ -262,7 +262,7 @@ def test_initial_read_brackets_the_offset():
     word = words_of(table)[0]
     low, high = crossing.initial_bracket(word, table[0])
     assert low < OFFSET < high
-    assert high - low == pytest.approx(STEP)
+    assert high - low == pytest.approx(STEP, rel=1e-6, abs=0)
 
 
 def test_saturated_initial_read_fails():
@@ -272,8 +272,8 @@ def test_saturated_initial_read_fails():
 
 def test_threshold_of_bisection_reads():
     reads = [{"shift": 3e-12, "high": True}, {"shift": 5e-12, "high": False}]
-    assert crossing.bracket_threshold(0.0, 12.5e-12, reads) == pytest.approx(4e-12)
-    assert crossing.bracket_threshold(0.0, 12.5e-12, []) == pytest.approx(6.25e-12)
+    assert crossing.bracket_threshold(0.0, 12.5e-12, reads) == pytest.approx(4e-12, rel=1e-6, abs=0)
+    assert crossing.bracket_threshold(0.0, 12.5e-12, []) == pytest.approx(6.25e-12, rel=1e-6, abs=0)
     with pytest.raises(crossing.MeasureError):
         crossing.bracket_threshold(0.0, 12.5e-12, [{"shift": 6e-12, "high": True},
                                                   {"shift": 5e-12, "high": False}])
@@ -303,9 +303,9 @@ def read_log(splits, plan=PLAN):
 
 def test_decided_reads_follow_their_path():
     reads = crossing.parse_reads(read_log({8: [[1.8], [-1.79], [1.8]]}), PLAN, 3, 1.8)[8]
-    assert [r["shift"] for r in reads] == pytest.approx([6.25e-12, 9.375e-12, 7.8125e-12])
+    assert [r["shift"] for r in reads] == pytest.approx([6.25e-12, 9.375e-12, 7.8125e-12], rel=1e-6, abs=0)
     assert [r["high"] for r in reads] == [True, False, True]
-    assert crossing.bracket_threshold(0.0, 12.5e-12, reads) == pytest.approx(8.59375e-12)
+    assert crossing.bracket_threshold(0.0, 12.5e-12, reads) == pytest.approx(8.59375e-12, rel=1e-6, abs=0)
 
 
 def test_read_that_never_decides_fails():
@@ -324,15 +324,15 @@ def test_undecided_read_is_decided_later():
     reads = crossing.parse_reads(read_log({8: [[1.8], [0.4, -1.8], [1.8]]}), PLAN, 3, 1.8)[8]
     assert [r["tries"] for r in reads] == [1, 2, 1]
     assert reads[1]["high"] is False
-    assert reads[1]["stop"] == pytest.approx(HELD)
-    assert reads[2]["shift"] == pytest.approx(7.8125e-12)
+    assert reads[1]["stop"] == pytest.approx(HELD, rel=1e-6, abs=0)
+    assert reads[2]["shift"] == pytest.approx(7.8125e-12, rel=1e-6, abs=0)
 
 
 def test_undecided_sign_does_not_pick_the_half():
     # the first try leans high, the held read says low
     reads = crossing.parse_reads(read_log({8: [[0.6, -1.8], [1.8]]}), PLAN, 2, 1.8)[8]
     assert reads[0]["high"] is False
-    assert reads[1]["shift"] == pytest.approx(3.125e-12)
+    assert reads[1]["shift"] == pytest.approx(3.125e-12, rel=1e-6, abs=0)
 
 
 def test_second_try_after_a_decided_read_fails():
@@ -377,5 +377,5 @@ def test_deck_runs_an_undecided_read_again_to_the_held_time():
 def test_read_stops_end_at_the_held_decision():
     centre = {"ref": 0.3e-9, "clocks": np.linspace(0.29e-9, 3.9e-9, 32)}
     stops = crossing.read_stops(centre)
-    assert stops[0] == pytest.approx(0.3e-9 + 0.29e-9 + crossing.READ_MARGIN)
-    assert stops[-1] == pytest.approx(0.3e-9 + bench.DECISION_HELD)
+    assert stops[0] == pytest.approx(0.3e-9 + 0.29e-9 + crossing.READ_MARGIN, rel=1e-6, abs=0)
+    assert stops[-1] == pytest.approx(0.3e-9 + bench.DECISION_HELD, rel=1e-6, abs=0)
