@@ -318,7 +318,7 @@ def test_offset_line_is_recovered_from_words():
     offset, intercept, slope, gap = measure.word_offset_line(arrivals, words)
     assert gap >= 0
     assert intercept == pytest.approx(20e-12, abs=1.5e-12)
-    assert slope == pytest.approx(0.2e-12, abs=0.1e-12)
+    assert slope == pytest.approx(0.2e-12, abs=0.05e-12)
     assert offset[16] == pytest.approx(20e-12 + 16 * 0.2e-12, abs=1e-12)
 
 
@@ -326,7 +326,7 @@ def test_offset_line_of_the_opposite_slope():
     skews = np.arange(-160e-12, 110e-12, 12.5e-12)
     arrivals, words = offset_conversions(30e-12, -0.3e-12, skews)
     _, intercept, slope, _ = measure.word_offset_line(arrivals, words)
-    assert slope == pytest.approx(-0.3e-12, abs=0.1e-12)
+    assert slope == pytest.approx(-0.3e-12, abs=0.05e-12)
     assert intercept == pytest.approx(30e-12, abs=2e-12)
 
 
