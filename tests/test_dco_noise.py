@@ -2,6 +2,9 @@
 # test_dco_noise.py    Tests of the phase and timing noise estimates
 # ----------------------------------------------------------------------
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,6 +18,7 @@ CAPACITANCE = 4.95e-12
 AMPLITUDE   = 0.6
 RESISTANCE  = 221.0
 TEMPERATURE = 300.0
+CASES       = Path(__file__).resolve().parent / "cases"
 
 
 def ideal_tank_runs(kicks, cycles=400, relaxation=()):
@@ -233,6 +237,29 @@ def test_garbled_spectrum_file_fails(tmp_path):
     path.write_text(" frequency       onoise_spectrum\n 1.0e4 2.0e-12\n")
     with pytest.raises(noise.MeasureError):
         noise.read_spectrum(path)
+
+
+def test_spectrum_file_reads_as_a_power_density(tmp_path):
+    # ngspice writes rms densities, so 3, 2 and 1 pA/rtHz read as 9, 4 and 1e-24 A^2/Hz
+    path = tmp_path / "spectrum.dat"
+    path.write_text(" frequency       inoise_spectrum\n"
+                    " 1.00000000e+04  3.00000000e-12 \n"
+                    " 1.00000000e+05  2.00000000e-12 \n"
+                    " 1.00000000e+06  1.00000000e-12 \n")
+    frequency, density = noise.read_spectrum(path)
+    assert list(frequency) == [1e4, 1e5, 1e6]
+    assert density == pytest.approx([9e-24, 4e-24, 1e-24], rel=1e-9, abs=0)
+
+
+def test_resistor_noise_from_ngspice_reads_as_4kt_over_r(tmp_path):
+    # 4 k T / R at 300.15 K and 1 kohm is 4 * 1.380649e-23 * 300.15 / 1e3 = 1.6576e-23 A^2/Hz
+    shutil.copy(CASES / "noise_resistor.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "noise_resistor.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    frequency, density = noise.read_spectrum(tmp_path / "resistor.dat")
+    assert list(frequency) == [1e4, 1e5, 1e6]
+    assert density == pytest.approx(np.full(3, 1.6576e-23), rel=1e-4, abs=0)
 
 
 def test_garbled_operating_point_file_fails(tmp_path):
