@@ -104,9 +104,14 @@ def test_differential_source_counts_both_nodes_together():
     correlated = {("p", "p"): own, ("n", "n"): own,
                   ("p", "n"): noise.cross_density(own, own, 4 * own)}
     independent = {("p", "p"): own, ("n", "n"): own}
+    # cos^2 averages 1/2, so one node gives 0.5e-22 rad^2/s, two independent 1e-22, pushed and pulled 2e-22
     single = noise.white_drive({"p": isf["p"]}, {("p", "p"): own})
-    assert noise.white_drive(isf, correlated) == pytest.approx(4 * single, rel=1e-9, abs=0)
-    assert noise.white_drive(isf, independent) == pytest.approx(2 * single, rel=1e-9, abs=0)
+    assert single == pytest.approx(0.5e-22, rel=1e-9, abs=0)
+    assert noise.white_drive(isf, correlated) == pytest.approx(2e-22, rel=1e-9, abs=0)
+    assert noise.white_drive(isf, independent) == pytest.approx(1e-22, rel=1e-9, abs=0)
+    # a pair given in the other order counts alike
+    swapped = {("p", "p"): own, ("n", "n"): own, ("n", "p"): correlated[("p", "n")]}
+    assert noise.white_drive(isf, swapped) == pytest.approx(2e-22, rel=1e-9, abs=0)
 
 
 def test_flicker_corner_follows_the_mean_of_the_sensitivity():
@@ -134,6 +139,10 @@ def test_low_frequency_noise_goes_through_the_mean_sensitivity():
     assert drive == pytest.approx(mean ** 2 * 9e-18, rel=1e-9)
     # FM of 12e9 Hz/A times 3 nA/rtHz is 36 Hz/rtHz, so L(1 MHz) = 36^2 / (2 (1e6)^2)
     assert noise.phase_noise(drive, 0.0, 1e6) == pytest.approx(36.0 ** 2 / 2e12, rel=1e-9, abs=0)
+    # a flicker drive of 1e6 rad^2/s at 1 Hz adds 1 rad^2/s at 1 MHz, so L = 1 / (2 (2 pi 1e6)^2) = -139.0 dBc/Hz
+    level = noise.phase_noise(0.0, 1e6, 1e6)
+    assert 10 * math.log10(level) == pytest.approx(-138.97, abs=0.01)
+    assert noise.phase_noise(1.0, 1e6, 1e6) == pytest.approx(2 * level, rel=1e-9, abs=0)
     with pytest.raises(noise.MeasureError):
         noise.density_at([1e4, 1e5], [1e-14, 1e-15], 1e6)
 
@@ -197,6 +206,10 @@ def test_phase_noise_spectrum_of_a_constant_sensitivity():
     spectra = {"tail": np.tile([4e-20, 1e-20], (16, 1))}
     expected = [(2e10) ** 2 * s / (2 * (2 * math.pi * f) ** 2) for s, f in zip((4e-20, 1e-20), offsets)]
     assert noise.phase_noise_spectrum(isf, 0.0, offsets, spectra) == pytest.approx(expected, rel=1e-6, abs=0)
+    # a white drive of 16 rad^2/s adds 16 / (2 (2 pi f)^2) at every offset
+    white = [16.0 / (2 * (2 * math.pi * f) ** 2) for f in offsets]
+    assert noise.phase_noise_spectrum(isf, 16.0, offsets, spectra) == pytest.approx(np.add(expected, white),
+                                                                                     rel=1e-6, abs=0)
 
 
 # garbled input
