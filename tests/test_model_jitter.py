@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------
 # test_model_jitter.py    Tests of the jitter and spur estimate
 # ----------------------------------------------------------------------
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +14,7 @@ CARRIER = 3.2e9
 RATE    = 100e6
 LOW     = 10e3
 HIGH    = 50e6
+CASES   = Path(__file__).resolve().parent / "cases"
 
 
 def first_order(corner):
@@ -65,10 +68,10 @@ def test_first_order_high_pass_of_sampled_white_noise():
 
 
 def test_sequence_of_white_noise_matches_its_density():
-    sigma = 1e-12
-    sequence = sigma * np.random.default_rng(3).standard_normal(200000)
+    # 2 (1 ps)^2 / 100 MHz = 2e-32 s^2/Hz over 2 MHz (atan 25 - atan 0.005) = 3.0516e6 Hz gives 0.2470 ps
+    sequence = 1e-12 * np.random.default_rng(3).standard_normal(200000)
     measured = mj.sequence_jitter(sequence, RATE, first_order(2e6))
-    assert measured == pytest.approx(mj.sampled_jitter(sigma, RATE, first_order(2e6)), rel=0.05, abs=0)
+    assert measured * 1e12 == pytest.approx(0.2470, rel=0.05)
 
 
 def test_loop_transfers_split_the_input():
@@ -79,6 +82,19 @@ def test_loop_transfers_split_the_input():
     assert abs(dco_side(1e4)) < 1e-3
 
 
+def test_white_fm_phase_noise_of_ten_femtoseconds():
+    # (10 fs)^2 3.2e9^3 / (1 MHz)^2 = 1e-28 3.2768e28 / 1e12 = 3.2768e-12, -114.85 dBc/Hz
+    level = mj.white_fm_phase_noise(10e-15, CARRIER, np.array([1e6, 1e7]))
+    assert 10 * np.log10(level) == pytest.approx([-114.85, -134.85], abs=0.01)
+
+
+def test_equivalent_white_fm_without_the_loop():
+    # L = s^2 f0^3 / f^2 integrates to s^2 f0 (1/f1 - 1/f2) / (2 pi^2), so 1 s a period gives
+    # sqrt(3.2e9 9.998e-5 / 2) / pi = 127.31 s and 0.4 ps takes a period jitter of 3.142 fs
+    sigma = mj.equivalent_period_jitter(0.4e-12, CARRIER, lambda frequency: np.ones_like(frequency))
+    assert sigma * 1e15 == pytest.approx(3.142, rel=1e-3)
+
+
 def test_equivalent_white_fm_gives_the_target():
     target = 0.4e-12
     sigma = mj.equivalent_period_jitter(target, CARRIER, high_pass(2e6))
@@ -87,10 +103,32 @@ def test_equivalent_white_fm_gives_the_target():
     assert again == pytest.approx(target, rel=1e-6, abs=0)
 
 
+def test_linear_contributors_take_their_own_side_of_the_loop(monkeypatch):
+    # With a 2 MHz first-order loop, a flat 1e-12 /Hz on the DCO passes the high pass over
+    # 49.99 MHz - 3.0516 MHz = 46.938 MHz: sqrt(2e-12 46.938e6) / (2 pi 3.2e9) = 0.4819 ps.
+    # 1 ps of TDC noise passes the low pass: 0.2470 ps. The table's fine step at its lock
+    # code, 128.73 kHz, leaves 128.73e3 / 3.2e9 10e-9 / sqrt(12) = 0.11613 ps a cycle, and
+    # sqrt(2 / 100 MHz 46.938 MHz) = 0.9689 of it passes the high pass: 0.1125 ps.
+    table = json.loads((CASES / "plant_ss_hot.json").read_text())
+    monkeypatch.setattr(mj, "loop_transfers", lambda *args: (first_order(2e6), high_pass(2e6)))
+    offsets = np.logspace(3, 8, 11)
+    contributors = mj.linear_contributors(table, 0x0F40, 0.06, table["band"], 9,
+                                          (offsets, np.full(offsets.shape, 1e-12)), 1e-12)
+    assert contributors["DCO"] * 1e12 == pytest.approx(0.4819, abs=1e-4)
+    assert contributors["TDC noise"] * 1e12 == pytest.approx(0.2470, abs=1e-4)
+    assert contributors["fine quantization"] * 1e12 == pytest.approx(0.1125, abs=1e-4)
+
+
+def test_total_adds_contributors_in_power():
+    assert mj.total({"first": 3e-12, "second": 4e-12}) * 1e12 == pytest.approx(5.0, rel=1e-9)
+    assert mj.total({"first": 1e-12, "second": 1e-12, "third": 1e-12, "fourth": 1e-12}) * 1e12 \
+        == pytest.approx(2.0, rel=1e-9)
+
+
 # quantizers
 def test_fine_step_sigma():
-    expected = 128e3 / CARRIER * 10e-9 / math.sqrt(12)
-    assert mj.fine_step_sigma(128e3, CARRIER, 10e-9) == pytest.approx(expected, rel=1e-6, abs=0)
+    # 128 kHz of 3.2 GHz is 40 ppm, 0.4 ps over 10 ns, and a uniform residue takes 1/sqrt(12): 115.47 fs
+    assert mj.fine_step_sigma(128e3, CARRIER, 10e-9) * 1e15 == pytest.approx(115.47, abs=0.01)
 
 
 def test_undithered_quantization_is_a_twelfth_of_the_step_squared():
