@@ -233,6 +233,15 @@ def test_period_jitter_of_white_frequency_noise():
     assert period_jitter(-110, 1e6, 3.2e9) == pytest.approx(17.47e-15, rel=1e-3, abs=0)
 
 
+def test_open_loop_tdc_noise_spreads_the_codes():
+    # With no gain the lead stays at zero, so the code follows the TDC noise alone: 2 steps rms
+    # of noise and the step's own quantization give sqrt(2^2 + 1/12) = 2.021 codes rms.
+    params = LoopParameters(gain=0.0, dither=False, tdc_noise=2 * LoopParameters().tdc_step)
+    run = simulate(params, 20000, seed=5)
+    assert np.std(run.code) == pytest.approx(2.021, rel=0.02)
+    assert np.mean(run.code) == pytest.approx(16.0, abs=0.05)
+
+
 def test_open_loop_dco_noise_level():
     frequency = 3.2e9
     params = LoopParameters(gain=0.0, dither=False,

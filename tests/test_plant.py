@@ -104,6 +104,16 @@ def test_tdc_codes_and_trim():
     assert Tdc(12e-12).code(5.9e-12) == 16 and Tdc(12e-12).code(6.1e-12) == 17
 
 
+def test_timing_noise_moves_the_stop_as_a_lead_does():
+    # equal codes: stop = 8 ps + 5 ps offset lands in code 16 + floor(1.3) = 17, -8 ps in 15
+    tdc = Tdc(10e-12)
+    assert tdc.code(0.0, noise=8e-12) == 17 and tdc.code(0.0, noise=-8e-12) == 15
+    assert tdc.code(4e-12, noise=8e-12) == tdc.code(12e-12) == 17
+    # thresholds at (c - 15.5) 10 ps: 8 ps passes those of codes 0 to 16, so code 17
+    centred = Tdc.with_centre_width(10e-12, 10e-12)
+    assert centred.code(0.0, noise=8e-12) == 17 and centred.code(0.0, noise=-8e-12) == 15
+
+
 def test_centre_code_width():
     tdc = Tdc.with_centre_width(4.73e-12, 6.7e-12)
     widths = tdc.widths()
