@@ -119,6 +119,34 @@ def test_linear_contributors_take_their_own_side_of_the_loop(monkeypatch):
     assert contributors["fine quantization"] * 1e12 == pytest.approx(0.1125, abs=1e-4)
 
 
+def test_tdc_quantization_is_the_rms_over_the_phase_leads(monkeypatch):
+    # Sixteen phase leads spread over the centre code, each converted with the trim that
+    # normalization subtracts (TRIM 9 is 9/64 of a code); the filtered results 1 to 16 fs
+    # give sqrt(mean k^2) = sqrt(17 33 / 6) = 9.670 fs.
+    table = json.loads((CASES / "plant_ss_hot.json").read_text())
+    thresholds = np.asarray(table["tdc"]["thresholds_s"])
+    calls = []
+
+    def quantization_error(levels, trim_step, subtracted, phase_lead, dither):
+        calls.append((trim_step, subtracted, phase_lead))
+        return np.zeros(len(dither))
+
+    def sequence_jitter(sequence, rate, transfer=None):
+        return 1e-15 * len(calls)
+
+    monkeypatch.setattr(mj, "quantization_error", quantization_error)
+    monkeypatch.setattr(mj, "sequence_jitter", sequence_jitter)
+    offsets = np.logspace(3, 8, 11)
+    contributors = mj.linear_contributors(table, 0x0F40, 0.06, table["band"], 9,
+                                          (offsets, np.full(offsets.shape, 1e-12)), 1e-12)
+    assert contributors["TDC quantization"] * 1e15 == pytest.approx(9.670, abs=1e-3)
+    trim_steps, subtracted, leads = np.array(calls).T
+    assert np.all(trim_steps == table["tdc"]["trim_step_s"])
+    assert np.all(subtracted == 9 / 64)
+    width = thresholds[16] - thresholds[15]
+    assert leads == pytest.approx(thresholds[15] + (np.arange(16) + 0.5) / 16 * width, rel=1e-9, abs=0)
+
+
 def test_total_adds_contributors_in_power():
     assert mj.total({"first": 3e-12, "second": 4e-12}) * 1e12 == pytest.approx(5.0, rel=1e-9)
     assert mj.total({"first": 1e-12, "second": 1e-12, "third": 1e-12, "fourth": 1e-12}) * 1e12 \
@@ -154,6 +182,32 @@ def test_spur_of_a_known_tone():
     level, frequency = mj.largest_spur(edges, output)
     assert level == pytest.approx(20 * math.log10(math.pi * output * 1e-12), abs=0.2)
     assert frequency == pytest.approx(2e6, rel=0.01)
+
+
+def test_edge_figures_read_the_output_clock(monkeypatch):
+    # A 1 ps tone at 2 MHz on the 1.6 GHz output gives 0.7071 ps rms and sidebands of
+    # (2 pi 1.6e9 1e-12)^2 / 4 = 2.527e-5, -45.97 dBc, at every target share.
+    def locked_run(table, params, band, share):
+        return clock_edges(1.6e9, 400000, [(1e-12, 2e6)]), None
+
+    monkeypatch.setattr(mj, "locked_run", locked_run)
+    rows = mj.edge_figures({}, None, 20, 3.2e9)
+    assert [row[0] for row in rows] == list(mj.TARGET_SHARES)
+    for _, jitter, level, frequency in rows:
+        assert jitter * 1e12 == pytest.approx(0.7071, rel=0.02)
+        assert level == pytest.approx(-45.97, abs=0.2)
+        assert frequency == pytest.approx(2e6, rel=0.01)
+
+
+def test_loop_parameters_carry_the_trim_and_the_logic_gains():
+    # TRIM 9 of 64 on the 7.5665 ps mean step is 1.0640 ps; GAIN 0x0F40 rounds to
+    # kp 1.52185 and ki 0.0093994 in the logic
+    table = json.loads((CASES / "plant_ss_hot.json").read_text())
+    params = mj.loop_parameters(table, 0x0F40, 9)
+    assert params.dither_step * 1e12 == pytest.approx(1.0640, abs=1e-4)
+    assert params.tdc_step * 1e12 == pytest.approx(7.5665, abs=1e-4)
+    assert params.kp == pytest.approx(1.52185, abs=1e-5)
+    assert params.ki == pytest.approx(0.0093994, abs=1e-7)
 
 
 @pytest.mark.parametrize("tones, expected", [([(2e-12, 3e6), (0.5e-12, 7e6)], 3e6),
