@@ -185,3 +185,16 @@ def test_timing_noise_sums_the_stages_by_their_passes(tmp_path, monkeypatch):
     assert sum(count for *_, count in noise.timing_stages()) == 82
     sigma, _ = noise.timing_noise_run({"vdd": SUPPLY}, tmp_path)
     assert sigma * 1e15 == pytest.approx(4148.8, abs=0.1)
+
+
+def test_bench_prints_the_timing_noise_in_femtoseconds(tmp_path, monkeypatch, capsys):
+    figures = {"dco_pn_1mhz_dbc": -122.41, "dco_flicker_corner_khz": 50.0, "dco_jitter_fs": 4.187}
+    monkeypatch.setattr(noise, "dco_estimate", lambda env, work, tail: (dict(figures), {}, 0.0))
+    monkeypatch.setattr(noise, "timing_noise_run", lambda env, work: (4148.8e-15, 0.0))
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.sp"),
+                        ("SIGNOFF_NETLIST", "netlist.sp"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    assert noise.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["tdc_noise_fs"]) == pytest.approx(4148.8, abs=0.1)
+    assert float(printed["dco_pn_1mhz_dbc"]) == pytest.approx(-122.41, abs=0.01)
