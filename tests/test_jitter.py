@@ -69,6 +69,16 @@ def test_mean_frequency_is_removed():
     assert abs(error.mean()) < 1e-18
 
 
+def test_period_is_the_least_squares_slope():
+    # One late edge at the end of 16: the end-to-end period reads 1 ps / 15 long, while the
+    # least-squares slope of a lone step at index 15 is 6 (1 ps) / (16 17) = 22.06 fs.
+    edges = 1e-9 * np.arange(16)
+    edges[-1] += 1e-12
+    error, period = time_error(edges)
+    assert (period - 1e-9) * 1e15 == pytest.approx(22.06, abs=0.01)
+    assert abs(error.mean()) < 1e-18
+
+
 # ----------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------

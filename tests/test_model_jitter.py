@@ -167,6 +167,26 @@ def test_undithered_quantization_is_a_twelfth_of_the_step_squared():
     assert np.sqrt(np.mean(np.square(errors))) == pytest.approx(step / math.sqrt(12), rel=1e-3, abs=0)
 
 
+def test_quantization_error_of_a_known_lead():
+    # codes of 7 ps about a middle at 0: a 2 ps lead reads code 16 and is 2 ps early of it,
+    # a 5 ps lead reads 17, whose 7 ps lie 2 ps past the lead
+    thresholds = (np.arange(32) - 15.5) * 7e-12
+    assert mj.quantization_error(thresholds, 0.0, 0.0, 2e-12, np.zeros(1, dtype=int))[0] * 1e12 \
+        == pytest.approx(-2.0, abs=1e-6)
+    assert mj.quantization_error(thresholds, 0.0, 0.0, 5e-12, np.zeros(1, dtype=int))[0] * 1e12 \
+        == pytest.approx(2.0, abs=1e-6)
+
+
+def test_quantization_reads_codes_at_their_harmonic_mean_width():
+    # Codes 16 and 17 are 6 and 10 ps wide. A 1 ps lead reads 16, and with the 4 ps trim 17;
+    # their mean width in time is 2 / (1/6 + 1/10) = 7.5 ps, so with half a code subtracted
+    # the errors are 0 - 1 = -1 ps and (1 - 0.5) 7.5 - 1 = 2.75 ps.
+    thresholds = np.r_[-3e-12 - 8e-12 * np.arange(15, 0, -1), -3e-12, 3e-12, 13e-12 + 8e-12 * np.arange(15)]
+    assert thresholds.size == 32 and np.all(np.diff(thresholds) > 0)
+    error = mj.quantization_error(thresholds, 4e-12, 0.5, 1e-12, np.array([0, 1]))
+    assert error * 1e12 == pytest.approx([-1.0, 2.75], abs=1e-6)
+
+
 def test_subtracted_dither_spreads_one_lead_over_the_step():
     step = 8e-12
     thresholds = (np.arange(32) - 15.5) * step
