@@ -147,6 +147,17 @@ def test_low_frequency_noise_goes_through_the_mean_sensitivity():
         noise.density_at([1e4, 1e5], [1e-14, 1e-15], 1e6)
 
 
+def test_slow_noise_of_two_nodes_adds_in_power():
+    # means 2e10 and 1e10 rad/C against 1e-20 and 4e-20 A^2/Hz give 4 + 4 = 8 rad^2/s
+    isf = {"a": np.full(8, 2e10), "b": np.full(8, 1e10)}
+    values = {"a": np.full(8, 1e-20), "b": np.full(8, 4e-20)}
+    assert noise.low_drive(isf, values) == pytest.approx(8.0, rel=1e-9)
+    assert noise.flicker_drive(isf, values) == pytest.approx(8.0, rel=1e-9)
+    # a sensitivity of one sign over half the cycle and none over the rest keeps half its mean
+    half = {"a": np.r_[np.full(4, 2e10), np.zeros(4)]}
+    assert noise.low_drive(half, {"a": np.full(8, 1e-20)}) == pytest.approx(1.0, rel=1e-9)
+
+
 def test_period_jitter_agrees_with_the_loop_model():
     expected = period_jitter(-110.0, 1e6, FREQUENCY)
     assert noise.period_jitter(-110.0, 1e6, FREQUENCY) == pytest.approx(expected, rel=1e-6, abs=0)
