@@ -9,8 +9,8 @@ SIGNOFF := signoff sim $(CONFIG)
 BENCHES := pcalc dco tdc outdiv loop
 BLOCKS  := bias ref_buffer duty_detector div2_tspc div16 dco_buffer dco_fine_driver power power_down
 
-.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift \
-        overlap-sweep norm-sweep freq-step devices clean
+.PHONY: all setup test signoff flow $(BENCHES) $(BLOCKS) blocks tdc-mismatch dco-drift dco-step-bias \
+        overlap-sweep norm-sweep freq-step devices rtl-reset clean
 
 all: test
 
@@ -29,6 +29,10 @@ $(BENCHES) $(BLOCKS):
 
 blocks: $(BLOCKS)
 
+# Reset test of the logic alone
+rtl-reset:
+	$(PYTHON) sim/rtl_bench.py --reset --out build/rtl_reset
+
 # TDC over ten mismatch seeds at tt, outside CI
 tdc-mismatch:
 	$(PYTHON) sim/tdc_mismatch.py --out build/tdc_mismatch
@@ -36,6 +40,15 @@ tdc-mismatch:
 # DCO drift over temperature at fixed codes, outside CI
 dco-drift:
 	$(SIGNOFF) dco_drift --corner tt --out build/dco_drift
+
+# DCO at the maximum step and at half of it, each corner, outside CI
+# The corners run one after another, because this bench's runs rank last in
+# the slot pool and wait while any other run waits, and three corners side
+# by side outlast its time-out on a loaded machine.
+dco-step-bias:
+	for corner in tt ss_hot ff_cold; do \
+	    $(SIGNOFF) dco_step_bias --corner $$corner --out build/dco_step_bias/$$corner || exit 1; \
+	done
 
 # Logic cold starts across band overlaps, outside CI
 overlap-sweep:

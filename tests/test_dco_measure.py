@@ -25,7 +25,7 @@ def test_sine_gives_its_frequency():
 def test_rising_edge_is_taken_not_falling():
     time, value = sampled_sine(3.2e9, phase=math.pi / 2)
     first = bench.rising_crossings(time, value)[0]
-    assert first == pytest.approx(0.75 / 3.2e9, rel=1e-3)
+    assert first == pytest.approx(0.75 / 3.2e9, rel=1e-3, abs=0)
 
 
 def test_slow_sine_is_not_read_as_fast():
@@ -67,6 +67,23 @@ def test_trapezoidal_correction_at_50_steps():
     assert corrected / frequency - 1 == pytest.approx(1316e-6, rel=1e-3)
 
 
+
+# step bias
+def test_trapezoidal_bias_at_50_steps_reads_slow():
+    frequency = 3.2e9
+    assert 1e6 * bench.trap_bias(frequency, 1 / (50 * frequency)) == pytest.approx(-1316, rel=1e-3)
+
+
+def test_step_bias_of_a_slow_full_step():
+    full = {"frequency": 3.199e9, "step": 6.25e-12}
+    half = {"frequency": 3.202e9, "step": 3.125e-12}
+    figures = bench.step_bias_figures(full, half)
+    assert figures["bias_mhz"] == pytest.approx(-3.0, rel=1e-9)
+    assert figures["bias_ppm"] == pytest.approx(-936.91, rel=1e-4)
+    assert figures["whole_bias_ppm"] == pytest.approx(-1249.22, rel=1e-4)
+    assert figures["trap_ppm"] == pytest.approx(-985.73, rel=1e-4)
+
+
 # varactor step parameters
 def test_step_parameters_of_an_ideal_step():
     voltage = np.linspace(0, 2, 401)
@@ -74,8 +91,8 @@ def test_step_parameters_of_an_ideal_step():
     c_off = np.full_like(voltage, 0.3e-15)
     v_switch, c_min, c_max = bench.unit_step_parameters(voltage, c_on, c_off, 0.3, 1.7)
     assert v_switch == pytest.approx(0.6, abs=0.01)
-    assert c_min == pytest.approx(0.3e-15)
-    assert c_max == pytest.approx(0.9e-15)
+    assert c_min == pytest.approx(0.3e-15, rel=1e-6, abs=0)
+    assert c_max == pytest.approx(0.9e-15, rel=1e-6, abs=0)
 
 
 def test_swapped_curves_raise():
@@ -152,7 +169,7 @@ def test_raw_file_gives_its_columns(tmp_path):
     table = [[k * 1e-12, 0.1 * k, -0.2 * k] for k in range(5)]
     write_raw(path, ["time", "v(tank_p)", "v(xdco.plate_p)"], table)
     wave = bench.read_raw(path)
-    assert wave["time"][3] == pytest.approx(3e-12)
+    assert wave["time"][3] == pytest.approx(3e-12, rel=1e-6, abs=0)
     assert wave["v(tank_p)"][4] == pytest.approx(0.4)
     assert wave["v(xdco.plate_p)"][2] == pytest.approx(-0.4)
 
@@ -245,6 +262,64 @@ def test_stress_with_a_missing_node_or_no_sample_raises():
         bench.device_stress(wave, [("first", "d1", "g1", "s1")], np.zeros_like(mask))
 
 
+# worst over the tail codes
+LOWS = {8: 3.10e9, 15: 3.13e9}
+HIGHS = {8: 3.31e9, 15: 3.29e9}
+OVERLAPS = {8: 31.0, 15: 24.0}
+STEPS = [128e3, 141e3]
+STRESSES = [(1.71, "xdco.xm1", "gd"), (1.86, "xdco.xm2", "ds"), (1.64, "xdco.xm3", "gs")]
+
+
+def reversed_order(values):
+    return dict(reversed(values.items())) if isinstance(values, dict) else values[::-1]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_range_figures_take_the_worst_of_unequal_codes_in_both_orders(flip):
+    inputs = [LOWS, HIGHS, OVERLAPS, STEPS, STRESSES]
+    if flip:
+        inputs = [reversed_order(values) for values in inputs]
+    figures = bench.range_figures(*inputs)
+    assert figures["low_ghz"] * 1e3 == pytest.approx(3130, abs=1e-6)
+    assert figures["high_ghz"] * 1e3 == pytest.approx(3290, abs=1e-6)
+    assert figures["overlap_pct"] == pytest.approx(24.0, abs=1e-9)
+    assert figures["fine_step_khz"] == pytest.approx(141.0, abs=1e-9)
+    assert figures["stress_v"] == pytest.approx(1.86, abs=1e-9)
+    assert bench.worst_stress(inputs[4])[1:] == ("xdco.xm2", "ds")
+
+
+def test_range_figures_pick_in_the_sense_of_each_row(spec_rows):
+    figures = bench.range_figures(LOWS, HIGHS, OVERLAPS, STEPS, STRESSES)
+    picks = {"low_ghz": [v / 1e9 for v in LOWS.values()], "high_ghz": [v / 1e9 for v in HIGHS.values()],
+             "overlap_pct": list(OVERLAPS.values()), "fine_step_khz": [v / 1e3 for v in STEPS],
+             "stress_v": [item[0] for item in STRESSES]}
+    rows = {row["figure"]: row for row in spec_rows.values()}
+    for name, values in picks.items():
+        row = rows[f"dco.{name}"]
+        assert ("max" in row) != ("min" in row)
+        worst = max(values) if "max" in row else min(values)
+        assert figures[name] == pytest.approx(worst, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("bad", [-12e3, 0.0])
+def test_a_fine_step_that_is_not_positive_fails(bad):
+    with pytest.raises(bench.MeasureError, match="not positive"):
+        bench.range_figures(LOWS, HIGHS, OVERLAPS, [bad, 141e3], STRESSES)
+    with pytest.raises(bench.MeasureError, match="not positive"):
+        bench.range_figures(LOWS, HIGHS, OVERLAPS, [141e3, bad], STRESSES)
+
+
+def test_range_figures_with_missing_or_unmatched_codes_fail():
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures(LOWS, {8: 3.31e9}, OVERLAPS, STEPS, STRESSES)
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures(LOWS, HIGHS, {}, STEPS, STRESSES)
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures(LOWS, HIGHS, OVERLAPS, STEPS, [])
+    with pytest.raises(bench.MeasureError):
+        bench.range_figures({8: 3.10e9, 15: float("nan")}, HIGHS, OVERLAPS, STEPS, STRESSES)
+
+
 # pushing and tail codes
 def test_pushing_over_a_drifting_baseline():
     # 4 MHz up for 0.5 mA more, with 30 kHz of drift a window
@@ -287,7 +362,7 @@ def test_every_carry_band_is_measured_at_both_fine_ends():
         assert (code, 0) in measured and (code, bench.UNITS) in measured
     assert (127, bench.UNITS) in measured
     assert len(windows) == 2 * len(bench.BAND_CODES) + 1
-    assert stop == pytest.approx(windows[-1][3])
+    assert stop == pytest.approx(windows[-1][3], rel=1e-6, abs=0)
 
 
 def test_windows_hold_enough_crossings_at_the_slowest_band():
@@ -302,12 +377,12 @@ def test_windows_follow_their_settles_and_never_overlap():
         before = [t for t in changes if t < start]
         settled = start - (before[-1] if before else 0.0)
         assert settled >= min(bench.FINE_SETTLE, bench.CODE_SETTLE) - 1e-15
-        assert start >= previous_end and end - start == pytest.approx(bench.WINDOW)
+        assert start >= previous_end and end - start == pytest.approx(bench.WINDOW, rel=1e-6, abs=0)
         previous_end = end
 
 
 def test_settle_grows_with_the_units_switched():
-    assert bench.code_settle(0, 1) == pytest.approx(bench.CODE_SETTLE)
+    assert bench.code_settle(0, 1) == pytest.approx(bench.CODE_SETTLE, rel=1e-6, abs=0)
     assert bench.code_settle(63, 64) > bench.code_settle(31, 32) > bench.code_settle(1, 2)
     assert bench.code_settle(64, 63) == bench.code_settle(63, 64)
     with pytest.raises(bench.MeasureError):
@@ -348,3 +423,29 @@ def test_tail_preset_is_interpolated_between_bands():
                {"code": 63, "v_tail": 0.398}, {"code": 63, "v_tail": 0.400}]
     assert bench.tail_preset(figures, 32) == pytest.approx(0.387)
     assert bench.tail_preset(figures, 41) == pytest.approx(0.387 + 9 / 31 * 0.012)
+
+
+# files of an earlier run
+ENV = {"header": "header.sp", "netlist": "netlist.sp", "vdd": 1.8}
+DEVICES = [("xdco.xtail", "xdco.tail", "ibias", "0")]
+
+
+def test_band_runs_never_read_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_bands_tail8.raw"])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        bench.run_bands(ENV, tmp_path, 8, DEVICES)
+    assert not earlier[0].exists()
+
+
+def test_the_step_run_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_step.raw"])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        bench.run_step(ENV, tmp_path, 57, 12, 0.3, DEVICES, True)
+    assert not earlier[0].exists()
+
+
+def test_drift_runs_never_read_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_drift_fixed_85.raw"])
+    with pytest.raises(bench.SpiceError, match="did not write"):
+        bench.run_drift(ENV, tmp_path, 85, False, 57, 32, 12)
+    assert not earlier[0].exists()

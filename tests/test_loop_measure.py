@@ -13,9 +13,9 @@ def test_crossings_of_a_sine_give_its_period():
     value = 0.9 - 0.6 * np.cos(2 * np.pi * 3.2e9 * time)
     rising = measure.crossings(time, value, 0.9, rising=True)
     falling = measure.crossings(time, value, 0.9, rising=False)
-    assert np.mean(np.diff(rising)) == pytest.approx(1 / 3.2e9, rel=1e-4)
-    assert rising[0] == pytest.approx(0.25 / 3.2e9, rel=1e-3)
-    assert falling[0] == pytest.approx(0.75 / 3.2e9, rel=1e-3)
+    assert np.mean(np.diff(rising)) == pytest.approx(1 / 3.2e9, rel=1e-4, abs=0)
+    assert rising[0] == pytest.approx(0.25 / 3.2e9, rel=1e-3, abs=0)
+    assert falling[0] == pytest.approx(0.75 / 3.2e9, rel=1e-3, abs=0)
 
 
 def test_garbled_waveforms_raise():
@@ -54,6 +54,14 @@ def test_residual_is_taken_from_the_lock_point_not_the_mean():
     with pytest.raises(measure.MeasureError):
         measure.residual_steps(np.zeros(10))
 
+
+
+@pytest.mark.parametrize("worst", [1.4, -1.4])
+def test_residual_is_the_largest_error_of_either_sign_in_both_orders(worst):
+    error = np.array([worst] + [0.2] * 19)
+    assert measure.residual_steps(error) == pytest.approx(1.4, abs=1e-12)
+    assert measure.residual_steps(error[::-1]) == pytest.approx(1.4, abs=1e-12)
+    assert measure.residual_steps(-error) == pytest.approx(1.4, abs=1e-12)
 
 def _edges(cycles_per_fb, fb_count=6):
     period = 10e-9 / 32
@@ -318,7 +326,7 @@ def test_offset_line_is_recovered_from_words():
     offset, intercept, slope, gap = measure.word_offset_line(arrivals, words)
     assert gap >= 0
     assert intercept == pytest.approx(20e-12, abs=1.5e-12)
-    assert slope == pytest.approx(0.2e-12, abs=0.1e-12)
+    assert slope == pytest.approx(0.2e-12, abs=0.05e-12)
     assert offset[16] == pytest.approx(20e-12 + 16 * 0.2e-12, abs=1e-12)
 
 
@@ -326,7 +334,7 @@ def test_offset_line_of_the_opposite_slope():
     skews = np.arange(-160e-12, 110e-12, 12.5e-12)
     arrivals, words = offset_conversions(30e-12, -0.3e-12, skews)
     _, intercept, slope, _ = measure.word_offset_line(arrivals, words)
-    assert slope == pytest.approx(-0.3e-12, abs=0.1e-12)
+    assert slope == pytest.approx(-0.3e-12, abs=0.05e-12)
     assert intercept == pytest.approx(30e-12, abs=2e-12)
 
 
