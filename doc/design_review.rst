@@ -38,11 +38,12 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
        0.023 and 0.094 codes a unit, and the window flag at 0.012. Logic bench cases norm_gain047_*
        and make norm-sweep (cocotb): the search keeps the band with the target at code 2, 8, 32, 56
        or 62, and first lock reaches it from above and from below. Codes 2 and 62 are re-centred
-       before normalization. With the present TDC in the corner plants all 40 pass: the gain lies
-       -1.2 to +3.9% from the plant's on the tt DCO at 0.023, 0.047 and 0.094 codes a unit, -0.7 to
-       +2.0% on the ss_hot plant and 0.0 to +1.4% on the ff_cold plant, within 1.99 to 2.14 MHz and
-       0.40 to 0.43 dB. No slope sum reaches the clamp and no open-loop preset reaches a rail. A step
-       that would pass code 0 or 64 sets STATUS[6] (case seq_norm_rail_code6_tt).
+       before normalization. make norm-sweep at 20ca951 (RTL around the model plant, with the present
+       TDC in the corner plants) passes all 40 cases: the gain lies -1.2 to +3.2% from the plant's on
+       the tt DCO at 0.023 and 0.094 codes a unit, -0.7 to +2.0% on the ss_hot plant and 0.0 to +1.4%
+       on the ff_cold plant, within 1.99 to 2.09 MHz and 0.41 to 0.43 dB. The gain of 0.047 codes a
+       unit is in the logic bench. No slope sum reaches the clamp and no open-loop preset reaches a
+       rail. A step that would pass code 0 or 64 sets STATUS[6] (case seq_norm_rail_code6_tt).
    * - R3
      - Continuous-time gains with two or three cycles of latency give 2.46 or 2.96 MHz and peaking near
        1 dB.
@@ -58,12 +59,13 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Final choice by the sum of both counts plus one against twice the target, and a band step towards
        the centre after first lock.
      - verif/tb_band.sv (Icarus): the target swept across the overlap at 33% (0.1 MHz steps) and 20%
-       (0.2 MHz steps) chose no wrong band, at most three long windows. make overlap-sweep (cocotb, tt
-       plant, carry from band 56 at 20, 30 and 33%, 72 cold starts 0.1 MHz apart): 70 pass, with
-       lock in 203 to 245 us, no flag and no band step off a rail. The two misses lie 0.8 and 0.9 MHz
-       into the 20% overlap, where the target sits at codes 58.0 and 6.8 or 57.2 and 6.0 of the two
-       bands, so the kept code is 7 or 57 (C4). Where the target lies at code 56 to 59.5, the slew of
-       first lock from code 32 touches code 64, for up to 139 cycles in a row.
+       (0.2 MHz steps) chose no wrong band, at most three long windows. make overlap-sweep at 20ca951
+       (cocotb, RTL around the tt plant, carry from band 56 at 20, 30 and 33%, 72 cold starts 0.1 MHz
+       apart): 70 pass, with lock in 203.3 to 244.8 us, no flag and no band step off a rail. The two
+       misses lie 0.8 and 0.9 MHz into the 20% overlap, where the target sits at codes 58.0 and 6.8 or
+       57.2 and 6.0 of the two bands, so the kept code is 7 or 57 (C4). Where the target lies at code
+       56.4 to 59.5, the slew of first lock from code 32 touches code 64, for up to 143 cycles in a
+       row.
    * - R5
      - An uncompensated band step after loss of lock saturates the TDC for 94 to 162 cycles at ff_cold,
        so the loop hunts between bands.
@@ -295,9 +297,9 @@ built. The table gives each finding with its state.
      - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
        and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.
      - Serious (loss of lock over temperature)
-     - Drift budgeted at fixed codes (make dco-drift, tt): 35.4 MHz from -40 to 125 C with the bias
-       cell, 16.5 MHz with ibias held, so a flat current alone cannot close it. Band hand-over in lock
-       is the fix.
+     - Drift budgeted at fixed codes (make dco-drift at 20ca951, band 64, tt, schematic): 35.4 MHz
+       from -40 to 125 C with the bias cell, 16.5 MHz with ibias held, so a flat current alone cannot
+       close it. Band hand-over in lock is the fix.
      - dco_drift bench (outside CI). verif/tb_seq.sv (Icarus): a 3.5 MHz drift in 20 us is handed over
        to the next band with lock held. Logic bench case seq_full_temperature_tt (cocotb, tt plant): the
        35.4 MHz at 500 Hz a cycle is handed over through eight bands, one up each time, with lock held

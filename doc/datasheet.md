@@ -128,7 +128,30 @@ has not closed.
 
 ### 2.4 Power-down
 
-@POWERDOWN
+In reset the logic holds bias_en and dco_en low, both dividers held and the monitor off, with band 64,
+fine code 32 and tail code 10 on the analog pins. The table gives the current that each analog block then
+draws from its supply, from the power_down bench (make power_down at 20ca951, schematic, tt). The bench
+wires the cells as in the analog top, each from a supply of its own, and averages each current from 50 to
+100 ns, once with the reference running and once with ref_in held low.
+
+| Block | Reference running (uA) | Reference stopped (uA) |
+|---|---|---|
+| dco (core, tail DAC and banks) | 90.0 | 90.0 |
+| dco_fine_driver | 0.00 | 0.00 |
+| dco_buffer | 435.5 | 435.5 |
+| div2_tspc | 0.01 | 0.01 |
+| div16 | 0.01 | 0.01 |
+| out_div2 (monitor off) | 51.1 | 51.1 |
+| ref_buffer | 25.9 | 0.00 |
+| tdc | 78.7 | 76.2 |
+| bias | 0.00 | 0.00 |
+| duty_detector (idle) | 279.8 | 280.3 |
+| Total from avdd | 961.1 | 933.1 |
+
+The analog top therefore draws about 0.96 mA (1.7 mW) in reset. Three quarters of it flow in the
+dco_buffer, whose input inverters rest at their trip point, and in the duty detector, and neither cell has
+an enable. @CLKOUTEDGES The logic's current on VDD
+in reset is not estimated yet, because the flow has not closed.
 
 ### 2.5 Reference
 
@@ -364,16 +387,25 @@ fit read as unkicked (failure notes, section 8).
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
 schematic benches, with the present TDC's mean step, code-16 width and trim) passes all 38 of its
-cases, and the reset test finds no unknown output (rtl bench, CI run at 947f19e). Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C
-(dco_drift bench, tt), applied at 500 Hz a cycle to cover the range in a short run, the loop hands over
-through eight bands with lock held in every cycle. From reset the
-sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
-with the normalized gain -0.6, +1.6 and +0.2% from the plant's. Normalization at locked codes 2 to 62,
-reached from above and below, stays within -1.2 to +3.9% of the plant's gain on every corner plant
-(rtl bench and make norm-sweep, 40 cases), and a normalization step that would pass a rail sets
-STATUS[6]. Of 72 cold starts across band overlaps of 20, 30 and 33% (make overlap-sweep, tt plant), 70
-lock in 203 to 245 us with the locked code within 8 to 56. The two others lie where the target sits at
-codes 7 and 57 of neighbouring bands at 20% overlap. When the DCO drifts until the fine code reaches
+cases, and the reset test finds no unknown output (rtl bench, CI run at 947f19e). The DCO drifts by
+35.4 MHz at fixed codes from -40 to 125 C with the bias cell feeding the tail, and by 16.5 MHz with
+ibias held (make dco-drift at 20ca951, band 64, fine code 32, tail code 10, tt, schematic). Under the
+35.4 MHz, applied at 500 Hz a cycle to cover the range in a short run, the loop hands over through eight
+bands with lock held in every cycle. From reset the sequencer locks in 203.6 us at tt and 244.5 us at
+ss_hot and ff_cold, in the band nearest the target, with the normalized gain -0.6, +1.6 and +0.2% from
+the plant's.
+
+Normalization at locked codes 2 to 62, reached from above and below, passes all 40 cases of make
+norm-sweep at 20ca951 (RTL around the model plant). The normalized gain lies -1.2 to +3.2% from the
+plant's on the tt DCO at loop gains of 0.023 and 0.094 codes a unit, -0.7 to +2.0% on the ss_hot plant
+and 0.0 to +1.4% on the ff_cold plant, with 1.99 to 2.09 MHz and 0.41 to 0.43 dB. The loop gain of
+0.047 codes a unit is covered by the logic bench's own cases, and a normalization step that would pass
+a rail sets STATUS[6]. Of 72 cold starts across band overlaps of 20, 30 and 33% (make overlap-sweep at
+20ca951, RTL around the tt plant), 70 lock in 203.3 to 244.8 us with the locked code within 8 to 56. The
+two others lie 0.8 and 0.9 MHz into the 20% overlap, where the target sits at code 6.8 or 6.0 of band 57
+and 58.0 or 57.2 of band 56. They lock at codes 7 and 57, outside 8 to 56. Where the target lies at code
+56.4 to 59.5 of band 56, first lock from code 32 holds the fine code at 64 for up to 143 cycles in a
+row, short of the 256 that step the band. When the DCO drifts until the fine code reaches
 64, lock falls by whichever loss rule acts first. At 5 kHz a cycle the code saturates 112 cycles after
 the rail and lock falls 17 samples later, and at 300 Hz a cycle the rail rule ends it after 256 cycles.
 Re-centred to code 6, the loop keeps 0.79 MHz of fine range below it, against 5.4 kHz of drift from
