@@ -73,9 +73,9 @@ pins.
 | rst_n | 5.0 ns max to the first synchronizer flop, no hold check | Asynchronous. The release is taken by two flops |
 
 ref_clk at the logic's registers follows ref_in by the reference buffer's delay and the mean latency of
-the logic's clock tree. The ref_buffer bench (schematic, at 9f9e788, from a 50 ohm source with 300 ps
-edges, with the TDC and 30 fF as load) puts the buffer's delay at @REFTT ps at tt, @REFSS ps at ss_hot and
-@REFFF ps at ff_cold. The tree's latency comes from the flow, which has not closed timing (pending
+the logic's clock tree. The ref_buffer bench (schematic, at 20ca951, from a 50 ohm source with 300 ps
+edges, with the TDC and 30 fF as load) puts the buffer's delay at 196.8 ps at tt, 248.8 ps at ss_hot and
+151.8 ps at ff_cold. The tree's latency comes from the flow, which has not closed timing (pending
 flow_setup_slow), so a host clocked from ref_in must add both to the budgets above. The budgets are the
 flow's constraints, not yet figures of routed logic.
 
@@ -103,7 +103,7 @@ steps the band while clk_out keeps running. A band hand-over in lock keeps lock 
 ### 2.3 Power
 
 The table gives the supply power of each analog block at tt from the power bench (make power at
-9f9e788, schematic). The bench wires the cells as in the analog top, each from a supply of its own, and
+9f9e788, schematic), which make blocks at 20ca951 repeated with the same figures. The bench wires the cells as in the analog top, each from a supply of its own, and
 runs them with the loop open at fixed codes (band 58, fine code 32 and tail code 10, as in lock at tt),
 with the reference running, the monitor off and the duty detector idle. The power is averaged over two
 reference cycles from 25 ns on.
@@ -174,22 +174,31 @@ filtered jitter must stay below 0.87 ps rms, which is the room left at ff_cold, 
 ## 3. Blocks
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The table gives each cell, its
-MOSFET instances as counted through the hierarchy by make devices at 9cdecd1 (sim/device_count.py), and
-its main figures from its own bench on the schematic. The analog top eskstepclock holds 1743 MOSFET
-instances, 106 kit capacitors and 44 kit resistors.
+MOSFET instances as counted through the hierarchy by make devices at 9cdecd1 (sim/device_count.py, and
+no netlist has changed since), and its main figures from its own bench on the schematic. The analog top
+eskstepclock holds 1743 MOSFET instances, 106 kit capacitors and 44 kit resistors.
 
-| Cell | Contents | MOSFET instances | Main figures (schematic) |
-|---|---|---|---|
-| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 186, of which 128 are fine varactors | 4.87 mA and 1.33 V differential peak at tail code 8, tt |
-| dco_fine_driver | 64 inverters | 128 | 46 ps delay into the fine units, tt |
-| dco_buffer | AC-coupled self-biased inverters, feedback and output pairs | 16 | 9.4 fF and 12 kohm per side on the tank, 88 ps, tt |
-| div2_tspc | TSPC divide-by-two with synchronous clear | 18 | Divides at 4 GHz at ss_hot |
-| div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 32 DCO cycles after release, 186 ps after the last d2 edge, tt |
-| out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.4 to 50.6% over corners and mismatch |
-| ref_buffer | Reference input buffer, four tapered inverters | 8 | 197 ps delay, tt |
-| tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 960 | 7.22 ps mean step, tt |
-| bias | Beta multiplier with start-up, filtered DCO tail reference, resistor-referenced TDC starving bias | 25 | 193.6 uA ibias (90% within 4.4 us of bias_en) and 9.76 uA iduty, tt |
-| duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading within 0.63 points at 47% and 53%, three corners |
+| Cell | Contents | MOSFET instances | Main figures (schematic) | Run |
+|---|---|---|---|---|
+| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 186, of which 128 are fine varactors | @DCOFIG | @DCORUN |
+| dco_fine_driver | 64 inverters | 128 | 46.3 ps delay and 46.0 ps slew (20 to 80%) into a fine unit, worst edge, tt | make blocks at 20ca951 |
+| dco_buffer | AC-coupled self-biased inverters, feedback and output pairs | 16 | 9.4 fF and 12.0 kohm per side on the tank, 87.9 ps from the tank crossing, 51.0% duty, 1.09 mW, tt | make blocks at 20ca951 |
+| div2_tspc | TSPC divide-by-two with synchronous clear | 18 | 32 DCO cycles from the release of div_hold to the first fb_clk edge, 78 ps from the clock to d2, 0.19 mW, tt | make blocks at 20ca951 |
+| div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 16 d2 cycles after release, 186 ps after the last d2 edge, 30 ps rise, tt | make blocks at 20ca951 |
+| out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.36 to 50.55% over three corners and ten mismatch samples each (section 5) | outdiv bench at 20ca951 |
+| ref_buffer | Reference input buffer, four tapered inverters | 8 | 196.8 ps delay, 41.9 ps rise, 50.06% duty, tt | make blocks at 20ca951 |
+| tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 960 | 7.22 ps mean step, tt (section 6) | tdc bench, CI at 947f19e |
+| bias | Beta multiplier with start-up, filtered DCO tail reference, resistor-referenced TDC starving bias | 25 | 193.6 uA ibias (90% within 4.43 us of bias_en) and 9.76 uA iduty, tt | make blocks at 20ca951 |
+| duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading 0.30 and 0.44 points off at 47% and 53% duty, tt | make blocks at 20ca951 |
+
+The block benches at the other corners were run one at a time at 20ca951 and c03291f, which hold the
+same netlists and benches, on the schematic. The reference buffer's delay is 248.8 ps at ss_hot and 151.8 ps at ff_cold.
+The duty detector's chopped reading is -0.62 and -0.41 points off at ss_hot and 0.62 and 0.63 points off
+at ff_cold, at 47% and 53%, so it stays within 0.63 points at the three corners on nominal devices.
+With div16 behind it, div2_tspc divides the tank-like source by 32 at up to 3.6 GHz at ss_hot and at
+3.7 GHz at ff_cold, above the DCO's highest frequency at each corner (3.32 and 3.66 GHz, section 4). At
+3.8 and 4 GHz at ss_hot div2_tspc still halves the clock, but div16 stops after the release and gives no
+fb_clk edge (div2_tspc bench with the source frequency set, at 20ca951 and c03291f).
 
 The coil is a pi model outside every cell: 1.0 nH differential, 1.828 ohm at 27 C with aluminium's
 temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 at 125 C, with 15 fF pads.
@@ -227,13 +236,18 @@ tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it m
 ## 5. Dividers and output
 
 The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
-from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schematic.
+from a tank-like 3.2 GHz source, on the schematic. The table gives it on nominal devices and over the
+row's ten mismatch samples a corner, with the divider's power on nominal devices. The samples were run
+at 20ca951 (`signoff sim signoff/eskstepclock.toml outdiv --corner CORNER`) and the nominal runs at
+c03291f with `--samples 0`, on the same netlists.
 
-| Corner | Limit | Nominal | Ten samples |
-|---|---|---|---|
-| tt | 48 to 52% | 50.10 | 49.49 to 50.43 |
-| ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 |
-| ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 |
+| Corner | Limit | Nominal (%) | Ten samples (%) | out_div2 power, nominal (mW) |
+|---|---|---|---|---|
+| tt | 48 to 52% | 50.10 | 49.49 to 50.43 | 2.57 |
+| ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 | 2.37 |
+| ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 | 2.78 |
+
+clk_out runs at 1.600 GHz in every run, from the 3.2 GHz source.
 
 ## 6. Phase detector
 
@@ -266,7 +280,7 @@ section 7).
 Every tap is taken from an NMOS-starved falling edge, so the codes follow one corner trend, and codes 12
 to 20 lie within 9.8% of the mean at every corner, inside the 20% that the lock rule needs. The TDC draws
 358 uA at tt with one conversion every 10 ns (a deck of its own, coincident inputs). The reference buffer
-(ref_buffer bench at tt) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
+(make blocks at 20ca951, tt, schematic) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
 
 Local mismatch is not yet covered by the TDC's sizing. The table below gives the ten fixed mismatch seeds
 at tt (make tdc-mismatch, outside CI, on the TDC of 21c73f7, schematic), with each tap bisected to 1.56
