@@ -150,7 +150,12 @@ wires the cells as in the analog top, each from a supply of its own, and average
 
 The analog top therefore draws about 0.96 mA (1.7 mW) in reset. Three quarters of it flow in the
 dco_buffer, whose input inverters rest at their trip point, and in the duty detector, and neither cell has
-an enable. @CLKOUTEDGES The logic's current on VDD
+an enable. With the DCO off, the dco_buffer's outputs rest near their trip point, 0.73 to 0.99 V, and
+out_div2 toggles on their small difference while the tank's dc level settles after the supply ramp.
+In the running-reference run clk_out made 18 rising edges with a period growing from 2 to 5 ns, the last
+at 51 ns, and then stayed low to the end at 100 ns, which the bench prints as one rising edge from 50 ns
+on (waveforms written from the bench's own deck at 20ca951). clk_out is therefore not held quiet by the
+circuit in reset, which is a further reason to hold the cores in reset until lock. The logic's current on VDD
 in reset is not estimated yet, because the flow has not closed.
 
 ### 2.5 Reference
