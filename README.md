@@ -36,7 +36,7 @@ not built stand in signoff/pending.
 | Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
 | DCO pushing by tail current and by supply | | -13.2, -7.1, -23.2 MHz/mA and -2.5, +5.3, -14.6 MHz/V (tt, ss_hot, ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | no row |
 | Period calculation against ngspice, ideal tank | 1% max | 0.0088% | pcalc bench in CI at 947f19e, model | yes |
-| Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench in CI at 947f19e, schematic | yes |
+| Output duty cycle, 10 mismatch samples | 48 to 52% | 49.36 to 50.55% over three corners | outdiv bench in CI at 947f19e and at 20ca951, schematic | yes |
 | TDC step, widest of codes 2 to 30, nominal devices | 12 ps max | 7.59 (tt), 7.60 (ss_hot), 6.83 ps (ff_cold) | tdc bench in CI at 947f19e, schematic | yes on nominal devices, no under mismatch (pending L1) |
 | TDC step under mismatch, ten fixed seeds at tt | 12 ps max | widest code 12.5 to 15.6 ps over the 8 completed seeds, missing codes in 3 of them, two seeds stopped on a non-monotonic trim | make tdc-mismatch on the TDC of 21c73f7 (unchanged since), schematic | no, pending L1 |
 | TDC mean step and spread of codes 12 to 20 about it, nominal devices | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic | yes on nominal devices, no under mismatch (pending L1) |
@@ -114,7 +114,7 @@ clone with 8 cores, against the specification's aim of 30 minutes (datasheet, se
 are 30 minutes, except the dco bench's 40 and the loop and model benches' 75.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
-tt, `make devices` counts the kit devices of every cell, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
+tt (about 15 minutes, most of it in the duty_detector, power and power_down benches), `make devices` counts the kit devices of every cell, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
 whole sign-off, and prints signoff/pending.
 
 Longer sweeps are make targets outside CI, and the datasheet records their results. They are listed
@@ -123,10 +123,10 @@ below with their time on a loaded 8-core machine.
 | Target | Run | Time | Progress |
 |---|---|---|---|
 | tdc-mismatch | TDC code widths over ten mismatch seeds at tt, two seeds at a time | about 100 minutes | stderr, and build/tdc_mismatch/seedN |
-| dco-drift | DCO frequency at fixed codes from -40 to 125 C | within its 20-minute time-out | build/dco_drift |
+| dco-drift | DCO frequency at fixed codes from -40 to 125 C | about 4 minutes on 2 cores (7 CPU minutes) | build/dco_drift |
 | dco-step-bias | DCO frequency at the 6.25 ps maximum step against a 3.125 ps step, at trtol 7 and 1, at tt, ss_hot and ff_cold one after another | about 10 minutes on 2 cores (15 CPU minutes), and longer beside other benches, whose runs go first | build/dco_step_bias/CORNER/spec/dco_step_bias/CORNER/command.log |
-| overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes | stderr, table in build/overlap_sweep/table.md |
-| norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes | stderr, table in build/norm_sweep/table.md |
+| overlap-sweep | 72 cold starts of the logic across band overlaps of 20, 30 and 33% | about 12 minutes with 2 workers | stderr, table in build/overlap_sweep/table.md |
+| norm-sweep | Normalization at locked codes 2 to 62 and loop gains of 0.023 to 0.094 | about 8 minutes with 2 workers | stderr, table in build/norm_sweep/table.md |
 | freq-step | The model against a whole-deck run started in phase 6 fine codes off the preset | about 26 minutes at tt, within its 30-minute time-out | build/signoff/eskstepclock.sim.freq_step/spec/freq_step/CORNER/command.log |
 
 ## 3. Files
