@@ -198,8 +198,8 @@ below was shown by a case from those runs, and the table grows as the findings a
        tank, so gate to drain reached 2.18 V at ss_hot and 2.63 V at ff_cold on every off unit.
      - Serious (oxide reliability)
      - Each bit's off plates sit at 0.8 to 0.95 V, set by a follower in the bit's pull-up.
-     - dco bench (dco.stress_v over every device and bank state, 1.828 V tt, 1.760 V ss_hot, 1.925 V
-       ff_cold).
+     - dco bench (dco.stress_v over every device and bank state, make dco at 9f9e788, schematic: 1.83 V
+       tt, 1.76 V ss_hot, 1.93 V ff_cold).
    * - L6
      - The tail DAC ran in triode with the tail node at 0.26 to 0.30 V, about 10 MHz/mA.
      - Serious (drift after band search)
