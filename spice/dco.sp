@@ -8,7 +8,7 @@
 .subckt dco_fine_unit tank_p tank_n sd VSS
 
 * varactor pair
-* L = 0.2 um sets about 123 kHz a unit at 3.2 GHz and the typical swing.
+* L = 0.2 um gives 131 to 138 kHz a unit near 3.28 GHz at tt.
 xvar_p  sd tank_p sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xvar_n  sd tank_n sd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -116,9 +116,9 @@ xon_p   dco_on   dco_en_b VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 nf=1 ad=
 * tail DAC
 * A unit carries about 12 uA. A base leg of 256 units and binary legs of
 * 12 x 2^k units give about 3.1 mA at code 0, 0.15 mA a step and 4.5 mA at
-* the reset code 10. The step is small because at ff_cold the tank already
-* swings from 0.17 V to 1.94 V at 6 mA, which puts the fine varactors at the
-* 1.95 V stress limit.
+* the reset code 10, where the tank swings 1.25 V differential peak near
+* 3.28 GHz at tt. The step is small because at ff_cold the largest device
+* voltage already reaches 1.93 V against the 1.95 V stress limit.
 xtail_base tail dco_on ibias VSS dco_tail_leg units=256
 xtail0     tail tail0  ibias VSS dco_tail_leg units=12
 xtail1     tail tail1  ibias VSS dco_tail_leg units=24
