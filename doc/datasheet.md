@@ -185,7 +185,7 @@ eskstepclock holds 1743 MOSFET instances, 106 kit capacitors and 44 kit resistor
 
 | Cell | Contents | MOSFET instances | Main figures (schematic) | Run |
 |---|---|---|---|---|
-| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 186, of which 128 are fine varactors | @DCOFIG | @DCORUN |
+| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 186, of which 128 are fine varactors | 4.50 mA and 1.25 V differential peak at tail code 10 near 3.28 GHz, and 4.15 to 4.28 mA and 1.04 to 1.29 V over the bands at tail code 8, tt | make dco at c03291f, as at 9f9e788 |
 | dco_fine_driver | 64 inverters | 128 | 46.3 ps delay and 46.0 ps slew (20 to 80%) into a fine unit, worst edge, tt | make blocks at 20ca951 |
 | dco_buffer | AC-coupled self-biased inverters, feedback and output pairs | 16 | 9.4 fF and 12.0 kohm per side on the tank, 87.9 ps from the tank crossing, 51.0% duty, 1.09 mW, tt | make blocks at 20ca951 |
 | div2_tspc | TSPC divide-by-two with synchronous clear | 18 | 32 DCO cycles from the release of div_hold to the first fb_clk edge, 78 ps from the clock to d2, 0.19 mW, tt | make blocks at 20ca951 |
@@ -212,7 +212,7 @@ temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 a
 
 The table below gives the DCO figures of the dco bench (make dco at tt, ss_hot and ff_cold at 9f9e788, on
 the schematic, with the fine driver and the dco_buffer as load). The CI run at 947f19e gave the same band,
-step and stress figures. The band limits are taken at coarse 127 and fine 64 (lowest)
+step and stress figures, and make dco at tt at c03291f gave every tt figure again. The band limits are taken at coarse 127 and fine 64 (lowest)
 and at coarse 0 and fine 0 (highest), and they are the worst of tail codes 8, 10 and 15. The bands are
 swept at tail codes 8 and 15, which bound every band figure, and the overlap is the worst of those two,
 taken over the seven binary carries at both fine ends. The fine step near the top of the used range is
