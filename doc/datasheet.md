@@ -102,11 +102,11 @@ steps the band while clk_out keeps running. A band hand-over in lock keeps lock 
 
 ### 2.3 Power
 
-The table gives the supply power of each analog block at tt from the power bench (make power at
-9f9e788, schematic), which make blocks at 20ca951 repeated with the same figures. The bench wires the cells as in the analog top, each from a supply of its own, and
-runs them with the loop open at fixed codes (band 58, fine code 32 and tail code 10, as in lock at tt),
-with the reference running, the monitor off and the duty detector idle. The power is averaged over two
-reference cycles from 25 ns on.
+The table gives the supply power of each analog block at tt from the power bench (make power at 9f9e788,
+schematic), which make blocks at 20ca951 repeated with the same figures. The bench wires the cells as in
+the analog top, each from a supply of its own, and runs them with the loop open at fixed codes (band 58,
+fine code 32 and tail code 10, as in lock at tt), with the reference running, the monitor off and the
+duty detector idle. The power is averaged over two reference cycles from 25 ns on.
 
 | Block | Power (mW) |
 |---|---|
@@ -149,14 +149,14 @@ wires the cells as in the analog top, each from a supply of its own, and average
 | Total from avdd | 961.1 | 933.1 |
 
 The analog top therefore draws about 0.96 mA (1.7 mW) in reset. Three quarters of it flow in the
-dco_buffer, whose input inverters rest at their trip point, and in the duty detector, and neither cell has
-an enable. With the DCO off, the dco_buffer's outputs rest near their trip point, 0.73 to 0.99 V, and
-out_div2 toggles on their small difference while the tank's dc level settles after the supply ramp.
-In the running-reference run clk_out made 18 rising edges with a period growing from 2 to 5 ns, the last
-at 51 ns, and then stayed low to the end at 100 ns, which the bench prints as one rising edge from 50 ns
-on (waveforms written from the bench's own deck at 20ca951). clk_out is therefore not held quiet by the
-circuit in reset, which is a further reason to hold the cores in reset until lock. The logic's current on VDD
-in reset is not estimated yet, because the flow has not closed.
+dco_buffer and the duty detector, and neither cell has an enable. With the DCO off, the dco_buffer's
+input inverters rest at their trip point and its outputs at 0.73 to 0.99 V, and out_div2 toggles on their
+small difference while the tank's dc level settles after the supply ramp. In the run with the reference
+running, clk_out made 18 rising edges with a period growing from 2 to 5 ns, the last at 51 ns, and then
+stayed low to the end at 100 ns, which the bench prints as one rising edge from 50 ns on (waveforms
+written from the bench's own deck at 20ca951). clk_out is therefore not held quiet by the circuit in
+reset, which is a further reason to hold the cores in reset until lock. The logic's current on VDD in
+reset is not estimated yet, because the flow has not closed.
 
 ### 2.5 Reference
 
@@ -179,8 +179,8 @@ filtered jitter must stay below 0.87 ps rms, which is the room left at ff_cold, 
 ## 3. Blocks
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The table gives each cell, its
-MOSFET instances as counted through the hierarchy by make devices at 9cdecd1 (sim/device_count.py, and
-no netlist has changed since), and its main figures from its own bench on the schematic. The analog top
+MOSFET instances as counted through the hierarchy by make devices at 9cdecd1 (sim/device_count.py, and no
+netlist has changed since), and its main figures from its own bench on the schematic. The analog top
 eskstepclock holds 1743 MOSFET instances, 106 kit capacitors and 44 kit resistors.
 
 | Cell | Contents | MOSFET instances | Main figures (schematic) | Run |
@@ -196,14 +196,14 @@ eskstepclock holds 1743 MOSFET instances, 106 kit capacitors and 44 kit resistor
 | bias | Beta multiplier with start-up, filtered DCO tail reference, resistor-referenced TDC starving bias | 25 | 193.6 uA ibias (90% within 4.43 us of bias_en) and 9.76 uA iduty, tt | make blocks at 20ca951 |
 | duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading 0.30 and 0.44 points off at 47% and 53% duty, tt | make blocks at 20ca951 |
 
-The block benches at the other corners were run one at a time at 20ca951 and c03291f, which hold the
-same netlists and benches, on the schematic. The reference buffer's delay is 248.8 ps at ss_hot and 151.8 ps at ff_cold.
-The duty detector's chopped reading is -0.62 and -0.41 points off at ss_hot and 0.62 and 0.63 points off
-at ff_cold, at 47% and 53%, so it stays within 0.63 points at the three corners on nominal devices.
-With div16 behind it, div2_tspc divides the tank-like source by 32 at up to 3.6 GHz at ss_hot and at
-3.7 GHz at ff_cold, above the DCO's highest frequency at each corner (3.32 and 3.66 GHz, section 4). At
-3.8 and 4 GHz at ss_hot div2_tspc still halves the clock, but div16 stops after the release and gives no
-fb_clk edge (div2_tspc bench with the source frequency set, at 20ca951 and c03291f).
+The block benches at the other corners were run one at a time at 20ca951 and c03291f, which hold the same
+netlists and benches, on the schematic. The reference buffer's delay is 248.8 ps at ss_hot and 151.8 ps
+at ff_cold. The duty detector's chopped reading is -0.62 and -0.41 points off at ss_hot and 0.62 and 0.63
+points off at ff_cold, at 47% and 53%, so it stays within 0.63 points at the three corners on nominal
+devices. With div16 behind it, div2_tspc divides the tank-like source by 32 at up to 3.6 GHz at ss_hot
+and at 3.7 GHz at ff_cold, above the DCO's highest frequency at each corner (3.32 and 3.66 GHz, section
+4). At 3.8 and 4 GHz at ss_hot div2_tspc still halves the clock, but div16 stops after the release and
+gives no fb_clk edge (div2_tspc bench with the source frequency set, at 20ca951 and c03291f).
 
 The coil is a pi model outside every cell: 1.0 nH differential, 1.828 ohm at 27 C with aluminium's
 temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 at 125 C, with 15 fF pads.
@@ -211,12 +211,13 @@ temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 a
 ## 4. Oscillator
 
 The table below gives the DCO figures of the dco bench (make dco at tt, ss_hot and ff_cold at 9f9e788, on
-the schematic, with the fine driver and the dco_buffer as load). The CI run at 947f19e gave the same band,
-step and stress figures, and make dco at tt at c03291f gave every tt figure again. The band limits are taken at coarse 127 and fine 64 (lowest)
-and at coarse 0 and fine 0 (highest), and they are the worst of tail codes 8, 10 and 15. The bands are
-swept at tail codes 8 and 15, which bound every band figure, and the overlap is the worst of those two,
-taken over the seven binary carries at both fine ends. The fine step near the top of the used range is
-taken by toggling one unit at each end of the band at the reset tail code.
+the schematic, with the fine driver and the dco_buffer as load). The CI run at 947f19e gave the same
+band, step and stress figures, and make dco at tt at c03291f gave every tt figure again. The band limits
+are taken at coarse 127 and fine 64 (lowest) and at coarse 0 and fine 0 (highest), and they are the worst
+of tail codes 8, 10 and 15. The bands are swept at tail codes 8 and 15, which bound every band figure,
+and the overlap is the worst of those two, taken over the seven binary carries at both fine ends. The
+fine step near the top of the used range is taken by toggling one unit at each end of the band at the
+reset tail code.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -242,9 +243,9 @@ tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it m
 
 The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
 from a tank-like 3.2 GHz source, on the schematic. The table gives it on nominal devices and over the
-row's ten mismatch samples a corner, with the divider's power on nominal devices. The samples were run
-at 20ca951 (`signoff sim signoff/eskstepclock.toml outdiv --corner CORNER`) and the nominal runs at
-c03291f with `--samples 0`, on the same netlists.
+row's ten mismatch samples a corner, with the divider's power on nominal devices. The samples were run at
+20ca951 (`signoff sim signoff/eskstepclock.toml outdiv --corner CORNER`) and the nominal runs at c03291f
+with `--samples 0`, on the same netlists.
 
 | Corner | Limit | Nominal (%) | Ten samples (%) | out_div2 power, nominal (mW) |
 |---|---|---|---|---|
