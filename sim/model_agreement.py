@@ -21,6 +21,11 @@ JUDGED_CYCLES = 10             # fewest cycles from the first correction to the 
 TDC_CODES     = 32
 LATENCY       = 2              # cycles from a conversion to the first phase error its fine code moves
 LEAST_SWING   = 1.0            # steps a frequency step must move the phase error from its start
+FINE_CODES    = 64
+MID_BANK      = 32
+AIM_MARGIN    = 2              # fine codes the model's run keeps clear of either end of the bank
+AIM_RESOLUTION = 0.5           # steps
+AIM_DITHERS   = range(8)       # dither positions tried, as the run's place is known only after it
 
 
 class Agreement(NamedTuple):
@@ -435,10 +440,76 @@ def phase_step_agreement(figures: dict, register: int, anchor_code: float, ancho
     if model_move != run_move:
         raise ValueError(f"the model first moves at cycle {model_move} and the run at {run_move}")
     figure = phase_step_error_pct(model, measured)
+    inside_bank(figures["fine"], first)
     codes_read = _codes_read(tdc, np.asarray(figures["code"])[first:], measured, dither,
                              tdc_step, lock_skew)
     return PhaseStepAgreement(figure, model, measured, first, run_move, start,
                               float(measured[0]), shift, centre, codes_read)
+
+
+def inside_bank(fine, first: int, fine_codes: int = FINE_CODES) -> tuple[int, int]:
+    """Lowest and highest fine code from the first judged conversion on, which
+    set the phase error over the whole window.
+
+    A code at either end of the bank clamps the response, and there the
+    figure loses its sensitivity to the gain, so such a run is refused.
+    """
+    window = np.asarray(fine)[first:]
+    low, high = int(window.min()), int(window.max())
+    if low <= 0 or high >= fine_codes:
+        raise ValueError(f"the fine code reaches {low if low <= 0 else high} inside the window, "
+                         f"the end of the bank")
+    return low, high
+
+
+# ----------------------------------------------------------------------
+# Band and step of the phase-step runs
+# ----------------------------------------------------------------------
+def recentre_neighbour(band: int, lock_code: float, bands: int = 128) -> int | None:
+    """Neighbour of band toward which the logic's re-centring would step."""
+    neighbour = band + 1 if lock_code > MID_BANK else band - 1
+    return neighbour if 0 <= neighbour < bands else None
+
+
+def nearest_mid_bank(lock_codes: dict) -> int:
+    """Band whose lock code lies nearest mid-bank, of those that reach the target.
+
+    lock_codes maps each band to its fine code at the target, or None where
+    the band's table does not reach it.
+    """
+    reaching = {band: code for band, code in lock_codes.items() if code is not None}
+    if not reaching:
+        raise ValueError(f"no band of {sorted(lock_codes)} reaches the target")
+    return min(reaching, key=lambda band: (abs(reaching[band] - MID_BANK), band))
+
+
+def fine_excursion(register: int, frequency, tdc: Tdc, lead: float, fine_preset: int,
+                   cycles: int, dithers=AIM_DITHERS) -> tuple[int, int]:
+    """Lowest and highest fine code of the model's runs from lead over the dither positions."""
+    low, high = FINE_CODES, 0
+    for start in dithers:
+        run = model_run(register, frequency, tdc, fine_preset, lead, cycles, start)
+        low, high = min(low, int(run.fine_code.min())), max(high, int(run.fine_code.max()))
+    return low, high
+
+
+def step_aim(register: int, frequency, tdc: Tdc, lock_skew: float, tdc_step: float,
+             fine_preset: int, sense: int, cycles: int, aim: float, least: float,
+             margin: int = AIM_MARGIN) -> tuple[float, tuple[int, int]]:
+    """Largest phase step from aim down to least whose model run keeps the fine code
+    margin codes inside the bank, and that run's code range.
+
+    sense is +1 for a feedback edge early and -1 for late. Where even least
+    reaches the margin, least is returned, and the run itself is judged.
+    """
+    if least > aim:
+        raise ValueError(f"the least step {least:g} exceeds the aim {aim:g}")
+    for steps in np.arange(aim, least - 1e-9, -AIM_RESOLUTION):
+        lead = sense * steps * tdc_step - lock_skew
+        low, high = fine_excursion(register, frequency, tdc, lead, fine_preset, cycles)
+        if low >= margin and high <= FINE_CODES - margin:
+            return float(steps), (low, high)
+    return float(least), (low, high)
 
 
 # ----------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,8 @@ import tdc_crossing  # noqa: E402
 from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
 from model.plant import BandMap  # noqa: E402
+from model_agreement import (MID_BANK, anchored_frequencies, nearest_mid_bank,  # noqa: E402
+                             recentre_neighbour, step_aim, threshold_tdc)
 from spice_run import CHAIN, print_cpu, run_spice, set_priority  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -67,6 +70,13 @@ DITHER_LEAD = 2.5e-9
 
 # The earliest start taps rise before the reference crosses mid-supply at the pins.
 TAP_LOOKBACK = 2e-9
+
+# div16 output stage
+FB_STAGE       = ("xo1n", "xo1p", "xo2n", "xo2p", "xwf")
+FB_STAGE_NODES = {"retimed": "fb_retimed", "start_b": "fb_start_b", "fb_clk": "fb_clk",
+                  "VDD": "avdd", "VSS": "avss"}
+FB_STAGE_EDGE  = 40e-12
+FB_STAGE_GUESS = 40e-12
 
 
 def log(text):
@@ -143,7 +153,11 @@ def thermometer(prefix, count, value):
 # DCO block runs
 # ----------------------------------------------------------------------
 def dco_deck(settings, stop):
+    # The whole deck's d_cosim devices bring ngspice's trtol down to 1, and the
+    # presets and fine table are carried there. At the default of 7 the block
+    # DCO runs about 0.2 MHz off at tt from numerics alone.
     lines = [header("DCO runs for the loop presets"),
+             ".options trtol=1",
              ".param " + " ".join(f"coarse_bit{bit}=0" for bit in range(7)),
              ".param " + " ".join(f"fine_unit{unit}=0" for unit in range(64)),
              ]
@@ -208,12 +222,30 @@ def band_map(pool):
 
 
 def fine_table(pool, band):
-    """Frequency of the band at fine codes 0, 16, 32, 48 and 64."""
-    table = dco_runs(pool, "dco_fine", [[(band, code) for code in deck] for deck in FINE_DECKS])
-    log(f"band {band}, fine table {[f'{f / 1e9:.5f}' for f in table]} GHz")
-    if not min(table) < F_TARGET < max(table):
-        raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz: {table}")
-    return FINE_CODES, table
+    """Frequency of the band at fine codes 0, 16, 32, 48 and 64, and its fine code at the
+    target, None where the band does not reach it."""
+    table = dco_runs(pool, f"dco_band{band}_", [[(band, code) for code in deck] for deck in FINE_DECKS])
+    lock = fine_for(FINE_CODES, table, F_TARGET) if min(table) < F_TARGET < max(table) else None
+    log(f"band {band}, fine table {[f'{f / 1e9:.5f}' for f in table]} GHz, "
+        + (f"lock code {lock:.2f}" if lock is not None else f"short of {F_TARGET / 1e9:g} GHz"))
+    return table, lock
+
+
+def preset_band(pool, bands):
+    """Of the band map's band and its neighbour toward mid-bank, the one whose measured lock
+    code lies nearer code 32, as the logic's re-centring places it."""
+    band = bands["band"]
+    tables, locks = {}, {}
+    tables[band], locks[band] = fine_table(pool, band)
+
+    # A band short of the target still gives the side, its code clamped at the end it misses.
+    neighbour = recentre_neighbour(band, fine_for(FINE_CODES, tables[band], F_TARGET))
+    if neighbour is not None:
+        tables[neighbour], locks[neighbour] = fine_table(pool, neighbour)
+    chosen = nearest_mid_bank(locks)
+    log(f"preset band {chosen} at lock code {locks[chosen]:.2f}, of "
+        + ", ".join(f"band {key} at {'none' if code is None else f'{code:.2f}'}" for key, code in locks.items()))
+    return chosen, FINE_CODES, tables[chosen], locks[chosen]
 
 
 def fine_for(codes, table, frequency):
@@ -225,17 +257,43 @@ def fine_for(codes, table, frequency):
 # ----------------------------------------------------------------------
 # TDC block runs
 # ----------------------------------------------------------------------
+def feedback_stage():
+    """The div16 cell's output stage and start-line wire, as the netlist gives them,
+    with the cell's retimed node driven from the deck."""
+    text = pathlib.Path(NETLIST).read_text().replace("\n+", " ")
+    found = re.search(r"^\.subckt\s+div16\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise RuntimeError(f"{NETLIST} holds no div16")
+    lines = []
+    for line in found.group(0).splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in FB_STAGE:
+            continue
+        model = next(index for index, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__"))
+        lines.append(" ".join([f"{words[0]}_fb", *(FB_STAGE_NODES[word] for word in words[1:model]),
+                               *words[model:]]))
+    if len(lines) != len(FB_STAGE):
+        raise RuntimeError(f"div16 in {NETLIST} holds {len(lines)} of the output stage's {len(FB_STAGE)} devices")
+    return "\n".join(lines)
+
+
+def rise_times(time, value):
+    """10 to 90% time of every full rising edge."""
+    low = measure.crossings(time, value, 0.1 * VDD)
+    high = measure.crossings(time, value, 0.9 * VDD)
+    return np.array([high[high > start][0] - start for start in low if np.any(high > start)])
+
+
 def tdc_deck(conversions, title):
     """The reference buffer, bias and TDC at 100 MHz, one conversion a cycle at its
-    feedback skew and dither code. The feedback edge has the settling run's drive, a
-    50 ps ramp through 1.2 kohm. The first conversion after the operating point reads
+    feedback skew and dither code. The first conversion after the operating point reads
     about two codes high, so every deck starts with a warm-up conversion like its first."""
     conversions = [conversions[0]] + list(conversions)
     points = ["0 0"]
     for cycle, (skew, _) in enumerate(conversions):
-        edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew
-        points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {VDD}",
-                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.05e-9:.6e} 0"]
+        edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew - FB_STAGE_GUESS
+        points += [f"{edge:.6e} 0", f"{edge + FB_STAGE_EDGE:.6e} {VDD}",
+                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5e-9 + FB_STAGE_EDGE:.6e} 0"]
 
     # dither codes change in the low half of the reference, after the capture
     dither = []
@@ -250,11 +308,14 @@ def tdc_deck(conversions, title):
 
     # The settling run's d_cosim devices bring ngspice's trtol down to 1. At the
     # default of 7 the code-16 centre at ff_cold sat 5 ps early against that run.
+    # fb_clk comes from div16's own output stage, because the edge rate at the
+    # start line moves the thresholds, and a fixed ramp gave 31 ps at every corner
+    # where the whole deck's div16 gives 16 to 26 ps.
     lines = [header(title),
              ".options trtol=1",
              reference(0.0),
-             "vfb fb_src 0 pwl(" + " ".join(points) + ")",
-             "rfb fb_src fb_clk 1.2k",
+             "vfb fb_retimed 0 pwl(" + " ".join(points) + ")",
+             feedback_stage(),
              *dither,
              "rbias bias_en avdd 1k",
              "xref_buffer ref_in ref_clk avdd avss ref_buffer",
@@ -293,7 +354,12 @@ def tdc_conversions(name, conversions):
         records.append({"skew": fb[index] - ref[index], "word": word,
                         "arrivals": tdc_crossing.arrivals(time, waves, VDD / 2, ref[index] - TAP_LOOKBACK)})
     buffer_delay = float(np.median(ref[:count] - FIRST_EDGE - REF_PERIOD * np.arange(count)))
-    return records, buffer_delay
+    rise = rise_times(time, table["v(fb_clk)"])
+    log(f"{name}: fb_clk rises in {np.median(rise) * 1e12:.1f} ps (10 to 90%, {rise.min() * 1e12:.1f} to "
+        f"{rise.max() * 1e12:.1f} ps) and crosses mid-supply "
+        f"{np.median(fb[:count] - ref[:count] - [skew for skew, _ in [conversions[0]] + list(conversions)]) * 1e12:+.1f} ps "
+        f"off its aimed skew")
+    return records, buffer_delay, float(np.median(rise))
 
 
 def tdc_runs(pool):
@@ -301,7 +367,7 @@ def tdc_runs(pool):
     the conversions' own words, and the trim step from two conversions alike but for the
     dither code."""
     conversions = [(skew, 0) for skew in TDC_SKEWS] + [(TDC_SKEWS[TRIM_PAIR], TRIM_DITHER)]
-    records, buffer_delay = tdc_conversions("tdc_conversions", conversions)
+    records, buffer_delay, fb_rise = tdc_conversions("tdc_conversions", conversions)
     plain, trimmed = records[:-1], records[-1]
     skews = np.array([record["skew"] for record in plain])
     arrivals = np.array([record["arrivals"] for record in plain])
@@ -326,7 +392,7 @@ def tdc_runs(pool):
         f"code 16 centred at fb - ref = {lock_skew * 1e12:.1f} ps, trim {trim * 1e12:.3f} ps a dither code, "
         f"{bubbles} words with bubbles, reference buffer {buffer_delay * 1e12:.0f} ps")
     return {"thresholds": thresholds, "step": step, "lock_skew": lock_skew, "trim": trim,
-            "buffer_delay": buffer_delay, "bubbles": bubbles, "offset": offset}
+            "buffer_delay": buffer_delay, "bubbles": bubbles, "offset": offset, "fb_rise": fb_rise}
 
 
 # ----------------------------------------------------------------------
@@ -441,6 +507,10 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
                   LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
     stop = FIRST_EDGE + (cycles + 0.6) * REF_PERIOD + shift
     analog = set(LOGIC_OUT) - {"fb_model", "lock", "bias_en", "dco_en"}
+    # Only the written vectors are kept, to cut each long run's memory.
+    written = (["v(ref_clk)", "v(fb_clk)", "v(tank_p)-v(tank_n)", "i(vdd)", "v(div_hold)", "v(xtop.d2)"]
+               + [f"v(dither{bit})" for bit in range(3)] + [f"v(tdc_q{bit})" for bit in range(32)]
+               + [f"v(fine{unit})" for unit in range(64)])
     top = ("xtop ref_in clk_out mon_clk fb_clk ref_clk tank_p tank_n " + bus("tdc_q", 32) + " " + bus("fine", 64) + " "
            + bus("coarse", 7) + " " + bus("tail", 4) + " dco_en bias_en div_hold mon_en " + bus("dither", 3)
            + " " + bus("duty_code", 7) + " duty_int duty_chop duty_cmp avdd avss eskstepclock")
@@ -464,11 +534,9 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              ENABLES,
              start_condition("xtop.xdco"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(written).replace("v(tank_p)-v(tank_n)", "v(tank_p) v(tank_n)"),
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
-             f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) v(div_hold) v(xtop.d2) "
-             + " ".join(f"v(dither{bit})" for bit in range(3))
-             + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
-             + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
+             f"wrdata {name}.dat " + " ".join(written),
              ".endc", ".end"]
     cpu = ngspice(name, "\n".join(lines) + "\n")
     table = read_table(RUN / name / f"{name}.dat")
@@ -487,10 +555,13 @@ def open_loop(name, band, fine, gain):
     ref = measure.crossings(run["time"], run["v(ref_clk)"], VDD / 2)
     fb = measure.crossings(run["time"], run["v(fb_clk)"], VDD / 2)
     frequency = measure.mean_frequency(run["dco_edges"], OPEN_FROM, run["time"][-1])
-    return {"frequency": frequency, "ref": ref, "fb": fb, "cpu": cpu}
+    rise = rise_times(run["time"], run["v(fb_clk)"])
+    if rise.size == 0:
+        raise RuntimeError(f"{name}: fb_clk never rose")
+    return {"frequency": frequency, "ref": ref, "fb": fb, "cpu": cpu, "fb_rise": float(np.median(rise))}
 
 
-def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
+def closed_loop(name, sense, aim, band, fine, shift, step, lock_skew, gain):
     run, cpu = whole_deck(name, band, fine, loop=True, shift=shift, cycles=PHASE_STEP_CYCLES + 1, gain=gain)
     cycles = cycle_figures(run, step, lock_skew, "fine")
     ref = cycles["ref"]
@@ -515,7 +586,7 @@ def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
     start = float(cycles["true_error"][first])
     log(f"{name}: release at {release[0] * 1e9:.3f} ns, {restart} DCO cycles to the first feedback "
         f"edge, {periods} period errors, error at the first correction {start:.2f} steps "
-        f"(aimed at {sense * PHASE_STEP_AIM:.0f})")
+        f"(aimed at {sense * aim:g})")
     log(f"{name}: true error {np.round(cycles['true_error'], 2)}, corrections "
         f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")
     if sense * start < PHASE_STEP_LEAST:
@@ -550,17 +621,26 @@ def transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain):
     measured, skew = skew_at(opened, lock_skew, f_preset)
     log(f"open loop: {opened['frequency'] / 1e9:.5f} GHz at fine {anchor_code}, skew "
         f"{measured * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
-        f"skew there {skew * 1e12:.1f} ps")
+        f"skew there {skew * 1e12:.1f} ps; fb_clk rises in {opened['fb_rise'] * 1e12:.1f} ps")
 
-    jobs = {}
+    # The aim is cut, down to PHASE_STEP_LEAST, until the model's response keeps the
+    # fine code clear of the bank's ends.
+    model_tdc = threshold_tdc(tdc["thresholds"], step, tdc["trim"])
+    frequency = anchored_frequencies(codes, table, anchor_code, opened["frequency"])
+    jobs, aims = {}, {}
     for sense, name in ((+1, "early"), (-1, "late")):
-        shift = skew - (lock_skew - sense * PHASE_STEP_AIM * step)
-        jobs[name] = pool.submit(closed_loop, name, sense, band, fine, shift, step, lock_skew, gain)
+        aim, (low, high) = step_aim(gain, frequency, model_tdc, lock_skew, step, fine, sense,
+                                    PHASE_STEP_CYCLES, PHASE_STEP_AIM, PHASE_STEP_LEAST)
+        aims[name] = aim
+        log(f"{name}: aimed at {aim:g} steps, fine code {low} to {high} in the model's runs")
+        shift = skew - (lock_skew - sense * aim * step)
+        jobs[name] = pool.submit(closed_loop, name, sense, aim, band, fine, shift, step, lock_skew, gain)
     runs = {name: job.result() for name, job in jobs.items()}
     return {"count": sum(run["count"] for run in runs.values()),
             "sign": sum(run["sign"] for run in runs.values()),
             "power": max(run["power"] for run in runs.values()),
-            "runs": runs, "fine": fine, "anchor": (anchor_code, opened["frequency"]),
+            "runs": runs, "fine": fine, "anchor": (anchor_code, opened["frequency"]), "aims": aims,
+            "fb_rise": opened["fb_rise"],
             "cpu": {"open": opened["cpu"], "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
 
 
@@ -576,10 +656,9 @@ def dco_plant(bands, band, table):
     return {"highest_hz": highest, "coarse": coarse.tolist(), "fine": fine, "fit_error_hz": error}
 
 
-def plant_figures(bands, codes, table, tdc):
+def plant_figures(bands, band, codes, table, tdc):
     """The corner's plant as the model takes it, written to plant.json in the run folder.
     The model reads thresholds as phase lead, reference minus feedback time."""
-    band = bands["band"]
     plant = {"target_hz": F_TARGET, "reference_period_s": REF_PERIOD, "divide_ratio": 32,
              "tail_code": TAIL_CODE, "band": band, "fine_codes": codes, "fine_table_hz": table,
              "band_map": dco_plant(bands, band, table),
@@ -626,6 +705,9 @@ def cold_start():
         f"(nearest {figures['nearest_band']}), code {figures['fine']}, NORM gain "
         f"0x{figures['gain_register']:04X}, slope sum {figures['slope_sum']}, TRIM {figures['trim']}, "
         f"codes of {figures['code_width_ps']:.2f} ps, gain error {figures['gain_error_pct']:+.1f}%")
+    log("cold start: bands passed " + ", ".join(
+        f"{band} at fine {fine} {frequency / 1e9:.4f} GHz (cycle {cycle})"
+        for cycle, band, fine, frequency in figures.get("bands_passed", [])))
     return figures
 
 
@@ -702,14 +784,15 @@ def run_bench(model_only):
     with ThreadPoolExecutor(max_workers=16) as pool:
         tdc_job = pool.submit(tdc_runs, pool)
         bands = band_map(pool)
-        band = bands["band"]
+        band, codes, table, lock = preset_band(pool, bands)
+        anchor_code = int(round(lock))
         if not model_only:
-            open_job = pool.submit(open_loop, "open", band, bands["fine"], reset_value("GAIN_RESET"))
-        codes, table = fine_table(pool, band)
+            open_job = pool.submit(open_loop, "open", band, anchor_code, reset_value("GAIN_RESET"))
         tdc = tdc_job.result()
         step, lock_skew = tdc["step"], tdc["lock_skew"]
+        print(f"tdc_fb_rise_ps = {tdc['fb_rise'] * 1e12:.2f}")
         if model_only:
-            plant = plant_figures(bands, codes, table, tdc)
+            plant = plant_figures(bands, band, codes, table, tdc)
             widths = np.diff(plant["tdc"]["thresholds_s"])
             print(f"tdc_mean_step_ps = {step * 1e12:.3f}")
             print(f"tdc_widest_middle_ps = {widths[11:20].max() * 1e12:.3f}")
@@ -724,7 +807,7 @@ def run_bench(model_only):
             print(f"preset_fine_step_hz = {fine_step:.9g}")
             print(f"preset_tdc_step_s = {step:.9g}")
             settle_job = pool.submit(settling_run, step, lock_skew, tdc["buffer_delay"], band, codes, table, gain)
-            transistors = transistor_runs(pool, open_job, bands["fine"], tdc, codes, table, band, gain)
+            transistors = transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain)
             settle, cpu_settle, fine = settle_job.result()
 
     if model_only:
@@ -809,30 +892,72 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
     print(f"settle_agreement_pct = {agreement.figure_pct:.3f}")
 
     # model against the whole deck's phase steps
-    from model_agreement import phase_step_agreement
+    from model_agreement import inside_bank, phase_step_agreement
 
     anchor_code, anchor_hz = transistors["anchor"]
+    print(f"fb_rise_ps = {transistors['fb_rise'] * 1e12:.2f}")
+    print(f"lock_code = {anchor_code}")
     figures = {}
     for name, run in runs.items():
+        print(f"phase_step_{name}_aim_steps = {transistors['aims'][name]:g}")
+        inputs = (gain, anchor_code, anchor_hz, codes, table, tdc["thresholds"], tdc["trim"], lock_skew,
+                  step, transistors["fine"], REF_PERIOD)
         try:
-            result = phase_step_agreement(run["cycles"], gain, anchor_code, anchor_hz, codes, table,
-                                          tdc["thresholds"], tdc["trim"], lock_skew, step,
-                                          transistors["fine"], REF_PERIOD)
+            result = phase_step_agreement(run["cycles"], *inputs)
         except ValueError as error:
             log(f"phase step {name}: no comparison: {error}")
             continue
         figures[name] = result.figure_pct
+        low, high = inside_bank(run["cycles"]["fine"], result.first)
         log(f"phase step {name}: {result.figure_pct:.2f}% from conversion {result.first}, first "
             f"correction {result.correction} cycles on, dither from position {result.dither_start}, "
             f"table moved {result.anchor_shift / 1e6:+.3f} MHz onto the open run, code 16 centred "
-            f"{result.centre:.3f} steps off lock_skew, {100 * result.codes_read:.0f}% of codes read alike")
+            f"{result.centre:.3f} steps off lock_skew, {100 * result.codes_read:.0f}% of codes read alike, "
+            f"fine code {low} to {high} in the window")
         log(f"phase step {name}: model " + " ".join(f"{value:5.2f}" for value in result.model))
         log(f"phase step {name}: run   " + " ".join(f"{value:5.2f}" for value in result.measured))
         print(f"phase_step_{name}_pct = {result.figure_pct:.3f}")
+        print(f"phase_step_{name}_anchor_shift_mhz = {result.anchor_shift / 1e6:.4f}")
+        print(f"phase_step_{name}_codes_read_pct = {100 * result.codes_read:.1f}")
+        print(f"phase_step_{name}_fine_low = {low}")
+        print(f"phase_step_{name}_fine_high = {high}")
+
+        # The block runs' own table, without the open run's anchor
+        unanchored = list(inputs)
+        unanchored[2] = float(np.interp(anchor_code, codes, table))
+        try:
+            plain = phase_step_agreement(run["cycles"], *unanchored)
+            print(f"phase_step_{name}_unanchored_pct = {plain.figure_pct:.3f}")
+        except ValueError as error:
+            log(f"phase step {name}: no unanchored comparison: {error}")
+    phase_step_record(runs, transistors, gain, codes, table, tdc, fine_step, band)
 
     # Either run without a comparison leaves the row without a figure.
     if len(figures) == len(runs):
         print(f"phase_step_error_pct = {max(figures.values()):.3f}")
+
+
+def phase_step_record(runs, transistors, gain, codes, table, tdc, fine_step, band):
+    """Everything the phase-step comparison takes, written to phase_steps.json in the run folder."""
+    anchor_code, anchor_hz = transistors["anchor"]
+    record = {"corner": os.environ.get("SIGNOFF_CORNER"), "commit": revision(),
+              "gain_register": gain, "band": band, "fine_preset": transistors["fine"],
+              "anchor_code": anchor_code, "anchor_hz": anchor_hz, "fine_codes": list(codes),
+              "fine_table_hz": list(table), "fine_step_hz": fine_step,
+              "tdc_thresholds_s": np.asarray(tdc["thresholds"]).tolist(), "trim_step_s": tdc["trim"],
+              "lock_skew_s": tdc["lock_skew"], "tdc_step_s": tdc["step"],
+              "reference_period_s": REF_PERIOD,
+              "runs": {name: {"aim_steps": transistors["aims"][name],
+                              **{key: np.asarray(run["cycles"][key]).tolist()
+                                 for key in ("code", "dither", "fine", "true_error")}}
+                       for name, run in runs.items()}}
+    (RUN / "phase_steps.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def revision():
+    done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=7"],
+                          capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else None
 
 
 if __name__ == "__main__":

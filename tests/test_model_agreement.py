@@ -11,9 +11,10 @@ from model.loop import dither_sequence
 from model_agreement import (anchored_frequencies, find_dither_start, fine_frequencies,
                              first_judged, first_move, freq_step_agreement, freq_step_error_pct,
                              freq_step_window, judged_window, model_phase_error,
-                             model_phase_step, model_run, phase_step_agreement,
-                             phase_step_error_pct, run_dither_position, settling_agreement,
-                             settling_error_pct, tdc_centre, threshold_tdc)
+                             inside_bank, model_phase_step, model_run, nearest_mid_bank,
+                             phase_step_agreement, phase_step_error_pct, recentre_neighbour,
+                             run_dither_position, settling_agreement, settling_error_pct,
+                             step_aim, tdc_centre, threshold_tdc)
 
 ROOT        = Path(__file__).resolve().parents[1]
 SETTLE      = json.loads((ROOT / "tests" / "cases" / "settle_tt.json").read_text())
@@ -249,6 +250,75 @@ def test_short_phase_step_run_raises():
     figures = {key: value[:LEAD_IN + 10] for key, value in step_figures(8.0).items()}
     with pytest.raises(ValueError, match="from the first correction|or more dither codes"):
         agreement_of(figures)
+
+
+def test_run_at_the_bank_end_is_refused(step_run):
+    for end in (0, 64):
+        figures = dict(step_run, fine=np.r_[step_run["fine"][:-1], end])
+        with pytest.raises(ValueError, match="end of the bank"):
+            agreement_of(figures)
+
+
+def test_bank_ends_before_the_window_are_not_judged():
+    assert inside_bank([64, 30, 30, 41, 22, 1, 63], 1) == (1, 63)
+    with pytest.raises(ValueError, match="reaches 0"):
+        inside_bank([30, 30, 12, 0, 4], 1)
+    with pytest.raises(ValueError, match="reaches 64"):
+        inside_bank([30, 30, 52, 64, 60], 1)
+
+
+# ----------------------------------------------------------------------
+# Band and step of the phase-step runs
+# ----------------------------------------------------------------------
+@pytest.mark.parametrize("band, code, neighbour", [
+    (40, 14.2, 39), (40, 47.5, 41), (0, 10.0, None), (127, 50.0, None), (127, 10.0, 126),
+])
+def test_neighbour_lies_toward_mid_bank(band, code, neighbour):
+    assert recentre_neighbour(band, code) == neighbour
+
+
+@pytest.mark.parametrize("codes, band", [
+    ({40: 14.2, 39: 47.0}, 39),
+    ({40: 47.0, 39: 14.2}, 40),
+    ({40: 14.2, 39: None}, 40),
+    ({40: None, 41: 60.0}, 41),
+])
+def test_band_nearest_mid_bank_is_preset(codes, band):
+    assert nearest_mid_bank(codes) == band
+
+
+def test_no_band_reaching_the_target_raises():
+    with pytest.raises(ValueError, match="reaches the target"):
+        nearest_mid_bank({40: None, 41: None})
+
+
+def aim_at(preset: int, sense: int):
+    return step_aim(SETTLE["gain_register"], FREQUENCY, threshold_tdc(THRESHOLDS, STEP, TRIM_STEP),
+                    LOCK_SKEW, STEP, preset, sense, STEP_CYCLES, 8.0, 6.0)
+
+
+@pytest.mark.parametrize("sense", [1, -1], ids=["early", "late"])
+def test_full_step_is_aimed_from_mid_bank(sense):
+    aim, (low, high) = aim_at(32, sense)
+    assert aim == 8.0
+    assert 2 <= low <= high <= 62
+
+
+@pytest.mark.parametrize("sense", [1, -1], ids=["early", "late"])
+def test_step_is_cut_near_the_bank_end(sense):
+    # The early step raises the fine code and the late step lowers it.
+    preset = 50 if sense > 0 else 14
+    full, _ = aim_at(32, sense)
+    aim, (low, high) = aim_at(preset, sense)
+    assert 6.0 <= aim < full
+    assert aim == 6.0 or (low >= 2 and high <= 62)
+    assert aim_at(preset, -sense)[0] == 8.0
+
+
+def test_least_step_above_the_aim_raises():
+    with pytest.raises(ValueError, match="exceeds"):
+        step_aim(SETTLE["gain_register"], FREQUENCY, threshold_tdc(THRESHOLDS, STEP, TRIM_STEP),
+                 LOCK_SKEW, STEP, 32, 1, STEP_CYCLES, 5.0, 6.0)
 
 
 # ----------------------------------------------------------------------

@@ -39,9 +39,21 @@ async def measured_cold_start(dut):
         await harness.wait(SIT_CYCLES)
         figures.update(lock_figures(harness, result))
         figures["nearest_band"] = plant.dco.nearest(target)[0]
+        figures["bands_passed"] = bands_passed(harness)
         figures["passed"] = True
     except BaseException as error:
         figures["reason"] = f"{type(error).__name__}: {error}"
         write_result(path, figures)
         raise
     write_result(path, figures)
+
+
+def bands_passed(harness) -> list:
+    """Cycle, band, fine code and DCO frequency at every change of band while running."""
+    passed = []
+    for cycle in harness.cycles:
+        if not cycle.running or (passed and passed[-1][1] == cycle.coarse):
+            continue
+        frequency = harness.plant.table(cycle.coarse, cycle.tail)[0][cycle.fine]
+        passed.append([cycle.index, cycle.coarse, cycle.fine, frequency])
+    return passed
