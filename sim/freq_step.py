@@ -88,7 +88,8 @@ def run_bench():
         bands = bench.band_map(pool)
         band = bands["band"]
         open_job = pool.submit(bench.open_loop, "open", band, bands["fine"], reset_value("GAIN_RESET"))
-        codes, table = bench.fine_table(pool, band)
+        table, _ = bench.fine_table(pool, band)
+        codes = bench.FINE_CODES
         tdc = tdc_job.result()
         fine_step = measure.local_fine_step(codes, table, bench.fine_for(codes, table, bench.F_TARGET))
         gain = gain_preset(fine_step, tdc["step"], bench.F_TARGET, bench.REF_PERIOD).register

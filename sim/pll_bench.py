@@ -71,6 +71,8 @@ DITHER_LEAD = 2.5e-9
 # The earliest start taps rise before the reference crosses mid-supply at the pins.
 TAP_LOOKBACK = 2e-9
 
+REVISION = None
+
 # div16 output stage
 FB_STAGE       = ("xo1n", "xo1p", "xo2n", "xo2p", "xwf")
 FB_STAGE_NODES = {"retimed": "fb_retimed", "start_b": "fb_start_b", "fb_clk": "fb_clk",
@@ -91,14 +93,26 @@ def bus(name, count, reverse=False):
 # ----------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------
-def ngspice(name, text):
-    """One run in its own folder, so that runs can go side by side; returns its CPU seconds."""
+def ngspice(name, text, outputs):
+    """One run in its own folder, so that runs can go side by side; returns its CPU seconds.
+
+    ngspice exits 0 after a wrdata of a missing vector, so the outputs are
+    removed first, to avoid reading an earlier run's table.
+    """
     folder = RUN / name
     folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     _, cpu = run_spice(deck)
     return cpu
+
+
+def save(vectors):
+    """save card for the written vectors, a difference saving both its nodes."""
+    names = [name for vector in vectors for name in re.findall(r"[vi]\([^()]*\)", vector)]
+    return "save " + " ".join(dict.fromkeys(names))
 
 
 def read_table(path):
@@ -185,14 +199,15 @@ def dco_deck(settings, stop):
         values = [f"coarse_bit{bit}={(band >> bit) & 1}" for bit in range(7)]
         values += [f"fine_unit{unit}={1 if unit < fine else 0}" for unit in range(64)]
         lines += [f"alterparam {value}" for value in values]
-        lines += ["reset", f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
+        # reset drops the save list, so it follows every reset
+        lines += ["reset", save(["v(tank_p)-v(tank_n)"]), f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
                   f"wrdata dco{index}.dat v(tank_p)-v(tank_n)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def dco_frequencies(settings, name):
-    ngspice(name, dco_deck(settings, DCO_STOP))
+    ngspice(name, dco_deck(settings, DCO_STOP), [f"dco{index}.dat" for index in range(len(settings))])
     result = []
     for index in range(len(settings)):
         table = read_table(RUN / name / f"dco{index}.dat")
@@ -326,10 +341,12 @@ def tdc_deck(conversions, title):
              ]
     lines += [f"cq{bit} tdc_q{bit} avss {TDC_LOAD}" for bit in range(32)]
     stop = FIRST_EDGE + (len(conversions) - 0.4) * REF_PERIOD
+    written = (["v(ref_clk)", "v(fb_clk)"] + [f"v(tdc_q{bit})" for bit in range(32)]
+               + tdc_crossing.tap_nodes())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              save(written),
               f"tran 2p {stop} 0 {TDC_TMAX}",
-              "wrdata tdc.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
-              + " " + " ".join(tdc_crossing.tap_nodes()),
+              "wrdata tdc.dat " + " ".join(written),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -337,7 +354,7 @@ def tdc_deck(conversions, title):
 def tdc_conversions(name, conversions):
     """Measured skew (fb after ref), word, and arrival differences of the taps of every
     conversion after the warm-up, and the reference buffer delay."""
-    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"))
+    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"), ["tdc.dat"])
     table = read_table(RUN / name / "tdc.dat")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
@@ -457,6 +474,8 @@ def settling_run(step, lock_skew, buffer_delay, band, codes, table, gain):
                   F0=table[0], F16=table[1], F32=table[2], F48=table[3], F64=table[4])
     stop = FIRST_EDGE + (SETTLE_CYCLES + 1.6) * REF_PERIOD
     analog = {"fb_model", "dither0", "dither1", "dither2"}
+    written = (["v(ref_clk)", "v(fb_clk)"] + [f"v(dither{bit})" for bit in range(3)]
+               + [f"v(tdc_q{bit})" for bit in range(32)] + [f"v(open_fine{unit})" for unit in range(64)])
     lines = [header("Settling run of the loop"),
              reference(0.0),
              "xref_buffer ref_in ref_clk avdd avss ref_buffer",
@@ -469,12 +488,11 @@ def settling_run(step, lock_skew, buffer_delay, band, codes, table, gain):
              "rfb fb_model fb_clk 200",
              tdc_load(),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             save(written),
              f"tran 2p {stop} 0 {TDC_TMAX}",
-             "wrdata settle.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(dither{bit})" for bit in range(3))
-             + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
-             + " " + " ".join(f"v(open_fine{unit})" for unit in range(64)),
+             "wrdata settle.dat " + " ".join(written),
              ".endc", ".end"]
-    cpu = ngspice("settle", "\n".join(lines) + "\n")
+    cpu = ngspice("settle", "\n".join(lines) + "\n", ["settle.dat"])
     table_out = read_table(RUN / "settle" / "settle.dat")
     return cycle_figures(table_out, step, lock_skew, "open_fine"), cpu, fine
 
@@ -507,7 +525,6 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
                   LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
     stop = FIRST_EDGE + (cycles + 0.6) * REF_PERIOD + shift
     analog = set(LOGIC_OUT) - {"fb_model", "lock", "bias_en", "dco_en"}
-    # Only the written vectors are kept, to cut each long run's memory.
     written = (["v(ref_clk)", "v(fb_clk)", "v(tank_p)-v(tank_n)", "i(vdd)", "v(div_hold)", "v(xtop.d2)"]
                + [f"v(dither{bit})" for bit in range(3)] + [f"v(tdc_q{bit})" for bit in range(32)]
                + [f"v(fine{unit})" for unit in range(64)])
@@ -534,11 +551,11 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              ENABLES,
              start_condition("xtop.xdco"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(written).replace("v(tank_p)-v(tank_n)", "v(tank_p) v(tank_n)"),
+             save(written),
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
              f"wrdata {name}.dat " + " ".join(written),
              ".endc", ".end"]
-    cpu = ngspice(name, "\n".join(lines) + "\n")
+    cpu = ngspice(name, "\n".join(lines) + "\n", [f"{name}.dat"])
     table = read_table(RUN / name / f"{name}.dat")
     tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
@@ -772,7 +789,9 @@ def jitter_figures(plant, loop, spectrum, tdc_sigma):
 # Bench
 # ----------------------------------------------------------------------
 def main(model_only):
+    global REVISION
     RUN.mkdir(parents=True, exist_ok=True)
+    REVISION = revision()
     set_priority(CHAIN)
     try:
         run_bench(model_only)
@@ -940,7 +959,7 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
 def phase_step_record(runs, transistors, gain, codes, table, tdc, fine_step, band):
     """Everything the phase-step comparison takes, written to phase_steps.json in the run folder."""
     anchor_code, anchor_hz = transistors["anchor"]
-    record = {"corner": os.environ.get("SIGNOFF_CORNER"), "commit": revision(),
+    record = {"corner": os.environ.get("SIGNOFF_CORNER"), "commit": REVISION,
               "gain_register": gain, "band": band, "fine_preset": transistors["fine"],
               "anchor_code": anchor_code, "anchor_hz": anchor_hz, "fine_codes": list(codes),
               "fine_table_hz": list(table), "fine_step_hz": fine_step,
@@ -955,6 +974,7 @@ def phase_step_record(runs, transistors, gain, codes, table, tdc, fine_step, ban
 
 
 def revision():
+    """Commit of the worktree as the bench starts, marked dirty where it differs."""
     done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=7"],
                           capture_output=True, text=True)
     return done.stdout.strip() if done.returncode == 0 else None
