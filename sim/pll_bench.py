@@ -708,6 +708,7 @@ def cold_start():
     figures = json.loads(results.read_text())
     if total != 1:
         raise RuntimeError(f"cocotb ran {total} cold starts, not 1")
+    log_band_search(figures.get("band_search"))
     if figures.get("locked") is False and figures.get("lock_time_us") is not None and failed:
         log(f"cold start: calibration ended in step {figures['step']} with STATUS "
             f"0x{figures['status']:02X} and no lock in {figures['run_cycles']} cycles, so "
@@ -722,10 +723,19 @@ def cold_start():
         f"(nearest {figures['nearest_band']}), code {figures['fine']}, NORM gain "
         f"0x{figures['gain_register']:04X}, slope sum {figures['slope_sum']}, TRIM {figures['trim']}, "
         f"codes of {figures['code_width_ps']:.2f} ps, gain error {figures['gain_error_pct']:+.1f}%")
-    log("cold start: bands passed " + ", ".join(
-        f"{band} at fine {fine} {frequency / 1e9:.4f} GHz (cycle {cycle})"
-        for cycle, band, fine, frequency in figures.get("bands_passed", [])))
     return figures
+
+
+def log_band_search(rows):
+    """The DCO and clk_out frequencies from reset release to the first lock."""
+    from cold_start import band_search_table
+
+    if not rows:
+        raise RuntimeError("the cold start recorded no band search")
+    log("cold start: band search from reset release to the first lock, a row per band held")
+    for line in band_search_table(rows):
+        log(line)
+    print(f"band_search_rows = {len(rows)}")
 
 
 # ----------------------------------------------------------------------

@@ -13,11 +13,12 @@ ROOT  = Path(__file__).resolve().parents[1]
 PLANT = ROOT / "tests" / "cases" / "plant_ss_hot.json"
 sys.path.insert(0, str(ROOT / "verif"))
 
-from cold_start import (STEP_FAILED, STEP_LOCK, STEP_NORM, Calibration, gain_error,  # noqa: E402
-                        local_loop_gain, lock_lead, measured_plant, settled_cycle, sitting_width,
-                        tdc_thresholds, unlocked_figures)
+from cold_start import (STEP_FAILED, STEP_LOCK, STEP_NORM, Calibration, band_search_path,  # noqa: E402
+                        band_search_table, gain_error, local_loop_gain, lock_lead, measured_plant,
+                        settled_cycle, sitting_width, tdc_thresholds, unlocked_figures)
 from model.gain import plant_loop_gain  # noqa: E402
-from model.plant import BandMap, Tdc  # noqa: E402
+from model.plant import BandMap, Plant, Tdc  # noqa: E402
+from rtl_harness import Cycle  # noqa: E402
 
 
 # ----------------------------------------------------------------------
@@ -177,3 +178,55 @@ def test_unlocked_lock_time_is_the_run_from_release():
 def test_unlocked_figures_refuse_a_run_that_locked_or_stopped_short(harness, step):
     with pytest.raises(ValueError):
         unlocked_figures(harness, _ended(step), 80000)
+
+
+# ----------------------------------------------------------------------
+# Band search path
+# ----------------------------------------------------------------------
+SEARCH_PLANT = Plant(BandMap(3.5e9, np.linspace(0.0, 0.4, 128), 1e-4), Tdc(6e-12))
+
+# (band, tail, fine, running, lock) per cycle from reset release
+SEARCH_CYCLES = ([(0, 0, 0, False, False)] * 3 + [(64, 10, 32, True, False)] * 4
+                 + [(32, 10, 32, True, False)] * 2 + [(48, 10, fine, True, False) for fine in (32, 20, 44, 30)]
+                 + [(48, 10, 31, True, True)] + [(49, 10, 2, True, False)] * 3)
+
+
+def search_cycles(settings=SEARCH_CYCLES):
+    return [Cycle(index, fine, band, tail, 0, not running, running, lock, 16, 0.0, 1)
+            for index, (band, tail, fine, running, lock) in enumerate(settings)]
+
+
+def test_band_search_rows_follow_the_bands_to_lock():
+    rows = band_search_path(search_cycles(), SEARCH_PLANT)
+    assert [(row["band"], row["first_cycle"], row["last_cycle"]) for row in rows] == \
+        [(64, 3, 6), (32, 7, 8), (48, 9, 13)]
+    band = SEARCH_PLANT.dco.band
+    assert rows[0]["frequency_hz"] == pytest.approx(band(64)[32], rel=1e-12)
+    assert rows[1]["frequency_hz"] == pytest.approx(band(32)[32], rel=1e-12)
+    assert rows[1]["frequency_hz"] > rows[0]["frequency_hz"]
+    last = rows[2]
+    assert (last["fine"], last["fine_low"], last["fine_high"]) == (32, 20, 44)
+    # a higher fine code lowers the frequency
+    assert last["low_hz"] == pytest.approx(band(48)[44], rel=1e-12)
+    assert last["high_hz"] == pytest.approx(band(48)[20], rel=1e-12)
+
+
+def test_band_search_splits_at_a_tail_change_and_a_stop():
+    settings = ([(40, 8, 32, True, False)] * 2 + [(40, 10, 32, True, False)] * 2
+                + [(40, 10, 32, False, False)] + [(40, 10, 32, True, False)])
+    rows = band_search_path(search_cycles(settings), SEARCH_PLANT)
+    assert [(row["tail"], row["first_cycle"], row["last_cycle"]) for row in rows] == \
+        [(8, 0, 1), (10, 2, 3), (10, 5, 5)]
+
+
+def test_band_search_table_gives_clk_out_at_half_the_dco():
+    rows = band_search_path(search_cycles(), SEARCH_PLANT)
+    lines = band_search_table(rows)
+    assert len(lines) == len(rows) + 1
+    assert lines[0].split()[:5] == ["cycles", "band", "tail", "fine", "DCO"]
+    for row, line in zip(rows, lines[1:]):
+        words = line.split()
+        assert words[0] == f"{row['first_cycle']}-{row['last_cycle']}"
+        assert int(words[1]) == row["band"]
+        assert float(words[4]) == pytest.approx(row["frequency_hz"] / 1e9, abs=1e-5)
+        assert float(words[5]) == pytest.approx(row["frequency_hz"] / 2e9, abs=1e-5)

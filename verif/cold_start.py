@@ -274,6 +274,46 @@ def unlocked_figures(harness, result: Calibration, limit: int) -> dict:
             "locked": False, "run_cycles": harness.index}
 
 
+def band_search_path(cycles, plant) -> list:
+    """The DCO's settings from reset release to the first lock, one row per band and tail held.
+
+    Each row gives the first and last cycle, band, tail, the fine code and
+    DCO frequency at the first cycle, and the lowest and highest of both
+    over the row. Cycles with the DCO stopped are left out.
+    """
+    rows = []
+    for cycle in cycles:
+        if cycle.running:
+            frequency = plant.table(cycle.coarse, cycle.tail)[0][cycle.fine]
+            row = rows[-1] if rows else None
+            if row is None or (row["band"], row["tail"]) != (cycle.coarse, cycle.tail) \
+                    or row["last_cycle"] != cycle.index - 1:
+                rows.append({"first_cycle": cycle.index, "last_cycle": cycle.index,
+                             "band": cycle.coarse, "tail": cycle.tail,
+                             "fine": cycle.fine, "fine_low": cycle.fine, "fine_high": cycle.fine,
+                             "frequency_hz": frequency, "low_hz": frequency, "high_hz": frequency})
+            else:
+                row.update(last_cycle=cycle.index,
+                           fine_low=min(row["fine_low"], cycle.fine),
+                           fine_high=max(row["fine_high"], cycle.fine),
+                           low_hz=min(row["low_hz"], frequency), high_hz=max(row["high_hz"], frequency))
+        if cycle.lock:
+            break
+    return rows
+
+
+def band_search_table(rows) -> list:
+    """Lines of a table of band_search_path's rows, clk_out at half the DCO frequency."""
+    lines = [f"{'cycles':>13} {'band':>5} {'tail':>5} {'fine':>5} {'DCO GHz':>9} {'clk_out GHz':>12} "
+             f"{'fine range':>11} {'DCO range GHz':>20}"]
+    for row in rows:
+        lines.append(f"{row['first_cycle']:>6}-{row['last_cycle']:<6} {row['band']:>5} {row['tail']:>5} "
+                     f"{row['fine']:>5} {row['frequency_hz'] / 1e9:>9.5f} {row['frequency_hz'] / 2e9:>12.5f} "
+                     f"{row['fine_low']:>4} to {row['fine_high']:<2} "
+                     f"{row['low_hz'] / 1e9:>9.5f} to {row['high_hz'] / 1e9:.5f}")
+    return lines
+
+
 # ----------------------------------------------------------------------
 # Sequencer signals
 # ----------------------------------------------------------------------

@@ -7,8 +7,8 @@ import os
 
 import cocotb
 
-from cold_start import (LOCK_BUDGET, MODEL_PLANT, SIT_CYCLES, STEP_LOCK, calibrate, lock_figures,
-                        measured_plant, results_path, unlocked_figures, write_result)
+from cold_start import (LOCK_BUDGET, MODEL_PLANT, SIT_CYCLES, STEP_LOCK, band_search_path, calibrate,
+                        lock_figures, measured_plant, results_path, unlocked_figures, write_result)
 from rtl_harness import CaseFailure, Harness, require_ports
 
 # A lock time beyond the limit is still measured, so the run goes on past it.
@@ -19,6 +19,7 @@ RUN_LIMIT = 2 * LOCK_BUDGET
 async def measured_cold_start(dut):
     path = results_path()
     figures = {"passed": False}
+    harness = None
     try:
         require_ports(dut, ("fb_clk",))
         plant, target = measured_plant(os.environ[MODEL_PLANT])
@@ -39,21 +40,12 @@ async def measured_cold_start(dut):
         await harness.wait(SIT_CYCLES)
         figures.update(lock_figures(harness, result))
         figures["nearest_band"] = plant.dco.nearest(target)[0]
-        figures["bands_passed"] = bands_passed(harness)
         figures["passed"] = True
     except BaseException as error:
         figures["reason"] = f"{type(error).__name__}: {error}"
-        write_result(path, figures)
         raise
-    write_result(path, figures)
+    finally:
+        if harness is not None:
+            figures["band_search"] = band_search_path(harness.cycles, harness.plant)
+        write_result(path, figures)
 
-
-def bands_passed(harness) -> list:
-    """Cycle, band, fine code and DCO frequency at every change of band while running."""
-    passed = []
-    for cycle in harness.cycles:
-        if not cycle.running or (passed and passed[-1][1] == cycle.coarse):
-            continue
-        frequency = harness.plant.table(cycle.coarse, cycle.tail)[0][cycle.fine]
-        passed.append([cycle.index, cycle.coarse, cycle.fine, frequency])
-    return passed
