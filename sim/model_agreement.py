@@ -483,6 +483,23 @@ def nearest_mid_bank(lock_codes: dict) -> int:
     return min(reaching, key=lambda band: (abs(reaching[band] - MID_BANK), band))
 
 
+def run_band(plans: dict, margin: int = AIM_MARGIN) -> int:
+    """Band for one phase-step run.
+
+    plans maps each band to its lock code and the lowest and highest fine code
+    of the model's run there. Of the bands whose run keeps the fine code margin
+    codes inside the bank, the one whose lock code lies nearest mid-bank is
+    taken, else the one that leaves the most room.
+    """
+    if not plans:
+        raise ValueError("no band to run the phase step in")
+    inside = [band for band, (_, (low, high)) in plans.items()
+              if low >= margin and high <= FINE_CODES - margin]
+    if inside:
+        return min(inside, key=lambda band: (abs(plans[band][0] - MID_BANK), band))
+    return max(sorted(plans), key=lambda band: min(plans[band][1][0], FINE_CODES - plans[band][1][1]))
+
+
 def fine_excursion(register: int, frequency, tdc: Tdc, lead: float, fine_preset: int,
                    cycles: int, dithers=AIM_DITHERS) -> tuple[int, int]:
     """Lowest and highest fine code of the model's runs from lead over the dither positions."""

@@ -19,8 +19,8 @@ import tdc_crossing  # noqa: E402
 from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
 from model.plant import BandMap  # noqa: E402
-from model_agreement import (MID_BANK, anchored_frequencies, nearest_mid_bank,  # noqa: E402
-                             recentre_neighbour, step_aim, threshold_tdc)
+from model_agreement import (anchored_frequencies, fine_frequencies, nearest_mid_bank,  # noqa: E402
+                             recentre_neighbour, run_band, step_aim, threshold_tdc)
 from spice_run import CHAIN, print_cpu, run_spice, set_priority  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -39,6 +39,7 @@ SETTLE_CYCLES = 60
 PHASE_STEP_AIM = 8.0
 PHASE_STEP_LEAST = 6.0
 PHASE_STEP_CYCLES = 15
+SENSES = ((+1, "early"), (-1, "late"))
 TAIL_CODE = reset_value("TAIL_RESET")
 DCO_WARM_UP = 10e-9
 OPEN_FROM = 20e-9
@@ -73,12 +74,18 @@ TAP_LOOKBACK = 2e-9
 
 REVISION = None
 
-# div16 output stage
-FB_STAGE       = ("xo1n", "xo1p", "xo2n", "xo2p", "xwf")
-FB_STAGE_NODES = {"retimed": "fb_retimed", "start_b": "fb_start_b", "fb_clk": "fb_clk",
-                  "VDD": "avdd", "VSS": "avss"}
-FB_STAGE_EDGE  = 40e-12
-FB_STAGE_GUESS = 40e-12
+# div16's output flop, its clock phase and the TDC start driver
+FB_STAGE       = ("xk1n", "xk1p", "xf1", "xo1n", "xo1p", "xo2n", "xo2p", "xwf")
+FB_STAGE_NODES = {"d2": "fb_d2", "d2_b": "fb_d2_b", "next": "fb_next", "hold": "avss", "hold_b": "avdd",
+                  "retimed": "fb_retimed", "start_b": "fb_start_b", "fb_clk": "fb_clk",
+                  "vdd": "avdd", "vss": "avss"}
+FB_CLOCK_EDGE  = 30e-12
+FB_CLEAR       = 3e-9
+
+# d2 leads fb_clk's mid-supply crossing by about 195 ps at tt, and the reference buffer
+# runs 37 ps behind REF_BUFFER_GUESS, so this lead puts the measured skews on the aimed
+# ones there.
+FB_STAGE_GUESS = 158e-12
 
 
 def log(text):
@@ -248,7 +255,8 @@ def fine_table(pool, band):
 
 def preset_band(pool, bands):
     """Of the band map's band and its neighbour toward mid-bank, the one whose measured lock
-    code lies nearer code 32, as the logic's re-centring places it."""
+    code lies nearer code 32, as the logic's re-centring places it, and the fine table and
+    lock code of both."""
     band = bands["band"]
     tables, locks = {}, {}
     tables[band], locks[band] = fine_table(pool, band)
@@ -260,7 +268,13 @@ def preset_band(pool, bands):
     chosen = nearest_mid_bank(locks)
     log(f"preset band {chosen} at lock code {locks[chosen]:.2f}, of "
         + ", ".join(f"band {key} at {'none' if code is None else f'{code:.2f}'}" for key, code in locks.items()))
-    return chosen, FINE_CODES, tables[chosen], locks[chosen]
+    return chosen, {band: (tables[band], locks[band]) for band in tables}
+
+
+def band_gain(table, lock, step):
+    """Local fine step at the lock code and the GAIN preset it gives."""
+    fine_step = measure.local_fine_step(FINE_CODES, table, lock)
+    return fine_step, gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
 
 
 def fine_for(codes, table, frequency):
@@ -273,8 +287,8 @@ def fine_for(codes, table, frequency):
 # TDC block runs
 # ----------------------------------------------------------------------
 def feedback_stage():
-    """The div16 cell's output stage and start-line wire, as the netlist gives them,
-    with the cell's retimed node driven from the deck."""
+    """div16's output flop, clock phase and output stage as the netlist gives them, with
+    d2 and the flop's data driven from the deck and the hold released."""
     text = pathlib.Path(NETLIST).read_text().replace("\n+", " ")
     found = re.search(r"^\.subckt\s+div16\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not found:
@@ -284,19 +298,27 @@ def feedback_stage():
         words = line.split()
         if not words or words[0].lower() not in FB_STAGE:
             continue
-        model = next(index for index, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__"))
-        lines.append(" ".join([f"{words[0]}_fb", *(FB_STAGE_NODES[word] for word in words[1:model]),
-                               *words[model:]]))
+        nodes = 1
+        while nodes < len(words) and words[nodes].lower() in FB_STAGE_NODES:
+            nodes += 1
+        lines.append(" ".join([f"{words[0]}_fb", *(FB_STAGE_NODES[word.lower()] for word in words[1:nodes]),
+                               *words[nodes:]]))
     if len(lines) != len(FB_STAGE):
-        raise RuntimeError(f"div16 in {NETLIST} holds {len(lines)} of the output stage's {len(FB_STAGE)} devices")
+        raise RuntimeError(f"div16 in {NETLIST} holds {len(lines)} of the {len(FB_STAGE)} devices "
+                           f"from d2 to fb_clk")
     return "\n".join(lines)
 
 
 def rise_times(time, value):
-    """10 to 90% time of every full rising edge."""
+    """10 to 90% time of every rising edge, from the last 10% crossing before each 90% one."""
     low = measure.crossings(time, value, 0.1 * VDD)
     high = measure.crossings(time, value, 0.9 * VDD)
-    return np.array([high[high > start][0] - start for start in low if np.any(high > start)])
+    return np.array([end - low[low < end][-1] for end in high if np.any(low < end)])
+
+
+def clock_pulse(at):
+    return [f"{at:.6e} 0", f"{at + FB_CLOCK_EDGE:.6e} {VDD}",
+            f"{at + 0.3e-9:.6e} {VDD}", f"{at + 0.3e-9 + FB_CLOCK_EDGE:.6e} 0"]
 
 
 def tdc_deck(conversions, title):
@@ -304,11 +326,16 @@ def tdc_deck(conversions, title):
     feedback skew and dither code. The first conversion after the operating point reads
     about two codes high, so every deck starts with a warm-up conversion like its first."""
     conversions = [conversions[0]] + list(conversions)
-    points = ["0 0"]
+
+    # d2 edges, one with the flop's data high for every conversion and one 5 ns later with
+    # it low; the first edge clears the flop, which the operating point can leave set
+    clock = ["0 0"] + clock_pulse(FB_CLEAR)
+    data = ["0 0"]
     for cycle, (skew, _) in enumerate(conversions):
         edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew - FB_STAGE_GUESS
-        points += [f"{edge:.6e} 0", f"{edge + FB_STAGE_EDGE:.6e} {VDD}",
-                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5e-9 + FB_STAGE_EDGE:.6e} 0"]
+        clock += clock_pulse(edge) + clock_pulse(edge + 5e-9)
+        data += [f"{edge - 1e-9:.6e} 0", f"{edge - 1e-9 + FB_CLOCK_EDGE:.6e} {VDD}",
+                 f"{edge + 1e-9:.6e} {VDD}", f"{edge + 1e-9 + FB_CLOCK_EDGE:.6e} 0"]
 
     # dither codes change in the low half of the reference, after the capture
     dither = []
@@ -323,13 +350,14 @@ def tdc_deck(conversions, title):
 
     # The settling run's d_cosim devices bring ngspice's trtol down to 1. At the
     # default of 7 the code-16 centre at ff_cold sat 5 ps early against that run.
-    # fb_clk comes from div16's own output stage, because the edge rate at the
-    # start line moves the thresholds, and a fixed ramp gave 31 ps at every corner
-    # where the whole deck's div16 gives 16 to 26 ps.
+    # fb_clk comes through div16's own output flop and stage, because the edge rate
+    # at the start line moves the thresholds. A fixed ramp through 1.2 kohm gave 42 ps
+    # at tt, and the stage alone on a 40 ps ramp 28 ps, where the whole deck gives 30 ps.
     lines = [header(title),
              ".options trtol=1",
              reference(0.0),
-             "vfb fb_retimed 0 pwl(" + " ".join(points) + ")",
+             "vclock fb_d2 0 pwl(" + " ".join(clock) + ")",
+             "vnext fb_next 0 pwl(" + " ".join(data) + ")",
              feedback_stage(),
              *dither,
              "rbias bias_en avdd 1k",
@@ -622,43 +650,69 @@ def skew_at(opened, lock_skew, frequency):
     return edge - ref[1], edge - ref[1] - edge * (frequency - opened["frequency"]) / opened["frequency"]
 
 
-def transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain):
+def transistor_runs(pool, opens, tables, tdc):
     """The early and late phase steps on the whole deck, side by side.
 
-    The open run at the band map's fine code gives the whole deck's own frequency
-    there. The fine preset is taken from the block runs' table moved onto that
-    point, and the feedback skew at the preset from the open run's skew, moved
-    by the change of DCO period over the cycles that lead to that feedback edge.
+    Each run goes to the band that keeps the model's fine code inside the bank,
+    the one nearest mid-bank where both do. An open run at the band's lock code
+    gives the whole deck's own frequency there. The fine preset is taken from
+    the block runs' table moved onto that point, and the feedback skew at the
+    preset from the open run's skew, moved by the change of DCO period over the
+    cycles that lead to that feedback edge.
     """
     step, lock_skew = tdc["step"], tdc["lock_skew"]
-    opened = open_job.result()
-    anchored = np.asarray(table) + opened["frequency"] - np.interp(anchor_code, codes, table)
-    fine = int(np.clip(round(fine_for(codes, anchored, F_TARGET)), 0, 64))
-    f_preset = float(np.interp(fine, codes, anchored))
-    measured, skew = skew_at(opened, lock_skew, f_preset)
-    log(f"open loop: {opened['frequency'] / 1e9:.5f} GHz at fine {anchor_code}, skew "
-        f"{measured * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
-        f"skew there {skew * 1e12:.1f} ps; fb_clk rises in {opened['fb_rise'] * 1e12:.1f} ps")
+    model_tdc = threshold_tdc(tdc["thresholds"], step, tdc["trim"])
+    reaching = {band: entry for band, entry in tables.items() if entry[1] is not None}
+    gains = {band: band_gain(table, lock, step)[1].register for band, (table, lock) in reaching.items()}
+
+    # band of each run, from the block runs' tables
+    bands = {}
+    for sense, name in SENSES:
+        plans = {}
+        for band, (table, lock) in reaching.items():
+            _, span = step_aim(gains[band], fine_frequencies(FINE_CODES, table), model_tdc, lock_skew, step,
+                               int(round(lock)), sense, PHASE_STEP_CYCLES, PHASE_STEP_AIM, PHASE_STEP_LEAST)
+            plans[band] = (lock, span)
+        bands[name] = run_band(plans)
+        log(f"{name}: band {bands[name]}, of " + ", ".join(
+            f"band {band} at lock code {lock:.2f} with fine code {low} to {high} in the model's runs"
+            for band, (lock, (low, high)) in plans.items()))
+        if bands[name] not in opens:
+            band = bands[name]
+            opens[band] = pool.submit(open_loop, f"open_band{band}", band, int(round(reaching[band][1])),
+                                      reset_value("GAIN_RESET"))
 
     # The aim is cut, down to PHASE_STEP_LEAST, until the model's response keeps the
     # fine code clear of the bank's ends.
-    model_tdc = threshold_tdc(tdc["thresholds"], step, tdc["trim"])
-    frequency = anchored_frequencies(codes, table, anchor_code, opened["frequency"])
-    jobs, aims = {}, {}
-    for sense, name in ((+1, "early"), (-1, "late")):
+    jobs, plans = {}, {}
+    for sense, name in SENSES:
+        band, gain = bands[name], gains[bands[name]]
+        table, lock = reaching[band]
+        anchor_code = int(round(lock))
+        opened = opens[band].result()
+        anchored = np.asarray(table) + opened["frequency"] - np.interp(anchor_code, FINE_CODES, table)
+        fine = int(np.clip(round(fine_for(FINE_CODES, anchored, F_TARGET)), 0, 64))
+        f_preset = float(np.interp(fine, FINE_CODES, anchored))
+        measured, skew = skew_at(opened, lock_skew, f_preset)
+        log(f"{name}: open loop {opened['frequency'] / 1e9:.5f} GHz in band {band} at fine {anchor_code}, "
+            f"skew {measured * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
+            f"skew there {skew * 1e12:.1f} ps; fb_clk rises in {opened['fb_rise'] * 1e12:.1f} ps")
+        frequency = anchored_frequencies(FINE_CODES, table, anchor_code, opened["frequency"])
         aim, (low, high) = step_aim(gain, frequency, model_tdc, lock_skew, step, fine, sense,
                                     PHASE_STEP_CYCLES, PHASE_STEP_AIM, PHASE_STEP_LEAST)
-        aims[name] = aim
         log(f"{name}: aimed at {aim:g} steps, fine code {low} to {high} in the model's runs")
         shift = skew - (lock_skew - sense * aim * step)
         jobs[name] = pool.submit(closed_loop, name, sense, aim, band, fine, shift, step, lock_skew, gain)
-    runs = {name: job.result() for name, job in jobs.items()}
+        plans[name] = {"band": band, "gain": gain, "fine": fine, "table": list(table), "aim": aim,
+                       "anchor": (anchor_code, opened["frequency"])}
+    runs = {name: {**job.result(), **plans[name]} for name, job in jobs.items()}
+    opened = {band: job.result() for band, job in opens.items()}
     return {"count": sum(run["count"] for run in runs.values()),
             "sign": sum(run["sign"] for run in runs.values()),
             "power": max(run["power"] for run in runs.values()),
-            "runs": runs, "fine": fine, "anchor": (anchor_code, opened["frequency"]), "aims": aims,
-            "fb_rise": opened["fb_rise"],
-            "cpu": {"open": opened["cpu"], "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
+            "runs": runs, "fb_rise": {band: run["fb_rise"] for band, run in opened.items()},
+            "cpu": {"open": sum(run["cpu"] for run in opened.values()),
+                    "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
 
 
 # ----------------------------------------------------------------------
@@ -813,10 +867,12 @@ def run_bench(model_only):
     with ThreadPoolExecutor(max_workers=16) as pool:
         tdc_job = pool.submit(tdc_runs, pool)
         bands = band_map(pool)
-        band, codes, table, lock = preset_band(pool, bands)
-        anchor_code = int(round(lock))
+        band, tables = preset_band(pool, bands)
+        codes = FINE_CODES
+        table, lock = tables[band]
+        opens = {}
         if not model_only:
-            open_job = pool.submit(open_loop, "open", band, anchor_code, reset_value("GAIN_RESET"))
+            opens[band] = pool.submit(open_loop, "open", band, int(round(lock)), reset_value("GAIN_RESET"))
         tdc = tdc_job.result()
         step, lock_skew = tdc["step"], tdc["lock_skew"]
         print(f"tdc_fb_rise_ps = {tdc['fb_rise'] * 1e12:.2f}")
@@ -828,15 +884,14 @@ def run_bench(model_only):
             print(f"trim_step_ps = {tdc['trim'] * 1e12:.3f}")
             print(f"band_fit_error_mhz = {plant['band_map']['fit_error_hz'] / 1e6:.3f}")
         else:
-            fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
-            preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
+            fine_step, preset = band_gain(table, lock, step)
             gain = preset.register
             log(f"GAIN preset 0x{gain:04X} from a fine step of {fine_step / 1e3:.1f} kHz and a TDC step of "
                 f"{step * 1e12:.2f} ps, loop gain {preset.loop_gain:.4f} codes a unit")
             print(f"preset_fine_step_hz = {fine_step:.9g}")
             print(f"preset_tdc_step_s = {step:.9g}")
             settle_job = pool.submit(settling_run, step, lock_skew, tdc["buffer_delay"], band, codes, table, gain)
-            transistors = transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain)
+            transistors = transistor_runs(pool, opens, tables, tdc)
             settle, cpu_settle, fine = settle_job.result()
 
     if model_only:
@@ -896,12 +951,12 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
     print(f"tdc_bubbles = {tdc['bubbles']}")
     print(f"band = {band}")
     print(f"fine_preset_settle = {fine}")
-    print(f"fine_preset = {transistors['fine']}")
     print(f"gain_preset = {gain}")
     print(f"fine_step_khz = {fine_step / 1e3:.2f}")
     print(f"settle_cpu_s = {cpu_settle:.1f}")
     for name, cpu in transistors["cpu"].items():
         print(f"{name}_cpu_s = {cpu:.1f}")
+    print(f"open_runs = {len(transistors['fb_rise'])}")
 
     # model against the settling run
     from model_agreement import settling_agreement
@@ -923,14 +978,17 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
     # model against the whole deck's phase steps
     from model_agreement import inside_bank, phase_step_agreement
 
-    anchor_code, anchor_hz = transistors["anchor"]
-    print(f"fb_rise_ps = {transistors['fb_rise'] * 1e12:.2f}")
-    print(f"lock_code = {anchor_code}")
+    print(f"fb_rise_ps = {transistors['fb_rise'][band] * 1e12:.2f}")
     figures = {}
     for name, run in runs.items():
-        print(f"phase_step_{name}_aim_steps = {transistors['aims'][name]:g}")
-        inputs = (gain, anchor_code, anchor_hz, codes, table, tdc["thresholds"], tdc["trim"], lock_skew,
-                  step, transistors["fine"], REF_PERIOD)
+        anchor_code, anchor_hz = run["anchor"]
+        print(f"phase_step_{name}_band = {run['band']}")
+        print(f"phase_step_{name}_lock_code = {anchor_code}")
+        print(f"phase_step_{name}_fine_preset = {run['fine']}")
+        print(f"phase_step_{name}_gain = {run['gain']}")
+        print(f"phase_step_{name}_aim_steps = {run['aim']:g}")
+        inputs = (run["gain"], anchor_code, anchor_hz, codes, run["table"], tdc["thresholds"], tdc["trim"],
+                  lock_skew, step, run["fine"], REF_PERIOD)
         try:
             result = phase_step_agreement(run["cycles"], *inputs)
         except ValueError as error:
@@ -953,30 +1011,28 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
 
         # The block runs' own table, without the open run's anchor
         unanchored = list(inputs)
-        unanchored[2] = float(np.interp(anchor_code, codes, table))
+        unanchored[2] = float(np.interp(anchor_code, codes, run["table"]))
         try:
             plain = phase_step_agreement(run["cycles"], *unanchored)
             print(f"phase_step_{name}_unanchored_pct = {plain.figure_pct:.3f}")
         except ValueError as error:
             log(f"phase step {name}: no unanchored comparison: {error}")
-    phase_step_record(runs, transistors, gain, codes, table, tdc, fine_step, band)
+    phase_step_record(runs, tdc)
 
     # Either run without a comparison leaves the row without a figure.
     if len(figures) == len(runs):
         print(f"phase_step_error_pct = {max(figures.values()):.3f}")
 
 
-def phase_step_record(runs, transistors, gain, codes, table, tdc, fine_step, band):
+def phase_step_record(runs, tdc):
     """Everything the phase-step comparison takes, written to phase_steps.json in the run folder."""
-    anchor_code, anchor_hz = transistors["anchor"]
     record = {"corner": os.environ.get("SIGNOFF_CORNER"), "commit": REVISION,
-              "gain_register": gain, "band": band, "fine_preset": transistors["fine"],
-              "anchor_code": anchor_code, "anchor_hz": anchor_hz, "fine_codes": list(codes),
-              "fine_table_hz": list(table), "fine_step_hz": fine_step,
-              "tdc_thresholds_s": np.asarray(tdc["thresholds"]).tolist(), "trim_step_s": tdc["trim"],
-              "lock_skew_s": tdc["lock_skew"], "tdc_step_s": tdc["step"],
+              "fine_codes": list(FINE_CODES), "tdc_thresholds_s": np.asarray(tdc["thresholds"]).tolist(),
+              "trim_step_s": tdc["trim"], "lock_skew_s": tdc["lock_skew"], "tdc_step_s": tdc["step"],
               "reference_period_s": REF_PERIOD,
-              "runs": {name: {"aim_steps": transistors["aims"][name],
+              "runs": {name: {"band": run["band"], "gain_register": run["gain"], "fine_preset": run["fine"],
+                              "anchor_code": run["anchor"][0], "anchor_hz": run["anchor"][1],
+                              "fine_table_hz": run["table"], "aim_steps": run["aim"],
                               **{key: np.asarray(run["cycles"][key]).tolist()
                                  for key in ("code", "dither", "fine", "true_error")}}
                        for name, run in runs.items()}}

@@ -13,7 +13,7 @@ from model_agreement import (anchored_frequencies, find_dither_start, fine_frequ
                              freq_step_window, judged_window, model_phase_error,
                              inside_bank, model_phase_step, model_run, nearest_mid_bank,
                              phase_step_agreement, phase_step_error_pct, recentre_neighbour,
-                             run_dither_position, settling_agreement, settling_error_pct,
+                             run_band, run_dither_position, settling_agreement, settling_error_pct,
                              step_aim, tdc_centre, threshold_tdc)
 
 ROOT        = Path(__file__).resolve().parents[1]
@@ -290,6 +290,22 @@ def test_band_nearest_mid_bank_is_preset(codes, band):
 def test_no_band_reaching_the_target_raises():
     with pytest.raises(ValueError, match="reaches the target"):
         nearest_mid_bank({40: None, 41: None})
+
+
+@pytest.mark.parametrize("plans, band", [
+    ({58: (14.35, (16, 29)), 57: (50.60, (52, 62))}, 58),
+    ({58: (14.35, (1, 13)), 57: (50.60, (35, 48))}, 57),
+    ({58: (30.5, (20, 44)), 57: (34.0, (22, 46))}, 58),
+    ({58: (14.35, (1, 12)), 57: (50.60, (44, 64))}, 58),
+    ({58: (14.35, (0, 12)), 57: (50.60, (44, 63))}, 57),
+])
+def test_run_goes_to_the_band_that_keeps_it_inside_the_bank(plans, band):
+    assert run_band(plans) == band
+
+
+def test_run_band_needs_a_band():
+    with pytest.raises(ValueError, match="no band"):
+        run_band({})
 
 
 def aim_at(preset: int, sense: int):
