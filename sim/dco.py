@@ -18,7 +18,7 @@ for folder in (ROOT, ROOT / "sim"):
         sys.path.insert(0, str(folder))
 
 from rtl_params import ParameterError, reset_value  # noqa: E402
-from spice_run import SHORT, SpiceError, print_cpu, rule, run_spice, set_priority, write_deck  # noqa: E402
+from spice_run import LAST, SHORT, SpiceError, print_cpu, rule, run_spice, set_priority, write_deck  # noqa: E402
 
 # ----------------------------------------------------------------------
 # Bench settings
@@ -66,6 +66,14 @@ DRIFT_TEMPS    = [-40, 0, 27, 85, 125]
 DRIFT_WARM_UP  = 60e-9
 DRIFT_WINDOW   = 10e-9
 FINE_RANGE     = 8.6e6       # 64 units of about 134 kHz
+
+# step bias at the loop's bands, outside CI
+# The bands are the loop bench's in the CI run at 947f19e. The whole deck's
+# d_cosim devices hold trtol at 1 and this deck alone runs at ngspice's 7,
+# so both are measured.
+BIAS_BANDS     = {"tt": 58, "ss_hot": 20, "ff_cold": 101}
+BIAS_FINE      = UNITS // 2
+BIAS_TRTOLS    = [7, 1]
 
 CV_FREQUENCY   = 3.2e9
 CV_POINTS      = 21
@@ -163,6 +171,34 @@ def worst_overlap_pct(bands, carries):
 def step_between(first, middle, last):
     # A-B-A: the mean of both outer windows cancels a linear drift
     return 0.5 * (first + last) - middle
+
+
+def worst_stress(stresses):
+    # stresses hold (voltage, device, kind), one for each run
+    if not stresses:
+        raise MeasureError("no run judged the device voltages")
+    return max(stresses, key=lambda item: item[0])
+
+
+def range_figures(lows, highs, overlaps, steps, stresses):
+    # Worst over the tail codes, in the sense of each row: the range must
+    # reach below its low end and above its high end at every code.
+    if not lows or set(lows) != set(highs):
+        raise MeasureError(f"range ends at tail codes {sorted(lows)} and {sorted(highs)} differ")
+    if not overlaps or not steps:
+        raise MeasureError("no overlap or no fine step was measured")
+    values = list(lows.values()) + list(highs.values()) + list(overlaps.values()) + list(steps)
+    if not all(np.isfinite(values)):
+        raise MeasureError("a range figure is not finite")
+    if min(steps) <= 0:
+        raise MeasureError(f"fine step {min(steps) / 1e3:.2f} kHz is not positive")
+    return {
+        "low_ghz": max(lows.values()) / 1e9,
+        "high_ghz": min(highs.values()) / 1e9,
+        "overlap_pct": min(overlaps.values()),
+        "fine_step_khz": max(steps) / 1e3,
+        "stress_v": worst_stress(stresses)[0],
+    }
 
 
 def pushing(nominal_before, moved, nominal_after, cause_before, cause_moved, cause_after):
@@ -498,12 +534,12 @@ def step_schedule(code, tail, vdd, range_ends=True):
     return coarse, fine, supply, tails, windows, time
 
 
-def transient_control(stop, data, nodes):
+def transient_control(stop, data, nodes, step=TIME_STEP):
     vectors = ["v(tank_p)", "v(tank_n)", "i(vdd)", "i(vddf)"]
     vectors += [f"v({n})" for n in sorted(nodes) if f"v({n})" not in vectors]
     return [
         "save " + " ".join(vectors),
-        f"tran {TIME_STEP:g} {stop:.6g} 0 {TIME_STEP:g}",
+        f"tran {step:g} {stop:.6g} 0 {step:g}",
         "set filetype=binary",
         f"write {data}",
     ]
@@ -650,7 +686,7 @@ def run_bands(env, work, tail, devices):
                         [("all", list(range(UNITS)))], fine, [(0.0, tail)])
     control = transient_control(stop, work / f"{name}.raw", {n for d in devices for n in d[1:] if n != "0"})
     write_deck(work / f"{name}.sp", lines, control)
-    run_spice(work / f"{name}.sp", work / f"{name}.log")
+    run_spice(work / f"{name}.sp", work / f"{name}.log", outputs=[f"{name}.raw"])
     wave = load_waveforms(work / f"{name}.raw")
     bands, figures = {}, []
     for code, units, start, end in windows:
@@ -683,7 +719,7 @@ def run_step(env, work, code, tail, preset, devices, range_ends):
     control = cv_control(env["vdd"])
     control += transient_control(stop, work / "dco_step.raw", {n for d in devices for n in d[1:] if n != "0"})
     write_deck(work / "dco_step.sp", lines, control)
-    text, _ = run_spice(work / "dco_step.sp", work / "dco_step.log")
+    text, _ = run_spice(work / "dco_step.sp", work / "dco_step.log", outputs=["dco_step.raw"])
     wave = load_waveforms(work / "dco_step.raw")
     figures = [window_figures(wave, start, end) for _, _, start, end in windows]
     for (kind, level, _, _), item in zip(windows, figures):
@@ -707,7 +743,7 @@ def run_drift(env, work, temperature, bias_cell, band, fine, tail):
                         temperature=temperature, bias_cell=bias_cell)
     control = transient_control(stop, work / f"{name}.raw", {"xdco.tail", "ibias"})
     write_deck(work / f"{name}.sp", lines, control)
-    run_spice(work / f"{name}.sp", work / f"{name}.log")
+    run_spice(work / f"{name}.sp", work / f"{name}.log", outputs=[f"{name}.raw"])
     wave = load_waveforms(work / f"{name}.raw")
     return window_figures(wave, DRIFT_WARM_UP, stop)
 
@@ -739,6 +775,64 @@ def drift(env, work):
     return results
 
 
+def trap_bias(frequency, step):
+    # relative frequency error of trapezoidal integration at a fixed step
+    return -(2 * math.pi * frequency * step) ** 2 / 12
+
+
+def run_step_bias(env, work, band, fine, tail, step, trtol):
+    name = f"dco_step_bias_{step * 1e15:.0f}fs_trtol{trtol}"
+    stop = DRIFT_WARM_UP + DRIFT_WINDOW
+    raw = work / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    lines = bench_lines(env, f"dco at a {step * 1e12:g} ps step and trtol {trtol}", [(0.0, band)],
+                        [("all", list(range(UNITS)))], [(0.0, fine)], [(0.0, tail)])
+    lines += [f".options trtol={trtol}"]
+    write_deck(work / f"{name}.sp", lines, transient_control(stop, raw, {"xdco.tail"}, step))
+    run_spice(work / f"{name}.sp", work / f"{name}.log")
+    return window_figures(load_waveforms(raw), DRIFT_WARM_UP, stop)
+
+
+def step_bias_figures(full, half):
+    # Trapezoidal error goes as the step squared, so the full step's whole
+    # bias is 4/3 of its difference from the halved step.
+    difference = full["frequency"] - half["frequency"]
+    expected = trap_bias(full["frequency"], full["step"]) - trap_bias(half["frequency"], half["step"])
+    return {
+        "bias_ppm":       1e6 * difference / half["frequency"],
+        "bias_mhz":       difference / 1e6,
+        "trap_ppm":       1e6 * expected,
+        "whole_bias_ppm": 4 / 3 * 1e6 * difference / half["frequency"],
+    }
+
+
+def step_bias(env, work):
+    # Frequency at the benches' maximum step and at half of it, same codes
+    # and same trtol
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in BIAS_BANDS:
+        raise MeasureError(f"no loop band known for corner '{corner}'")
+    band, fine, tail = BIAS_BANDS[corner], BIAS_FINE, reset_value("TAIL_RESET")
+    log(f"step bias at {corner}: band {band}, fine code {fine}, tail code {tail}")
+    cases = [(step, trtol) for trtol in BIAS_TRTOLS for step in (TIME_STEP, TIME_STEP / 2)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(run_step_bias, env, work, band, fine, tail, step, trtol) for step, trtol in cases]
+        figures = {case: job.result() for case, job in zip(cases, jobs)}
+
+    results = {"bias_band": band, "bias_fine": fine, "bias_tail": tail}
+    for trtol in BIAS_TRTOLS:
+        full, half = figures[(TIME_STEP, trtol)], figures[(TIME_STEP / 2, trtol)]
+        for label, item in (("full", full), ("half", half)):
+            points = 1.0 / (item["frequency"] * item["step"])
+            log(f"trtol {trtol} {label} step: {item['frequency'] / 1e9:.6f} GHz, {points:.1f} points a cycle, "
+                f"drift in window {item['drift'] / 1e3:+.1f} kHz, {item['differential']:.3f} V")
+            results[f"trtol{trtol}_{label}_ghz"] = item["frequency"] / 1e9
+            results[f"trtol{trtol}_{label}_points"] = points
+        for name, value in step_bias_figures(full, half).items():
+            results[f"trtol{trtol}_{name}"] = value
+    return results
+
+
 # ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
@@ -756,8 +850,10 @@ def main():
 
     work.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
-    if sys.argv[1:] == ["drift"]:
-        results = drift(env, work)
+    if sys.argv[1:] in (["drift"], ["step-bias"]):
+        if sys.argv[1] == "step-bias":
+            set_priority(LAST)
+        results = drift(env, work) if sys.argv[1] == "drift" else step_bias(env, work)
         for name, value in results.items():
             if not math.isfinite(value):
                 raise MeasureError(f"{name} is not finite")
@@ -822,23 +918,19 @@ def main():
         f"Vdc {top['v_dc']:.3f} V, A {top['amplitude']:.3f} V, Cside {c_fixed * 1e12:.4f} pF")
 
     stresses = [run["stress"] for run in runs.values()] + [step_stress]
-    worst = max(stresses, key=lambda item: item[0])
+    worst = worst_stress(stresses)
     log(f"largest device voltage {worst[0]:.3f} V, {worst[2]} of {worst[1]}")
 
-    results = {
-        "low_ghz": max(lows.values()) / 1e9,
-        "high_ghz": min(highs.values()) / 1e9,
-        "overlap_pct": min(overlaps.values()),
-        "fine_step_khz": max(steps) / 1e3,
+    results = range_figures(lows, highs, overlaps, steps, stresses)
+    results.update({
         "fine_step_pred_khz": predicted / 1e3,
-        "stress_v": worst[0],
         "pushing_mhz_per_ma": per_ma / 1e6 * 1e-3,
         "pushing_mhz_per_v": per_v / 1e6,
         "tail_code": reset,
         "amplitude_v": top["differential"],
         "tail_ma": top["i_dco"] * 1e3,
         "power_mw": (top["i_dco"] + top["i_driver"]) * vdd * 1e3,
-    }
+    })
     for tail in codes:
         if tail in overlaps:
             results[f"overlap_tail{tail}_pct"] = overlaps[tail]

@@ -2,6 +2,10 @@
 # test_dco_noise.py    Tests of the phase and timing noise estimates
 # ----------------------------------------------------------------------
 import math
+import pathlib
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,6 +19,7 @@ CAPACITANCE = 4.95e-12
 AMPLITUDE   = 0.6
 RESISTANCE  = 221.0
 TEMPERATURE = 300.0
+CASES       = Path(__file__).resolve().parent / "cases"
 
 
 def ideal_tank_runs(kicks, cycles=400, relaxation=()):
@@ -88,7 +93,7 @@ def test_ideal_tank_phase_noise_matches_leeson():
     offset = 1e6
     expected = 2 * noise.BOLTZMANN * TEMPERATURE / power * (FREQUENCY / (2 * quality * offset)) ** 2
     value = noise.tank_phase_noise(TEMPERATURE, RESISTANCE, CAPACITANCE, AMPLITUDE, offset)
-    assert value == pytest.approx(expected, rel=1e-6)
+    assert value == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_differential_source_counts_both_nodes_together():
@@ -100,9 +105,14 @@ def test_differential_source_counts_both_nodes_together():
     correlated = {("p", "p"): own, ("n", "n"): own,
                   ("p", "n"): noise.cross_density(own, own, 4 * own)}
     independent = {("p", "p"): own, ("n", "n"): own}
+    # cos^2 averages 1/2, so one node gives 0.5e-22 rad^2/s, two independent 1e-22, pushed and pulled 2e-22
     single = noise.white_drive({"p": isf["p"]}, {("p", "p"): own})
-    assert noise.white_drive(isf, correlated) == pytest.approx(4 * single, rel=1e-9)
-    assert noise.white_drive(isf, independent) == pytest.approx(2 * single, rel=1e-9)
+    assert single == pytest.approx(0.5e-22, rel=1e-9, abs=0)
+    assert noise.white_drive(isf, correlated) == pytest.approx(2e-22, rel=1e-9, abs=0)
+    assert noise.white_drive(isf, independent) == pytest.approx(1e-22, rel=1e-9, abs=0)
+    # a pair given in the other order counts alike
+    swapped = {("p", "p"): own, ("n", "n"): own, ("n", "p"): correlated[("p", "n")]}
+    assert noise.white_drive(isf, swapped) == pytest.approx(2e-22, rel=1e-9, abs=0)
 
 
 def test_flicker_corner_follows_the_mean_of_the_sensitivity():
@@ -111,7 +121,7 @@ def test_flicker_corner_follows_the_mean_of_the_sensitivity():
     white, flicker = 1e-22, 1e-17
     frequency = np.logspace(4, 7, 10)
     fitted = noise.flicker_fit(frequency, white + flicker / frequency)
-    assert fitted == pytest.approx((white, flicker), rel=1e-6)
+    assert fitted == pytest.approx((white, flicker), rel=1e-6, abs=0)
     drive = noise.white_drive(isf, {("tail", "tail"): np.full(phases.shape, white)})
     slow = noise.flicker_drive(isf, {"tail": np.full(phases.shape, flicker)})
     corner = noise.flicker_corner(drive, slow)
@@ -125,17 +135,33 @@ def test_low_frequency_noise_goes_through_the_mean_sensitivity():
     mean = 2 * math.pi * 12e9
     isf = {"tail": mean + 5e10 * np.cos(2 * phases)}
     density = noise.density_at([1e4, 1e5, 1e6, 1e7], [1e-14, 1e-15, 1e-16, 1e-17], 3e5)
-    assert density == pytest.approx(1e-14 * 1e4 / 3e5, rel=1e-9)
+    assert density == pytest.approx(1e-14 * 1e4 / 3e5, rel=1e-9, abs=0)
     drive = noise.low_drive(isf, {"tail": np.full(phases.shape, 9e-18)})
     assert drive == pytest.approx(mean ** 2 * 9e-18, rel=1e-9)
     # FM of 12e9 Hz/A times 3 nA/rtHz is 36 Hz/rtHz, so L(1 MHz) = 36^2 / (2 (1e6)^2)
-    assert noise.phase_noise(drive, 0.0, 1e6) == pytest.approx(36.0 ** 2 / 2e12, rel=1e-9)
+    assert noise.phase_noise(drive, 0.0, 1e6) == pytest.approx(36.0 ** 2 / 2e12, rel=1e-9, abs=0)
+    # a flicker drive of 1e6 rad^2/s at 1 Hz adds 1 rad^2/s at 1 MHz, so L = 1 / (2 (2 pi 1e6)^2) = -139.0 dBc/Hz
+    level = noise.phase_noise(0.0, 1e6, 1e6)
+    assert 10 * math.log10(level) == pytest.approx(-138.97, abs=0.01)
+    assert noise.phase_noise(1.0, 1e6, 1e6) == pytest.approx(2 * level, rel=1e-9, abs=0)
     with pytest.raises(noise.MeasureError):
         noise.density_at([1e4, 1e5], [1e-14, 1e-15], 1e6)
 
 
+def test_slow_noise_of_two_nodes_adds_in_power():
+    # means 2e10 and 1e10 rad/C against 1e-20 and 4e-20 A^2/Hz give 4 + 4 = 8 rad^2/s
+    isf = {"a": np.full(8, 2e10), "b": np.full(8, 1e10)}
+    values = {"a": np.full(8, 1e-20), "b": np.full(8, 4e-20)}
+    assert noise.low_drive(isf, values) == pytest.approx(8.0, rel=1e-9)
+    assert noise.flicker_drive(isf, values) == pytest.approx(8.0, rel=1e-9)
+    # a sensitivity of one sign over half the cycle and none over the rest keeps half its mean
+    half = {"a": np.r_[np.full(4, 2e10), np.zeros(4)]}
+    assert noise.low_drive(half, {"a": np.full(8, 1e-20)}) == pytest.approx(1.0, rel=1e-9)
+
+
 def test_period_jitter_agrees_with_the_loop_model():
-    assert noise.period_jitter(-110.0, 1e6, FREQUENCY) == pytest.approx(period_jitter(-110.0, 1e6, FREQUENCY))
+    expected = period_jitter(-110.0, 1e6, FREQUENCY)
+    assert noise.period_jitter(-110.0, 1e6, FREQUENCY) == pytest.approx(expected, rel=1e-6, abs=0)
     # white FM: L = f0^3 sigma^2 / offset^2
     sigma = noise.period_jitter(-110.0, 1e6, FREQUENCY)
     assert 10 * math.log10(FREQUENCY ** 3 * sigma ** 2 / 1e12) == pytest.approx(-110.0)
@@ -143,7 +169,7 @@ def test_period_jitter_agrees_with_the_loop_model():
 
 # timing noise
 def test_timing_noise_is_voltage_over_slope():
-    assert noise.timing_noise(2e-3, -40e9) == pytest.approx(50e-15)
+    assert noise.timing_noise(2e-3, -40e9) == pytest.approx(50e-15, rel=1e-6, abs=0)
     assert noise.integrated_rms([0, 1e9], [1e-18, 1e-18]) == pytest.approx(math.sqrt(1e-9))
 
 
@@ -157,19 +183,20 @@ def test_edge_window_of_rising_and_falling_ramps():
     time = np.arange(0, 300e-12, 0.5e-12)
     rising = np.clip((time - 50e-12) * 20e9, 0, 1.8)
     cross, window = noise.edge_window(time, rising, 1.8, 10e-12)
-    assert cross == pytest.approx(50e-12 + 0.9 / 20e9, rel=1e-6)
-    assert window == pytest.approx(0.81 / 20e9, rel=1e-6)
+    assert cross == pytest.approx(50e-12 + 0.9 / 20e9, rel=1e-6, abs=0)
+    assert window == pytest.approx(0.81 / 20e9, rel=1e-6, abs=0)
     falling = 1.8 - np.clip((time - 80e-12) * 10e9, 0, 1.8)
     cross, window = noise.edge_window(time, falling, 1.8, 10e-12)
-    assert cross == pytest.approx(80e-12 + 0.9 / 10e9, rel=1e-6)
-    assert window == pytest.approx(0.81 / 10e9, rel=1e-6)
+    assert cross == pytest.approx(80e-12 + 0.9 / 10e9, rel=1e-6, abs=0)
+    assert window == pytest.approx(0.81 / 10e9, rel=1e-6, abs=0)
 
 
 def test_edge_timing_noise_of_an_integrated_current():
     # variance of the charge is S T / 2, so 1e-22 A^2/Hz over 20 ps at 100 uA gives 316 fs
-    assert noise.edge_timing_noise(1e-22, 20e-12, 100e-6) == pytest.approx(math.sqrt(1e-33) / 100e-6)
-    assert noise.edge_timing_noise(4e-22, 20e-12, -100e-6) == pytest.approx(2 * math.sqrt(1e-33) / 100e-6)
-    assert noise.edge_timing_noise(1e-22, 20e-12, 200e-6) == pytest.approx(0.5 * math.sqrt(1e-33) / 100e-6)
+    sigma = math.sqrt(1e-33) / 100e-6
+    assert noise.edge_timing_noise(1e-22, 20e-12, 100e-6) == pytest.approx(sigma, rel=1e-6, abs=0)
+    assert noise.edge_timing_noise(4e-22, 20e-12, -100e-6) == pytest.approx(2 * sigma, rel=1e-6, abs=0)
+    assert noise.edge_timing_noise(1e-22, 20e-12, 200e-6) == pytest.approx(0.5 * sigma, rel=1e-6, abs=0)
 
 
 def test_timing_stages_follow_both_edges_to_tap_16():
@@ -190,7 +217,11 @@ def test_phase_noise_spectrum_of_a_constant_sensitivity():
     isf = {"tail": np.full(16, 2e10)}
     spectra = {"tail": np.tile([4e-20, 1e-20], (16, 1))}
     expected = [(2e10) ** 2 * s / (2 * (2 * math.pi * f) ** 2) for s, f in zip((4e-20, 1e-20), offsets)]
-    assert noise.phase_noise_spectrum(isf, 0.0, offsets, spectra) == pytest.approx(expected)
+    assert noise.phase_noise_spectrum(isf, 0.0, offsets, spectra) == pytest.approx(expected, rel=1e-6, abs=0)
+    # a white drive of 16 rad^2/s adds 16 / (2 (2 pi f)^2) at every offset
+    white = [16.0 / (2 * (2 * math.pi * f) ** 2) for f in offsets]
+    assert noise.phase_noise_spectrum(isf, 16.0, offsets, spectra) == pytest.approx(np.add(expected, white),
+                                                                                     rel=1e-6, abs=0)
 
 
 # garbled input
@@ -231,6 +262,29 @@ def test_garbled_spectrum_file_fails(tmp_path):
     path.write_text(" frequency       onoise_spectrum\n 1.0e4 2.0e-12\n")
     with pytest.raises(noise.MeasureError):
         noise.read_spectrum(path)
+
+
+def test_spectrum_file_reads_as_a_power_density(tmp_path):
+    # ngspice writes rms densities, so 3, 2 and 1 pA/rtHz read as 9, 4 and 1e-24 A^2/Hz
+    path = tmp_path / "spectrum.dat"
+    path.write_text(" frequency       inoise_spectrum\n"
+                    " 1.00000000e+04  3.00000000e-12 \n"
+                    " 1.00000000e+05  2.00000000e-12 \n"
+                    " 1.00000000e+06  1.00000000e-12 \n")
+    frequency, density = noise.read_spectrum(path)
+    assert list(frequency) == [1e4, 1e5, 1e6]
+    assert density == pytest.approx([9e-24, 4e-24, 1e-24], rel=1e-9, abs=0)
+
+
+def test_resistor_noise_from_ngspice_reads_as_4kt_over_r(tmp_path):
+    # 4 k T / R at 300.15 K and 1 kohm is 4 * 1.380649e-23 * 300.15 / 1e3 = 1.6576e-23 A^2/Hz
+    shutil.copy(CASES / "noise_resistor.sp", tmp_path)
+    result = subprocess.run(["ngspice", "-b", "noise_resistor.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    frequency, density = noise.read_spectrum(tmp_path / "resistor.dat")
+    assert list(frequency) == [1e4, 1e5, 1e6]
+    assert density == pytest.approx(np.full(3, 1.6576e-23), rel=1e-4, abs=0)
 
 
 def test_garbled_operating_point_file_fails(tmp_path):
@@ -344,7 +398,71 @@ def test_start_state_of_a_steady_oscillation():
     assert state["apart"] == pytest.approx(AMPLITUDE * math.tan(0.05), rel=3e-3)
     # read back at 200 steps a cycle from 50
     expected = 1 + (2 * math.pi / 200) ** 2 / 12 - (2 * math.pi / 50) ** 2 / 12
-    assert state["period"] == pytest.approx(PERIOD * expected, rel=1e-5)
+    assert state["period"] == pytest.approx(PERIOD * expected, rel=1e-5, abs=0)
     del wave["i(l.xcoil.lcoil)"]
     with pytest.raises(noise.MeasureError, match="no i\\(l.xcoil.lcoil\\)"):
         noise.start_state(wave, step)
+
+
+# files of an earlier run
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def noise_env(tmp_path):
+    netlist = tmp_path / "netlist.sp"
+    cells = ("dco", "ref_buffer", "tdc")
+    netlist.write_text("".join((ROOT / "spice" / f"{cell}.sp").read_text() + "\n" for cell in cells))
+    return {"header": "header.sp", "netlist": str(netlist), "vdd": 1.8}
+
+
+def test_frequency_runs_never_read_the_files_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["search0.raw", "search1.raw"])
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.frequency_runs(noise_env(tmp_path), tmp_path, [(40, 32), (88, 32)], "search", 12)
+    assert not any(path.exists() for path in earlier)
+
+
+def test_the_settling_run_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_settle.raw"])
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.settle_run(noise_env(tmp_path), tmp_path, 57, 32, 12)
+    assert not earlier[0].exists()
+
+
+def test_a_kick_run_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, ["dco_kicks.raw"])
+    schedule, stop = noise.kick_schedule(PERIOD)
+    start = {"common": 1.06, "apart": 0.02, "tail": 0.4}
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.kick_run(noise_env(tmp_path), tmp_path, "dco_kicks", 57, 32, 12, schedule, stop, 1.0, start)
+    assert not earlier[0].exists()
+
+
+def test_the_noise_run_never_reads_the_files_of_an_earlier_run(tmp_path, idle_ngspice):
+    earlier = idle_ngspice(tmp_path, [f"noise_0_{first}_{second}_{kind}.dat" for first, second in noise.PAIRS
+                                      for kind in ("low", "carrier")])
+    voltages = {node: np.full(noise.BIAS_PHASES, 0.9) for node in noise.NODES}
+    with pytest.raises(noise.SpiceError, match="did not write"):
+        noise.noise_run(noise_env(tmp_path), tmp_path, 57, 32, 12, voltages, FREQUENCY)
+    assert not any(path.exists() for path in earlier)
+
+
+def test_the_timing_runs_never_read_the_files_of_an_earlier_run(tmp_path, idle_ngspice, monkeypatch):
+    env = noise_env(tmp_path)
+    earlier = idle_ngspice(tmp_path, ["tdc_edges.raw"])
+    with pytest.raises(noise.SpiceError, match="did not write.*tdc_edges.sp"):
+        noise.timing_noise_run(env, tmp_path)
+    assert not earlier[0].exists()
+
+    # edges written, stage files of an earlier run left
+    time = np.linspace(0, noise.TDC_STOP, 3001)
+    ramp = np.clip((time - 1.5e-9) / 100e-12, 0, 1) * 1.8
+    monkeypatch.setenv("NGSPICE_WRITES", "tdc_edges.raw")
+    monkeypatch.setattr(noise, "read_raw", lambda path: {"time": time, **{f"v({net})": ramp
+                                                                           for net in noise.hold_nets()}})
+    stages = len(noise.timing_stages())
+    earlier = idle_ngspice(tmp_path, [f"stage{index}_{kind}.dat" for index in range(stages)
+                                      for kind in ("current", "noise")])
+    with pytest.raises(noise.SpiceError, match="did not write.*tdc_stage_noise.sp"):
+        noise.timing_noise_run(env, tmp_path)
+    assert not any(path.exists() for path in earlier)

@@ -9,12 +9,15 @@ import pytest
 from model.jitter import integrated_jitter, time_error_spectrum
 from model.loop import (LFSR_RESET, LoopParameters, closed_loop_response, dither_sequence,
                         lfsr_dither, lfsr_next, period_jitter, response_of, simulate)
+from spec_rows import ROWS
 
 STEP        = 10e-12
 SETTLE      = 5000
 MEASURED    = 25000
 POSITIONS   = (0.0, 0.2, 0.4, 0.6, 0.8)
 R1_JITTER   = 2.9e-12
+BANDWIDTH   = ROWS["bandwidth"]
+PEAKING     = ROWS["peaking"]
 
 
 def settling_cycle(run, tolerance=1.0):
@@ -74,7 +77,7 @@ def test_open_loop_error_follows_phase(phase_steps):
                      initial_phase_error=phase_steps * STEP)
 
     assert np.all(dithered.fine_code == 32)
-    assert np.allclose(dithered.reference_edges - dithered.feedback_edges, phase_steps * STEP)
+    assert np.allclose(dithered.reference_edges - dithered.feedback_edges, phase_steps * STEP, rtol=1e-6, atol=0)
 
     # Every dither code lifts the stop by an eighth of a step and the logic takes the
     # same back, so the mean error is the phase rounded to an eighth of a step.
@@ -153,25 +156,25 @@ def test_period_callable_replaces_the_linear_dco():
 def test_bandwidth_at_nominal_gain():
     response = response_of(LoopParameters())
     assert response.bandwidth_mhz == pytest.approx(2.0, rel=0.05)
-    assert 0 < response.peaking_db < 1.0
+    assert 0 < response.peaking_db < PEAKING["max"]
 
 
 @pytest.mark.parametrize("scale", [0.8, 1.2])
 def test_bandwidth_inside_window_for_twenty_percent_gain_error(scale):
     params = LoopParameters()
     response = closed_loop_response(params.kp, params.ki, scale * params.loop_gain())
-    assert 1.5 <= response.bandwidth_mhz <= 2.5
+    assert BANDWIDTH["min"] <= response.bandwidth_mhz <= BANDWIDTH["max"]
     assert response.peaking_db < 0.7
 
 
 # At a quarter of gain error the discrete loop gives 1.46 and 2.62 MHz, just outside
-# 1.5 to 2.5 MHz, so normalization has to hold the gain within about 20%.
+# the bandwidth row, so normalization has to hold the gain within about 20%.
 @pytest.mark.parametrize("scale, bandwidth", [(0.75, 1.46), (1.25, 2.62)])
 def test_bandwidth_for_quarter_gain_error(scale, bandwidth):
     params = LoopParameters()
     response = closed_loop_response(params.kp, params.ki, scale * params.loop_gain())
     assert response.bandwidth_mhz == pytest.approx(bandwidth, rel=0.02)
-    assert response.peaking_db < 1.0
+    assert response.peaking_db < PEAKING["max"]
 
 
 def test_bandwidth_rises_with_gain():
@@ -205,7 +208,7 @@ def test_undithered_limit_cycle_spans_a_whole_step():
 def test_r1_undithered_jitter_near_three_picoseconds():
     figures = [locked_jitter(between_codes(position, dither=False))[0]
                for position in POSITIONS]
-    assert max(figures) == pytest.approx(R1_JITTER, rel=0.2)
+    assert max(figures) == pytest.approx(R1_JITTER, rel=0.2, abs=0)
     assert min(figures) > 1.0e-12
 
 
@@ -230,7 +233,16 @@ def test_seeded_noise_run():
 # DCO noise source
 # ----------------------------------------------------------------------
 def test_period_jitter_of_white_frequency_noise():
-    assert period_jitter(-110, 1e6, 3.2e9) == pytest.approx(17.47e-15, rel=1e-3)
+    assert period_jitter(-110, 1e6, 3.2e9) == pytest.approx(17.47e-15, rel=1e-3, abs=0)
+
+
+def test_open_loop_tdc_noise_spreads_the_codes():
+    # With no gain the lead stays at zero, so the code follows the TDC noise alone: 2 steps rms
+    # of noise and the step's own quantization give sqrt(2^2 + 1/12) = 2.021 codes rms.
+    params = LoopParameters(gain=0.0, dither=False, tdc_noise=2 * LoopParameters().tdc_step)
+    run = simulate(params, 20000, seed=5)
+    assert np.std(run.code) == pytest.approx(2.021, rel=0.02)
+    assert np.mean(run.code) == pytest.approx(16.0, abs=0.05)
 
 
 def test_open_loop_dco_noise_level():
