@@ -63,9 +63,12 @@ BRIDGE_DELAY = 130e-12
 # TDC conversions from below code 31 to above code 0 at every corner, in one deck, because the
 # comparator reference's state, and with it the sense offset, differs by about 1 ps from deck to
 # deck. Kickback from the neighbouring taps' decisions bends a conversion's estimate of a threshold
-# by 2 ps or more once it lies 15 ps or more away, so they are as close as the tdc bench's sweep.
-TDC_SKEWS = [(-215 + 12.5 * index) * 1e-12 for index in range(30)]
-TRIM_PAIR = 15
+# by 2 ps or more once it lies 6 ps or more away near zero skew at ff_cold, where the codes are
+# 6 ps wide, so the conversions lie half the tdc bench's 12.5 ps apart and a threshold is judged
+# from those within that spacing.
+TDC_SPACING = 6.25e-12
+TDC_SKEWS = [-170e-12 + TDC_SPACING * index for index in range(45)]
+TRIM_PAIR = 23
 TRIM_DITHER = 7
 DITHER_LEAD = 2.5e-9
 
@@ -418,7 +421,7 @@ def tdc_runs(pool):
     arrivals = np.array([record["arrivals"] for record in plain])
     words = np.array([record["word"] for record in plain])
     offset, intercept, slope, gap = measure.word_offset_line(arrivals, words)
-    found = tdc_crossing.thresholds(skews, arrivals, offset)
+    found = tdc_crossing.thresholds(skews, arrivals, offset, reach=TDC_SPACING)
     thresholds = found["thresholds"]
     if np.any(np.diff(thresholds) > 0):
         raise RuntimeError(f"TDC thresholds do not fall with the tap: {np.round(thresholds * 1e12, 1)} ps")
