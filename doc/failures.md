@@ -244,6 +244,14 @@ the words misfit every offset line by 1.07 ps at tt, because each deck's compara
 from its own state, so the 30 conversions run in one deck again. Run on their own at tt, ss_hot and
 ff_cold, the words fit the line within 0.32 ps.
 
+**Thresholds near zero skew at ff_cold.** With fb_clk driven through div16's output stage, the loop
+bench at ff_cold (61f338c) stopped at the TDC, because the two conversions either side of taps 9 to 11,
+12.4 ps apart at 2.1 and 14.5 ps of skew, estimated those thresholds up to 4.75 ps apart against a limit
+of 3.5 ps. The codes there are 6 ps wide, so one pair of conversions bracketed three taps, and each
+estimate lay 6 to 12 ps from its threshold. The conversions now run from -170 to +105 ps, 6.25 ps apart,
+and a threshold is judged by those within that spacing. Run on its own at ff_cold, the sweep's widest
+spread is 2.75 ps, at 680 CPU s against 503 s.
+
 **Phase-step runs two cycles short.** The clean-clone CI at 8d1b764 printed no model_agreement figure at
 any corner, because its 14-cycle runs held only 9 cycles from the first correction, where the comparison
 needs 10. The fine code first moves after the fourth conversion and the correction shows two cycles
