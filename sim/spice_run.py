@@ -106,8 +106,9 @@ class _Slot:
                 time.sleep(POLL)
         finally:
             if marker is not None:
-                Path(marker.name).unlink(missing_ok=True)
-                marker.close()
+                stream, path = marker
+                path.unlink(missing_ok=True)
+                stream.close()
 
     def _take(self):
         for index in self.order:
@@ -128,12 +129,16 @@ class _Slot:
 
 # A waiting run holds a lock on its own marker file, named by its priority.
 # A marker left by a killed run holds no lock, so it is passed over.
+# The marker is locked before it is moved into the folder, because a
+# visible marker without its lock would be passed over as a dead one.
 def _mark_waiting(priority):
     folder = SLOT_FOLDER / "waiting"
     folder.mkdir(parents=True, exist_ok=True)
-    marker = open(folder / f"{priority}-{os.getpid()}-{threading.get_ident()}", "a")
+    name = f"{priority}-{os.getpid()}-{threading.get_ident()}"
+    marker = open(SLOT_FOLDER / f"marking-{name}", "a")
     fcntl.flock(marker, fcntl.LOCK_EX)
-    return marker
+    os.replace(marker.name, folder / name)
+    return marker, folder / name
 
 
 def _waiting_above(priority):

@@ -419,7 +419,11 @@ def test_frequency_runs_never_read_the_files_of_an_earlier_run(tmp_path, idle_ng
     earlier = idle_ngspice(tmp_path, ["search0.raw", "search1.raw"])
     with pytest.raises(noise.SpiceError, match="did not write"):
         noise.frequency_runs(noise_env(tmp_path), tmp_path, [(40, 32), (88, 32)], "search", 12)
-    assert not any(path.exists() for path in earlier)
+
+    # The first failure cancels a run that has not started yet, and that run reads nothing.
+    started = [path for path in earlier if path.with_suffix(".sp").exists()]
+    assert started
+    assert not any(path.exists() for path in started)
 
 
 def test_the_settling_run_never_reads_the_file_of_an_earlier_run(tmp_path, idle_ngspice):
