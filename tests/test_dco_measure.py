@@ -34,6 +34,45 @@ def test_slow_sine_is_not_read_as_fast():
     assert frequency == pytest.approx(1.6e9, rel=1e-6)
 
 
+# window figures
+def tank_wave(frequency, chirp=0.0, stop=6e-9):
+    # tank_p swings 0.6 V and tank_n 0.5 V about 1.1 V, in opposite phase
+    time = np.arange(0.0, stop, 1e-12)
+    swing = np.sin(2 * math.pi * (frequency * time + 0.5 * chirp * time ** 2))
+    return {"time": time, "tank_p": 1.1 + 0.6 * swing, "tank_n": 1.1 - 0.5 * swing,
+            "i_dco": 4.2e-3 + 0.1e-3 * swing, "i_driver": np.full(time.size, 1.3e-3),
+            "v(xdco.tail)": np.full(time.size, 0.41)}
+
+
+def test_window_figures_of_a_known_tank_swing():
+    # 16 whole cycles from 1 ns
+    stop = 1e-9 + 16 / 3.2e9
+    figures = bench.window_figures(tank_wave(3.2e9), 1e-9, stop)
+    assert figures["frequency"] / 1e6 == pytest.approx(3200.0, abs=1e-3)
+    assert figures["drift"] / 1e3 == pytest.approx(0.0, abs=1.0)
+    assert figures["differential"] == pytest.approx(1.1, abs=1e-3)
+    assert figures["amplitude"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["v_dc"] == pytest.approx(1.1, abs=2e-3)
+    assert figures["i_dco"] * 1e3 == pytest.approx(4.2, abs=2e-3)
+    assert figures["i_driver"] * 1e3 == pytest.approx(1.3, abs=1e-9)
+    assert figures["v_tail"] == pytest.approx(0.41, abs=1e-9)
+    assert figures["step"] * 1e12 == pytest.approx(1.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("chirp", [1e14, -1e14])
+def test_window_drift_has_the_sign_of_the_frequency_change(chirp):
+    # The half windows lie about 10 ns apart, so 0.1 MHz/ns drifts 1 MHz. Their
+    # centres fall on crossings, which moves the figure by a few percent.
+    figures = bench.window_figures(tank_wave(3.2e9, chirp, stop=22e-9), 1e-9, 21e-9)
+    assert figures["drift"] / 1e6 == pytest.approx(np.sign(chirp), rel=0.05)
+
+
+@pytest.mark.parametrize("drifts", [[1.5e3, -4.0e3, 2.5e3], [4.0e3, -1.5e3, 2.5e3]])
+def test_largest_drift_is_the_largest_of_either_sign_in_both_orders(drifts):
+    for values in (drifts, drifts[::-1]):
+        assert bench.largest_drift([{"drift": value} for value in values]) / 1e3 == pytest.approx(4.0, abs=1e-9)
+
+
 # overlap and worst case
 def test_overlap_is_a_share_of_the_wider_band():
     # band k 3.300..3.310 GHz, band k+1 3.293..3.301 GHz
