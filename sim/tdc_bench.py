@@ -117,6 +117,24 @@ def width_figures(widths):
     }
 
 
+def dither_trim(delays):
+    # steps between the eight dither codes, and their mean
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (8,) or not np.all(np.isfinite(delays)):
+        raise MeasureError("dither trim needs the finite delays of all eight codes")
+    steps = np.diff(delays)
+    if np.any(steps <= 0):
+        raise MeasureError("dither trim is not monotonic")
+    return steps, (delays[-1] - delays[0]) / 7
+
+
+def latest_settling(conversions):
+    # the last bit change of any conversion, from its own reference edge
+    if not conversions:
+        raise MeasureError("no conversion to judge")
+    return max(max(c["settled"]) - c["ref"] for c in conversions)
+
+
 def place_figures(thresholds):
     # code 16 centre and the distance to either saturated end, as fb-to-ref delay
     edges = np.asarray(thresholds, dtype=float)
@@ -340,17 +358,13 @@ def run_bench(work, header, netlist, vdd, title="TDC code widths, offset, range 
         "widths": widths,
         "offset": code16,
         "range": reach,
-        "latest": max(max(c["settled"]) - c["ref"] for c in conversions),
+        "latest": latest_settling(conversions),
         "bubbles": sum(bubbles(c["word"]) for c in conversions),
         "extra_flips": sum(f - 1 for f in flips),
         "codes": [sum(c["word"]) for c in conversions],
         "ibias": record["ibias"],
     })
-    steps = np.diff(record["dither"])
-    figures["dither_steps"] = steps
-    figures["dither_lsb"] = (record["dither"][-1] - record["dither"][0]) / 7
-    if np.any(steps <= 0):
-        raise MeasureError("dither trim is not monotonic")
+    figures["dither_steps"], figures["dither_lsb"] = dither_trim(record["dither"])
     return figures
 
 

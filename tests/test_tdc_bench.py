@@ -170,6 +170,65 @@ def test_range_is_the_nearer_end_with_uneven_codes_in_both_orders(flip):
     assert code16 * 1e12 == pytest.approx(130 - above, abs=1e-6)
     assert reach * 1e12 == pytest.approx(min(above, below), abs=1e-6)
 
+# dither trim and settling
+def test_dither_trim_of_unequal_steps():
+    delays = np.array([100.0, 104.0, 107.5, 112.0, 115.0, 119.5, 123.0, 128.0]) * 1e-12
+    steps, lsb = bench.dither_trim(delays)
+    assert steps * 1e12 == pytest.approx([4.0, 3.5, 4.5, 3.0, 4.5, 3.5, 5.0], abs=1e-9)
+    assert lsb * 1e12 == pytest.approx(4.0, abs=1e-9)
+
+
+def test_dither_trim_that_falls_or_lacks_a_code_fails():
+    delays = np.array([100.0, 104.0, 107.5, 112.0, 115.0, 119.5, 123.0, 128.0]) * 1e-12
+    for bad in (delays[::-1], np.where(np.arange(8) == 4, 111e-12, delays), delays[:7]):
+        with pytest.raises(bench.MeasureError):
+            bench.dither_trim(bad)
+
+
+def test_latest_bit_counts_from_each_conversion_own_reference_in_both_orders():
+    # the latest change of all (4.0 ns) belongs to a later reference edge
+    conversions = [{"ref": 0.30e-9, "settled": [1.0e-9, 4.0e-9]},
+                   {"ref": 0.10e-9, "settled": [3.9e-9, 2.0e-9]},
+                   {"ref": 0.20e-9, "settled": [3.6e-9, 3.1e-9]}]
+    for order in (conversions, conversions[::-1]):
+        assert bench.latest_settling(order) * 1e9 == pytest.approx(3.8, abs=1e-9)
+    with pytest.raises(bench.MeasureError):
+        bench.latest_settling([])
+
+
+def test_bisection_centre_takes_the_earliest_reference_and_latest_clocks_in_both_orders():
+    conversions = [{"ref": 0.31e-9, "clocks": np.array([0.29e-9, 0.36e-9])},
+                   {"ref": 0.30e-9, "clocks": np.array([0.30e-9, 0.35e-9])},
+                   {"ref": 0.32e-9, "clocks": np.array([0.28e-9, 0.34e-9])}]
+    for order in (conversions, conversions[::-1]):
+        found = bench.centre({"fb0": 0.33e-9, "conversions": order})
+        assert found["fb0"] * 1e12 == pytest.approx(330, abs=1e-6)
+        assert found["ref"] * 1e12 == pytest.approx(300, abs=1e-6)
+        assert found["clocks"] * 1e12 == pytest.approx([300, 360], abs=1e-6)
+
+
+def dither_file(path, vdd=1.8):
+    # ref_clk rises at 1.0 ns and falls at 2.2 ns; cf0 pulses on either side of both
+    time = np.arange(0, 3e-9, 2e-12)
+
+    def level(edges, start):
+        value = np.full(time.size, start * vdd)
+        for at in edges:
+            rising = value[np.searchsorted(time, at) - 1] < 0.5 * vdd
+            ramp = np.clip((time - at) / 20e-12 + 0.5, 0, 1) * vdd
+            value = np.where(time >= at - 10e-12, ramp if rising else vdd - ramp, value)
+        return value
+
+    ref = level([1.0e-9, 2.2e-9], 0)
+    cf0 = level([0.6e-9, 0.8e-9, 1.1e-9, 1.23e-9, 1.9e-9, 2.5e-9], 1)
+    np.savetxt(path, np.column_stack([time, ref, cf0]), header="time v(ref_clk) v(xtdc.cf0)", comments="")
+
+
+def test_dither_delay_is_the_first_rising_cf0_after_the_reference(tmp_path):
+    dither_file(tmp_path / "dither3.txt")
+    assert bench.read_dither(tmp_path / "dither3.txt", 1.8) * 1e12 == pytest.approx(230, abs=0.1)
+
+
 # deck and conversion records
 def test_conversions_save_the_tap_edges():
     lines = bench.conversion_control("sweep3.txt", -112.5e-12)
