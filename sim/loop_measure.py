@@ -79,6 +79,21 @@ def residual_steps(error, last=20):
     return float(np.max(np.abs(error[-last:])))
 
 
+def static_phase_offset(skew, last=20):
+    """Size of the mean feedback skew (s) over the last cycles."""
+    skew = np.asarray(skew, dtype=float)
+    if skew.size < last or not np.all(np.isfinite(skew)):
+        raise MeasureError(f"static phase offset needs {last} finite cycles, got {skew.size}")
+    return float(abs(np.mean(skew[-last:])))
+
+
+def worst_phase_step(figures, runs):
+    """Largest phase-step error over the runs, or None while any run lacks its comparison."""
+    if not runs or any(name not in figures for name in runs):
+        return None
+    return max(figures[name] for name in runs)
+
+
 def count_errors(dco_edges, fb_edges, ref_edges, ratio=32):
     """Reference cycles whose feedback period does not hold exactly ratio DCO cycles.
 

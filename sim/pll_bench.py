@@ -767,7 +767,7 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
         f"{np.round(settle['true_error'], 2)}, CPU {cpu_settle:.0f} s")
     residual = measure.residual_steps(settle["true_error"])
     residual_tdc = measure.residual_steps(settle["error"])
-    offset = np.mean(settle["skew"][-20:])
+    offset = measure.static_phase_offset(settle["skew"])
     runs = transistors["runs"]
 
     print(f"residual_steps = {residual:.4f}")
@@ -779,7 +779,7 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
     print(f"restart_cycles_late = {runs['late']['restart']}")
     print(f"start_error_early_steps = {runs['early']['start']:.3f}")
     print(f"start_error_late_steps = {runs['late']['start']:.3f}")
-    print(f"spo_ps = {abs(offset) * 1e12:.3f}")
+    print(f"spo_ps = {offset * 1e12:.3f}")
     print(f"tdc_step_ps = {step * 1e12:.3f}")
     print(f"tdc_bubbles = {tdc['bubbles']}")
     print(f"band = {band}")
@@ -831,8 +831,9 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
         print(f"phase_step_{name}_pct = {result.figure_pct:.3f}")
 
     # Either run without a comparison leaves the row without a figure.
-    if len(figures) == len(runs):
-        print(f"phase_step_error_pct = {max(figures.values()):.3f}")
+    worst = measure.worst_phase_step(figures, runs)
+    if worst is not None:
+        print(f"phase_step_error_pct = {worst:.3f}")
 
 
 if __name__ == "__main__":

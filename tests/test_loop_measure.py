@@ -63,6 +63,27 @@ def test_residual_is_the_largest_error_of_either_sign_in_both_orders(worst):
     assert measure.residual_steps(error[::-1]) == pytest.approx(1.4, abs=1e-12)
     assert measure.residual_steps(-error) == pytest.approx(1.4, abs=1e-12)
 
+
+# static phase offset and the worst phase step
+@pytest.mark.parametrize("sign", [1, -1])
+def test_static_phase_offset_is_the_size_of_the_last_mean_skew(sign):
+    # -7 and +1 ps alternate, so the mean is -3 ps and the mean size 4 ps
+    skew = sign * np.concatenate([np.full(15, 40.0), np.tile([-7.0, 1.0], 10)]) * 1e-12
+    assert measure.static_phase_offset(skew) * 1e12 == pytest.approx(3.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.static_phase_offset(skew[:19])
+
+
+def test_worst_phase_step_of_unequal_runs_in_both_orders():
+    figures = {"early": 12.5, "late": 31.0}
+    assert measure.worst_phase_step(figures, ["early", "late"]) == pytest.approx(31.0, abs=1e-12)
+    assert measure.worst_phase_step(dict(reversed(figures.items())), ["late", "early"]) == \
+        pytest.approx(31.0, abs=1e-12)
+    assert measure.worst_phase_step({"early": 31.0, "late": 12.5}, ["early", "late"]) == \
+        pytest.approx(31.0, abs=1e-12)
+    assert measure.worst_phase_step({"early": 12.5}, ["early", "late"]) is None
+    assert measure.worst_phase_step({}, []) is None
+
 def _edges(cycles_per_fb, fb_count=6):
     period = 10e-9 / 32
     dco, fb, time = [], [], 0.0
