@@ -7,8 +7,8 @@ import numpy as np
 import pytest
 
 from model.jitter import integrated_jitter, time_error_spectrum
-from model.loop import (LFSR_RESET, LoopParameters, closed_loop_response, dither_sequence,
-                        lfsr_dither, lfsr_next, period_jitter, response_of, simulate)
+from model.loop import (LFSR_RESET, LoopParameters, closed_loop_response, closed_loop_transfer,
+                        dither_sequence, lfsr_dither, lfsr_next, period_jitter, response_of, simulate)
 from spec_rows import ROWS
 
 STEP        = 10e-12
@@ -151,6 +151,16 @@ def test_period_callable_replaces_the_linear_dco():
     first = simulate(linear, 300, initial_phase_error=6 * STEP)
     second = simulate(tabled, 300, initial_phase_error=6 * STEP)
     assert np.array_equal(first.code, second.code)
+
+
+# At a quarter of the reference rate z = j. With unit gain and no integral
+# path, latency 1.5 holds z^-1 / (z - 1), latency 2.5 one cycle more, and
+# latency 2.0 the mean of the two.
+@pytest.mark.parametrize("latency, expected", [(1.5, 1j), (2.0, 0.2 + 0.4j), (2.5, 0.4 + 0.2j)])
+def test_closed_loop_transfer_at_a_quarter_of_the_reference_rate(latency, expected):
+    value = closed_loop_transfer(25e6, 1.0, 0.0, 1.0, latency, 100e6)
+    assert value.real == pytest.approx(expected.real, abs=1e-12)
+    assert value.imag == pytest.approx(expected.imag, abs=1e-12)
 
 
 def test_bandwidth_at_nominal_gain():
