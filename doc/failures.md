@@ -476,3 +476,10 @@ settings in the table below were tried on the whole deck, and none is used for c
 
 Six long runs held 2.1 to 2.3 GB each during that CI run. Inside each bench no run repeats another. The
 model bench repeats the loop bench's plant decks (57 CPU minutes), because benches share no results.
+
+**Fault patch stale after a comment edit (CI at bb74569).** The comment beside the fine unit's varactors
+in the DCO netlist was corrected to the measured step, and the fine-varactor fault's patch still carried
+the old comment as context. The patch no longer applied, so the fault stopped before it simulated
+anything and the sign-off ended SIGNOFF FAIL. The patch was written again against the present netlist,
+and tests/test_fault_patches.py now applies every fault patch to a copy of its files, with no fuzz, so
+such a change fails the tests before the sign-off runs.
