@@ -19,10 +19,10 @@ IDS   = [f"{corner}-{name}" for corner, name in RUNS]
 # over far more cycles than the window holds. Figures under the row's limit are
 # listed misses.
 KI_FIGURES = {
-    ("tt", "early"):      {2.0: 6.01,  0.5: 4.35},
-    ("tt", "late"):       {2.0: 4.92,  0.5: 7.18},
-    ("ss_hot", "early"):  {2.0: 8.68,  0.5: 11.11},
-    ("ss_hot", "late"):   {2.0: 10.82, 0.5: 8.33},
+    ("tt", "early"):      {2.0: 5.62,  0.5: 3.17},
+    ("tt", "late"):       {2.0: 1.70,  0.5: 5.57},
+    ("ss_hot", "early"):  {2.0: 7.46,  0.5: 10.63},
+    ("ss_hot", "late"):   {2.0: 12.63, 0.5: 9.49},
     ("ff_cold", "early"): {2.0: 8.54,  0.5: 4.29},
     ("ff_cold", "late"):  {2.0: 2.00,  0.5: 3.18},
 }
