@@ -474,3 +474,138 @@ with mean steps of 7.21, 7.52 and 6.03 ps and trim steps of 0.74, 0.68 and 0.63 
 ss_hot and ff_cold, with every word within 0.32 ps of its offset line. The two phase-step runs of 16
 cycles take 17.8 to 23.4 CPU minutes each (CI at 947f19e).
 
+
+5. Findings of the third review
+===============================
+
+The third review broke the measurement code with single edits, recomputed the phase-step comparison
+from the CI run's waveforms, profiled the whole transistor deck and read the documents against the CI
+run at c05600d. Its findings and their fixes are below. The figures of the loop and model benches come
+from @@CIRUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - pytest.approx keeps an absolute tolerance of 1e-12 beside any relative one, so a test of a
+       figure below about 1 ps in SI units passed a factor of 2 or a sign. Twelve edits to the noise and
+       jitter chain, and read_spectrum without its square, passed every test.
+     - Serious (the jitter row rested on it)
+     - Every approx of a quantity below 1e-6 in SI units has an explicit abs, or the test compares in
+       ps, fs or dB. The noise and jitter functions are tested with known answers worked by hand, and
+       read_spectrum with a written spectrum and a resistor's 4kT/R from ngspice.
+     - @@T1
+   * - T2
+     - Worst picks were tested one way. residual_steps taking abs(min), the dco bench's worst of the tail
+       codes with min for max, and the TDC bench's range and mid spread on min or on the wide codes only
+       passed every test.
+     - Moderate (a row could read its best case)
+     - The picks live in functions (residual_steps, the DCO range picks in each row's sense, the TDC
+       range and spread), and their tests use unequal values in both orders. Fine steps are checked
+       positive.
+     - @@T2
+   * - T3
+     - run_spice's failure check had no test, and ngspice 45 exits 0 on a failed meas and on wrdata of a
+       missing vector. tdc_bench.sweep read sweepN.txt and ditherN.txt without removing earlier ones.
+     - Moderate (a failed run could read as a figure)
+     - run_spice is tested on small RC decks: clean, an unmet meas, a missing vector, warnings only and a
+       non-zero exit. Every reader removes its output files before its run.
+     - @@T3
+   * - T4
+     - The strict xfails that showed the settling-run figure blind to doubled gains had been deleted,
+       the phase-step figure's blindness to ki was listed nowhere, and tests typed in the bandwidth,
+       peaking and agreement limits.
+     - Minor (records)
+     - The three settling cases are listed misses again with their figures (kp 11.4%, ki 3.4%, plant
+       11.8%). ki x2 and x0.5 on the phase-step figure are listed misses. Tests read every limit they
+       need from the limits file.
+     - @@T4
+   * - M5
+     - In one phase-step run a corner the fine code reached the bank's end inside the window (tt late run
+       at code 0, ss_hot early run at 62 to 64). There a doubled proportional gain scored 19.3% (tt) and
+       17.2% (ss_hot), under the row's 20%.
+     - Serious (agreement)
+     - The loop bench presets the band whose lock code lies nearest mid-bank, as re-centring does, and
+       sizes the aimed step to the headroom, 6 TDC steps or more. A run whose fine code reaches 0 or 64
+       inside the window fails the bench.
+     - @@M5
+   * - M6
+     - The model met the row only when anchored on the open whole-deck run. The block DCO decks ran at
+       ngspice's trtol of 7 while the d_cosim devices force 1 on the whole deck, which alone moved the
+       block DCO 0.22 MHz at tt. Unanchored the figure was 23.1 and 24.6% at ss_hot.
+     - Serious (agreement)
+     - The block DCO decks run at trtol 1. The bench prints the anchor shift and the unanchored figure
+       beside the anchored one at every corner.
+     - @@M6
+   * - M7
+     - The TDC deck drove fb_clk through a 50 ps ramp and 1.2 kohm, a 31 ps rise at every corner,
+       where the whole deck's div16 gives 20, 26 and 16 ps. At ff_cold the model's TDC read the whole
+       deck's codes alike in only 46 and 54% of conversions, and nothing judged it.
+     - Moderate (agreement)
+     - The TDC deck's fb_clk comes through div16's output flop and stage. Each run prints its share of
+       codes read alike (loop.codes_read_pct).
+     - @@M7
+   * - M8
+     - The row said "until settled", but the runs end 1.66 to 2.33 steps off, ten cycles from the
+       first correction.
+     - Minor (row text)
+     - The locked row states the window that its figure uses and that its runs stay inside the bank.
+       A longer run adds no sensitivity to ki (24 cycles scored 19.2 and 9.2% for ki x2 and x0.5).
+     - Limits file, row model_agreement.
+   * - F1
+     - The whole deck costs 6.1 to 6.7 CPU s per simulated ns, and no ngspice setting that keeps the
+       figures cuts it much. The logic fault reran the 38-case logic bench (14 CPU minutes) for its reset
+       row, and six long runs held 2.1 to 2.3 GB each.
+     - Moderate (landing time)
+     - No setting changes for cost. The logic fault runs the reset test alone (sim/rtl_bench.py --reset,
+       make rtl-reset). The long decks save only the vectors they write. The sign-off's time stays pending
+       against the specification's 30 minutes, with the floor and the earlier attempts in the failure
+       notes, section 9.
+     - @@F1
+   * - F2
+     - The 6.25 ps maximum time step runs the DCO about 0.09% slow, so every absolute frequency of the
+       benches carries that bias.
+     - Minor (records)
+     - The bias is measured at each corner with a halved step (make dco-step-bias) and given in the
+       datasheet, section 4, beside the range figures.
+     - @@F2
+   * - D1
+     - README marked the TDC rows met on nominal devices, while the ten-seed mismatch run gives widest
+       codes of 12.5 to 15.6 ps and missing codes in 3 of 8 seeds.
+     - Minor (records)
+     - README gives both side by side, and L1 stays pending.
+     - README, results table.
+   * - D2
+     - Stale or unnamed figures: the DCO's current and amplitude, the unit step in the DCO netlist, the
+       datasheet's sections 3 and 5, the drift and sweep results and the covering runs of C1, L1, C3, L4,
+       L6 and P2.
+     - Minor (records)
+     - Regenerated from make targets at a named commit.
+     - @@D2
+   * - D3
+     - The pending list omitted the frequency monitor, quoted the time aim as 35 minutes and cited
+       attempts recorded nowhere else.
+     - Minor (records)
+     - The pending list has a key frequency_monitor, quotes 30 minutes with the measured floor, and the
+       attempts are in the failure notes, section 9.
+     - signoff/pending, keys frequency_monitor and signoff_time.
+   * - D4
+     - An integrator could not use the datasheet: no I/O timing of the register port, clk_out ungated
+       through band search with nothing saying to hold the cores, no power by block, no power-down current,
+       no reference requirement, and mon_clk and the logic supply missing from the pins.
+     - Moderate (integration)
+     - @@D4
+     - Datasheet, sections 2.1 to 2.5.
+   * - D5
+     - README's set-up installed only Python packages and named none of the tools, and make loop took
+       every core.
+     - Minor (records)
+     - README has a prerequisites table with the versions in use and PDK_ROOT, and the bench pool's core
+       limit (ESKSTEPCLOCK_CORES).
+     - README, prerequisites.
