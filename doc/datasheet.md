@@ -96,6 +96,23 @@ step 2 to 4% low during the start's settling (failure notes, section 8). On the 
 tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it matches ngspice within
 0.0088% at 39 switching voltages.
 
+Every bench runs the DCO with a maximum time step of 6.25 ps, about 50 points a cycle, and trapezoidal
+integration reads an LC tank slow at that step. The table below gives the bias, measured at the loop's
+band of each corner with fine code 32 and tail code 10 against a run at half the step (make dco-step-bias
+at afca8e0, schematic, trtol 1 as in the whole deck). Because the error goes with the square of the step,
+the whole bias at 6.25 ps is 4/3 of that difference. Every absolute frequency in this datasheet,
+the range figures above included, reads low by about that much, while the loop's figures use
+differences at one step and carry none of it.
+
+| Corner | Band | At 6.25 ps (GHz) | At 3.125 ps (GHz) | Difference (ppm) | Difference (MHz) | Whole bias (ppm) |
+|---|---|---|---|---|---|---|
+| tt | 58 | 3.2017 | 3.2048 | -992 | -3.18 | -1322 |
+| ss_hot | 20 | 3.2060 | 3.2092 | -998 | -3.20 | -1330 |
+| ff_cold | 101 | 3.2024 | 3.2054 | -954 | -3.06 | -1272 |
+
+The trapezoidal rule's own error, (2 pi f h)^2/12, predicts -987 to -990 ppm for the difference, within
+4% of the measured figures.
+
 ## 5. Dividers and output
 
 The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
