@@ -574,7 +574,8 @@ from @@CIRUN.
      - Minor (records)
      - The bias is measured at each corner with a halved step (make dco-step-bias) and given in the
        datasheet, section 4, beside the range figures.
-     - @@F2
+     - make dco-step-bias at afca8e0: -992 (tt), -998 (ss_hot) and -954 ppm (ff_cold) against the
+       halved step, -1272 to -1330 ppm extrapolated to zero step.
    * - D1
      - README marked the TDC rows met on nominal devices, while the ten-seed mismatch run gives widest
        codes of 12.5 to 15.6 ps and missing codes in 3 of 8 seeds.
