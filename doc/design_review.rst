@@ -525,7 +525,9 @@ from @@CIRUN.
      - The three settling cases are listed misses again with their figures (kp 11.4%, ki 3.4%, plant
        11.8%). ki x2 and x0.5 on the phase-step figure are listed misses. Tests read every limit they
        need from the limits file.
-     - @@T4
+     - tests/test_settling_misses.py (three strict xfails with their figures), tests/test_phase_step_cases.py
+       (ki x2 and x0.5 on the stored runs), tests/test_gain.py and tests/test_pcalc.py (limits from the
+       limits file through tests/spec_rows.py).
    * - M5
      - In one phase-step run a corner the fine code reached the bank's end inside the window (tt late run
        at code 0, ss_hot early run at 62 to 64). There a doubled proportional gain scored 19.3% (tt) and
@@ -601,7 +603,10 @@ from @@CIRUN.
        through band search with nothing saying to hold the cores, no power by block, no power-down current,
        no reference requirement, and mon_clk and the logic supply missing from the pins.
      - Moderate (integration)
-     - @@D4
+     - The datasheet gives the pins with their domains and the logic supply, the register port's and
+       control pins' timing against ref_in, clk_out from reset to lock with the frequencies of band
+       search at each corner, the instruction to hold the cores in reset until lock, power by block at
+       tt, the power-down current and the reference that the jitter figure assumes.
      - Datasheet, sections 2.1 to 2.5.
    * - D5
      - README's set-up installed only Python packages and named none of the tools, and make loop took
