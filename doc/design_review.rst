@@ -38,11 +38,12 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
        0.023 and 0.094 codes a unit, and the window flag at 0.012. Logic bench cases norm_gain047_*
        and make norm-sweep (cocotb): the search keeps the band with the target at code 2, 8, 32, 56
        or 62, and first lock reaches it from above and from below. Codes 2 and 62 are re-centred
-       before normalization. With the present TDC in the corner plants all 40 pass: the gain lies
-       -1.2 to +3.9% from the plant's on the tt DCO at 0.023, 0.047 and 0.094 codes a unit, -0.7 to
-       +2.0% on the ss_hot plant and 0.0 to +1.4% on the ff_cold plant, within 1.99 to 2.14 MHz and
-       0.40 to 0.43 dB. No slope sum reaches the clamp and no open-loop preset reaches a rail. A step
-       that would pass code 0 or 64 sets STATUS[6] (case seq_norm_rail_code6_tt).
+       before normalization. make norm-sweep at 20ca951 (RTL around the model plant, with the present
+       TDC in the corner plants) passes all 40 cases: the gain lies -1.2 to +3.2% from the plant's on
+       the tt DCO at 0.023 and 0.094 codes a unit, -0.7 to +2.0% on the ss_hot plant and 0.0 to +1.4%
+       on the ff_cold plant, within 1.99 to 2.09 MHz and 0.41 to 0.43 dB. The gain of 0.047 codes a
+       unit is in the logic bench. No slope sum reaches the clamp and no open-loop preset reaches a
+       rail. A step that would pass code 0 or 64 sets STATUS[6] (case seq_norm_rail_code6_tt).
    * - R3
      - Continuous-time gains with two or three cycles of latency give 2.46 or 2.96 MHz and peaking near
        1 dB.
@@ -58,12 +59,13 @@ covers it. A finding whose part is not built yet stands in signoff/pending under
      - Final choice by the sum of both counts plus one against twice the target, and a band step towards
        the centre after first lock.
      - verif/tb_band.sv (Icarus): the target swept across the overlap at 33% (0.1 MHz steps) and 20%
-       (0.2 MHz steps) chose no wrong band, at most three long windows. make overlap-sweep (cocotb, tt
-       plant, carry from band 56 at 20, 30 and 33%, 72 cold starts 0.1 MHz apart): 70 pass, with
-       lock in 203 to 245 us, no flag and no band step off a rail. The two misses lie 0.8 and 0.9 MHz
-       into the 20% overlap, where the target sits at codes 58.0 and 6.8 or 57.2 and 6.0 of the two
-       bands, so the kept code is 7 or 57 (C4). Where the target lies at code 56 to 59.5, the slew of
-       first lock from code 32 touches code 64, for up to 139 cycles in a row.
+       (0.2 MHz steps) chose no wrong band, at most three long windows. make overlap-sweep at 20ca951
+       (cocotb, RTL around the tt plant, carry from band 56 at 20, 30 and 33%, 72 cold starts 0.1 MHz
+       apart): 70 pass, with lock in 203.3 to 244.8 us, no flag and no band step off a rail. The two
+       misses lie 0.8 and 0.9 MHz into the 20% overlap, where the target sits at codes 58.0 and 6.8 or
+       57.2 and 6.0 of the two bands, so the kept code is 7 or 57 (C4). Where the target lies at code
+       56.4 to 59.5, the slew of first lock from code 32 touches code 64, for up to 143 cycles in a
+       row.
    * - R5
      - An uncompensated band step after loss of lock saturates the TDC for 94 to 162 cycles at ff_cold,
        so the loop hunts between bands.
@@ -157,10 +159,11 @@ below was shown by a case from those runs, and the table grows as the findings a
        inverter common to both lines. Tap buffers twice the size and sense inputs twice as wide
        against mismatch. The tdc bench measures every code by per-tap bisection and prints the widest
        code as tdc.step_ps, with the mean, the DNL and the spread of codes 12 to 20.
-     - tdc bench at the three corners: spread 2.8, 4.9 and 8.2%, widest code 7.4, 7.8 and 6.6 ps.
-       make tdc-mismatch (ten seeds at tt, outside CI): missing codes in three of eight completed
-       seeds, widest codes 12.5 to 15.6 ps, codes 12 to 20 up to 146% from the mean, two seeds stopped
-       on a non-monotonic trim. Sizing for mismatch is open (pending L1).
+     - tdc bench at tt, ss_hot and ff_cold in the CI run at 947f19e, on nominal devices: spread 4.4,
+       1.3 and 9.8%, widest code 7.59, 7.60 and 6.83 ps. make tdc-mismatch (ten seeds at tt on the TDC
+       of 21c73f7, unchanged since, outside CI): missing codes in three of eight completed seeds,
+       widest codes 12.5 to 15.6 ps, codes 12 to 20 up to 146% from the mean, two seeds stopped on a
+       non-monotonic trim. Sizing for mismatch is open (pending L1).
    * - L2
      - loop.residual_steps was read through the TDC under test, so a TDC with wide or dead codes
        passes. Measured from the edges, the settled loop sat 1.06 steps (tt) and 1.36 steps (ff_cold)
@@ -188,14 +191,15 @@ below was shown by a case from those runs, and the table grows as the findings a
      - Moderate
      - The dco and loop benches read the tail code from the logic's reset parameter (TAIL_RESET). The
        dco bench measures the bands at codes 8, 10 and 15 and reports the worst.
-     - tests/test_rtl_params.py, dco bench (overlap 27.45% worst at ss_hot, at code 15).
+     - tests/test_rtl_params.py, dco bench (make dco at 9f9e788: overlap 28.3% worst at ss_hot, at tail
+       code 15, against 30.7% at code 8).
    * - L5
      - An off coarse bit held its plates at VDD with its switch gate at 0 V, and the plates follow the
        tank, so gate to drain reached 2.18 V at ss_hot and 2.63 V at ff_cold on every off unit.
      - Serious (oxide reliability)
      - Each bit's off plates sit at 0.8 to 0.95 V, set by a follower in the bit's pull-up.
-     - dco bench (dco.stress_v over every device and bank state, 1.828 V tt, 1.760 V ss_hot, 1.925 V
-       ff_cold).
+     - dco bench (dco.stress_v over every device and bank state, make dco at 9f9e788, schematic: 1.83 V
+       tt, 1.76 V ss_hot, 1.93 V ff_cold).
    * - L6
      - The tail DAC ran in triode with the tail node at 0.26 to 0.30 V, about 10 MHz/mA.
      - Serious (drift after band search)
@@ -204,9 +208,12 @@ below was shown by a case from those runs, and the table grows as the findings a
        change. The tail's noise enters the jitter estimate through charge kicks on the tail node. The
        gate of the ibias source in the bias cell is filtered (110 kohm, about 7 pF), because the beta
        multiplier's noise made 96% of the tail's noise at 1 MHz.
-     - dco bench (pushing -14.2, -7.1 and -21.0 MHz/mA and -13.5, -2.1 and -33.6 MHz/V at tt, ss_hot
-       and ff_cold). Model bench: with the filter the DCO's L(f) at 1 MHz fell from -91.9 to -106.2
-       dBc/Hz at tt and the jitter estimate from 1.81 to 0.73 ps (CI at e163159).
+     - dco bench (make dco at 9f9e788: pushing -13.2, -7.1 and -23.2 MHz/mA and -2.5, +5.3 and -14.6
+       MHz/V at tt, ss_hot and ff_cold, and a tail node of 0.218 V at the lowest, in band 127 at tail
+       code 15 at ss_hot). Model
+       bench: with the filter the DCO's L(f) at 1 MHz fell from -91.9 to -104.8 dBc/Hz at tt, and it is
+       -111.7 and -100.3 dBc/Hz at ss_hot and ff_cold, with jitter estimates of 0.81, 0.72 and 1.22 ps
+       (CI at 947f19e, estimates from simulated sensitivities and device noise).
    * - L7
      - GAIN 0x1D12 was set for a 10 ps TDC step and a 110 kHz fine step. At the schematic plant of the
        three corners the model puts the loop at 4.05 to 6.53 MHz against 1.5 to 2.5 MHz.
@@ -278,19 +285,21 @@ built. The table gives each finding with its state.
      - Serious (bandwidth)
      - Gain measured at the lock point with the loop closed and the dither running, over no wider a
        span than the loop uses in lock. The model gets per-code thresholds and the measured trim.
-     - Not built (pending C1). Normalization still uses the 4-unit step of R2; it measures the trim
-       step and writes TRIM (L9). The model bench's cold starts on the measured plant leave the gain
-       +1.4% (tt), -0.2% (ss_hot) and +0.6% (ff_cold) from the plant's. Its thresholds are a cubic through
-       a half-step sweep, so they hold no code-to-code spread; the tdc bench puts codes 12 to 20 within
-       2.8, 4.9 and 8.2% of the mean, which bounds the local gain against the mean. The 19.2% seen
-       before came from numerical timing noise in the sweep decks (failure notes, section 6).
+     - Not built (pending C1). Normalization still uses the 4-unit step of R2. It measures the trim
+       step and writes TRIM (L9). In the model bench's cold starts in the CI run at 947f19e, whose
+       thresholds carry each code's own width, the normalized gain lies +1.9% (tt), -2.2% (ss_hot)
+       and -6.9% (ff_cold) from the plant's loop gain at the codes where the loop sits. On nominal
+       devices the tdc bench in the same run puts codes 12 to 20 within 4.4, 1.3 and 9.8% of the mean,
+       which bounds the local gain against the mean, but under mismatch they spread up to 146% (make
+       tdc-mismatch, see L1). The 19.2% seen before came from numerical timing noise in the sweep
+       decks (failure notes, section 6).
    * - C2
      - The tail mirrored ibias, which rises from 32.9 to 49.5 uA from -40 to 125 C at ss and 1.71 V,
        and at about 10 MHz/mA the DCO moved about 16.6 MHz against a fine range of 8.6 MHz.
      - Serious (loss of lock over temperature)
-     - Drift budgeted at fixed codes (make dco-drift, tt): 35.4 MHz from -40 to 125 C with the bias
-       cell, 16.5 MHz with ibias held, so a flat current alone cannot close it. Band hand-over in lock
-       is the fix.
+     - Drift budgeted at fixed codes (make dco-drift at 20ca951, band 64, tt, schematic): 35.4 MHz
+       from -40 to 125 C with the bias cell, 16.5 MHz with ibias held, so a flat current alone cannot
+       close it. Band hand-over in lock is the fix.
      - dco_drift bench (outside CI). verif/tb_seq.sv (Icarus): a 3.5 MHz drift in 20 us is handed over
        to the next band with lock held. Logic bench case seq_full_temperature_tt (cocotb, tt plant): the
        35.4 MHz at 500 Hz a cycle is handed over through eight bands, one up each time, with lock held
@@ -301,8 +310,9 @@ built. The table gives each finding with its state.
      - Serious (lock never declared)
      - Code widths of 12 to 20 within 20% of the mean (L1), and a lock rule of an 8-sample mean within
        one code for 128 cycles.
-     - tdc bench (tdc.mid_spread_pct, 8.2% at worst, see L1). The lock rule is in the logic and
-       covered by verif/tb_lock.sv.
+     - tdc bench (tdc.mid_spread_pct, 9.8% at worst, at ff_cold in the CI run at 947f19e) on nominal
+       devices only. Under mismatch the spread reaches 146% (make tdc-mismatch, see L1). The lock rule
+       is in the logic and covered by verif/tb_lock.sv.
    * - C4
      - At 20% overlap a coarse step is 51.2 fine units, so a target between two bands sits at code 6.4
        in one and 57.6 in the other, and re-centring to 8 to 56 hunts.
@@ -369,15 +379,16 @@ their own names.
      - The model bench swept the loop's TDC deck four ways at every corner (about 1440 ns, 3150 CPU s at
        tt beside other runs) and repeated the loop bench's DCO runs to find its band.
      - Serious (cost)
-     - The loop and model benches run one 100 MHz deck of 23 conversions 12.5 ps apart, a warm-up and a
+     - The loop and model benches run one 100 MHz deck of 30 conversions 12.5 ps apart, a warm-up and a
        conversion at the top dither code, and take every threshold from crossing times. The offset
        line is fitted to the deck's own words, because the comparator reference sits lower at one
        conversion every 10 ns than after an operating point, and a bisection in the tdc bench's deck put
        code 16 two codes off (failure notes, section 6). The trim step comes from the two conversions
        that differ only in dither code, and the band from the bench's own band map (band 0 at both
        fine ends and each coarse bit alone, then the chosen band's fine table).
-     - TDC runs of the present decks at tt, ss_hot and ff_cold outside CI (section 4). tests/test_loop_measure.py checks the
-       offset line from words, its slope in both signs and its refusals.
+     - Loop and model benches at tt, ss_hot and ff_cold in the CI run at 947f19e, whose TDC deck gave
+       mean steps of 7.21, 7.55 and 6.14 ps. tests/test_loop_measure.py checks the offset line from
+       words, its slope in both signs and its refusals.
    * - P3
      - The loop bench's critical path held two open whole-deck runs in series before the early and late
        runs.

@@ -24,62 +24,200 @@ and registers".
 ## 2. Pins and operating conditions
 
 The macro is the analog top (cell eskstepclock with the coil) and the loop logic (esk_ctrl). The table
-gives the pins that the integrator connects. The nets between the two halves (tdc_q, fine, coarse, tail,
-the enables, dither and the duty detector's controls) stay inside the macro.
+gives the pins that the integrator connects, with the clock domain of each. The nets between the two
+halves (tdc_q, fine, coarse, tail, the enables, dither and the duty detector's controls) stay inside
+the macro.
 
-| Pin | Direction | Description |
-|---|---|---|
-| ref_in | input | 100 MHz reference, rail-to-rail CMOS |
-| clk_out | output | 1.6 GHz core clock, drives a 200 fF spine input |
-| rst_n | input | Reset, active low, asynchronous assertion, released through two ref_clk flops |
-| psel, penable, pwrite | input | Register port (APB), synchronous to the buffered reference |
-| paddr[7:0], pwdata[31:0] | input | Register address and write data |
-| prdata[31:0], pready, pslverr | output | Register read data, ready and error |
-| lock | output | Loop in lock, in the reference clock domain |
-| avdd, avss | supply | Analog supply and ground of every cell |
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| ref_in | input | | 100 MHz reference, rail-to-rail CMOS on avdd (section 2.5) |
+| clk_out | output | | 1.6 GHz core clock in lock, drives a 200 fF spine input. It is not gated before lock (section 2.2) |
+| mon_clk | output | clk_out | clk_out divided by 16 (100 MHz in lock) while CTRL[5] (mon_en) is set, and held low while it is clear. Drives 10 fF. No block of the logic counts it yet |
+| rst_n | input | asynchronous | Reset, active low. Asserted asynchronously and released on the second rising edge of ref_clk |
+| psel, penable, pwrite | input | ref_clk | Register port (APB3) controls |
+| paddr[7:0], pwdata[31:0] | input | ref_clk | Register address and write data |
+| prdata[31:0], pready, pslverr | output | ref_clk | Register read data, ready (tied high) and error |
+| lock | output | ref_clk | Loop in lock |
+| avdd, avss | supply | | Analog supply and ground of every analog cell |
+| VDD, VSS | supply | | Supply and ground of the logic's standard cells, the nets of the flow's power grid |
 
-The logic is clocked by ref_clk, the buffered reference, so a host writes registers from that domain.
-The table gives the conditions over which every figure of this datasheet is specified.
+ref_clk is the reference after the reference buffer and the logic's clock tree. It is no pin, so the
+register port is timed from ref_in (section 2.1). The table gives the conditions over which every
+figure of this datasheet is specified.
 
 | Condition | Minimum | Typical | Maximum | Unit |
 |---|---|---|---|---|
 | Supply avdd | 1.71 | 1.8 | 1.89 | V |
+| Supply VDD (logic) | 1.71 | 1.8 | 1.89 | V |
 | Junction temperature | -40 | 27 | 125 | C |
 | Reference frequency | | 100 | | MHz |
 | Load on clk_out | | 200 | | fF |
 | Coil, differential (pi model, Q of 11 at 3.2 GHz and 27 C) | | 1.0 | | nH |
 
+The nets between the halves carry no level shifter, so VDD must be held at the level of avdd. The loop
+and model benches drive the logic's outputs at the analog supply. The flow times the logic at 1.60 V and
+100 C (slow) and at 1.95 V and -40 C (fast), which bracket this range.
+
+### 2.1 Register port and control timing
+
+The logic samples the register port and drives lock on the rising edge of ref_clk. The flow's
+constraints (flow/esk_ctrl.sdc) budget these pins against that edge at the logic's register nearest the
+clock tree's mean arrival, for a period of 10 ns. The table gives the budgets and what they mean at the
+pins.
+
+| Pins | Constraint | At the pin, against the rising edge of ref_clk |
+|---|---|---|
+| psel, penable, pwrite, paddr, pwdata | Input delay 3.0 ns max, 0.5 ns min | May change only between 0.5 and 3.0 ns after an edge (7.0 ns of setup, 0.5 ns of hold) |
+| prdata, pready, pslverr | Output delay 3.0 ns max, 0 ns min | Valid 7.0 ns after the edge at the latest, held until the next edge |
+| lock | Output delay 2.0 ns max, 0 ns min | Valid 8.0 ns after the edge at the latest, held until the next edge |
+| rst_n | 5.0 ns max to the first synchronizer flop, no hold check | Asynchronous. The release is taken by two flops |
+
+ref_clk at the logic's registers follows ref_in by the reference buffer's delay and the mean latency of
+the logic's clock tree. The ref_buffer bench (schematic, at 20ca951, from a 50 ohm source with 300 ps
+edges, with the TDC and 30 fF as load) puts the buffer's delay at 196.8 ps at tt, 248.8 ps at ss_hot and
+151.8 ps at ff_cold. The tree's latency comes from the flow, which has not closed timing (pending
+flow_setup_slow), so a host clocked from ref_in must add both to the budgets above. The budgets are the
+flow's constraints, not yet figures of routed logic.
+
+### 2.2 Start-up and lock
+
+rst_n must stay asserted until avdd and VDD are up and ref_in runs, because the logic is clocked by
+ref_clk and takes the release on its second edge. In reset the bias cell and the DCO are off (section
+2.4). After the release the sequencer (document "Loop logic and registers", section 6) enables the bias,
+starts the DCO 5 us later and searches the coarse band from 15 us on. It then locks, re-centres if
+needed, normalizes the loop gain and asserts lock. In the model bench's cold starts on the plants
+measured at the three corners, lock was asserted 203.6 to 244.6 us after the release (CI at 947f19e,
+model), within the specification's 400 us.
+
+clk_out is not gated. From the DCO's start it runs at half the frequency of every band that the search
+tries, so it can reach any frequency between half the DCO's lowest and highest. At the reset tail code
+of 10 that is 1.46 to 1.75 GHz at tt, 1.35 to 1.66 GHz at ss_hot and 1.55 to 1.84 GHz at ff_cold (dco
+bench at 9f9e788, schematic). The cores must therefore be held in reset until lock is asserted.
+
+<!-- clk_out during band search, per corner -->
+
+If calibration fails, the sequencer stops in step 12 with the cause in STATUS[6:4], and lock is never
+asserted. When lock is lost, lock falls and STATUS[1] is set, and the sequencer restarts the divider or
+steps the band while clk_out keeps running. A band hand-over in lock keeps lock asserted.
+
+### 2.3 Power
+
+The table gives the supply power of each analog block at tt from the power bench (make power at 9f9e788,
+schematic), which make blocks at 20ca951 repeated with the same figures. The bench wires the cells as in
+the analog top, each from a supply of its own, and runs them with the loop open at fixed codes (band 58,
+fine code 32 and tail code 10, as in lock at tt), with the reference running, the monitor off and the
+duty detector idle. The power is averaged over two reference cycles from 25 ns on.
+
+| Block | Power (mW) |
+|---|---|
+| dco (core, tail DAC and banks) | 8.07 |
+| dco_fine_driver (static codes) | 0.00 |
+| dco_buffer | 1.10 |
+| div2_tspc | 0.19 |
+| div16 | 0.22 |
+| out_div2 (divider and spine driver, monitor off) | 2.66 |
+| ref_buffer | 0.05 |
+| tdc | 0.60 |
+| bias (with the 194 uA of ibias and 10 uA of iduty it sources) | 0.66 |
+| duty_detector (idle) | 1.24 |
+| Total | 14.79 |
+
+The total agrees with the 14.8 mW that the loop bench's whole transistor deck drew in lock at tt (CI at
+947f19e), against the specification's 90 mW. The logic's power is not estimated yet, because the flow
+has not closed.
+
+### 2.4 Power-down
+
+In reset the logic holds bias_en and dco_en low, both dividers held and the monitor off, with band 64,
+fine code 32 and tail code 10 on the analog pins. The table gives the current that each analog block then
+draws from its supply, from the power_down bench (make power_down at 20ca951, schematic, tt). The bench
+wires the cells as in the analog top, each from a supply of its own, and averages each current from 50 to
+100 ns, once with the reference running and once with ref_in held low.
+
+| Block | Reference running (uA) | Reference stopped (uA) |
+|---|---|---|
+| dco (core, tail DAC and banks) | 90.0 | 90.0 |
+| dco_fine_driver | 0.00 | 0.00 |
+| dco_buffer | 435.5 | 435.5 |
+| div2_tspc | 0.01 | 0.01 |
+| div16 | 0.01 | 0.01 |
+| out_div2 (monitor off) | 51.1 | 51.1 |
+| ref_buffer | 25.9 | 0.00 |
+| tdc | 78.7 | 76.2 |
+| bias | 0.00 | 0.00 |
+| duty_detector (idle) | 279.8 | 280.3 |
+| Total from avdd | 961.1 | 933.1 |
+
+The analog top therefore draws about 0.96 mA (1.7 mW) in reset. Three quarters of it flow in the
+dco_buffer and the duty detector, and neither cell has an enable. With the DCO off, the dco_buffer's
+input inverters rest at their trip point and its outputs at 0.73 to 0.99 V, and out_div2 toggles on their
+small difference while the tank's dc level settles after the supply ramp. In the run with the reference
+running, clk_out made 18 rising edges with a period growing from 2 to 5 ns, the last at 51 ns, and then
+stayed low to the end at 100 ns, which the bench prints as one rising edge from 50 ns on (waveforms
+written from the bench's own deck at 20ca951). clk_out is therefore not held quiet by the circuit in
+reset, which is a further reason to hold the cores in reset until lock. The logic's current on VDD in
+reset is not estimated yet, because the flow has not closed.
+
+### 2.5 Reference
+
+The benches drive ref_in from a 50 ohm source, rail to rail, with 300 ps edges and a 50% duty cycle, and
+every figure of this datasheet assumes such a reference. The DCO's range at every corner (3.12 to 3.28
+GHz) corresponds to a reference of 97.5 to 102.5 MHz, but the loop is specified at 100 MHz only.
+
+The TDC word is captured on the falling edge of ref_clk. The flow's constraints budget the word up to
+4.0 ns after the rising edge and capture it at 5.0 ns, and the TDC bench puts the latest bit at 2.17 to
+3.34 ns (CI at 947f19e, schematic). A duty cycle other than 50% takes 100 ps a percent from that margin.
+
+The jitter estimate (section 7) takes the reference as noiseless. Its sources are the DCO, the TDC's own
+timing noise with the reference buffer's, and the TDC and fine-step quantization. The loop passes the
+reference's phase to clk_out through its closed-loop response, a low-pass of about 2 MHz, with the same
+time error at the output as at the input. A reference's own jitter, integrated through that response
+from 10 kHz to 50 MHz, therefore adds in quadrature to the estimate. To keep the 1.5 ps limit, that
+filtered jitter must stay below 0.87 ps rms, which is the room left at ff_cold, where the estimate is
+1.22 ps (1.26 ps at tt and 1.32 ps at ss_hot).
+
 ## 3. Blocks
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The table gives each cell, its
-MOSFET instances as counted through the hierarchy by make devices at 9cdecd1 (sim/device_count.py), and
-its main figures from its own bench on the schematic. The analog top eskstepclock holds 1743 MOSFET
-instances, 106 kit capacitors and 44 kit resistors.
+MOSFET instances as counted through the hierarchy by make devices at 9cdecd1 (sim/device_count.py, and no
+netlist has changed since), and its main figures from its own bench on the schematic. The analog top
+eskstepclock holds 1743 MOSFET instances, 106 kit capacitors and 44 kit resistors.
 
-| Cell | Contents | MOSFET instances | Main figures (schematic) |
-|---|---|---|---|
-| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 186, of which 128 are fine varactors | 4.87 mA and 1.33 V differential peak at tail code 8, tt |
-| dco_fine_driver | 64 inverters | 128 | 46 ps delay into the fine units, tt |
-| dco_buffer | AC-coupled self-biased inverters, feedback and output pairs | 16 | 9.4 fF and 12 kohm per side on the tank, 88 ps, tt |
-| div2_tspc | TSPC divide-by-two with synchronous clear | 18 | Divides at 4 GHz at ss_hot |
-| div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 32 DCO cycles after release, 186 ps after the last d2 edge, tt |
-| out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.4 to 50.6% over corners and mismatch |
-| ref_buffer | Reference input buffer, four tapered inverters | 8 | 197 ps delay, tt |
-| tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 960 | 7.22 ps mean step, tt |
-| bias | Beta multiplier with start-up, filtered DCO tail reference, resistor-referenced TDC starving bias | 25 | 193.6 uA ibias (90% within 4.4 us of bias_en) and 9.76 uA iduty, tt |
-| duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading within 0.63 points at 47% and 53%, three corners |
+| Cell | Contents | MOSFET instances | Main figures (schematic) | Run |
+|---|---|---|---|---|
+| dco | Complementary LVT core, 4-bit tail DAC from ibias, 7-bit binary MIM coarse bank, 64 fine varactor pairs | 186, of which 128 are fine varactors | 4.50 mA and 1.25 V differential peak at tail code 10 near 3.28 GHz, and 4.15 to 4.28 mA and 1.04 to 1.29 V over the bands at tail code 8, tt | make dco at c03291f, as at 9f9e788 |
+| dco_fine_driver | 64 inverters | 128 | 46.3 ps delay and 46.0 ps slew (20 to 80%) into a fine unit, worst edge, tt | make blocks at 20ca951 |
+| dco_buffer | AC-coupled self-biased inverters, feedback and output pairs | 16 | 9.4 fF and 12.0 kohm per side on the tank, 87.9 ps from the tank crossing, 51.0% duty, 1.09 mW, tt | make blocks at 20ca951 |
+| div2_tspc | TSPC divide-by-two with synchronous clear | 18 | 32 DCO cycles from the release of div_hold to the first fb_clk edge, 78 ps from the clock to d2, 0.19 mW, tt | make blocks at 20ca951 |
+| div16 | Ripple divide-by-16 with a retiming flop | 122 | fb_clk 16 d2 cycles after release, 186 ps after the last d2 edge, 30 ps rise, tt | make blocks at 20ca951 |
+| out_div2 | Master-slave divide-by-two, four-stage spine driver, /16 monitor prescaler | 114 | Duty 49.36 to 50.55% over three corners and ten mismatch samples each (section 5) | outdiv bench at 20ca951 |
+| ref_buffer | Reference input buffer, four tapered inverters | 8 | 196.8 ps delay, 41.9 ps rise, 50.06% duty, tt | make blocks at 20ca951 |
+| tdc | Vernier TDC, 32 NMOS-starved stages a line, 32 sense-amplifier flops, offset delay with 3-bit trim | 960 | 7.22 ps mean step, tt (section 6) | tdc bench, CI at 947f19e |
+| bias | Beta multiplier with start-up, filtered DCO tail reference, resistor-referenced TDC starving bias | 25 | 193.6 uA ibias (90% within 4.43 us of bias_en) and 9.76 uA iduty, tt | make blocks at 20ca951 |
+| duty_detector | Switched-current integrator on MIM, 7-bit ratio DAC, chopped StrongARM | 166 | Chopped reading 0.30 and 0.44 points off at 47% and 53% duty, tt | make blocks at 20ca951 |
+
+The block benches at the other corners were run one at a time at 20ca951 and c03291f, which hold the same
+netlists and benches, on the schematic. The reference buffer's delay is 248.8 ps at ss_hot and 151.8 ps
+at ff_cold. The duty detector's chopped reading is -0.62 and -0.41 points off at ss_hot and 0.62 and 0.63
+points off at ff_cold, at 47% and 53%, so it stays within 0.63 points at the three corners on nominal
+devices. With div16 behind it, div2_tspc divides the tank-like source by 32 at up to 3.6 GHz at ss_hot
+and at 3.7 GHz at ff_cold, above the DCO's highest frequency at each corner (3.32 and 3.66 GHz, section
+4). At 3.8 and 4 GHz at ss_hot div2_tspc still halves the clock, but div16 stops after the release and
+gives no fb_clk edge (div2_tspc bench with the source frequency set, at 20ca951 and c03291f).
 
 The coil is a pi model outside every cell: 1.0 nH differential, 1.828 ohm at 27 C with aluminium's
 temperature coefficient of 0.39%/K, so Q is 11 at 3.2 GHz and 27 C and about 8 at 125 C, with 15 fF pads.
 
 ## 4. Oscillator
 
-The table below gives the DCO figures of the dco bench in the CI run at 947f19e, on the schematic, with
-the fine driver and the dco_buffer as load. The band limits are taken at coarse 127 and fine 64 (lowest)
-and at coarse 0 and fine 0 (highest), and they are the worst of tail codes 8, 10 and 15. The bands are
-swept at tail codes 8 and 15, which bound every band figure, and the overlap is the worst of those two,
-taken over the seven binary carries at both fine ends. The fine step near the top of the used range is
-taken by toggling one unit at each end of the band at the reset tail code.
+The table below gives the DCO figures of the dco bench (make dco at tt, ss_hot and ff_cold at 9f9e788, on
+the schematic, with the fine driver and the dco_buffer as load). The CI run at 947f19e gave the same
+band, step and stress figures, and make dco at tt at c03291f gave every tt figure again. The band limits
+are taken at coarse 127 and fine 64 (lowest) and at coarse 0 and fine 0 (highest), and they are the worst
+of tail codes 8, 10 and 15. The bands are swept at tail codes 8 and 15, which bound every band figure,
+and the overlap is the worst of those two, taken over the seven binary carries at both fine ends. The
+fine step near the top of the used range is taken by toggling one unit at each end of the band at the
+reset tail code.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -89,6 +227,11 @@ taken by toggling one unit at each end of the band at the reset tail code.
 | dco.fine_step_khz | 150 max | 137.9 | 137.2 | 138.5 |
 | dco.stress_v | 1.95 max | 1.83 | 1.76 | 1.93 |
 | Period calculation's fine step (kHz) | | 142.8 | 142.6 | 141.3 |
+| DCO current at tail code 10, near 3.28 GHz (mA) | | 4.50 | 4.54 | 4.64 |
+| Differential peak amplitude there (V) | | 1.25 | 0.97 | 1.52 |
+| DCO and fine driver power (mW) | | 8.10 | 7.76 | 8.76 |
+| Pushing by tail current (MHz/mA) | | -13.2 | -7.1 | -23.2 |
+| Pushing by supply (MHz/V) | | -2.5 | +5.3 | -14.6 |
 
 Period calculation, fed with the unit's switching voltage and capacitances from a C-V run and the tank's
 simulated dc level and amplitude, reads 2.0 to 3.9% above the measured step. The former bench read the
@@ -116,13 +259,18 @@ The trapezoidal rule's own error, (2 pi f h)^2/12, predicts -951 to -990 ppm for
 ## 5. Dividers and output
 
 The output duty cycle is measured by the outdiv bench at the 200 fF spine input, with dco_buffer driven
-from a tank-like 3.2 GHz source, over ten mismatch samples a corner on the schematic.
+from a tank-like 3.2 GHz source, on the schematic. The table gives it on nominal devices and over the
+row's ten mismatch samples a corner, with the divider's power on nominal devices. The samples were run at
+20ca951 (`signoff sim signoff/eskstepclock.toml outdiv --corner CORNER`) and the nominal runs at c03291f
+with `--samples 0`, on the same netlists.
 
-| Corner | Limit | Nominal | Ten samples |
-|---|---|---|---|
-| tt | 48 to 52% | 50.10 | 49.49 to 50.43 |
-| ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 |
-| ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 |
+| Corner | Limit | Nominal (%) | Ten samples (%) | out_div2 power, nominal (mW) |
+|---|---|---|---|---|
+| tt | 48 to 52% | 50.10 | 49.49 to 50.43 | 2.57 |
+| ss_hot | 48 to 52% | 50.11 | 49.37 to 50.55 | 2.37 |
+| ff_cold | 48 to 52% | 49.83 | 49.36 to 50.09 | 2.78 |
+
+clk_out runs at 1.600 GHz in every run, from the 3.2 GHz source.
 
 ## 6. Phase detector
 
@@ -155,7 +303,7 @@ section 7).
 Every tap is taken from an NMOS-starved falling edge, so the codes follow one corner trend, and codes 12
 to 20 lie within 9.8% of the mean at every corner, inside the 20% that the lock rule needs. The TDC draws
 358 uA at tt with one conversion every 10 ns (a deck of its own, coincident inputs). The reference buffer
-(ref_buffer bench at tt) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
+(make blocks at 20ca951, tt, schematic) has 197 ps of delay, a 42 ps rise and a 50.06% duty cycle.
 
 Local mismatch is not yet covered by the TDC's sizing. The table below gives the ten fixed mismatch seeds
 at tt (make tdc-mismatch, outside CI, on the TDC of 21c73f7, schematic), with each tap bisected to 1.56
@@ -276,16 +424,25 @@ fit read as unkicked (failure notes, section 8).
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
 schematic benches, with the present TDC's mean step, code-16 width and trim) passes all 38 of its
-cases, and the reset test finds no unknown output (rtl bench, CI run at 947f19e). Under the 35.4 MHz that the DCO drifts at fixed codes from -40 to 125 C
-(dco_drift bench, tt), applied at 500 Hz a cycle to cover the range in a short run, the loop hands over
-through eight bands with lock held in every cycle. From reset the
-sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and ff_cold, in the band nearest the target,
-with the normalized gain -0.6, +1.6 and +0.2% from the plant's. Normalization at locked codes 2 to 62,
-reached from above and below, stays within -1.2 to +3.9% of the plant's gain on every corner plant
-(rtl bench and make norm-sweep, 40 cases), and a normalization step that would pass a rail sets
-STATUS[6]. Of 72 cold starts across band overlaps of 20, 30 and 33% (make overlap-sweep, tt plant), 70
-lock in 203 to 245 us with the locked code within 8 to 56. The two others lie where the target sits at
-codes 7 and 57 of neighbouring bands at 20% overlap. When the DCO drifts until the fine code reaches
+cases, and the reset test finds no unknown output (rtl bench, CI run at 947f19e). The DCO drifts by
+35.4 MHz at fixed codes from -40 to 125 C with the bias cell feeding the tail, and by 16.5 MHz with
+ibias held (make dco-drift at 20ca951, band 64, fine code 32, tail code 10, tt, schematic). Under the
+35.4 MHz, applied at 500 Hz a cycle to cover the range in a short run, the loop hands over through eight
+bands with lock held in every cycle. From reset the sequencer locks in 203.6 us at tt and 244.5 us at
+ss_hot and ff_cold, in the band nearest the target, with the normalized gain -0.6, +1.6 and +0.2% from
+the plant's.
+
+Normalization at locked codes 2 to 62, reached from above and below, passes all 40 cases of make
+norm-sweep at 20ca951 (RTL around the model plant). The normalized gain lies -1.2 to +3.2% from the
+plant's on the tt DCO at loop gains of 0.023 and 0.094 codes a unit, -0.7 to +2.0% on the ss_hot plant
+and 0.0 to +1.4% on the ff_cold plant, with 1.99 to 2.09 MHz and 0.41 to 0.43 dB. The loop gain of
+0.047 codes a unit is covered by the logic bench's own cases, and a normalization step that would pass
+a rail sets STATUS[6]. Of 72 cold starts across band overlaps of 20, 30 and 33% (make overlap-sweep at
+20ca951, RTL around the tt plant), 70 lock in 203.3 to 244.8 us with the locked code within 8 to 56. The
+two others lie 0.8 and 0.9 MHz into the 20% overlap, where the target sits at code 6.8 or 6.0 of band 57
+and 58.0 or 57.2 of band 56. They lock at codes 7 and 57, outside 8 to 56. Where the target lies at code
+56.4 to 59.5 of band 56, first lock from code 32 holds the fine code at 64 for up to 143 cycles in a
+row, short of the 256 that step the band. When the DCO drifts until the fine code reaches
 64, lock falls by whichever loss rule acts first. At 5 kHz a cycle the code saturates 112 cycles after
 the rail and lock falls 17 samples later, and at 300 Hz a cycle the rail rule ends it after 256 cycles.
 Re-centred to code 6, the loop keeps 0.79 MHz of fine range below it, against 5.4 kHz of drift from
