@@ -603,7 +603,7 @@ from @@CIRUN.
      - Regenerated from make targets at a named commit.
      - make blocks, outdiv at the three corners, make dco-drift, make norm-sweep and make overlap-sweep
        at 20ca951, and make dco at 9f9e788 and c03291f (datasheet sections 2 to 5 and 7, the netlist's
-       comments, and the covering runs of C1, C2, R2, R4, L4, L5 and L6).
+       comments, and the covering runs of C1 to C3, L1, L4 to L6, P2, R2 and R4).
    * - D3
      - The pending list omitted the frequency monitor, quoted the time aim as 35 minutes and cited
        attempts recorded nowhere else.
