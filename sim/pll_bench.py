@@ -5,6 +5,7 @@
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,6 +19,8 @@ import tdc_crossing  # noqa: E402
 from rtl_params import reset_value  # noqa: E402
 from model.gain import gain_preset  # noqa: E402
 from model.plant import BandMap  # noqa: E402
+from model_agreement import (anchored_frequencies, fine_frequencies, nearest_mid_bank,  # noqa: E402
+                             recentre_neighbour, run_band, step_aim, threshold_tdc)
 from spice_run import CHAIN, print_cpu, run_spice, set_priority  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -36,6 +39,7 @@ SETTLE_CYCLES = 60
 PHASE_STEP_AIM = 8.0
 PHASE_STEP_LEAST = 6.0
 PHASE_STEP_CYCLES = 15
+SENSES = ((+1, "early"), (-1, "late"))
 TAIL_CODE = reset_value("TAIL_RESET")
 DCO_WARM_UP = 10e-9
 OPEN_FROM = 20e-9
@@ -59,14 +63,32 @@ BRIDGE_DELAY = 130e-12
 # TDC conversions from below code 31 to above code 0 at every corner, in one deck, because the
 # comparator reference's state, and with it the sense offset, differs by about 1 ps from deck to
 # deck. Kickback from the neighbouring taps' decisions bends a conversion's estimate of a threshold
-# by 2 ps or more once it lies 15 ps or more away, so they are as close as the tdc bench's sweep.
-TDC_SKEWS = [(-215 + 12.5 * index) * 1e-12 for index in range(30)]
-TRIM_PAIR = 15
+# by 2 ps or more once it lies 6 ps or more away near zero skew at ff_cold, where the codes are
+# 6 ps wide, so the conversions lie half the tdc bench's 12.5 ps apart and a threshold is judged
+# from those within that spacing.
+TDC_SPACING = 6.25e-12
+TDC_SKEWS = [-170e-12 + TDC_SPACING * index for index in range(45)]
+TRIM_PAIR = 23
 TRIM_DITHER = 7
 DITHER_LEAD = 2.5e-9
 
 # The earliest start taps rise before the reference crosses mid-supply at the pins.
 TAP_LOOKBACK = 2e-9
+
+REVISION = None
+
+# div16's output flop, its clock phase and the TDC start driver
+FB_STAGE       = ("xk1n", "xk1p", "xf1", "xo1n", "xo1p", "xo2n", "xo2p", "xwf")
+FB_STAGE_NODES = {"d2": "fb_d2", "d2_b": "fb_d2_b", "next": "fb_next", "hold": "avss", "hold_b": "avdd",
+                  "retimed": "fb_retimed", "start_b": "fb_start_b", "fb_clk": "fb_clk",
+                  "vdd": "avdd", "vss": "avss"}
+FB_CLOCK_EDGE  = 30e-12
+FB_CLEAR       = 3e-9
+
+# d2 leads fb_clk's mid-supply crossing by about 195 ps at tt, and the reference buffer
+# runs 37 ps behind REF_BUFFER_GUESS, so this lead puts the measured skews on the aimed
+# ones there.
+FB_STAGE_GUESS = 158e-12
 
 
 def log(text):
@@ -81,14 +103,26 @@ def bus(name, count, reverse=False):
 # ----------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------
-def ngspice(name, text):
-    """One run in its own folder, so that runs can go side by side; returns its CPU seconds."""
+def ngspice(name, text, outputs):
+    """One run in its own folder, so that runs can go side by side; returns its CPU seconds.
+
+    ngspice exits 0 after a wrdata of a missing vector, so the outputs are
+    removed first, to avoid reading an earlier run's table.
+    """
     folder = RUN / name
     folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     _, cpu = run_spice(deck)
     return cpu
+
+
+def save(vectors):
+    """save card for the written vectors, a difference saving both its nodes."""
+    names = [name for vector in vectors for name in re.findall(r"[vi]\([^()]*\)", vector)]
+    return "save " + " ".join(dict.fromkeys(names))
 
 
 def read_table(path):
@@ -143,7 +177,11 @@ def thermometer(prefix, count, value):
 # DCO block runs
 # ----------------------------------------------------------------------
 def dco_deck(settings, stop):
+    # The whole deck's d_cosim devices bring ngspice's trtol down to 1, and the
+    # presets and fine table are carried there. At the default of 7 the block
+    # DCO runs about 0.2 MHz off at tt from numerics alone.
     lines = [header("DCO runs for the loop presets"),
+             ".options trtol=1",
              ".param " + " ".join(f"coarse_bit{bit}=0" for bit in range(7)),
              ".param " + " ".join(f"fine_unit{unit}=0" for unit in range(64)),
              ]
@@ -171,14 +209,15 @@ def dco_deck(settings, stop):
         values = [f"coarse_bit{bit}={(band >> bit) & 1}" for bit in range(7)]
         values += [f"fine_unit{unit}={1 if unit < fine else 0}" for unit in range(64)]
         lines += [f"alterparam {value}" for value in values]
-        lines += ["reset", f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
+        # reset drops the save list, so it follows every reset
+        lines += ["reset", save(["v(tank_p)-v(tank_n)"]), f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
                   f"wrdata dco{index}.dat v(tank_p)-v(tank_n)", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def dco_frequencies(settings, name):
-    ngspice(name, dco_deck(settings, DCO_STOP))
+    ngspice(name, dco_deck(settings, DCO_STOP), [f"dco{index}.dat" for index in range(len(settings))])
     result = []
     for index in range(len(settings)):
         table = read_table(RUN / name / f"dco{index}.dat")
@@ -208,12 +247,37 @@ def band_map(pool):
 
 
 def fine_table(pool, band):
-    """Frequency of the band at fine codes 0, 16, 32, 48 and 64."""
-    table = dco_runs(pool, "dco_fine", [[(band, code) for code in deck] for deck in FINE_DECKS])
-    log(f"band {band}, fine table {[f'{f / 1e9:.5f}' for f in table]} GHz")
-    if not min(table) < F_TARGET < max(table):
-        raise RuntimeError(f"band {band} does not reach {F_TARGET / 1e9:g} GHz: {table}")
-    return FINE_CODES, table
+    """Frequency of the band at fine codes 0, 16, 32, 48 and 64, and its fine code at the
+    target, None where the band does not reach it."""
+    table = dco_runs(pool, f"dco_band{band}_", [[(band, code) for code in deck] for deck in FINE_DECKS])
+    lock = fine_for(FINE_CODES, table, F_TARGET) if min(table) < F_TARGET < max(table) else None
+    log(f"band {band}, fine table {[f'{f / 1e9:.5f}' for f in table]} GHz, "
+        + (f"lock code {lock:.2f}" if lock is not None else f"short of {F_TARGET / 1e9:g} GHz"))
+    return table, lock
+
+
+def preset_band(pool, bands):
+    """Of the band map's band and its neighbour toward mid-bank, the one whose measured lock
+    code lies nearer code 32, as the logic's re-centring places it, and the fine table and
+    lock code of both."""
+    band = bands["band"]
+    tables, locks = {}, {}
+    tables[band], locks[band] = fine_table(pool, band)
+
+    # A band short of the target still gives the side, its code clamped at the end it misses.
+    neighbour = recentre_neighbour(band, fine_for(FINE_CODES, tables[band], F_TARGET))
+    if neighbour is not None:
+        tables[neighbour], locks[neighbour] = fine_table(pool, neighbour)
+    chosen = nearest_mid_bank(locks)
+    log(f"preset band {chosen} at lock code {locks[chosen]:.2f}, of "
+        + ", ".join(f"band {key} at {'none' if code is None else f'{code:.2f}'}" for key, code in locks.items()))
+    return chosen, {band: (tables[band], locks[band]) for band in tables}
+
+
+def band_gain(table, lock, step):
+    """Local fine step at the lock code and the GAIN preset it gives."""
+    fine_step = measure.local_fine_step(FINE_CODES, table, lock)
+    return fine_step, gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
 
 
 def fine_for(codes, table, frequency):
@@ -225,17 +289,56 @@ def fine_for(codes, table, frequency):
 # ----------------------------------------------------------------------
 # TDC block runs
 # ----------------------------------------------------------------------
+def feedback_stage():
+    """div16's output flop, clock phase and output stage as the netlist gives them, with
+    d2 and the flop's data driven from the deck and the hold released."""
+    text = pathlib.Path(NETLIST).read_text().replace("\n+", " ")
+    found = re.search(r"^\.subckt\s+div16\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise RuntimeError(f"{NETLIST} holds no div16")
+    lines = []
+    for line in found.group(0).splitlines():
+        words = line.split()
+        if not words or words[0].lower() not in FB_STAGE:
+            continue
+        nodes = 1
+        while nodes < len(words) and words[nodes].lower() in FB_STAGE_NODES:
+            nodes += 1
+        lines.append(" ".join([f"{words[0]}_fb", *(FB_STAGE_NODES[word.lower()] for word in words[1:nodes]),
+                               *words[nodes:]]))
+    if len(lines) != len(FB_STAGE):
+        raise RuntimeError(f"div16 in {NETLIST} holds {len(lines)} of the {len(FB_STAGE)} devices "
+                           f"from d2 to fb_clk")
+    return "\n".join(lines)
+
+
+def rise_times(time, value):
+    """10 to 90% time of every rising edge, from the last 10% crossing before each 90% one."""
+    low = measure.crossings(time, value, 0.1 * VDD)
+    high = measure.crossings(time, value, 0.9 * VDD)
+    return np.array([end - low[low < end][-1] for end in high if np.any(low < end)])
+
+
+def clock_pulse(at):
+    return [f"{at:.6e} 0", f"{at + FB_CLOCK_EDGE:.6e} {VDD}",
+            f"{at + 0.3e-9:.6e} {VDD}", f"{at + 0.3e-9 + FB_CLOCK_EDGE:.6e} 0"]
+
+
 def tdc_deck(conversions, title):
     """The reference buffer, bias and TDC at 100 MHz, one conversion a cycle at its
-    feedback skew and dither code. The feedback edge has the settling run's drive, a
-    50 ps ramp through 1.2 kohm. The first conversion after the operating point reads
+    feedback skew and dither code. The first conversion after the operating point reads
     about two codes high, so every deck starts with a warm-up conversion like its first."""
     conversions = [conversions[0]] + list(conversions)
-    points = ["0 0"]
+
+    # d2 edges, one with the flop's data high for every conversion and one 5 ns later with
+    # it low; the first edge clears the flop, which the operating point can leave set
+    clock = ["0 0"] + clock_pulse(FB_CLEAR)
+    data = ["0 0"]
     for cycle, (skew, _) in enumerate(conversions):
-        edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew
-        points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {VDD}",
-                   f"{edge + 5e-9:.6e} {VDD}", f"{edge + 5.05e-9:.6e} 0"]
+        edge = FIRST_EDGE + cycle * REF_PERIOD + REF_BUFFER_GUESS + skew - FB_STAGE_GUESS
+        clock += clock_pulse(edge) + clock_pulse(edge + 5e-9)
+        data += [f"{edge - 1e-9:.6e} 0", f"{edge - 1e-9 + FB_CLOCK_EDGE:.6e} {VDD}",
+                 f"{edge + 1e-9:.6e} {VDD}", f"{edge + 1e-9 + FB_CLOCK_EDGE:.6e} 0"]
 
     # dither codes change in the low half of the reference, after the capture
     dither = []
@@ -250,11 +353,15 @@ def tdc_deck(conversions, title):
 
     # The settling run's d_cosim devices bring ngspice's trtol down to 1. At the
     # default of 7 the code-16 centre at ff_cold sat 5 ps early against that run.
+    # fb_clk comes through div16's own output flop and stage, because the edge rate
+    # at the start line moves the thresholds. A fixed ramp through 1.2 kohm gave 42 ps
+    # at tt, and the stage alone on a 40 ps ramp 28 ps, where the whole deck gives 30 ps.
     lines = [header(title),
              ".options trtol=1",
              reference(0.0),
-             "vfb fb_src 0 pwl(" + " ".join(points) + ")",
-             "rfb fb_src fb_clk 1.2k",
+             "vclock fb_d2 0 pwl(" + " ".join(clock) + ")",
+             "vnext fb_next 0 pwl(" + " ".join(data) + ")",
+             feedback_stage(),
              *dither,
              "rbias bias_en avdd 1k",
              "xref_buffer ref_in ref_clk avdd avss ref_buffer",
@@ -265,10 +372,12 @@ def tdc_deck(conversions, title):
              ]
     lines += [f"cq{bit} tdc_q{bit} avss {TDC_LOAD}" for bit in range(32)]
     stop = FIRST_EDGE + (len(conversions) - 0.4) * REF_PERIOD
+    written = (["v(ref_clk)", "v(fb_clk)"] + [f"v(tdc_q{bit})" for bit in range(32)]
+               + tdc_crossing.tap_nodes())
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              save(written),
               f"tran 2p {stop} 0 {TDC_TMAX}",
-              "wrdata tdc.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
-              + " " + " ".join(tdc_crossing.tap_nodes()),
+              "wrdata tdc.dat " + " ".join(written),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -276,7 +385,7 @@ def tdc_deck(conversions, title):
 def tdc_conversions(name, conversions):
     """Measured skew (fb after ref), word, and arrival differences of the taps of every
     conversion after the warm-up, and the reference buffer delay."""
-    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"))
+    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"), ["tdc.dat"])
     table = read_table(RUN / name / "tdc.dat")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
@@ -293,7 +402,12 @@ def tdc_conversions(name, conversions):
         records.append({"skew": fb[index] - ref[index], "word": word,
                         "arrivals": tdc_crossing.arrivals(time, waves, VDD / 2, ref[index] - TAP_LOOKBACK)})
     buffer_delay = float(np.median(ref[:count] - FIRST_EDGE - REF_PERIOD * np.arange(count)))
-    return records, buffer_delay
+    rise = rise_times(time, table["v(fb_clk)"])
+    log(f"{name}: fb_clk rises in {np.median(rise) * 1e12:.1f} ps (10 to 90%, {rise.min() * 1e12:.1f} to "
+        f"{rise.max() * 1e12:.1f} ps) and crosses mid-supply "
+        f"{np.median(fb[:count] - ref[:count] - [skew for skew, _ in [conversions[0]] + list(conversions)]) * 1e12:+.1f} ps "
+        f"off its aimed skew")
+    return records, buffer_delay, float(np.median(rise))
 
 
 def tdc_runs(pool):
@@ -301,13 +415,13 @@ def tdc_runs(pool):
     the conversions' own words, and the trim step from two conversions alike but for the
     dither code."""
     conversions = [(skew, 0) for skew in TDC_SKEWS] + [(TDC_SKEWS[TRIM_PAIR], TRIM_DITHER)]
-    records, buffer_delay = tdc_conversions("tdc_conversions", conversions)
+    records, buffer_delay, fb_rise = tdc_conversions("tdc_conversions", conversions)
     plain, trimmed = records[:-1], records[-1]
     skews = np.array([record["skew"] for record in plain])
     arrivals = np.array([record["arrivals"] for record in plain])
     words = np.array([record["word"] for record in plain])
     offset, intercept, slope, gap = measure.word_offset_line(arrivals, words)
-    found = tdc_crossing.thresholds(skews, arrivals, offset)
+    found = tdc_crossing.thresholds(skews, arrivals, offset, reach=TDC_SPACING)
     thresholds = found["thresholds"]
     if np.any(np.diff(thresholds) > 0):
         raise RuntimeError(f"TDC thresholds do not fall with the tap: {np.round(thresholds * 1e12, 1)} ps")
@@ -326,7 +440,7 @@ def tdc_runs(pool):
         f"code 16 centred at fb - ref = {lock_skew * 1e12:.1f} ps, trim {trim * 1e12:.3f} ps a dither code, "
         f"{bubbles} words with bubbles, reference buffer {buffer_delay * 1e12:.0f} ps")
     return {"thresholds": thresholds, "step": step, "lock_skew": lock_skew, "trim": trim,
-            "buffer_delay": buffer_delay, "bubbles": bubbles, "offset": offset}
+            "buffer_delay": buffer_delay, "bubbles": bubbles, "offset": offset, "fb_rise": fb_rise}
 
 
 # ----------------------------------------------------------------------
@@ -391,6 +505,8 @@ def settling_run(step, lock_skew, buffer_delay, band, codes, table, gain):
                   F0=table[0], F16=table[1], F32=table[2], F48=table[3], F64=table[4])
     stop = FIRST_EDGE + (SETTLE_CYCLES + 1.6) * REF_PERIOD
     analog = {"fb_model", "dither0", "dither1", "dither2"}
+    written = (["v(ref_clk)", "v(fb_clk)"] + [f"v(dither{bit})" for bit in range(3)]
+               + [f"v(tdc_q{bit})" for bit in range(32)] + [f"v(open_fine{unit})" for unit in range(64)])
     lines = [header("Settling run of the loop"),
              reference(0.0),
              "xref_buffer ref_in ref_clk avdd avss ref_buffer",
@@ -403,12 +519,11 @@ def settling_run(step, lock_skew, buffer_delay, band, codes, table, gain):
              "rfb fb_model fb_clk 200",
              tdc_load(),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             save(written),
              f"tran 2p {stop} 0 {TDC_TMAX}",
-             "wrdata settle.dat v(ref_clk) v(fb_clk) " + " ".join(f"v(dither{bit})" for bit in range(3))
-             + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
-             + " " + " ".join(f"v(open_fine{unit})" for unit in range(64)),
+             "wrdata settle.dat " + " ".join(written),
              ".endc", ".end"]
-    cpu = ngspice("settle", "\n".join(lines) + "\n")
+    cpu = ngspice("settle", "\n".join(lines) + "\n", ["settle.dat"])
     table_out = read_table(RUN / "settle" / "settle.dat")
     return cycle_figures(table_out, step, lock_skew, "open_fine"), cpu, fine
 
@@ -441,6 +556,9 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
                   LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
     stop = FIRST_EDGE + (cycles + 0.6) * REF_PERIOD + shift
     analog = set(LOGIC_OUT) - {"fb_model", "lock", "bias_en", "dco_en"}
+    written = (["v(ref_clk)", "v(fb_clk)", "v(tank_p)-v(tank_n)", "i(vdd)", "v(div_hold)", "v(xtop.d2)"]
+               + [f"v(dither{bit})" for bit in range(3)] + [f"v(tdc_q{bit})" for bit in range(32)]
+               + [f"v(fine{unit})" for unit in range(64)])
     top = ("xtop ref_in clk_out mon_clk fb_clk ref_clk tank_p tank_n " + bus("tdc_q", 32) + " " + bus("fine", 64) + " "
            + bus("coarse", 7) + " " + bus("tail", 4) + " dco_en bias_en div_hold mon_en " + bus("dither", 3)
            + " " + bus("duty_code", 7) + " duty_int duty_chop duty_cmp avdd avss eskstepclock")
@@ -464,13 +582,11 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              ENABLES,
              start_condition("xtop.xdco"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             save(written),
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
-             f"wrdata {name}.dat v(ref_clk) v(fb_clk) v(tank_p)-v(tank_n) i(vdd) v(div_hold) v(xtop.d2) "
-             + " ".join(f"v(dither{bit})" for bit in range(3))
-             + " " + " ".join(f"v(tdc_q{bit})" for bit in range(32))
-             + " " + " ".join(f"v(fine{unit})" for unit in range(64)),
+             f"wrdata {name}.dat " + " ".join(written),
              ".endc", ".end"]
-    cpu = ngspice(name, "\n".join(lines) + "\n")
+    cpu = ngspice(name, "\n".join(lines) + "\n", [f"{name}.dat"])
     table = read_table(RUN / name / f"{name}.dat")
     tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
@@ -487,10 +603,13 @@ def open_loop(name, band, fine, gain):
     ref = measure.crossings(run["time"], run["v(ref_clk)"], VDD / 2)
     fb = measure.crossings(run["time"], run["v(fb_clk)"], VDD / 2)
     frequency = measure.mean_frequency(run["dco_edges"], OPEN_FROM, run["time"][-1])
-    return {"frequency": frequency, "ref": ref, "fb": fb, "cpu": cpu}
+    rise = rise_times(run["time"], run["v(fb_clk)"])
+    if rise.size == 0:
+        raise RuntimeError(f"{name}: fb_clk never rose")
+    return {"frequency": frequency, "ref": ref, "fb": fb, "cpu": cpu, "fb_rise": float(np.median(rise))}
 
 
-def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
+def closed_loop(name, sense, aim, band, fine, shift, step, lock_skew, gain):
     run, cpu = whole_deck(name, band, fine, loop=True, shift=shift, cycles=PHASE_STEP_CYCLES + 1, gain=gain)
     cycles = cycle_figures(run, step, lock_skew, "fine")
     ref = cycles["ref"]
@@ -515,7 +634,7 @@ def closed_loop(name, sense, band, fine, shift, step, lock_skew, gain):
     start = float(cycles["true_error"][first])
     log(f"{name}: release at {release[0] * 1e9:.3f} ns, {restart} DCO cycles to the first feedback "
         f"edge, {periods} period errors, error at the first correction {start:.2f} steps "
-        f"(aimed at {sense * PHASE_STEP_AIM:.0f})")
+        f"(aimed at {sense * aim:g})")
     log(f"{name}: true error {np.round(cycles['true_error'], 2)}, corrections "
         f"{np.round(np.array(corrections) / 1e6, 2)} MHz, codes {cycles['code']}, CPU {cpu:.0f} s")
     if sense * start < PHASE_STEP_LEAST:
@@ -534,34 +653,69 @@ def skew_at(opened, lock_skew, frequency):
     return edge - ref[1], edge - ref[1] - edge * (frequency - opened["frequency"]) / opened["frequency"]
 
 
-def transistor_runs(pool, open_job, anchor_code, tdc, codes, table, band, gain):
+def transistor_runs(pool, opens, tables, tdc):
     """The early and late phase steps on the whole deck, side by side.
 
-    The open run at the band map's fine code gives the whole deck's own frequency
-    there. The fine preset is taken from the block runs' table moved onto that
-    point, and the feedback skew at the preset from the open run's skew, moved
-    by the change of DCO period over the cycles that lead to that feedback edge.
+    Each run goes to the band that keeps the model's fine code inside the bank,
+    the one nearest mid-bank where both do. An open run at the band's lock code
+    gives the whole deck's own frequency there. The fine preset is taken from
+    the block runs' table moved onto that point, and the feedback skew at the
+    preset from the open run's skew, moved by the change of DCO period over the
+    cycles that lead to that feedback edge.
     """
     step, lock_skew = tdc["step"], tdc["lock_skew"]
-    opened = open_job.result()
-    anchored = np.asarray(table) + opened["frequency"] - np.interp(anchor_code, codes, table)
-    fine = int(np.clip(round(fine_for(codes, anchored, F_TARGET)), 0, 64))
-    f_preset = float(np.interp(fine, codes, anchored))
-    measured, skew = skew_at(opened, lock_skew, f_preset)
-    log(f"open loop: {opened['frequency'] / 1e9:.5f} GHz at fine {anchor_code}, skew "
-        f"{measured * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
-        f"skew there {skew * 1e12:.1f} ps")
+    model_tdc = threshold_tdc(tdc["thresholds"], step, tdc["trim"])
+    reaching = {band: entry for band, entry in tables.items() if entry[1] is not None}
+    gains = {band: band_gain(table, lock, step)[1].register for band, (table, lock) in reaching.items()}
 
-    jobs = {}
-    for sense, name in ((+1, "early"), (-1, "late")):
-        shift = skew - (lock_skew - sense * PHASE_STEP_AIM * step)
-        jobs[name] = pool.submit(closed_loop, name, sense, band, fine, shift, step, lock_skew, gain)
-    runs = {name: job.result() for name, job in jobs.items()}
+    # band of each run, from the block runs' tables
+    bands = {}
+    for sense, name in SENSES:
+        plans = {}
+        for band, (table, lock) in reaching.items():
+            _, span = step_aim(gains[band], fine_frequencies(FINE_CODES, table), model_tdc, lock_skew, step,
+                               int(round(lock)), sense, PHASE_STEP_CYCLES, PHASE_STEP_AIM, PHASE_STEP_LEAST)
+            plans[band] = (lock, span)
+        bands[name] = run_band(plans)
+        log(f"{name}: band {bands[name]}, of " + ", ".join(
+            f"band {band} at lock code {lock:.2f} with fine code {low} to {high} in the model's runs"
+            for band, (lock, (low, high)) in plans.items()))
+        if bands[name] not in opens:
+            band = bands[name]
+            opens[band] = pool.submit(open_loop, f"open_band{band}", band, int(round(reaching[band][1])),
+                                      reset_value("GAIN_RESET"))
+
+    # The aim is cut, down to PHASE_STEP_LEAST, until the model's response keeps the
+    # fine code clear of the bank's ends.
+    jobs, plans = {}, {}
+    for sense, name in SENSES:
+        band, gain = bands[name], gains[bands[name]]
+        table, lock = reaching[band]
+        anchor_code = int(round(lock))
+        opened = opens[band].result()
+        anchored = np.asarray(table) + opened["frequency"] - np.interp(anchor_code, FINE_CODES, table)
+        fine = int(np.clip(round(fine_for(FINE_CODES, anchored, F_TARGET)), 0, 64))
+        f_preset = float(np.interp(fine, FINE_CODES, anchored))
+        measured, skew = skew_at(opened, lock_skew, f_preset)
+        log(f"{name}: open loop {opened['frequency'] / 1e9:.5f} GHz in band {band} at fine {anchor_code}, "
+            f"skew {measured * 1e12:.1f} ps; fine preset {fine} at {f_preset / 1e9:.5f} GHz, "
+            f"skew there {skew * 1e12:.1f} ps; fb_clk rises in {opened['fb_rise'] * 1e12:.1f} ps")
+        frequency = anchored_frequencies(FINE_CODES, table, anchor_code, opened["frequency"])
+        aim, (low, high) = step_aim(gain, frequency, model_tdc, lock_skew, step, fine, sense,
+                                    PHASE_STEP_CYCLES, PHASE_STEP_AIM, PHASE_STEP_LEAST)
+        log(f"{name}: aimed at {aim:g} steps, fine code {low} to {high} in the model's runs")
+        shift = skew - (lock_skew - sense * aim * step)
+        jobs[name] = pool.submit(closed_loop, name, sense, aim, band, fine, shift, step, lock_skew, gain)
+        plans[name] = {"band": band, "gain": gain, "fine": fine, "table": list(table), "aim": aim,
+                       "anchor": (anchor_code, opened["frequency"])}
+    runs = {name: {**job.result(), **plans[name]} for name, job in jobs.items()}
+    opened = {band: job.result() for band, job in opens.items()}
     return {"count": sum(run["count"] for run in runs.values()),
             "sign": sum(run["sign"] for run in runs.values()),
             "power": max(run["power"] for run in runs.values()),
-            "runs": runs, "fine": fine, "anchor": (anchor_code, opened["frequency"]),
-            "cpu": {"open": opened["cpu"], "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
+            "runs": runs, "fb_rise": {band: run["fb_rise"] for band, run in opened.items()},
+            "cpu": {"open": sum(run["cpu"] for run in opened.values()),
+                    "early": runs["early"]["cpu"], "late": runs["late"]["cpu"]}}
 
 
 # ----------------------------------------------------------------------
@@ -576,10 +730,9 @@ def dco_plant(bands, band, table):
     return {"highest_hz": highest, "coarse": coarse.tolist(), "fine": fine, "fit_error_hz": error}
 
 
-def plant_figures(bands, codes, table, tdc):
+def plant_figures(bands, band, codes, table, tdc):
     """The corner's plant as the model takes it, written to plant.json in the run folder.
     The model reads thresholds as phase lead, reference minus feedback time."""
-    band = bands["band"]
     plant = {"target_hz": F_TARGET, "reference_period_s": REF_PERIOD, "divide_ratio": 32,
              "tail_code": TAIL_CODE, "band": band, "fine_codes": codes, "fine_table_hz": table,
              "band_map": dco_plant(bands, band, table),
@@ -612,6 +765,7 @@ def cold_start():
     figures = json.loads(results.read_text())
     if total != 1:
         raise RuntimeError(f"cocotb ran {total} cold starts, not 1")
+    log_band_search(figures.get("band_search"))
     if figures.get("locked") is False and figures.get("lock_time_us") is not None and failed:
         log(f"cold start: calibration ended in step {figures['step']} with STATUS "
             f"0x{figures['status']:02X} and no lock in {figures['run_cycles']} cycles, so "
@@ -627,6 +781,18 @@ def cold_start():
         f"0x{figures['gain_register']:04X}, slope sum {figures['slope_sum']}, TRIM {figures['trim']}, "
         f"codes of {figures['code_width_ps']:.2f} ps, gain error {figures['gain_error_pct']:+.1f}%")
     return figures
+
+
+def log_band_search(rows):
+    """The DCO and clk_out frequencies from reset release to the first lock."""
+    from cold_start import band_search_table
+
+    if not rows:
+        raise RuntimeError("the cold start recorded no band search")
+    log("cold start: band search from reset release to the first lock, a row per band held")
+    for line in band_search_table(rows):
+        log(line)
+    print(f"band_search_rows = {len(rows)}")
 
 
 # ----------------------------------------------------------------------
@@ -690,7 +856,9 @@ def jitter_figures(plant, loop, spectrum, tdc_sigma):
 # Bench
 # ----------------------------------------------------------------------
 def main(model_only):
+    global REVISION
     RUN.mkdir(parents=True, exist_ok=True)
+    REVISION = revision()
     set_priority(CHAIN)
     try:
         run_bench(model_only)
@@ -702,29 +870,31 @@ def run_bench(model_only):
     with ThreadPoolExecutor(max_workers=16) as pool:
         tdc_job = pool.submit(tdc_runs, pool)
         bands = band_map(pool)
-        band = bands["band"]
+        band, tables = preset_band(pool, bands)
+        codes = FINE_CODES
+        table, lock = tables[band]
+        opens = {}
         if not model_only:
-            open_job = pool.submit(open_loop, "open", band, bands["fine"], reset_value("GAIN_RESET"))
-        codes, table = fine_table(pool, band)
+            opens[band] = pool.submit(open_loop, "open", band, int(round(lock)), reset_value("GAIN_RESET"))
         tdc = tdc_job.result()
         step, lock_skew = tdc["step"], tdc["lock_skew"]
+        print(f"tdc_fb_rise_ps = {tdc['fb_rise'] * 1e12:.2f}")
         if model_only:
-            plant = plant_figures(bands, codes, table, tdc)
+            plant = plant_figures(bands, band, codes, table, tdc)
             widths = np.diff(plant["tdc"]["thresholds_s"])
             print(f"tdc_mean_step_ps = {step * 1e12:.3f}")
             print(f"tdc_widest_middle_ps = {widths[11:20].max() * 1e12:.3f}")
             print(f"trim_step_ps = {tdc['trim'] * 1e12:.3f}")
             print(f"band_fit_error_mhz = {plant['band_map']['fit_error_hz'] / 1e6:.3f}")
         else:
-            fine_step = measure.local_fine_step(codes, table, fine_for(codes, table, F_TARGET))
-            preset = gain_preset(fine_step, step, F_TARGET, REF_PERIOD)
+            fine_step, preset = band_gain(table, lock, step)
             gain = preset.register
             log(f"GAIN preset 0x{gain:04X} from a fine step of {fine_step / 1e3:.1f} kHz and a TDC step of "
                 f"{step * 1e12:.2f} ps, loop gain {preset.loop_gain:.4f} codes a unit")
             print(f"preset_fine_step_hz = {fine_step:.9g}")
             print(f"preset_tdc_step_s = {step:.9g}")
             settle_job = pool.submit(settling_run, step, lock_skew, tdc["buffer_delay"], band, codes, table, gain)
-            transistors = transistor_runs(pool, open_job, bands["fine"], tdc, codes, table, band, gain)
+            transistors = transistor_runs(pool, opens, tables, tdc)
             settle, cpu_settle, fine = settle_job.result()
 
     if model_only:
@@ -784,12 +954,12 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
     print(f"tdc_bubbles = {tdc['bubbles']}")
     print(f"band = {band}")
     print(f"fine_preset_settle = {fine}")
-    print(f"fine_preset = {transistors['fine']}")
     print(f"gain_preset = {gain}")
     print(f"fine_step_khz = {fine_step / 1e3:.2f}")
     print(f"settle_cpu_s = {cpu_settle:.1f}")
     for name, cpu in transistors["cpu"].items():
         print(f"{name}_cpu_s = {cpu:.1f}")
+    print(f"open_runs = {len(transistors['fb_rise'])}")
 
     # model against the settling run
     from model_agreement import settling_agreement
@@ -809,30 +979,74 @@ def loop_figures(settle, cpu_settle, fine, transistors, tdc, codes, table, gain,
     print(f"settle_agreement_pct = {agreement.figure_pct:.3f}")
 
     # model against the whole deck's phase steps
-    from model_agreement import phase_step_agreement
+    from model_agreement import inside_bank, phase_step_agreement
 
-    anchor_code, anchor_hz = transistors["anchor"]
+    print(f"fb_rise_ps = {transistors['fb_rise'][band] * 1e12:.2f}")
     figures = {}
     for name, run in runs.items():
+        anchor_code, anchor_hz = run["anchor"]
+        print(f"phase_step_{name}_band = {run['band']}")
+        print(f"phase_step_{name}_lock_code = {anchor_code}")
+        print(f"phase_step_{name}_fine_preset = {run['fine']}")
+        print(f"phase_step_{name}_gain = {run['gain']}")
+        print(f"phase_step_{name}_aim_steps = {run['aim']:g}")
+        inputs = (run["gain"], anchor_code, anchor_hz, codes, run["table"], tdc["thresholds"], tdc["trim"],
+                  lock_skew, step, run["fine"], REF_PERIOD)
         try:
-            result = phase_step_agreement(run["cycles"], gain, anchor_code, anchor_hz, codes, table,
-                                          tdc["thresholds"], tdc["trim"], lock_skew, step,
-                                          transistors["fine"], REF_PERIOD)
+            result = phase_step_agreement(run["cycles"], *inputs)
         except ValueError as error:
             log(f"phase step {name}: no comparison: {error}")
             continue
         figures[name] = result.figure_pct
+        low, high = inside_bank(run["cycles"]["fine"], result.first)
         log(f"phase step {name}: {result.figure_pct:.2f}% from conversion {result.first}, first "
             f"correction {result.correction} cycles on, dither from position {result.dither_start}, "
             f"table moved {result.anchor_shift / 1e6:+.3f} MHz onto the open run, code 16 centred "
-            f"{result.centre:.3f} steps off lock_skew, {100 * result.codes_read:.0f}% of codes read alike")
+            f"{result.centre:.3f} steps off lock_skew, {100 * result.codes_read:.0f}% of codes read alike, "
+            f"fine code {low} to {high} in the window")
         log(f"phase step {name}: model " + " ".join(f"{value:5.2f}" for value in result.model))
         log(f"phase step {name}: run   " + " ".join(f"{value:5.2f}" for value in result.measured))
         print(f"phase_step_{name}_pct = {result.figure_pct:.3f}")
+        print(f"phase_step_{name}_anchor_shift_mhz = {result.anchor_shift / 1e6:.4f}")
+        print(f"phase_step_{name}_codes_read_pct = {100 * result.codes_read:.1f}")
+        print(f"phase_step_{name}_fine_low = {low}")
+        print(f"phase_step_{name}_fine_high = {high}")
+
+        # The block runs' own table, without the open run's anchor
+        unanchored = list(inputs)
+        unanchored[2] = float(np.interp(anchor_code, codes, run["table"]))
+        try:
+            plain = phase_step_agreement(run["cycles"], *unanchored)
+            print(f"phase_step_{name}_unanchored_pct = {plain.figure_pct:.3f}")
+        except ValueError as error:
+            log(f"phase step {name}: no unanchored comparison: {error}")
+    phase_step_record(runs, tdc)
 
     # Either run without a comparison leaves the row without a figure.
     if len(figures) == len(runs):
         print(f"phase_step_error_pct = {max(figures.values()):.3f}")
+
+
+def phase_step_record(runs, tdc):
+    """Everything the phase-step comparison takes, written to phase_steps.json in the run folder."""
+    record = {"corner": os.environ.get("SIGNOFF_CORNER"), "commit": REVISION,
+              "fine_codes": list(FINE_CODES), "tdc_thresholds_s": np.asarray(tdc["thresholds"]).tolist(),
+              "trim_step_s": tdc["trim"], "lock_skew_s": tdc["lock_skew"], "tdc_step_s": tdc["step"],
+              "reference_period_s": REF_PERIOD,
+              "runs": {name: {"band": run["band"], "gain_register": run["gain"], "fine_preset": run["fine"],
+                              "anchor_code": run["anchor"][0], "anchor_hz": run["anchor"][1],
+                              "fine_table_hz": run["table"], "aim_steps": run["aim"],
+                              **{key: np.asarray(run["cycles"][key]).tolist()
+                                 for key in ("code", "dither", "fine", "true_error")}}
+                       for name, run in runs.items()}}
+    (RUN / "phase_steps.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def revision():
+    """Commit of the worktree as the bench starts, marked dirty where it differs."""
+    done = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty", "--abbrev=7"],
+                          capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else None
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ import os
 
 import cocotb
 
-from cold_start import (LOCK_BUDGET, MODEL_PLANT, SIT_CYCLES, STEP_LOCK, calibrate, lock_figures,
-                        measured_plant, results_path, unlocked_figures, write_result)
+from cold_start import (LOCK_BUDGET, MODEL_PLANT, SIT_CYCLES, STEP_LOCK, band_search_path, calibrate,
+                        lock_figures, measured_plant, results_path, unlocked_figures, write_result)
 from rtl_harness import CaseFailure, Harness, require_ports
 
 # A lock time beyond the limit is still measured, so the run goes on past it.
@@ -19,6 +19,7 @@ RUN_LIMIT = 2 * LOCK_BUDGET
 async def measured_cold_start(dut):
     path = results_path()
     figures = {"passed": False}
+    harness = None
     try:
         require_ports(dut, ("fb_clk",))
         plant, target = measured_plant(os.environ[MODEL_PLANT])
@@ -42,6 +43,9 @@ async def measured_cold_start(dut):
         figures["passed"] = True
     except BaseException as error:
         figures["reason"] = f"{type(error).__name__}: {error}"
-        write_result(path, figures)
         raise
-    write_result(path, figures)
+    finally:
+        if harness is not None:
+            figures["band_search"] = band_search_path(harness.cycles, harness.plant)
+        write_result(path, figures)
+
