@@ -330,52 +330,66 @@ rule needs. In two seeds the dither trim does not move the code-16 centre monoto
 
 The loop bench runs in the two-run form. The whole transistor deck (the analog top of section 3 with the coil,
 the logic in d_cosim) costs 4 to 8 s of CPU for each nanosecond simulated with a 6.25 ps maximum step,
-depending on the load, so 50 reference cycles would take well over the bench's 30 minutes. The settling
+depending on the load, so 50 reference cycles would take well over the bench's time-out. The settling
 run therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to
 DCO runs of the dco, driver, buffer and divider cells, and the reference buffer, bias, TDC and logic as
 in the product. Two phase-step runs of 16 reference cycles then run on the whole transistor deck from the
-measured presets, once with the feedback 8 steps early and once 8 steps late.
+measured presets, once with the feedback early and once late.
 
-The bench takes its band from a band map (band 0 at both fine ends and each coarse bit alone), and one
-open run of the whole deck at the map's fine code gives the deck's own frequency (from 20 ns on) and
-feedback skew. Every deck starts the DCO's tail node at 0.40 V, near its level in oscillation, because
-from its resting level it settles over about 20 ns. The fine preset comes from the block runs' fine table
-moved onto the open run's frequency. The TDC is measured in one
-100 MHz deck of the reference buffer, bias and TDC with 30 conversions 12.5 ps apart: each tap's threshold
-comes from the crossing times of its start and stop taps, interpolated between the conversions either
-side, and the sense amplifiers' offset is a line over the tap index fitted to the conversions' own words.
-The deck runs with trtol at 1, as the settling run's d_cosim devices set it.
+The bench takes its band from a band map (band 0 at both fine ends and each coarse bit alone) and
+measures the fine tables of that band and of its neighbour toward mid-bank. Each phase-step run is aimed
+at 8 TDC steps, or fewer down to 6 where the model's run would come within 2 codes of a bank end, and it
+runs in the band whose model run stays inside the bank and whose lock code lies nearer code 32, as
+re-centring places the loop. A run whose fine code reaches 0 or 64 inside the judged window fails the
+bench. Each run has its own open run of the whole deck at the band's lock code, which gives the deck's
+own frequency (from 20 ns on) and feedback skew, and its own GAIN preset. Every deck starts the DCO's
+tail node at 0.40 V, near its level in oscillation, because from its resting level it settles over about
+20 ns. The block DCO decks run at trtol 1, as the d_cosim devices set it on the whole deck, because
+ngspice's default of 7 alone moved the block DCO 0.22 MHz at tt.
+
+The TDC is measured in one 100 MHz deck of the reference buffer, bias and TDC with 45 conversions 6.25 ps
+apart, from 170 ps early to 105 ps late. Its fb_clk comes through div16's output flop and stage, driven
+as in the whole deck, so that the edge at the TDC pin matches the whole deck's at each corner (table
+below). Each tap's threshold comes from the crossing times of its start and stop taps, interpolated between
+the conversions within one spacing of it, and the sense amplifiers' offset is a line over the tap index
+fitted to the conversions' own words. The conversions lie closer than the tdc bench's 12.5 ps because at
+ff_cold, where the codes are about 6 ps wide, one pair of conversions 12.5 ps apart bracketed three taps,
+and their estimates of those thresholds lay up to 4.75 ps apart (failure notes, section 6).
 
 The settling runs start with the feedback 6 steps early. The residual is the worst phase error of the
 last 20 of 61 cycles, measured from the reference and feedback edges against the centre of code 16 that
 the TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
 oscillator and dividers behavioural as described above).
 
-The table below comes from the loop bench in the CI run at 947f19e (schematic).
+The table below gives the settling runs' figures from the loop bench in @@CI (schematic).
 
-| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Phase step, early and late (%) | Model against the settling run (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 58 | 0x1205 | 7.21 | 0.25 | 0.88 | 30.3 | 1.59, 1.93 | 1.80 |
-| ss_hot | 20 | 0x12B7 | 7.55 | 0.09 | 0.63 | 33.1 | 8.97, 8.86 | 0.96 |
-| ff_cold | 101 | 0x0F54 | 6.14 | 0.10 | 0.75 | 28.7 | 3.90, 4.46 | 1.69 |
+@@SETTLE_TABLE
 
 The model agreement row compares model/loop.py's edge-by-edge model with each phase-step run of the
 whole deck. The model starts at the run's first correcting conversion from the run's phase error
 measured from the edges, its fine preset and its place in the dither sequence, with the bench's fine
-table moved onto the open run's frequency and the bench's own TDC thresholds and trim, so code 16 is
-never fitted to the compared run. The figure is the rms difference of the two phase-error trajectories
-over the rms of the run's, from the first correction to the end of the run, which must lie past the
-point where the error has fallen to 1/e of its start. The worse of the two runs is loop.phase_step_error_pct.
-Over 12 cycles, about what the bench's runs hold from their first correction, a model with twice or half
-the proportional gain or the plant's gain scores 34 to 52% against a model-made run, and one 10% off
-scores 1 to 9%
-(tests/test_model_agreement.py). The integral path, about 1/160 of the proportional one, moves the figure
-little within the run (twice or half of it scores about 2%). The comparison with the settling run, as
-the rms difference over the step, is printed beside it as loop.settle_agreement_pct. In the CI run at
-947f19e the runs started 7.97 to 8.09 steps off and fell to 1.7 to 2.3 steps by their 16th conversion,
-and the worse run of each corner gave 1.93% (tt), 8.97% (ss_hot) and 4.46% (ff_cold) against the 20%
-limit. At ss_hot the early run falls faster and the late run slower than the model, by about 0.04 steps
-a cycle each, as a frequency about 0.1 MHz below the anchor would make them.
+table moved onto the open run's frequency (the anchor) and the bench's own TDC thresholds and trim, so
+code 16 is never fitted to the compared run. The figure is the rms difference of the two phase-error
+trajectories over the rms of the run's, over ten or more cycles from the first correction, past the
+point where the error has fallen to 1/e of its start. The worse of the two runs is
+loop.phase_step_error_pct, and it is this anchored figure that meets the row. The bench prints beside it
+the anchor shift and the figure of a model on the block runs' fine table alone (unanchored), which the
+row does not judge. It also prints the share of conversions in which the model's TDC, fed the run's own
+skews, reads the whole deck's code (codes read alike).
+
+The table below gives every phase-step run of @@CI (model and whole transistor deck, schematic).
+
+@@STEP_TABLE
+
+@@STEP_TEXT
+
+On the whole-deck runs stored in tests/cases (loop bench at 61f338c at tt and ss_hot and at 1091ba0 at
+ff_cold), a model with twice or half the proportional gain scores 26.9 to 56.1% and one with twice or
+half the plant's gain 28.4 to 57.7%, in every run (tests/test_phase_step_cases.py). The integral path,
+about 1/160 of the proportional one, moves the figure little within the run: twice or half of it
+scores 2.0 to 11.1%, under the limit, and those cases are listed misses. The comparison with the
+settling run, as the rms difference over the step, is printed beside it as loop.settle_agreement_pct.
+Over its 58 cycles doubled gains score only 3.4 to 11.8% (listed misses, tests/test_settling_misses.py).
 
 GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). The two phase-step
 runs also give loop.sign_errors, loop.count_error, the divider's restart count and the power. In the CI
