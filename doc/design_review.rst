@@ -511,7 +511,7 @@ from @@CIRUN.
      - Every approx of a quantity below 1e-6 in SI units has an explicit abs, or the test compares in
        ps, fs or dB. The noise and jitter functions are tested with known answers worked by hand, and
        read_spectrum with a written spectrum and a resistor's 4kT/R from ngspice.
-     - @@T1
+     - Table 5.1, rows of T1.
    * - T2
      - Worst picks were tested one way. residual_steps taking abs(min), the dco bench's worst of the tail
        codes with min for max, and the TDC bench's range and mid spread on min or on the wide codes only
@@ -520,14 +520,14 @@ from @@CIRUN.
      - The picks live in functions (residual_steps, the DCO range picks in each row's sense, the TDC
        range and spread), and their tests use unequal values in both orders. Fine steps are checked
        positive.
-     - @@T2
+     - Table 5.1, rows of T2.
    * - T3
      - run_spice's failure check had no test, and ngspice 45 exits 0 on a failed meas and on wrdata of a
        missing vector. tdc_bench.sweep read sweepN.txt and ditherN.txt without removing earlier ones.
      - Moderate (a failed run could read as a figure)
      - run_spice is tested on small RC decks: clean, an unmet meas, a missing vector, warnings only and a
        non-zero exit. Every reader removes its output files before its run.
-     - @@T3
+     - Table 5.1, rows of T3.
    * - T4
      - The strict xfails that showed the settling-run figure blind to doubled gains had been deleted,
        the phase-step figure's blindness to ki was listed nowhere, and tests typed in the bandwidth,
@@ -628,3 +628,141 @@ from @@CIRUN.
      - README has a prerequisites table with the versions in use and PDK_ROOT, and the bench pool's core
        limit (ESKSTEPCLOCK_CORES).
      - README, prerequisites.
+
+5.1 Mutations and the tests that catch them
+-------------------------------------------
+
+Each mutation that T1 to T3 list was applied by hand to a scratch copy of the project at t1's head
+(2a28baa and later), and every test except the logic bench's was run against it. All of them now fail
+the test named in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 24 40
+
+   * - Finding
+     - Mutation
+     - Where
+     - Failing test
+   * - T1
+     - white_drive without the cross densities
+     - sim/dco_noise.py, white_drive
+     - test_dco_noise.py::test_differential_source_counts_both_nodes_together
+   * - T1
+     - flicker_fit returning white and flicker swapped
+     - sim/dco_noise.py, flicker_fit
+     - test_dco_noise.py::test_flicker_corner_follows_the_mean_of_the_sensitivity
+   * - T1
+     - Tank resistor noise 2kT/R
+     - sim/dco_noise.py, tank_phase_noise
+     - test_dco_noise.py::test_ideal_tank_phase_noise_matches_leeson
+   * - T1
+     - Edge timing noise S·T instead of S·T/2
+     - sim/dco_noise.py, edge_timing_noise
+     - test_dco_noise.py::test_edge_timing_noise_of_an_integrated_current
+   * - T1
+     - timing_noise doubled
+     - sim/dco_noise.py, timing_noise
+     - test_dco_noise.py::test_timing_noise_is_voltage_over_slope
+   * - T1
+     - density_at interpolated linearly
+     - sim/dco_noise.py, density_at
+     - test_dco_noise.py::test_low_frequency_noise_goes_through_the_mean_sensitivity
+   * - T1
+     - Cmin and Cmax swapped
+     - sim/dco.py, unit_step_parameters
+     - test_dco_measure.py::test_step_parameters_of_an_ideal_step
+   * - T1
+     - integrated_jitter times √2
+     - model/jitter.py, integrated_jitter
+     - test_jitter.py::test_tone_inside_band and six others
+   * - T1
+     - sampled_jitter divided by √2
+     - sim/model_jitter.py, sampled_jitter
+     - test_model_jitter.py::test_first_order_low_pass_of_sampled_white_noise
+   * - T1
+     - Phase-noise jitter without its factor 2
+     - sim/model_jitter.py, phase_noise_jitter
+     - test_model_jitter.py::test_white_phase_noise_over_the_band
+   * - T1
+     - fine_step_sigma doubled
+     - sim/model_jitter.py, fine_step_sigma
+     - test_model_jitter.py::test_fine_step_sigma
+   * - T1
+     - TDC offset taken at either end of its bracket
+     - sim/tdc_crossing.py, offsets
+     - test_tdc_crossing.py::test_offset_is_the_middle_of_its_reads
+   * - T1
+     - read_spectrum without its square
+     - sim/dco_noise.py, read_spectrum
+     - test_dco_noise.py::test_spectrum_file_reads_as_a_power_density
+   * - T2
+     - residual_steps taking abs(min)
+     - sim/loop_measure.py, residual_steps
+     - test_loop_measure.py::test_residual_is_the_largest_error_of_either_sign_in_both_orders
+   * - T2
+     - Worst low, high, overlap, fine step or stress of the tail codes picked the wrong way
+     - sim/dco.py, range_figures and worst_stress
+     - test_dco_measure.py::test_range_figures_take_the_worst_of_unequal_codes_in_both_orders
+   * - T2
+     - TDC range taken as the larger end, or at one end only
+     - sim/tdc_bench.py, place_figures
+     - test_tdc_bench.py::test_range_is_the_nearer_end_with_uneven_codes_in_both_orders
+   * - T2
+     - Mid spread taken as a minimum, or over the wide or narrow codes only
+     - sim/tdc_bench.py, width_figures
+     - test_tdc_bench.py::test_mid_spread_is_the_largest_departure_of_either_sign
+   * - T3
+     - run_spice without its log scan
+     - sim/spice_run.py, run_spice
+     - test_spice_run.py::test_a_failed_meas_fails_although_ngspice_exits_0
+   * - T3
+     - run_spice without its exit-code check
+     - sim/spice_run.py, run_spice
+     - test_spice_run.py::test_a_non_zero_exit_fails
+   * - T3
+     - TDC sweep reading files of an earlier run (all, or the dither files only)
+     - sim/tdc_bench.py, sweep
+     - test_tdc_bench.py::test_a_sweep_never_reads_the_files_of_an_earlier_run
+
+About 80 further mutations of the same kinds (factors of 2, swapped signs and edges, worst taken as
+best) were run the same way. 13 of them first passed every test, and each now fails the test added for
+it, as the table below gives. The rest were caught by tests that existed already.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 42
+
+   * - Mutation
+     - Where
+     - Failing test
+   * - Amplitude or differential swing without its half, or tank_n read for tank_p
+     - sim/dco.py, window_figures
+     - test_dco_measure.py::test_window_figures_of_a_known_tank_swing
+   * - Drift sign swapped
+     - sim/dco.py, window_figures
+     - test_dco_measure.py::test_window_drift_has_the_sign_of_the_frequency_change
+   * - Largest drift of one sign only
+     - sim/dco.py, largest_drift
+     - test_dco_measure.py::test_largest_drift_is_the_largest_of_either_sign_in_both_orders
+   * - Dither edge falling, or not the first after the reference
+     - sim/tdc_bench.py, read_dither
+     - test_tdc_bench.py::test_dither_delay_is_the_first_rising_cf0_after_the_reference
+   * - Bisection centre with the reference as a maximum and the clocks as a minimum
+     - sim/tdc_bench.py, centre
+     - test_tdc_bench.py::test_bisection_centre_takes_the_earliest_reference_and_latest_clocks_in_both_orders
+   * - Latest settling taken as a minimum
+     - sim/tdc_bench.py, latest_settling
+     - test_tdc_bench.py::test_latest_bit_counts_from_each_conversion_own_reference_in_both_orders
+   * - Dither trim divided by 8 instead of 7, its sign swapped, or its monotonic check dropped
+     - sim/tdc_bench.py, dither_trim
+     - tests/test_tdc_bench.py, dither_trim tests
+   * - Worst phase step taken as the better run
+     - sim/loop_measure.py, worst_phase_step
+     - test_loop_measure.py::test_worst_phase_step_of_unequal_runs_in_both_orders
+   * - Static phase offset without its magnitude
+     - sim/loop_measure.py, static_phase_offset
+     - test_loop_measure.py::test_static_phase_offset_is_the_size_of_the_last_mean_skew
+   * - Fractional loop latency dropped
+     - model/loop.py, closed_loop_transfer
+     - test_loop_model.py::test_closed_loop_transfer_at_a_quarter_of_the_reference_rate
