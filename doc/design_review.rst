@@ -715,7 +715,8 @@ the test named in the table below.
    * - T3
      - run_spice without its log scan
      - sim/spice_run.py, run_spice
-     - test_spice_run.py::test_a_failed_meas_fails_although_ngspice_exits_0
+     - test_spice_run.py::test_a_failed_meas_fails_although_ngspice_exits_0 and
+       test_wrdata_of_a_missing_vector_fails_although_ngspice_exits_0
    * - T3
      - run_spice without its exit-code check
      - sim/spice_run.py, run_spice
@@ -727,7 +728,7 @@ the test named in the table below.
 
 About 80 further mutations of the same kinds (factors of 2, swapped signs and edges, worst taken as
 best) were run the same way. 13 of them first passed every test, and each now fails the test added for
-it, as the table below gives. The rest were caught by tests that existed already.
+it, as the table below gives (one row where one test catches several). The rest were caught by tests that existed already.
 
 .. list-table::
    :header-rows: 1
