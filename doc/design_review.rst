@@ -728,7 +728,8 @@ the test named in the table below.
 
 About 80 further mutations of the same kinds (factors of 2, swapped signs and edges, worst taken as
 best) were run the same way. 13 of them first passed every test, and each now fails the test added for
-it, as the table below gives (one row where one test catches several). The rest were caught by tests that existed already.
+it, as the table below gives (one row where one test catches several). The rest were caught by tests
+that existed already.
 
 .. list-table::
    :header-rows: 1
