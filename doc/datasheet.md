@@ -94,7 +94,37 @@ tries, so it can reach any frequency between half the DCO's lowest and highest. 
 of 10 that is 1.46 to 1.75 GHz at tt, 1.35 to 1.66 GHz at ss_hot and 1.55 to 1.84 GHz at ff_cold (dco
 bench at 9f9e788, schematic). The cores must therefore be held in reset until lock is asserted.
 
-<!-- clk_out during band search, per corner -->
+In the model bench's cold starts, clk_out passes through the frequencies below from the DCO's start to
+the first lock, one row for each band held (model bench in the CI run at bb74569, RTL around the plant
+measured on the schematic). Times count from the release of rst_n, and the tail code stays at its
+reset value of 10. In the last row the loop is tracking, and lock is asserted at its end, about 2 us
+after the phase error has settled within one TDC step (the lock time of section 7).
+
+| Corner | From (us) | To (us) | Band | Fine code | clk_out (GHz) |
+|---|---|---|---|---|---|
+| tt | 5.0 | 25.5 | 64 | 32 | 1.5852 |
+| tt | 25.5 | 35.9 | 32 | 32 | 1.6624 |
+| tt | 35.9 | 46.3 | 48 | 32 | 1.6228 |
+| tt | 46.3 | 97.9 | 56 | 32 | 1.6040 |
+| tt | 97.9 | 108.3 | 60 | 32 | 1.5948 |
+| tt | 108.3 | 159.9 | 58 | 32 | 1.5994 |
+| tt | 159.9 | 211.5 | 57 | 32 | 1.6017 |
+| tt | 211.5 | 246.7 | 58 | 19 to 32 | 1.5994 to 1.6002 |
+| ss_hot | 5.0 | 25.5 | 64 | 32 | 1.4868 |
+| ss_hot | 25.5 | 35.9 | 32 | 32 | 1.5677 |
+| ss_hot | 35.9 | 46.3 | 16 | 32 | 1.6128 |
+| ss_hot | 46.3 | 56.8 | 24 | 32 | 1.5901 |
+| ss_hot | 56.8 | 108.3 | 20 | 32 | 1.6013 |
+| ss_hot | 108.3 | 118.8 | 22 | 32 | 1.5957 |
+| ss_hot | 118.8 | 170.4 | 21 | 32 | 1.5985 |
+| ss_hot | 170.4 | 205.5 | 20 | 28 to 57 | 1.5997 to 1.6016 |
+| ff_cold | 5.0 | 25.5 | 64 | 32 | 1.6750 |
+| ff_cold | 25.5 | 35.9 | 96 | 32 | 1.6090 |
+| ff_cold | 35.9 | 46.3 | 112 | 32 | 1.5788 |
+| ff_cold | 46.3 | 56.8 | 104 | 32 | 1.5937 |
+| ff_cold | 56.8 | 108.3 | 100 | 32 | 1.6013 |
+| ff_cold | 108.3 | 159.9 | 102 | 32 | 1.5975 |
+| ff_cold | 159.9 | 246.7 | 101 | 18 to 32 | 1.5994 to 1.6003 |
 
 If calibration fails, the sequencer stops in step 12 with the cause in STATUS[6:4], and lock is never
 asserted. When lock is lost, lock falls and STATUS[1] is set, and the sequencer restarts the divider or
