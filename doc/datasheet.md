@@ -391,9 +391,13 @@ last 20 of 61 cycles, measured from the reference and feedback edges against the
 the TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
 oscillator and dividers behavioural as described above).
 
-The table below gives the settling runs' figures from the loop bench in @@CI (schematic).
+The table below gives the settling runs' figures from the loop bench in the CI run at 7080647 (schematic).
 
-@@SETTLE_TABLE
+| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Model against the settling run (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 58 | 0x1213 | 7.23 | 0.62 | 0.50 | 32.8 | 1.12 |
+| ss_hot | 20 | 0x12BA | 7.53 | 0.33 | 0.88 | 31.9 | 2.19 |
+| ff_cold | 101 | 0x0ECF | 5.94 | 0.67 | 0.75 | 28.6 | 1.38 |
 
 The model agreement row compares model/loop.py's edge-by-edge model with each phase-step run of the
 whole deck. The model starts at the run's first correcting conversion from the run's phase error
@@ -407,17 +411,41 @@ the anchor shift and the figure of a model on the block runs' fine table alone (
 row does not judge. It also prints the share of conversions in which the model's TDC, fed the run's own
 skews, reads the whole deck's code (codes read alike).
 
-The table below gives every phase-step run of @@CI (model and whole transistor deck, schematic).
+The table below gives every phase-step run of the CI run at 7080647 (model and whole transistor deck, schematic).
 
-@@STEP_TABLE
+| Corner | Run | Band | Lock code | GAIN preset | Aimed (steps) | At first correction (steps) | Fine codes in window | Anchored (%) | Unanchored (%) | Anchor shift (MHz) | Codes read alike (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | early | 58 | 14 | 0x1213 | 8 | +8.00 | 14 to 28 | 3.41 | 1.68 | -0.058 | 85 |
+| tt | late | 57 | 51 | 0x1209 | 8 | -7.97 | 34 to 50 | 4.46 | 1.83 | -0.069 | 69 |
+| ss_hot | early | 21 | 6 | 0x12AE | 8 | +7.91 | 4 to 18 | 9.69 | 30.21 | -0.347 | 100 |
+| ss_hot | late | 20 | 51 | 0x12BA | 8 | -8.02 | 32 to 48 | 10.80 | refused (the model moves a cycle before the run) | -0.345 | 92 |
+| ff_cold | early | 101 | 20 | 0x0ECF | 8 | +7.91 | 21 to 32 | 5.71 | 12.51 | +0.117 | 69 |
+| ff_cold | late | 101 | 20 | 0x0ECF | 8 | -8.10 | 8 to 21 | 1.60 | 7.91 | +0.117 | 92 |
 
-@@STEP_TEXT
+The worse run of each corner gives 4.46% (tt), 10.80% (ss_hot) and 5.71% (ff_cold) against the 20%
+limit, and the fine code stays between 4 and 50 in every run's window. The anchor moves the block runs' fine
+table by -0.06 MHz (tt), -0.35 MHz (ss_hot) and +0.12 MHz (ff_cold). Unanchored, the model agrees within
+1.8% at tt and 12.5% at ff_cold, but at ss_hot the early run scores 30.2% and the late run is refused,
+because a table 0.35 MHz off moves the model's first correction a cycle early. The whole deck and the
+block decks now run at the same trtol, so the shift at ss_hot does not come from that setting, and its
+cause is not found yet.
 
-On the whole-deck runs stored in tests/cases (loop bench at 61f338c at tt and ss_hot and at 1091ba0 at
-ff_cold), a model with twice or half the proportional gain scores 26.9 to 56.1% and one with twice or
-half the plant's gain 28.4 to 57.7%, in every run (tests/test_phase_step_cases.py). The integral path,
-about 1/160 of the proportional one, moves the figure little within the run: twice or half of it
-scores 2.0 to 11.1%, under the limit, and those cases are listed misses. The comparison with the
+The model's TDC reads the whole deck's own codes alike in 69 to 100% of the conversions, and under 80%
+in one run at tt and one at ff_cold (pending codes_read). The table below gives the rise of
+fb_clk at the TDC's input in the TDC deck, where it comes through div16's output stage, and in the whole
+deck (loop bench, the CI run at 7080647, schematic).
+
+| Corner | fb_clk rise at the TDC, TDC deck (ps) | fb_clk rise at the TDC, whole deck (ps) |
+|---|---|---|
+| tt | 30.8 | 30.1 |
+| ss_hot | 41.2 | 40.4 |
+| ff_cold | 25.1 | 24.6 |
+
+On the whole-deck runs stored in tests/cases (loop bench in the CI run at bb74569, whose runs the CI
+run at 7080647 repeated), a model with twice or half the proportional gain scores 24.6 to 57.6% and one
+with twice or half the plant's gain 26.4 to 59.2%, in every run (tests/test_phase_step_cases.py). The
+integral path, about 1/160 of the proportional one, moves the figure little within the run: twice or
+half of it scores 1.7 to 12.6%, under the limit, and those cases are listed misses. The comparison with the
 settling run, as the rms difference over the step, is printed beside it as loop.settle_agreement_pct.
 Over its 58 cycles doubled gains score only 3.4 to 11.8% (listed misses, tests/test_settling_misses.py).
 
