@@ -86,8 +86,8 @@ ref_clk and takes the release on its second edge. In reset the bias cell and the
 2.4). After the release the sequencer (document "Loop logic and registers", section 6) enables the bias,
 starts the DCO 5 us later and searches the coarse band from 15 us on. It then locks, re-centres if
 needed, normalizes the loop gain and asserts lock. In the model bench's cold starts on the plants
-measured at the three corners, lock was asserted 203.6 to 244.6 us after the release (CI at 947f19e,
-model), within the specification's 400 us.
+measured at the three corners, the phase error settled 203.3 to 244.7 us after the release (CI at
+7080647, model), within the specification's 400 us, and lock was asserted about 2 us later.
 
 clk_out is not gated. From the DCO's start it runs at half the frequency of every band that the search
 tries, so it can reach any frequency between half the DCO's lowest and highest. At the reset tail code
@@ -203,8 +203,8 @@ timing noise with the reference buffer's, and the TDC and fine-step quantization
 reference's phase to clk_out through its closed-loop response, a low-pass of about 2 MHz, with the same
 time error at the output as at the input. A reference's own jitter, integrated through that response
 from 10 kHz to 50 MHz, therefore adds in quadrature to the estimate. To keep the 1.5 ps limit, that
-filtered jitter must stay below 0.87 ps rms, which is the room left at ff_cold, where the estimate is
-1.22 ps (1.26 ps at tt and 1.32 ps at ss_hot).
+filtered jitter must stay below 0.91 ps rms, which is the room left at ff_cold, where the estimate is
+1.19 ps (0.84 ps at tt and 0.72 ps at ss_hot, model bench in the CI run at 7080647).
 
 ## 3. Blocks
 
@@ -451,10 +451,10 @@ Over its 58 cycles doubled gains score only 3.4 to 11.8% (listed misses, tests/t
 
 GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). The two phase-step
 runs also give loop.sign_errors, loop.count_error, the divider's restart count and the power. In the CI
-run at 947f19e every correction had the right sign and every judged feedback period held exactly 32 DCO
+run at 7080647 every correction had the right sign and every judged feedback period held exactly 32 DCO
 cycles at all three corners, div2_tspc took exactly 32 DCO cycles from the release of div_hold to the
 first feedback edge, and the analog blocks drew 14.8 mW at tt, 13.8 mW at ss_hot and 16.2 mW at ff_cold.
-The static phase offset of 29 to 33 ps misses the 20 ps stretch limit.
+The static phase offset of 28.6 to 32.8 ps misses the 20 ps stretch limit.
 
 A frequency step, the same comparison on a whole-deck run started in phase 6 fine codes off the lock
 preset, is the make target freq-step, outside CI for its cost. Its one run, at aadb26d at tt (schematic),
@@ -468,17 +468,17 @@ left and the loop gain where the loop settles. The thresholds now carry each cod
 former half-step sweep needed a cubic through them. A cold start that ends with a calibration flag, or
 without lock, runs on to 800 us and prints that length as the lock time, a lower bound, with STATUS
 beside it, and the rows that need a locked loop get no figure. Its figures are given below (model, on
-the schematic plant, from the CI run at 947f19e).
+the schematic plant, from the CI run at 7080647).
 
 | Corner | Lock time (us) | Band | Locked code | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 244.5 | 58 | 21 | 0x119B | +1.9% | 2.04 | 0.42 | 0.81 | -64.4 |
-| ss_hot | 203.6 | 20 | 52 | 0x1265 | -2.2% | 1.96 | 0.43 | 0.72 | -67.7 |
-| ff_cold | 244.6 | 100 | 50 | 0x0EEA | -6.9% | 1.86 | 0.45 | 1.22 | -66.1 |
+| tt | 244.6 | 58 | 23 | 0x11F7 | -2.7% | 1.93 | 0.44 | 0.84 | -67.6 |
+| ss_hot | 203.3 | 20 | 53 | 0x1290 | +3.1% | 2.06 | 0.42 | 0.72 | -66.6 |
+| ff_cold | 244.7 | 101 | 22 | 0x0E7E | -3.5% | 1.91 | 0.44 | 1.19 | -63.2 |
 
 The gain against the plant compares the normalized gain with the plant's loop gain at the codes where
-the loop sits. The thresholds now carry each code's own width (6.43 ps there at ff_cold against a mean
-step of 6.14 ps), so the figure holds the code-to-code spread that normalization at the lock point
+the loop sits. The thresholds carry each code's own width (6.01 ps there at ff_cold against a mean
+step of 5.94 ps), so the figure holds the code-to-code spread that normalization at the lock point
 (pending C1) would remove.
 
 The limits are 400 us, 1.5 to 2.5 MHz, 1 dB and 1.5 ps. The jitter and spur are estimates from simulated
@@ -490,7 +490,7 @@ match its L(f) through the loop. The TDC's timing noise comes from .noise of eac
 switching point. The DCO's largest source is the low-frequency noise of its tail current, which reaches
 the phase through pushing. Most of it came from the beta multiplier, mirrored 470 times, until the gate
 of the bias cell's ibias source was filtered (failure notes, section 8). The DCO's L(f) at 1 MHz is now
--104.8, -111.7 and -100.3 dBc/Hz at tt, ss_hot and ff_cold (CI at 947f19e), against -91.9 dBc/Hz at tt
+-104.8, -111.7 and -100.3 dBc/Hz at tt, ss_hot and ff_cold (CI at 947f19e and 7080647), against -91.9 dBc/Hz at tt
 before the filter. The former figures of -106.2 and -99.8 dBc/Hz at tt and ff_cold came from kicks that a
 fit read as unkicked (failure notes, section 8).
 
