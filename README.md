@@ -42,21 +42,23 @@ not built stand in signoff/pending.
 | TDC mean step and spread of codes 12 to 20 about it, nominal devices | 20% max (design review, C3) | 7.22 and 4.4% (tt), 7.44 and 1.3% (ss_hot), 6.15 ps and 9.8% (ff_cold) | tdc bench in CI at 947f19e, schematic | yes on nominal devices, no under mismatch (pending L1) |
 | Spread of codes 12 to 20 under mismatch, ten fixed seeds at tt | 20% max (design review, C3) | 41 to 146% over the 8 completed seeds | make tdc-mismatch on the TDC of 21c73f7, schematic | no, pending L1 |
 | Quantization jitter of a noiseless loop at a 10 ps step, no device noise | | 2.76 ps undithered, 0.41 ps dithered, worst of five positions (estimate) | tests/test_loop_model.py, model | no row |
-| Settling run residual, from the edges | 1 step max | 0.25 (tt), 0.09 (ss_hot), 0.10 step (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC with behavioural oscillator | yes |
-| Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
-| Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
-| Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench in CI at 947f19e, whole transistor deck, schematic | no row |
-| Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 947f19e, whole transistor deck, schematic | yes |
-| Static phase offset, printed as loop.spo_ps, the magnitude of the mean skew from ref_clk to fb_clk at the TDC over the last 20 settling cycles (fb_clk leads) | 20 ps max (stretch) | 30.3 (tt), 33.1 (ss_hot), 28.7 ps (ff_cold) | loop bench settling run in CI at 947f19e, schematic TDC | no, pending (stretch) |
+| Settling run residual, from the edges | 1 step max | 0.62 (tt), 0.33 (ss_hot), 0.67 step (ff_cold) | loop bench settling run in CI at 7080647, schematic TDC with behavioural oscillator | yes |
+| Transistor runs: sign errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 7080647, whole transistor deck, schematic | yes |
+| Transistor runs: count errors | 0 | 0 (tt, ss_hot, ff_cold) | loop bench in CI at 7080647, whole transistor deck, schematic | yes |
+| Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench in CI at 7080647, whole transistor deck, schematic | no row |
+| Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 7080647, whole transistor deck, schematic | yes |
+| Static phase offset, printed as loop.spo_ps, the magnitude of the mean skew from ref_clk to fb_clk at the TDC over the last 20 settling cycles (fb_clk leads) | 20 ps max (stretch) | 32.8 (tt), 31.9 (ss_hot), 28.6 ps (ff_cold) | loop bench settling run in CI at 7080647, schematic TDC | no, pending (stretch) |
 | Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 947f19e, RTL and model | yes |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench in CI at 947f19e, RTL and model | no row |
-| Cold start to lock on the measured plant | 400 us max | 244.5 (tt), 203.6 (ss_hot), 244.6 us (ff_cold) | model bench in CI at 947f19e, RTL around the plant measured on the schematic | yes |
-| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 2.04 and 0.42 (tt), 1.96 and 0.43 (ss_hot), 1.86 MHz and 0.45 dB (ff_cold) | model bench in CI at 947f19e, model on the measured plant | yes |
-| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.80 (tt), 0.96 (ss_hot), 1.69% (ff_cold) | loop bench in CI at 947f19e, model and schematic TDC | no row |
-| Model against the whole transistor deck on a phase step, worse of early and late | 20% max | 1.93 (tt), 8.97 (ss_hot), 4.46% (ff_cold) | loop bench in CI at 947f19e, model and whole transistor deck | yes |
+| Cold start to lock on the measured plant | 400 us max | 244.6 (tt), 203.3 (ss_hot), 244.7 us (ff_cold) | model bench in CI at 7080647, RTL around the plant measured on the schematic | yes |
+| Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 1.93 and 0.44 (tt), 2.06 and 0.42 (ss_hot), 1.91 MHz and 0.44 dB (ff_cold) | model bench in CI at 7080647, model on the measured plant | yes |
+| Model against the settling run, rms difference as a share of the step (loop.settle_agreement_pct) | | 1.12 (tt), 2.19 (ss_hot), 1.38% (ff_cold) | loop bench in CI at 7080647, model and schematic TDC | no row |
+| Model against the whole transistor deck on a phase step, worse of early and late, model's fine table anchored on the open run (the figure the row judges) | 20% max | 4.46 (tt), 10.80 (ss_hot), 5.71% (ff_cold) | loop bench in CI at 7080647, model and whole transistor deck | yes |
+| The same unanchored, on the block runs' fine table alone, with the anchor's shift | | 1.83 (tt), 30.2 and one run refused (ss_hot), 12.5% (ff_cold); shift -0.07, -0.35 and +0.12 MHz | loop bench in CI at 7080647, model and whole transistor deck | no row |
+| Share of conversions that the model's TDC reads alike with the whole deck, early and late runs | 80% min (aim) | 85 and 69 (tt), 100 and 92 (ss_hot), 69 and 92% (ff_cold) | loop bench in CI at 7080647, model and whole transistor deck | no, pending codes_read |
 | Model against the whole transistor deck on a frequency step | 20% max (stretch) | 1.54% (tt) | make freq-step at aadb26d, model and whole transistor deck | no, pending (stretch) |
-| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.81 (tt), 0.72 (ss_hot), 1.22 ps (ff_cold) | model bench in CI at 947f19e, estimate from simulated sensitivities and device noise through the model | yes |
-| Largest reference spur | -45 dBc max (stretch) | -64.4 (tt), -67.7 (ss_hot), -66.1 dBc (ff_cold) | model bench in CI at 947f19e, model | yes (stretch) |
+| Integrated jitter, 10 kHz to 50 MHz | 1.5 ps max | 0.84 (tt), 0.72 (ss_hot), 1.19 ps (ff_cold) | model bench in CI at 7080647, estimate from simulated sensitivities and device noise through the model | yes |
+| Largest reference spur | -45 dBc max (stretch) | -67.6 (tt), -66.6 (ss_hot), -63.2 dBc (ff_cold) | model bench in CI at 7080647, model | yes (stretch) |
 
 ## 2. Use
 
