@@ -492,7 +492,7 @@ cycles take 17.8 to 23.4 CPU minutes each (CI at 947f19e).
 The third review broke the measurement code with single edits, recomputed the phase-step comparison
 from the CI run's waveforms, profiled the whole transistor deck and read the documents against the CI
 run at c05600d. Its findings and their fixes are below. The figures of the loop and model benches come
-from @@CIRUN.
+from the CI run at 7080647.
 
 .. list-table::
    :header-rows: 1
@@ -547,7 +547,9 @@ from @@CIRUN.
      - The loop bench presets the band whose lock code lies nearest mid-bank, as re-centring does, and
        sizes the aimed step to the headroom, 6 TDC steps or more. A run whose fine code reaches 0 or 64
        inside the window fails the bench.
-     - @@M5
+     - Loop bench in the CI run at 7080647: fine code 4 to 50 in every window, aimed 8 steps in every run;
+       tests/test_phase_step_cases.py on the stored runs of the CI run at bb74569 (kp and plant x2 and
+       x0.5 score 24.6 to 59.2% in each run).
    * - M6
      - The model met the row only when anchored on the open whole-deck run. The block DCO decks ran at
        ngspice's trtol of 7 while the d_cosim devices force 1 on the whole deck, which alone moved the
@@ -555,7 +557,9 @@ from @@CIRUN.
      - Serious (agreement)
      - The block DCO decks run at trtol 1. The bench prints the anchor shift and the unanchored figure
        beside the anchored one at every corner.
-     - @@M6
+     - Loop bench in the CI run at 7080647: anchored 4.46, 10.80 and 5.71%, unanchored 1.83, 30.2 (the
+       late run refused) and 12.5%, shift -0.07, -0.35 and +0.12 MHz (tt, ss_hot, ff_cold). The shift at
+       ss_hot stays at trtol 1, and its cause is open.
    * - M7
      - The TDC deck drove fb_clk through a 50 ps ramp and 1.2 kohm, a 31 ps rise at every corner,
        where the whole deck's div16 gives 20, 26 and 16 ps. At ff_cold the model's TDC read the whole
@@ -563,7 +567,9 @@ from @@CIRUN.
      - Moderate (agreement)
      - The TDC deck's fb_clk comes through div16's output flop and stage. Each run prints its share of
        codes read alike (loop.codes_read_pct).
-     - @@M7
+     - Loop bench in the CI run at 7080647: rise at the TDC 30.8, 41.2 and 25.1 ps in the TDC deck against
+       30.1, 40.4 and 24.6 ps in the whole deck. Codes read alike 69 to 100%, under 80% in one run at tt
+       and one at ff_cold (pending codes_read).
    * - M8
      - The row said "until settled", but the runs end 1.66 to 2.33 steps off, ten cycles from the
        first correction.
