@@ -96,16 +96,16 @@ ESKSTEPCLOCK_SLOTS moves them to another folder. A freed slot goes to the waitin
 priority: the tdc, dco, logic and pcalc benches first, whose work is short and whose time-outs are 30 or
 40 minutes, then the loop and model benches, then the make targets outside the sign-off.
 
-The loop bench takes about 30 to 45 minutes a corner on its own. Most of it goes into the two
-phase-step runs of the whole transistor deck, 16 reference cycles each, which run side by side with the
-settling run once the TDC deck, the DCO runs and a two-cycle open run have given the presets. Its
-progress can be followed in build/signoff/eskstepclock.sim.loop/spec/loop/CORNER/command.log, to which
-every ngspice run writes its CPU time, with the presets and phase errors, as the bench goes. Inside the
-whole sign-off the same log is build/signoff/eskstepclock/spec/loop/CORNER/command.log, and the bench
-prints its total as loop.cpu_s. There the loop bench waits for slots behind the shorter benches at
-first, and it took 42 to 60 minutes a corner in the CI run at 947f19e. The TDC bench takes 12 to 18
-minutes a corner and the model bench 33 to 45 minutes inside the sign-off, and both log their runs the
-same way.
+The loop bench takes about 30 to 45 minutes a corner on its own. Most of it goes into the two phase-step
+runs of the whole transistor deck, 16 reference cycles each, which run side by side with the settling run
+once the TDC deck, the DCO runs and a two-cycle open run in each band that the phase-step runs use have
+given the presets. Its progress can be followed in
+build/signoff/eskstepclock.sim.loop/spec/loop/CORNER/command.log, to which every ngspice run writes its
+CPU time, with the presets and phase errors, as the bench goes. Inside the whole sign-off the same log is
+build/signoff/eskstepclock/spec/loop/CORNER/command.log, and the bench prints its total as loop.cpu_s.
+There the loop bench waits for slots behind the shorter benches at first, and it took 42 to 60 minutes a
+corner in the CI run at 947f19e. The TDC bench takes 12 to 18 minutes a corner and the model bench 33 to
+45 minutes inside the sign-off, and both log their runs the same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
@@ -116,8 +116,9 @@ clone with 8 cores, against the specification's aim of 30 minutes (datasheet, se
 are 30 minutes, except the dco bench's 40 and the loop and model benches' 75.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
-tt (about 15 minutes, most of it in the duty_detector, power and power_down benches), `make devices` counts the kit devices of every cell, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs the tests and the
-whole sign-off, and prints signoff/pending.
+tt (about 15 minutes, most of it in the duty_detector, power and power_down benches), `make devices`
+counts the kit devices of every cell, and `make signoff` runs the whole sign-off. CI (.ci/run) installs
+what it uses, runs the tests and the whole sign-off, and prints signoff/pending.
 
 Longer sweeps are make targets outside CI, and the datasheet records their results. They are listed
 below with their time on a loaded 8-core machine.
