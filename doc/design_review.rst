@@ -485,3 +485,292 @@ with mean steps of 7.21, 7.52 and 6.03 ps and trim steps of 0.74, 0.68 and 0.63 
 ss_hot and ff_cold, with every word within 0.32 ps of its offset line. The two phase-step runs of 16
 cycles take 17.8 to 23.4 CPU minutes each (CI at 947f19e).
 
+
+5. Findings of the third review
+===============================
+
+The third review broke the measurement code with single edits, recomputed the phase-step comparison
+from the CI run's waveforms, profiled the whole transistor deck and read the documents against the CI
+run at c05600d. Its findings and their fixes are below. The figures of the loop and model benches come
+from the CI run at 7080647.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - pytest.approx keeps an absolute tolerance of 1e-12 beside any relative one, so a test of a
+       figure below about 1 ps in SI units passed a factor of 2 or a sign. Twelve edits to the noise and
+       jitter chain, and read_spectrum without its square, passed every test.
+     - Serious (the jitter row rested on it)
+     - Every approx of a quantity below 1e-6 in SI units has an explicit abs, or the test compares in
+       ps, fs or dB. The noise and jitter functions are tested with known answers worked by hand, and
+       read_spectrum with a written spectrum and a resistor's 4kT/R from ngspice.
+     - Table 5.1, rows of T1.
+   * - T2
+     - Worst picks were tested one way. residual_steps taking abs(min), the dco bench's worst of the tail
+       codes with min for max, and the TDC bench's range and mid spread on min or on the wide codes only
+       passed every test.
+     - Moderate (a row could read its best case)
+     - The picks live in functions (residual_steps, the DCO range picks in each row's sense, the TDC
+       range and spread), and their tests use unequal values in both orders. Fine steps are checked
+       positive.
+     - Table 5.1, rows of T2.
+   * - T3
+     - run_spice's failure check had no test, and ngspice 45 exits 0 on a failed meas and on wrdata of a
+       missing vector. tdc_bench.sweep read sweepN.txt and ditherN.txt without removing earlier ones.
+     - Moderate (a failed run could read as a figure)
+     - run_spice is tested on small RC decks: clean, an unmet meas, a missing vector, warnings only and a
+       non-zero exit. Every reader removes its output files before its run.
+     - Table 5.1, rows of T3.
+   * - T4
+     - The strict xfails that showed the settling-run figure blind to doubled gains had been deleted,
+       the phase-step figure's blindness to ki was listed nowhere, and tests typed in the bandwidth,
+       peaking and agreement limits.
+     - Minor (records)
+     - The three settling cases are listed misses again with their figures (kp 11.4%, ki 3.4%, plant
+       11.8%). ki x2 and x0.5 on the phase-step figure are listed misses. Tests read every limit they
+       need from the limits file.
+     - tests/test_settling_misses.py (three strict xfails with their figures), tests/test_phase_step_cases.py
+       (ki x2 and x0.5 on the stored runs), tests/test_gain.py and tests/test_pcalc.py (limits from the
+       limits file through tests/spec_rows.py).
+   * - M5
+     - In one phase-step run a corner the fine code reached the bank's end inside the window (tt late run
+       at code 0, ss_hot early run at 62 to 64). There a doubled proportional gain scored 19.3% (tt) and
+       17.2% (ss_hot), under the row's 20%.
+     - Serious (agreement)
+     - The loop bench presets the band whose lock code lies nearest mid-bank, as re-centring does, and
+       sizes the aimed step to the headroom, 6 TDC steps or more. A run whose fine code reaches 0 or 64
+       inside the window fails the bench.
+     - Loop bench in the CI run at 7080647: fine code 4 to 50 in every window, aimed 8 steps in every run;
+       tests/test_phase_step_cases.py on the stored runs of the CI run at bb74569 (kp and plant x2 and
+       x0.5 score 24.6 to 59.2% in each run).
+   * - M6
+     - The model met the row only when anchored on the open whole-deck run. The block DCO decks ran at
+       ngspice's trtol of 7 while the d_cosim devices force 1 on the whole deck, which alone moved the
+       block DCO 0.22 MHz at tt. Unanchored the figure was 23.1 and 24.6% at ss_hot.
+     - Serious (agreement)
+     - The block DCO decks run at trtol 1. The bench prints the anchor shift and the unanchored figure
+       beside the anchored one at every corner.
+     - Loop bench in the CI run at 7080647: anchored 4.46, 10.80 and 5.71%, unanchored 1.83, 30.2 (the
+       late run refused) and 12.5%, shift -0.07, -0.35 and +0.12 MHz (tt, ss_hot, ff_cold). The shift at
+       ss_hot stays at trtol 1, and its cause is open.
+   * - M7
+     - The TDC deck drove fb_clk through a 50 ps ramp and 1.2 kohm, a 31 ps rise at every corner,
+       where the whole deck's div16 gives 20, 26 and 16 ps. At ff_cold the model's TDC read the whole
+       deck's codes alike in only 46 and 54% of conversions, and nothing judged it.
+     - Moderate (agreement)
+     - The TDC deck's fb_clk comes through div16's output flop and stage. Each run prints its share of
+       codes read alike (loop.codes_read_pct).
+     - Loop bench in the CI run at 7080647: rise at the TDC 30.8, 41.2 and 25.1 ps in the TDC deck against
+       30.1, 40.4 and 24.6 ps in the whole deck. Codes read alike 69 to 100%, under 80% in one run at tt
+       and one at ff_cold (pending codes_read).
+   * - M8
+     - The row said "until settled", but the runs end 1.66 to 2.33 steps off, ten cycles from the
+       first correction.
+     - Minor (row text)
+     - The locked row states the window that its figure uses and that its runs stay inside the bank.
+       A longer run adds no sensitivity to ki (24 cycles scored 19.2 and 9.2% for ki x2 and x0.5).
+     - Limits file, row model_agreement.
+   * - F1
+     - The whole deck costs 6.1 to 6.7 CPU s per simulated ns, and no ngspice setting that keeps the
+       figures cuts it much. The logic fault reran the 38-case logic bench (14 CPU minutes) for its reset
+       row, and six long runs held 2.1 to 2.3 GB each.
+     - Moderate (landing time)
+     - No setting changes for cost. The logic fault runs the reset test alone (sim/rtl_bench.py --reset,
+       make rtl-reset). The long decks save only the vectors they write. The sign-off's time stays pending
+       against the specification's 30 minutes, with the floor and the earlier attempts in the failure
+       notes, section 9.
+     - @@F1
+   * - F2
+     - The 6.25 ps maximum time step runs the DCO about 0.09% slow, so every absolute frequency of the
+       benches carries that bias.
+     - Minor (records)
+     - The bias is measured at each corner with a halved step (make dco-step-bias) and given in the
+       datasheet, section 4, beside the range figures.
+     - make dco-step-bias at afca8e0: -992 (tt), -998 (ss_hot) and -954 ppm (ff_cold) against the
+       halved step, -1272 to -1330 ppm extrapolated to zero step.
+   * - D1
+     - README marked the TDC rows met on nominal devices, while the ten-seed mismatch run gives widest
+       codes of 12.5 to 15.6 ps and missing codes in 3 of 8 seeds.
+     - Minor (records)
+     - README gives both side by side, and L1 stays pending.
+     - README, results table.
+   * - D2
+     - Stale or unnamed figures: the DCO's current and amplitude, the unit step in the DCO netlist, the
+       datasheet's sections 3 and 5, the drift and sweep results and the covering runs of C1, L1, C3, L4,
+       L6 and P2.
+     - Minor (records)
+     - Regenerated from make targets at a named commit.
+     - make blocks, outdiv at the three corners, make dco-drift, make norm-sweep and make overlap-sweep
+       at 20ca951, and make dco at 9f9e788 and c03291f (datasheet sections 2 to 5 and 7, the netlist's
+       comments, and the covering runs of C1 to C3, L1, L4 to L6, P2, R2 and R4).
+   * - D3
+     - The pending list omitted the frequency monitor, quoted the time aim as 35 minutes and cited
+       attempts recorded nowhere else.
+     - Minor (records)
+     - The pending list has a key frequency_monitor, quotes 30 minutes with the measured floor, and the
+       attempts are in the failure notes, section 9.
+     - signoff/pending, keys frequency_monitor and signoff_time.
+   * - D4
+     - An integrator could not use the datasheet: no I/O timing of the register port, clk_out ungated
+       through band search with nothing saying to hold the cores, no power by block, no power-down current,
+       no reference requirement, and mon_clk and the logic supply missing from the pins.
+     - Moderate (integration)
+     - The datasheet gives the pins with their domains and the logic supply, the register port's and
+       control pins' timing against ref_in, clk_out from reset to lock with the frequencies of band
+       search at each corner, the instruction to hold the cores in reset until lock, power by block at
+       tt, the power-down current and the reference that the jitter figure assumes.
+     - Datasheet, sections 2.1 to 2.5.
+   * - D5
+     - README's set-up installed only Python packages and named none of the tools, and make loop took
+       every core.
+     - Minor (records)
+     - README has a prerequisites table with the versions in use and PDK_ROOT, and the bench pool's core
+       limit (ESKSTEPCLOCK_CORES).
+     - README, prerequisites.
+
+5.1 Mutations and the tests that catch them
+-------------------------------------------
+
+Each mutation that T1 to T3 list was applied by hand to a scratch copy of the project at t1's head
+(2a28baa and later), and every test except the logic bench's was run against it. All of them now fail
+the test named in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 24 40
+
+   * - Finding
+     - Mutation
+     - Where
+     - Failing test
+   * - T1
+     - white_drive without the cross densities
+     - sim/dco_noise.py, white_drive
+     - test_dco_noise.py::test_differential_source_counts_both_nodes_together
+   * - T1
+     - flicker_fit returning white and flicker swapped
+     - sim/dco_noise.py, flicker_fit
+     - test_dco_noise.py::test_flicker_corner_follows_the_mean_of_the_sensitivity
+   * - T1
+     - Tank resistor noise 2kT/R
+     - sim/dco_noise.py, tank_phase_noise
+     - test_dco_noise.py::test_ideal_tank_phase_noise_matches_leeson
+   * - T1
+     - Edge timing noise S·T instead of S·T/2
+     - sim/dco_noise.py, edge_timing_noise
+     - test_dco_noise.py::test_edge_timing_noise_of_an_integrated_current
+   * - T1
+     - timing_noise doubled
+     - sim/dco_noise.py, timing_noise
+     - test_dco_noise.py::test_timing_noise_is_voltage_over_slope
+   * - T1
+     - density_at interpolated linearly
+     - sim/dco_noise.py, density_at
+     - test_dco_noise.py::test_low_frequency_noise_goes_through_the_mean_sensitivity
+   * - T1
+     - Cmin and Cmax swapped
+     - sim/dco.py, unit_step_parameters
+     - test_dco_measure.py::test_step_parameters_of_an_ideal_step
+   * - T1
+     - integrated_jitter times √2
+     - model/jitter.py, integrated_jitter
+     - test_jitter.py::test_tone_inside_band and six others
+   * - T1
+     - sampled_jitter divided by √2
+     - sim/model_jitter.py, sampled_jitter
+     - test_model_jitter.py::test_first_order_low_pass_of_sampled_white_noise
+   * - T1
+     - Phase-noise jitter without its factor 2
+     - sim/model_jitter.py, phase_noise_jitter
+     - test_model_jitter.py::test_white_phase_noise_over_the_band
+   * - T1
+     - fine_step_sigma doubled
+     - sim/model_jitter.py, fine_step_sigma
+     - test_model_jitter.py::test_fine_step_sigma
+   * - T1
+     - TDC offset taken at either end of its bracket
+     - sim/tdc_crossing.py, offsets
+     - test_tdc_crossing.py::test_offset_is_the_middle_of_its_reads
+   * - T1
+     - read_spectrum without its square
+     - sim/dco_noise.py, read_spectrum
+     - test_dco_noise.py::test_spectrum_file_reads_as_a_power_density
+   * - T2
+     - residual_steps taking abs(min)
+     - sim/loop_measure.py, residual_steps
+     - test_loop_measure.py::test_residual_is_the_largest_error_of_either_sign_in_both_orders
+   * - T2
+     - Worst low, high, overlap, fine step or stress of the tail codes picked the wrong way
+     - sim/dco.py, range_figures and worst_stress
+     - test_dco_measure.py::test_range_figures_take_the_worst_of_unequal_codes_in_both_orders
+   * - T2
+     - TDC range taken as the larger end, or at one end only
+     - sim/tdc_bench.py, place_figures
+     - test_tdc_bench.py::test_range_is_the_nearer_end_with_uneven_codes_in_both_orders
+   * - T2
+     - Mid spread taken as a minimum, or over the wide or narrow codes only
+     - sim/tdc_bench.py, width_figures
+     - test_tdc_bench.py::test_mid_spread_is_the_largest_departure_of_either_sign
+   * - T3
+     - run_spice without its log scan
+     - sim/spice_run.py, run_spice
+     - test_spice_run.py::test_a_failed_meas_fails_although_ngspice_exits_0 and
+       test_wrdata_of_a_missing_vector_fails_although_ngspice_exits_0
+   * - T3
+     - run_spice without its exit-code check
+     - sim/spice_run.py, run_spice
+     - test_spice_run.py::test_a_non_zero_exit_fails
+   * - T3
+     - TDC sweep reading files of an earlier run (all, or the dither files only)
+     - sim/tdc_bench.py, sweep
+     - test_tdc_bench.py::test_a_sweep_never_reads_the_files_of_an_earlier_run
+
+About 80 further mutations of the same kinds (factors of 2, swapped signs and edges, worst taken as
+best) were run the same way. 13 of them first passed every test, and each now fails the test added for
+it, as the table below gives (one row where one test catches several). The rest were caught by tests
+that existed already.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 42
+
+   * - Mutation
+     - Where
+     - Failing test
+   * - Amplitude or differential swing without its half, or tank_n read for tank_p
+     - sim/dco.py, window_figures
+     - test_dco_measure.py::test_window_figures_of_a_known_tank_swing
+   * - Drift sign swapped
+     - sim/dco.py, window_figures
+     - test_dco_measure.py::test_window_drift_has_the_sign_of_the_frequency_change
+   * - Largest drift of one sign only
+     - sim/dco.py, largest_drift
+     - test_dco_measure.py::test_largest_drift_is_the_largest_of_either_sign_in_both_orders
+   * - Dither edge falling, or not the first after the reference
+     - sim/tdc_bench.py, read_dither
+     - test_tdc_bench.py::test_dither_delay_is_the_first_rising_cf0_after_the_reference
+   * - Bisection centre with the reference as a maximum and the clocks as a minimum
+     - sim/tdc_bench.py, centre
+     - test_tdc_bench.py::test_bisection_centre_takes_the_earliest_reference_and_latest_clocks_in_both_orders
+   * - Latest settling taken as a minimum
+     - sim/tdc_bench.py, latest_settling
+     - test_tdc_bench.py::test_latest_bit_counts_from_each_conversion_own_reference_in_both_orders
+   * - Dither trim divided by 8 instead of 7, its sign swapped, or its monotonic check dropped
+     - sim/tdc_bench.py, dither_trim
+     - tests/test_tdc_bench.py, dither_trim tests
+   * - Worst phase step taken as the better run
+     - sim/loop_measure.py, worst_phase_step
+     - test_loop_measure.py::test_worst_phase_step_of_unequal_runs_in_both_orders
+   * - Static phase offset without its magnitude
+     - sim/loop_measure.py, static_phase_offset
+     - test_loop_measure.py::test_static_phase_offset_is_the_size_of_the_last_mean_skew
+   * - Fractional loop latency dropped
+     - model/loop.py, closed_loop_transfer
+     - test_loop_model.py::test_closed_loop_transfer_at_a_quarter_of_the_reference_rate

@@ -86,15 +86,45 @@ ref_clk and takes the release on its second edge. In reset the bias cell and the
 2.4). After the release the sequencer (document "Loop logic and registers", section 6) enables the bias,
 starts the DCO 5 us later and searches the coarse band from 15 us on. It then locks, re-centres if
 needed, normalizes the loop gain and asserts lock. In the model bench's cold starts on the plants
-measured at the three corners, lock was asserted 203.6 to 244.6 us after the release (CI at 947f19e,
-model), within the specification's 400 us.
+measured at the three corners, the phase error settled 203.3 to 244.7 us after the release (CI at
+7080647, model), within the specification's 400 us, and lock was asserted about 2 us later.
 
 clk_out is not gated. From the DCO's start it runs at half the frequency of every band that the search
 tries, so it can reach any frequency between half the DCO's lowest and highest. At the reset tail code
 of 10 that is 1.46 to 1.75 GHz at tt, 1.35 to 1.66 GHz at ss_hot and 1.55 to 1.84 GHz at ff_cold (dco
 bench at 9f9e788, schematic). The cores must therefore be held in reset until lock is asserted.
 
-<!-- clk_out during band search, per corner -->
+In the model bench's cold starts, clk_out passes through the frequencies below from the DCO's start to
+the first lock, one row for each band held (model bench in the CI run at bb74569, RTL around the plant
+measured on the schematic). Times count from the release of rst_n, and the tail code stays at its
+reset value of 10. In the last row the loop is tracking, and lock is asserted at its end, about 2 us
+after the phase error has settled within one TDC step (the lock time of section 7).
+
+| Corner | From (us) | To (us) | Band | Fine code | clk_out (GHz) |
+|---|---|---|---|---|---|
+| tt | 5.0 | 25.5 | 64 | 32 | 1.5852 |
+| tt | 25.5 | 35.9 | 32 | 32 | 1.6624 |
+| tt | 35.9 | 46.3 | 48 | 32 | 1.6228 |
+| tt | 46.3 | 97.9 | 56 | 32 | 1.6040 |
+| tt | 97.9 | 108.3 | 60 | 32 | 1.5948 |
+| tt | 108.3 | 159.9 | 58 | 32 | 1.5994 |
+| tt | 159.9 | 211.5 | 57 | 32 | 1.6017 |
+| tt | 211.5 | 246.7 | 58 | 19 to 32 | 1.5994 to 1.6002 |
+| ss_hot | 5.0 | 25.5 | 64 | 32 | 1.4868 |
+| ss_hot | 25.5 | 35.9 | 32 | 32 | 1.5677 |
+| ss_hot | 35.9 | 46.3 | 16 | 32 | 1.6128 |
+| ss_hot | 46.3 | 56.8 | 24 | 32 | 1.5901 |
+| ss_hot | 56.8 | 108.3 | 20 | 32 | 1.6013 |
+| ss_hot | 108.3 | 118.8 | 22 | 32 | 1.5957 |
+| ss_hot | 118.8 | 170.4 | 21 | 32 | 1.5985 |
+| ss_hot | 170.4 | 205.5 | 20 | 28 to 57 | 1.5997 to 1.6016 |
+| ff_cold | 5.0 | 25.5 | 64 | 32 | 1.6750 |
+| ff_cold | 25.5 | 35.9 | 96 | 32 | 1.6090 |
+| ff_cold | 35.9 | 46.3 | 112 | 32 | 1.5788 |
+| ff_cold | 46.3 | 56.8 | 104 | 32 | 1.5937 |
+| ff_cold | 56.8 | 108.3 | 100 | 32 | 1.6013 |
+| ff_cold | 108.3 | 159.9 | 102 | 32 | 1.5975 |
+| ff_cold | 159.9 | 246.7 | 101 | 18 to 32 | 1.5994 to 1.6003 |
 
 If calibration fails, the sequencer stops in step 12 with the cause in STATUS[6:4], and lock is never
 asserted. When lock is lost, lock falls and STATUS[1] is set, and the sequencer restarts the divider or
@@ -173,8 +203,8 @@ timing noise with the reference buffer's, and the TDC and fine-step quantization
 reference's phase to clk_out through its closed-loop response, a low-pass of about 2 MHz, with the same
 time error at the output as at the input. A reference's own jitter, integrated through that response
 from 10 kHz to 50 MHz, therefore adds in quadrature to the estimate. To keep the 1.5 ps limit, that
-filtered jitter must stay below 0.87 ps rms, which is the room left at ff_cold, where the estimate is
-1.22 ps (1.26 ps at tt and 1.32 ps at ss_hot).
+filtered jitter must stay below 0.91 ps rms, which is the room left at ff_cold, where the estimate is
+1.19 ps (0.84 ps at tt and 0.72 ps at ss_hot, model bench in the CI run at 7080647).
 
 ## 3. Blocks
 
@@ -238,6 +268,23 @@ simulated dc level and amplitude, reads 2.0 to 3.9% above the measured step. The
 step 2 to 4% low during the start's settling (failure notes, section 8). On the ideal single-ended
 tank of the pcalc bench (L = 10 nH, Cmax = 4 pF, Cmin = 1 pF, Amin = 0.5 V) it matches ngspice within
 0.0088% at 39 switching voltages.
+
+Every bench runs the DCO with a maximum time step of 6.25 ps, about 50 points a cycle, and trapezoidal
+integration reads an LC tank slow at that step. The table below gives the bias, measured at the loop's
+band of each corner with fine code 32 and tail code 10 against a run at half the step (make dco-step-bias
+at afca8e0, schematic, trtol 1 as in the whole deck). Because the error goes with the square of the step,
+the whole bias at 6.25 ps is 4/3 of that difference. Every absolute frequency in this datasheet,
+the range figures above included, reads low by about that much, while the loop's figures use
+differences at one step and carry none of it.
+
+| Corner | Band | At 6.25 ps (GHz) | At 3.125 ps (GHz) | Difference (ppm) | Difference (MHz) | Whole bias (ppm) |
+|---|---|---|---|---|---|---|
+| tt | 58 | 3.2017 | 3.2048 | -992 | -3.18 | -1322 |
+| ss_hot | 20 | 3.2060 | 3.2092 | -998 | -3.20 | -1330 |
+| ff_cold | 101 | 3.2024 | 3.2054 | -954 | -3.06 | -1272 |
+
+The trapezoidal rule's own error, (2 pi f h)^2/12, predicts -951 to -990 ppm for the difference, within
+1% of the measured figures.
 
 ## 5. Dividers and output
 
@@ -313,59 +360,101 @@ rule needs. In two seeds the dither trim does not move the code-16 centre monoto
 
 The loop bench runs in the two-run form. The whole transistor deck (the analog top of section 3 with the coil,
 the logic in d_cosim) costs 4 to 8 s of CPU for each nanosecond simulated with a 6.25 ps maximum step,
-depending on the load, so 50 reference cycles would take well over the bench's 30 minutes. The settling
+depending on the load, so 50 reference cycles would take well over the bench's time-out. The settling
 run therefore has a behavioural oscillator and dividers in the logic simulator, fitted at the corner to
 DCO runs of the dco, driver, buffer and divider cells, and the reference buffer, bias, TDC and logic as
 in the product. Two phase-step runs of 16 reference cycles then run on the whole transistor deck from the
-measured presets, once with the feedback 8 steps early and once 8 steps late.
+measured presets, once with the feedback early and once late.
 
-The bench takes its band from a band map (band 0 at both fine ends and each coarse bit alone), and one
-open run of the whole deck at the map's fine code gives the deck's own frequency (from 20 ns on) and
-feedback skew. Every deck starts the DCO's tail node at 0.40 V, near its level in oscillation, because
-from its resting level it settles over about 20 ns. The fine preset comes from the block runs' fine table
-moved onto the open run's frequency. The TDC is measured in one
-100 MHz deck of the reference buffer, bias and TDC with 30 conversions 12.5 ps apart: each tap's threshold
-comes from the crossing times of its start and stop taps, interpolated between the conversions either
-side, and the sense amplifiers' offset is a line over the tap index fitted to the conversions' own words.
-The deck runs with trtol at 1, as the settling run's d_cosim devices set it.
+The bench takes its band from a band map (band 0 at both fine ends and each coarse bit alone) and
+measures the fine tables of that band and of its neighbour toward mid-bank. Each phase-step run is aimed
+at 8 TDC steps, or fewer down to 6 where the model's run would come within 2 codes of a bank end, and it
+runs in the band whose model run stays inside the bank and whose lock code lies nearer code 32, as
+re-centring places the loop. A run whose fine code reaches 0 or 64 inside the judged window fails the
+bench. Each run has its own open run of the whole deck at the band's lock code, which gives the deck's
+own frequency (from 20 ns on) and feedback skew, and its own GAIN preset. Every deck starts the DCO's
+tail node at 0.40 V, near its level in oscillation, because from its resting level it settles over about
+20 ns. The block DCO decks run at trtol 1, as the d_cosim devices set it on the whole deck, because
+ngspice's default of 7 alone moved the block DCO 0.22 MHz at tt.
+
+The TDC is measured in one 100 MHz deck of the reference buffer, bias and TDC with 45 conversions 6.25 ps
+apart, from 170 ps early to 105 ps late. Its fb_clk comes through div16's output flop and stage, driven
+as in the whole deck, so that the edge at the TDC pin matches the whole deck's at each corner (table
+below). Each tap's threshold comes from the crossing times of its start and stop taps, interpolated between
+the conversions within one spacing of it, and the sense amplifiers' offset is a line over the tap index
+fitted to the conversions' own words. The conversions lie closer than the tdc bench's 12.5 ps because at
+ff_cold, where the codes are about 6 ps wide, one pair of conversions 12.5 ps apart bracketed three taps,
+and their estimates of those thresholds lay up to 4.75 ps apart (failure notes, section 6).
 
 The settling runs start with the feedback 6 steps early. The residual is the worst phase error of the
 last 20 of 61 cycles, measured from the reference and feedback edges against the centre of code 16 that
 the TDC deck finds, in mean TDC steps. The TDC's own reading is given beside it (schematic TDC, with the
 oscillator and dividers behavioural as described above).
 
-The table below comes from the loop bench in the CI run at 947f19e (schematic).
+The table below gives the settling runs' figures from the loop bench in the CI run at 7080647 (schematic).
 
-| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Phase step, early and late (%) | Model against the settling run (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 58 | 0x1205 | 7.21 | 0.25 | 0.88 | 30.3 | 1.59, 1.93 | 1.80 |
-| ss_hot | 20 | 0x12B7 | 7.55 | 0.09 | 0.63 | 33.1 | 8.97, 8.86 | 0.96 |
-| ff_cold | 101 | 0x0F54 | 6.14 | 0.10 | 0.75 | 28.7 | 3.90, 4.46 | 1.69 |
+| Corner | Band | GAIN preset | Mean TDC step (ps) | loop.residual_steps | From the TDC | Static phase offset (ps) | Model against the settling run (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 58 | 0x1213 | 7.23 | 0.62 | 0.50 | 32.8 | 1.12 |
+| ss_hot | 20 | 0x12BA | 7.53 | 0.33 | 0.88 | 31.9 | 2.19 |
+| ff_cold | 101 | 0x0ECF | 5.94 | 0.67 | 0.75 | 28.6 | 1.38 |
 
 The model agreement row compares model/loop.py's edge-by-edge model with each phase-step run of the
 whole deck. The model starts at the run's first correcting conversion from the run's phase error
 measured from the edges, its fine preset and its place in the dither sequence, with the bench's fine
-table moved onto the open run's frequency and the bench's own TDC thresholds and trim, so code 16 is
-never fitted to the compared run. The figure is the rms difference of the two phase-error trajectories
-over the rms of the run's, from the first correction to the end of the run, which must lie past the
-point where the error has fallen to 1/e of its start. The worse of the two runs is loop.phase_step_error_pct.
-Over 12 cycles, about what the bench's runs hold from their first correction, a model with twice or half
-the proportional gain or the plant's gain scores 34 to 52% against a model-made run, and one 10% off
-scores 1 to 9%
-(tests/test_model_agreement.py). The integral path, about 1/160 of the proportional one, moves the figure
-little within the run (twice or half of it scores about 2%). The comparison with the settling run, as
-the rms difference over the step, is printed beside it as loop.settle_agreement_pct. In the CI run at
-947f19e the runs started 7.97 to 8.09 steps off and fell to 1.7 to 2.3 steps by their 16th conversion,
-and the worse run of each corner gave 1.93% (tt), 8.97% (ss_hot) and 4.46% (ff_cold) against the 20%
-limit. At ss_hot the early run falls faster and the late run slower than the model, by about 0.04 steps
-a cycle each, as a frequency about 0.1 MHz below the anchor would make them.
+table moved onto the open run's frequency (the anchor) and the bench's own TDC thresholds and trim, so
+code 16 is never fitted to the compared run. The figure is the rms difference of the two phase-error
+trajectories over the rms of the run's, over ten or more cycles from the first correction, past the
+point where the error has fallen to 1/e of its start. The worse of the two runs is
+loop.phase_step_error_pct, and it is this anchored figure that meets the row. The bench prints beside it
+the anchor shift and the figure of a model on the block runs' fine table alone (unanchored), which the
+row does not judge. It also prints the share of conversions in which the model's TDC, fed the run's own
+skews, reads the whole deck's code (codes read alike).
+
+The table below gives every phase-step run of the CI run at 7080647 (model and whole transistor deck, schematic).
+
+| Corner | Run | Band | Lock code | GAIN preset | Aimed (steps) | At first correction (steps) | Fine codes in window | Anchored (%) | Unanchored (%) | Anchor shift (MHz) | Codes read alike (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | early | 58 | 14 | 0x1213 | 8 | +8.00 | 14 to 28 | 3.41 | 1.68 | -0.058 | 85 |
+| tt | late | 57 | 51 | 0x1209 | 8 | -7.97 | 34 to 50 | 4.46 | 1.83 | -0.069 | 69 |
+| ss_hot | early | 21 | 6 | 0x12AE | 8 | +7.91 | 4 to 18 | 9.69 | 30.21 | -0.347 | 100 |
+| ss_hot | late | 20 | 51 | 0x12BA | 8 | -8.02 | 32 to 48 | 10.80 | refused (the model moves a cycle before the run) | -0.345 | 92 |
+| ff_cold | early | 101 | 20 | 0x0ECF | 8 | +7.91 | 21 to 32 | 5.71 | 12.51 | +0.117 | 69 |
+| ff_cold | late | 101 | 20 | 0x0ECF | 8 | -8.10 | 8 to 21 | 1.60 | 7.91 | +0.117 | 92 |
+
+The worse run of each corner gives 4.46% (tt), 10.80% (ss_hot) and 5.71% (ff_cold) against the 20%
+limit, and the fine code stays between 4 and 50 in every run's window. The anchor moves the block runs' fine
+table by -0.06 MHz (tt), -0.35 MHz (ss_hot) and +0.12 MHz (ff_cold). Unanchored, the model agrees within
+1.8% at tt and 12.5% at ff_cold, but at ss_hot the early run scores 30.2% and the late run is refused,
+because a table 0.35 MHz off moves the model's first correction a cycle early. The whole deck and the
+block decks now run at the same trtol, so the shift at ss_hot does not come from that setting, and its
+cause is not found yet.
+
+The model's TDC reads the whole deck's own codes alike in 69 to 100% of the conversions, and under 80%
+in one run at tt and one at ff_cold (pending codes_read). The table below gives the rise of
+fb_clk at the TDC's input in the TDC deck, where it comes through div16's output stage, and in the whole
+deck (loop bench, the CI run at 7080647, schematic).
+
+| Corner | fb_clk rise at the TDC, TDC deck (ps) | fb_clk rise at the TDC, whole deck (ps) |
+|---|---|---|
+| tt | 30.8 | 30.1 |
+| ss_hot | 41.2 | 40.4 |
+| ff_cold | 25.1 | 24.6 |
+
+On the whole-deck runs stored in tests/cases (loop bench in the CI run at bb74569, whose runs the CI
+run at 7080647 repeated), a model with twice or half the proportional gain scores 24.6 to 57.6% and one
+with twice or half the plant's gain 26.4 to 59.2%, in every run (tests/test_phase_step_cases.py). The
+integral path, about 1/160 of the proportional one, moves the figure little within the run: twice or
+half of it scores 1.7 to 12.6%, under the limit, and those cases are listed misses. The comparison with the
+settling run, as the rms difference over the step, is printed beside it as loop.settle_agreement_pct.
+Over its 58 cycles doubled gains score only 3.4 to 11.8% (listed misses, tests/test_settling_misses.py).
 
 GAIN is preset from the corner's measured fine step and TDC step (model/gain.py). The two phase-step
 runs also give loop.sign_errors, loop.count_error, the divider's restart count and the power. In the CI
-run at 947f19e every correction had the right sign and every judged feedback period held exactly 32 DCO
+run at 7080647 every correction had the right sign and every judged feedback period held exactly 32 DCO
 cycles at all three corners, div2_tspc took exactly 32 DCO cycles from the release of div_hold to the
 first feedback edge, and the analog blocks drew 14.8 mW at tt, 13.8 mW at ss_hot and 16.2 mW at ff_cold.
-The static phase offset of 29 to 33 ps misses the 20 ps stretch limit.
+The static phase offset of 28.6 to 32.8 ps misses the 20 ps stretch limit.
 
 A frequency step, the same comparison on a whole-deck run started in phase 6 fine codes off the lock
 preset, is the make target freq-step, outside CI for its cost. Its one run, at aadb26d at tt (schematic),
@@ -379,17 +468,17 @@ left and the loop gain where the loop settles. The thresholds now carry each cod
 former half-step sweep needed a cubic through them. A cold start that ends with a calibration flag, or
 without lock, runs on to 800 us and prints that length as the lock time, a lower bound, with STATUS
 beside it, and the rows that need a locked loop get no figure. Its figures are given below (model, on
-the schematic plant, from the CI run at 947f19e).
+the schematic plant, from the CI run at 7080647).
 
 | Corner | Lock time (us) | Band | Locked code | Normalized GAIN | Gain against the plant | Bandwidth (MHz) | Peaking (dB) | Jitter (ps rms) | Largest spur (dBc) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 244.5 | 58 | 21 | 0x119B | +1.9% | 2.04 | 0.42 | 0.81 | -64.4 |
-| ss_hot | 203.6 | 20 | 52 | 0x1265 | -2.2% | 1.96 | 0.43 | 0.72 | -67.7 |
-| ff_cold | 244.6 | 100 | 50 | 0x0EEA | -6.9% | 1.86 | 0.45 | 1.22 | -66.1 |
+| tt | 244.6 | 58 | 23 | 0x11F7 | -2.7% | 1.93 | 0.44 | 0.84 | -67.6 |
+| ss_hot | 203.3 | 20 | 53 | 0x1290 | +3.1% | 2.06 | 0.42 | 0.72 | -66.6 |
+| ff_cold | 244.7 | 101 | 22 | 0x0E7E | -3.5% | 1.91 | 0.44 | 1.19 | -63.2 |
 
 The gain against the plant compares the normalized gain with the plant's loop gain at the codes where
-the loop sits. The thresholds now carry each code's own width (6.43 ps there at ff_cold against a mean
-step of 6.14 ps), so the figure holds the code-to-code spread that normalization at the lock point
+the loop sits. The thresholds carry each code's own width (6.01 ps there at ff_cold against a mean
+step of 5.94 ps), so the figure holds the code-to-code spread that normalization at the lock point
 (pending C1) would remove.
 
 The limits are 400 us, 1.5 to 2.5 MHz, 1 dB and 1.5 ps. The jitter and spur are estimates from simulated
@@ -401,7 +490,7 @@ match its L(f) through the loop. The TDC's timing noise comes from .noise of eac
 switching point. The DCO's largest source is the low-frequency noise of its tail current, which reaches
 the phase through pushing. Most of it came from the beta multiplier, mirrored 470 times, until the gate
 of the bias cell's ibias source was filtered (failure notes, section 8). The DCO's L(f) at 1 MHz is now
--104.8, -111.7 and -100.3 dBc/Hz at tt, ss_hot and ff_cold (CI at 947f19e), against -91.9 dBc/Hz at tt
+-104.8, -111.7 and -100.3 dBc/Hz at tt, ss_hot and ff_cold (CI at 947f19e and 7080647), against -91.9 dBc/Hz at tt
 before the filter. The former figures of -106.2 and -99.8 dBc/Hz at tt and ff_cold came from kicks that a
 fit read as unkicked (failure notes, section 8).
 
