@@ -586,7 +586,9 @@ from the CI run at 7080647.
        make rtl-reset). The long decks save only the vectors they write. The sign-off's time stays pending
        against the specification's 30 minutes, with the floor and the earlier attempts in the failure
        notes, section 9.
-     - @@F1
+     - Logic fault at 7080647: the reset test alone, 0.9 CPU s, caught (faults 3 of 3). The CI run at
+       7080647 took 69.3 minutes of wall time and 441 user CPU minutes, over the 407 held to, and the
+       sign-off's time stays pending (signoff_time). Failure notes, section 9.
    * - F2
      - The 6.25 ps maximum time step runs the DCO about 0.09% slow, so every absolute frequency of the
        benches carries that bias.

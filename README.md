@@ -93,8 +93,7 @@ many slots as the machine has cores, so `make loop` takes every core it is given
 limits the pool, for example `ESKSTEPCLOCK_CORES=4 make loop`. The slots are lock files in
 /tmp/eskstepclock-ngspice-UID, shared by every bench and checkout of the same user, and
 ESKSTEPCLOCK_SLOTS moves them to another folder. A freed slot goes to the waiting run of the highest
-priority: the tdc, dco, logic and pcalc benches first, whose work is short and whose time-outs are 30 or
-40 minutes, then the loop and model benches, then the make targets outside the sign-off.
+priority: the tdc, dco, logic and pcalc benches first, whose work is short, then the loop and model benches, then the make targets outside the sign-off.
 
 The loop bench takes about 30 to 45 minutes a corner on its own. Most of it goes into the two phase-step
 runs of the whole transistor deck, 16 reference cycles each, which run side by side with the settling run
@@ -103,17 +102,18 @@ given the presets. Its progress can be followed in
 build/signoff/eskstepclock.sim.loop/spec/loop/CORNER/command.log, to which every ngspice run writes its
 CPU time, with the presets and phase errors, as the bench goes. Inside the whole sign-off the same log is
 build/signoff/eskstepclock/spec/loop/CORNER/command.log, and the bench prints its total as loop.cpu_s.
-There the loop bench waits for slots behind the shorter benches at first, and it took 42 to 60 minutes a
-corner in the CI run at 947f19e. The TDC bench takes 12 to 18 minutes a corner and the model bench 33 to
-45 minutes inside the sign-off, and both log their runs the same way.
+There the loop bench waits for slots behind the shorter benches at first, and it took 46 to 55 minutes a
+corner in the CI run at 7080647. The TDC bench takes 11 to 16 minutes a corner and the model bench about
+43 minutes inside the sign-off, and both log their runs the same way.
 
 The model bench is the loop bench's script run with --model. It measures the corner's plant through the
 netlist (band map, TDC thresholds, trim step) and writes it to plant.json in its run folder, runs the
 RTL's cold start around it, and then the noise runs of the jitter estimate. The logic bench (`rtl`,
 cocotb around the stepping plant in Icarus, with the reset test) runs its cases in four shards and has no
-corner. The sign-off starts every bench run at once. The CI run at 947f19e took 73 minutes on a clean
-clone with 8 cores, against the specification's aim of 30 minutes (datasheet, section 8). The time-outs
-are 30 minutes, except the dco bench's 40 and the loop and model benches' 75.
+corner. The sign-off starts every bench run at once. The CI run at 7080647 took 69 minutes of wall time
+and 441 minutes of user CPU on a clean clone with 8 cores, against the specification's aim of 30 minutes
+(datasheet, section 8). Each bench's time-out is at most half again its longest wall time in CI: 17
+minutes for the logic bench, 21 for dco, 24 for tdc, 65 for model and 75 for loop.
 
 `make CORNER=ss_hot dco` runs one bench at another corner, `make blocks` runs the short block benches at
 tt (about 15 minutes, most of it in the duty_detector, power and power_down benches), `make devices`

@@ -525,27 +525,33 @@ normalization to lock at a die slew of 1000 C/s.
 Every ngspice run of a command bench and every shard of the logic bench takes one of as many slots as the
 machine has cores. A freed slot goes to the waiting run of the highest priority: the tdc, dco, logic
 and pcalc benches first, whose work is short, then the loop and model benches, then the make targets
-outside the sign-off. The sign-off starts
-every bench run at once, and the tests run beside it on a pool of their own, one core wide. Every command
-bench prints the CPU time of each ngspice run on stderr and its total as cpu_s. The table below gives
-those totals in CPU minutes from the CI run at 947f19e on a clean clone (8 cores).
+outside the sign-off. The sign-off starts every bench run at once, and the tests run beside it on a pool
+of their own, one core wide. Every command bench prints the CPU time of each ngspice run on stderr and
+its total as cpu_s. The table below gives those totals in CPU minutes, and the longest wall time of the
+bench's runs, from the CI run at 7080647 on a clean clone (8 cores).
 
-| Bench | tt | ss_hot | ff_cold | Total |
-|---|---|---|---|---|
-| loop | 71.1 | 60.9 | 81.4 | 213.4 |
-| model | 27.7 | 24.6 | 30.6 | 82.9 |
-| tdc | 12.0 | 11.3 | 16.4 | 39.7 |
-| dco | 11.9 | 11.9 | 13.7 | 37.5 |
-| rtl (no corner) | 17.0 | | | 17.0 |
-| pcalc (no corner) | 0.3 | | | 0.3 |
-| fault fine_varactor_long_channel (model bench) | 11.9 | 10.2 | 13.5 | 35.6 |
-| fault dither_flop_without_reset (rtl bench) | 15.8 | | | 15.8 |
+| Bench | tt | ss_hot | ff_cold | Total CPU | Longest wall (min) | Time-out (min) |
+|---|---|---|---|---|---|---|
+| loop | 68.3 | 59.3 | 76.0 | 203.5 | 55.2 | 75 |
+| model | 28.8 | 27.0 | 32.9 | 88.7 | 43.4 | 65 |
+| tdc | 10.7 | 9.7 | 14.2 | 34.7 | 16.0 | 24 |
+| dco | 10.8 | 9.8 | 11.0 | 31.7 | 14.4 | 21 |
+| rtl (no corner) | 16.2 | | | 16.2 | 11.4 | 17 |
+| pcalc (no corner) | 0.2 | | | 0.2 | 0.7 | |
+| fault fine_varactor_long_channel (model bench) | 14.8 | 13.0 | 18.2 | 46.0 | | |
+| fault dither_flop_without_reset (reset test) | 0.02 | | | 0.02 | | |
 
-The loop bench's two phase-step runs of the whole deck take 17.8 to 23.4 CPU minutes each, its settling
-run 11.8 to 17.1 and its open run 3.5 to 4.2. The outdiv deck bench prints only its analysis time on the
-wall clock, because ngspice gives no CPU time of its own. The whole CI run took 72.9 minutes of wall time
-and 463 minutes of user CPU, of which the spec stage took 60.1 minutes, the faults 12.8 and the tests,
-beside the sign-off, 5.8. The 35 minutes aimed at are not met (section 9).
+Each time-out is at most half again the longest wall time that the bench took in the CI runs at bb74569
+and 7080647. The loop bench's two phase-step runs of the whole deck take 14.5 to 20.3 CPU minutes each,
+its settling run 9.3 to 12.5 and its open runs 4.3 to 6.6 together. The outdiv deck bench prints only
+its analysis time on the wall clock, because ngspice gives no CPU time of its own.
+
+The whole CI run at 7080647 took 69.3 minutes of wall time and 441 minutes of user CPU, of which the spec
+stage took 55.5 minutes of wall time, the faults 13.7 and the tests, beside the sign-off, 5.2. That is
+more than the 407 user CPU minutes that CI is held to (pending signoff_time). The same benches took 5
+to 11% more CPU than in the CI run at bb74569 an hour earlier on the same machine, with identical
+figures, and the fine-varactor fault took 46.0 CPU minutes against 35.6 at 947f19e. The specification's
+aim of 30 minutes is not met (section 9).
 
 ## 9. Open items
 
