@@ -478,15 +478,9 @@ Six long runs held 2.1 to 2.3 GB each during that CI run. Inside each bench no r
 model bench repeats the loop bench's plant decks (57 CPU minutes), because benches share no results.
 
 **441 CPU minutes at 7080647.** After the logic fault was cut to the reset test alone, CI was expected
-to fall well under the 407 user CPU minutes of the review's run at c05600d. The CI run at bb74569, which
-stopped at a stale fault patch (below), took 367 minutes without the fine-varactor fault. The run at
-7080647, with figures identical to it, took 441: its benches took 5 to 11% more CPU for the same work,
-and the fine-varactor fault's model bench took 46.0 CPU minutes against 35.6 at 947f19e. The loop and
-model benches also grew by the TDC deck's 45 conversions in place of 30 and by an open run in each band
-that the phase-step runs use. The figure stays in the pending list (signoff_time).
-**Fault patch stale after a comment edit (CI at bb74569).** The comment beside the fine unit's varactors
-in the DCO netlist was corrected to the measured step, and the fine-varactor fault's patch still carried
-the old comment as context. The patch no longer applied, so the fault stopped before it simulated
-anything and the sign-off ended SIGNOFF FAIL. The patch was written again against the present netlist,
-and tests/test_fault_patches.py now applies every fault patch to a copy of its files, with no fuzz, so
-such a change fails the tests before the sign-off runs.
+to fall under the 407 user CPU minutes of the review's run at c05600d. The CI run at bb74569, which
+ended SIGNOFF FAIL at a stale fault patch (below), took 367 minutes without the fine-varactor fault. The
+run at 7080647, with figures identical to it, took 441. Its benches took 5 to 11% more CPU for the same
+work, and the fine-varactor fault's model bench took 46.0 CPU minutes against 35.6 at 947f19e. The loop
+and model benches also grew by the TDC deck's 45 conversions in place of 30, and the loop bench by an
+open run in each band that the phase-step runs use. The figure stays in the pending list (signoff_time).
