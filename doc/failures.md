@@ -484,3 +484,10 @@ run at 7080647, with figures identical to it, took 441. Its benches took 5 to 11
 work, and the fine-varactor fault's model bench took 46.0 CPU minutes against 35.6 at 947f19e. The loop
 and model benches also grew by the TDC deck's 45 conversions in place of 30, and the loop bench by an
 open run in each band that the phase-step runs use. The figure stays in the pending list (signoff_time).
+
+**Fault patch stale after a comment edit (CI at bb74569).** The comment beside the fine unit's varactors
+in the DCO netlist was corrected to the measured step, and the fine-varactor fault's patch still carried
+the old comment as context. The patch no longer applied, so the fault stopped before it simulated
+anything and the sign-off ended SIGNOFF FAIL. The patch was written again against the present netlist,
+and tests/test_fault_patches.py now applies every fault patch to a copy of its files, with no fuzz, so
+such a change fails the tests before the sign-off runs.
