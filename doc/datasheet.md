@@ -95,7 +95,7 @@ of 10 that is 1.46 to 1.75 GHz at tt, 1.35 to 1.66 GHz at ss_hot and 1.55 to 1.8
 bench at 9f9e788, schematic). The cores must therefore be held in reset until lock is asserted.
 
 In the model bench's cold starts, clk_out passes through the frequencies below from the DCO's start to
-the first lock, one row for each band held (model bench in the CI run at bb74569, RTL around the plant
+the first lock, one row for each band held (model bench in the CI run at 7080647, RTL around the plant
 measured on the schematic). Times count from the release of rst_n, and the tail code stays at its
 reset value of 10. In the last row the loop is tracking, and lock is asserted at its end, about 2 us
 after the phase error has settled within one TDC step (the lock time of section 7).
