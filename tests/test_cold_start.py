@@ -54,8 +54,8 @@ def test_sitting_width_of_equal_codes_is_the_step():
 def test_sitting_width_weights_by_stop_density():
     # Codes 1 and 2 of 2 and 6 units, taken as a uniform stop would take them
     thresholds = [0.0, 2.0, 8.0, 9.0]
-    assert sitting_width([1] * 2 + [2] * 6, thresholds) == pytest.approx(4.0)
-    assert sitting_width([2], thresholds) == pytest.approx(6.0)
+    assert sitting_width([1] * 2 + [2] * 6, thresholds) == pytest.approx(4.0, rel=1e-6, abs=0)
+    assert sitting_width([2], thresholds) == pytest.approx(6.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("codes, thresholds", [([0], [0.0, 1.0, 2.0]), ([3], [0.0, 1.0, 2.0]),
@@ -70,14 +70,14 @@ def test_local_loop_gain_matches_the_preset_formula():
     band, fine = 40, 30
     step = band_map.fine_step(band, fine)
     expected = plant_loop_gain(step, 6e-12, band_map.frequency(band, fine), 10e-9)
-    assert local_loop_gain(band_map, band, fine, 6e-12, 10e-9) == pytest.approx(expected)
+    assert local_loop_gain(band_map, band, fine, 6e-12, 10e-9) == pytest.approx(expected, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         local_loop_gain(band_map, band, fine, 0.0, 10e-9)
 
 
 def test_gain_error():
     assert gain_error(256 * 20, 0.05) == pytest.approx(0.0, rel=1e-6, abs=0)
-    assert gain_error(256 * 18, 0.05) == pytest.approx(-0.1)
+    assert gain_error(256 * 18, 0.05) == pytest.approx(-0.1, rel=1e-6, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -123,7 +123,7 @@ def test_measured_plant_refuses_a_file_that_is_not_json(tmp_path):
 
 def test_lock_lead_is_the_middle_of_the_lock_code():
     thresholds = np.arange(32) * 6.0 - 99.0
-    assert lock_lead(thresholds, 16) == pytest.approx(-6.0)
+    assert lock_lead(thresholds, 16) == pytest.approx(-6.0, rel=1e-6, abs=0)
     assert lock_lead(tdc_thresholds(Tdc(5e-12)), 16) == pytest.approx(0.0, abs=1e-18)
     with pytest.raises(ValueError):
         lock_lead(thresholds, 0)
@@ -133,7 +133,7 @@ def test_lock_lead_is_the_middle_of_the_lock_code():
 
 def test_sitting_width_takes_no_code_of_no_width():
     thresholds = [0.0, 2.0, 2.0, 9.0]
-    assert sitting_width([1, 3], thresholds) == pytest.approx(2 / (1 / 2.0 + 1 / 7.0))
+    assert sitting_width([1, 3], thresholds) == pytest.approx(2 / (1 / 2.0 + 1 / 7.0), rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         sitting_width([2], thresholds)
 
@@ -167,7 +167,7 @@ def _ended(step):
 
 def test_unlocked_lock_time_is_the_run_from_release():
     figures = unlocked_figures(_Harness(80000, [False] * 5), _ended(STEP_FAILED), 80000)
-    assert figures["lock_time_us"] == pytest.approx(800.005)
+    assert figures["lock_time_us"] == pytest.approx(800.005, rel=1e-6, abs=0)
     assert figures["locked"] is False
     assert unlocked_figures(_Harness(80000), _ended(STEP_NORM), 80000)["run_cycles"] == 80000
 
@@ -201,14 +201,14 @@ def test_band_search_rows_follow_the_bands_to_lock():
     assert [(row["band"], row["first_cycle"], row["last_cycle"]) for row in rows] == \
         [(64, 3, 6), (32, 7, 8), (48, 9, 13)]
     band = SEARCH_PLANT.dco.band
-    assert rows[0]["frequency_hz"] == pytest.approx(band(64)[32], rel=1e-12)
-    assert rows[1]["frequency_hz"] == pytest.approx(band(32)[32], rel=1e-12)
+    assert rows[0]["frequency_hz"] == pytest.approx(band(64)[32], rel=1e-12, abs=0)
+    assert rows[1]["frequency_hz"] == pytest.approx(band(32)[32], rel=1e-12, abs=0)
     assert rows[1]["frequency_hz"] > rows[0]["frequency_hz"]
     last = rows[2]
     assert (last["fine"], last["fine_low"], last["fine_high"]) == (32, 20, 44)
     # a higher fine code lowers the frequency
-    assert last["low_hz"] == pytest.approx(band(48)[44], rel=1e-12)
-    assert last["high_hz"] == pytest.approx(band(48)[20], rel=1e-12)
+    assert last["low_hz"] == pytest.approx(band(48)[44], rel=1e-12, abs=0)
+    assert last["high_hz"] == pytest.approx(band(48)[20], rel=1e-12, abs=0)
 
 
 def test_band_search_splits_at_a_tail_change_and_a_stop():

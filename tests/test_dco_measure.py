@@ -18,7 +18,7 @@ def sampled_sine(frequency, cycles=40, points=50, phase=0.0):
 def test_sine_gives_its_frequency():
     time, value = sampled_sine(3.2e9)
     crossings = bench.rising_crossings(time, value)
-    assert bench.frequency_from_crossings(crossings) == pytest.approx(3.2e9, rel=1e-6)
+    assert bench.frequency_from_crossings(crossings) == pytest.approx(3.2e9, rel=1e-6, abs=0)
     assert crossings.size == 39
 
 
@@ -31,7 +31,7 @@ def test_rising_edge_is_taken_not_falling():
 def test_slow_sine_is_not_read_as_fast():
     time, value = sampled_sine(1.6e9)
     frequency = bench.frequency_from_crossings(bench.rising_crossings(time, value))
-    assert frequency == pytest.approx(1.6e9, rel=1e-6)
+    assert frequency == pytest.approx(1.6e9, rel=1e-6, abs=0)
 
 
 # window figures
@@ -64,7 +64,7 @@ def test_window_drift_has_the_sign_of_the_frequency_change(chirp):
     # The half windows lie about 10 ns apart, so 0.1 MHz/ns drifts 1 MHz. Their
     # centres fall on crossings, which moves the figure by a few percent.
     figures = bench.window_figures(tank_wave(3.2e9, chirp, stop=22e-9), 1e-9, 21e-9)
-    assert figures["drift"] / 1e6 == pytest.approx(np.sign(chirp), rel=0.05)
+    assert figures["drift"] / 1e6 == pytest.approx(np.sign(chirp), rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("drifts", [[1.5e3, -4.0e3, 2.5e3], [4.0e3, -1.5e3, 2.5e3]])
@@ -76,51 +76,51 @@ def test_largest_drift_is_the_largest_of_either_sign_in_both_orders(drifts):
 # overlap and worst case
 def test_overlap_is_a_share_of_the_wider_band():
     # band k 3.300..3.310 GHz, band k+1 3.293..3.301 GHz
-    assert bench.band_overlap_pct(3.310e9, 3.300e9, 3.301e9, 3.293e9) == pytest.approx(10.0)
-    assert bench.band_overlap_pct(3.310e9, 3.302e9, 3.305e9, 3.295e9) == pytest.approx(30.0)
+    assert bench.band_overlap_pct(3.310e9, 3.300e9, 3.301e9, 3.293e9) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert bench.band_overlap_pct(3.310e9, 3.302e9, 3.305e9, 3.295e9) == pytest.approx(30.0, rel=1e-6, abs=0)
 
 
 def test_worst_overlap_with_unequal_bands_in_both_orders():
     wide_then_narrow = {0: (3.52e9, 3.51e9), 1: (3.513e9, 3.505e9), 2: (3.5075e9, 3.4975e9)}
     narrow_then_wide = {0: (3.52e9, 3.512e9), 1: (3.5145e9, 3.5045e9), 2: (3.5065e9, 3.4985e9)}
-    assert bench.worst_overlap_pct(wide_then_narrow, [0, 1]) == pytest.approx(25.0)
-    assert bench.worst_overlap_pct(wide_then_narrow, [1, 0]) == pytest.approx(25.0)
-    assert bench.worst_overlap_pct(narrow_then_wide, [0, 1]) == pytest.approx(20.0)
-    assert bench.worst_overlap_pct(narrow_then_wide, [1, 0]) == pytest.approx(20.0)
+    assert bench.worst_overlap_pct(wide_then_narrow, [0, 1]) == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert bench.worst_overlap_pct(wide_then_narrow, [1, 0]) == pytest.approx(25.0, rel=1e-6, abs=0)
+    assert bench.worst_overlap_pct(narrow_then_wide, [0, 1]) == pytest.approx(20.0, rel=1e-6, abs=0)
+    assert bench.worst_overlap_pct(narrow_then_wide, [1, 0]) == pytest.approx(20.0, rel=1e-6, abs=0)
 
 
 def test_gap_between_bands_reads_negative():
-    assert bench.band_overlap_pct(3.31e9, 3.30e9, 3.299e9, 3.29e9) == pytest.approx(-10.0)
+    assert bench.band_overlap_pct(3.31e9, 3.30e9, 3.299e9, 3.29e9) == pytest.approx(-10.0, rel=1e-6, abs=0)
 
 
 # drift cancelling step
 def test_step_cancels_linear_drift():
     drift = 40e3
     first, middle, last = 3.28e9, 3.28e9 + drift - 110e3, 3.28e9 + 2 * drift
-    assert bench.step_between(first, middle, last) == pytest.approx(110e3, rel=1e-9)
+    assert bench.step_between(first, middle, last) == pytest.approx(110e3, rel=1e-9, abs=0)
 
 
 def test_trapezoidal_correction_at_50_steps():
     frequency = 3.2e9
     corrected = bench.trap_corrected(frequency, 1 / (50 * frequency))
-    assert corrected / frequency - 1 == pytest.approx(1316e-6, rel=1e-3)
+    assert corrected / frequency - 1 == pytest.approx(1316e-6, rel=1e-3, abs=0)
 
 
 
 # step bias
 def test_trapezoidal_bias_at_50_steps_reads_slow():
     frequency = 3.2e9
-    assert 1e6 * bench.trap_bias(frequency, 1 / (50 * frequency)) == pytest.approx(-1316, rel=1e-3)
+    assert 1e6 * bench.trap_bias(frequency, 1 / (50 * frequency)) == pytest.approx(-1316, rel=1e-3, abs=0)
 
 
 def test_step_bias_of_a_slow_full_step():
     full = {"frequency": 3.199e9, "step": 6.25e-12}
     half = {"frequency": 3.202e9, "step": 3.125e-12}
     figures = bench.step_bias_figures(full, half)
-    assert figures["bias_mhz"] == pytest.approx(-3.0, rel=1e-9)
-    assert figures["bias_ppm"] == pytest.approx(-936.91, rel=1e-4)
-    assert figures["whole_bias_ppm"] == pytest.approx(-1249.22, rel=1e-4)
-    assert figures["trap_ppm"] == pytest.approx(-985.73, rel=1e-4)
+    assert figures["bias_mhz"] == pytest.approx(-3.0, rel=1e-9, abs=0)
+    assert figures["bias_ppm"] == pytest.approx(-936.91, rel=1e-4, abs=0)
+    assert figures["whole_bias_ppm"] == pytest.approx(-1249.22, rel=1e-4, abs=0)
+    assert figures["trap_ppm"] == pytest.approx(-985.73, rel=1e-4, abs=0)
 
 
 # varactor step parameters
@@ -209,8 +209,8 @@ def test_raw_file_gives_its_columns(tmp_path):
     write_raw(path, ["time", "v(tank_p)", "v(xdco.plate_p)"], table)
     wave = bench.read_raw(path)
     assert wave["time"][3] == pytest.approx(3e-12, rel=1e-6, abs=0)
-    assert wave["v(tank_p)"][4] == pytest.approx(0.4)
-    assert wave["v(xdco.plate_p)"][2] == pytest.approx(-0.4)
+    assert wave["v(tank_p)"][4] == pytest.approx(0.4, rel=1e-6, abs=0)
+    assert wave["v(xdco.plate_p)"][2] == pytest.approx(-0.4, rel=1e-6, abs=0)
 
 
 def test_truncated_or_complex_raw_file_raises(tmp_path):
@@ -364,10 +364,10 @@ def test_pushing_over_a_drifting_baseline():
     # 4 MHz up for 0.5 mA more, with 30 kHz of drift a window
     frequency = [3.2e9, 3.2e9 + 30e3 + 4e6, 3.2e9 + 60e3]
     current = [5.0e-3, 5.5e-3, 5.0e-3]
-    assert bench.pushing(*frequency, *current) == pytest.approx(8e9, rel=1e-6)
+    assert bench.pushing(*frequency, *current) == pytest.approx(8e9, rel=1e-6, abs=0)
     falling = [3.2e9, 3.2e9 - 2e6, 3.2e9]
     supply = [1.8, 1.75, 1.8]
-    assert bench.pushing(*falling, *supply) == pytest.approx(40e6, rel=1e-6)
+    assert bench.pushing(*falling, *supply) == pytest.approx(40e6, rel=1e-6, abs=0)
 
 
 def test_pushing_with_no_cause_raises():
@@ -387,8 +387,8 @@ def test_tail_codes_span_the_codes_in_use():
 
 def test_sweeps_run_at_both_ends_of_the_span():
     assert bench.sweep_codes() == [8, 15]
-    assert bench.between_sweeps({8: 3.5e9, 15: 3.43e9}, 10) == pytest.approx(3.48e9)
-    assert bench.between_sweeps({8: 3.5e9, 15: 3.43e9}, 15) == pytest.approx(3.43e9)
+    assert bench.between_sweeps({8: 3.5e9, 15: 3.43e9}, 10) == pytest.approx(3.48e9, rel=1e-6, abs=0)
+    assert bench.between_sweeps({8: 3.5e9, 15: 3.43e9}, 15) == pytest.approx(3.43e9, rel=1e-6, abs=0)
     with pytest.raises(bench.MeasureError):
         bench.between_sweeps({8: 3.5e9, 10: 3.48e9}, 10)
 
@@ -460,8 +460,8 @@ def test_band_choice_holds_for_the_measured_top():
 def test_tail_preset_is_interpolated_between_bands():
     figures = [{"code": 32, "v_tail": 0.386}, {"code": 32, "v_tail": 0.388},
                {"code": 63, "v_tail": 0.398}, {"code": 63, "v_tail": 0.400}]
-    assert bench.tail_preset(figures, 32) == pytest.approx(0.387)
-    assert bench.tail_preset(figures, 41) == pytest.approx(0.387 + 9 / 31 * 0.012)
+    assert bench.tail_preset(figures, 32) == pytest.approx(0.387, rel=1e-6, abs=0)
+    assert bench.tail_preset(figures, 41) == pytest.approx(0.387 + 9 / 31 * 0.012, rel=1e-6, abs=0)
 
 
 # files of an earlier run

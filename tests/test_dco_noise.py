@@ -51,7 +51,7 @@ def test_ideal_tank_gives_cosine_sensitivity():
     assert misfit < 1e-18
     coefficients = noise.isf_fit(measured, shifts / 10e-15, 4)
     peak = 1 / (CAPACITANCE * AMPLITUDE)
-    assert coefficients[1] == pytest.approx(peak, rel=1e-6)
+    assert coefficients[1] == pytest.approx(peak, rel=1e-6, abs=0)
     assert np.abs(np.delete(coefficients, 1)).max() < 1e-6 * peak
 
 
@@ -74,7 +74,7 @@ def test_unsettled_relaxation_is_fitted_out():
 def test_doubled_kick_doubles_the_shift():
     reference, kicked, times = ideal_tank_runs([(0.3, 10e-15), (0.3, 20e-15)])
     single, double = noise.phase_shifts(reference, kicked, times)[0]
-    assert double / single == pytest.approx(2.0, rel=1e-9)
+    assert double / single == pytest.approx(2.0, rel=1e-9, abs=0)
 
 
 def test_lag_reads_as_negative_phase():
@@ -82,7 +82,7 @@ def test_lag_reads_as_negative_phase():
     kicked = reference.copy()
     kicked[21:] += 1e-12
     shift = noise.phase_shifts(reference, kicked, [reference[20] + 0.1 * PERIOD])[0][0]
-    assert shift == pytest.approx(-2 * math.pi * 1e-12 / PERIOD, rel=1e-6)
+    assert shift == pytest.approx(-2 * math.pi * 1e-12 / PERIOD, rel=1e-6, abs=0)
 
 
 # phase noise of an ideal tank
@@ -125,7 +125,7 @@ def test_flicker_corner_follows_the_mean_of_the_sensitivity():
     drive = noise.white_drive(isf, {("tail", "tail"): np.full(phases.shape, white)})
     slow = noise.flicker_drive(isf, {"tail": np.full(phases.shape, flicker)})
     corner = noise.flicker_corner(drive, slow)
-    assert corner == pytest.approx(0.09 * flicker / ((0.09 + 0.5) * white), rel=1e-6)
+    assert corner == pytest.approx(0.09 * flicker / ((0.09 + 0.5) * white), rel=1e-6, abs=0)
 
 
 def test_low_frequency_noise_goes_through_the_mean_sensitivity():
@@ -137,7 +137,7 @@ def test_low_frequency_noise_goes_through_the_mean_sensitivity():
     density = noise.density_at([1e4, 1e5, 1e6, 1e7], [1e-14, 1e-15, 1e-16, 1e-17], 3e5)
     assert density == pytest.approx(1e-14 * 1e4 / 3e5, rel=1e-9, abs=0)
     drive = noise.low_drive(isf, {"tail": np.full(phases.shape, 9e-18)})
-    assert drive == pytest.approx(mean ** 2 * 9e-18, rel=1e-9)
+    assert drive == pytest.approx(mean ** 2 * 9e-18, rel=1e-9, abs=0)
     # FM of 12e9 Hz/A times 3 nA/rtHz is 36 Hz/rtHz, so L(1 MHz) = 36^2 / (2 (1e6)^2)
     assert noise.phase_noise(drive, 0.0, 1e6) == pytest.approx(36.0 ** 2 / 2e12, rel=1e-9, abs=0)
     # a flicker drive of 1e6 rad^2/s at 1 Hz adds 1 rad^2/s at 1 MHz, so L = 1 / (2 (2 pi 1e6)^2) = -139.0 dBc/Hz
@@ -152,11 +152,11 @@ def test_slow_noise_of_two_nodes_adds_in_power():
     # means 2e10 and 1e10 rad/C against 1e-20 and 4e-20 A^2/Hz give 4 + 4 = 8 rad^2/s
     isf = {"a": np.full(8, 2e10), "b": np.full(8, 1e10)}
     values = {"a": np.full(8, 1e-20), "b": np.full(8, 4e-20)}
-    assert noise.low_drive(isf, values) == pytest.approx(8.0, rel=1e-9)
-    assert noise.flicker_drive(isf, values) == pytest.approx(8.0, rel=1e-9)
+    assert noise.low_drive(isf, values) == pytest.approx(8.0, rel=1e-9, abs=0)
+    assert noise.flicker_drive(isf, values) == pytest.approx(8.0, rel=1e-9, abs=0)
     # a sensitivity of one sign over half the cycle and none over the rest keeps half its mean
     half = {"a": np.r_[np.full(4, 2e10), np.zeros(4)]}
-    assert noise.low_drive(half, {"a": np.full(8, 1e-20)}) == pytest.approx(1.0, rel=1e-9)
+    assert noise.low_drive(half, {"a": np.full(8, 1e-20)}) == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
 def test_period_jitter_agrees_with_the_loop_model():
@@ -164,19 +164,19 @@ def test_period_jitter_agrees_with_the_loop_model():
     assert noise.period_jitter(-110.0, 1e6, FREQUENCY) == pytest.approx(expected, rel=1e-6, abs=0)
     # white FM: L = f0^3 sigma^2 / offset^2
     sigma = noise.period_jitter(-110.0, 1e6, FREQUENCY)
-    assert 10 * math.log10(FREQUENCY ** 3 * sigma ** 2 / 1e12) == pytest.approx(-110.0)
+    assert 10 * math.log10(FREQUENCY ** 3 * sigma ** 2 / 1e12) == pytest.approx(-110.0, rel=1e-6, abs=0)
 
 
 # timing noise
 def test_timing_noise_is_voltage_over_slope():
     assert noise.timing_noise(2e-3, -40e9) == pytest.approx(50e-15, rel=1e-6, abs=0)
-    assert noise.integrated_rms([0, 1e9], [1e-18, 1e-18]) == pytest.approx(math.sqrt(1e-9))
+    assert noise.integrated_rms([0, 1e9], [1e-18, 1e-18]) == pytest.approx(math.sqrt(1e-9), rel=1e-6, abs=0)
 
 
 def test_edge_slope_of_a_ramp():
     time = np.arange(0, 200e-12, 1e-12)
     value = np.clip((time - 50e-12) * 18e9, 0, 1.8)
-    assert noise.edge_slope(time, value, 0.9, 10e-12) == pytest.approx(18e9, rel=1e-6)
+    assert noise.edge_slope(time, value, 0.9, 10e-12) == pytest.approx(18e9, rel=1e-6, abs=0)
 
 
 def test_edge_window_of_rising_and_falling_ramps():
@@ -290,7 +290,7 @@ def test_resistor_noise_from_ngspice_reads_as_4kt_over_r(tmp_path):
 def test_garbled_operating_point_file_fails(tmp_path):
     path = tmp_path / "current.dat"
     path.write_text(" i(vhold_t_f8)\n 1.5e-04\n")
-    assert noise.read_value(path) == pytest.approx(1.5e-4)
+    assert noise.read_value(path) == pytest.approx(1.5e-4, rel=1e-6, abs=0)
     path.write_text(" i(vhold_t_f8)\n nan\n")
     with pytest.raises(noise.MeasureError):
         noise.read_value(path)
@@ -319,7 +319,7 @@ def test_linearity_is_the_ratio_of_delay_increments():
     schedule, reference, kicked, times = kicked_three_nodes()
     _, _, doubled, _ = kicked_three_nodes(2.0)
     ratios = noise.linearity(schedule, reference, kicked, doubled, times)
-    assert all(ratio == pytest.approx(2.0, rel=1e-6) for ratio in ratios.values())
+    assert all(ratio == pytest.approx(2.0, rel=1e-6, abs=0) for ratio in ratios.values())
 
 
 def test_linearity_fails_on_a_superlinear_missing_or_garbled_run():
@@ -344,7 +344,7 @@ def test_linearity_of_the_leading_kicks_alone():
     schedule = [(time, node, 10e-15) for time, node in zip(times, noise.NODES * 4)]
     lead = int(np.searchsorted(doubled, times[6] - noise.KICK_LEAD))
     ratios = noise.linearity(schedule[:6], reference[:lead], kicked[:lead], doubled[:lead], times[:6])
-    assert all(ratio == pytest.approx(2.0, rel=1e-6) for ratio in ratios.values())
+    assert all(ratio == pytest.approx(2.0, rel=1e-6, abs=0) for ratio in ratios.values())
 
 
 # kick schedule and start
@@ -360,7 +360,7 @@ def test_kick_across_a_crossing_counts_from_that_crossing():
     shifts, _, misfit = noise.phase_shifts(reference, kicked, times)
     assert misfit < 1e-18
     expected = charges * math.cos(0.003) / (CAPACITANCE * AMPLITUDE)
-    assert shifts == pytest.approx(expected, rel=1e-6)
+    assert shifts == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_kick_schedule_takes_the_nodes_in_turn():
@@ -395,7 +395,7 @@ def test_start_state_of_a_steady_oscillation():
     assert state["common"] == pytest.approx(1.06, abs=1e-4)
     assert state["tail"] == pytest.approx(0.40, abs=1e-3)
     # sampled 50 times a cycle, the coil's peak reads up to 0.2% low
-    assert state["apart"] == pytest.approx(AMPLITUDE * math.tan(0.05), rel=3e-3)
+    assert state["apart"] == pytest.approx(AMPLITUDE * math.tan(0.05), rel=3e-3, abs=0)
     # read back at 200 steps a cycle from 50
     expected = 1 + (2 * math.pi / 200) ** 2 / 12 - (2 * math.pi / 50) ** 2 / 12
     assert state["period"] == pytest.approx(PERIOD * expected, rel=1e-5, abs=0)

@@ -32,13 +32,13 @@ def preset_of(corner):
 # ----------------------------------------------------------------------
 def test_plant_loop_gain_by_hand():
     # 10 ns x 132.6 kHz / 3.2 GHz / 6.32 ps
-    assert plant_loop_gain(132.6e3, 6.32e-12, 3.2e9, 10e-9) == pytest.approx(0.065566, rel=1e-4)
+    assert plant_loop_gain(132.6e3, 6.32e-12, 3.2e9, 10e-9) == pytest.approx(0.065566, rel=1e-4, abs=0)
 
 
 def test_plant_loop_gain_matches_the_edge_model():
     params = LoopParameters(fine_step=132.6e3, tdc_step=6.32e-12)
     assert plant_loop_gain(132.6e3, 6.32e-12, params.center_frequency,
-                           params.reference_period) == pytest.approx(params.loop_gain(), rel=1e-12)
+                           params.reference_period) == pytest.approx(params.loop_gain(), rel=1e-12, abs=0)
 
 
 def test_assumed_plant_gives_the_old_preset():
@@ -57,7 +57,7 @@ def test_corner_registers(corner, register):
 def test_normalized_gain_is_the_design_value(corner):
     preset = preset_of(corner)
     assert preset.gain == preset.register / 256
-    assert preset.normalized == pytest.approx(preset.gain * preset.loop_gain, rel=1e-12)
+    assert preset.normalized == pytest.approx(preset.gain * preset.loop_gain, rel=1e-12, abs=0)
 
     # rounding to the register's LSB is the only error
     assert abs(preset.normalized - 1.0) <= preset.loop_gain / 512 + 1e-12
@@ -101,8 +101,8 @@ def test_register_range():
 def test_rounded_gains_within_two_percent(register):
     kp, ki = filter_gains(register)
     gain = register / 256
-    assert kp == pytest.approx(ALPHA_P * gain, rel=0.02)
-    assert ki == pytest.approx(ALPHA_I * gain, rel=0.02)
+    assert kp == pytest.approx(ALPHA_P * gain, rel=0.02, abs=0)
+    assert ki == pytest.approx(ALPHA_I * gain, rel=0.02, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -116,7 +116,7 @@ def test_normalized_loop_inside_the_window(corner):
           f"{response.peaking_db:.3f} dB")
     assert BANDWIDTH["min"] <= response.bandwidth_mhz <= BANDWIDTH["max"]
     assert response.peaking_db < PEAKING["max"]
-    assert response.bandwidth_mhz == pytest.approx(ideal_response(1.0).bandwidth_mhz, rel=0.02)
+    assert response.bandwidth_mhz == pytest.approx(ideal_response(1.0).bandwidth_mhz, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

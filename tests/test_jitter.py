@@ -35,7 +35,7 @@ def test_double_amplitude_doubles_jitter():
     single = integrated_jitter(modulated_clock(REFERENCE, 1e-3, [(1e-12, 1e6)]))
     double = integrated_jitter(modulated_clock(REFERENCE, 1e-3, [(2e-12, 1e6)]))
     assert double == pytest.approx(math.sqrt(2) * 1e-12, rel=0.05, abs=0)
-    assert double / single == pytest.approx(2, rel=0.01)
+    assert double / single == pytest.approx(2, rel=0.01, abs=0)
 
 
 def test_tone_below_band_is_excluded():

@@ -47,10 +47,10 @@ def test_phase_error_removes_lock_point_and_dither():
 
 def test_residual_is_taken_from_the_lock_point_not_the_mean():
     settled_off = np.full(40, 2.7)
-    assert measure.residual_steps(settled_off) == pytest.approx(2.7)
+    assert measure.residual_steps(settled_off) == pytest.approx(2.7, rel=1e-6, abs=0)
     error = np.concatenate([np.full(20, 5.0), np.full(19, 0.25), [-0.75]])
-    assert measure.residual_steps(error) == pytest.approx(0.75)
-    assert measure.residual_steps(error[::-1][:20][::-1]) == pytest.approx(0.75)
+    assert measure.residual_steps(error) == pytest.approx(0.75, rel=1e-6, abs=0)
+    assert measure.residual_steps(error[::-1][:20][::-1]) == pytest.approx(0.75, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.residual_steps(np.zeros(10))
 
@@ -168,7 +168,7 @@ def test_sign_errors_judge_only_large_errors_and_need_one():
 
 def test_mean_frequency_of_regular_edges():
     edges = np.arange(100) / 3.2e9
-    assert measure.mean_frequency(edges, 0, 1) == pytest.approx(3.2e9)
+    assert measure.mean_frequency(edges, 0, 1) == pytest.approx(3.2e9, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasureError):
         measure.mean_frequency(edges, 5, 6)
 
@@ -205,9 +205,9 @@ def test_code_centre_needs_the_code_and_both_neighbours(codes):
 def test_local_fine_step_takes_the_segment_of_the_code():
     codes = [0, 16, 32, 48, 64]
     table = [3.2064e9, 3.2048e9, 3.2030e9, 3.2010e9, 3.1990e9]
-    assert measure.local_fine_step(codes, table, 40.0) == pytest.approx(125e3)
-    assert measure.local_fine_step(codes, table, 5.0) == pytest.approx(100e3)
-    assert measure.local_fine_step(codes, table, 64.0) == pytest.approx(125e3)
+    assert measure.local_fine_step(codes, table, 40.0) == pytest.approx(125e3, rel=1e-6, abs=0)
+    assert measure.local_fine_step(codes, table, 5.0) == pytest.approx(100e3, rel=1e-6, abs=0)
+    assert measure.local_fine_step(codes, table, 64.0) == pytest.approx(125e3, rel=1e-6, abs=0)
 
 
 # plant for the model
@@ -258,9 +258,9 @@ def test_band_map_fit_recovers_bits_and_fine_unit():
     base = sum(bits[k] for k in range(7) if (band >> k) & 1)
     ends = highest / np.sqrt(1 + base + np.array([0, 64]) * fine)
     coarse, found, error = measure.band_map_fit(highest, bit_frequencies, band, ends)
-    assert coarse[band] == pytest.approx(base)
-    assert coarse[127] == pytest.approx(bits.sum())
-    assert found == pytest.approx(fine)
+    assert coarse[band] == pytest.approx(base, rel=1e-6, abs=0)
+    assert coarse[127] == pytest.approx(bits.sum(), rel=1e-6, abs=0)
+    assert found == pytest.approx(fine, rel=1e-6, abs=0)
     assert error == pytest.approx(0.0, abs=1.0)
 
 

@@ -140,14 +140,14 @@ def test_reversed_sign_does_not_settle():
 # Closed-loop response
 # ----------------------------------------------------------------------
 def test_loop_gain_of_the_default_dco():
-    assert LoopParameters().loop_gain() == pytest.approx(0.0344, rel=0.005)
+    assert LoopParameters().loop_gain() == pytest.approx(0.0344, rel=0.005, abs=0)
 
 
 def test_period_callable_replaces_the_linear_dco():
     linear = LoopParameters()
     frequency = linear.frequencies()
     tabled = LoopParameters(dco_period=lambda code: 1.0 / frequency[code])
-    assert tabled.loop_gain() == pytest.approx(linear.loop_gain(), rel=1e-9)
+    assert tabled.loop_gain() == pytest.approx(linear.loop_gain(), rel=1e-9, abs=0)
     first = simulate(linear, 300, initial_phase_error=6 * STEP)
     second = simulate(tabled, 300, initial_phase_error=6 * STEP)
     assert np.array_equal(first.code, second.code)
@@ -165,7 +165,7 @@ def test_closed_loop_transfer_at_a_quarter_of_the_reference_rate(latency, expect
 
 def test_bandwidth_at_nominal_gain():
     response = response_of(LoopParameters())
-    assert response.bandwidth_mhz == pytest.approx(2.0, rel=0.05)
+    assert response.bandwidth_mhz == pytest.approx(2.0, rel=0.05, abs=0)
     assert 0 < response.peaking_db < PEAKING["max"]
 
 
@@ -183,7 +183,7 @@ def test_bandwidth_inside_window_for_twenty_percent_gain_error(scale):
 def test_bandwidth_for_quarter_gain_error(scale, bandwidth):
     params = LoopParameters()
     response = closed_loop_response(params.kp, params.ki, scale * params.loop_gain())
-    assert response.bandwidth_mhz == pytest.approx(bandwidth, rel=0.02)
+    assert response.bandwidth_mhz == pytest.approx(bandwidth, rel=0.02, abs=0)
     assert response.peaking_db < PEAKING["max"]
 
 
@@ -251,7 +251,7 @@ def test_open_loop_tdc_noise_spreads_the_codes():
     # of noise and the step's own quantization give sqrt(2^2 + 1/12) = 2.021 codes rms.
     params = LoopParameters(gain=0.0, dither=False, tdc_noise=2 * LoopParameters().tdc_step)
     run = simulate(params, 20000, seed=5)
-    assert np.std(run.code) == pytest.approx(2.021, rel=0.02)
+    assert np.std(run.code) == pytest.approx(2.021, rel=0.02, abs=0)
     assert np.mean(run.code) == pytest.approx(16.0, abs=0.05)
 
 

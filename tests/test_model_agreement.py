@@ -61,15 +61,15 @@ def test_settling_figure_is_rms_over_the_step():
     model = np.full(50, 1.0)
     measured = np.zeros(50)
     measured[::2] = 2.0
-    assert settling_error_pct(model, measured, -4.0) == pytest.approx(25.0)
+    assert settling_error_pct(model, measured, -4.0) == pytest.approx(25.0, rel=1e-6, abs=0)
 
 
 def test_phase_step_figure_is_rms_over_the_run_from_the_first_correction():
     measured = np.r_[4.0, 4.0, np.tile([2.0, -2.0], 10)]
     model = measured + np.r_[3.0, 100.0, np.tile([1.0, -1.0], 10)]
     assert judged_window(measured) == 2
-    assert phase_step_error_pct(model, measured) == pytest.approx(50.0)
-    assert phase_step_error_pct(-3 * model, -3 * measured) == pytest.approx(50.0)
+    assert phase_step_error_pct(model, measured) == pytest.approx(50.0, rel=1e-6, abs=0)
+    assert phase_step_error_pct(-3 * model, -3 * measured) == pytest.approx(50.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("measured, message", [
@@ -117,7 +117,7 @@ def test_nominal_scales_reproduce_the_model(nominal):
 def test_settling_run_agrees_with_the_model(nominal):
     assert nominal.first == 3
     assert nominal.dither_start == 2
-    assert nominal.step == pytest.approx(SETTLE["true_error"][3])
+    assert nominal.step == pytest.approx(SETTLE["true_error"][3], rel=1e-6, abs=0)
     assert nominal.measured.size == len(SETTLE["true_error"]) - 3
     assert nominal.figure_pct < LIMIT
 
@@ -206,7 +206,7 @@ def test_gain_within_ten_percent_meets_the_row(step_run, scales):
 def test_anchored_table_agrees_with_the_true_one(step_run):
     low_table = np.asarray(SETTLE["fine_table_hz"]) - DECK_OFFSET
     anchored = agreement_of(step_run, table=low_table)
-    assert anchored.anchor_shift == pytest.approx(DECK_OFFSET)
+    assert anchored.anchor_shift == pytest.approx(DECK_OFFSET, rel=1e-6, abs=0)
     assert anchored.figure_pct < 0.01
 
 
@@ -346,9 +346,9 @@ def test_freq_step_figure_is_rms_over_the_run_from_the_first_correction():
     measured = np.r_[0.4, 0.8, np.tile([2.0, -2.0], 10)]
     model = measured + np.r_[5.0, 100.0, np.tile([1.0, -1.0], 10)]
     assert freq_step_window(measured) == 2
-    assert freq_step_error_pct(model, measured) == pytest.approx(50.0)
-    assert freq_step_error_pct(-3 * model, -3 * measured) == pytest.approx(50.0)
-    assert freq_step_error_pct(model[1:], measured[1:], correction=1) == pytest.approx(50.0)
+    assert freq_step_error_pct(model, measured) == pytest.approx(50.0, rel=1e-6, abs=0)
+    assert freq_step_error_pct(-3 * model, -3 * measured) == pytest.approx(50.0, rel=1e-6, abs=0)
+    assert freq_step_error_pct(model[1:], measured[1:], correction=1) == pytest.approx(50.0, rel=1e-6, abs=0)
 
 
 def test_identical_frequency_steps_give_zero():
@@ -426,7 +426,7 @@ def test_anchored_table_agrees_on_the_frequency_step(freq_run):
     start_code, figures = freq_run
     low_table = np.asarray(SETTLE["fine_table_hz"]) - DECK_OFFSET
     anchored = freq_agreement_of(figures, start_code, table=low_table)
-    assert anchored.anchor_shift == pytest.approx(DECK_OFFSET)
+    assert anchored.anchor_shift == pytest.approx(DECK_OFFSET, rel=1e-6, abs=0)
     assert anchored.figure_pct < 0.01
 
 

@@ -71,7 +71,7 @@ def test_sequence_of_white_noise_matches_its_density():
     # 2 (1 ps)^2 / 100 MHz = 2e-32 s^2/Hz over 2 MHz (atan 25 - atan 0.005) = 3.0516e6 Hz gives 0.2470 ps
     sequence = 1e-12 * np.random.default_rng(3).standard_normal(200000)
     measured = mj.sequence_jitter(sequence, RATE, first_order(2e6))
-    assert measured * 1e12 == pytest.approx(0.2470, rel=0.05)
+    assert measured * 1e12 == pytest.approx(0.2470, rel=0.05, abs=0)
 
 
 def test_loop_transfers_split_the_input():
@@ -92,7 +92,7 @@ def test_equivalent_white_fm_without_the_loop():
     # L = s^2 f0^3 / f^2 integrates to s^2 f0 (1/f1 - 1/f2) / (2 pi^2), so 1 s a period gives
     # sqrt(3.2e9 9.998e-5 / 2) / pi = 127.31 s and 0.4 ps takes a period jitter of 3.142 fs
     sigma = mj.equivalent_period_jitter(0.4e-12, CARRIER, lambda frequency: np.ones_like(frequency))
-    assert sigma * 1e15 == pytest.approx(3.142, rel=1e-3)
+    assert sigma * 1e15 == pytest.approx(3.142, rel=1e-3, abs=0)
 
 
 def test_equivalent_white_fm_gives_the_target():
@@ -148,9 +148,9 @@ def test_tdc_quantization_is_the_rms_over_the_phase_leads(monkeypatch):
 
 
 def test_total_adds_contributors_in_power():
-    assert mj.total({"first": 3e-12, "second": 4e-12}) * 1e12 == pytest.approx(5.0, rel=1e-9)
+    assert mj.total({"first": 3e-12, "second": 4e-12}) * 1e12 == pytest.approx(5.0, rel=1e-9, abs=0)
     assert mj.total({"first": 1e-12, "second": 1e-12, "third": 1e-12, "fourth": 1e-12}) * 1e12 \
-        == pytest.approx(2.0, rel=1e-9)
+        == pytest.approx(2.0, rel=1e-9, abs=0)
 
 
 # quantizers
@@ -201,7 +201,7 @@ def test_spur_of_a_known_tone():
     edges = clock_edges(output, 160000, [(1e-12, 2e6)])
     level, frequency = mj.largest_spur(edges, output)
     assert level == pytest.approx(20 * math.log10(math.pi * output * 1e-12), abs=0.2)
-    assert frequency == pytest.approx(2e6, rel=0.01)
+    assert frequency == pytest.approx(2e6, rel=0.01, abs=0)
 
 
 def test_edge_figures_read_the_output_clock(monkeypatch):
@@ -214,9 +214,9 @@ def test_edge_figures_read_the_output_clock(monkeypatch):
     rows = mj.edge_figures({}, None, 20, 3.2e9)
     assert [row[0] for row in rows] == list(mj.TARGET_SHARES)
     for _, jitter, level, frequency in rows:
-        assert jitter * 1e12 == pytest.approx(0.7071, rel=0.02)
+        assert jitter * 1e12 == pytest.approx(0.7071, rel=0.02, abs=0)
         assert level == pytest.approx(-45.97, abs=0.2)
-        assert frequency == pytest.approx(2e6, rel=0.01)
+        assert frequency == pytest.approx(2e6, rel=0.01, abs=0)
 
 
 def test_loop_parameters_carry_the_trim_and_the_logic_gains():
@@ -234,7 +234,7 @@ def test_loop_parameters_carry_the_trim_and_the_logic_gains():
                                              ([(0.5e-12, 3e6), (2e-12, 7e6)], 7e6)])
 def test_larger_spur_is_taken_in_either_order(tones, expected):
     _, frequency = mj.largest_spur(clock_edges(1.6e9, 160000, tones), 1.6e9)
-    assert frequency == pytest.approx(expected, rel=0.01)
+    assert frequency == pytest.approx(expected, rel=0.01, abs=0)
 
 
 # garbled input

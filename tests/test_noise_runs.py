@@ -131,9 +131,9 @@ def test_dco_estimate_of_an_ideal_tank(tmp_path, monkeypatch):
     stand_in_estimate(monkeypatch, tail_low=2e-22)
     figures, spectrum, _ = noise.dco_estimate({}, tmp_path, 8, setting=(64, 32))
     assert figures["dco_pn_1mhz_dbc"] == pytest.approx(-122.41, abs=0.02)
-    assert figures["dco_flicker_corner_khz"] == pytest.approx(50.0, rel=2e-3)
-    assert figures["dco_jitter_fs"] == pytest.approx(4.187, rel=2e-3)
-    assert spectrum["frequency"] == pytest.approx(FREQUENCY, rel=1e-9)
+    assert figures["dco_flicker_corner_khz"] == pytest.approx(50.0, rel=2e-3, abs=0)
+    assert figures["dco_jitter_fs"] == pytest.approx(4.187, rel=2e-3, abs=0)
+    assert spectrum["frequency"] == pytest.approx(FREQUENCY, rel=1e-9, abs=0)
 
     # the spectrum falls 20 dB a decade from -122.41 dBc/Hz at 1 MHz
     level = 10 * np.log10(spectrum["phase_noise"])

@@ -46,13 +46,13 @@ def ideal_period(inductance, capacitance):
 @pytest.mark.parametrize("v_switch", [-5.0, 0.0, V_DC - A_MIN])
 def test_switch_below_swing_gives_cmax(v_switch):
     f = pcalc.frequency_single_ended(L, C_MIN, C_MAX, v_switch, V_DC, A_MIN)
-    assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(L * C_MAX)), rel=1e-14)
+    assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(L * C_MAX)), rel=1e-14, abs=0)
 
 
 @pytest.mark.parametrize("v_switch", [V_DC + 1.0, 2.5, 9.0])
 def test_switch_above_swing_gives_cmin(v_switch):
     f = pcalc.frequency_single_ended(L, C_MIN, C_MAX, v_switch, V_DC, A_MIN)
-    assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(L * C_MIN)), rel=1e-14)
+    assert f == pytest.approx(1 / (2 * math.pi * math.sqrt(L * C_MIN)), rel=1e-14, abs=0)
 
 
 def test_mirror_swaps_the_ends():
@@ -88,8 +88,8 @@ def test_closed_form_matches_arc_sum():
 def test_swing_of_the_paper_tank():
     # Amax = Amin sqrt(Cmax/Cmin) below a switching point above dc
     low, high = pcalc.swing_single_ended(L, C_MIN, C_MAX, V_DC + 0.5, V_DC, A_MIN)
-    assert low == pytest.approx(V_DC - 1.0, rel=1e-12)
-    assert high == pytest.approx(V_DC + math.sqrt(0.25 + 0.75 * 0.25), rel=1e-12)
+    assert low == pytest.approx(V_DC - 1.0, rel=1e-12, abs=0)
+    assert high == pytest.approx(V_DC + math.sqrt(0.25 + 0.75 * 0.25), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("arguments", [
@@ -142,12 +142,12 @@ def test_wrong_amplitude_fails(reference):
 
 
 def test_worst_error_in_both_orders():
-    assert bench.worst_error_pct([1.0, 1.1], [1.0, 1.0]) == pytest.approx(10.0)
-    assert bench.worst_error_pct([1.1, 1.0], [1.0, 1.0]) == pytest.approx(10.0)
-    assert bench.worst_error_pct([0.95, 1.02], [1.0, 1.0]) == pytest.approx(5.0)
-    assert bench.worst_error_pct([1.02, 0.95], [1.0, 1.0]) == pytest.approx(5.0)
-    assert bench.worst_error_pct([2.0], [1.0]) == pytest.approx(100.0)
-    assert bench.worst_error_pct([1.0], [2.0]) == pytest.approx(50.0)
+    assert bench.worst_error_pct([1.0, 1.1], [1.0, 1.0]) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert bench.worst_error_pct([1.1, 1.0], [1.0, 1.0]) == pytest.approx(10.0, rel=1e-6, abs=0)
+    assert bench.worst_error_pct([0.95, 1.02], [1.0, 1.0]) == pytest.approx(5.0, rel=1e-6, abs=0)
+    assert bench.worst_error_pct([1.02, 0.95], [1.0, 1.0]) == pytest.approx(5.0, rel=1e-6, abs=0)
+    assert bench.worst_error_pct([2.0], [1.0]) == pytest.approx(100.0, rel=1e-6, abs=0)
+    assert bench.worst_error_pct([1.0], [2.0]) == pytest.approx(50.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("predicted, measured", [
@@ -239,19 +239,19 @@ def test_first_region_is_the_all_maximum_tank(differential):
     frequency = differential_mhz(differential, *region_centre(differential["flat_regions"][0]))
     capacitance = differential["c_max_n_f"] + differential["c_max_p_f"]
     assert frequency * 1e6 == pytest.approx(
-        1 / ideal_period(differential["inductance_h"], capacitance), rel=1e-14)
+        1 / ideal_period(differential["inductance_h"], capacitance), rel=1e-14, abs=0)
 
 
 def test_region_edges(differential):
     # the flat value holds just inside the printed edges and is left just outside
     flat = differential_mhz(differential, 3.5, 3.3)
-    assert differential_mhz(differential, 3.14, 3.3) == pytest.approx(flat, rel=1e-14)
+    assert differential_mhz(differential, 3.14, 3.3) == pytest.approx(flat, rel=1e-14, abs=0)
     assert differential_mhz(differential, 3.12, 3.3) < flat * (1 - 1e-5)
     flat = differential_mhz(differential, 1.6, 1.4)
-    assert differential_mhz(differential, 1.86, 1.4) == pytest.approx(flat, rel=1e-14)
+    assert differential_mhz(differential, 1.86, 1.4) == pytest.approx(flat, rel=1e-14, abs=0)
     assert differential_mhz(differential, 1.88, 1.4) > flat * (1 + 1e-5)
     top = differential_mhz(differential, 3.75, 1.25)
-    assert differential_mhz(differential, 3.51, 1.49) == pytest.approx(top, rel=1e-14)
+    assert differential_mhz(differential, 3.51, 1.49) == pytest.approx(top, rel=1e-14, abs=0)
     assert differential_mhz(differential, 3.49, 1.25) < top * (1 - 1e-5)
 
 
@@ -263,7 +263,7 @@ def test_differential_reduces_to_single_ended(differential):
             case["inductance_h"], case["c_min_n_f"] + case["c_max_p_f"],
             case["c_max_n_f"] + case["c_max_p_f"], v_eff_n, case["v_dc_v"],
             case["amplitude_v"]) / 1e6
-        assert differential_mhz(case, v_eff_n, 9.0) == pytest.approx(expected, rel=1e-12)
+        assert differential_mhz(case, v_eff_n, 9.0) == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------
@@ -320,20 +320,20 @@ def test_fine_step_matches_quadrature():
     periods = [quadrature_period(half, [edge], tank, peak_current) for tank in tanks]
     low, high = pcalc.swing_stepped(half, [edge], tanks[0], peak_current)
     step = pcalc.fine_step_hz(COIL, C_SIDE, UNIT_MIN, UNIT_MAX, 0.5, 0.9, 0.5 * (high - low), 10)
-    assert step == pytest.approx(1 / periods[0] - 1 / periods[1], rel=1e-5)
+    assert step == pytest.approx(1 / periods[0] - 1 / periods[1], rel=1e-5, abs=0)
 
 
 def test_fine_bank_at_code_zero_is_the_half_circuit():
     # the differential coil is halved, which a factor of 2 would miss
     f = pcalc.frequency_fine_bank(COIL, C_SIDE, UNIT_MIN, UNIT_MAX, 0.5, 0.9, 0.6, 0)
-    assert f == pytest.approx(1 / ideal_period(0.5 * COIL, C_SIDE), rel=1e-14)
+    assert f == pytest.approx(1 / ideal_period(0.5 * COIL, C_SIDE), rel=1e-14, abs=0)
 
 
 def test_unit_below_swing_adds_its_full_step():
     step = pcalc.fine_step_hz(COIL, C_SIDE, UNIT_MIN, UNIT_MAX, 0.2, 0.9, 0.6, 5)
     expected = (1 / ideal_period(0.5 * COIL, C_SIDE + 5 * 0.5e-15)
                 - 1 / ideal_period(0.5 * COIL, C_SIDE + 6 * 0.5e-15))
-    assert step == pytest.approx(expected, rel=1e-8)
+    assert step == pytest.approx(expected, rel=1e-8, abs=0)
 
 
 def test_unit_above_swing_adds_nothing():
@@ -348,7 +348,7 @@ def test_fine_step_lies_between_its_bounds():
              for vs in (0.4, 0.5, 0.9, 1.2, 1.4)]
     assert all(0 < s < full for s in steps)
     assert steps == sorted(steps, reverse=True)
-    assert steps[2] == pytest.approx(0.5 * full, rel=2e-3)
+    assert steps[2] == pytest.approx(0.5 * full, rel=2e-3, abs=0)
 
 
 def test_fine_bank_amplitude_is_half_peak_to_peak():
@@ -356,7 +356,7 @@ def test_fine_bank_amplitude_is_half_peak_to_peak():
     capacitances = [C_SIDE, C_SIDE + 64 * (UNIT_MAX - UNIT_MIN)]
     peak_current = pcalc._fine_bank_peak_current(half, -0.4, capacitances, 0.6)
     low, high = pcalc.swing_stepped(half, [-0.4], capacitances, peak_current)
-    assert 0.5 * (high - low) == pytest.approx(0.6, rel=1e-12)
+    assert 0.5 * (high - low) == pytest.approx(0.6, rel=1e-12, abs=0)
     period = pcalc.period_fine_bank(COIL, C_SIDE, UNIT_MIN, UNIT_MAX, 0.5, 0.9, 0.6, 64)
     assert period == pytest.approx(pcalc.period_stepped(half, [-0.4], capacitances, peak_current),
                                    rel=1e-14, abs=0)

@@ -45,12 +45,12 @@ def agrees(plant, band, fine, corner):
 def test_band_map_holds_the_corner_figures(name):
     corner = CORNERS[name]
     band_map = corner.band_map()
-    assert band_map.band(0)[0] == pytest.approx(corner.highest, rel=1e-12)
-    assert band_map.band(127)[-1] == pytest.approx(corner.lowest, rel=1e-12)
+    assert band_map.band(0)[0] == pytest.approx(corner.highest, rel=1e-12, abs=0)
+    assert band_map.band(127)[-1] == pytest.approx(corner.lowest, rel=1e-12, abs=0)
     assert band_map.least_overlap() == pytest.approx(corner.least_overlap, abs=1e-6)
     band, fine = band_map.nearest(TARGET)
     assert abs(band - BENCH_BANDS[name]) <= 1
-    assert band_map.fine_step(band, fine) == pytest.approx(corner.fine_step, rel=0.01)
+    assert band_map.fine_step(band, fine) == pytest.approx(corner.fine_step, rel=0.01, abs=0)
     assert np.all(np.diff(band_map.band(band)) < 0)
     assert band_map.band(band + 1)[0] < band_map.band(band)[0]
 
@@ -234,7 +234,7 @@ def test_tail_pushing_and_a_new_bank():
     corner = CORNERS["tt"]
     band_map = corner.band_map()
     plant = corner.plant(dco=band_map, coarse=56, tail_pushing=-4.7e6)
-    assert plant.table(tail=10)[0][32] == pytest.approx(band_map.frequency(56, 32))
-    assert plant.table(tail=11)[0][32] == pytest.approx(band_map.frequency(56, 32) - 4.7e6)
+    assert plant.table(tail=10)[0][32] == pytest.approx(band_map.frequency(56, 32), rel=1e-6, abs=0)
+    assert plant.table(tail=11)[0][32] == pytest.approx(band_map.frequency(56, 32) - 4.7e6, rel=1e-6, abs=0)
     plant.dco = band_map.scaled(1.01)
-    assert plant.table(tail=10)[0][32] == pytest.approx(1.01 * band_map.frequency(56, 32))
+    assert plant.table(tail=10)[0][32] == pytest.approx(1.01 * band_map.frequency(56, 32), rel=1e-6, abs=0)

@@ -118,8 +118,8 @@ def test_watch_refuses_a_missing_or_unknown_signal():
 def test_fine_room_sums_the_steps_on_each_side():
     band_map = BandMap(3.5e9, [0.0, 0.05], 1e-4)
     below, above = fine_room(band_map, 0, 6)
-    assert below == pytest.approx(sum(band_map.fine_step(0, code) for code in range(6)))
-    assert above == pytest.approx(sum(band_map.fine_step(0, code) for code in range(6, 64)))
+    assert below == pytest.approx(sum(band_map.fine_step(0, code) for code in range(6)), rel=1e-6, abs=0)
+    assert above == pytest.approx(sum(band_map.fine_step(0, code) for code in range(6, 64)), rel=1e-6, abs=0)
     assert below > 0 and above > 0
     flipped = fine_room(band_map, 0, 58)
     assert flipped[0] > 8 * flipped[1]
@@ -152,7 +152,7 @@ def test_overlap_map_puts_the_target_at_both_edges():
     band, _ = band_map.nearest(corner.target)
     low = overlap_map(band_map, corner.target, band, 0.2, 0.0)
     assert low.fine_code_at(band, corner.target) == pytest.approx(64.0, abs=1e-6)
-    assert low.overlap(band) == pytest.approx(0.2)
+    assert low.overlap(band) == pytest.approx(0.2, rel=1e-6, abs=0)
     width = low.band(band + 1)[0] - low.band(band)[-1]
     high = overlap_map(band_map, corner.target, band, 0.2, width)
     assert high.fine_code_at(band + 1, corner.target) == pytest.approx(0.0, abs=0.05)

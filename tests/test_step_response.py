@@ -132,7 +132,7 @@ def test_overshoot_of_a_damped_ring():
     cycles = np.arange(200)
     ring = np.exp(-cycles / 8.0) - 0.1 * np.sin(math.pi * cycles / 40)
     figures = step_figures(-4.0 * ring, -4.0)
-    assert figures.overshoot == pytest.approx(-ring.min(), rel=1e-9)
+    assert figures.overshoot == pytest.approx(-ring.min(), rel=1e-9, abs=0)
     assert 0.09 < figures.overshoot < 0.1
 
 
@@ -152,8 +152,8 @@ def test_garbled_response_is_refused(error, step):
 
 def test_relative_difference_both_orders():
     low, high = StepFigures(8.0, 0.04), StepFigures(10.0, 0.05)
-    assert relative_difference(low, high) == pytest.approx((0.2, 0.2))
-    assert relative_difference(high, low) == pytest.approx((0.25, 0.25))
+    assert relative_difference(low, high) == pytest.approx((0.2, 0.2), rel=1e-6, abs=0)
+    assert relative_difference(high, low) == pytest.approx((0.25, 0.25), rel=1e-6, abs=0)
     assert agrees(StepFigures(9.0, 0.045), high)
     assert not agrees(low, StepFigures(10.0, 0.04))
     assert not agrees(StepFigures(10.0, 0.03), high)
@@ -164,11 +164,11 @@ def test_relative_difference_both_orders():
 def test_model_follows_the_logic_gains():
     kp, ki = filter_gains(0x0F40)
     params = logic_parameters(0x0F40, 132.6e3, 6.32e-12, DCO, REFERENCE)
-    assert params.kp == pytest.approx(kp, rel=1e-12)
-    assert params.ki == pytest.approx(ki, rel=1e-12)
+    assert params.kp == pytest.approx(kp, rel=1e-12, abs=0)
+    assert params.ki == pytest.approx(ki, rel=1e-12, abs=0)
     doubled = logic_parameters(0x0F40, 132.6e3, 6.32e-12, DCO, REFERENCE, kt_scale=2.0)
-    assert doubled.kp + doubled.ki == pytest.approx(2 * (kp + ki), rel=1e-12)
-    assert doubled.ki == pytest.approx(ki, rel=1e-12)
+    assert doubled.kp + doubled.ki == pytest.approx(2 * (kp + ki), rel=1e-12, abs=0)
+    assert doubled.ki == pytest.approx(ki, rel=1e-12, abs=0)
 
 
 # ----------------------------------------------------------------------

@@ -21,14 +21,14 @@ def thermometer(thresholds, delay):
 def test_rising_crossing_is_interpolated():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.0, 0.0, 1.0, 1.0])
-    assert bench.crossing(time, value, 0.25) == pytest.approx(1.25)
+    assert bench.crossing(time, value, 0.25) == pytest.approx(1.25, rel=1e-6, abs=0)
 
 
 def test_falling_edge_is_not_read_as_rising():
     time = np.arange(4.0)
     value = np.array([1.0, 0.0, 0.0, 1.0])
-    assert bench.crossing(time, value, 0.5) == pytest.approx(2.5)
-    assert bench.crossing(time, value, 0.5, rising=False) == pytest.approx(0.5)
+    assert bench.crossing(time, value, 0.5) == pytest.approx(2.5, rel=1e-6, abs=0)
+    assert bench.crossing(time, value, 0.5, rising=False) == pytest.approx(0.5, rel=1e-6, abs=0)
 
 
 def test_missing_edge_fails():
@@ -106,7 +106,7 @@ def test_alternating_codes_fail_what_their_mean_passes():
     assert figures["mean_step"] == pytest.approx(np.mean(widths), rel=1e-6, abs=0)
     assert figures["step"] == pytest.approx(10.4e-12, rel=1e-6, abs=0)
     assert figures["mid_spread"] == pytest.approx(100 * (1 - 3.6e-12 / np.mean(widths)), rel=1e-6, abs=0)
-    assert figures["dnl"] == pytest.approx(1 - 3.6e-12 / np.mean(widths), rel=1e-6)
+    assert figures["dnl"] == pytest.approx(1 - 3.6e-12 / np.mean(widths), rel=1e-6, abs=0)
 
 
 def test_even_codes_pass():
@@ -138,7 +138,7 @@ def test_mid_spread_is_the_largest_departure_of_either_sign(first, first_width, 
     figures = bench.width_figures(bench.code_widths(staircase(widths)))
     mean = np.mean(widths)
     departures = [abs(first_width / mean - 1), abs(second_width / mean - 1)]
-    assert figures["mid_spread"] == pytest.approx(100 * max(departures), rel=1e-9)
+    assert figures["mid_spread"] == pytest.approx(100 * max(departures), rel=1e-9, abs=0)
     assert figures["mid_spread"] > 100 * min(departures) + 5
 
 
@@ -274,7 +274,7 @@ def test_conversion_without_tap_edges_fails(tmp_path):
 
 
 def test_value_line_is_read():
-    assert bench.parse_value("vib#branch = 4.59e-05", "vib#branch") == pytest.approx(4.59e-5)
+    assert bench.parse_value("vib#branch = 4.59e-05", "vib#branch") == pytest.approx(4.59e-5, rel=1e-6, abs=0)
     with pytest.raises(bench.MeasureError):
         bench.parse_value("nothing here", "fb0")
 
