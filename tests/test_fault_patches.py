@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,9 +13,8 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_fault_of_the_configuration_has_its_patch():
-    configuration = (ROOT / "signoff" / "eskstepclock.toml").read_text()
-    named = [line.split("=", 1)[1].strip().strip('"') for line in configuration.splitlines()
-             if line.startswith("patch")]
+    configuration = tomllib.loads((ROOT / "signoff" / "eskstepclock.toml").read_text())
+    named = [fault["patch"] for fault in configuration.get("fault", [])]
     assert named
     for path in named:
         assert (ROOT / path).is_file(), path
