@@ -261,12 +261,16 @@ class Plant:
 
     The DCO phase is kept as lead, in DCO cycles, by which the feedback edge
     leads the reference edge. It is not wrapped, so the code of a loop that
-    slips stays saturated and the loop slews.
+    slips stays saturated and the loop slews. With wrap set the TDC reads it
+    modulo one feedback period, centred on the reference edge, as the sense
+    flops do when they sample fb_clk's level; a loop that slips then sees
+    saturated codes of both signs in turn.
     """
 
     def __init__(self, dco, tdc: Tdc, reference_period: float = 10e-9,
                  divide_ratio: int = 32, coarse: int = 0, lead: float = 0.0,
-                 held: bool = False, tail_reference: int = 10, tail_pushing: float = 0.0):
+                 held: bool = False, tail_reference: int = 10, tail_pushing: float = 0.0,
+                 wrap: bool = False):
         self._tables = {}
         self.dco = dco
         self.tdc = tdc
@@ -282,6 +286,7 @@ class Plant:
         self.held = held
         self.frequency_before = None
         self.counted_before = not held
+        self.wrap = wrap
 
     @property
     def dco(self):
@@ -337,6 +342,9 @@ class Plant:
         # Lead and lag are each taken on the neighbouring cycle's frequency, which
         # is exact while the phase error stays inside one reference period.
         gap = self.lead - feedback_delay
+        if self.wrap:
+            half = self.divide_ratio / 2
+            gap = (gap + half) % self.divide_ratio - half
         if gap >= 0 and self.counted_before and frequency_before > 0 and not released:
             lead = gap / frequency_before
         elif gap < 0 and counting and not released:

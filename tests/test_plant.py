@@ -158,6 +158,29 @@ def test_divider_release_and_feedback_edges():
     assert sum(counts) == 1024
 
 
+@pytest.mark.parametrize("wrap", [False, True])
+def test_wrapped_lead_past_half_a_feedback_period(wrap):
+    corner = CORNERS["tt"]
+    band_map = corner.band_map()
+    band, fine = band_map.nearest(TARGET)
+    frequency = band_map.frequency(band, fine)
+    plant = corner.plant(dco=band_map, coarse=band, wrap=wrap)
+    plant.cycle(fine)
+
+    # 0.4 of a feedback period early reads early either way
+    plant.lead = 0.4 * 32
+    near = plant.cycle(fine)
+    assert near.lead * 1e12 == pytest.approx(0.4 * 32 / frequency * 1e12, abs=1e-6)
+    assert near.code == 32
+
+    # 0.6 early is 0.4 late once wrapped
+    plant.lead = 0.6 * 32
+    far = plant.cycle(fine)
+    expected = (-0.4 if wrap else 0.6) * 32 / frequency
+    assert far.lead * 1e12 == pytest.approx(expected * 1e12, abs=1e-6)
+    assert far.code == (0 if wrap else 32)
+
+
 def test_feedback_count_off_frequency():
     corner = CORNERS["tt"]
     band_map = corner.band_map()

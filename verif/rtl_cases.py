@@ -15,8 +15,8 @@ from model.loop import dither_sequence, simulate
 from model.plant import Plant, Tdc, load_corners
 from model.step_response import logic_parameters, relative_difference, step_figures
 from cold_start import (CALIBRATED, GAP, LOCK_BUDGET, NORM_WINDOW, OUTSIDE, SEQ, SIT_CYCLES,
-                        STEP_FAILED, STEP_FIRST, STEP_HOP, STEP_LOCK, SequencerWatch, calibrate,
-                        fine_room, follow, local_loop_gain, lock_figures)
+                        STEP_FAILED, STEP_FIRST, STEP_HOP, STEP_LOCK, STEP_NORM, SequencerWatch,
+                        calibrate, fine_room, follow, local_loop_gain, lock_figures, overlap_map)
 from rtl_harness import (AT_RAIL, BAND, BIAS_EN, CTRL, DCO_EN, DITHER_EN, DIV_HOLD, FINE,
                          FINE_CODE, LOCKED, LOST, SATURATED, STATUS, CaseFailure, Harness, check,
                          close_loop, preset, record, require_ports)
@@ -450,6 +450,8 @@ FULL_RANGE_SPAN  = 165.0    # C
 FULL_RANGE_RAMP  = 70800    # cycles, FULL_RANGE at TEMPERATURE
 THERMAL_SLEW     = 1000.0   # C/s, 1 C/ms, a harsh die thermal transient
 GAP_OVERLAP      = -0.1     # gap of a tenth of a band
+GAP_NARROW       = 10e6     # Hz, beyond the loop's pull-in from either final band
+MSB_CARRY        = 63
 EDGE_OVERLAP     = 0.2
 RECENTRING       = 5        # SEQ step
 EDGE_CODE        = 57.0     # target's code in the lower band of the narrow carry
@@ -549,6 +551,51 @@ async def seq_band_gap_ss_hot(dut, figures):
     band_map = designed.with_gap_around(corner.target, -GAP_OVERLAP)
     figures["gap_mhz"] = round((band_map.band(band)[-1] - band_map.band(band + 1)[0]) / 1e6, 3)
     await calibration_fails(dut, figures, corner.plant(dco=band_map), GAP)
+
+
+def gap_map(corner, gap: float):
+    """The corner's map with gap Hz between bands 63 and 64, scaled so that the
+    target lies in the middle of the gap, as a heavy coarse MSB leaves it."""
+    designed = corner.band_map()
+    lower = designed.band(MSB_CARRY)
+    return overlap_map(designed, corner.target, MSB_CARRY, -gap / (lower[0] - lower[-1]),
+                       -gap / 2)
+
+
+async def wide_gap(dut, figures, gap: float) -> None:
+    # The target lies beyond the loop's pull-in in both final bands, so first
+    # lock and re-centring must rail on opposite sides and never normalize.
+    corner = CORNERS["tt"]
+    band_map = gap_map(corner, gap)
+    figures.update(gap_mhz=round((band_map.band(MSB_CARRY)[-1]
+                                  - band_map.band(MSB_CARRY + 1)[0]) / 1e6, 3),
+                   msb_mhz=round(msb_weight(band_map, corner.target) / 1e6, 1))
+    watch = SequencerWatch(dut)
+    try:
+        await calibration_fails(dut, figures, corner.plant(dco=band_map, wrap=True), GAP,
+                                watch=watch)
+    finally:
+        figures.update(first_code=watch.first_code,
+                       steps=[step for _, step in watch.steps])
+    check(not watch.seen(STEP_NORM), "normalization ran on a loop that never locked")
+
+
+def msb_weight(band_map, target: float) -> float:
+    """Frequency step of coarse bit 6 alone at the target, on the designed unit."""
+    unit = band_map.coarse[1] - band_map.coarse[0]
+    capacitance = (band_map.highest / target) ** 2
+    return band_map.highest * (capacitance ** -0.5 - (capacitance + 64 * unit) ** -0.5)
+
+
+@case(needs=("fb_clk",))
+async def seq_gap_10mhz_tt(dut, figures):
+    await wide_gap(dut, figures, GAP_NARROW)
+
+
+@case(needs=("fb_clk",))
+async def seq_gap_msb_tt(dut, figures):
+    corner = CORNERS["tt"]
+    await wide_gap(dut, figures, msb_weight(corner.band_map(), corner.target))
 
 
 @case(needs=("fb_clk",))
