@@ -354,6 +354,12 @@ their own names.
      - Logic bench cases fine_rail_tt (saturated rule, 17 samples after the code saturated),
        fine_rail_slow_tt (rail rule, 256 cycles) and seq_recentre_code6_tt (5.4 kHz against 0.79 MHz).
        tests/test_rtl_bench.py checks the rule selection on counts that match neither rule.
+   * - G2
+     - A 10 or 270 MHz bank gap ended with STATUS[6], because a slipping phase's time-out read
+       counted as locked.
+     - Moderate
+     - Divider restart on a wrapped saturated code. Reads without lock count only as rails.
+     - Cases seq_gap_10mhz_tt and seq_gap_msb_tt.
    * - Minor
      - The datasheet's and design review's device counts differed from the netlists (dco 58 MOSFET
        instances besides the fine varactors, whole deck 1743).

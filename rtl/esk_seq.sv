@@ -49,6 +49,7 @@ module esk_seq (
     localparam int BLANK_CYCLES = 256;
     localparam int RAIL_CYCLES  = 256;
     localparam int SAT_CYCLES   = 16;
+    localparam int SLIP_GUARD   = 2;
 
     // Fine code windows
     localparam logic [6:0] CENTRE_LOW   = 7'd8;
@@ -82,11 +83,11 @@ module esk_seq (
 
     seq_state_t  state;
     relock_t     phase;
-    logic [10:0] timer;
+    logic [10:0] timer, wait_timer;
     logic [8:0]  blank_timer;
     logic [7:0]  rail_timer;
     logic [3:0]  sat_timer;
-    logic        saturated;
+    logic        saturated, was_low, was_high, wrapped;
     logic        enabled;
     logic        own_hold, own_loop, normalized, returned;
     logic [6:0]  own_coarse, own_preset, first_code, first_band;
@@ -152,6 +153,20 @@ module esk_seq (
     assign stop         = !enable || restart;
     assign saturated    = (sample_code == 6'd0 || sample_code == 6'd32) && !lock_blank;
 
+    // A saturated code straight after one of the other sign means that the
+    // feedback phase has slipped past half a period.
+    assign wrapped = (sample_code == 6'd0 && was_high) || (sample_code == 6'd32 && was_low);
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            was_low  <= 1'b0;
+            was_high <= 1'b0;
+        end else begin
+            was_low  <= sample_code == 6'd0;
+            was_high <= sample_code == 6'd32;
+        end
+    end
+
     // Fine code windows and band steps
     function automatic logic [6:0] distance(input logic [6:0] code);
         distance = code > FINE_MIDDLE ? code - FINE_MIDDLE : FINE_MIDDLE - code;
@@ -181,6 +196,7 @@ module esk_seq (
             state        <= IDLE;
             phase        <= HOLDING;
             timer        <= '0;
+            wait_timer   <= '0;
             blank_timer  <= '0;
             rail_timer   <= '0;
             sat_timer    <= '0;
@@ -267,6 +283,7 @@ module esk_seq (
                             returned   <= 1'b0;
                             phase      <= HOLDING;
                             timer      <= '0;
+                            wait_timer <= '0;
                             state      <= FIRST;
                         end
                     end
@@ -274,6 +291,8 @@ module esk_seq (
                     // Divider restart, then the loop closes and waits for lock
                     FIRST, HOP, RESTART, STEP: begin
                         timer <= timer + 11'd1;
+                        if (wait_timer != 11'(LOCK_TIMEOUT - 1))
+                            wait_timer <= wait_timer + 11'd1;
                         case (phase)
                             HOLDING: begin
                                 own_hold <= 1'b1;
@@ -294,18 +313,24 @@ module esk_seq (
                                     state <= ACQUIRE;
                             end
 
+                            // The integral settles well after the phase, so the
+                            // locked code is read no sooner than 10 us. A read
+                            // without lock is a rail or a failure, never a code.
                             default: begin
-                                // The integral settles well after the phase, so
-                                // the locked code is read no sooner than 10 us.
+                                own_preset <= integral;
                                 if ((lock_detect && timer >= 11'(SETTLE_MIN - 1))
-                                    || timer == 11'(LOCK_TIMEOUT - 1)) begin
-                                    phase <= HOLDING;
-                                    timer <= '0;
+                                    || wait_timer == 11'(LOCK_TIMEOUT - 1)) begin
+                                    phase      <= HOLDING;
+                                    timer      <= '0;
+                                    wait_timer <= '0;
                                     if (state == FIRST) begin
                                         first_code <= integral;
                                         first_band <= own_coarse;
                                         step_up    <= integral > CENTRE_HIGH;
-                                        if (integral >= CENTRE_LOW && integral <= CENTRE_HIGH) begin
+                                        if (!lock_detect && !at_rail(integral)) begin
+                                            flag_norm <= 1'b1;
+                                            state     <= FAIL;
+                                        end else if (integral >= CENTRE_LOW && integral <= CENTRE_HIGH) begin
                                             norm_start <= 1'b1;
                                             state      <= NORM;
                                         end else if (!can_step(own_coarse, integral > CENTRE_HIGH)) begin
@@ -324,14 +349,20 @@ module esk_seq (
                                             state      <= HOP;
                                         end
                                     end else if (returned) begin
-                                        norm_start <= 1'b1;
-                                        state      <= NORM;
+                                        if (lock_detect) begin
+                                            norm_start <= 1'b1;
+                                            state      <= NORM;
+                                        end else begin
+                                            flag_norm <= 1'b1;
+                                            state     <= FAIL;
+                                        end
                                     end else if (at_rail(integral) && at_rail(first_code)
                                                  && (integral == 7'd0) == step_up) begin
                                         // Rails on opposite sides of the two final bands
                                         flag_gap <= 1'b1;
                                         state    <= FAIL;
-                                    end else if (at_rail(integral) || distance(integral) > distance(first_code)) begin
+                                    end else if (!lock_detect || at_rail(integral)
+                                                 || distance(integral) > distance(first_code)) begin
                                         // Back to the band whose code is nearer 32
                                         own_coarse <= first_band;
                                         own_preset <= first_code;
@@ -343,6 +374,13 @@ module esk_seq (
                                         norm_start <= 1'b1;
                                         state      <= NORM;
                                     end
+                                end else if (wrapped && timer >= 11'(SLIP_GUARD)) begin
+                                    // Divider restart with the integral kept, so that the
+                                    // integral goes to the rail that the error calls for.
+                                    // The release edge's conversion has no feedback edge,
+                                    // so a wrap counts from the third sample after closing.
+                                    phase <= HOLDING;
+                                    timer <= '0;
                                 end
                             end
                         endcase

@@ -61,6 +61,21 @@ slope sum read 198 where the undisturbed case reads 356, still inside the window
 with a GAIN about 80% high and no flag. A step that would pass code 0 or 64 now sets STATUS[6], and
 calibration ends in step 12 (logic bench case seq_norm_rail_code6_tt, which fails on the former logic).
 
+**Wide bank gap flagged as a loop-gain fault.** With the target in a 10 MHz gap between bands 63 and 64
+of the tt plant, first lock closed in band 64 and timed out without lock at a code of 18, which the
+sequencer took as a locked code and normalized. Calibration ended in step 12 with STATUS 0x4C (bit 6)
+and bit 5 clear. A 270 MHz gap, wider than coarse bit 6, ended the same way with 0x44 from a code of 31.
+The plant's TDC read the phase unwrapped, so a slipping loop stayed saturated on one side and the
+benches never showed it. Read modulo the feedback period, as the sense flops read fb_clk's level, the
+saturated codes alternate in sign as the phase slips, and the integral wanders instead of railing. In
+first lock and re-centring the divider now restarts on a saturated code of the other sign straight after
+a saturated one, with the integral kept, and a read without lock counts only as a rail. Both gaps now end
+with STATUS[5] and no normalization (logic bench cases seq_gap_10mhz_tt and seq_gap_msb_tt, whose first
+runs on the former logic gave the figures above). Every logic bench case was also run once on the
+wrapping plant outside the bench. Each sequencer-mode case passed with the same figures, but for STATUS[3]
+after a failed calibration. The manual-mode case target_missed_tt failed, because a manual loop has no
+divider restart and its fine code wanders off the rail once the phase slips.
+
 **Corner plants of the logic bench behind the TDC.** The logic bench's corner plants still carried the
 former TDC, whose ss_hot centre code was 6.0 ps against a 7.57 ps mean, so normalization cases on that
 plant read the gain 8 to 12% high. The plants now carry the present TDC's mean step, code-16 width and

@@ -43,7 +43,7 @@ The registers and their reset values in the product are listed below.
 | 0x08 | FINE | RW | 32 | [6:0] fine preset, 0 to 64 (a larger value is stored as 64) |
 | 0x0C | TAIL | RW | 10 | [3:0] tail code |
 | 0x10 | GAIN | RW | 0x0AA4 | [15:0] fine units per TDC code, UQ8.8 |
-| 0x14 | STATUS | R, W1C | 0 | [0] lock, [1] lock lost (sticky, cleared by writing 1), [2] code at 0 or 32 now, [3] fine code at 0 or 64 now, [4] target outside every band, [5] gap between the final bands, [6] loop gain outside the normalization window or a normalization step at a rail, [7] calibrated |
+| 0x14 | STATUS | R, W1C | 0 | [0] lock, [1] lock lost (sticky, cleared by writing 1), [2] code at 0 or 32 now, [3] fine code at 0 or 64 now, [4] target outside every band, [5] gap between the final bands, [6] loop gain outside the normalization window, a normalization step at a rail or no lock in first lock or re-centring (section 6.4), [7] calibrated |
 | 0x18 | FINE_CODE | R | 0x20 | [6:0] integer fine code, [23:8] phase error e (signed, 1/64 code) |
 | 0x1C | DUTY | RW | 0 | [6:0] duty_code, [7] duty_int, [8] duty_chop, [9] duty_cmp (read only) |
 | 0x20 | TRIM | RW | 8 | [5:0] trim subtracted per dither code, 1/64 code (8 is 1/8 code) |
@@ -112,8 +112,8 @@ The sequencer starts on the first edge after reset release. Its steps and their 
 |---|---|---|
 | Bias and DCO start | bias_en, 500 cycles, then dco_en, 1000 cycles, with div_hold high | 15 us |
 | Band search | Successive approximation over the 7 coarse bits at fine code 32, one count window per decision (section 6.2) | 73 to 197 us |
-| First lock | Divider restart (8 cycles of div_hold), loop closed from fine code 32 at the GAIN register's gain. The integral L is read at lock, but no sooner than 1000 cycles after closing, or after 2000 cycles | 10 to 20 us |
-| Re-centring | Once, if L lies outside 8 to 56. The band steps towards the centre, the filter is preset to L shifted by one band step, the divider restarts and the loop relocks as in first lock. If the new code is farther from 32 than L, or at a rail, the first band is locked again | 10 to 40 us |
+| First lock | Divider restart (8 cycles of div_hold), loop closed from fine code 32 at the GAIN register's gain. The integral L is read at lock, but no sooner than 1000 cycles after the loop last closed, or 2000 cycles after the step began (section 6.4) | 10 to 20 us |
+| Re-centring | Once, if L lies outside 8 to 56. The band steps towards the centre, the filter is preset to L shifted by one band step, the divider restarts and the loop relocks as in first lock. If the loop does not lock, or the new code is farther from 32 than L or at a rail, the first band is locked again | 10 to 40 us |
 | Normalization | 24 pairs of fine steps with both filter paths held (section 6.3) | 24 us |
 | Acquisition | Loop closed with the normalized gain and the measured TRIM, lock detector restarted | about 1.3 us |
 | Lock | Supervision of lock (section 6.4) | |
@@ -145,13 +145,15 @@ Both divisions are done one quotient bit a cycle after the last pair. When STATU
 
 While locked, an integral that leaves 4 to 60 hands the band over without a loss of lock. The filter is preset to the integral less one band step (or plus one band step) in the same cycle as the coarse code moves, and saturation is blanked for 256 cycles. A loss of lock by a saturated code restarts the divider in the same band with the filter preset to the integral. A loss of lock with the integral at 0 or 64 steps the band away from that rail instead, with the filter preset as in a hand-over, a divider restart and the same blanking. In acquisition, 16 saturated samples also restart the divider, so that a frequency error beyond the TDC range drives the integral to a rail, and an integral held at a rail for 256 cycles steps the band in the same way.
 
+In first lock and re-centring, a code of 0 straight after a code of 32, or 32 straight after 0, shows that the feedback phase has slipped past half a reference period. The divider then restarts with the integral kept, so that a frequency error beyond the loop's pull-in drives the integral to the rail that it calls for. The comparison starts with the third sample after the loop closes, because the conversion at the release edge has no feedback edge. A read without lock is never taken as a locked code. With the integral at 0 or 64 it counts as a rail, and first lock then steps the band as it does for a code outside 8 to 56. With the integral anywhere else calibration fails with STATUS[6].
+
 The flags are listed below. Each ends calibration in step 12, where the loop stays closed at the GAIN register's gain and lock is never reported.
 
 | STATUS bit | Set when |
 |---|---|
 | 4, target outside every band | The band search ends beyond an end band by more than its reach, or first lock holds the integral at a rail in an end band |
-| 5, gap between the final bands | First lock rails in one final band and at the opposite rail after re-centring |
-| 6, normalization window | Section 6.3 |
+| 5, gap between the final bands | First lock ends with the integral at one rail, and re-centring ends with it at the opposite rail |
+| 6, normalization window | Section 6.3, a first-lock or re-centring read without lock and with the integral off the rails, or a return to the first band that does not lock |
 
 ### 6.5 Control from a testbench
 
