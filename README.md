@@ -30,7 +30,7 @@ not built stand in signoff/pending.
 |---|---|---|---|---|
 | DCO lowest frequency, worst of tail codes 8, 10 and 15 | 3.12 GHz max | 2.916 (tt), 2.710 (ss_hot), 3.104 GHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
 | DCO highest frequency, worst of tail codes 8, 10 and 15 | 3.28 GHz min | 3.496 (tt), 3.320 (ss_hot), 3.659 GHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
-| Least coarse band overlap, worst of tail codes 8 and 15 | 20% min | 40.0 (tt), 28.3 (ss_hot), 50.3% (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
+| Least coarse band overlap, worst of tail codes 8 and 15 | 20% min | 40.0 (tt), 28.3 (ss_hot), 50.3% (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes at tt, ss_hot and ff_cold; fails at ss, 1.71 V, -40 C |
 | Largest fine step | 150 kHz max | 137.9 (tt), 137.2 (ss_hot), 138.5 kHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |
 | Fine step by period calculation | | 142.8 (tt), 142.6 (ss_hot), 141.3 kHz (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, model on simulated amplitude | no row |
 | Largest DCO device voltage, every bank state | 1.95 V max | 1.83 (tt), 1.76 (ss_hot), 1.93 V (ff_cold) | make dco at 9f9e788 and dco bench in CI at 947f19e, schematic | yes |

@@ -263,6 +263,9 @@ reset tail code.
 | Pushing by tail current (MHz/mA) | | -13.2 | -7.1 | -23.2 |
 | Pushing by supply (MHz/V) | | -2.5 | +5.3 | -14.6 |
 
+At slow devices, 1.71 V and -40 C, a crossing that the three corners do not cover, the least band
+overlap is below 20% at tail codes 10 and 15, so dco.overlap_pct fails there.
+
 Period calculation, fed with the unit's switching voltage and capacitances from a C-V run and the tank's
 simulated dc level and amplitude, reads 2.0 to 3.9% above the measured step. The former bench read the
 step 2 to 4% low during the start's settling (failure notes, section 8). On the ideal single-ended
