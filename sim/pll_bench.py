@@ -21,7 +21,7 @@ from model.gain import gain_preset  # noqa: E402
 from model.plant import BandMap  # noqa: E402
 from model_agreement import (anchored_frequencies, fine_frequencies, nearest_mid_bank,  # noqa: E402
                              recentre_neighbour, run_band, step_aim, threshold_tdc)
-from spice_run import CHAIN, print_cpu, run_spice, set_priority  # noqa: E402
+from spice_run import CHAIN, GATE, print_cpu, run_spice, set_priority  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -76,6 +76,7 @@ DITHER_LEAD = 2.5e-9
 TAP_LOOKBACK = 2e-9
 
 REVISION = None
+MEASURE = None             # priority of the runs that the long runs wait for, set by main
 
 # div16's output flop, its clock phase and the TDC start driver
 FB_STAGE       = ("xk1n", "xk1p", "xf1", "xo1n", "xo1p", "xo2n", "xo2p", "xwf")
@@ -103,7 +104,7 @@ def bus(name, count, reverse=False):
 # ----------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------
-def ngspice(name, text, outputs):
+def ngspice(name, text, outputs, priority=None):
     """One run in its own folder, so that runs can go side by side; returns its CPU seconds.
 
     ngspice exits 0 after a wrdata of a missing vector, so the outputs are
@@ -115,7 +116,7 @@ def ngspice(name, text, outputs):
         (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    _, cpu = run_spice(deck)
+    _, cpu = run_spice(deck, priority=priority)
     return cpu
 
 
@@ -217,7 +218,8 @@ def dco_deck(settings, stop):
 
 
 def dco_frequencies(settings, name):
-    ngspice(name, dco_deck(settings, DCO_STOP), [f"dco{index}.dat" for index in range(len(settings))])
+    ngspice(name, dco_deck(settings, DCO_STOP), [f"dco{index}.dat" for index in range(len(settings))],
+            MEASURE)
     result = []
     for index in range(len(settings)):
         table = read_table(RUN / name / f"dco{index}.dat")
@@ -385,7 +387,7 @@ def tdc_deck(conversions, title):
 def tdc_conversions(name, conversions):
     """Measured skew (fb after ref), word, and arrival differences of the taps of every
     conversion after the warm-up, and the reference buffer delay."""
-    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"), ["tdc.dat"])
+    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"), ["tdc.dat"], MEASURE)
     table = read_table(RUN / name / "tdc.dat")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
@@ -550,7 +552,7 @@ def tdc_load():
     return "\n".join(f"cq{bit} tdc_q{bit} avss {TDC_LOAD}" for bit in range(32))
 
 
-def whole_deck(name, band, fine, loop, shift, cycles, gain):
+def whole_deck(name, band, fine, loop, shift, cycles, gain, priority=None):
     """Every analog block on transistors, the logic in d_cosim."""
     compile_logic(name, BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=gain,
                   LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
@@ -586,7 +588,7 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain):
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
              f"wrdata {name}.dat " + " ".join(written),
              ".endc", ".end"]
-    cpu = ngspice(name, "\n".join(lines) + "\n", [f"{name}.dat"])
+    cpu = ngspice(name, "\n".join(lines) + "\n", [f"{name}.dat"], priority)
     table = read_table(RUN / name / f"{name}.dat")
     tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
@@ -599,7 +601,7 @@ def open_loop(name, band, fine, gain):
     The logic's nets switch the DCO from band 0 at tail code 0 to the preset as
     the run starts, and the frequency settles over about 14 ns from there.
     """
-    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=2, gain=gain)
+    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=2, gain=gain, priority=MEASURE)
     ref = measure.crossings(run["time"], run["v(ref_clk)"], VDD / 2)
     fb = measure.crossings(run["time"], run["v(fb_clk)"], VDD / 2)
     frequency = measure.mean_frequency(run["dco_edges"], OPEN_FROM, run["time"][-1])
@@ -856,10 +858,11 @@ def jitter_figures(plant, loop, spectrum, tdc_sigma):
 # Bench
 # ----------------------------------------------------------------------
 def main(model_only):
-    global REVISION
+    global REVISION, MEASURE
     RUN.mkdir(parents=True, exist_ok=True)
     REVISION = revision()
     set_priority(CHAIN)
+    MEASURE = GATE
     try:
         run_bench(model_only)
     finally:

@@ -93,7 +93,9 @@ many slots as the machine has cores, so `make loop` takes every core it is given
 limits the pool, for example `ESKSTEPCLOCK_CORES=4 make loop`. The slots are lock files in
 /tmp/eskstepclock-ngspice-UID, shared by every bench and checkout of the same user, and
 ESKSTEPCLOCK_SLOTS moves them to another folder. A freed slot goes to the waiting run of the highest
-priority: the tdc, dco, logic and pcalc benches first, whose work is short, then the loop and model benches, then the make targets outside the sign-off.
+priority: the tdc, dco, logic and pcalc benches first, whose work is short, then the loop and model
+benches, their DCO, TDC and open runs ahead of the long runs that wait for them, then the make targets
+outside the sign-off.
 
 The loop bench takes about 30 to 45 minutes a corner on its own. Most of it goes into the two phase-step
 runs of the whole transistor deck, 16 reference cycles each, which run side by side with the settling run

@@ -527,8 +527,8 @@ normalization to lock at a die slew of 1000 C/s.
 
 Every ngspice run of a command bench and every shard of the logic bench takes one of as many slots as the
 machine has cores. A freed slot goes to the waiting run of the highest priority: the tdc, dco, logic
-and pcalc benches first, whose work is short, then the loop and model benches, then the make targets
-outside the sign-off. The sign-off starts every bench run at once, and the tests run beside it on a pool
+and pcalc benches first, whose work is short, then the loop and model benches, their DCO, TDC and open
+runs ahead of the long runs that wait for them, then the make targets outside the sign-off. The sign-off starts every bench run at once, and the tests run beside it on a pool
 of their own, one core wide. Every command bench prints the CPU time of each ngspice run on stderr and
 its total as cpu_s. The table below gives those totals in CPU minutes, and the longest wall time of the
 bench's runs, from the CI run at 7080647 on a clean clone (8 cores).
