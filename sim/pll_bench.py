@@ -21,7 +21,7 @@ from model.gain import gain_preset  # noqa: E402
 from model.plant import BandMap  # noqa: E402
 from model_agreement import (anchored_frequencies, fine_frequencies, nearest_mid_bank,  # noqa: E402
                              recentre_neighbour, run_band, step_aim, threshold_tdc)
-from spice_run import CHAIN, GATE, print_cpu, run_spice, set_priority  # noqa: E402
+from spice_run import CHAIN, print_cpu, run_spice, set_priority  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 RUN = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -76,7 +76,6 @@ DITHER_LEAD = 2.5e-9
 TAP_LOOKBACK = 2e-9
 
 REVISION = None
-MEASURE = None             # priority of the runs that the long runs wait for, set by main
 
 # div16's output flop, its clock phase and the TDC start driver
 FB_STAGE       = ("xk1n", "xk1p", "xf1", "xo1n", "xo1p", "xo2n", "xo2p", "xwf")
@@ -104,7 +103,7 @@ def bus(name, count, reverse=False):
 # ----------------------------------------------------------------------
 # ngspice
 # ----------------------------------------------------------------------
-def ngspice(name, text, outputs, priority=None):
+def ngspice(name, text, outputs):
     """One run in its own folder, so that runs can go side by side; returns its CPU seconds.
 
     ngspice exits 0 after a wrdata of a missing vector, so the outputs are
@@ -116,7 +115,7 @@ def ngspice(name, text, outputs, priority=None):
         (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    _, cpu = run_spice(deck, priority=priority)
+    _, cpu = run_spice(deck)
     return cpu
 
 
@@ -218,8 +217,7 @@ def dco_deck(settings, stop):
 
 
 def dco_frequencies(settings, name):
-    ngspice(name, dco_deck(settings, DCO_STOP), [f"dco{index}.dat" for index in range(len(settings))],
-            MEASURE)
+    ngspice(name, dco_deck(settings, DCO_STOP), [f"dco{index}.dat" for index in range(len(settings))])
     result = []
     for index in range(len(settings)):
         table = read_table(RUN / name / f"dco{index}.dat")
@@ -387,7 +385,7 @@ def tdc_deck(conversions, title):
 def tdc_conversions(name, conversions):
     """Measured skew (fb after ref), word, and arrival differences of the taps of every
     conversion after the warm-up, and the reference buffer delay."""
-    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"), ["tdc.dat"], MEASURE)
+    ngspice(name, tdc_deck(conversions, f"TDC conversions {name}"), ["tdc.dat"])
     table = read_table(RUN / name / "tdc.dat")
     time = table["time"]
     ref = measure.crossings(time, table["v(ref_clk)"], VDD / 2)
@@ -552,7 +550,7 @@ def tdc_load():
     return "\n".join(f"cq{bit} tdc_q{bit} avss {TDC_LOAD}" for bit in range(32))
 
 
-def whole_deck(name, band, fine, loop, shift, cycles, gain, priority=None):
+def whole_deck(name, band, fine, loop, shift, cycles, gain):
     """Every analog block on transistors, the logic in d_cosim."""
     compile_logic(name, BAND=band, FINE=fine, TAIL=TAIL_CODE, GAIN=gain,
                   LOOP=int(loop), DITHER=1, BEHAVIOURAL=0)
@@ -588,7 +586,7 @@ def whole_deck(name, band, fine, loop, shift, cycles, gain, priority=None):
              f"tran {DCO_STEP} {stop} 0 {DCO_STEP}",
              f"wrdata {name}.dat " + " ".join(written),
              ".endc", ".end"]
-    cpu = ngspice(name, "\n".join(lines) + "\n", [f"{name}.dat"], priority)
+    cpu = ngspice(name, "\n".join(lines) + "\n", [f"{name}.dat"])
     table = read_table(RUN / name / f"{name}.dat")
     tank = [key for key in table if key.startswith("v(tank_p)")][0]
     table["dco_edges"] = measure.crossings(table["time"], table[tank], 0.0)
@@ -601,7 +599,7 @@ def open_loop(name, band, fine, gain):
     The logic's nets switch the DCO from band 0 at tail code 0 to the preset as
     the run starts, and the frequency settles over about 14 ns from there.
     """
-    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=2, gain=gain, priority=MEASURE)
+    run, cpu = whole_deck(name, band, fine, loop=False, shift=0.0, cycles=2, gain=gain)
     ref = measure.crossings(run["time"], run["v(ref_clk)"], VDD / 2)
     fb = measure.crossings(run["time"], run["v(fb_clk)"], VDD / 2)
     frequency = measure.mean_frequency(run["dco_edges"], OPEN_FROM, run["time"][-1])
@@ -858,11 +856,10 @@ def jitter_figures(plant, loop, spectrum, tdc_sigma):
 # Bench
 # ----------------------------------------------------------------------
 def main(model_only):
-    global REVISION, MEASURE
+    global REVISION
     RUN.mkdir(parents=True, exist_ok=True)
     REVISION = revision()
     set_priority(CHAIN)
-    MEASURE = GATE
     try:
         run_bench(model_only)
     finally:
@@ -876,9 +873,15 @@ def run_bench(model_only):
         band, tables = preset_band(pool, bands)
         codes = FINE_CODES
         table, lock = tables[band]
+        # The open run of every band that a phase step may use goes beside the TDC deck,
+        # which chooses the bands, so that a phase step never waits for its open run.
         opens = {}
         if not model_only:
             opens[band] = pool.submit(open_loop, "open", band, int(round(lock)), reset_value("GAIN_RESET"))
+            for other, (_, reach) in tables.items():
+                if other != band and reach is not None:
+                    opens[other] = pool.submit(open_loop, f"open_band{other}", other, int(round(reach)),
+                                               reset_value("GAIN_RESET"))
         tdc = tdc_job.result()
         step, lock_skew = tdc["step"], tdc["lock_skew"]
         print(f"tdc_fb_rise_ps = {tdc['fb_rise'] * 1e12:.2f}")

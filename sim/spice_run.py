@@ -12,10 +12,9 @@ Every bench of the sign-off runs side by side, so ngspice runs take one of
 the machine's cores from a pool shared by every bench process: a slot is
 a lock file held for the length of the run. A freed slot goes to a waiting
 run of the highest priority. The benches with short work and tight
-time-outs (tdc, dco, rtl, pcalc) come first. The loop and model benches,
-the sign-off's longest chains, come next, their measurement runs ahead of
-the long runs that wait for them. The runs outside the sign-off go last,
-and they also leave RESERVED_SLOTS free for the others. A run of the
+time-outs (tdc, dco, rtl, pcalc) come first, the loop and model benches,
+the sign-off's longest chains, next, and the runs outside the sign-off
+last, which also leave RESERVED_SLOTS free for the others. A run of the
 last kind waits while any other waits, so no sign-off bench may be one."""
 import fcntl
 import os
@@ -42,8 +41,7 @@ SLOT_FOLDER    = Path(os.environ.get("ESKSTEPCLOCK_SLOTS")
 POLL           = 0.25          # s between looks at the slots
 
 # priorities
-SHORT          = 3             # tdc, dco, rtl and pcalc benches
-GATE           = 2             # loop and model bench runs that their long runs wait for
+SHORT          = 2             # tdc, dco, rtl and pcalc benches
 CHAIN          = 1             # loop and model benches
 LAST           = 0             # make targets outside the sign-off
 PRIORITY       = SHORT         # a bench that sets none, such as pcalc, is short

@@ -11,7 +11,7 @@ import time
 import pytest
 
 import spice_run
-from spice_run import CHAIN, GATE, LAST, SHORT
+from spice_run import CHAIN, LAST, SHORT
 
 
 def pool(monkeypatch, tmp_path, workers):
@@ -50,15 +50,15 @@ def test_a_freed_slot_goes_to_the_highest_waiting_priority(monkeypatch, tmp_path
             time.sleep(0.05)
 
     threads = []
-    for priority in (LAST, CHAIN, GATE, SHORT):
+    for priority in (LAST, CHAIN, SHORT):
         threads.append(threading.Thread(target=take, args=(priority,)))
         threads[-1].start()
         assert wait_for(lambda: len(list((spice_run.SLOT_FOLDER / "waiting").glob(f"{priority}-*"))) == 1)
     blocker.__exit__(None, None, None)
-    assert wait_for(lambda: len(order) == 4)
+    assert wait_for(lambda: len(order) == 3)
     for thread in threads:
         thread.join()
-    assert order == [SHORT, GATE, CHAIN, LAST]
+    assert order == [SHORT, CHAIN, LAST]
     assert not list((spice_run.SLOT_FOLDER / "waiting").iterdir())
 
 

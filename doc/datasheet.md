@@ -375,7 +375,9 @@ at 8 TDC steps, or fewer down to 6 where the model's run would come within 2 cod
 runs in the band whose model run stays inside the bank and whose lock code lies nearer code 32, as
 re-centring places the loop. A run whose fine code reaches 0 or 64 inside the judged window fails the
 bench. Each run has its own open run of the whole deck at the band's lock code, which gives the deck's
-own frequency (from 20 ns on) and feedback skew, and its own GAIN preset. Every deck starts the DCO's
+own frequency (from 20 ns on) and feedback skew, and its own GAIN preset. Both measured bands get
+their open run beside the TDC deck when both reach the target, even where the two phase-step runs
+then share one band. Every deck starts the DCO's
 tail node at 0.40 V, near its level in oscillation, because from its resting level it settles over about
 20 ns. The block DCO decks run at trtol 1, as the d_cosim devices set it on the whole deck, because
 ngspice's default of 7 alone moved the block DCO 0.22 MHz at tt.
@@ -527,8 +529,8 @@ normalization to lock at a die slew of 1000 C/s.
 
 Every ngspice run of a command bench and every shard of the logic bench takes one of as many slots as the
 machine has cores. A freed slot goes to the waiting run of the highest priority: the tdc, dco, logic
-and pcalc benches first, whose work is short, then the loop and model benches, their DCO, TDC and open
-runs ahead of the long runs that wait for them, then the make targets outside the sign-off. The sign-off starts every bench run at once, and the tests run beside it on a pool
+and pcalc benches first, whose work is short, then the loop and model benches, then the make targets
+outside the sign-off. The sign-off starts every bench run at once, and the tests run beside it on a pool
 of their own, one core wide. Every command bench prints the CPU time of each ngspice run on stderr and
 its total as cpu_s. The table below gives those totals in CPU minutes, and the longest wall time of the
 bench's runs, from the CI run at 7080647 on a clean clone (8 cores).
