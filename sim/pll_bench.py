@@ -873,15 +873,9 @@ def run_bench(model_only):
         band, tables = preset_band(pool, bands)
         codes = FINE_CODES
         table, lock = tables[band]
-        # The open run of every band that a phase step may use goes beside the TDC deck,
-        # which chooses the bands, so that a phase step never waits for its open run.
         opens = {}
         if not model_only:
             opens[band] = pool.submit(open_loop, "open", band, int(round(lock)), reset_value("GAIN_RESET"))
-            for other, (_, reach) in tables.items():
-                if other != band and reach is not None:
-                    opens[other] = pool.submit(open_loop, f"open_band{other}", other, int(round(reach)),
-                                               reset_value("GAIN_RESET"))
         tdc = tdc_job.result()
         step, lock_skew = tdc["step"], tdc["lock_skew"]
         print(f"tdc_fb_rise_ps = {tdc['fb_rise'] * 1e12:.2f}")

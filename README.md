@@ -97,8 +97,8 @@ priority: the tdc, dco, logic and pcalc benches first, whose work is short, then
 
 The loop bench takes about 30 to 45 minutes a corner on its own. Most of it goes into the two phase-step
 runs of the whole transistor deck, 16 reference cycles each, which run side by side with the settling run
-once the TDC deck, the DCO runs and a two-cycle open run in each band that reaches the target have
-given the presets. The open runs go beside the TDC deck, which picks each phase-step run's band. Its progress can be followed in
+once the TDC deck, the DCO runs and a two-cycle open run in each band that the phase-step runs use have
+given the presets. Its progress can be followed in
 build/signoff/eskstepclock.sim.loop/spec/loop/CORNER/command.log, to which every ngspice run writes its
 CPU time, with the presets and phase errors, as the bench goes. Inside the whole sign-off the same log is
 build/signoff/eskstepclock/spec/loop/CORNER/command.log, and the bench prints its total as loop.cpu_s.

@@ -375,9 +375,7 @@ at 8 TDC steps, or fewer down to 6 where the model's run would come within 2 cod
 runs in the band whose model run stays inside the bank and whose lock code lies nearer code 32, as
 re-centring places the loop. A run whose fine code reaches 0 or 64 inside the judged window fails the
 bench. Each run has its own open run of the whole deck at the band's lock code, which gives the deck's
-own frequency (from 20 ns on) and feedback skew, and its own GAIN preset. Both measured bands get
-their open run beside the TDC deck when both reach the target, even where the two phase-step runs
-then share one band. Every deck starts the DCO's
+own frequency (from 20 ns on) and feedback skew, and its own GAIN preset. Every deck starts the DCO's
 tail node at 0.40 V, near its level in oscillation, because from its resting level it settles over about
 20 ns. The block DCO decks run at trtol 1, as the d_cosim devices set it on the whole deck, because
 ngspice's default of 7 alone moved the block DCO 0.22 MHz at tt.
