@@ -48,7 +48,7 @@ not built stand in signoff/pending.
 | Divider restart, DCO cycles from release to first feedback edge | 32 | 32 in every run (tt, ss_hot, ff_cold) | loop bench in CI at 7080647, whole transistor deck, schematic | no row |
 | Power in lock, analog blocks | 90 mW max | 14.8 mW (tt) | loop bench in CI at 7080647, whole transistor deck, schematic | yes |
 | Static phase offset, printed as loop.spo_ps, the magnitude of the mean skew from ref_clk to fb_clk at the TDC over the last 20 settling cycles (fb_clk leads) | 20 ps max (stretch) | 32.8 (tt), 31.9 (ss_hot), 28.6 ps (ff_cold) | loop bench settling run in CI at 7080647, schematic TDC | no, pending (stretch) |
-| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 38 of 38 pass, 0 unknown outputs after reset | rtl bench in CI at 947f19e, RTL and model | yes |
+| Logic bench cases around the corner plants, manual and sequencer mode | 0 failed | 40 of 40 pass, 0 unknown outputs after reset | rtl bench in CI at c544eba, RTL and model | yes |
 | Cold start to lock on the typed corner plants | 400 us max | 203.6 (tt), 244.5 (ss_hot), 244.5 us (ff_cold) | rtl bench in CI at 947f19e, RTL and model | no row |
 | Cold start to lock on the measured plant | 400 us max | 244.6 (tt), 203.3 (ss_hot), 244.7 us (ff_cold) | model bench in CI at 7080647, RTL around the plant measured on the schematic | yes |
 | Bandwidth and peaking after normalization | 1.5 to 2.5 MHz, 1 dB | 1.93 and 0.44 (tt), 2.06 and 0.42 (ss_hot), 1.91 MHz and 0.44 dB (ff_cold) | model bench in CI at 7080647, model on the measured plant | yes |

@@ -498,14 +498,17 @@ before the filter. The former figures of -106.2 and -99.8 dBc/Hz at tt and ff_co
 fit read as unkicked (failure notes, section 8).
 
 The logic bench (rtl, cocotb around the stepping plant at the three corner plants typed in from the
-schematic benches, with the present TDC's mean step, code-16 width and trim) passes all 38 of its
-cases, and the reset test finds no unknown output (rtl bench, CI run at 947f19e). The DCO drifts by
-35.4 MHz at fixed codes from -40 to 125 C with the bias cell feeding the tail, and by 16.5 MHz with
-ibias held (make dco-drift at 20ca951, band 64, fine code 32, tail code 10, tt, schematic). Under the
-35.4 MHz, applied at 500 Hz a cycle to cover the range in a short run, the loop hands over through eight
-bands with lock held in every cycle. From reset the sequencer locks in 203.6 us at tt and 244.5 us at
-ss_hot and ff_cold, in the band nearest the target, with the normalized gain -0.6, +1.6 and +0.2% from
-the plant's.
+schematic benches, with the present TDC's mean step, code-16 width and trim) passes all 40 of its cases,
+and the reset test finds no unknown output (rtl bench, CI run at c544eba). The DCO drifts by 35.4 MHz at
+fixed codes from -40 to 125 C with the bias cell feeding the tail, and by 16.5 MHz with ibias held (make
+dco-drift at 20ca951, band 64, fine code 32, tail code 10, tt, schematic). Under the 35.4 MHz, applied
+at 500 Hz a cycle to cover the range in a short run, the loop hands over through eight bands with lock
+held in every cycle. From reset the sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and
+ff_cold, in the band nearest the target, with the normalized gain -0.6, +1.6 and +0.2% from the plant's.
+With the target in the middle of a 10 MHz gap, or of a 270 MHz gap wider than coarse bit 6, between
+bands 63 and 64 of the tt plant, calibration ends in step 12 with STATUS[5] and never normalizes. These
+two cases run on a plant whose TDC reads the feedback phase modulo one period, as the sense flops do, so
+that a slipping loop sees saturated codes of both signs.
 
 Normalization at locked codes 2 to 62, reached from above and below, passes all 40 cases of make
 norm-sweep at 20ca951 (RTL around the model plant). The normalized gain lies -1.2 to +3.2% from the
@@ -553,8 +556,10 @@ The whole CI run at 7080647 took 69.3 minutes of wall time and 441 minutes of us
 stage took 55.5 minutes of wall time, the faults 13.7 and the tests, beside the sign-off, 5.2. That is
 more than the 407 user CPU minutes that CI is held to (pending signoff_time). The same benches took 5
 to 11% more CPU than in the CI run at bb74569 an hour earlier on the same machine, with identical
-figures, and the fine-varactor fault took 46.0 CPU minutes against 35.6 at 947f19e. The specification's
-aim of 30 minutes is not met (section 9).
+figures, and the fine-varactor fault took 46.0 CPU minutes against 35.6 at 947f19e. In the CI run at c544eba
+the dco and tdc benches, which it did not change, took 14 to 46% more CPU than at 7080647. It took
+93 minutes of wall time and 571 minutes of user CPU, and the loop bench at tt passed its 75-minute
+time-out (failure notes, section 9). The specification's aim of 30 minutes is not met (section 9).
 
 ## 9. Open items
 

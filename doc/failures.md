@@ -500,6 +500,20 @@ work, and the fine-varactor fault's model bench took 46.0 CPU minutes against 35
 and model benches also grew by the TDC deck's 45 conversions in place of 30, and the loop bench by an
 open run in each band that the phase-step runs use. The figure stays in the pending list (signoff_time).
 
+**Loop bench past its time-out with every bench slower (CI at c544eba).** The CI run at c544eba, whose
+changes touched only the logic, its bench and the documents, took 93 minutes of wall time and 571
+minutes of user CPU, and ended SIGNOFF FAIL because the loop bench at tt passed its 75-minute time-out.
+Benches that the change did not touch took 14 to 46% more CPU than at 7080647 (dco 739 to 918 CPU s a
+corner, tdc 846 to 1121 s). The late phase step's open run at tt waited 14 minutes for a slot, so its
+phase step started at 56 minutes. Two changes of the run order were tried, a level for the measurement
+runs above the long runs (046ceb6) and the open runs beside the TDC deck (efc4ba4). Neither could be
+judged. In the run at 046ceb6 the machine ran about 10% slower again, the model benches had printed no
+figure at 67 minutes, past their 65-minute time-out, and the run was stopped at 70 minutes. In the run
+at efc4ba4 the dco bench passed its time-out with tail-code runs of 544 to 640 CPU s against 308 to 388
+s at c544eba, and the run was stopped at 32 minutes. One DCO deck then took 56 CPU s alone on the idle
+machine, where the run at c544eba had taken 37 s with every core busy. Both changes are withdrawn
+(9430bf3), and the cost stays in the pending list (signoff_time).
+
 **Fault patch stale after a comment edit (CI at bb74569).** The comment beside the fine unit's varactors
 in the DCO netlist was corrected to the measured step, and the fine-varactor fault's patch still carried
 the old comment as context. The patch no longer applied, so the fault stopped before it simulated

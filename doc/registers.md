@@ -145,7 +145,7 @@ Both divisions are done one quotient bit a cycle after the last pair. When STATU
 
 While locked, an integral that leaves 4 to 60 hands the band over without a loss of lock. The filter is preset to the integral less one band step (or plus one band step) in the same cycle as the coarse code moves, and saturation is blanked for 256 cycles. A loss of lock by a saturated code restarts the divider in the same band with the filter preset to the integral. A loss of lock with the integral at 0 or 64 steps the band away from that rail instead, with the filter preset as in a hand-over, a divider restart and the same blanking. In acquisition, 16 saturated samples also restart the divider, so that a frequency error beyond the TDC range drives the integral to a rail, and an integral held at a rail for 256 cycles steps the band in the same way.
 
-In first lock and re-centring, a code of 0 straight after a code of 32, or 32 straight after 0, shows that the feedback phase has slipped past half a reference period. The divider then restarts with the integral kept, so that a frequency error beyond the loop's pull-in drives the integral to the rail that it calls for. The comparison starts with the third sample after the loop closes, because the conversion at the release edge has no feedback edge. A read without lock is never taken as a locked code. With the integral at 0 or 64 it counts as a rail, and first lock then steps the band as it does for a code outside 8 to 56. With the integral anywhere else calibration fails with STATUS[6].
+In first lock and re-centring, a code of 0 straight after a code of 32, or 32 straight after 0, shows that the feedback phase has slipped past half a reference period. The divider then restarts with the integral kept, so that a frequency error beyond the loop's pull-in drives the integral to the rail that it calls for. The comparison starts with the third sample after the loop closes, because the conversion at the release edge has no feedback edge. A read without lock is never taken as a locked code. With the integral at 0 or 64 it counts as a rail, and first lock then steps the band as it does for a code outside 8 to 56. With the integral anywhere else calibration fails.
 
 The flags are listed below. Each ends calibration in step 12, where the loop stays closed at the GAIN register's gain and lock is never reported.
 
