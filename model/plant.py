@@ -260,17 +260,17 @@ class Plant:
     """The analog loop between the logic's pins, one reference cycle a step.
 
     The DCO phase is kept as lead, in DCO cycles, by which the feedback edge
-    leads the reference edge. It is not wrapped, so the code of a loop that
-    slips stays saturated and the loop slews. With wrap set the TDC reads it
-    modulo one feedback period, centred on the reference edge, as the sense
-    flops do when they sample fb_clk's level; a loop that slips then sees
-    saturated codes of both signs in turn.
+    leads the reference edge. The TDC reads it modulo one feedback period,
+    centred on the reference edge, as the sense flops do when they sample
+    fb_clk's level, so a loop that slips sees saturated codes of both signs
+    in turn. With wrap cleared it reads the lead unwrapped, and the code of a
+    slipping loop stays saturated on one side.
     """
 
     def __init__(self, dco, tdc: Tdc, reference_period: float = 10e-9,
                  divide_ratio: int = 32, coarse: int = 0, lead: float = 0.0,
                  held: bool = False, tail_reference: int = 10, tail_pushing: float = 0.0,
-                 wrap: bool = False):
+                 wrap: bool = True):
         self._tables = {}
         self.dco = dco
         self.tdc = tdc

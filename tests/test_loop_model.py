@@ -8,7 +8,8 @@ import pytest
 
 from model.jitter import integrated_jitter, time_error_spectrum
 from model.loop import (LFSR_RESET, LoopParameters, closed_loop_response, closed_loop_transfer,
-                        dither_sequence, lfsr_dither, lfsr_next, period_jitter, response_of, simulate)
+                        dither_sequence, lfsr_dither, lfsr_next, parameter_plant, period_jitter,
+                        response_of, simulate)
 from spec_rows import ROWS
 
 STEP        = 10e-12
@@ -130,10 +131,20 @@ def test_phase_step_follows_linear_loop():
 
 def test_reversed_sign_does_not_settle():
     params = between_codes(0.37, gain=-LoopParameters().gain)
-    run = simulate(params, 2000, initial_phase_error=6 * STEP)
+    plant = parameter_plant(params)
+    plant.wrap = False
+    run = simulate(params, 2000, initial_phase_error=6 * STEP, plant=plant)
     assert settling_cycle(run) == 2000
     assert np.all(run.code[-100:] == 32)
     assert np.all(run.fine_code[-100:] == 0)
+
+
+def test_reversed_sign_slips_on_both_rails_of_a_wrapping_tdc():
+    params = between_codes(0.37, gain=-LoopParameters().gain)
+    run = simulate(params, 2000, initial_phase_error=6 * STEP)
+    assert settling_cycle(run) == 2000
+    assert np.all((run.code[-100:] == 0) | (run.code[-100:] == 32))
+    assert np.any(run.code[-100:] == 0) and np.any(run.code[-100:] == 32)
 
 
 # ----------------------------------------------------------------------

@@ -390,12 +390,12 @@ async def railed_run(harness, band: int, fine: int, rail: int, figures, label: s
     check(status & AT_RAIL and not status & LOCKED, f"{label}: STATUS {status:#x}")
 
 
-async def outside_bands(dut, figures, corner_name, runs) -> None:
+async def outside_bands(dut, figures, corner_name, runs, wrap: bool = True) -> None:
     """Loop closed in each (bank, band, rail, label) of runs; the fine code must rail."""
     corner = CORNERS[corner_name]
     gain, trim = presets(corner)
     first = runs[0]
-    plant = corner.plant(dco=first[0])
+    plant = corner.plant(dco=first[0], wrap=wrap)
     harness = Harness(dut, plant)
     await harness.start()
     await preset(harness, first[1], 32, gain, trim)
@@ -419,14 +419,17 @@ async def band_gap_ss_hot(dut, figures):
 
 @case()
 async def target_missed_tt(dut, figures):
-    # The whole bank 1% fast, then the whole bank 1% slow
+    # The whole bank 1% fast, then the whole bank 1% slow. A manual loop has no
+    # divider restart, so a phase that slips 1% a cycle wraps and the fine code
+    # wanders off the rail; the rail is judged on a TDC read unwrapped.
     corner = CORNERS["tt"]
     designed = corner.band_map()
     fast = designed.scaled(1.01 * corner.target / designed.band(127)[-1])
     slow = designed.scaled(0.99 * corner.target / designed.band(0)[0])
     figures.update(fast_lowest_ghz=round(fast.band(127)[-1] / 1e9, 4),
                    slow_highest_ghz=round(slow.band(0)[0] / 1e9, 4))
-    await outside_bands(dut, figures, "tt", [(fast, 127, 64, "fast"), (slow, 0, 0, "slow")])
+    await outside_bands(dut, figures, "tt", [(fast, 127, 64, "fast"), (slow, 0, 0, "slow")],
+                        wrap=False)
 
 
 # ----------------------------------------------------------------------
@@ -562,18 +565,18 @@ def gap_map(corner, gap: float):
                        -gap / 2)
 
 
-async def wide_gap(dut, figures, gap: float) -> None:
+async def wide_gap(dut, figures, gap: float, wider_than_msb: bool = False) -> None:
     # The target lies beyond the loop's pull-in in both final bands, so first
     # lock and re-centring must rail on opposite sides and never normalize.
     corner = CORNERS["tt"]
     band_map = gap_map(corner, gap)
-    figures.update(gap_mhz=round((band_map.band(MSB_CARRY)[-1]
-                                  - band_map.band(MSB_CARRY + 1)[0]) / 1e6, 3),
-                   msb_mhz=round(msb_weight(band_map, corner.target) / 1e6, 1))
+    width = band_map.band(MSB_CARRY)[-1] - band_map.band(MSB_CARRY + 1)[0]
+    msb = msb_weight(band_map, corner.target)
+    figures.update(gap_mhz=round(width / 1e6, 3), msb_mhz=round(msb / 1e6, 1))
+    check(width >= msb or not wider_than_msb, "the gap is narrower than coarse bit 6")
     watch = SequencerWatch(dut)
     try:
-        await calibration_fails(dut, figures, corner.plant(dco=band_map, wrap=True), GAP,
-                                watch=watch)
+        await calibration_fails(dut, figures, corner.plant(dco=band_map), GAP, watch=watch)
     finally:
         figures.update(first_code=watch.first_code,
                        steps=[step for _, step in watch.steps])
@@ -595,7 +598,7 @@ async def seq_gap_10mhz_tt(dut, figures):
 @case(needs=("fb_clk",))
 async def seq_gap_msb_tt(dut, figures):
     corner = CORNERS["tt"]
-    await wide_gap(dut, figures, msb_weight(corner.band_map(), corner.target))
+    await wide_gap(dut, figures, msb_weight(corner.band_map(), corner.target), wider_than_msb=True)
 
 
 @case(needs=("fb_clk",))

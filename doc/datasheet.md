@@ -506,9 +506,10 @@ at 500 Hz a cycle to cover the range in a short run, the loop hands over through
 held in every cycle. From reset the sequencer locks in 203.6 us at tt and 244.5 us at ss_hot and
 ff_cold, in the band nearest the target, with the normalized gain -0.6, +1.6 and +0.2% from the plant's.
 With the target in the middle of a 10 MHz gap, or of a 270 MHz gap wider than coarse bit 6, between
-bands 63 and 64 of the tt plant, calibration ends in step 12 with STATUS[5] and never normalizes. These
-two cases run on a plant whose TDC reads the feedback phase modulo one period, as the sense flops do, so
-that a slipping loop sees saturated codes of both signs.
+bands 63 and 64 of the tt plant, calibration ends in step 12 with STATUS[5] and never normalizes. The
+plant's TDC reads the feedback phase modulo one period, as the sense flops do, so that a slipping loop
+sees saturated codes of both signs. Only the manual-mode case with the bank 1% outside the target reads
+it unwrapped, because a manual loop has no divider restart.
 
 Normalization at locked codes 2 to 62, reached from above and below, passes all 40 cases of make
 norm-sweep at 20ca951 (RTL around the model plant). The normalized gain lies -1.2 to +3.2% from the

@@ -69,12 +69,12 @@ The plant's TDC read the phase unwrapped, so a slipping loop stayed saturated on
 benches never showed it. Read modulo the feedback period, as the sense flops read fb_clk's level, the
 saturated codes alternate in sign as the phase slips, and the integral wanders instead of railing. In
 first lock and re-centring the divider now restarts on a saturated code of the other sign straight after
-a saturated one, with the integral kept, and a read without lock counts only as a rail. Both gaps now end
-with STATUS[5] and no normalization (logic bench cases seq_gap_10mhz_tt and seq_gap_msb_tt, whose first
-runs on the former logic gave the figures above). Every logic bench case was also run once on the
-wrapping plant outside the bench. Each sequencer-mode case passed with the same figures, but for STATUS[3]
-after a failed calibration. The manual-mode case target_missed_tt failed, because a manual loop has no
-divider restart and its fine code wanders off the rail once the phase slips.
+a saturated one, with the integral kept, and a read without lock counts only as a rail. Both gaps now
+end with STATUS[5] and no normalization (logic bench cases seq_gap_10mhz_tt and seq_gap_msb_tt, whose
+first runs on the former logic gave the figures above). The plant's TDC now wraps by default. On it
+every sequencer-mode case gives the figures of the unwrapped plant, but for STATUS[3] after a failed
+calibration. The manual-mode case target_missed_tt keeps the unwrapped TDC, because a manual loop has no
+divider restart and its fine code wanders off the rail once the phase slips 1% a cycle.
 
 **Corner plants of the logic bench behind the TDC.** The logic bench's corner plants still carried the
 former TDC, whose ss_hot centre code was 6.0 ps against a 7.57 ps mean, so normalization cases on that
